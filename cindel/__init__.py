@@ -1,0 +1,1 @@
+"""Cindel measurement and run helpers"""

@@ -1,0 +1,68 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+import sys
+
+FAILURE = re.compile(
+    r"^\s*(error\b|error:)|doAnalyses|Timestep too small|simulation\(s\) aborted|"
+    r"could not find a valid modelname|Unable to find definition",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def signoff_env():
+    """Corner settings that signoff gives a command bench."""
+    names = {
+        "corner": "SIGNOFF_CORNER",
+        "vdd": "SIGNOFF_VDD",
+        "temp": "SIGNOFF_TEMP",
+        "header": "SIGNOFF_HEADER",
+        "netlist": "SIGNOFF_NETLIST",
+        "dir": "SIGNOFF_DIR",
+    }
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {' '.join(missing)} unset")
+    settings = {key: os.environ[variable] for key, variable in names.items()}
+    settings["vdd"] = float(settings["vdd"])
+    settings["temp"] = float(settings["temp"])
+    settings["process"] = os.environ.get("SIGNOFF_PROCESS", settings["corner"])
+    return settings
+
+
+def check_log(text, log_path="ngspice log"):
+    """Raise on any failure that ngspice reports in its output."""
+    match = FAILURE.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        raise RuntimeError(f"ngspice failed ({log_path}): {line.strip()}")
+
+
+def run(deck_path, log_path=None):
+    """Run one deck in batch mode and check its log."""
+    log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
+    print(f"running {os.path.basename(deck_path)}", file=sys.stderr, flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path],
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            cwd=os.path.dirname(os.path.abspath(deck_path)),
+        )
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode} ({log_path})")
+    check_log(text, log_path)
+    return text
+
+
+def measured(text, name):
+    """Value of a .meas or print line 'name = number' in a log; raise if it did not run."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+    values = pattern.findall(text)
+    if not values:
+        raise RuntimeError(f"measure {name} did not run")
+    return float(values[-1])
