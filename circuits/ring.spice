@@ -1,0 +1,146 @@
+* Three-stage starved ring with switched bands
+.subckt ring vdd vss vbp vbn band3 band2 band1 band0 out_p out_n
+
+* stage 1
+Xstarve_p_p1 top_p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_p1 ring_p1 out_p top_p1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_p1 ring_p1 ring_n1 top_p1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_p1 ring_p1 out_p bottom_p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_p1 ring_p1 ring_n1 bottom_p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_p1 bottom_p1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+Xstarve_p_n1 top_n1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_n1 ring_n1 out_n top_n1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_n1 ring_n1 ring_p1 top_n1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_n1 ring_n1 out_n bottom_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_n1 ring_n1 ring_p1 bottom_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_n1 bottom_n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+
+* stage 2
+Xstarve_p_p2 top_p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_p2 ring_p2 ring_p1 top_p2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_p2 ring_p2 ring_n2 top_p2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_p2 ring_p2 ring_p1 bottom_p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_p2 ring_p2 ring_n2 bottom_p2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_p2 bottom_p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+Xstarve_p_n2 top_n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_n2 ring_n2 ring_n1 top_n2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_n2 ring_n2 ring_p2 top_n2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_n2 ring_n2 ring_n1 bottom_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_n2 ring_n2 ring_p2 bottom_n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_n2 bottom_n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+
+* stage 3
+Xstarve_p_p3 top_p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_p3 out_p ring_p2 top_p3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_p3 out_p out_n top_p3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_p3 out_p ring_p2 bottom_p3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_p3 out_p out_n bottom_p3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_p3 bottom_p3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+Xstarve_p_n3 top_n3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x Lmin starving source, 16 units of the vbp diode
+Xdrive_p_n3 out_n ring_n2 top_n3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Lmin, 2.5x the nfet for equal edges
+Xweak_p_n3 out_n out_p top_n3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak latch, a quarter of the inverter
+Xdrive_n_n3 out_n ring_n2 bottom_n3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin, strong enough that the starving sink sets the edge
+Xweak_n_n3 out_n out_p bottom_n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak latch, a quarter of the inverter
+Xstarve_n_n3 bottom_n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin starving sink, 16 units of the vbn diode
+
+* band capacitors, binary weighted, switched to vss by band bits
+Xcap0_p1 switch0_p1 ring_p1 switch0_p1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_p1 switch0_p1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_p1 ring_p1 switch1_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_p1 switch1_p1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_p1 ring_p1 switch2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_p1 switch2_p1 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_p1 ring_p1 switch3_p1 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_p1 switch3_p1 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+Xcap0_n1 switch0_n1 ring_n1 switch0_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_n1 switch0_n1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_n1 ring_n1 switch1_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_n1 switch1_n1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_n1 ring_n1 switch2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_n1 switch2_n1 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_n1 ring_n1 switch3_n1 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_n1 switch3_n1 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+Xcap0_p2 switch0_p2 ring_p2 switch0_p2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_p2 switch0_p2 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_p2 ring_p2 switch1_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_p2 switch1_p2 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_p2 ring_p2 switch2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_p2 switch2_p2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_p2 ring_p2 switch3_p2 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_p2 switch3_p2 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+Xcap0_n2 switch0_n2 ring_n2 switch0_n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_n2 switch0_n2 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_n2 ring_n2 switch1_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_n2 switch1_n2 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_n2 ring_n2 switch2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_n2 switch2_n2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_n2 ring_n2 switch3_n2 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_n2 switch3_n2 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+Xcap0_p3 switch0_p3 out_p switch0_p3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_p3 switch0_p3 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_p3 out_p switch1_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_p3 switch1_p3 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_p3 out_p switch2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_p3 switch2_p3 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_p3 out_p switch3_p3 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_p3 switch3_p3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+Xcap0_n3 switch0_n3 out_n switch0_n3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitor, since half of the 2 um minimum MIM is needed
+Xswitch0_n3 switch0_n3 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap1_n3 out_n switch1_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 units of bit 0
+Xswitch1_n3 switch1_n3 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Lmin switch, width follows its capacitor
+Xcap2_n3 out_n switch2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88 $ 4 units of bit 0
+Xswitch2_n3 switch2_n3 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Lmin switch, width follows its capacitor
+Xcap3_n3 out_n switch3_n3 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ 8 units of bit 0
+Xswitch3_n3 switch3_n3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
+
+* wire loads
+Cw_ring_p1 ring_p1 vss 6f $ wire, ring node past four capacitor banks
+Cw_top_p1 top_p1 vss 2f $ wire
+Cw_bottom_p1 bottom_p1 vss 2f $ wire
+Cw_switch0_p1 switch0_p1 vss 0.5f $ wire
+Cw_switch1_p1 switch1_p1 vss 0.5f $ wire
+Cw_switch2_p1 switch2_p1 vss 0.5f $ wire
+Cw_switch3_p1 switch3_p1 vss 0.5f $ wire
+Cw_ring_n1 ring_n1 vss 6f $ wire, ring node past four capacitor banks
+Cw_top_n1 top_n1 vss 2f $ wire
+Cw_bottom_n1 bottom_n1 vss 2f $ wire
+Cw_switch0_n1 switch0_n1 vss 0.5f $ wire
+Cw_switch1_n1 switch1_n1 vss 0.5f $ wire
+Cw_switch2_n1 switch2_n1 vss 0.5f $ wire
+Cw_switch3_n1 switch3_n1 vss 0.5f $ wire
+Cw_ring_p2 ring_p2 vss 6f $ wire, ring node past four capacitor banks
+Cw_top_p2 top_p2 vss 2f $ wire
+Cw_bottom_p2 bottom_p2 vss 2f $ wire
+Cw_switch0_p2 switch0_p2 vss 0.5f $ wire
+Cw_switch1_p2 switch1_p2 vss 0.5f $ wire
+Cw_switch2_p2 switch2_p2 vss 0.5f $ wire
+Cw_switch3_p2 switch3_p2 vss 0.5f $ wire
+Cw_ring_n2 ring_n2 vss 6f $ wire, ring node past four capacitor banks
+Cw_top_n2 top_n2 vss 2f $ wire
+Cw_bottom_n2 bottom_n2 vss 2f $ wire
+Cw_switch0_n2 switch0_n2 vss 0.5f $ wire
+Cw_switch1_n2 switch1_n2 vss 0.5f $ wire
+Cw_switch2_n2 switch2_n2 vss 0.5f $ wire
+Cw_switch3_n2 switch3_n2 vss 0.5f $ wire
+Cw_out_p out_p vss 6f $ wire, ring node past four capacitor banks
+Cw_top_p3 top_p3 vss 2f $ wire
+Cw_bottom_p3 bottom_p3 vss 2f $ wire
+Cw_switch0_p3 switch0_p3 vss 0.5f $ wire
+Cw_switch1_p3 switch1_p3 vss 0.5f $ wire
+Cw_switch2_p3 switch2_p3 vss 0.5f $ wire
+Cw_switch3_p3 switch3_p3 vss 0.5f $ wire
+Cw_out_n out_n vss 6f $ wire, ring node past four capacitor banks
+Cw_top_n3 top_n3 vss 2f $ wire
+Cw_bottom_n3 bottom_n3 vss 2f $ wire
+Cw_switch0_n3 switch0_n3 vss 0.5f $ wire
+Cw_switch1_n3 switch1_n3 vss 0.5f $ wire
+Cw_switch2_n3 switch2_n3 vss 0.5f $ wire
+Cw_switch3_n3 switch3_n3 vss 0.5f $ wire
+Cw_vbp vbp vss 10f $ wire, across six stages
+Cw_vbn vbn vss 10f $ wire, across six stages
+Cw_band0 band0 vss 5f $ wire, to six switches
+Cw_band1 band1 vss 5f $ wire, to six switches
+Cw_band2 band2 vss 5f $ wire, to six switches
+Cw_band3 band3 vss 5f $ wire, to six switches
+Cw_vdd vdd vss 10f $ wire
+.ends ring

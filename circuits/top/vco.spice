@@ -1,0 +1,5 @@
+* Oscillator of V-to-I and ring
+.subckt vco vdd vss vtune vmid ibias_n band3 band2 band1 band0 out_p out_n
+Xvtoi vdd vss vtune vmid ibias_n vbp vbn vtoi
+Xring vdd vss vbp vbn band3 band2 band1 band0 out_p out_n ring
+.ends vco

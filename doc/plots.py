@@ -1,0 +1,83 @@
+"""Datasheet plots"""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+
+
+def read_columns(path):
+    """Columns of a CSV file by header name."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return {name: [float(row[name]) for row in rows] for name in rows[0]}
+
+
+def lock_plot(source, target):
+    """Phase error and vtune of the transistor loop against time."""
+    columns = read_columns(source)
+    time_us = [value * 1e6 for value in columns["time_s"]]
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+
+    # Phase error at the detector
+    upper.plot(time_us, [value * 1e9 for value in columns["phase_error_s"]], ".-", markersize=3)
+    upper.axhspan(-0.25, 0.25, color="tab:green", alpha=0.2, label="±250 ps")
+    upper.set_ylabel("phase error (ns)")
+    upper.legend(loc="upper right")
+    upper.grid(True, alpha=0.3)
+
+    # Control voltage
+    lower.plot(time_us, columns["vtune_v"], ".-", markersize=3, color="tab:orange")
+    lower.set_ylabel("vtune (V)")
+    lower.set_xlabel("time (µs)")
+    lower.grid(True, alpha=0.3)
+
+    figure.suptitle("Transistor loop at tt, N = 28, from a 2 ns phase error (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}", file=sys.stderr)
+
+
+def tuning_plot(source, target):
+    """Frequency of every band against vtune."""
+    columns = read_columns(source)
+    bands = sorted(set(int(value) for value in columns["band"]))
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+
+    # One curve a band
+    for band in bands:
+        points = [
+            (vtune, frequency)
+            for code, vtune, frequency in zip(columns["band"], columns["vtune_v"], columns["f_mhz"])
+            if int(code) == band
+        ]
+        points.sort()
+        axes.plot([point[0] for point in points], [point[1] for point in points], ".-", label=str(band))
+
+    axes.axhspan(560, 1120, color="tab:green", alpha=0.1)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Ring tuning by band at tt, loaded by both buffers (schematic)", fontsize=9)
+    axes.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}", file=sys.stderr)
+
+
+def main(arguments):
+    plots = {"lock": lock_plot, "tuning": tuning_plot}
+    if len(arguments) != 3 or arguments[0] not in plots:
+        print("usage: plots.py lock|tuning SOURCE.csv TARGET.png", file=sys.stderr)
+        return 2
+    plots[arguments[0]](arguments[1], arguments[2])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,146 @@
+"""Divider bench measurement tests"""
+
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import divider  # noqa: E402
+
+VDD = 1.8
+
+
+def clock_table(edge_times, stop, points=4000):
+    """Waveform table whose named nets rise at the given times and fall halfway to the next."""
+    time = numpy.linspace(0, stop, points * 10 + 1)
+    table = {"time": time}
+    for name, rises in edge_times.items():
+        rises = numpy.asarray(rises)
+        level = numpy.zeros_like(time)
+        for k, rise in enumerate(rises):
+            fall = rises[k + 1] - 0.4 * (rises[k + 1] - rise) if k + 1 < rises.size else stop
+            level[(time >= rise) & (time < fall)] = VDD
+        table[name] = level
+    return table
+
+
+def divided_run(profile, words, kept=None):
+    """Input edges of the profile and feedback edges after the given words, the first kept of them only."""
+    total = sum(words) + 20
+    inputs = numpy.array([profile.time_of(k + 0.25) for k in range(total)])
+    marks = 5 + numpy.concatenate(([0], numpy.cumsum(words)))
+    feedback = [profile.time_of(mark + 0.5) for mark in marks][:kept]
+    stop = profile.time_of(total)
+    return clock_table({"v(in_n)": inputs, "v(fb)": numpy.array(feedback)}, stop), marks
+
+
+# Profile
+
+def test_profile_cycles_and_time_agree():
+    profile = divider.Profile(400e6, 2e9, 500e-9)
+    for cycles in (0.0, 10.0, 333.3, 700.0, 2000.0):
+        assert profile.cycles(profile.time_of(cycles)) == pytest.approx(cycles, rel=1e-9, abs=1e-9)
+
+
+def test_profile_frequency_ramps_then_holds():
+    profile = divider.Profile(400e6, 2e9, 500e-9)
+    assert float(profile.frequency(250e-9)) == pytest.approx(1.2e9)
+    assert float(profile.frequency(800e-9)) == pytest.approx(2e9)
+    assert profile.cycles(500e-9) == pytest.approx(0.5 * (400e6 + 2e9) * 500e-9)
+
+
+def test_fixed_profile_counts_cycles():
+    profile = divider.Profile(1.5e9, 1.5e9, 0)
+    assert profile.time_of(15) == pytest.approx(10e-9)
+    assert profile.cycles(10e-9) == pytest.approx(15)
+
+
+# Judging
+
+@pytest.fixture
+def short_words(monkeypatch):
+    words = [14, 15, 16, 17, 16, 15]
+    monkeypatch.setattr(divider, "WORDS", words)
+    return words
+
+
+def test_right_periods_pass(short_words):
+    profile = divider.Profile(1.5e9, 1.5e9, 0)
+    table, marks = divided_run(profile, short_words)
+    rows = []
+    wrong, periods, fmax = divider.judge("walk", profile, table, VDD, 0.0, marks - 2, 1.5e9, rows)
+    assert (wrong, periods) == (0, len(short_words))
+    assert [row[5] for row in rows] == short_words
+    assert fmax == pytest.approx(1.5e9)
+
+
+def test_swapped_words_fail(short_words, monkeypatch):
+    profile = divider.Profile(1.5e9, 1.5e9, 0)
+    table, marks = divided_run(profile, short_words)
+    monkeypatch.setattr(divider, "WORDS", [15, 14] + short_words[2:])
+    wrong, periods, _ = divider.judge("walk", profile, table, VDD, 0.0, marks - 2, 1.5e9, [])
+    assert (wrong, periods) == (2, len(short_words))
+
+
+def test_missing_period_is_wrong(short_words):
+    profile = divider.Profile(1.5e9, 1.5e9, 0)
+    table, marks = divided_run(profile, short_words, kept=4)
+    wrong, periods, _ = divider.judge("walk", profile, table, VDD, 0.0, marks - 2, 1.5e9, [])
+    assert periods == len(short_words)
+    assert wrong == 3
+
+
+def test_ramp_counts_wrong_only_up_to_required(short_words):
+    profile = divider.Profile(400e6, 2e9, 60e-9)
+    table, marks = divided_run(profile, short_words, kept=3)
+    loads = marks - 2
+    first_missing_end = float(profile.frequency(profile.time_of(loads[3] + divider.FEEDBACK_CYCLES)))
+    rows = []
+    wrong, periods, fmax = divider.judge("ramp", profile, table, VDD, 0.0, loads, first_missing_end, rows)
+    missing_start = profile.time_of(loads[2] + divider.FEEDBACK_CYCLES)
+    assert periods == len(short_words)
+    assert sum(1 - row[6] for row in rows) == 4
+    assert wrong == 1
+    assert fmax == pytest.approx(float(profile.frequency(missing_start)), rel=1e-6)
+
+
+def test_no_feedback_judges_every_period_wrong(short_words):
+    profile = divider.Profile(1.5e9, 1.5e9, 0)
+    inputs = numpy.array([profile.time_of(k + 0.25) for k in range(200)])
+    table = clock_table({"v(in_n)": inputs, "v(fb)": numpy.array([])}, profile.time_of(200))
+    marks = 5 + numpy.concatenate(([0], numpy.cumsum(short_words)))
+    wrong, periods, _ = divider.judge("walk", profile, table, VDD, 0.0, marks, 1.5e9, [])
+    assert wrong == periods == len(short_words)
+
+
+# Retime slack
+
+def slack_table(tc_rises, phase_rises, stop=40e-9):
+    ring = numpy.arange(0.5e-9, stop, 1e-9)
+    return clock_table({"v(ck)": ring, "v(xdivider.ph)": numpy.asarray(phase_rises),
+                        "v(xdivider.tc)": numpy.asarray(tc_rises)}, stop)
+
+
+@pytest.mark.parametrize("order", [(3.2e-9, 13.6e-9), (3.6e-9, 13.2e-9)])
+def test_slack_takes_the_least(order):
+    table = slack_table(order, [4.1e-9, 14.1e-9])
+    setup = {"rise": 100e-12, "fall": 100e-12}
+    slack = divider.retime_slack(table, VDD, 0.0, setup)
+    assert slack == pytest.approx(min(4.5e-9 - order[0], 14.5e-9 - order[1]) - 100e-12, abs=2e-12)
+
+
+def test_slack_subtracts_setup_of_each_sense():
+    table = slack_table([3.2e-9], [4.1e-9])
+    slack = divider.retime_slack(table, VDD, 0.0, {"rise": 300e-12, "fall": 0.0})
+    assert slack == pytest.approx(1.3e-9 - 300e-12, abs=2e-12)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "walk.dat"
+    path.write_text("time v(fb)\n0 0\n1e-9 x\n")
+    with pytest.raises(ValueError):
+        divider.measure.load_table(str(path))
+    assert math.isinf(divider.retime_slack(slack_table([], []), VDD, 0.0, {"rise": 0, "fall": 0}))
