@@ -1,0 +1,157 @@
+"""Cindel supply power bench"""
+
+import os
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from cindel import measure, spice  # noqa: E402
+from model import deck, parameters, tuning  # noqa: E402
+
+TARGET_HZ = parameters.RATIO * parameters.REFERENCE_HZ
+CANDIDATE_BANDS = (0, 1, 2, 3)
+SETTLE_S = 100e-9
+STOP_S = 300e-9
+STEPS_PER_RING_PERIOD = 50
+FREQUENCY_TOLERANCE = 0.03
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def lock_point(folder, header, netlist, vdd):
+    """Band and vtune that put the loaded ring at N fref, by a coarse curve then two secant steps."""
+    vmid = 0.5 * vdd
+    voltages = [tuning.RANGE_EDGE_V, vmid - 0.2, vmid, vmid + 0.2, vdd - tuning.RANGE_EDGE_V]
+    points = [(band, vtune) for band in CANDIDATE_BANDS for vtune in voltages]
+    frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd)
+
+    # Pick the band with the lock point deepest in the range
+    curves = {}
+    for band in CANDIDATE_BANDS:
+        values = [frequencies[points.index((band, vtune))] for vtune in voltages]
+        curves[band] = (numpy.array(voltages), numpy.array(values))
+    band, vtune = tuning.pick_band(curves, TARGET_HZ, vdd)
+    centre = float(curves[band][1][2])
+    progress(f"band {band}, centre {centre / 1e6:.1f} MHz, first guess {vtune:.4f} V")
+
+    # Refine the voltage on the band's own curve
+    known = list(zip(curves[band][0], curves[band][1]))
+    for step in range(2):
+        frequency = float(tuning.measure_points(folder, f"power_refine{step}", header, [netlist],
+                                                [(band, vtune)], vdd)[0])
+        progress(f"refine {step}: {vtune:.4f} V gives {frequency / 1e6:.1f} MHz")
+        known.append((vtune, frequency))
+        known.sort(key=lambda point: abs(point[1] - TARGET_HZ))
+        (v0, f0), (v1, f1) = known[0], known[1]
+        vtune = v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
+    return band, centre, vtune
+
+
+def divider_first_edge(folder, setting):
+    """Divider's first edge with the reference held low, so the run can start without phase error."""
+    env = spice.signoff_env()
+    max_step = 1.0 / (STEPS_PER_RING_PERIOD * TARGET_HZ)
+    path = os.path.join(folder, "power_probe.spice")
+    table = deck.loop_deck(path, setting, list(deck.SWAPS), 0.0, 1.5 * parameters.reference_period(), max_step,
+                           probe=True, assembly=True, header=env["header"], netlist=env["netlist"])
+    spice.run(path)
+    waves = measure.load_table(table)
+    edges = measure.crossings(waves["time"], waves["v(xpll.fb)"], 0.5 * setting["vdd"], "rise")
+    if edges.size == 0:
+        raise RuntimeError("the divider gave no edge in the probe run")
+    return float(edges[0])
+
+
+def power_deck(path, setting, reference_edge):
+    """Whole PLL with the filter preset at the lock voltage, supply current saved."""
+    table = os.path.splitext(path)[0] + ".txt"
+    env = spice.signoff_env()
+    max_step = 1.0 / (STEPS_PER_RING_PERIOD * TARGET_HZ)
+    lines = [
+        f"* Cindel power at N = {setting['ratio']}, band {setting['band']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {deck.ASSEMBLY}",
+        "",
+    ]
+    lines += deck.assembly_netlist(setting, deck.reference_source(reference_edge))
+    lines += [""] + deck.preset_lines(setting, list(deck.SWAPS), assembly=True)
+    lines += [
+        ".option method=trap",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save i(vsupply) v(clk_out)",
+        f"tran {max_step:g} {STOP_S:g} 0 {max_step:g}",
+        f"wrdata {table} i(vsupply) v(clk_out)",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return table
+
+
+def average_power(time, current, vdd, start):
+    """Mean supply power from start to the end of the run."""
+    keep = time >= start
+    if numpy.count_nonzero(keep) < 2:
+        raise RuntimeError("the power window holds fewer than two points")
+    energy = numpy.trapezoid(-current[keep], time[keep]) * vdd
+    return energy / (time[keep][-1] - time[keep][0])
+
+
+def main():
+    env = spice.signoff_env()
+    folder, vdd = env["dir"], env["vdd"]
+    progress(f"power bench at {env['corner']}, vdd {vdd:g} V, N = {parameters.RATIO}")
+
+    # Find the lock point
+    band, centre, vtune = lock_point(folder, env["header"], env["netlist"], vdd)
+    setting = {
+        "ratio": parameters.RATIO,
+        "vdd": vdd,
+        "band": band,
+        "fc_hz": centre,
+        "icp": parameters.pump_code(parameters.RATIO, centre),
+        "vlock": vtune,
+    }
+
+    # Run the whole PLL near lock, reference aligned to the divider
+    reference_edge = divider_first_edge(folder, setting)
+    progress(f"divider's first edge at {reference_edge * 1e9:.3f} ns")
+    path = os.path.join(folder, "power.spice")
+    table = power_deck(path, setting, reference_edge)
+    spice.run(path)
+    waves = measure.load_table(table)
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(clk_out)"], 0.5 * vdd, "rise")
+    edges = edges[edges >= SETTLE_S]
+    frequency = 1.0 / float(numpy.mean(measure.periods(edges)))
+    progress(f"clk_out at {frequency / 1e6:.1f} MHz over the power window")
+    if abs(frequency / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
+        raise RuntimeError(f"clk_out ran at {frequency / 1e6:.1f} MHz, not near {TARGET_HZ / 1e6:.0f} MHz")
+
+    # Report from the schematic run
+    power = average_power(time, waves["i(vsupply)"], vdd, SETTLE_S)
+    print(f"total_mw = {power * 1e3:.3f}")
+    print(f"clk_out_mhz = {frequency / 1e6:.1f}")
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
