@@ -54,6 +54,9 @@ def cell_lines():
         "Xclkbuf vdd_clock vss out_p out_n clk_out clkbuf",
         f"Cdivider_clock ck vss {DIVIDER_CLOCK_F:g} $ prescaler and retimer clock inputs",
         f"Cclock_tree clk_out vss {CLOCK_TREE_F:g}",
+        "Cw_out_p out_p vss 10f $ wire from ring to both buffers",
+        "Cw_out_n out_n vss 10f $ wire from ring to both buffers",
+        "Cw_ck ck vss 8f $ wire from divider buffer to prescaler and retimer",
         ".ends tuning_cell",
         "",
     ]

@@ -57,3 +57,43 @@ The plan of Cindel was reviewed before design started, by reviewers who had work
      - Blocks cold start at ff.
      - The divider counts correctly up to the highest band centre at every corner.
      - Divider bench: a fixed walk at 1.5 GHz at tt and 1.9 GHz at ff, and fmax_mhz from a ramp to 2 GHz. Model cold start at N = 28 at ff is pending (cindel:spec:cold_start).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, again without simulation, brought five more cases. Each was checked against this design with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After an out-of-band ratio write the band search probes bands far above the requested frequency, for example near 930 MHz when 760 MHz was asked for at tt. Nothing stops clk_out, so the tile runs up to 22 % fast at a supply chosen for the lower level.
+     - Can corrupt the tile's state during a DVFS change.
+     - clk_out is to be stopped glitch-free before a search changes the band and released at lock. The rule is in the datasheet's planned control logic. The clock buffer has no gate yet.
+     - Not built. Pending (second-review-1) until the logic and a gated clkbuf exist, with a bench that checks the shortest clk_out period across an out-of-band write.
+   * - S2
+     - A single ramp shows each ratio at only one or two frequencies, so N = 27 and 28 were never divided above about 1.0 GHz and a miscount there would pass.
+     - Hides a divider failure at the slow corner.
+     - The divider bench walks N from 14 to 28 and back at a fixed 1.35 GHz at ss, 1.5 GHz at tt and 1.9 GHz at ff, and keeps the ramp only for fmax_mhz.
+     - Divider bench at every corner, row divider.
+   * - S3
+     - With slow transistors, low R and C, 1.71 V and 125 °C, band 0 with vtune at the rail runs above 1.35 GHz. A divider that fails there reads slow and latches the loop high.
+     - Blocks lock at that crossing.
+     - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
+     - Crossing runs and cold start at that crossing. Pending (crossings, cindel:spec:cold_start).
+   * - S4
+     - A divider that stops or never starts completes no output period, so a count of wrong periods alone stays at zero and passes.
+     - A dead divider would pass.
+     - The divider bench judges every scheduled output period and counts a missing or extra one as wrong, and it fails when fewer than 60 periods are judged. Unit tests feed it a dead divider and a missing period.
+     - Divider bench rows divider and divider_periods, and tests/test_divider_bench.py. The extracted configuration will use the same bench.
+   * - S5
+     - A band calibrated at 27 °C drifts by about 6 % by 125 °C. A ratio 20 % from the stored centre then counts as in band but needs more than the fine range, so vtune leaves the range where the pump holds its matching.
+     - Loses lock or static phase error after heating.
+     - A ratio more than 10 % from the measured centre is treated as out of band whenever another measured band lies nearer. The rule is in the datasheet's planned control logic.
+     - Not built. Pending (second-review-5) until the logic exists, with a model case that calibrates at one temperature extreme and steps the ratio at the other.

@@ -53,7 +53,7 @@ def tuning_plot(source, target):
     for band in bands:
         points = [
             (vtune, frequency)
-            for code, vtune, frequency in zip(columns["band"], columns["vtune_v"], columns["f_mhz"])
+            for code, vtune, frequency in zip(columns["band"], columns["vtune_v"], columns["frequency_mhz"])
             if int(code) == band
         ]
         points.sort()

@@ -1,0 +1,1 @@
+"""Cindel loop model"""

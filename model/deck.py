@@ -1,0 +1,254 @@
+"""Cindel loop decks"""
+
+import os
+
+from model import parameters
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS = os.path.join(ROOT, "model", "blocks.spice")
+ASSEMBLY = os.path.join(ROOT, "circuits", "top", "cindel.spice")
+SWAPS = ("pump", "vco", "divider")
+
+# Circuits that each swap brings in, the bias with either of the first two
+SWAP_CELLS = {
+    "pump": ["bias", "pfd", "cp"],
+    "vco": ["bias", "vtoi", "ring", "clkbuf", "divbuf"],
+    "divider": ["divbuf", "prescaler", "counters", "retimer"],
+}
+
+# Load of the tile clock tree on clk_out
+CLOCK_TREE_F = 250e-15
+
+# Wire loads of the whole PLL's oscillator nets, so the lock voltage carries over
+OSCILLATOR_WIRES = [
+    ("out_p", "10f"), ("out_n", "10f"), ("vbp", "6f"), ("vbn", "6f"),
+    ("ck", "8f"), ("clk_out", "10f"), ("vtune", "5f"),
+]
+
+
+def circuit_path(cell):
+    return os.path.join(ROOT, "circuits", f"{cell}.spice")
+
+
+def swapped_cells(swaps):
+    """Transistor cells of a swap set, filter always included."""
+    cells = ["lpf"]
+    for swap in SWAPS:
+        if swap in swaps:
+            cells += [cell for cell in SWAP_CELLS[swap] if cell not in cells]
+    return cells
+
+
+def static_input(name, level):
+    """A static logic input through a real source impedance."""
+    return [
+        f"v{name} {name}_source 0 {level}",
+        f"r{name} {name}_source {name} {parameters.SOURCE_OHM:g}",
+    ]
+
+
+def reference_source(first_edge_s, vdd_expression="vdd"):
+    """40 MHz reference through the source impedance, first rising edge crossing mid-swing at first_edge_s."""
+    period = parameters.reference_period()
+    edge = parameters.EDGE_S
+    delay = first_edge_s - 0.5 * edge
+    if delay < 0:
+        raise ValueError(f"first reference edge {first_edge_s:g} s is too early")
+    return [
+        f"vref ref_source 0 pulse(0 {{{vdd_expression}}} {delay:.6e} {edge:g} {edge:g} "
+        f"{0.5 * period - edge:.6e} {period:.6e})",
+        f"rref ref_source ref {parameters.SOURCE_OHM:g}",
+        "cref ref 0 2f",
+    ]
+
+
+def held_reference():
+    """Reference held low, for the probe run that finds the divider's first edge."""
+    return [
+        "vref ref_source 0 0",
+        f"rref ref_source ref {parameters.SOURCE_OHM:g}",
+        "cref ref 0 2f",
+    ]
+
+
+def loop_netlist(setting, swaps, reference_lines):
+    """Instance lines of the loop with the blocks in swaps as transistors and the rest behavioural."""
+    lines = []
+    vsupply = setting["vdd"]
+    band = parameters.bits(setting["band"], 4)
+    code = parameters.bits(setting["icp"], 5)
+    ratio = parameters.bits(setting["ratio"], 5)
+    fc = setting["fc_hz"]
+
+    # Drive supply and static inputs
+    lines += ["* supply and static inputs", "vsupply vdd 0 {vdd}"]
+    lines += static_input("en", "{vdd}")
+    lines += static_input("preset", 0)
+    for index, bit in enumerate(band):
+        lines += static_input(f"band{3 - index}", "{vdd}" if bit else 0)
+    for index, bit in enumerate(code):
+        lines += static_input(f"icp{4 - index}", "{vdd}" if bit else 0)
+    for index, bit in enumerate(ratio):
+        lines += static_input(f"n{4 - index}", "{vdd}" if bit else 0)
+    lines += ["", "* reference"] + reference_lines
+
+    # Add the bias or an ideal vmid
+    lines += [""]
+    if "pump" in swaps or "vco" in swaps:
+        lines += ["* bias", "xbias vdd 0 en vmid ibias_n ibias_p iref_cp bias"]
+    else:
+        lines += ["* mid-supply reference", "vmid vmid 0 {vdd/2}"]
+
+    # Place detector and pump
+    lines += ["", "* detector and pump"]
+    if "pump" in swaps:
+        lines += [
+            "xpfd vdd 0 ref fb up upb dn dnb near pfd",
+            "xcp vdd 0 up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp ibias_n vcp cp",
+        ]
+    else:
+        lines += [
+            f"xpfd vdd 0 ref fb up upb dn dnb pfd_model reset={parameters.PFD_RESET_S:g} vsupply={vsupply:g}",
+            f"xcp vdd 0 up upb dn dnb vcp cp_model icp={parameters.pump_current(setting['icp']):g}",
+        ]
+
+    # Place the filter
+    lines += ["", "* filter", "xlpf vcp vtune vmid preset 0 lpf"]
+
+    # Place the oscillator
+    lines += ["", "* oscillator"]
+    if "vco" in swaps:
+        lines += [
+            "xvtoi vdd 0 vtune vmid ibias_n vbp vbn vtoi",
+            "xring vdd 0 vbp vbn band3 band2 band1 band0 out_p out_n ring",
+            "xclkbuf vdd 0 out_p out_n clk_out clkbuf",
+            f"cclock_tree clk_out 0 {CLOCK_TREE_F:g}",
+            "* wires as in the whole PLL",
+        ]
+        lines += [f"cw_{net} {net} 0 {value}" for net, value in OSCILLATOR_WIRES]
+    else:
+        lines += [
+            f"xvco vdd 0 vtune vmid out_p out_n vco_model fc={fc:.6e} "
+            f"kvco={parameters.oscillator_gain(fc):.6e} phase0=0",
+        ]
+
+    # Place the divider
+    lines += ["", "* divider"]
+    if "divider" in swaps:
+        lines += [
+            "xdivbuf vdd 0 out_p out_n ck divbuf",
+            "xprescaler vdd 0 ck mc pout ph prescaler",
+            "xcounters vdd 0 pout n4 n3 n2 n1 n0 mc tc counters",
+            "xretimer vdd 0 ck ph tc fb retimer",
+        ]
+    else:
+        if "vco" in swaps:
+            lines += ["* the divider's buffer stays as the ring's load", "xdivbuf vdd 0 out_p out_n ck divbuf"]
+        lines += [
+            f"xdivider vdd 0 out_p out_n fb divider_model ratio={setting['ratio']} "
+            f"delay={parameters.DIVIDER_DELAY_S:g} vsupply={vsupply:g}",
+        ]
+    lines += ["cfb fb 0 2f"]
+    return lines
+
+
+def assembly_netlist(setting, reference_lines):
+    """Instance lines of the whole transistor PLL as one assembly."""
+    lines = []
+    band = parameters.bits(setting["band"], 4)
+    code = parameters.bits(setting["icp"], 5)
+    ratio = parameters.bits(setting["ratio"], 5)
+
+    # Drive supply and static inputs
+    lines += ["* supply and static inputs", "vsupply vdd 0 {vdd}"]
+    lines += static_input("en", "{vdd}")
+    lines += static_input("preset", 0)
+    for index, bit in enumerate(band):
+        lines += static_input(f"band{3 - index}", "{vdd}" if bit else 0)
+    for index, bit in enumerate(code):
+        lines += static_input(f"icp{4 - index}", "{vdd}" if bit else 0)
+    for index, bit in enumerate(ratio):
+        lines += static_input(f"n{4 - index}", "{vdd}" if bit else 0)
+    lines += ["", "* reference"] + reference_lines
+
+    # Place the whole PLL
+    lines += [
+        "",
+        "* phase-locked loop",
+        "xpll vdd 0 ref preset en band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
+        "n4 n3 n2 n1 n0 clk_out cindel",
+        f"cclock_tree clk_out 0 {CLOCK_TREE_F:g}",
+    ]
+    return lines
+
+
+def preset_lines(setting, swaps, assembly=False):
+    """Filter preset to the lock voltage and latches in their reset state.
+
+    The operating point can leave a bistable node halfway, so the detector starts as
+    its reset leaves it, with both flip-flops clear and disarmed until their inputs
+    fall. A detector armed while fb already sits high sets at once and holds dn on
+    until the first reference edge. The pump's replica and dummy nodes start at the
+    filter voltage, and the ring starts with its outputs apart.
+    """
+    prefix = "xpll." if assembly else ""
+    lock = f"{setting['vlock']:.4f}"
+    vdd = f"{setting['vdd']:g}"
+    nodes = [("vtune", lock), ("vcp", lock), ("xlpf.vzero", lock)]
+    if "pump" in swaps:
+        nodes += [
+            ("xpfd.ref_state", "0"), ("xpfd.fb_state", "0"),
+            ("xpfd.ref_stateb", vdd), ("xpfd.fb_stateb", vdd),
+            ("xpfd.ref_ready", "0"), ("xpfd.fb_ready", "0"),
+            ("xpfd.ref_readyb", vdd), ("xpfd.fb_readyb", vdd),
+            ("xcp.dummy", lock), ("xcp.replica", lock),
+        ]
+    if "vco" in swaps:
+        nodes += [("out_p", vdd), ("out_n", "0")]
+    return [".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes)]
+
+
+def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=False,
+              assembly=False, header=None, netlist=None, reltol=None):
+    """Write one loop deck and name its waveform table beside it."""
+    title = "probe" if probe else "loop"
+    table = os.path.splitext(path)[0] + ".txt"
+    reference = held_reference() if probe else reference_source(first_edge_s)
+
+    # Include models and cells
+    lines = [f"* Cindel {title}, N = {setting['ratio']}, band {setting['band']}, ICP code {setting['icp']}"]
+    lines += [f".include {header}"]
+    if assembly:
+        lines += [f".include {netlist}", f".include {ASSEMBLY}"]
+        body = assembly_netlist(setting, reference)
+        probes = "v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.out_p)"
+    else:
+        if netlist:
+            lines += [f".include {netlist}"]
+        else:
+            lines += [f".include {circuit_path(cell)}" for cell in swapped_cells(swaps)]
+        if set(swaps) != set(SWAPS):
+            lines += [f".include {BLOCKS}"]
+        body = loop_netlist(setting, swaps, reference)
+        probes = "v(ref) v(fb) v(vtune) v(out_p)"
+
+    lines += [""] + body + [""]
+    lines += preset_lines(setting, swaps, assembly)
+    tolerance = f" reltol={reltol:g}" if reltol else ""
+    lines += [
+        ".option method=trap" + tolerance,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {probes}",
+        f"tran {max_step_s:g} {stop_s:g} 0 {max_step_s:g}",
+        f"wrdata {table} {probes}",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return table

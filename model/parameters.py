@@ -1,0 +1,53 @@
+"""Cindel loop parameters"""
+
+# Frequency plan
+REFERENCE_HZ = 40e6
+RATIO = 28
+KVCO_PER_HZ = 0.556
+PUMP_UNIT_A = 2e-6
+PUMP_CODE_AT_CENTRE = 20
+
+# Detector and divider
+PFD_RESET_S = 250e-12
+DIVIDER_DELAY_S = 100e-12
+
+# Lock judgement
+WINDOW_S = 250e-12
+LOCK_CYCLES = 20
+PHASE_STEP_S = 2e-9
+
+# Stimulus edges and source impedance
+EDGE_S = 30e-12
+SOURCE_OHM = 100.0
+
+
+def pump_code(ratio, centre_hz):
+    """Pump code that holds Icp Kvco / N across bands: round(20 N fref / fc)."""
+    return int(round(PUMP_CODE_AT_CENTRE * ratio * REFERENCE_HZ / centre_hz))
+
+
+def pump_current(code):
+    """Pump current of a code in 2 uA units."""
+    return code * PUMP_UNIT_A
+
+
+def oscillator_gain(centre_hz):
+    """Kvco in Hz per volt, 0.556 fc per volt."""
+    return KVCO_PER_HZ * centre_hz
+
+
+def lock_voltage(ratio, centre_hz, vmid):
+    """vtune where fc + Kvco (vtune - vmid) = N fref."""
+    return vmid + (ratio * REFERENCE_HZ - centre_hz) / oscillator_gain(centre_hz)
+
+
+def bits(value, width):
+    """Bits of value, MSB first."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> position) & 1 for position in reversed(range(width))]
+
+
+def reference_period():
+    """Reference period in seconds."""
+    return 1.0 / REFERENCE_HZ
