@@ -2,24 +2,18 @@
 .subckt lpf vcp vtune vmid preset vss
 
 * zero branch
-* 13.4 kOhm puts the zero at crossover over 4.5
-xr1 vcp vzero vss sky130_fd_pr__res_high_po w=1 l=40.1
-* 16 squares of 29.45 um give 28 pF
-xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=16
+xr1 vcp vzero vss sky130_fd_pr__res_high_po w=1 l=40.1 $ 13.4 kOhm puts the zero at crossover over 4.5
+xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=16 $ 16 squares of 29.45 um give 28 pF
 
 * first pole
-* 0.47 pF, the pump output and preset switch bring it to 0.52 pF
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ 0.47 pF, the pump output and preset switch bring it to 0.52 pF
 
 * second pole
-* 10 kOhm with C3 puts the pole at 20 times crossover
-xr3 vcp vtune vss sky130_fd_pr__res_high_po w=1 l=29.6
-* 0.39 pF, the V-to-I input and wire bring it to 0.42 pF
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+xr3 vcp vtune vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kOhm with C3 puts the pole at 20 times crossover
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 0.39 pF, the V-to-I input and wire bring it to 0.42 pF
 
 * preset switch
-* 4 um for a few kOhm on, below R1, and 0.5 um length for low leakage at 125 C
-xpreset vcp preset vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset vcp preset vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm on, below R1, and 0.5 um long for low leakage at 125 C
 
 * wire loads
 * wire from pump
