@@ -504,9 +504,12 @@ def main():
     if judged < MIN_PERIODS:
         print(f"only {judged} periods judged, {MIN_PERIODS} needed", file=sys.stderr)
         return 1
+    # Fail on a missing slack only where the divider counts right, since a broken
+    # divider already fails through wrong_periods and may never move tc at all.
     if not math.isfinite(slack):
-        print("no tc change was sampled in the walk", file=sys.stderr)
-        return 1
+        print("no tc change was sampled in the walk, so retime_slack_ps is not measured", file=sys.stderr)
+        if wrong == 0:
+            return 1
     return 0
 
 

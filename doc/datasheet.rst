@@ -66,12 +66,58 @@ In this release the control logic that searches the band, sets the pump code, wa
 Per-block figures
 -----------------
 
-BLOCK_TABLE
+The figures below are from the schematic at tt, 1.8 V and 27 °C. The oscillator and divider figures come from the vco and divider benches of `signoff run signoff/cindel.toml`, and the pump figures from `signoff sim signoff/cindel.toml pfdcp_check --corner tt`, which has no device mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Value
+     - Budget of the plan
+   * - vtoi and ring
+     - supply power near 1.12 GHz (band 1)
+     - 1.88 mW
+     - 2.8 mW
+   * - clkbuf
+     - supply power into 250 fF, duty cycle, rise and fall
+     - 1.42 mW, 49.6 %, 83 ps, 72 ps
+     - 1.5 mW, 50 ± 5 %, under 100 ps
+   * - divbuf, prescaler, counters, retimer
+     - supply power at N = 28, 1.12 GHz
+     - 0.228, 0.144, 0.089, 0.015 mW
+     - 1.3 mW together
+   * - divider
+     - retimer setup slack, margin from a load to a change of the ratio word
+     - 639 ps, 3.50 ns
+     -
+   * - cp
+     - pump current at code 20, over vcp from 0.45 to 1.35 V
+     - 38.95 to 39.68 µA
+     - 40 µA
+   * - cp
+     - up and down mismatch, worst over codes 10, 20, 31 and the control range
+     - 0.0005 %
+     - under 2 %
+   * - cp
+     - leakage with both switches off
+     - 1.8 pA
+     - under 1 nA at 125 °C
+   * - pfd and cp
+     - static phase error at code 20 with zero input offset
+     - −14.5 ps
+     - 150 ps with mismatch
+   * - whole PLL
+     - supply power at 1.12 GHz into 250 fF
+     - 4.28 mW
+     - 6.1 mW, limit 15 mW
+
+The pump's mismatch is that of the schematic with no device mismatch. The static phase error row of the specification, with 20 mismatch samples, is not built yet.
 
 Planned control logic
 ---------------------
 
-The logic will run in the reference clock domain and apply these rules, which come from the design review (doc/design_review.rst).
+The logic will run in the reference clock domain and apply these rules, which come from the design review.
 
 * A ratio outside 14 to 28 is refused and the running ratio stays.
 * A new ratio is applied only while the loop is locked, as a walk of ±1 steps, each after 8 cycles of held window. A write that arrives during a walk retargets it.

@@ -132,3 +132,13 @@ Power bench started far from lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first power bench started the reference at a fixed 20 ns, so its first edge met the divider's with an arbitrary error of up to a reference period. The pump pulled vtune down for most of a cycle, the ring fell to 800 MHz and clk_out averaged 1079 MHz over the power window, which the bench refused. The bench now finds the divider's first edge in a short probe run with the reference held low and places the reference edge on it, and clk_out then averages 1120.5 MHz at tt.
+
+Divider bench stopped on a broken divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the planted swallow-gate fault at ss, the divider bench printed wrong_periods = 66 but then exited with an error, because tc never changed where the retimer samples it and the setup slack could not be measured. signoff counts a crashed bench as no catch, so the fault was not caught. The bench now exits with an error for a missing slack only when every period is right, and otherwise reports the wrong periods and says on its log that the slack was not measured.
+
+Loop bench out of time at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole sign-off run stopped the loop bench at ff after its 30 minutes, with eight runs sharing the machine. The ff transistor run takes more CPU than those at tt and ss, for a reason not yet looked into. The bench's time limit is now 60 minutes.

@@ -23,7 +23,31 @@ The control logic is not built yet. In this release the band, pump code, ratio a
 
 Every figure below comes from the schematic: kit devices with junction areas and estimated wire loads, no extracted layout. Each names the run that made it. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low, lowest band at vtune 0.45 V | at most 560 MHz | 307.0 | 245.8 | 390.5 | vco |
+| range_high, highest band at vdd − 0.45 V | at least 1120 MHz | 1449.6 | 1156.5 | 1935.9 | vco |
+| band_overlap, least overlap of adjacent bands | at least 1 % | 52.2 | 40.6 | 65.8 | vco |
+| divider, wrong output periods | at most 0 | 0 | 0 | 0 | divider |
+| divider_periods, periods judged | at least 60 | 66 | 66 | 66 | divider |
+| lock_typical and lock_corners, locked from a 2 ns error | at least 1 | 1 | 1 | not run | loop |
+| power, whole PLL at 1.12 GHz into 250 fF | at most 15 mW | 4.28 | | | power |
+
+| Further figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| loop settle time to ±250 ps (µs) | 0.725 | 1.275 | not run | loop |
+| worst phase error of the last 21 edges (ps) | 35.3 | 52.2 | not run | loop |
+| band, pump code and lock voltage chosen | 1, 21, 0.983 V | 0, 23, 1.181 V | not run | loop |
+| CPU of the transistor loop run (minutes, one core, with 7 other runs sharing the machine) | 25.2 | 23.9 | not run | loop |
+| divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | divider |
+| retimer setup slack (ps) | 639 | 549 | 507 | divider |
+| band 0 with vtune at the rail (MHz, divider must follow) | 1524 | 1217 | 2031 | vco |
+| ring and V-to-I power near 1.12 GHz (mW) | 1.88 | 1.55 | 2.47 | vco |
+| clkbuf power into 250 fF (mW) | 1.42 | 1.31 | 1.56 | vco |
+| clk_out duty cycle (%) | 49.6 | 51.2 | 48.8 | vco |
+| clk_out rise and fall, 20 to 80 % (ps) | 83, 72 | 97, 92 | 70, 54 | vco |
+
+The figures come from `signoff run signoff/cindel.toml`, which `make test` runs, on the schematic. The model rows, static phase error, jitter, the logic's rows and the model's agreement are not built yet and stand on the pending list. The ss range_high margin is 3.3 %, less than the 5 % that the plan keeps beyond each end of the range, because the wire loads between the ring and its buffers slow the ring by about 7 %.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, the operation and the per-block figures, and doc/failures.rst records each design failure met on the way.
 
@@ -57,4 +81,4 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs the Python packages, runs `make test` and prints signoff/pending. CI_TIME
+.ci/run installs the Python packages, runs `make test` and prints signoff/pending. Its wall time is recorded here after each landing.
