@@ -59,7 +59,7 @@ The whole PLL is the subcircuit cindel in circuits/top/cindel.spice.
 Normal operation
 ----------------
 
-Raise en and hold preset high until the bias has settled. Choose the band whose centre lies nearest N × 40 MHz and set the pump code to ICP = round(20·N·fref/fc), where fc is that band's measured centre. Release preset, and the loop locks within about 1.2 µs at tt from a 2 ns phase error. To change the DVFS level, write a new N while the loop runs. The counters take it at their next terminal count.
+Raise en and hold preset high until the bias has settled. Choose the band whose centre lies nearest N × 40 MHz and set the pump code to ICP = round(20·N·fref/fc), where fc is that band's measured centre. Release preset, and the loop settles within about 0.73 µs at tt and 1.28 µs at ss from a 2 ns phase error (loop bench). To change the DVFS level, write a new N while the loop runs. The counters take it at their next terminal count.
 
 In this release the control logic that searches the band, sets the pump code, walks the ratio and detects lock is not built. Its planned rules are listed under Planned control logic, below.
 
@@ -128,6 +128,7 @@ The logic will run in the reference clock domain and apply these rules, which co
 Limitations
 -----------
 
-* The ring's gain falls towards the top of each band (band 0 at tt from 808 to 557 MHz/V over the control range), so Kvco is 0.556·fc only near the middle of a band. The model must use the measured curves.
+* The ring's gain falls towards the top of each band (band 0 at tt from 757 MHz/V at the bottom of the control range to 528 MHz/V at the top, vco bench), so Kvco is 0.556·fc only near the middle of a band. The model must use the measured curves.
+* At ss the highest band reaches 1156.5 MHz at the top of the control range, 3.3 % beyond 1.12 GHz, where the plan keeps 5 %.
 * vmid settles to 1 % in 1.3 to 1.7 µs once the preset switch connects it to the filter, against 0.26 to 0.31 µs unloaded.
 * No block is drawn, so every figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.

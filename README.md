@@ -30,24 +30,24 @@ Every figure below comes from the schematic: kit devices with junction areas and
 | band_overlap, least overlap of adjacent bands | at least 1 % | 52.2 | 40.6 | 65.8 | vco |
 | divider, wrong output periods | at most 0 | 0 | 0 | 0 | divider |
 | divider_periods, periods judged | at least 60 | 66 | 66 | 66 | divider |
-| lock_typical and lock_corners, locked from a 2 ns error | at least 1 | 1 | 1 | not run | loop |
+| lock_typical and lock_corners, locked from a 2 ns error | at least 1 | 1 | 1 | 1 | loop |
 | power, whole PLL at 1.12 GHz into 250 fF | at most 15 mW | 4.28 | | | power |
 
 | Further figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| loop settle time to ±250 ps (µs) | 0.725 | 1.275 | not run | loop |
-| worst phase error of the last 21 edges (ps) | 35.3 | 52.2 | not run | loop |
-| band, pump code and lock voltage chosen | 1, 21, 0.983 V | 0, 23, 1.181 V | not run | loop |
-| CPU of the transistor loop run (minutes, one core, with 7 other runs sharing the machine) | 25.2 | 23.9 | not run | loop |
+| loop settle time to ±250 ps (µs) | 0.725 | 1.275 | 0.524 | loop |
+| worst phase error of the last 21 edges (ps) | 35.3 | 52.2 | 16.9 | loop |
+| band, pump code and lock voltage chosen | 1, 21, 0.983 V | 0, 23, 1.181 V | 4, 20, 0.941 V | loop |
+| CPU of the transistor loop run (minutes, one core) | 17.0 | 16.0 | 19.0 | loop |
 | divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | divider |
 | retimer setup slack (ps) | 639 | 549 | 507 | divider |
-| band 0 with vtune at the rail (MHz, divider must follow) | 1524 | 1217 | 2031 | vco |
+| band 0 with vtune at the rail, the V-to-I clamp (MHz) | 1524 | 1217 | 2031 | vco |
 | ring and V-to-I power near 1.12 GHz (mW) | 1.88 | 1.55 | 2.47 | vco |
 | clkbuf power into 250 fF (mW) | 1.42 | 1.31 | 1.56 | vco |
 | clk_out duty cycle (%) | 49.6 | 51.2 | 48.8 | vco |
 | clk_out rise and fall, 20 to 80 % (ps) | 83, 72 | 97, 92 | 70, 54 | vco |
 
-The figures come from `signoff run signoff/cindel.toml`, which `make test` runs, on the schematic. The model rows, static phase error, jitter, the logic's rows and the model's agreement are not built yet and stand on the pending list. The ss range_high margin is 3.3 %, less than the 5 % that the plan keeps beyond each end of the range, because the wire loads between the ring and its buffers slow the ring by about 7 %.
+The figures come from the CI run of this release, `signoff run signoff/cindel.toml` as `make test` runs it, on the schematic. Its verdict was SIGNOFF OPEN, with every row that is built met and the planted divider fault caught. The model rows, static phase error, jitter, the logic's rows and the model's agreement are not built yet and stand on the pending list. The ss range_high margin is 3.3 %, less than the 5 % that the plan keeps beyond each end of the range, because the wire loads between the ring and its buffers slow the ring by about 7 %.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, the operation and the per-block figures, and doc/failures.rst records each design failure met on the way.
 
@@ -81,4 +81,4 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs the Python packages, runs `make test` and prints signoff/pending. Its wall time is recorded here after each landing.
+.ci/run installs the Python packages, runs `make test` and prints signoff/pending. On this release it took 1746 s (29 minutes) of wall time on an 8-core machine, and the loop bench is its longest chain.
