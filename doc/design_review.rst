@@ -85,7 +85,7 @@ A second reading of the plan and the specification, again without simulation, br
    * - S3
      - With slow transistors, low R and C, 1.71 V and 125 °C, band 0 with vtune at the rail runs above 1.35 GHz. A divider that fails there reads slow and latches the loop high.
      - Blocks lock at that crossing.
-     - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
+     - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing, made before the bench carried the wire loads between the ring and its buffers, put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
      - Crossing runs and cold start at that crossing. Pending (crossings, cindel:spec:cold_start).
    * - S4
      - A divider that stops or never starts completes no output period, so a count of wrong periods alone stays at zero and passes.
