@@ -81,20 +81,7 @@ def power_deck(path, setting, reference_edge):
     ]
     lines += deck.assembly_netlist(setting, deck.reference_source(reference_edge))
     lines += [""] + deck.preset_lines(setting, list(deck.SWAPS), assembly=True)
-    lines += [
-        ".option method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save i(vsupply) v(clk_out)",
-        f"tran {max_step:g} {STOP_S:g} 0 {max_step:g}",
-        f"wrdata {table} i(vsupply) v(clk_out)",
-        ".endc",
-        ".end",
-    ]
+    lines += spice.transient_control("i(vsupply) v(clk_out)", max_step, STOP_S, table)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table

@@ -32,6 +32,24 @@ def signoff_env():
     return settings
 
 
+def transient_control(probes, step_s, stop_s, table, options=""):
+    """Trap integration, one thread, and a transient whose probes go to a wrdata table."""
+    return [
+        ".option method=trap" + options,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {probes}",
+        f"tran {step_s:g} {stop_s:g} 0 {step_s:g}",
+        f"wrdata {table} {probes}",
+        ".endc",
+        ".end",
+    ]
+
+
 def check_log(text, log_path="ngspice log"):
     """Raise on any failure that ngspice reports in its output."""
     match = FAILURE.search(text)

@@ -2,6 +2,7 @@
 
 import os
 
+from cindel import spice
 from model import parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -71,17 +72,12 @@ def held_reference():
     ]
 
 
-def loop_netlist(setting, swaps, reference_lines):
-    """Instance lines of the loop with the blocks in swaps as transistors and the rest behavioural."""
-    lines = []
-    vsupply = setting["vdd"]
+def supply_and_inputs(setting, reference_lines):
+    """Supply, static inputs through the source impedance, and the reference."""
     band = parameters.bits(setting["band"], 4)
     code = parameters.bits(setting["icp"], 5)
     ratio = parameters.bits(setting["ratio"], 5)
-    fc = setting["fc_hz"]
-
-    # Drive supply and static inputs
-    lines += ["* supply and static inputs", "vsupply vdd 0 {vdd}"]
+    lines = ["* supply and static inputs", "vsupply vdd 0 {vdd}"]
     lines += static_input("en", "{vdd}")
     lines += static_input("preset", 0)
     for index, bit in enumerate(band):
@@ -90,7 +86,14 @@ def loop_netlist(setting, swaps, reference_lines):
         lines += static_input(f"icp{4 - index}", "{vdd}" if bit else 0)
     for index, bit in enumerate(ratio):
         lines += static_input(f"n{4 - index}", "{vdd}" if bit else 0)
-    lines += ["", "* reference"] + reference_lines
+    return lines + ["", "* reference"] + reference_lines
+
+
+def loop_netlist(setting, swaps, reference_lines):
+    """Instance lines of the loop with the blocks in swaps as transistors and the rest behavioural."""
+    vsupply = setting["vdd"]
+    fc = setting["fc_hz"]
+    lines = supply_and_inputs(setting, reference_lines)
 
     # Add the bias or an ideal vmid
     lines += [""]
@@ -154,22 +157,7 @@ def loop_netlist(setting, swaps, reference_lines):
 
 def assembly_netlist(setting, reference_lines):
     """Instance lines of the whole transistor PLL as one assembly."""
-    lines = []
-    band = parameters.bits(setting["band"], 4)
-    code = parameters.bits(setting["icp"], 5)
-    ratio = parameters.bits(setting["ratio"], 5)
-
-    # Drive supply and static inputs
-    lines += ["* supply and static inputs", "vsupply vdd 0 {vdd}"]
-    lines += static_input("en", "{vdd}")
-    lines += static_input("preset", 0)
-    for index, bit in enumerate(band):
-        lines += static_input(f"band{3 - index}", "{vdd}" if bit else 0)
-    for index, bit in enumerate(code):
-        lines += static_input(f"icp{4 - index}", "{vdd}" if bit else 0)
-    for index, bit in enumerate(ratio):
-        lines += static_input(f"n{4 - index}", "{vdd}" if bit else 0)
-    lines += ["", "* reference"] + reference_lines
+    lines = supply_and_inputs(setting, reference_lines)
 
     # Place the whole PLL
     lines += [
@@ -235,20 +223,7 @@ def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=Fals
     lines += [""] + body + [""]
     lines += preset_lines(setting, swaps, assembly)
     tolerance = f" reltol={reltol:g}" if reltol else ""
-    lines += [
-        ".option method=trap" + tolerance,
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"save {probes}",
-        f"tran {max_step_s:g} {stop_s:g} 0 {max_step_s:g}",
-        f"wrdata {table} {probes}",
-        ".endc",
-        ".end",
-    ]
+    lines += spice.transient_control(probes, max_step_s, stop_s, table, tolerance)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table

@@ -70,20 +70,7 @@ def tuning_deck(path, header, includes, points, vdd):
 
     # Break the ring's symmetry at the start
     lines += ["", ".ic " + " ".join(kicks)]
-    lines += [
-        ".option method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"save {' '.join(probes)}",
-        f"tran {STEP_S:g} {RUN_S:g} 0 {STEP_S:g}",
-        f"wrdata {table} {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]
+    lines += spice.transient_control(" ".join(probes), STEP_S, RUN_S, table)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table, probes
