@@ -1,6 +1,7 @@
 """Cindel detector and pump static phase error"""
 
 import os
+import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -42,6 +43,10 @@ def main():
     name, offset = pump.worst(offsets)
     progress(f"worst condition {name}")
     print(f"spe_ps = {offset * 1e12:.2f}")
+
+    # Report the CPU time of the simulations
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"simulations took {usage.ru_utime + usage.ru_stime:.1f} CPU-s")
     return 0
 
 

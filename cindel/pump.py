@@ -22,8 +22,8 @@ NEAR_LOAD_F = 2e-15
 
 # Detector timing runs, offsets in seconds
 TIMING_CYCLES = 4
-WINDOW_COARSE_S = numpy.arange(-2600, 2601, 200) * 1e-12
-WINDOW_FINE_STEP_S = 10e-12
+WINDOW_COARSE_S = numpy.arange(-2600, 2601, 400) * 1e-12
+WINDOW_STEPS_S = (100e-12, 10e-12)
 DETECTOR_CODE = 20
 
 # Transient print step, largest step and tolerance
@@ -36,6 +36,18 @@ RELTOL = 1e-4
 FIRST_EDGE_S = 7.5e-9
 BRACKET_S = 12e-12
 SEARCH_ROUNDS = 4
+
+# First round of the search
+# Span 40 ps either side of 25 ps, where the mismatch samples of every corner mostly fall.
+# A wider span saves second rounds but biases the zero, because a cycle's charge follows the last cycle's offset.
+FIRST_GUESS_S = 25e-12
+FIRST_SPAN_S = 40e-12
+
+# Charge runs, largest step and the run past the last cycle
+# Let the quiet part of a cycle take steps up to 1 ns. Against 300 ps the net charge moved by
+# less than its own scatter between neighbouring offsets, about 1 ps of offset.
+CHARGE_MAX_STEP_S = 1e-9
+STOP_MARGIN_S = 1e-9
 
 
 def progress(text):
@@ -94,20 +106,6 @@ def clock_lines(name, rises, vdd):
     return [
         f"v{name} {name}_source 0 pwl({pwl_points(rises, vdd)})",
         f"r{name} {name}_source {name} {parameters.SOURCE_OHM:g}",
-    ]
-
-
-def transient_head(probes):
-    """Trap integration at the bench's tolerance, one thread, probes saved for wrdata."""
-    return [
-        f".option method=trap reltol={RELTOL:g}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"save {probes}",
     ]
 
 
@@ -170,7 +168,9 @@ def currents_deck(path, header, netlist, vdd, codes, voltages):
     lines = ["* Cindel pump currents"] + include_lines(header, netlist) + [""]
     lines += static_lines(codes[0]) + [""] + block_lines("static") + [""] + wire_lines("static")
     lines += ["", "* vcp held by the filter's large capacitor", "vhold vcp 0 {vdd/2}"]
-    lines += ["", ".control", "set num_threads=1", "option numdgt=9"]
+
+    # Go straight to gmin stepping, because plain Newton failed at every point of the sweep
+    lines += ["", ".option noopiter", ".control", "set num_threads=1", "option numdgt=9"]
     states = {
         "up": ({"vup": vdd, "vupb": 0, "vdn": 0, "vdnb": vdd}, ""),
         "down": ({"vup": 0, "vupb": vdd, "vdn": vdd, "vdnb": 0}, "-"),
@@ -233,8 +233,8 @@ def detector_deck(path, header, netlist, vdd, code, vcp, ref_rises, fb_rises, st
     """Detector timing run with its probes written to a table."""
     table = os.path.splitext(path)[0] + ".txt"
     lines = bench_lines(header, netlist, vdd, code, vcp, ref_rises, fb_rises, "detector timing", False)
-    lines += transient_head(probes)
-    lines += [f"tran {STEP_S:g} {stop_s:.6e} 0 {MAX_STEP_S:g}", f"wrdata {table} {probes}", ".endc", ".end"]
+    runs = [f"tran {STEP_S:g} {stop_s:.6e} 0 {MAX_STEP_S:g}", f"wrdata {table} {probes}"]
+    lines += spice.transient_control(probes, STEP_S, stop_s, table, f" reltol={RELTOL:g}", runs)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table
@@ -307,6 +307,27 @@ def window_edges(offsets, flags):
     return (offsets[first], offsets[first - 1]), (offsets[last], offsets[last + 1])
 
 
+def side_points(inside, outside, step):
+    """Offsets strictly between a side's last inside and first outside offsets, a step apart, rising."""
+    count = int(round(abs(outside - inside) / step))
+    if count < 1 or not math.isclose(count * step, abs(outside - inside), rel_tol=1e-6):
+        raise ValueError(f"{step * 1e12:g} ps steps do not divide {inside * 1e12:g} to {outside * 1e12:g} ps")
+    return numpy.linspace(min(inside, outside), max(inside, outside), count + 1)[1:-1]
+
+
+def narrowed(inside, outside, points, flags):
+    """A side's new last inside and first outside offsets, from the flags at points between them."""
+    if len(points) != len(flags):
+        raise ValueError("a side needs one flag at each offset")
+    pairs = sorted(zip(points, flags), key=lambda pair: abs(pair[0] - inside))
+    sequence = [(inside, True)] + [(float(point), bool(flag)) for point, flag in pairs] + [(outside, False)]
+    values = [flag for _, flag in sequence]
+    change = values.index(False)
+    if any(values[change:]):
+        raise RuntimeError("the near flag does not change once across a side of its window")
+    return sequence[change - 1][0], sequence[change][0]
+
+
 def run_offsets(folder, tag, header, netlist, vdd, offsets, probes, code=DETECTOR_CODE, vcp=None):
     """One transient with one reference cycle at each feedback offset, the waveform table read back."""
     period = parameters.reference_period()
@@ -325,7 +346,8 @@ def measure_detector(folder, header, netlist, vdd):
 
     reset_s is the width of the up and dn pulses at zero offset, ref_to_up_s and fb_to_dn_s
     run from an input's mid-swing crossing to its output's, and near_window_s is the offset
-    at which the near flag drops, the mean of its leading and lagging sides.
+    at which the near flag drops, the mean of its leading and lagging sides. Each side is
+    found on a 400 ps sweep and narrowed to 10 ps in two more runs.
     """
     progress("detector timing at zero offset and the near window")
 
@@ -334,25 +356,22 @@ def measure_detector(folder, header, netlist, vdd):
     waves = run_offsets(folder, "detector_coarse", header, netlist, vdd, offsets,
                         "v(ref) v(fb) v(up) v(dn) v(near)")
     result = detector_timing(waves, vdd, range(1, TIMING_CYCLES))
-    lead, lag = window_edges(WINDOW_COARSE_S, near_flags(waves, vdd, len(offsets))[TIMING_CYCLES:])
+    sides = window_edges(WINDOW_COARSE_S, near_flags(waves, vdd, len(offsets))[TIMING_CYCLES:])
 
-    # Refine each side of the window
-    fine = []
-    for inside, outside in (lead, lag):
-        count = int(round(abs(outside - inside) / WINDOW_FINE_STEP_S)) + 1
-        fine.append(numpy.linspace(min(inside, outside), max(inside, outside), count))
-    offsets = numpy.concatenate(fine)
-    waves = run_offsets(folder, "detector_fine", header, netlist, vdd, offsets, "v(ref) v(fb) v(near)")
-    flags = near_flags(waves, vdd, len(offsets))
-    sides = []
-    for side, points in zip((lead, lag), numpy.split(numpy.arange(len(offsets)), [len(fine[0])])):
-        inside = [abs(offsets[index]) for index in points if flags[index]]
-        outside = [abs(offsets[index]) for index in points if not flags[index]]
-        if not inside or not outside or max(inside) > min(outside):
-            raise RuntimeError("the near flag does not change once across a side of its window")
-        sides.append(0.5 * (max(inside) + min(outside)))
-    result["near_window_s"] = float(numpy.mean(sides))
-    progress(f"near window {sides[0] * 1e12:.0f} ps leading, {sides[1] * 1e12:.0f} ps lagging")
+    # Narrow each side of the window, one finer step a run
+    for step in WINDOW_STEPS_S:
+        points = [side_points(inside, outside, step) for inside, outside in sides]
+        offsets = numpy.concatenate(points)
+        waves = run_offsets(folder, f"detector_{step * 1e12:.0f}ps", header, netlist, vdd, offsets,
+                            "v(ref) v(fb) v(near)")
+        flags = numpy.split(numpy.asarray(near_flags(waves, vdd, len(offsets))), [len(points[0])])
+        sides = [narrowed(inside, outside, values, side_flags)
+                 for (inside, outside), values, side_flags in zip(sides, points, flags)]
+
+    # Put each side between its last offset inside and first outside
+    widths = [0.5 * (abs(inside) + abs(outside)) for inside, outside in sides]
+    result["near_window_s"] = float(numpy.mean(widths))
+    progress(f"near window {widths[0] * 1e12:.0f} ps leading, {widths[1] * 1e12:.0f} ps lagging")
     return result
 
 
@@ -442,33 +461,41 @@ def worst(values):
 
 # Zero-charge search
 
-def charge_deck(path, header, netlist, vdd, conditions, offsets):
-    """One transient for each (code, vcp) condition, with that condition's feedback offsets, cycle by cycle."""
+def charge_deck(path, header, netlist, vdd, conditions, offsets, quick=True):
+    """One transient for each (code, vcp) condition, with that condition's feedback offsets, cycle by cycle.
+
+    A quick deck stops a little after the last cycle's window, lets quiet stretches take 1 ns
+    steps and skips the plain Newton pass of each operating point. The ripple keeps the full
+    deck, because its fundamental moved by up to a factor of 2 with those settings.
+    """
     period = parameters.reference_period()
     cycles = len(offsets[0])
     if any(len(values) != cycles for values in offsets):
         raise ValueError("every condition of a round needs the same number of cycles")
     ref_rises = FIRST_EDGE_S + period * numpy.arange(cycles)
-    stop = ref_rises[-1] + period
+    stop = cycle_window(cycles - 1)[1] + STOP_MARGIN_S if quick else ref_rises[-1] + period
+    max_step = CHARGE_MAX_STEP_S if quick else MAX_STEP_S
     first_code, first_vcp = conditions[0]
     probes = "v(ref) v(fb) i(vhold)"
 
     # Build the bench at the first condition
     lines = bench_lines(header, netlist, vdd, first_code, first_vcp, ref_rises, ref_rises + offsets[0],
                         "net pump charge per cycle", True)
-    lines += transient_head(probes)
 
     # Run each condition in turn
-    tables = []
+    tables, runs = [], []
     for index, ((code, vcp), values) in enumerate(zip(conditions, offsets)):
         table = f"{os.path.splitext(path)[0]}_{index}.txt"
         tables.append(table)
-        lines += [f"* condition {index}, code {code}, vcp {vcp:.4f} V"]
-        lines += [f"alter vicp{4 - bit} dc = {vdd if value else 0:g}" for bit, value in enumerate(code_bits(code))]
-        lines += [f"alter vhold dc = {vcp:.6f}"]
-        lines += [f"alter @vfb[pwl] = [ {pwl_points(ref_rises + numpy.asarray(values), vdd)} ]"]
-        lines += [f"tran {STEP_S:g} {stop:.6e} 0 {MAX_STEP_S:g}", f"wrdata {table} {probes}", "destroy all"]
-    lines += [".endc", ".end"]
+        runs += [f"* condition {index}, code {code}, vcp {vcp:.4f} V"]
+        runs += [f"alter vicp{4 - bit} dc = {vdd if value else 0:g}" for bit, value in enumerate(code_bits(code))]
+        runs += [f"alter vhold dc = {vcp:.6f}"]
+        runs += [f"alter @vfb[pwl] = [ {pwl_points(ref_rises + numpy.asarray(values), vdd)} ]"]
+        runs += [f"tran {STEP_S:g} {stop:.6e} 0 {max_step:g}", f"wrdata {table} {probes}", "destroy all"]
+
+    # Skip the plain Newton pass of each operating point, which fails on the pump and costs 100 iterations
+    options = f" reltol={RELTOL:g}" + (" noopiter" if quick else "")
+    lines += spice.transient_control(probes, STEP_S, stop, None, options, runs)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return tables
@@ -490,48 +517,58 @@ def measured_cycles(waves, vdd, cycles):
     return points
 
 
-def run_round(folder, tag, header, netlist, vdd, conditions, offsets):
+def run_round(folder, tag, header, netlist, vdd, conditions, offsets, quick=True):
     """One ngspice process over every condition, the measured (offset, charge) points of each."""
     path = os.path.join(folder, f"{tag}.spice")
-    tables = charge_deck(path, header, netlist, vdd, conditions, offsets)
+    tables = charge_deck(path, header, netlist, vdd, conditions, offsets, quick)
     spice.run(path)
-    results = []
+    results, steps = [], []
     for table, values in zip(tables, offsets):
         waves = measure.load_table(table)
+        steps.append(len(waves["time"]))
         results.append(measured_cycles(waves, vdd, range(len(values))))
+    progress(f"{tag}: {max(steps)} accepted steps in the longest run")
     return results
 
 
-def zero_charge_offsets(folder, header, netlist, vdd, conditions, tag="charge"):
+def zero_charge_offsets(folder, header, netlist, vdd, conditions, tag="charge", quick=True):
     """Feedback offset against reference at which the net charge per cycle is zero, for each (code, vcp).
 
-    Positive when the feedback edge must lag the reference. The first round takes one cycle
-    at zero offset and steps by the nominal pump current. Each later round runs three cycles,
-    at the estimate and 12 ps either side, and interpolates between the two that bracket zero.
+    Positive when the feedback edge must lag the reference. Each round runs three cycles a
+    condition and interpolates between the two that bracket zero. The first round spans
+    40 ps either side of a first guess of 25 ps, which brackets most mismatch samples at
+    once. A condition left without a bracket gets a secant estimate from its two points
+    nearest zero, and the next round runs at that estimate and 12 ps either side. Without
+    quick decks the search starts from one cycle at zero offset and a step by the nominal
+    pump current instead.
     """
     conditions = [(int(code), float(vcp)) for code, vcp in conditions]
     if not conditions:
         raise ValueError("the search needs at least one condition")
+    estimates = [FIRST_GUESS_S] * len(conditions)
+    spans = [FIRST_SPAN_S] * len(conditions)
 
-    # Measure at zero offset
-    results = run_round(folder, f"{tag}_0", header, netlist, vdd, conditions, [[0.0]] * len(conditions))
-    estimates = []
-    for (code, vcp), points in zip(conditions, results):
-        offset, charge = points[0]
-        estimates.append(offset - charge / parameters.pump_current(code))
+    # Measure at zero offset where the decks are full
+    if not quick:
+        results = run_round(folder, f"{tag}_0", header, netlist, vdd, conditions, [[0.0]] * len(conditions), quick)
+        estimates = [points[0][0] - points[0][1] / parameters.pump_current(code)
+                     for (code, vcp), points in zip(conditions, results)]
+        spans = [BRACKET_S] * len(conditions)
 
     # Refine until two points bracket every zero
     found = [None] * len(conditions)
     for round_index in range(1, SEARCH_ROUNDS + 1):
         pending = [index for index in range(len(conditions)) if found[index] is None]
-        offsets = [[estimates[index], estimates[index] - BRACKET_S, estimates[index] + BRACKET_S] for index in pending]
+        offsets = [[estimates[index], estimates[index] - spans[index], estimates[index] + spans[index]]
+                   for index in pending]
         results = run_round(folder, f"{tag}_{round_index}", header, netlist, vdd,
-                            [conditions[index] for index in pending], offsets)
+                            [conditions[index] for index in pending], offsets, quick)
         for index, points in zip(pending, results):
             offset, bracketed = crossing([point[0] for point in points], [point[1] for point in points])
             if bracketed:
                 found[index] = offset
             estimates[index] = offset
+            spans[index] = BRACKET_S
         progress(f"search round {round_index}: "
                  + ", ".join(f"{estimates[index] * 1e12:.1f} ps" for index in range(len(conditions))))
         if all(value is not None for value in found):
@@ -541,11 +578,11 @@ def zero_charge_offsets(folder, header, netlist, vdd, conditions, tag="charge"):
 
 def pump_ripple(folder, header, netlist, vdd, code, vtune):
     """Offset of zero net charge at a code and held vtune, and the amplitude of the pump current's 40 MHz component there."""
-    offset = zero_charge_offsets(folder, header, netlist, vdd, [(code, vtune)], tag="ripple_search")[0]
+    offset = zero_charge_offsets(folder, header, netlist, vdd, [(code, vtune)], tag="ripple_search", quick=False)[0]
 
     # Run settled cycles at the zero and take the second
     path = os.path.join(folder, "ripple.spice")
-    tables = charge_deck(path, header, netlist, vdd, [(code, vtune)], [[offset, offset]])
+    tables = charge_deck(path, header, netlist, vdd, [(code, vtune)], [[offset, offset]], quick=False)
     spice.run(path)
     waves = measure.load_table(tables[0])
     start, stop = cycle_window(1)

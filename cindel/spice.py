@@ -32,8 +32,13 @@ def signoff_env():
     return settings
 
 
-def transient_control(probes, step_s, stop_s, table, options=""):
-    """Trap integration, one thread, and a transient whose probes go to a wrdata table."""
+def transient_control(probes, step_s, stop_s, table, options="", runs=None):
+    """Trap integration, one thread, and a transient whose probes go to a wrdata table.
+
+    runs, where given, are the caller's own control lines in place of the one transient and its table.
+    """
+    if runs is None:
+        runs = [f"tran {step_s:g} {stop_s:g} 0 {step_s:g}", f"wrdata {table} {probes}"]
     return [
         ".option method=trap" + options,
         "",
@@ -43,8 +48,7 @@ def transient_control(probes, step_s, stop_s, table, options=""):
         "set wr_vecnames",
         "option numdgt=9",
         f"save {probes}",
-        f"tran {step_s:g} {stop_s:g} 0 {step_s:g}",
-        f"wrdata {table} {probes}",
+        *runs,
         ".endc",
         ".end",
     ]

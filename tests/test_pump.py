@@ -133,6 +133,60 @@ def test_crossing_rejects_bad_input():
         pump.crossing([0.0, 1e-12], [1e-15])
 
 
+# Zero-charge search
+
+def line_of_charge(zero_s, slope=40e-6):
+    """A stand-in for run_round whose charge rises through zero at zero_s, with the offsets it was asked for."""
+    asked = []
+
+    def run_round(folder, tag, header, netlist, vdd, conditions, offsets, quick=True):
+        asked.append((tag, [list(values) for values in offsets]))
+        return [[(offset, slope * (offset - zero_s)) for offset in values] for values in offsets]
+    return run_round, asked
+
+
+def test_search_brackets_in_its_first_round(monkeypatch):
+    print("zero charge at 37 ps, inside the first round's span")
+    run_round, asked = line_of_charge(37e-12)
+    monkeypatch.setattr(pump, "run_round", run_round)
+    found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45), (22, 0.9)])
+    assert found == pytest.approx([37e-12, 37e-12], abs=1e-16)
+    assert len(asked) == 1
+    assert asked[0][1][0] == pytest.approx([25e-12, -15e-12, 65e-12])
+
+
+def test_search_steps_by_secant_outside_its_span(monkeypatch):
+    print("zero charge at -80 ps, below the first round's span")
+    run_round, asked = line_of_charge(-80e-12)
+    monkeypatch.setattr(pump, "run_round", run_round)
+    found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45)])
+    assert found[0] == pytest.approx(-80e-12, abs=1e-16)
+    assert len(asked) == 2
+    assert asked[1][1][0] == pytest.approx([-80e-12, -92e-12, -68e-12])
+
+
+def test_full_search_starts_at_zero_offset(monkeypatch):
+    print("zero charge at 37 ps, found from zero offset by the nominal pump current")
+    run_round, asked = line_of_charge(37e-12)
+    monkeypatch.setattr(pump, "run_round", run_round)
+    found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45)], tag="ripple", quick=False)
+    assert found[0] == pytest.approx(37e-12, abs=1e-16)
+    assert [tag for tag, _ in asked] == ["ripple_0", "ripple_1"]
+    assert asked[0][1] == [[0.0]]
+    first = 37e-12 * 40e-6 / pump.parameters.pump_current(17)
+    assert asked[1][1][0] == pytest.approx([first, first - 12e-12, first + 12e-12])
+
+
+def test_search_fails_on_a_falling_charge(monkeypatch):
+    print("a charge that falls with offset means a swapped edge")
+    run_round, asked = line_of_charge(37e-12, slope=-40e-6)
+    monkeypatch.setattr(pump, "run_round", run_round)
+    with pytest.raises(RuntimeError):
+        pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45)])
+    with pytest.raises(ValueError):
+        pump.zero_charge_offsets("folder", "header", "netlist", VDD, [])
+
+
 # Worst of the conditions
 
 def test_worst_keeps_sign_in_both_orders():
@@ -217,6 +271,55 @@ def test_window_edges_reject_broken_flags():
         pump.window_edges(offsets[:-1], numpy.abs(offsets) < 900e-12)
 
 
+def test_side_points_lie_between_the_ends():
+    print("100 ps steps from 900 to 1300 ps on each side")
+    assert pump.side_points(-900e-12, -1300e-12, 100e-12) == pytest.approx([-1200e-12, -1100e-12, -1000e-12])
+    assert pump.side_points(900e-12, 1300e-12, 100e-12) == pytest.approx([1000e-12, 1100e-12, 1200e-12])
+    assert len(pump.side_points(900e-12, 910e-12, 10e-12)) == 0
+    with pytest.raises(ValueError):
+        pump.side_points(900e-12, 1300e-12, 300e-12)
+
+
+def test_narrowed_side_in_both_orders():
+    print("near flag drops between 1000 and 1100 ps")
+    points = [-1200e-12, -1100e-12, -1000e-12]
+    flags = [False, False, True]
+    assert pump.narrowed(-900e-12, -1300e-12, points, flags) == pytest.approx((-1000e-12, -1100e-12))
+    assert pump.narrowed(-900e-12, -1300e-12, points[::-1], flags[::-1]) == pytest.approx((-1000e-12, -1100e-12))
+    assert pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12, 1200e-12], [True, False, False]) \
+        == pytest.approx((1000e-12, 1100e-12))
+    assert pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12, 1200e-12], [False, False, False]) \
+        == pytest.approx((900e-12, 1000e-12))
+
+
+def test_narrowed_side_rejects_broken_flags():
+    with pytest.raises(RuntimeError):
+        pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12, 1200e-12], [False, True, False])
+    with pytest.raises(ValueError):
+        pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12], [True])
+
+
+def test_detector_search_of_a_known_window(monkeypatch):
+    print("near window from -917 to 1283 ps, found to 10 ps in three runs")
+    tags = []
+
+    def run_offsets(folder, tag, header, netlist, vdd, offsets, probes):
+        tags.append(tag)
+        waves = cycle_waves(offsets)
+        waves["v(near)"] = numpy.zeros_like(waves["time"])
+        for cycle, offset in enumerate(offsets):
+            if -917e-12 < offset < 1283e-12:
+                start = pump.FIRST_EDGE_S + cycle * PERIOD
+                waves["v(near)"] += pulse(waves["time"], start, PERIOD, VDD)
+        return waves
+    monkeypatch.setattr(pump, "run_offsets", run_offsets)
+    result = pump.measure_detector("folder", "header", "netlist", VDD)
+    assert tags == ["detector_coarse", "detector_100ps", "detector_10ps"]
+    assert result["near_window_s"] == pytest.approx(0.5 * (915e-12 + 1285e-12), abs=1e-15)
+    assert result["ref_to_up_s"] == pytest.approx(250e-12, abs=1e-12)
+    assert result["fb_to_dn_s"] == pytest.approx(240e-12, abs=1e-12)
+
+
 def test_near_flag_halfway_fails():
     time = numpy.linspace(0, pump.FIRST_EDGE_S + 2 * PERIOD, 1001)
     waves = {"time": time, "v(near)": numpy.full_like(time, 0.5 * VDD)}
@@ -246,6 +349,43 @@ def test_clock_edges_cross_mid_swing():
 def test_sweeps_use_one_dc_for_even_steps():
     assert len(pump.sweeps(numpy.linspace(0.45, 1.35, 9))) == 1
     assert len(pump.sweeps([0.45, 0.9, 1.0])) == 3
+
+
+def test_transient_control_takes_the_callers_runs():
+    print("shared control block, with one transient or the caller's own runs")
+    plain = pump.spice.transient_control("v(a)", 1e-12, 2e-9, "a.txt")
+    assert plain[-4:] == ["tran 1e-12 2e-09 0 1e-12", "wrdata a.txt v(a)", ".endc", ".end"]
+    runs = ["tran 5e-12 1e-08 0 1e-09", "wrdata b.txt v(a)", "destroy all"]
+    lines = pump.spice.transient_control("v(a)", 5e-12, 1e-8, None, " reltol=0.0001", runs)
+    assert lines[0] == ".option method=trap reltol=0.0001"
+    assert lines[:8] == plain[:8] or lines[1:8] == plain[1:8]
+    assert lines[-5:] == runs + [".endc", ".end"]
+
+
+def test_charge_deck_runs_each_condition_to_its_last_window(tmp_path):
+    print("charge deck of two conditions, three cycles each")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    path = tmp_path / "charge.spice"
+    tables = pump.charge_deck(str(path), str(header), str(netlist), VDD, [(17, 0.45), (22, 0.9)],
+                              [[25e-12, -15e-12, 65e-12]] * 2)
+    lines = path.read_text().splitlines()
+    transients = [line for line in lines if line.startswith("tran ")]
+    stop = pump.FIRST_EDGE_S + 2.75 * PERIOD + pump.STOP_MARGIN_S
+    assert transients == [f"tran 5e-12 {stop:.6e} 0 1e-09"] * 2
+    assert ".option method=trap reltol=0.0001 noopiter" in lines
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == tables
+    assert lines[-2:] == [".endc", ".end"]
+    with pytest.raises(ValueError):
+        pump.charge_deck(str(path), str(header), str(netlist), VDD, [(17, 0.45), (22, 0.9)], [[0.0], [0.0, 1e-12]])
+
+    # Keep the full deck for the ripple
+    pump.charge_deck(str(path), str(header), str(netlist), VDD, [(22, 0.9)], [[13e-12] * 2], quick=False)
+    lines = path.read_text().splitlines()
+    assert [line for line in lines if line.startswith("tran ")] == [f"tran 5e-12 {pump.FIRST_EDGE_S + 2 * PERIOD:.6e} 0 3e-10"]
+    assert ".option method=trap reltol=0.0001" in lines
 
 
 def test_missing_netlist_fails(tmp_path):
