@@ -3,6 +3,7 @@
 import csv
 import math
 import os
+import resource
 import sys
 
 import numpy
@@ -18,6 +19,8 @@ MIN_PERIODS = 60
 
 # Ring periods allowed for the counters to reach their first load from any power-up state
 START_CYCLES = 60
+# Ring periods that the start run covers, half again the 30 that the fast corner takes to its first feedback edge
+FIRST_LOAD_CYCLES = 45
 # Ring periods run past the last load, so that its feedback edge is seen
 TAIL_CYCLES = 8
 # Ring periods from a load to its feedback edge, for periods that never came
@@ -28,7 +31,22 @@ EDGE = 50e-12
 SOURCE_OHMS = 100
 WORD_OHMS = 200
 SETUP_OFFSETS_PS = list(range(-100, 320, 30))
+SENSES = ("rise", "fall")
+# Step the setup decks at 2 ps. A tc change near the threshold leaves the retimer's latch near
+# balance, and at 10 ps a lone copy took a tc rise that 5 and 2 ps steps reject.
+SETUP_STEP = 2e-12
+# Steps a walk period, 30 ps at tt, where the retime slack moves 0.6 % from a 20 ps step (1.7 % at 40 ps)
+WALK_STEPS_PER_PERIOD = 22
+# Step the ramp at 40 ps, since it gives counts and a load margin in tens of ps
+RAMP_STEP = 40e-12
 START_RING_PERIODS = 20
+# Power-up cases a start deck
+START_COPIES = 4
+# Solve the timing decks with KLU, about a fifth faster than the default solver
+SOLVER = "klu"
+# Settle and average the power over whole divider periods at N = 28 and 1.12 GHz
+POWER_SETTLE_S = 25e-9
+POWER_WINDOW_S = 50e-9
 
 
 class Profile:
@@ -62,6 +80,11 @@ class Profile:
         at_top = self.cycles(self.ramp)
         return (f"(time < {self.ramp:.6e} ? ({self.start:.6e}*time + {0.5 * self.slope:.6e}*time*time)"
                 f" : ({at_top:.9e} + {self.top:.6e}*(time - {self.ramp:.6e})))")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def bits(word):
@@ -123,7 +146,7 @@ Cw_ck ck 0 8f
 xdivider vdd 0 ck n4 n3 n2 n1 n0 fb divider
 Cw_fb fb 0 8f
 {fb_load_lines()}{word_sources(vdd, changes, first_word)}
-.option method=trap
+.option method=trap {SOLVER}
 .control
 set num_threads=1
 tran {step:.3e} {stop:.6e}
@@ -141,21 +164,22 @@ def edges(table, name, vdd, edge="rise"):
     return measure.crossings(table["time"], table[name], vdd / 2, edge)
 
 
-def find_first_load(env, run, profile):
-    """Run the start alone at the first word and return the time of the first load."""
+def find_first_load(env, run, profile, step):
+    """Run the start alone at the first word and return the time of the first load.
+
+    Step and solve as the run itself will, because the counters' power-up state resolves on a
+    knife edge that the numerics can move by a prescaler period."""
     directory, vdd = env["dir"], env["vdd"]
-    stop = profile.time_of(START_CYCLES)
+    stop = profile.time_of(FIRST_LOAD_CYCLES)
     deck = os.path.join(directory, f"{run}_start.sp")
     table_path = os.path.join(directory, f"{run}_start.dat")
-    # Step at 50 points a cycle of the start frequency, since only the logic matters here
-    step = max(20e-12, min(50e-12, 1 / (50 * profile.start)))
     divider_deck(env, deck, profile, stop, [], WORDS[0], table_path, step)
     spice.run(deck)
     table = measure.load_table(table_path)
     feedback = edges(table, "v(fb)", vdd)
     prescaled = edges(table, "v(xdivider.pout)", vdd)
     if feedback.size == 0 or not numpy.any(prescaled < feedback[0]):
-        print(f"{run}: no feedback edge within {START_CYCLES} ring periods of the start", file=sys.stderr)
+        print(f"{run}: no feedback edge within {FIRST_LOAD_CYCLES} ring periods of the start", file=sys.stderr)
         return None
     load = prescaled[prescaled < feedback[0]][-1]
     print(f"{run}: first load at {load * 1e9:.2f} ns", file=sys.stderr)
@@ -225,8 +249,10 @@ def load_margin(table, vdd, load_time, changes):
     return margin
 
 
-def setup_deck(env, path, frequency, table):
-    """Retimer copies with ph held high and tc stepped at swept times before one ring edge."""
+def setup_deck(env, path, frequency, table, copies):
+    """Retimer copies with ph held high and tc stepped before one ring edge.
+
+    copies lists (sense, index) pairs, index into SETUP_OFFSETS_PS."""
     vdd = env["vdd"]
     period = 1 / frequency
     # Sample on the third falling edge of in_p, where ck rises
@@ -234,67 +260,97 @@ def setup_deck(env, path, frequency, table):
     lines = [header_lines(env, "Retimer setup"), f"vsupply vdd 0 {vdd}",
              stimulus_lines(Profile(frequency, frequency, 0), vdd).rstrip()]
     probes = []
-    for sense, start, end in (("rise", 0, vdd), ("fall", vdd, 0)):
-        for index, offset in enumerate(SETUP_OFFSETS_PS):
-            name = f"{sense}{index}"
-            step = edge_time - offset * 1e-12
-            lines += [
-                f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
-                f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
-                f"Cw_in_p{name} in_p{name} 0 10f",
-                f"Cw_in_n{name} in_n{name} 0 10f",
-                f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
-                f"Cw_ck{name} ck{name} 0 8f",
-                f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph_free{name} prescaler",
-                f"rmc{name} mc{name} 0 {WORD_OHMS}",
-                f"xretimer{name} vdd 0 ck{name} ph{name} tc{name} fb{name} retimer",
-                f"rph{name} ph_source{name} ph{name} {SOURCE_OHMS}",
-                f"vph{name} ph_source{name} 0 {vdd}",
-                f"vtc{name} tc_source{name} 0 pwl(0 {start} {step - EDGE / 2:.6e} {start} "
-                f"{step + EDGE / 2:.6e} {end})",
-                f"rtc{name} tc_source{name} tc{name} {SOURCE_OHMS}",
-                f"Cw_tc{name} tc{name} 0 5f",
-                f"Cw_fb{name} fb{name} 0 8f",
-            ]
-            probes += [f"v(fb{name})"]
+    for sense, index in copies:
+        start, end = (0, vdd) if sense == "rise" else (vdd, 0)
+        name = f"{sense}{index}"
+        step = edge_time - SETUP_OFFSETS_PS[index] * 1e-12
+        lines += [
+            f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
+            f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
+            f"Cw_in_p{name} in_p{name} 0 10f",
+            f"Cw_in_n{name} in_n{name} 0 10f",
+            f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
+            f"Cw_ck{name} ck{name} 0 8f",
+            f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph_free{name} prescaler",
+            f"rmc{name} mc{name} 0 {WORD_OHMS}",
+            f"xretimer{name} vdd 0 ck{name} ph{name} tc{name} fb{name} retimer",
+            f"rph{name} ph_source{name} ph{name} {SOURCE_OHMS}",
+            f"vph{name} ph_source{name} 0 {vdd}",
+            f"vtc{name} tc_source{name} 0 pwl(0 {start} {step - EDGE / 2:.6e} {start} "
+            f"{step + EDGE / 2:.6e} {end})",
+            f"rtc{name} tc_source{name} tc{name} {SOURCE_OHMS}",
+            f"Cw_tc{name} tc{name} 0 5f",
+            f"Cw_fb{name} fb{name} 0 8f",
+        ]
+        probes += [f"v(fb{name})"]
+    first = f"{copies[0][0]}{copies[0][1]}"
     stop = edge_time + 0.9 * period
-    lines += [".option method=trap", ".control", "set num_threads=1", f"tran 10p {stop:.6e}",
+    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran {SETUP_STEP:.0e} {stop:.6e}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} v(ckrise0) {' '.join(probes)}", ".endc", ".end"]
+              f"wrdata {table} v(ck{first}) {' '.join(probes)}", ".endc", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return edge_time
 
 
-def setup_times(env, frequency):
-    """Least tc lead before the ring edge that is still taken, rising and falling, in seconds."""
+def setup_round(env, frequency, copies, number):
+    """Run one deck of setup copies; return whether each took its tc change, and the ring edge."""
     directory, vdd = env["dir"], env["vdd"]
-    deck = os.path.join(directory, "setup.sp")
-    table_path = os.path.join(directory, "setup.dat")
-    setup_deck(env, deck, frequency, table_path)
+    deck = os.path.join(directory, f"setup{number}.sp")
+    table_path = os.path.join(directory, f"setup{number}.dat")
+    setup_deck(env, deck, frequency, table_path, copies)
     spice.run(deck)
     table = measure.load_table(table_path)
-    ring = edges(table, "v(ckrise0)", vdd)
-    period = 1 / frequency
-    sampling = ring[ring > 2.3 * period]
-    if sampling.size == 0:
+    first = f"{copies[0][0]}{copies[0][1]}"
+    ring = edges(table, f"v(ck{first})", vdd)
+    ring = ring[ring > 2.3 / frequency]
+    if ring.size == 0:
         raise RuntimeError("setup: no ring edge at the sampling time")
-    sampling = sampling[0]
-    leads = [sampling - (2.5 * period - offset * 1e-12) for offset in SETUP_OFFSETS_PS]
+    taken = [(table[f"v(fb{sense}{index})"][-1] > vdd / 2) == (sense == "rise") for sense, index in copies]
+    return taken, float(ring[0])
+
+
+def setup_times(env, frequency):
+    """Least tc lead before the ring edge that is still taken, rising and falling, in seconds.
+
+    Each sense is bisected over the grid of offsets, one deck a round with one copy of each
+    sense still open, because a deck's set-up time grows with the square of its copies. The
+    first round also runs the largest lead, which must be taken. A take that does not hold at
+    every larger lead would make the bisection stop at some boundary, not the least lead."""
+    period = 1 / frequency
+    top = len(SETUP_OFFSETS_PS) - 1
+    low = {sense: -1 for sense in SENSES}
+    high = {sense: top for sense in SENSES}
+    sampling = None
+    number = 0
+    while True:
+
+        # Probe the middle of each open interval, and the top in the first round
+        copies = [(sense, top) for sense in SENSES] if number == 0 else []
+        copies += [(sense, (low[sense] + high[sense]) // 2) for sense in SENSES if high[sense] - low[sense] > 1]
+        if not copies:
+            break
+        taken, ring_edge = setup_round(env, frequency, copies, number)
+        sampling = ring_edge if sampling is None else sampling
+
+        # Narrow each interval
+        for (sense, index), result in zip(copies, taken):
+            if number == 0 and index == top:
+                if not result:
+                    raise RuntimeError(f"setup: the retimer never takes a {sense} of tc")
+            elif result:
+                high[sense] = index
+            else:
+                low[sense] = index
+        shown = ", ".join(f"{sense} at {SETUP_OFFSETS_PS[index]} ps {'taken' if result else 'missed'}"
+                          for (sense, index), result in zip(copies, taken))
+        print(f"setup round {number}: {shown}", file=sys.stderr)
+        number += 1
+
     result = {}
-    for sense, taken_level in (("rise", 1), ("fall", 0)):
-        taken = []
-        for index, offset in enumerate(SETUP_OFFSETS_PS):
-            final = table[f"v(fb{sense}{index})"][-1] > vdd / 2
-            taken.append(final == bool(taken_level))
-        if not taken[-1]:
-            raise RuntimeError(f"setup: the retimer never takes a {sense} of tc")
-        # Keep the least lead from which every larger lead is taken
-        least = len(taken) - 1
-        while least > 0 and taken[least - 1]:
-            least -= 1
-        result[sense] = leads[least]
-        print(f"setup: tc {sense} taken from {leads[least] * 1e12:.0f} ps before the ring edge",
+    for sense in SENSES:
+        result[sense] = sampling - (2.5 * period - SETUP_OFFSETS_PS[high[sense]] * 1e-12)
+        print(f"setup: tc {sense} taken from {result[sense] * 1e12:.0f} ps before the ring edge",
               file=sys.stderr)
     return result
 
@@ -314,8 +370,8 @@ def retime_slack(table, vdd, load_time, setup):
     return slack
 
 
-def start_deck(env, path, frequency, table):
-    """One prescaler for each power-up state and modulus, each set by .ic and clocked from low."""
+def start_deck(env, path, frequency, table, cases):
+    """One prescaler for each (modulus, power-up state) case, each set by .ic and clocked from low."""
     vdd = env["vdd"]
     profile = Profile(frequency, frequency, 0)
     phase = f"({frequency:.6e}*time + 0.25)"
@@ -323,52 +379,62 @@ def start_deck(env, path, frequency, table):
              f"bstim_p src_p 0 v={{{vdd / 2}*(1+tanh({SHAPE}*sin(2*pi*{phase})))}}",
              f"bstim_n src_n 0 v={{{vdd / 2}*(1-tanh({SHAPE}*sin(2*pi*{phase})))}}"]
     probes = []
-    for modulus, control in ((4, 0), (5, vdd)):
-        for state in range(8):
-            name = f"m{modulus}s{state}"
-            lines += [
-                f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
-                f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
-                f"Cw_in_p{name} in_p{name} 0 10f",
-                f"Cw_in_n{name} in_n{name} 0 10f",
-                f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
-                f"Cw_ck{name} ck{name} 0 8f",
-                f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph{name} prescaler",
-                f"vmc{name} mc_source{name} 0 {control}",
-                f"rmc{name} mc_source{name} mc{name} {WORD_OHMS}",
-                f"Cw_pout{name} pout{name} 0 5f",
-                f"Cw_ph{name} ph{name} 0 5f",
-                f"xretimer{name} vdd 0 ck{name} ph{name} 0 fb{name} retimer",
-                f"Cw_fb{name} fb{name} 0 8f",
-                # Load pout with the counters' clock input stage
-                f"xcounter_load_p{name} counter_load{name} pout{name} vdd vdd sky130_fd_pr__pfet_01v8 "
-                "w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
-                f"xcounter_load_n{name} counter_load{name} pout{name} 0 0 sky130_fd_pr__nfet_01v8 "
-                "w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86",
-                f"Cw_counter_load{name} counter_load{name} 0 8f",
-            ]
-            flops = [(state >> 2) & 1, (state >> 1) & 1, state & 1]
-            lines.append(f".ic v(xprescaler{name}.q1b)={(1 - flops[0]) * vdd} "
-                         f"v(xprescaler{name}.q2b)={(1 - flops[1]) * vdd} v(xprescaler{name}.q3)={flops[2] * vdd}")
-            probes += [f"v(ck{name})", f"v(pout{name})"]
+    for modulus, state in cases:
+        control = 0 if modulus == 4 else vdd
+        name = f"m{modulus}s{state}"
+        lines += [
+            f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
+            f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
+            f"Cw_in_p{name} in_p{name} 0 10f",
+            f"Cw_in_n{name} in_n{name} 0 10f",
+            f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
+            f"Cw_ck{name} ck{name} 0 8f",
+            f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph{name} prescaler",
+            f"vmc{name} mc_source{name} 0 {control}",
+            f"rmc{name} mc_source{name} mc{name} {WORD_OHMS}",
+            f"Cw_pout{name} pout{name} 0 5f",
+            f"Cw_ph{name} ph{name} 0 5f",
+            f"xretimer{name} vdd 0 ck{name} ph{name} 0 fb{name} retimer",
+            f"Cw_fb{name} fb{name} 0 8f",
+            # Load pout with the counters' clock input stage
+            f"xcounter_load_p{name} counter_load{name} pout{name} vdd vdd sky130_fd_pr__pfet_01v8 "
+            "w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
+            f"xcounter_load_n{name} counter_load{name} pout{name} 0 0 sky130_fd_pr__nfet_01v8 "
+            "w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86",
+            f"Cw_counter_load{name} counter_load{name} 0 8f",
+        ]
+        flops = [(state >> 2) & 1, (state >> 1) & 1, state & 1]
+        lines.append(f".ic v(xprescaler{name}.q1b)={(1 - flops[0]) * vdd} "
+                     f"v(xprescaler{name}.q2b)={(1 - flops[1]) * vdd} v(xprescaler{name}.q3)={flops[2] * vdd}")
+        probes += [f"v(ck{name})", f"v(pout{name})"]
     stop = profile.time_of(START_RING_PERIODS)
-    lines += [".option method=trap", ".control", "set num_threads=1", f"tran 20p {stop:.6e}",
+    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran 20p {stop:.6e}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def start_check(env, frequency):
-    """Ring periods until every power-up state runs in its modulus, and the states that never do."""
+    """Ring periods until every power-up state runs in its modulus, and the states that never do.
+
+    The cases run START_COPIES to a deck, because a deck's set-up time grows with the square
+    of its copies."""
     directory, vdd = env["dir"], env["vdd"]
-    deck = os.path.join(directory, "start.sp")
-    table_path = os.path.join(directory, "start.dat")
-    start_deck(env, deck, frequency, table_path)
-    spice.run(deck)
-    table = measure.load_table(table_path)
+    cases = [(modulus, state) for modulus in (4, 5) for state in range(8)]
     worst, failed = 0, 0
-    for modulus in (4, 5):
-        for state in range(8):
+    for first in range(0, len(cases), START_COPIES):
+
+        # Run one group of cases
+        group = cases[first:first + START_COPIES]
+        number = first // START_COPIES
+        deck = os.path.join(directory, f"start{number}.sp")
+        table_path = os.path.join(directory, f"start{number}.dat")
+        start_deck(env, deck, frequency, table_path, group)
+        spice.run(deck)
+        table = measure.load_table(table_path)
+
+        # Count ring periods until each case runs in its modulus
+        for modulus, state in group:
             name = f"m{modulus}s{state}"
             ring = edges(table, f"v(ck{name})", vdd)
             prescaled = edges(table, f"v(pout{name})", vdd)
@@ -386,9 +452,13 @@ def start_check(env, frequency):
 
 
 def power_deck(env, path):
-    """N = 28 at 1.12 GHz with one supply per block."""
+    """N = 28 at 1.12 GHz with one supply per block.
+
+    The deck keeps the default solver. KLU settles the counters' operating point a little
+    apart and moves the retimer's power by 0.2 %, across its printed digit at tt."""
     vdd = env["vdd"]
     profile = Profile(1.12e9, 1.12e9, 0)
+    stop = POWER_SETTLE_S + POWER_WINDOW_S
     text = header_lines(env, "Divider power") + f"""vdivbuf vdd_divbuf 0 {vdd}
 vprescaler vdd_prescaler 0 {vdd}
 vcounters vdd_counters 0 {vdd}
@@ -412,11 +482,11 @@ Cw_fb fb 0 8f
 .option method=trap
 .control
 set num_threads=1
-tran 20p 100n
-meas tran divbuf_current avg i(vdivbuf) from=50n to=100n
-meas tran prescaler_current avg i(vprescaler) from=50n to=100n
-meas tran counters_current avg i(vcounters) from=50n to=100n
-meas tran retimer_current avg i(vretimer) from=50n to=100n
+tran 20p {stop:.6e}
+meas tran divbuf_current avg i(vdivbuf) from={POWER_SETTLE_S:.6e} to={stop:.6e}
+meas tran prescaler_current avg i(vprescaler) from={POWER_SETTLE_S:.6e} to={stop:.6e}
+meas tran counters_current avg i(vcounters) from={POWER_SETTLE_S:.6e} to={stop:.6e}
+meas tran retimer_current avg i(vretimer) from={POWER_SETTLE_S:.6e} to={stop:.6e}
 .endc
 .end
 """
@@ -433,46 +503,58 @@ def main():
     rows = []
 
     # Walk at a fixed frequency
+    stage = children_cpu()
     walk = Profile(WALK_HZ[corner], WALK_HZ[corner], 0)
-    first_load = find_first_load(env, "walk", walk)
+    walk_step = 1 / (WALK_STEPS_PER_PERIOD * WALK_HZ[corner])
+    first_load = find_first_load(env, "walk", walk, walk_step)
     wrong, judged, walk_results = 0, 0, None
     if first_load is None:
         first_load = walk.time_of(START_CYCLES / 2)
     loads, changes, stop = schedule(walk, first_load)
     deck = os.path.join(directory, "walk.sp")
     table_path = os.path.join(directory, "walk.dat")
-    divider_deck(env, deck, walk, stop, changes, WORDS[0], table_path)
+    divider_deck(env, deck, walk, stop, changes, WORDS[0], table_path, walk_step)
     spice.run(deck)
     walk_table = measure.load_table(table_path)
+    longest = (walk_table["time"].size - 1, "walk")
     walk_wrong, walk_judged, _ = judge("walk", walk, walk_table, vdd, first_load, loads, required, rows)
     wrong += walk_wrong
     judged += walk_judged
     margin = load_margin(walk_table, vdd, first_load, changes)
+    print(f"walk took {children_cpu() - stage:.0f} CPU-s, {longest[0]} accepted steps", file=sys.stderr)
 
     # Ramp the frequency while the ratio walks, and hold the top for the last fifth
+    stage = children_cpu()
     nominal = START_CYCLES / 2 + 0.8 * sum(WORDS)
     ramp_seconds = nominal / (0.5 * (RAMP_START_HZ + RAMP_TOP_HZ[corner]))
     ramp = Profile(RAMP_START_HZ, RAMP_TOP_HZ[corner], ramp_seconds)
-    first_ramp_load = find_first_load(env, "ramp", ramp)
+    first_ramp_load = find_first_load(env, "ramp", ramp, RAMP_STEP)
     if first_ramp_load is None:
         first_ramp_load = ramp.time_of(START_CYCLES / 2)
     loads, changes, stop = schedule(ramp, first_ramp_load)
     deck = os.path.join(directory, "ramp.sp")
     table_path = os.path.join(directory, "ramp.dat")
-    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path)
+    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path, RAMP_STEP)
     spice.run(deck)
     ramp_table = measure.load_table(table_path)
+    longest = max(longest, (ramp_table["time"].size - 1, "ramp"))
     ramp_wrong, ramp_judged, fmax = judge("ramp", ramp, ramp_table, vdd, first_ramp_load, loads, required, rows)
     wrong += ramp_wrong
     judged += ramp_judged
     margin = min(margin, load_margin(ramp_table, vdd, first_ramp_load, changes))
+    print(f"ramp took {children_cpu() - stage:.0f} CPU-s, {ramp_table['time'].size - 1} accepted steps",
+          file=sys.stderr)
 
     # Setup slack of tc at the retimer over the walk
+    stage = children_cpu()
     setup = setup_times(env, WALK_HZ[corner])
+    print(f"setup took {children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
     slack = retime_slack(walk_table, vdd, first_load, setup)
 
     # Start the prescaler from every power-up state
+    stage = children_cpu()
     start_periods, start_failures = start_check(env, WALK_HZ[corner])
+    print(f"start took {children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
 
     # Power of each block at 1.12 GHz, where the budget is set
     power = {}
@@ -482,6 +564,10 @@ def main():
         log = spice.run(deck)
         power = {name: -spice.measured(log, f"{name}_current") * vdd * 1e3
                  for name in ("divbuf", "prescaler", "counters", "retimer")}
+
+    # Report the cost, the longest run's steps since they do not depend on the machine
+    print(f"simulations took {children_cpu():.0f} CPU-s, the longest run ({longest[1]}) "
+          f"{longest[0]} accepted steps", file=sys.stderr)
 
     # Write per-period results
     with open(os.path.join(directory, "periods.csv"), "w", newline="") as handle:

@@ -1,6 +1,7 @@
 """Cindel supply power bench"""
 
 import os
+import resource
 import sys
 
 import numpy
@@ -13,28 +14,60 @@ from model import deck, parameters, tuning  # noqa: E402
 
 TARGET_HZ = parameters.RATIO * parameters.REFERENCE_HZ
 CANDIDATE_BANDS = (0, 1, 2, 3)
-SETTLE_S = 100e-9
-STOP_S = 300e-9
+# Measure these bands first, the pair around N fref at vmid in the typical corner
+FIRST_BANDS = (1, 2)
+# Reference periods from the first reference edge to the power window, and in the window
+SETTLE_PERIODS = 1
+WINDOW_PERIODS = 2
 STEPS_PER_RING_PERIOD = 50
 FREQUENCY_TOLERANCE = 0.03
+# Solve the probe and the power deck with KLU, about a fifth faster than the default solver
+SOLVER = " klu"
 
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def next_bands(curves, target, candidates=CANDIDATE_BANDS):
+    """Band to measure next, until the measured bands hold one above and one below target at vmid.
+
+    curves maps a band to its (vtune, frequency) points in rising vtune, the middle one at vmid.
+    A band is slower than the band before it at every vtune, so the lock voltage that sits
+    deepest in the range belongs to one of the two bands around target at vmid.
+    """
+    measured = sorted(curves)
+    centres = {band: float(curves[band][1][len(curves[band][1]) // 2]) for band in measured}
+    if not any(centres[band] >= target for band in measured) and measured[0] > min(candidates):
+        return [measured[0] - 1]
+    if not any(centres[band] < target for band in measured) and measured[-1] < max(candidates):
+        return [measured[-1] + 1]
+    return []
+
+
 def lock_point(folder, header, netlist, vdd):
-    """Band and vtune that put the loaded ring at N fref, by a coarse curve then two secant steps."""
+    """Band and vtune that put the loaded ring at N fref, by coarse curves then two secant steps."""
     vmid = 0.5 * vdd
     voltages = [tuning.RANGE_EDGE_V, vmid - 0.2, vmid, vmid + 0.2, vdd - tuning.RANGE_EDGE_V]
-    points = [(band, vtune) for band in CANDIDATE_BANDS for vtune in voltages]
-    frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd)
+
+    # Measure coarse curves until two bands straddle the target at vmid
+    curves = {}
+    bands = list(FIRST_BANDS)
+    while bands:
+        points = [(band, vtune) for band in bands for vtune in voltages]
+        frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd)
+        for band in bands:
+            values = [frequencies[points.index((band, vtune))] for vtune in voltages]
+            curves[band] = (numpy.array(voltages), numpy.array(values))
+            progress(f"band {band} at vmid: {values[2] / 1e6:.1f} MHz")
+        bands = next_bands(curves, TARGET_HZ)
 
     # Pick the band with the lock point deepest in the range
-    curves = {}
-    for band in CANDIDATE_BANDS:
-        values = [frequencies[points.index((band, vtune))] for vtune in voltages]
-        curves[band] = (numpy.array(voltages), numpy.array(values))
     band, vtune = tuning.pick_band(curves, TARGET_HZ, vdd)
     centre = float(curves[band][1][2])
     progress(f"band {band}, centre {centre / 1e6:.1f} MHz, first guess {vtune:.4f} V")
@@ -59,6 +92,13 @@ def divider_first_edge(folder, setting):
     path = os.path.join(folder, "power_probe.spice")
     table = deck.loop_deck(path, setting, list(deck.SWAPS), 0.0, 1.5 * parameters.reference_period(), max_step,
                            probe=True, assembly=True, header=env["header"], netlist=env["netlist"])
+
+    # Solve as the power deck will, since the divider leaves its power-up state on a knife edge
+    # that another solver's operating point can move by a prescaler period
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace(".option method=trap", ".option method=trap" + SOLVER, 1))
     spice.run(path)
     waves = measure.load_table(table)
     edges = measure.crossings(waves["time"], waves["v(xpll.fb)"], 0.5 * setting["vdd"], "rise")
@@ -67,11 +107,19 @@ def divider_first_edge(folder, setting):
     return float(edges[0])
 
 
+def power_window(reference_edge):
+    """Start and end of the power window, whole reference periods after the first reference edge."""
+    period = parameters.reference_period()
+    start = reference_edge + SETTLE_PERIODS * period
+    return start, start + WINDOW_PERIODS * period
+
+
 def power_deck(path, setting, reference_edge):
     """Whole PLL with the filter preset at the lock voltage, supply current saved."""
     table = os.path.splitext(path)[0] + ".txt"
     env = spice.signoff_env()
     max_step = 1.0 / (STEPS_PER_RING_PERIOD * TARGET_HZ)
+    stop = power_window(reference_edge)[1]
     lines = [
         f"* Cindel power at N = {setting['ratio']}, band {setting['band']}",
         f".include {env['header']}",
@@ -81,7 +129,7 @@ def power_deck(path, setting, reference_edge):
     ]
     lines += deck.assembly_netlist(setting, deck.reference_source(reference_edge))
     lines += [""] + deck.preset_lines(setting, list(deck.SWAPS), assembly=True)
-    lines += spice.transient_control("i(vsupply) v(clk_out)", max_step, STOP_S, table)
+    lines += spice.transient_control("i(vsupply) v(clk_out)", max_step, stop, table, SOLVER)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table
@@ -103,6 +151,7 @@ def main():
 
     # Find the lock point
     band, centre, vtune = lock_point(folder, env["header"], env["netlist"], vdd)
+    progress(f"lock point search took {children_cpu():.0f} CPU-s")
     setting = {
         "ratio": parameters.RATIO,
         "vdd": vdd,
@@ -117,18 +166,22 @@ def main():
     progress(f"divider's first edge at {reference_edge * 1e9:.3f} ns")
     path = os.path.join(folder, "power.spice")
     table = power_deck(path, setting, reference_edge)
+    start = children_cpu()
     spice.run(path)
     waves = measure.load_table(table)
     time = waves["time"]
+    progress(f"power deck took {children_cpu() - start:.0f} CPU-s over {time.size - 1} accepted steps")
+    window_start = power_window(reference_edge)[0]
     edges = measure.crossings(time, waves["v(clk_out)"], 0.5 * vdd, "rise")
-    edges = edges[edges >= SETTLE_S]
+    edges = edges[edges >= window_start]
     frequency = 1.0 / float(numpy.mean(measure.periods(edges)))
     progress(f"clk_out at {frequency / 1e6:.1f} MHz over the power window")
     if abs(frequency / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
         raise RuntimeError(f"clk_out ran at {frequency / 1e6:.1f} MHz, not near {TARGET_HZ / 1e6:.0f} MHz")
 
     # Report from the schematic run
-    power = average_power(time, waves["i(vsupply)"], vdd, SETTLE_S)
+    power = average_power(time, waves["i(vsupply)"], vdd, window_start)
+    progress(f"simulations took {children_cpu():.0f} CPU-s")
     print(f"total_mw = {power * 1e3:.3f}")
     print(f"clk_out_mhz = {frequency / 1e6:.1f}")
     print(f"band = {band}")

@@ -144,3 +144,53 @@ def test_garbled_table_fails(tmp_path):
     with pytest.raises(ValueError):
         divider.measure.load_table(str(path))
     assert math.isinf(divider.retime_slack(slack_table([], []), VDD, 0.0, {"rise": 0, "fall": 0}))
+
+
+# Setup bisection
+
+def fake_rounds(monkeypatch, least, ring_edge=1.7e-9):
+    """Replace the setup decks by a retimer that takes a tc change from the given index up."""
+    decks = []
+
+    def setup_round(env, frequency, copies, number):
+        decks.append(list(copies))
+        return [index >= least[sense] for sense, index in copies], ring_edge
+
+    monkeypatch.setattr(divider, "setup_round", setup_round)
+    return decks
+
+
+@pytest.mark.parametrize("rise", range(len(divider.SETUP_OFFSETS_PS)))
+def test_bisection_finds_the_sweep_answer(monkeypatch, rise):
+    fall = len(divider.SETUP_OFFSETS_PS) - 1 - rise
+    decks = fake_rounds(monkeypatch, {"rise": rise, "fall": fall})
+    frequency = 1.5e9
+    result = divider.setup_times({}, frequency)
+    for sense, least in (("rise", rise), ("fall", fall)):
+        lead = 1.7e-9 - (2.5 / frequency - divider.SETUP_OFFSETS_PS[least] * 1e-12)
+        assert result[sense] == pytest.approx(lead, abs=1e-15)
+    assert len(decks) <= 4
+    assert max(len(copies) for copies in decks) <= 4
+
+
+def test_bisection_keeps_rise_and_fall_apart(monkeypatch):
+    fake_rounds(monkeypatch, {"rise": 9, "fall": 2})
+    result = divider.setup_times({}, 1.5e9)
+    step = 1e-12 * (divider.SETUP_OFFSETS_PS[9] - divider.SETUP_OFFSETS_PS[2])
+    assert result["rise"] - result["fall"] == pytest.approx(step, abs=1e-15)
+
+
+def test_setup_never_taken_fails(monkeypatch):
+    fake_rounds(monkeypatch, {"rise": 3, "fall": len(divider.SETUP_OFFSETS_PS)})
+    with pytest.raises(RuntimeError):
+        divider.setup_times({}, 1.5e9)
+
+
+def test_setup_deck_holds_only_its_copies(tmp_path):
+    env = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    path = tmp_path / "setup0.sp"
+    divider.setup_deck(env, str(path), 1.5e9, str(tmp_path / "setup0.dat"), [("rise", 13), ("fall", 6)])
+    text = path.read_text()
+    assert text.count(" retimer\n") == 2
+    assert "xretimerrise13 " in text and "xretimerfall6 " in text
+    assert "wrdata" in text and "v(ckrise13) v(fbrise13) v(fbfall6)" in text

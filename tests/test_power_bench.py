@@ -33,3 +33,36 @@ def test_empty_window_fails():
     time = numpy.linspace(0, 10e-9, 11)
     with pytest.raises(RuntimeError):
         power.average_power(time, -numpy.ones_like(time), 1.8, 20e-9)
+
+
+# Band search
+
+def curves_of(centres):
+    """Five-point curves with the given vmid frequencies and 200 MHz/V around them."""
+    voltages = numpy.array([0.45, 0.7, 0.9, 1.1, 1.35])
+    return {band: (voltages, centre + 200e6 * (voltages - 0.9)) for band, centre in centres.items()}
+
+
+def test_straddling_pair_needs_no_more_bands():
+    assert power.next_bands(curves_of({1: 1166e6, 2: 1080e6}), 1120e6) == []
+
+
+def test_search_moves_to_a_faster_band():
+    assert power.next_bands(curves_of({1: 1100e6, 2: 1000e6}), 1120e6) == [0]
+
+
+def test_search_moves_to_a_slower_band():
+    assert power.next_bands(curves_of({1: 1300e6, 2: 1200e6}), 1120e6) == [3]
+
+
+def test_search_stops_at_the_candidate_edge():
+    assert power.next_bands(curves_of({0: 1100e6, 1: 1000e6}), 1120e6) == []
+    assert power.next_bands(curves_of({2: 1300e6, 3: 1200e6}), 1120e6) == []
+
+
+# Power window
+
+def test_window_is_whole_reference_periods_after_the_first_edge():
+    start, end = power.power_window(27e-9)
+    assert start == pytest.approx(27e-9 + power.SETTLE_PERIODS * 25e-9)
+    assert end - start == pytest.approx(power.WINDOW_PERIODS * 25e-9)
