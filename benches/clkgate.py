@@ -1,6 +1,7 @@
 """Clock gate bench"""
 
 import os
+import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,19 +14,29 @@ from model import parameters
 
 TARGET_HZ = 1.12e9
 CANDIDATE_BANDS = range(0, 8)
+FIRST_BAND = 3
 CLOCK_TREE_F = 250e-15
-MAX_STEP_S = 10e-12
+
+# Step 20 ps, about 45 steps a ring period. Against the 10 ps bench, the shortest pulse
+# moved by at most 0.0002 of a period at tt, ss and ff, and the ring by at most 0.17 %.
+MAX_STEP_S = 20e-12
 
 # Schedule, in seconds and in ring periods
+# The toggles begin 200 ns after en rises. The ring starts about 110 ns after en at tt and
+# ss, and its frequency still rises by about 0.1 % over the toggles at ss.
 START_S = 20e-9
-SETTLE_S = 250e-9
-RELEASE_S = 200e-9
+SETTLE_S = 200e-9
 RESET_S = 60e-9
 PHASES = 20
 OFF_PERIODS = 7
 ON_PERIODS = 7
 TAIL_PERIODS = 12
 PERIOD_RUN_S = 120e-9
+
+# Hold enable low 60 ns after the second power-up. The bias does not discharge in the
+# 60 ns reset, so the ring restarts within a nanosecond and is within 0.2 % of its period
+# after 40 ns. A slower restart fails the bench on its count of ring edges.
+RELEASE_S = 60e-9
 
 # Latency that the gate may take, in ring periods
 # en low clears the gate without waiting for the clock, so the pulse in flight when en
@@ -47,17 +58,9 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def check_wave(time, signal):
-    """Return time and signal as float vectors after checking that they can be measured."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be vectors of one length, at least two points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
-        raise ValueError("waveform holds a value that is not finite")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise ValueError("time must rise")
-    return time, signal
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def transitions(time, signal, vdd):
@@ -66,7 +69,7 @@ def transitions(time, signal, vdd):
     Returns (edges, runts): edges as a list of (time, +1 or -1), runts as the times where
     the signal left one rail band and came back without reaching the other.
     """
-    time, signal = check_wave(time, signal)
+    time, signal = measure.check_wave(time, signal)
     if vdd <= 0:
         raise ValueError("vdd must be positive")
     low, mid, high = LOW_SHARE * vdd, MID_SHARE * vdd, HIGH_SHARE * vdd
@@ -139,7 +142,7 @@ def shortest_pulse(time, signal, vdd, period, excluded=()):
 
 def high_intervals(time, signal, level):
     """Intervals where signal lies above level, cut at the ends of the record."""
-    time, signal = check_wave(time, signal)
+    time, signal = measure.check_wave(time, signal)
     above = signal > level
     rises = list(measure.crossings(time, signal, level, "rise"))
     falls = list(measure.crossings(time, signal, level, "fall"))
@@ -293,18 +296,70 @@ def write_deck(path, header, netlist, vdd, band, vtune, plan):
     return table
 
 
+def nearest_band(centres):
+    """Measured band whose centre lies nearest 1.12 GHz on a log scale."""
+    if not centres:
+        raise ValueError("no band centre to choose from")
+    return min(centres, key=lambda band: abs(numpy.log(centres[band] / TARGET_HZ)))
+
+
+def next_band(centres):
+    """Band to measure next, or None once the measured centres fix the nearest band.
+
+    The centre falls as the band code rises, so a measured pair of neighbours on either side
+    of 1.12 GHz, or an end band beyond it, settles the choice that all eight would give.
+    Centres that do not fall with the code send the search through every band.
+    """
+    bands = sorted(centres)
+    unmeasured = [band for band in CANDIDATE_BANDS if band not in centres]
+    if not bands:
+        return FIRST_BAND
+
+    # Fall back to every band where the centres are out of order
+    if any(centres[low] <= centres[high] for low, high in zip(bands[:-1], bands[1:])):
+        return unmeasured[0] if unmeasured else None
+
+    # Find the bands not yet ruled out on either side
+    fast = [band for band in bands if centres[band] >= TARGET_HZ]
+    slow = [band for band in bands if centres[band] < TARGET_HZ]
+    first = max(fast) + 1 if fast else CANDIDATE_BANDS[0]
+    last = min(slow) - 1 if slow else CANDIDATE_BANDS[-1]
+    if first > last:
+        return None
+
+    # Guess the open bands from the nearest measured one and take the closest guess
+    known = nearest_band(centres)
+    guesses = {band: tuning.guess_frequencies(band, [0.0], (known, [centres[known]]))[0][0]
+               for band in range(first, last + 1)}
+    return nearest_band(guesses)
+
+
+def measure_centre(folder, header, netlist, vdd, band, centres):
+    """Centre of one band at vdd / 2, its run sized from the nearest band measured so far."""
+    known = None
+    if centres:
+        other = nearest_band(centres)
+        known = (other, [centres[other]])
+    values, _, _ = tuning.run_levels(folder, f"clkgate_centre_b{band}", header, netlist, band, [0.5 * vdd], vdd,
+                                     known)
+    return float(values[0])
+
+
 def operating_point(folder, header, netlist, vdd):
     """Band and vtune that put the loaded ring near 1.12 GHz, and the ring period there."""
     vmid = 0.5 * vdd
-    copies = [(band, vmid, vdd) for band in CANDIDATE_BANDS]
-    centres = tuning.measure_copies(folder, header, netlist, copies, tag="clkgate_centres")
-    text = " ".join(f"{value / 1e6:.0f}" for value in centres)
-    progress(f"band centres {CANDIDATE_BANDS[0]} to {CANDIDATE_BANDS[-1]} (MHz): {text}")
+    centres = {}
+    band = next_band(centres)
+    while band is not None:
+        centres[band] = measure_centre(folder, header, netlist, vdd, band, centres)
+        progress(f"band {band} centre {centres[band] / 1e6:.0f} MHz")
+        band = next_band(centres)
+    text = " ".join(f"{band}:{centres[band] / 1e6:.0f}" for band in sorted(centres))
+    progress(f"band centres (MHz): {text}")
 
     # Take the nearest band and move vtune by the planned gain, within the control range
-    nearest = int(numpy.argmin(numpy.abs(numpy.log(centres / TARGET_HZ))))
-    band = CANDIDATE_BANDS[nearest]
-    centre = float(centres[nearest])
+    band = nearest_band(centres)
+    centre = centres[band]
     vtune = vmid + (TARGET_HZ - centre) / parameters.oscillator_gain(centre)
     vtune = float(numpy.clip(vtune, tuning.RANGE_EDGE_V, vdd - tuning.RANGE_EDGE_V))
 
@@ -313,7 +368,11 @@ def operating_point(folder, header, netlist, vdd):
 
 
 def settled_period(folder, header, netlist, vdd, band, vtune):
-    """Ring period of the bench's deck where the toggles begin, after the same power-up."""
+    """Ring period of the bench's deck where the toggles begin, after the same power-up.
+
+    The deck is the main deck up to the first toggle, so its ring edges there are the same,
+    and it holds enable high for PERIOD_RUN_S more to measure the period.
+    """
     begin = START_S + SETTLE_S
     plan = {"en": [(0.0, 0), (START_S, 1)], "enable": [(0.0, 1)], "stop": begin + PERIOD_RUN_S}
     path = os.path.join(folder, "clkgate_period.spice")
@@ -384,14 +443,18 @@ def main():
     # Tune the ring near 1.12 GHz
     band, vtune, period = operating_point(folder, settings["header"], settings["netlist"], vdd)
     progress(f"band {band} at {vtune:.4f} V, {1e-6 / period:.2f} MHz after power-up")
+    progress(f"band search and period run took {children_cpu():.0f} CPU-s")
 
     # Run power-up, toggles and reset in one deck
     plan = schedule(period)
     path = os.path.join(folder, "clkgate.spice")
     table = write_deck(path, settings["header"], settings["netlist"], vdd, band, vtune, plan)
     progress(f"{PHASES} enable toggles and two power-ups over {plan['stop'] * 1e9:.0f} ns")
+    start = children_cpu()
     spice.run(path)
-    figures = judge(measure.load_table(table), vdd, plan)
+    waves = measure.load_table(table)
+    progress(f"main deck took {children_cpu() - start:.0f} CPU-s over {waves['time'].size - 1} accepted steps")
+    figures = judge(waves, vdd, plan)
 
     text = " ".join(f"{value:.2f}" for value in figures["fall_phases"])
     progress(f"enable fell at ring phases {text}")
@@ -405,6 +468,7 @@ def main():
     print(f"ring_mhz = {1e-6 / figures['period']:.2f}")
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.4f}")
+    progress(f"simulations took {children_cpu():.0f} CPU-s")
     return 0
 
 

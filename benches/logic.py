@@ -88,17 +88,7 @@ def progress(text):
 
 # Waveform checks
 
-def check_wave(time, signal):
-    """Return time and signal as float vectors after checking that they can be judged."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be vectors of one length, at least two points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
-        raise ValueError("waveform holds a value that is not finite")
-    if numpy.any(numpy.diff(time) < 0):
-        raise ValueError("time runs backwards")
-    return time, signal
+check_wave = measure.check_wave
 
 
 def edges(time, signal, vdd, edge="rise"):

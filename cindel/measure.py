@@ -32,6 +32,23 @@ def load_table(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
+def check_wave(time, signal):
+    """Return time and signal as float vectors after checking that they can be judged.
+
+    Equal time points pass, because ngspice prints time to numdgt digits and a run of
+    femtosecond steps at a breakpoint gives rows with one printed time.
+    """
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be vectors of one length, at least two points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise ValueError("waveform holds a value that is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    return time, signal
+
+
 def crossings(time, signal, level, edge="rise"):
     """Times where signal crosses level in the given direction, linearly interpolated."""
     time = numpy.asarray(time, dtype=float)

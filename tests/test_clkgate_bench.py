@@ -179,6 +179,62 @@ def test_schedule_spreads_enable_over_a_period():
     assert all(fall < rise for fall, rise in zip(plan["falls"], plan["rises"]))
 
 
+# Band search
+
+# Band centres at vdd / 2 (MHz) that the exhaustive search measured at tt, ss and ff
+CORNER_CENTRES = {
+    "tt": [1321, 1168, 1067, 961, 884, 809, 758, 701],
+    "ss": [1064, 947, 837, 759, 683, 629, 576, 537],
+    "ff": [1738, 1520, 1438, 1281, 1203, 1089, 1046, 958],
+}
+
+
+def search(centres):
+    """Bands that the search measures, and its choice, on a table of centres in MHz."""
+    measured = {}
+    band = clkgate.next_band(measured)
+    while band is not None:
+        assert band not in measured
+        measured[band] = centres[band] * 1e6
+        band = clkgate.next_band(measured)
+    return sorted(measured), clkgate.nearest_band(measured)
+
+
+@pytest.mark.parametrize("corner, choice", [("tt", 1), ("ss", 0), ("ff", 5)])
+def test_search_matches_the_exhaustive_choice(corner, choice):
+    centres = CORNER_CENTRES[corner]
+    measured, band = search(centres)
+    assert band == choice
+    assert band == clkgate.nearest_band({index: value * 1e6 for index, value in enumerate(centres)})
+    assert len(measured) <= 3
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.7, 0.85, 0.95, 1.0, 1.05, 1.2, 1.5, 2.0])
+def test_search_agrees_across_shifted_corners(scale):
+    centres = [value * scale for value in CORNER_CENTRES["tt"]]
+    measured, band = search(centres)
+    assert band == clkgate.nearest_band({index: value * 1e6 for index, value in enumerate(centres)})
+    assert len(measured) <= 4
+
+
+def test_nearest_band_in_either_order():
+    assert clkgate.nearest_band({1: 1.17e9, 2: 1.06e9}) == 1
+    assert clkgate.nearest_band({2: 1.06e9, 1: 1.17e9}) == 1
+    assert clkgate.nearest_band({1: 1.19e9, 2: 1.08e9}) == 2
+
+
+def test_centres_out_of_order_send_the_search_through_every_band():
+    centres = [1321, 1168, 900, 961, 884, 809, 758, 701]
+    measured, band = search(centres)
+    assert measured == list(range(8))
+    assert band == 1
+
+
+def test_no_centre_fails():
+    with pytest.raises(ValueError):
+        clkgate.nearest_band({})
+
+
 # Garbled input
 
 def test_missing_value_fails():

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from cindel import measure, spice  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FREF = 40e6
 TREF = 1 / FREF
 
@@ -171,6 +172,35 @@ def test_lock_needs_enough_cycles():
     ref, fb, ring = locked_edges(cycles=10)
     with pytest.raises(ValueError):
         measure.lock_decision(ref, fb, ring, 28)
+
+
+# Waveform checks
+
+def test_check_wave_returns_float_vectors():
+    time, signal = measure.check_wave([0, 1, 2], [0, 1, 0])
+    assert time.dtype == float and signal.dtype == float
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(signal) == [0.0, 1.0, 0.0]
+
+
+def test_check_wave_passes_repeated_printed_time():
+    table = measure.load_table(os.path.join(CASES, "repeated_time.txt"))
+    time, clock = measure.check_wave(table["time"], table["v(clock)"])
+    assert numpy.count_nonzero(numpy.diff(time) == 0) == 2
+    assert measure.crossings(time, clock, 0.9, "rise") == pytest.approx([3.112485e-06], abs=1e-15)
+
+
+@pytest.mark.parametrize("time, signal", [
+    ([0, 2, 1], [0, 1, 0]),
+    ([0, 1, 2], [0, math.nan, 0]),
+    ([0, math.inf, 2], [0, 1, 0]),
+    ([0, 1, 2], [0, 1]),
+    ([0], [0]),
+    ([[0, 1], [2, 3]], [[0, 1], [0, 1]]),
+])
+def test_check_wave_rejects_garbled(time, signal):
+    with pytest.raises(ValueError):
+        measure.check_wave(time, signal)
 
 
 # Waveform files
