@@ -17,6 +17,10 @@ from model import lock, parameters, run
 # transistors from the same start.
 TRANSISTOR_CYCLES = 10
 SETTLE_RUN_S = 2.5e-6
+
+# Keep 50 steps a ring period, because the simulated ring slows with a coarser step.
+# At tt it ran 0.09 % slower at 40 steps and 0.38 % at 25, which moved the transistor
+# phase errors by up to 70 and 290 ps.
 STEPS_PER_RING_PERIOD = 50
 
 # Relax reltol for the transistor run, whose steps stay at their maximum anyway

@@ -24,8 +24,14 @@ ASSEMBLY_NAMES = ("v(ref)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.out_p)")
 PROBE_SKIP_S = 5e-9
 PROBE_PERIODS = 10
 
-# Oscillator band codes
-BANDS = 16
+# Stop the probe 35 ring periods in, since the counters start from their operating point
+# and gave the divider's first edge after 29.5 to 30.8 ring periods at N = 28 and every
+# corner. A probe without that edge fails.
+PROBE_RING_PERIODS = 35
+
+# Stop the loop a quarter reference period after its last reference edge. That still holds
+# a feedback edge lagging by 6 ns, three times the 2 ns start, and a later one fails the run.
+LOOP_TAIL_PERIODS = 0.25
 
 
 def progress(text):
@@ -91,13 +97,13 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
              reltol=None, tag="loop", cycles=None):
     """Probe for the divider's first edge, then run the loop from a 2 ns phase error.
 
-    With cycles given, the run stops half a period after the reference edge that ends the
+    With cycles given, the run stops a quarter period after the reference edge that ends the
     last of those cycles, and stop_s is not used.
     """
     os.makedirs(folder, exist_ok=True)
     names = ASSEMBLY_NAMES if assembly else LOOP_NAMES
     vdd = setting["vdd"]
-    probe_stop = 1.5 * parameters.reference_period()
+    probe_stop = PROBE_RING_PERIODS / (setting["ratio"] * parameters.REFERENCE_HZ)
 
     # Find the divider's first edge with the reference held low
     probe_deck = os.path.join(folder, f"{tag}_probe.spice")
@@ -112,7 +118,7 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     progress(f"{tag}: ring at {free_running / 1e6:.2f} MHz with vtune at its preset {setting['vlock']:.4f} V "
              f"(drift {drift * 1e3:.2f} mV) before the first reference edge")
     if cycles is not None:
-        stop_s = reference_edge + (cycles + 0.5) * parameters.reference_period()
+        stop_s = reference_edge + (cycles + LOOP_TAIL_PERIODS) * parameters.reference_period()
 
     # Close the loop and time the transistor part alone
     loop_deck = os.path.join(folder, f"{tag}.spice")
@@ -140,61 +146,18 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     return decision
 
 
-def band_centres(folder, header, netlist, vdd, target_hz):
-    """Centres at vmid of the bands from band 0 down to the first one below target_hz.
-
-    The bands slow with their code, so the two last measured centres bracket the
-    target, and the slower bands are never run.
-    """
-    from cindel import tuning
-
-    centres = {}
-    for band in range(BANDS):
-        value = tuning.measure_copies(folder, header, netlist, [(band, 0.5 * vdd, vdd)], tag=f"centre_band{band}")
-        centres[band] = float(value[0])
-        progress(f"band {band} centre {centres[band] / 1e6:.1f} MHz")
-        if centres[band] < target_hz:
-            break
-    return centres
-
-
-def covered_lock_voltage(curve, target_hz):
-    """vtune where a rising curve reaches target_hz, None where it lies outside the control range."""
-    voltages, frequencies = (numpy.asarray(values, dtype=float) for values in curve)
-    if numpy.any(numpy.diff(frequencies) <= 0):
-        raise RuntimeError("a measured tuning curve does not rise with vtune")
-    if not frequencies[0] <= target_hz <= frequencies[-1]:
-        return None
-    lock = float(numpy.interp(target_hz, frequencies, voltages))
-    margin = min(lock - voltages[0], voltages[-1] - lock)
-    return lock if margin > 0 else None
-
-
 def choose_setting(folder, header, netlist, vdd, ratio):
-    """Band nearest N fref, its nine-point tuning curve, the pump code of its centre and the lock voltage."""
-    from cindel import tuning
+    """Band predicted nearest N fref, its nine-point tuning curve, the pump code of its centre and the lock voltage.
 
-    target = ratio * parameters.REFERENCE_HZ
-    centres = band_centres(folder, header, netlist, vdd, target)
-    order = sorted(centres, key=lambda band: abs(math.log(centres[band] / target)))
+    The shared band choice predicts the band from the centres of bands 0 and 15 and
+    measures the nine-point curve of that band alone, which the settling run's fit needs.
+    A predicted band whose curve does not reach N fref fails the search.
+    """
+    from model import tuning
 
-    # Measure the nearest band, and the next nearest where it cannot reach the target
-    for band in order[:2]:
-        curves = tuning.measure_curves(folder, header, netlist, vdd, bands=[band], tag=f"tuning_band{band}")
-        lock_v = covered_lock_voltage(curves[band], target)
-        if lock_v is not None:
-            centre = float(numpy.interp(0.5 * vdd, *curves[band]))
-            return {
-                "ratio": ratio,
-                "vdd": vdd,
-                "band": band,
-                "fc_hz": centre,
-                "icp": parameters.pump_code(ratio, centre),
-                "vlock": lock_v,
-                "curve": curves[band],
-            }
-        progress(f"band {band} does not reach {target / 1e6:.0f} MHz inside the control range")
-    raise RuntimeError(f"neither of the two nearest bands reaches {target / 1e6:.0f} MHz")
+    setting = tuning.choose_band(folder, header, vdd, ratio, netlist=netlist, candidates=1)
+    setting["curve"] = setting["curves"][setting["band"]]
+    return setting
 
 
 def shifted_curve(curve, preset_v, free_running_hz):

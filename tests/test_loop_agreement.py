@@ -158,30 +158,6 @@ def test_shifted_curve_refuses_a_frequency_outside_the_band():
         run.shifted_curve((voltages, frequencies), 0.9, 2e9)
 
 
-# Lock voltage on the band in use
-
-def test_covered_lock_voltage_known_answer():
-    progress("lock voltage: interpolated on a nine-point curve")
-    voltages = numpy.linspace(0.45, 1.35, 9)
-    frequencies = 1.12e9 * (1 + 0.556 * (voltages - 0.9))
-    assert run.covered_lock_voltage((voltages, frequencies), 1.12e9 * 1.0556) == pytest.approx(1.0)
-
-
-def test_covered_lock_voltage_outside_or_at_the_ends_is_none():
-    progress("lock voltage: a target at or beyond the curve's ends is refused")
-    voltages = numpy.linspace(0.45, 1.35, 9)
-    frequencies = 1.12e9 * (1 + 0.556 * (voltages - 0.9))
-    assert run.covered_lock_voltage((voltages, frequencies), 2e9) is None
-    assert run.covered_lock_voltage((voltages, frequencies), float(frequencies[0])) is None
-
-
-def test_covered_lock_voltage_fails_on_a_falling_curve():
-    progress("lock voltage: a curve that does not rise fails")
-    voltages = numpy.linspace(0.45, 1.35, 9)
-    with pytest.raises(RuntimeError):
-        run.covered_lock_voltage((voltages, numpy.linspace(1.3e9, 0.9e9, 9)), 1.12e9)
-
-
 # Accepted steps from the log
 
 def test_accepted_steps_read_from_rusage():

@@ -14,6 +14,10 @@ from model import parameters, run, tuning
 NAMES = ("v(ref)", "v(fb)", "v(vtune)", "v(out_p)")
 
 
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 # Pump code and lock voltage
 
 def test_pump_code_follows_ratio_and_centre():
@@ -105,3 +109,88 @@ def test_garbled_probe_table_fails(tmp_path):
     path.write_text("time v(ref)\n1 x\n")
     with pytest.raises(ValueError):
         run.first_reference_edge(str(path), 1.8, NAMES)
+
+
+# Band choice through the shared search
+
+def test_choose_setting_measures_one_band_and_keeps_its_curve(monkeypatch):
+    progress("setting: one candidate asked of the shared band choice, its curve kept")
+    asked = {}
+    curves = {4: curve(1000e6), 5: curve(1120e6)}
+
+    def choose_band(folder, header, vdd, ratio, netlist=None, candidates=3):
+        asked.update(netlist=netlist, candidates=candidates)
+        return {"ratio": ratio, "vdd": vdd, "band": 5, "fc_hz": 1120e6, "icp": 20, "vlock": 0.9, "curves": curves}
+
+    monkeypatch.setattr(tuning, "choose_band", choose_band)
+    setting = run.choose_setting("unused", "header.spice", "cells.spice", 1.8, 28)
+    assert asked == {"netlist": "cells.spice", "candidates": 1}
+    assert setting["band"] == 5
+    assert setting["curve"] is curves[5]
+
+
+def test_choose_setting_passes_on_a_failed_search(monkeypatch):
+    progress("setting: a band search that finds no band fails")
+
+    def choose_band(*arguments, **keywords):
+        raise RuntimeError("no measured band covers 1120 MHz")
+
+    monkeypatch.setattr(tuning, "choose_band", choose_band)
+    with pytest.raises(RuntimeError):
+        run.choose_setting("unused", "header.spice", "cells.spice", 1.8, 28)
+
+
+# Run lengths of the probe and the ten cycles
+
+class Stopped(Exception):
+    """Raised in place of the loop run, once its deck is written."""
+
+
+def tran_stop(path):
+    with open(path) as handle:
+        line = next(line for line in handle if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def write_probe_table(path, divider_edge_s, stop_s, frequency=1.12e9, vdd=1.8):
+    time = numpy.linspace(0, stop_s, 20001)
+    ring = 0.5 * vdd * (1 + numpy.sin(2 * numpy.pi * frequency * time))
+    fb = numpy.where(time >= divider_edge_s, vdd, 0.0)
+    with open(path, "w") as handle:
+        handle.write(" ".join(("time",) + run.ASSEMBLY_NAMES) + "\n")
+        for row in zip(time, numpy.zeros_like(time), fb, numpy.full_like(time, 0.9), ring):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_probe_and_loop_stop_where_the_cycles_end(tmp_path, monkeypatch):
+    progress("run lengths: probe 35 ring periods, loop a quarter period past the tenth cycle")
+    decks = []
+
+    def fake_run(path):
+        decks.append(path)
+        if len(decks) == 2:
+            raise Stopped()
+        write_probe_table(os.path.splitext(path)[0] + ".txt", 27.4e-9, tran_stop(path))
+        return "Accepted timepoints = 10\n"
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    setting = {"ratio": 28, "vdd": 1.8, "band": 1, "icp": 19, "vlock": 0.8163, "fc_hz": 1169.4e6}
+    with pytest.raises(Stopped):
+        run.run_loop(str(tmp_path), setting, list(run.deck.SWAPS), None, 17.9e-12, "header.spice",
+                     netlist="cells.spice", assembly=True, tag="loop_transistors", cycles=10)
+    assert tran_stop(decks[0]) == pytest.approx(35 / 1.12e9, rel=1e-4)
+    assert tran_stop(decks[1]) == pytest.approx(25.4e-9 + 10.25 * 25e-9, abs=20e-12)
+
+
+def test_probe_without_a_divider_edge_fails(tmp_path, monkeypatch):
+    progress("run lengths: a divider edge after the probe's end fails")
+
+    def fake_run(path):
+        write_probe_table(os.path.splitext(path)[0] + ".txt", 40e-9, tran_stop(path))
+        return "Accepted timepoints = 10\n"
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    setting = {"ratio": 28, "vdd": 1.8, "band": 1, "icp": 19, "vlock": 0.8163, "fc_hz": 1169.4e6}
+    with pytest.raises(RuntimeError):
+        run.run_loop(str(tmp_path), setting, list(run.deck.SWAPS), None, 17.9e-12, "header.spice",
+                     netlist="cells.spice", assembly=True, tag="loop_transistors", cycles=10)
