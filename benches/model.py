@@ -202,9 +202,11 @@ def main():
     progress(f"{len(cases)} relock cases")
     relock_start = children_cpu()
     worst, steps, failed_runs = None, 0, 0
+    longest = (0, None)
     for ratio, step, band, why in cases:
         relock, load, count = run_relock(fits, folder, header, netlist, ratio, step, band)
         steps += count
+        longest = max(longest, (count, f"relock {ratio} -> {ratio + step} in band {band}"))
         shown = f"{relock * 1e6:.3f} us" if math.isfinite(relock) else f"not settled within {RELOCK_RUN_S * 1e6:.1f} us"
         progress(f"relock {ratio} -> {ratio + step} in band {band} ({why}): {shown}, load at {load * 1e9:.1f} ns")
         value = relock if math.isfinite(relock) else math.inf
@@ -222,6 +224,7 @@ def main():
         for ratio in COLD_RATIOS:
             time_s, cal_fail, count = run_cold_start(fits, folder, header, netlist, ratio)
             steps += count
+            longest = max(longest, (count, f"cold start at N = {ratio}"))
             shown = f"{time_s * 1e6:.2f} us" if math.isfinite(time_s) else f"no lock within {COLD_RUN_S * 1e6:.0f} us"
             progress(f"cold start at N = {ratio}: {shown}{', CAL_FAIL raised' if cal_fail else ''}")
             cold_values.append(time_s if math.isfinite(time_s) else math.inf)
@@ -229,6 +232,10 @@ def main():
         progress(f"cold start runs took {children_cpu() - cold_start:.0f} CPU-s")
     else:
         progress(f"{behavioural.LOGIC_MODEL} is missing, so cold start is not run and coldstart_us is not printed")
+
+    # Report the longest run, since its step count does not depend on the machine
+    if longest[1] is not None:
+        progress(f"longest run: {longest[1]}, {longest[0]} accepted steps")
 
     # Print the figures
     print(f"bw_min_mhz = {low['unity_hz'] / 1e6:.3f}")

@@ -2,6 +2,7 @@
 
 import csv
 import os
+import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,9 +19,19 @@ TARGET_HZ = 1.12e9
 REFERENCE_HZ = 40e6
 RATIOS = range(14, 29)
 
+# Size the one-level supply and clamp decks as finely as the curves once were, since kvdd is the
+# difference of two supply decks 4 % apart and magnifies any shift of either about 48 times.
+SINGLE_LEVEL_PERIODS = 11
+SINGLE_LEVEL_STEPS = 50
+
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def clock_figures(waves, supply, skip_s):
@@ -91,7 +102,8 @@ def main():
     values = []
     for index, supply in enumerate((vdd - SUPPLY_STEP_V, vdd, vdd + SUPPLY_STEP_V)):
         value, waves, windows = tuning.run_levels(folder, f"supply_{index}", header, netlist, near, [vlock], supply,
-                                                  known, clocks=True)
+                                                  known, clocks=True, periods=SINGLE_LEVEL_PERIODS,
+                                                  steps_per_period=SINGLE_LEVEL_STEPS)
         values.append(float(value[0]))
         if supply == vdd:
             oscillator_power, clock_power = tuning.supply_powers(waves, vdd, windows[0])
@@ -101,8 +113,15 @@ def main():
              f"and {values[2] / 1e6:.1f} MHz")
 
     # Drive band 0 to the rail to see the clamp
-    clamp, _, _ = tuning.run_levels(folder, "clamp", header, netlist, 0, [vdd], vdd, (0, [curves[0, -1]]))
+    clamp, _, _ = tuning.run_levels(folder, "clamp", header, netlist, 0, [vdd], vdd, (0, [curves[0, -1]]),
+                                    periods=SINGLE_LEVEL_PERIODS, steps_per_period=SINGLE_LEVEL_STEPS)
     progress(f"band 0 at {vdd:.2f} V: {clamp[0] / 1e6:.1f} MHz")
+
+    # Report the longest run, since its step count does not depend on the machine
+    if not tuning.STEP_COUNTS:
+        raise RuntimeError("no deck reported its accepted steps")
+    longest = max(tuning.STEP_COUNTS, key=tuning.STEP_COUNTS.get)
+    progress(f"longest run: {longest}, {tuning.STEP_COUNTS[longest]} accepted steps")
 
     print(f"fmin_mhz = {fmin / 1e6:.2f}")
     print(f"fmax_mhz = {fmax / 1e6:.2f}")
@@ -124,6 +143,8 @@ def main():
         print(f"kvco_b{band}_mhz_per_v = {slopes[band] / 1e6:.2f}")
     for band in numpy.flatnonzero(~numpy.isnan(locks)):
         print(f"lock_b{band}_v = {locks[band]:.3f}")
+    print(f"longest_run_steps = {tuning.STEP_COUNTS[longest]}")
+    print(f"cpu_s = {children_cpu():.1f}")
     return 0
 
 

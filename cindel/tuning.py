@@ -25,22 +25,43 @@ DIVIDER_CLOCK_F = 26e-15
 CELL_WIRES = ("vtune", "vbp", "vbn", "out_p", "out_n", "ck", "clk_out")
 BIAS_WIRES = ("vmid", "ibias_n")
 
-# Time step from a guess of the fastest level, checked against the measured one
-STEPS_PER_PERIOD = 50
+# Time step from a guess of the fastest level, checked against the measured one. Forty steps
+# moved the top of band 2 at tt by 0.17 %, so the guess gets 45.
+STEPS_PER_PERIOD = 45
 MIN_STEPS_PER_PERIOD = 40
 STEP_MARGIN = 1.15
 
 # Hold each vtune level for this many periods of a guess of its frequency
-LEVEL_PERIODS = 11
+LEVEL_PERIODS = 10
 START_S = 2e-9
 EDGE_S = 50e-12
 HOLD_MARGIN = 0.9
 
-# Guess a band that no measured band precedes, low for the hold and high for the step
+# Hold a band that no measured band sizes one period longer, since ten periods moved band 0
+# by up to 0.2 % at tt.
+GUESSED_LEVEL_PERIODS = 11
+
+# Lead the first band of a centre deck by 20 ns, since band 0 measured 2 ns after rest read 0.24 % low at tt
+CENTRE_START_S = 20e-9
+
+# Step the first centre deck for 46 steps a period of band 0 at ff, which runs 1.96 times its guess
+CENTRE_FAST_FACTOR = 2.0
+
+# Guess a band that no measured band precedes, low for the hold and high for the step. The fast
+# factor keeps such a band's time step where 50 steps and a factor of 2.2 put it.
 GUESS_BAND0_HZ = 700e6
 GUESS_BAND_STEP = 0.145
 GUESS_GAIN_PER_V = 0.6
-GUESS_FAST_FACTOR = 2.2
+GUESS_FAST_FACTOR = 2.4
+
+# Least and greatest share of a band's centre at each of the nine levels, over the 16 bands at
+# tt, ss and ff (vco bench, schematic, CI run of 3e7aa9a), rounded outward. A band sized from
+# its centre holds each level for the least share and steps for the greatest.
+CENTRE_SHAPE_LOW = (0.67, 0.75, 0.83, 0.91, 1.0, 1.04, 1.08, 1.11, 1.15)
+CENTRE_SHAPE_HIGH = 1.30
+
+# Solve with KLU, which gives the same waveforms as Sparse in less time
+SOLVER_OPTIONS = " klu"
 
 # Settled frequency from three blocks of two periods after the first three of a level
 SKIP_PERIODS = 3
@@ -52,6 +73,10 @@ MAX_CORRECTION_SHARE = 0.01
 # Clock buffer as the tuning cell places it
 CLOCK_BUFFER = ("Xclkbuf vdd_clock vss gate_enable out_p out_n gate_enable clk_out clkbuf\n"
                 f"Rgate_enable vdd_clock gate_enable {SOURCE_OHM} $ bias and clock enables held high")
+
+
+# Accepted time steps of each deck run, by tag, for the benches' reports
+STEP_COUNTS = {}
 
 
 class ShortRun(RuntimeError):
@@ -140,23 +165,39 @@ def guess_frequencies(band, voltages, known=None):
     return scale * numpy.asarray(values, dtype=float), STEP_MARGIN
 
 
-def staircase(voltages, guesses, stretch=1):
+def staircase(voltages, guesses, stretch=1, start_s=START_S, periods=LEVEL_PERIODS):
     """PWL points of a vtune staircase and the time window of each level."""
     points = [(0.0, float(voltages[0]))]
     windows = []
     start = 0.0
     for index, (vtune, guess) in enumerate(zip(voltages, guesses)):
-        lead = START_S if index == 0 else EDGE_S
+        lead = start_s if index == 0 else EDGE_S
         if index:
             points += [(start, float(voltages[index - 1])), (start + EDGE_S, float(vtune))]
-        hold = lead + stretch * LEVEL_PERIODS / (HOLD_MARGIN * guess)
+        hold = lead + stretch * periods / (HOLD_MARGIN * guess)
         windows.append((start + lead, start + hold))
         start += hold
     return points, windows
 
 
+def band_sources(band, supply):
+    """Sources of the four band bits, held at one code or following (time, code) PWL points."""
+    lines = []
+    for bit, index in zip((3, 2, 1, 0), range(4)):
+        if isinstance(band, (int, numpy.integer)):
+            level = f"{supply if band_bits(band)[index] else 0.0:.4f}"
+        else:
+            wave = " ".join(f"{time:.6e} {supply if band_bits(int(round(code)))[index] else 0.0:.4f}"
+                            for time, code in band)
+            level = f"pwl({wave})"
+        lines += source_lines(f"band_{bit}", f"band_{bit}", level)
+    return lines
+
+
 def write_deck(path, header, netlist, band, points, supply, step_s, stop_s, clocks=False):
     """One loaded oscillator with its own bias, vtune following the PWL points.
+
+    band is one code, or (time, code) PWL points that step the code as vtune's points step vtune.
 
     One copy a deck, because ngspice expands the kit's per-instance models in a time that grows
     with the square of the device count, so two copies in one deck cost more than two decks.
@@ -182,17 +223,19 @@ def write_deck(path, header, netlist, band, points, supply, step_s, stop_s, cloc
 
     # Drive vtune and the band code
     wave = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
-    lines += ["", f"* band {band}"]
+    if isinstance(band, (int, numpy.integer)):
+        lines += ["", f"* band {band}"]
+    else:
+        lines += ["", "* band code stepped " + " ".join(str(int(round(code))) for _, code in band[::2])]
     lines += source_lines("tune", "tune", f"pwl({wave})")
-    for bit, value in zip((3, 2, 1, 0), band_bits(band)):
-        lines += source_lines(f"band_{bit}", f"band_{bit}", f"{supply if value else 0.0:.4f}")
+    lines += band_sources(band, supply)
     lines.append("Xcell vdd 0 tune vmid ibias_n band_3 band_2 band_1 band_0 out_p out_n clk_out vdd_osc vdd_clock "
                  "tuning_cell")
     probes = ["v(out_p)"] + (["v(clk_out)"] if clocks else []) + ["i(vosc)", "i(vclock)"]
 
     # Kick the ring out of its metastable point
     lines += ["", f".ic v(out_p)={supply:.3f} v(out_n)=0"]
-    lines += spice.transient_control(" ".join(probes), step_s, stop_s, table)
+    lines += spice.transient_control(" ".join(probes), step_s, stop_s, table, SOLVER_OPTIONS)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table
@@ -256,22 +299,30 @@ def supply_powers(waves, supply, window):
                  for name in ("i(vosc)", "i(vclock)"))
 
 
-def run_levels(folder, tag, header, netlist, band, voltages, supply, known=None, clocks=False):
-    """Settled frequency at each vtune level of one band, held longer or stepped finer as needed.
+def run_staircase(folder, tag, header, netlist, bands, voltages, supply, guesses, fast_factor, clocks=False,
+                  start_s=START_S, periods=LEVEL_PERIODS, steps_per_period=STEPS_PER_PERIOD):
+    """Settled frequency at each (band, vtune) level of one deck, held longer or stepped finer as needed.
 
-    known is a measured band that sizes the run (see guess_frequencies). Returns the frequencies,
-    the waveforms and each level's window.
+    bands is one code for the whole deck or one code a level. guesses are low guesses of each
+    level's frequency, and fast_factor steps the fastest of them up to size the time step.
+    start_s leads the first level, each level holds periods periods of its guess, and the fastest
+    level takes steps_per_period steps a period. Returns the frequencies, the waveforms and each
+    level's window, and keeps the deck's accepted steps in STEP_COUNTS.
     """
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{tag}.spice")
-    guesses, fast_factor = guess_frequencies(band, voltages, known)
-    step = 1.0 / (STEPS_PER_PERIOD * fast_factor * guesses.max())
+    guesses = numpy.asarray(guesses, dtype=float)
+    step = 1.0 / (steps_per_period * fast_factor * guesses.max())
     stretch = 1
     for attempt in range(4):
-        points, windows = staircase(voltages, guesses, stretch)
+        points, windows = staircase(voltages, guesses, stretch, start_s, periods)
+        band = bands
+        if not isinstance(bands, (int, numpy.integer)):
+            band = staircase(bands, guesses, stretch, start_s, periods)[0]
         table = write_deck(path, header, netlist, band, points, supply, step, windows[-1][1], clocks)
         spice.run(path)
         waves = measure.load_table(table)
+        STEP_COUNTS[tag] = int(waves["time"].size)
         try:
             values = level_frequencies(waves, supply, windows)
         except ShortRun as error:
@@ -283,12 +334,26 @@ def run_levels(folder, tag, header, netlist, band, voltages, supply, known=None,
             continue
 
         # Step finer where the fastest level has too few steps a period
-        if 1.0 / (values.max() * step) >= MIN_STEPS_PER_PERIOD:
+        if 1.0 / (values.max() * step) >= MIN_STEPS_PER_PERIOD * steps_per_period / STEPS_PER_PERIOD:
             return values, waves, windows
-        step = 1.0 / (STEPS_PER_PERIOD * STEP_MARGIN * values.max())
+        step = 1.0 / (steps_per_period * STEP_MARGIN * values.max())
         guesses = numpy.maximum(guesses, values)
         progress(f"{tag}: {1e-6 * values.max():.0f} MHz needs a finer step, running at {1e12 * step:.1f} ps")
     raise RuntimeError(f"{tag}: no steady measurement after four runs")
+
+
+def run_levels(folder, tag, header, netlist, band, voltages, supply, known=None, clocks=False, periods=None,
+               steps_per_period=STEPS_PER_PERIOD):
+    """Settled frequency at each vtune level of one band, held longer or stepped finer as needed.
+
+    known is a measured band that sizes the run (see guess_frequencies). periods overrides the
+    hold of each level. Returns the frequencies, the waveforms and each level's window.
+    """
+    guesses, fast_factor = guess_frequencies(band, voltages, known)
+    if periods is None:
+        periods = LEVEL_PERIODS if known else GUESSED_LEVEL_PERIODS
+    return run_staircase(folder, tag, header, netlist, band, voltages, supply, guesses, fast_factor, clocks,
+                         periods=periods, steps_per_period=steps_per_period)
 
 
 def measure_copies(folder, header, netlist, copies, tag="tuning"):
@@ -308,10 +373,22 @@ def measure_copies(folder, header, netlist, copies, tag="tuning"):
     return numpy.array(result)
 
 
-def measure_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning"):
+def centre_guesses(centre, voltages):
+    """Low guess of a band's frequency at each of the nine levels from its centre, and the fast factor."""
+    if len(voltages) != len(CENTRE_SHAPE_LOW):
+        raise ValueError(f"a centre sizes {len(CENTRE_SHAPE_LOW)} levels, not {len(voltages)}")
+    if not centre > 0:
+        raise ValueError(f"centre {centre} is not a frequency")
+    return centre * numpy.array(CENTRE_SHAPE_LOW), CENTRE_SHAPE_HIGH / CENTRE_SHAPE_LOW[-1]
+
+
+def measure_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning", centres=None,
+                   steps_per_period=STEPS_PER_PERIOD, periods=None):
     """Nine-point tuning curve of each band, {band: (voltages, frequencies)} in rising vtune.
 
-    Each band runs in its own deck, sized from the band measured before it.
+    Each band runs in its own deck, sized from the band measured before it. centres, a
+    {band: frequency at vdd / 2} from measure_centres, sizes the first band in place of a guess.
+    steps_per_period and periods (see run_levels) let a caller trade accuracy for time.
     """
     bands = sorted(set(int(band) for band in bands))
     if not bands:
@@ -320,9 +397,76 @@ def measure_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning"):
     curves = {}
     known = None
     for band in bands:
-        values, _, _ = run_levels(folder, f"{tag}_b{band}", header, netlist, band, voltages, float(vdd), known)
+        tag_band = f"{tag}_b{band}"
+
+        # Size the first band from its measured centre where there is one
+        if known is None and centres and band in centres:
+            guesses, fast_factor = centre_guesses(centres[band], voltages)
+            values, _, _ = run_staircase(folder, tag_band, header, netlist, band, voltages, float(vdd), guesses,
+                                         fast_factor, periods=periods or LEVEL_PERIODS,
+                                         steps_per_period=steps_per_period)
+        else:
+            values, _, _ = run_levels(folder, tag_band, header, netlist, band, voltages, float(vdd), known,
+                                      periods=periods, steps_per_period=steps_per_period)
         curves[band] = (voltages.copy(), values)
         known = (band, values)
         text = " ".join(f"{value / 1e6:.0f}" for value in values)
         progress(f"band {band:2d} (MHz): {text}")
     return curves
+
+
+def centre_decks(bands):
+    """Band codes of each centre deck, in the order the deck steps through them.
+
+    A switch that opened bit 0 or bit 3 moved the centres after it by up to 0.37 % at tt, against
+    under 0.1 % for the other switches. So one deck takes the codes with bit 3 clear and another
+    those with bit 3 set, and neither opens bit 0: even codes rising, then odd codes falling.
+    """
+    decks = []
+    for high in (0, 8):
+
+        # Order the codes that share bit 3
+        codes = [band for band in bands if band & 8 == high]
+        order = sorted(band for band in codes if band % 2 == 0) + sorted((band for band in codes if band % 2),
+                                                                         reverse=True)
+        if order:
+            decks.append(order)
+    return decks
+
+
+def measure_centres(folder, header, netlist, vdd, bands=range(16), tag="centres"):
+    """Centre frequency of each band at vtune = vdd / 2, {band: frequency}.
+
+    The band code steps through the bands at a fixed vtune, on the same loaded oscillator as
+    measure_curves, and each level is judged by settled_frequency. Two decks split the codes
+    (see centre_decks), and the second is sized from the first one's centres.
+    """
+    bands = sorted(set(int(band) for band in bands))
+    if not bands:
+        raise ValueError("no band to measure")
+
+    # Refuse a code outside the bank
+    for band in bands:
+        band_bits(band)
+    vmid = float(control_voltages(vdd)[POINTS // 2])
+    centres = {}
+    for index, order in enumerate(centre_decks(bands)):
+
+        # Guess each band from the nearest measured centre, or low and stepped up for the step
+        if centres:
+            guesses = []
+            for band in order:
+                nearest = min(centres, key=lambda known: abs(known - band))
+                guesses.append(guess_frequencies(band, [vmid], (nearest, [centres[nearest]]))[0][0])
+            guesses, fast_factor = numpy.array(guesses), STEP_MARGIN
+        else:
+            guesses = numpy.array([guess_frequencies(band, [vmid])[0][0] for band in order])
+            fast_factor = CENTRE_FAST_FACTOR
+
+        # Step the code through the deck's bands
+        values, _, _ = run_staircase(folder, f"{tag}_{index}", header, netlist, order, [vmid] * len(order),
+                                     float(vdd), guesses, fast_factor, start_s=CENTRE_START_S)
+        centres.update({band: float(value) for band, value in zip(order, values)})
+        text = " ".join(f"{band}:{value / 1e6:.0f}" for band, value in zip(order, values))
+        progress(f"centres at {vmid:.3f} V (band:MHz): {text}")
+    return {band: centres[band] for band in bands}

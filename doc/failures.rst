@@ -79,6 +79,18 @@ ff       1738.4 to 1580.6 MHz,   625.5 to 578.5 MHz,
 
 At the ff process the drift exceeds the 6 % that the window allows, so a ratio calibrated cold near the top of a band's window could lie out of reach hot. The window's top was narrowed from 1.09 to 1.06 of the measured centre in the control logic, the model and the benches. The bottom stays at 0.85, because a centre only rises when the tile cools and a band reaches 24 to 32 % below its centre. With the narrower window the least window margin at ss falls from 3.74 to about 0.9 % (N = 28 in band 0), computed from the same run's centres.
 
+Cheaper tuning decks moved the curves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut the tuning measurement's cost, the time step and the hold of each level were coarsened and each band was compared with the last CI run's curves. At tt, 40 steps a period at the fastest level moved the top of band 2 by −0.17 %, and holds of nine periods moved band 4 by up to −0.12 %, against the 0.15 % allowed. Band 0, sized from a guess and not from a measured band, moved by up to 0.2 % with ten-period holds and a coarser step, and kvdd moved by 8 % when its one-level supply decks took the curves' sizing. Device bypass (.option bypass=1) moved band 5 by up to 2 %. The measurement now steps the fastest level 45 times a period, holds a band sized from its neighbour for ten periods and a guessed band for eleven, keeps the old sizing for the supply and clamp decks, and solves with KLU, which gives the same waveforms. Every point of the 16 curves then stays within 0.13 % at tt, ss and ff (`signoff sim signoff/cindel.toml vco --corner C`).
+
+kvdd still moved by −1.6, −4.2 and +13.7 % at tt, ss and ff, with its supply decks sized as before. The lock voltage that places them moved by up to 2 mV with the curves, and kvdd is the difference of two one-level decks only 0.7 % apart at ff, so a 0.1 % change in one of them moves it by 14 %.
+
+Centres from one deck
+~~~~~~~~~~~~~~~~~~~~~
+
+The first centre measurement stepped the band code from 0 to 15 at vmid in one deck. Against the curves' centres at tt, the odd bands agreed within 0.09 %, but the even bands read 0.16 to 0.34 % low, each after a switch that opened bit 0. With the even codes first and the odd codes after, band 1 read 0.37 % low after the switch from 14 to 1 opened bits 1 to 3, and the error faded over the next bands. Band 0, measured 2 ns after rest, read 0.24 % low. The centres now come from two decks split at bit 3, each with its even codes rising and then its odd codes falling, so that no switch opens bit 0 or bit 3, and the first band of each deck is led by 20 ns. They then agree with the curves within 0.22 % at tt and 0.18 % at ss (scratch runs on the CI run's netlists).
+
 Bias, detector and pump
 -----------------------
 
@@ -139,6 +151,11 @@ spe_ps, 3 sigma        218.0 ps    164.7 ps    131.2 ps
 =====================  ==========  ==========  ==========
 
 About 9 ps rms of detector delay mismatch (ref to up against fb to dn) and 9 to 17 ps rms that neither the dummy offset, that delay nor the up and down mismatch explains remained in each condition at the half step. Each run is `signoff sim signoff/cindel.toml pfdcp --corner ss` with its 20 samples.
+
+Charge search cuts that moved the static phase error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut the pfdcp bench's cost, the search for the zero-charge offset was shortened and compared sample by sample with the last CI run. Steady pairs of two cycles at each of two offsets read spe_ps about 1 ps above the full search, and 7 of 40 samples moved by more than 2 ps. A first round at 20 ± 50 ps moved 3 of 40 samples by 2.1 to 2.65 ps, because a cycle's charge follows the previous cycle's offset, so the first round now runs at 25, −15 and 65 ps. Pausing the transient to set later offsets made ngspice report a convergence failure, which the log check rejects. A pseudo-transient operating point (optran) moved the pump currents by up to 45 %. A 1 ns step with a trimmed run moved the ripple's fundamental from 5.7 to 10.2 nA at tt, so the ripple keeps its full deck. The kept search moves spe_ps by at most 1.8 ps a sample at tt, ss and ff (`signoff sim signoff/cindel.toml pfdcp --corner C`, 20 samples).
 
 Divider
 -------
@@ -205,6 +222,11 @@ Model started off the transistors' frequency
 
 The first comparison at tt gave an agreement of 24.6 %, and the model's phase error fell far slower than the transistors'. The bench took the ring's free-running frequency from the whole probe run, but the probe's detector sets dn on the divider's first edge with no reference edge to end it, so vtune fell by 232 mV before the probe ended. The frequency read 1112.1 MHz, and the model's curve was moved by 13 mV to match it, a 0.7 % frequency step that the transistors never saw. The frequency is now taken from the ring's edges before the divider's first edge, where vtune holds its preset within 0.2 mV. It reads 1120.16 MHz, the curve moves by 0.1 mV, and the same model run gives an agreement of 9.0 % over the ten cycles (a run of the model alone on the transistor run's figures).
 
+Coarser step moved the ring's frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A coarser step in the ten transistor cycles would cut their cost in proportion, but the simulated ring slows as the step grows. At tt, copies of the bench's probe and loop decks at 40 steps a ring period read the free-running ring at 1119.20 MHz against 1120.24 MHz at 50, and at 25 steps at 1115.99 MHz. The transistor phase errors moved by up to 70 ps at 40 steps and 290 ps at 25, and the last one went from −283 ps to −217 and +4 ps. Device bypass halved the probe's CPU but read the ring at 1147.0 MHz. The bench keeps 50 steps a ring period and its tolerances, and now stops the probe 35 ring periods in and the loop a quarter period after its last reference edge, which leaves every figure as it was.
+
 Benches
 -------
 
@@ -232,6 +254,21 @@ Divider bench stopped on a broken divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the planted swallow-gate fault at ss, the divider bench printed wrong_periods = 66 but then exited with an error, because tc never changed where the retimer samples it and the setup slack could not be measured. signoff counts a crashed bench as no catch, so the fault was not caught. The bench now exits with an error for a missing slack only when every period is right, and otherwise reports the wrong periods and says on its log that the slack was not measured.
+
+Walk at a 40 ps step moved the retime slack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut the divider bench's CPU time, the walk was first run at a 40 ps step in place of 20 ps. It took 12,435 accepted steps in place of 23,372 and counted every period right, but retime_slack_ps moved from 618.3 to 608.0 at tt, because the slack is read from tc and ck crossings between steps. A step of a 22nd of the walk period (30.3 ps at tt) gives 615.8 against the same setup times, and the walk now uses it. The bench then reads 614.6 at tt and 557.2 against 561.7 at ss (`signoff sim signoff/cindel.toml divider --corner C`).
+
+Setup bisection at a 10 ps step took a late tc rise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The setup search that replaced the sweep of all 28 retimer copies in one deck first ran its small decks at the sweep's 10 ps step. At tt it took a tc rise at the 20 ps offset, found the rise taken from 164 ps before the ring edge in place of 193 ps, and retime_slack_ps read 644.0 in place of 618.3. A change at that offset leaves the retimer's latch near balance. A lone copy's fb ended at 1.56 V with a 10 ps step, 0.25 V with 5 ps and 0.05 V with 2 ps, so the coarse step took a change that finer steps reject, as the crowded sweep deck did. The setup decks now step at 2 ps, where lone copies at tt give the sweep's boundaries for both senses.
+
+KLU moved the retimer's power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With KLU in every divider deck, retimer_mw read 0.015 in place of 0.016 at tt. KLU reaches the operating point by dynamic gmin stepping, where the default solver needs none, and the counters then start from another state. The retimer's current moved from 8.622 to 8.608 uA, across the printed digit. The divider bench's power deck keeps the default solver and reads 8.622 uA again, while its timing decks keep KLU.
 
 Loop bench out of time at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -265,6 +302,11 @@ Pump running against the preset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cold starts showed vtune far from vmid while the preset switch held it there. During BIAS and SEARCH the detector and pump run on whatever fb the searched band gives, and the preset ties vcp to vmid only through the switch and the 10 kOhm of the bias's vmid divider. At tt on nominal tuning curves, vtune sat at 1.216 V at N = 21 (measured pump, detector and divider) and at 0.493 V at N = 14 (nominal pump), against 0.9 V. The band counts are then taken up to 0.32 V off vmid, about 18 % of a band's centre. At N = 14 the search settled on band 8 and the loop locked at 0.48 V, 30 mV inside the control range. The logic now holds the pump code at 0 while the preset is closed. In the model bench's cold starts at N = 14, 21 and 28 (signoff sim, model bench, tt and ss), vtune then stays within 29 mV of vmid at tt and 48 mV at ss while the preset is closed.
+
+Coarser divider delay run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 40 ps step in the divider delay run of the model's fits cut it from 31 to 21 CPU-s at tt but moved the delay from 840.4 to 852.6 ps, so the run keeps its 20 ps step. Holding only the band in use in the relock decks changed the phase errors by up to 9 ps for about 6 % of their time, so the decks now drop only the pump codes that a run cannot reach, which leaves their output unchanged.
 
 Control logic
 -------------
@@ -301,3 +343,8 @@ Divider delay run too short at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Shortened from 50 ns to 36 ns to save CPU, the fixed 1 GHz run of the divider fit held only one fb edge at ff, because the counters gave their first edge at 29.8 ns there, and the model bench stopped (signoff sim, model bench, ff). The run is now 60 ns, long enough for three edges after a first edge at 29.8 ns.
+
+Shared power-up through a snapshot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To run the power-up once for both the period run and the toggles, the start deck was paused 200 ns in, saved with ngspice's snsave, reloaded with snload and resumed. The resumed ring ran at 1188.7 MHz over 220 to 280 ns against about 1100 MHz without the pause (ss, scratch copies of the period deck), so the snapshot does not carry the whole state. The bench still runs the power-up in both decks.

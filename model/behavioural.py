@@ -196,11 +196,17 @@ def pwl_text(argument, xs, ys, scale=1.0):
     return f"pwl({argument}, {pairs})"
 
 
-def select_text(index, choices):
-    """Nested ternary that picks choices[k] where the index node is nearest k."""
+def select_text(index, choices, values=None):
+    """Nested ternary that picks choices[k] where the index node is nearest values[k].
+
+    values rise and default to 0, 1, 2 and so on. A single choice needs no ternary.
+    """
+    values = list(range(len(choices))) if values is None else list(values)
+    if len(values) != len(choices) or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError("select_text needs one rising value for each choice")
     text = choices[-1]
     for position in reversed(range(len(choices) - 1)):
-        text = f"({index} < {position + 0.5:g} ? {choices[position]} : {text})"
+        text = f"({index} < {0.5 * (values[position] + values[position + 1]):g} ? {choices[position]} : {text})"
     return text
 
 
@@ -229,14 +235,18 @@ def tuning_subcircuit(fits):
     ]
 
 
-def pump_subcircuit(fits):
+def pump_subcircuit(fits, used=None):
     """Pump as up and down current sources with the measured Icp(code, vcp).
 
     The code bits form an index, and a ternary chain picks the measured table of that
     code. A code outside the measured ones scales the nearest table by code over its code.
+    used lists the only codes that the deck can set, where it sets fewer than all 32.
     """
     vdd = fits["vdd"]
     codes = measured_codes(fits)
+    chosen = list(range(2 ** COUNTER_BITS)) if used is None else sorted(set(int(code) for code in used))
+    if not chosen or not set(chosen) <= set(range(2 ** COUNTER_BITS)):
+        raise ValueError(f"used codes {chosen} are not 5-bit codes")
     lines = [
         "* pump, measured up and down currents against code and vcp",
         ".subckt pump_model up dn icp4 icp3 icp2 icp1 icp0 bias vcp vss",
@@ -245,14 +255,14 @@ def pump_subcircuit(fits):
     ]
     for direction, column in (("up", 0), ("dn", 1)):
         choices = []
-        for code in range(2 ** COUNTER_BITS):
+        for code in chosen:
             nearest = min(codes, key=lambda each: (abs(each - code), each))
             points = sorted((vtune, pair[column]) for (each, vtune), pair in fits["currents"].items()
                             if each == nearest)
             table = pwl_text("v(vcp, vss)", [x for x, _ in points] + [points[-1][0] + 1.0],
                              [y for _, y in points] + [points[-1][1]])
             choices.append(table if code == nearest else f"{code / nearest:.6g}*{table}")
-        lines.append(f"b{direction}_current {direction}_current vss v = {select_text('v(code)', choices)}")
+        lines.append(f"b{direction}_current {direction}_current vss v = {select_text('v(code)', choices, chosen)}")
     lines += [
         "* up pushes into vcp, dn pulls out, both scaled by the switch edges and the bias",
         f"bpump vss vcp i = min(max(v(bias, vss)/{vdd:g}, 0), 1)*("
@@ -669,8 +679,16 @@ def write_deck(path, fits, loops, stop_s, max_step_s, header, netlist=None, logi
     # Include models, the filter cell and the behavioural blocks
     lines = [f"* Cindel behavioural loops, {len(loops)} in this deck", f".include {header}"]
     lines += [f".include {netlist or FILTER_CELL}", ""]
+
+    # Hold only the pump codes that a deck without the logic passes through.
+    # Keep each code between the lowest and highest word, because a word that jumps by
+    # two passes the code between them while its bits switch.
+    codes = None
+    if not logic:
+        words = [loop.icp for loop in loops] + [code for loop in loops for _, _, code in loop.words]
+        codes = range(min(words), max(words) + 1)
     lines += tuning_subcircuit(fits) + [""]
-    lines += pump_subcircuit(fits) + [""]
+    lines += pump_subcircuit(fits, codes) + [""]
     lines += detector_subcircuit(fits) + [""]
     lines += divider_subcircuit(fits) + [""]
     lines += loop_subcircuit(fits) + [""]

@@ -14,10 +14,23 @@ if os.path.join(ROOT, "benches") not in sys.path:
 import numpy
 
 from cindel import measure, spice
-from model import behavioural, parameters
+from model import behavioural, loop as linear_loop, parameters
 
-# Pump codes that the logic can pick, with a margin each side
-PUMP_CODES = range(15, 25)
+# Pump codes that the logic can pick, round(640 N / M) over its window, 17 to 21
+PUMP_CODES = range(round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_LOW),
+                   round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_HIGH) + 1)
+
+# Measure the curve of a band whose centre lies within this share of a window that holds a
+# ratio, since its centre from the centre decks may differ a little from the curve's.
+CENTRE_GUARD = 0.01
+
+# Step the curves 36 times a period of their fastest level. Against 50 steps and eleven periods,
+# band 5 at tt read at most 0.18 % low, and less at its slow end, so Kvco moves by under 0.2 %
+# (scratch runs on the CI run's netlists). The vco bench keeps 45 steps, because its window
+# margin is under 1 % at ss. Nine-period holds left a level one edge short about every other
+# band, and the rerun at twice the hold cost more than they saved, so the hold stays at ten.
+FIT_STEPS_PER_PERIOD = 36
+FIT_LEVEL_PERIODS = 10
 
 # Divider runs: the delay at a fixed 1 GHz, then a ramp for the highest frequency
 DIVIDER_RATIO = 14
@@ -210,6 +223,80 @@ def measure_filter(folder, header, netlist, vdd):
     return values
 
 
+# Tuning
+
+def curve_bands(centres, ratios=linear_loop.RATIOS, guard=CENTRE_GUARD):
+    """Bands whose window holds some ratio at their centre moved by up to guard either way.
+
+    The windows of neighbouring ratios overlap, so the two ends of the guard and the
+    centre itself are the only points to test.
+    """
+    return [band for band, centre in sorted(centres.items())
+            if any(behavioural.in_window(ratio, scale * centre)
+                   for ratio in ratios for scale in (1 - guard, 1, 1 + guard))]
+
+
+def scaled_curve(curves, centre, vdd):
+    """Curve of the measured band nearest in centre, scaled to pass through centre at vmid.
+
+    Returns (nearest band, voltages, frequencies). The logic sees a band outside every
+    window only in its search, with vtune held at the preset, where this curve gives the
+    measured centre.
+    """
+    if not curves:
+        raise ValueError("no measured curve to scale")
+    if not (math.isfinite(centre) and centre > 0):
+        raise ValueError(f"band centre {centre} Hz is not a frequency")
+    middles = {band: float(numpy.interp(0.5 * vdd, voltages, frequencies))
+               for band, (voltages, frequencies) in curves.items()}
+    nearest = min(middles, key=lambda band: (abs(math.log(middles[band] / centre)), band))
+    voltages, frequencies = curves[nearest]
+    scale = centre / middles[nearest]
+    return nearest, numpy.array(voltages, dtype=float), scale * numpy.asarray(frequencies, dtype=float)
+
+
+def measure_tuning(folder, header, netlist, vdd):
+    """Nine-point curves of the bands whose window can hold a ratio, and centres of the rest.
+
+    Returns {band: (voltages, frequencies)} for all 16 bands. A band outside every window
+    takes the curve of the nearest measured band, scaled to its own measured centre.
+    """
+    from cindel import tuning
+
+    # Measure every centre, then the curves that a window can use
+    with Stage("band centres"):
+        centres = tuning.measure_centres(folder, header, netlist, vdd, range(behavioural.BANDS), tag="fits_centres")
+    measured = curve_bands(centres)
+    if not measured:
+        text = " ".join(f"{centre / 1e6:.0f}" for _, centre in sorted(centres.items()))
+        raise RuntimeError(f"no band centre can hold a ratio of {linear_loop.RATIOS.start} to "
+                           f"{linear_loop.RATIOS.stop - 1}, centres (MHz): {text}")
+    with Stage(f"tuning curves of the {len(measured)} bands whose window can hold a ratio"):
+        curves = tuning.measure_curves(folder, header, netlist, vdd, measured, tag="fits_tuning", centres=centres,
+                                       steps_per_period=FIT_STEPS_PER_PERIOD, periods=FIT_LEVEL_PERIODS)
+
+    # Compare the two runs where both measured a centre
+    shares = {band: float(numpy.interp(0.5 * vdd, *curves[band])) / centres[band] - 1 for band in measured}
+    worst = max(shares, key=lambda band: abs(shares[band]))
+    progress(f"fits: band centres within {100 * abs(shares[worst]):.3f} % of the curves' middle points "
+             f"(band {worst}), guard {100 * CENTRE_GUARD:g} %")
+    if abs(shares[worst]) > CENTRE_GUARD:
+        raise RuntimeError(f"band {worst} centre differs by {100 * shares[worst]:.2f} % between its curve and "
+                           "the centre decks, more than the guard that chose the curves")
+
+    # Scale a measured curve to each remaining centre
+    scaled = {}
+    for band in range(behavioural.BANDS):
+        if band in curves:
+            continue
+        nearest, voltages, frequencies = scaled_curve(curves, centres[band], vdd)
+        scaled[band] = (voltages, frequencies)
+        progress(f"band {band:2d}: centre {centres[band] / 1e6:.0f} MHz holds no ratio, so it takes "
+                 f"the curve of band {nearest} scaled to that centre, as the logic sees it only at the preset")
+    curves.update(scaled)
+    return curves
+
+
 # Pump currents above this come from a garbled log line, not from the 5-bit pump
 CURRENT_LIMIT_A = 1e-3
 
@@ -240,8 +327,7 @@ def measure_fits(folder, header, netlist, vdd, ripple_code=22):
     voltages = tuning.control_voltages(vdd)
 
     # Measure the oscillator, pump and detector
-    with Stage("tuning curves of all 16 bands"):
-        curves = tuning.measure_curves(folder, header, netlist, vdd, range(behavioural.BANDS), tag="fits_tuning")
+    curves = measure_tuning(folder, header, netlist, vdd)
     with Stage("pump currents"):
         currents = pump.measure_currents(folder, header, netlist, vdd, list(PUMP_CODES), list(voltages))
     check_currents(currents)

@@ -204,6 +204,46 @@ def test_select_text_picks_by_index():
     assert behavioural.select_text("x", ["a", "b", "c"]) == "(x < 0.5 ? a : (x < 1.5 ? b : c))"
 
 
+def test_select_text_picks_by_given_values():
+    print("ternary chain over codes 18, 19 and 21, and a single choice")
+    assert behavioural.select_text("x", ["a", "b", "c"], [18, 19, 21]) == "(x < 18.5 ? a : (x < 20 ? b : c))"
+    assert behavioural.select_text("x", ["a"], [20]) == "a"
+    with pytest.raises(ValueError):
+        behavioural.select_text("x", ["a", "b"], [19, 18])
+    with pytest.raises(ValueError):
+        behavioural.select_text("x", ["a", "b"], [18])
+
+
+def pump_tables(text, direction):
+    """Number of pwl tables in the deck's up or down current source."""
+    line = next(each for each in text.splitlines() if each.startswith(f"b{direction}_current "))
+    return line.count("pwl(")
+
+
+def test_deck_holds_the_codes_between_its_words(tmp_path):
+    print("a deck without the logic holds codes 19 to 21 for words 19 and 21")
+    fits_a = behavioural.nominal_fits(1.8)
+    loop = behavioural.Loop("pll", ratio=14, band=10, icp=21, vtune=0.9, words=[(300e-9, 15, 19)])
+    loop.reference = behavioural.locked_reference(fits_a, loop, 1e-6)
+    path = tmp_path / "deck.spice"
+    behavioural.write_deck(str(path), fits_a, [loop], 1e-6, behavioural.MAX_STEP_S, "header.spice")
+    text = path.read_text()
+    assert pump_tables(text, "up") == 3 and pump_tables(text, "dn") == 3
+    assert "v(code) < 19.5 ?" in text and "v(code) < 20.5 ?" in text and "v(code) < 18.5" not in text
+
+
+def test_deck_with_the_logic_holds_every_code(tmp_path):
+    print("a deck with the logic holds all 32 codes and all 16 bands")
+    fits_a = behavioural.nominal_fits(1.8)
+    loop = behavioural.Loop("pll", ratio=21, band=8, icp=20, vtune=0.0)
+    path = tmp_path / "deck.spice"
+    behavioural.write_deck(str(path), fits_a, [loop], 1e-6, behavioural.MAX_STEP_S, "header.spice",
+                           logic={"reset_release_s": 1e-7}, reference=behavioural.reference_edges(2e-8, 1e-6))
+    text = path.read_text()
+    assert pump_tables(text, "up") == 32 and pump_tables(text, "dn") == 32
+    assert text.count("pwl(v(vtune, vss)") == 16
+
+
 def test_extended_curve_clamps_the_top():
     print("curve reaches the rails and stops at the clamp")
     fits_a = behavioural.nominal_fits(1.8)
@@ -251,3 +291,94 @@ def test_check_currents_refuses_a_garbled_value():
         fits.check_currents({(20, 0.9): (40e-6, 39e-6), (21, 1.125): (4.113924, 41e-6)})
     with pytest.raises(RuntimeError):
         fits.check_currents({(20, 0.9): (float("nan"), 39e-6)})
+
+
+# Tuning fits
+
+def test_pump_codes_span_the_window():
+    print("pump codes 17 to 21, round(640 N / M) at both window edges")
+    assert list(fits.PUMP_CODES) == [17, 18, 19, 20, 21]
+    centre = 1000e6
+    codes = {behavioural.pump_code(ratio, centre) for ratio in range(14, 29)
+             if behavioural.in_window(ratio, centre)}
+    assert codes <= set(fits.PUMP_CODES)
+
+
+def test_curve_bands_follow_the_window_with_its_guard():
+    print("window 528 to 1318 MHz: 0.5 % above it is measured with the guard, 1.6 % below is not")
+    centres = {0: 1324e6, 1: 1000e6, 2: 520e6, 3: 300e6}
+    assert fits.curve_bands(centres) == [0, 1]
+    assert fits.curve_bands(centres, guard=0.0) == [1]
+    assert fits.curve_bands(dict(reversed(list(centres.items())))) == [0, 1]
+    assert fits.curve_bands({5: 2e9, 6: 100e6}) == []
+
+
+def test_scaled_curve_takes_the_nearest_centre():
+    print("a centre of 500 MHz takes the 600 MHz band's curve, halved from 1 GHz it would differ")
+    voltages = numpy.linspace(0.45, 1.35, 9)
+    curves = {3: (voltages, 1000e6 * (1 + 0.5 * (voltages - 0.9))),
+              4: (voltages, 600e6 * (1 + 0.6 * (voltages - 0.9)))}
+    nearest, scaled_voltages, frequencies = fits.scaled_curve(curves, 500e6, 1.8)
+    assert nearest == 4
+    assert scaled_voltages == pytest.approx(voltages)
+    assert float(numpy.interp(0.9, scaled_voltages, frequencies)) == pytest.approx(500e6)
+    assert frequencies[-1] / frequencies[0] == pytest.approx(curves[4][1][-1] / curves[4][1][0])
+    nearest, _, _ = fits.scaled_curve(dict(reversed(list(curves.items()))), 1200e6, 1.8)
+    assert nearest == 3
+
+
+def test_scaled_curve_refuses_missing_input():
+    print("no measured curve, or a centre that is not a frequency, fails")
+    voltages = numpy.linspace(0.45, 1.35, 9)
+    with pytest.raises(ValueError):
+        fits.scaled_curve({}, 500e6, 1.8)
+    with pytest.raises(ValueError):
+        fits.scaled_curve({4: (voltages, 600e6 * numpy.ones(9))}, float("nan"), 1.8)
+
+
+def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys):
+    print("curves for the bands that a window holds, scaled curves for the rest")
+    from cindel import tuning
+
+    centres = {band: 1300e6 / (1 + 0.12 * band) for band in range(16)}
+    asked = []
+
+    def fake_centres(folder, header, netlist, vdd, bands=range(16), tag="centres"):
+        return {band: centres[band] for band in bands}
+
+    def fake_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning", **options):
+        asked.extend(bands)
+        voltages = tuning.control_voltages(vdd)
+        return {band: (voltages.copy(), centres[band] * (1 + 0.5 * (voltages - 0.5 * vdd))) for band in bands}
+
+    monkeypatch.setattr(tuning, "measure_centres", fake_centres)
+    monkeypatch.setattr(tuning, "measure_curves", fake_curves)
+    curves = fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)
+    assert asked == fits.curve_bands(centres) and 0 < len(asked) < 16
+    lines = [line for line in capsys.readouterr().err.splitlines() if "scaled to that centre" in line]
+    assert len(lines) == 16 - len(asked)
+    assert all(f"curve of band {max(asked)} scaled" in line for line in lines)
+    assert sorted(curves) == list(range(16))
+    for band in range(16):
+        assert float(numpy.interp(0.9, *curves[band])) == pytest.approx(centres[band])
+
+    # Refuse centres that no window can hold
+    monkeypatch.setattr(tuning, "measure_centres", lambda *args, **kwargs: {band: 5e9 for band in range(16)})
+    with pytest.raises(RuntimeError):
+        fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)
+
+
+def test_measure_tuning_refuses_centres_beyond_the_guard(monkeypatch):
+    print("a one-deck centre 2 % from its curve fails")
+    from cindel import tuning
+
+    centres = {band: 1300e6 / (1 + 0.12 * band) for band in range(16)}
+
+    def fake_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning", **options):
+        voltages = tuning.control_voltages(vdd)
+        return {band: (voltages.copy(), 1.02 * centres[band] * (1 + 0.5 * (voltages - 0.5 * vdd))) for band in bands}
+
+    monkeypatch.setattr(tuning, "measure_centres", lambda *args, **kwargs: dict(centres))
+    monkeypatch.setattr(tuning, "measure_curves", fake_curves)
+    with pytest.raises(RuntimeError):
+        fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)

@@ -1,6 +1,7 @@
 """Tuning measurement tests"""
 
 import os
+import re
 import sys
 
 import numpy
@@ -152,6 +153,82 @@ def test_staircase_holds_each_level_for_its_guess():
     assert points[-1][1] == pytest.approx(1.35)
 
 
+def test_staircase_holds_scale_with_the_periods():
+    print("staircase holds against periods")
+    guesses = numpy.array([0.5e9, 1.0e9])
+    _, ten = tuning.staircase([0.45, 0.9], guesses, periods=10)
+    _, twenty = tuning.staircase([0.45, 0.9], guesses, periods=20)
+    assert twenty[1][1] - twenty[1][0] == pytest.approx(2 * (ten[1][1] - ten[1][0]), rel=1e-9)
+
+
+def test_an_unmeasured_band_holds_longer(monkeypatch):
+    print("hold of a guessed band against a sized one")
+    held = {}
+
+    def record(folder, tag, header, netlist, band, voltages, supply, guesses, factor, clocks=False, **options):
+        held[tag] = (options["periods"], factor)
+        return None
+
+    monkeypatch.setattr(tuning, "run_staircase", record)
+    tuning.run_levels("folder", "guessed", "header", None, 0, [0.9], 1.8)
+    tuning.run_levels("folder", "sized", "header", None, 1, [0.9], 1.8, known=(0, [1.3e9]))
+    assert held["guessed"] == (tuning.GUESSED_LEVEL_PERIODS, tuning.GUESS_FAST_FACTOR)
+    assert held["sized"] == (tuning.LEVEL_PERIODS, tuning.STEP_MARGIN)
+    assert tuning.GUESSED_LEVEL_PERIODS > tuning.LEVEL_PERIODS
+
+
+def test_first_band_sized_from_its_centre(monkeypatch):
+    print("first band sized from its centre, the next from the first")
+    held = {}
+
+    def record(folder, tag, header, netlist, band, voltages, supply, guesses, factor, clocks=False, **options):
+        held[tag] = (numpy.array(guesses), factor, options["periods"], options["steps_per_period"])
+        return numpy.array(guesses) * 1.05, None, None
+
+    monkeypatch.setattr(tuning, "run_staircase", record)
+    tuning.measure_curves("folder", "header", None, 1.8, [3, 4], tag="fit", centres={3: 1.0e9, 4: 0.9e9},
+                          steps_per_period=36, periods=9)
+
+    # Check the centre sizes band 3 with the low shape and steps for the high one
+    guesses, factor, periods, steps = held["fit_b3"]
+    assert guesses[4] == pytest.approx(1.0e9)
+    assert guesses[0] == pytest.approx(0.67e9)
+    assert guesses[-1] * factor == pytest.approx(1.30e9)
+    assert (periods, steps) == (9, 36)
+
+    # Check band 4 is sized from band 3's measured curve, not its centre
+    guesses, factor, periods, steps = held["fit_b4"]
+    scale = (1 + 3 * tuning.GUESS_BAND_STEP) / (1 + 4 * tuning.GUESS_BAND_STEP)
+    assert guesses[4] == pytest.approx(1.05e9 * scale)
+    assert factor == tuning.STEP_MARGIN
+    assert (periods, steps) == (9, 36)
+
+
+def test_centre_sizing_refuses_a_garbled_centre():
+    print("centre sizing of a bad centre or level count")
+    with pytest.raises(ValueError):
+        tuning.centre_guesses(0.0, tuning.control_voltages(1.8))
+    with pytest.raises(ValueError):
+        tuning.centre_guesses(1e9, [0.45, 0.9])
+
+
+def test_coarser_step_checks_its_own_floor(monkeypatch):
+    print("a coarser step is not stepped finer at once")
+    runs = []
+
+    def deck(path, header, netlist, band, points, supply, step, stop, clocks):
+        runs.append(step)
+        return path
+
+    monkeypatch.setattr(tuning, "write_deck", deck)
+    monkeypatch.setattr(tuning.spice, "run", lambda path: "")
+    monkeypatch.setattr(tuning.measure, "load_table", lambda table: {"time": numpy.zeros(10)})
+    monkeypatch.setattr(tuning, "level_frequencies", lambda waves, supply, windows: numpy.array([1.0e9]))
+    tuning.run_staircase("folder", "coarse", "header", None, 0, [0.9], 1.8, [1.0e9], 1.0, steps_per_period=36)
+    assert len(runs) == 1
+    assert runs[0] == pytest.approx(1 / 36e9)
+
+
 def test_guess_scales_from_a_measured_band():
     print("guess from a measured band")
     guesses, _ = tuning.guess_frequencies(4, [0.45, 0.9], known=(0, [800e6, 1000e6]))
@@ -178,6 +255,7 @@ def test_deck_loads_the_oscillator_as_the_whole_pll(tmp_path):
     assert "Vband_2 band_2_source 0 1.8000" in text
     assert "Vband_3 band_3_source 0 0.0000" in text
     assert "set num_threads=1" in text
+    assert ".option method=trap klu" in text
 
 
 def test_assembly_without_a_wire_fails():
@@ -190,6 +268,87 @@ def test_missing_assembly_fails(tmp_path):
     print("missing assembly")
     with pytest.raises(ValueError):
         tuning.assembly_wires(str(tmp_path / "absent.spice"))
+
+
+# Centres from one deck
+
+def band_code_waves(deck):
+    """Time points and code of each band bit's PWL source in a deck."""
+    codes = {}
+    for line in deck.splitlines():
+        match = re.match(r"^Vband_(\d) band_\d_source 0 pwl\((.*)\)$", line)
+        if match:
+            values = numpy.array([float(item) for item in match.group(2).split()]).reshape(-1, 2)
+            codes[int(match.group(1))] = values
+    return codes
+
+
+def fake_centres_run(frequencies, supply=1.8, step_s=2e-12):
+    """A stand-in for ngspice that rings at frequencies[code] for the code the band bits hold."""
+
+    def run(deck_path):
+        deck = open(deck_path).read()
+        stop = float(re.search(r"^tran (\S+) (\S+)", deck, re.MULTILINE).group(2))
+        bits = band_code_waves(deck)
+        time = numpy.arange(0.0, stop, step_s)
+        code = numpy.zeros(time.size, dtype=int)
+        for bit, points in bits.items():
+            code += (numpy.interp(time, points[:, 0], points[:, 1]) > 0.5 * supply).astype(int) << bit
+        table = numpy.array([frequencies.get(int(value), 0.0) for value in range(16)])[code]
+        wave = 0.5 * supply * (1 - numpy.cos(2 * numpy.pi * numpy.cumsum(table) * step_s))
+        with open(os.path.splitext(deck_path)[0] + ".txt", "w") as handle:
+            handle.write("time v(out_p) i(vosc) i(vclock)\n")
+            for row in zip(time, wave):
+                handle.write(f"{row[0]:.9e} {row[1]:.9e} -1e-3 -5e-4\n")
+        return ""
+
+    return run
+
+
+def test_centres_step_the_band_code_at_vmid(tmp_path, monkeypatch):
+    print("centres of four bands from two decks")
+    known = {0: 0.9e9, 2: 0.8e9, 7: 0.45e9, 15: 0.6e9}
+    monkeypatch.setattr(tuning.spice, "run", fake_centres_run(known))
+    centres = tuning.measure_centres(str(tmp_path), "header.spice", "cells.spice", 1.8, bands=(15, 0, 7, 2))
+    assert sorted(centres) == [0, 2, 7, 15]
+    for band, value in known.items():
+        assert centres[band] == pytest.approx(value, rel=1e-3)
+
+    # Check the decks hold vtune at vdd / 2 and split the codes at bit 3
+    deck = open(str(tmp_path / "centres_0.spice")).read()
+    assert "Vtune tune_source 0 pwl(0.000000e+00 0.9000" in deck
+    assert " 1.3500" not in deck.split("Vtune", 1)[1].split("\n", 1)[0]
+    assert "* band code stepped 0 2 7" in deck
+    assert "* band code stepped 15" in open(str(tmp_path / "centres_1.spice")).read()
+    assert tuning.STEP_COUNTS["centres_0"] > 1000
+
+
+def test_centre_decks_never_open_bit_0_or_bit_3():
+    print("centre deck order")
+    decks = tuning.centre_decks(range(16))
+    assert decks == [[0, 2, 4, 6, 7, 5, 3, 1], [8, 10, 12, 14, 15, 13, 11, 9]]
+    for order in decks:
+        for before, after in zip(order, order[1:]):
+            assert not before & ~after & 0b1001
+
+
+def test_centres_of_a_dead_ring_fail(tmp_path, monkeypatch):
+    print("centres of a ring that does not oscillate")
+    monkeypatch.setattr(tuning.spice, "run", fake_centres_run({}))
+    with pytest.raises(RuntimeError):
+        tuning.measure_centres(str(tmp_path), "header.spice", "cells.spice", 1.8, bands=(0, 15))
+
+
+def test_centres_of_no_band_fail(tmp_path):
+    print("centres of no band")
+    with pytest.raises(ValueError):
+        tuning.measure_centres(str(tmp_path), "header.spice", "cells.spice", 1.8, bands=())
+
+
+def test_centres_of_a_code_outside_the_bank_fail(tmp_path):
+    print("centres of band 16")
+    with pytest.raises(ValueError):
+        tuning.measure_centres(str(tmp_path), "header.spice", "cells.spice", 1.8, bands=(0, 16))
 
 
 # Band prediction
