@@ -249,6 +249,18 @@ def load_margin(table, vdd, load_time, changes):
     return margin
 
 
+def buffer_lines(name):
+    """Source resistors, input wires and divbuf of one copy in a deck of several."""
+    return [
+        f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
+        f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
+        f"Cw_in_p{name} in_p{name} 0 10f",
+        f"Cw_in_n{name} in_n{name} 0 10f",
+        f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
+        f"Cw_ck{name} ck{name} 0 8f",
+    ]
+
+
 def setup_deck(env, path, frequency, table, copies):
     """Retimer copies with ph held high and tc stepped before one ring edge.
 
@@ -264,13 +276,7 @@ def setup_deck(env, path, frequency, table, copies):
         start, end = (0, vdd) if sense == "rise" else (vdd, 0)
         name = f"{sense}{index}"
         step = edge_time - SETUP_OFFSETS_PS[index] * 1e-12
-        lines += [
-            f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
-            f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
-            f"Cw_in_p{name} in_p{name} 0 10f",
-            f"Cw_in_n{name} in_n{name} 0 10f",
-            f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
-            f"Cw_ck{name} ck{name} 0 8f",
+        lines += buffer_lines(name) + [
             f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph_free{name} prescaler",
             f"rmc{name} mc{name} 0 {WORD_OHMS}",
             f"xretimer{name} vdd 0 ck{name} ph{name} tc{name} fb{name} retimer",
@@ -382,13 +388,7 @@ def start_deck(env, path, frequency, table, cases):
     for modulus, state in cases:
         control = 0 if modulus == 4 else vdd
         name = f"m{modulus}s{state}"
-        lines += [
-            f"rsource_p{name} src_p in_p{name} {SOURCE_OHMS}",
-            f"rsource_n{name} src_n in_n{name} {SOURCE_OHMS}",
-            f"Cw_in_p{name} in_p{name} 0 10f",
-            f"Cw_in_n{name} in_n{name} 0 10f",
-            f"xdivbuf{name} vdd 0 in_p{name} in_n{name} ck{name} divbuf",
-            f"Cw_ck{name} ck{name} 0 8f",
+        lines += buffer_lines(name) + [
             f"xprescaler{name} vdd 0 ck{name} mc{name} pout{name} ph{name} prescaler",
             f"vmc{name} mc_source{name} 0 {control}",
             f"rmc{name} mc_source{name} mc{name} {WORD_OHMS}",
