@@ -200,7 +200,7 @@ The figures below are from the schematic at tt, 1.8 V and 27 °C, in the CI run 
      - 1.3 mW together
    * - divider
      - retimer setup slack, margin from a load to a change of the ratio word, divider bench
-     - 618 ps, 3.50 ns
+     - 615 ps, 3.49 ns
      -
    * - cp
      - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
@@ -216,11 +216,11 @@ The figures below are from the schematic at tt, 1.8 V and 27 °C, in the CI run 
      - 250 ps reset, about 1 ns window
    * - pfd and cp
      - static phase error, 3σ of 20 mismatch samples, worst of six conditions, pfdcp bench
-     - 78.6 ps (mean 21.0 ps, σ 19.2 ps)
+     - 79.1 ps (mean 21.2 ps, σ 19.3 ps)
      - 150 ps
    * - whole PLL
      - supply power at 1.12 GHz into 250 fF, power bench
-     - 4.59 mW
+     - 4.58 mW
      - 6.1 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
@@ -238,24 +238,24 @@ The loop's dynamics come from the model bench, which fits the blocks at each cor
      - ff
      - Limit
    * - least crossover over the window (MHz)
-     - 1.626
-     - 1.287
-     - 1.979
+     - 1.616
+     - 1.299
+     - 1.960
      - 1 to 3
    * - greatest crossover (MHz)
-     - 2.014
-     - 1.878
-     - 2.277
+     - 2.013
+     - 1.864
+     - 2.280
      - 1 to 3
    * - least phase margin, with half a reference period of delay (°)
      - 57.9
-     - 58.0
+     - 58.1
      - 56.3
      - at least 50
    * - (N, band) pairs inside the window
      - 42
      - 30
-     - 49
+     - 48
      -
    * - worst relock after an in-band ±1 step (µs)
      - 1.076
@@ -264,25 +264,25 @@ The loop's dynamics come from the model bench, which fits the blocks at each cor
      - at most 2
    * - worst cold start of N = 14, 21, 28 (µs)
      - 9.22
+     - 9.22
      - 9.07
-     - 8.97
      - at most 12
    * - reference spur from the pump's ripple (dBc)
      - −76.4
-     - −84.0
-     - −74.8
+     - −84.2
+     - −74.9
      - at most −40, stretch
    * - model bench CPU, fits included (s)
-     - 1385
-     - 1364
-     - 1453
+     - 647
+     - 531
+     - 738
      - 600 by the plan
 
 Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
-* At ss the least window margin is 0.89 % (N = 28 in band 0), because the window's top was narrowed to 1.06 for the drift measured at the ff process.
+* At ss the least window margin is 0.88 % (N = 28 in band 0), because the window's top was narrowed to 1.06 for the drift measured at the ff process.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * clkbuf draws 1.51 mW at tt, just over its 1.5 mW budget, and its rise time at ss is 101 ps, just over 100 ps, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.

@@ -126,7 +126,7 @@ After the first loop, the plan gained a clock gate in clkbuf, a pump code from t
      - The CPU table left out the block fits that each loop and model run repeats.
      - Costs margin on CI time.
      - CPU repriced with the fits.
-     - CI wall time in the README. The vco and model benches miss their CPU budgets of the plan (signoff/pending, vco-cost and model-cost).
+     - CI wall time in the README, 2362 s in the clean-clone CI run of commit be2ef7f. The vco, model and divider benches miss their CPU budgets of the plan (signoff/pending, vco-cost, model-cost and divider-cost).
    * - 13
      - The clock gate's flip-flops and latch are clocked by the ring, which stops when the bias is off, so at power-up they can wake open, and a reset that turns the bias off with the gate can freeze clk_out high.
      - Costs margin on the glitch-free clock.

@@ -275,6 +275,32 @@ Loop bench out of time at ff
 
 The first whole sign-off run stopped the loop bench at ff after its 30 minutes, with eight runs sharing the machine. The ff transistor run takes more CPU than those at tt and ss, because each of its steps takes more Newton iterations (see Loop bench cost at ff). The bench's time limit was raised to 60 minutes, and is back at 30 minutes with the two-run form.
 
+CI over its hour
+~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 3e7aa9a took 4912 s on an 8-core 2.0 GHz machine, against the 60 minutes aimed at. Its spec check took 2706 s and its faults check 2173 s. signoff runs two runs of each fault side by side, so the pump fault's three model runs took two rounds of the model bench, which then took 19 to 22 CPU-minutes a corner, most of it the nine-point tuning of all 16 bands. No check was dropped and no sample, corner, phase or period was cut. These changes brought the benches down.
+
+=========  ===============================================================================  ==================
+Bench      Change                                                                           Wall time in CI
+=========  ===============================================================================  ==================
+model      centres of all bands from two band-stepping decks, nine-point curves only for    1396 to 1483 s to
+           the 8 to 13 bands whose window can hold a ratio, the first curve sized from its  542 to 748 s
+           centre, 36 steps a period in the fits, pump codes 17 to 21
+vco        45 steps a period in place of 50 and ten-period holds for sized bands, KLU       693 to 787 s to
+                                                                                            458 to 509 s
+loop       shared band search, a shorter probe and tail                                     1051 to 1335 s to
+                                                                                            672 to 752 s
+divider    retimer setup by bisection in small decks, grouped start cases, walk and ramp    781 to 896 s to
+           steps sized to their edges                                                       368 to 579 s
+clkgate    only the two bands beside 1.12 GHz searched, a 20 ps step, shorter settles       566 to 706 s to
+                                                                                            187 to 225 s
+pfdcp      one deck for the first round of the charge search, secant steps, 1 ns steps in   37 to 81 s to
+           quiet stretches                                                                  15 to 35 s a sample
+power      two bands searched first, a window of two reference periods                      973 s to 259 s
+=========  ===============================================================================  ==================
+
+Against the run of 3e7aa9a, the figures that rows judge moved by at most 1.7 % (cold_start 9.07 to 9.22 us at ss, bandwidth_low 1.979 to 1.960 MHz at ff, model_agreement 15.6 to 16.0 % at ss), through the small shifts of the tuning curves. The clean-clone CI run of commit be2ef7f took 2362 s (spec 1280 s, faults 1050 s) and ended SIGNOFF OPEN with all three faults caught. The model, vco and divider benches still take longer than the plan's budgets, and stand in signoff/pending.
+
 Model
 -----
 

@@ -26,51 +26,51 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 323.7 | 253.1 | 424.7 | schematic, vco |
-| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1562.8 | 1231.0 | 2099.7 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 1 | 37.2 | 29.4 | 46.0 | schematic, vco |
+| range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 323.7 | 253.1 | 424.8 | schematic, vco |
+| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1562.1 | 1231.7 | 2099.6 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 1 | 37.3 | 29.4 | 45.9 | schematic, vco |
 | divider, wrong output periods | at most 0 | 0 | 0 | 0 | schematic, divider |
 | divider_periods, periods judged | at least 60 | 66 | 66 | 66 | schematic, divider |
-| static_phase_error, 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | 78.6 | 131.2 | 86.8 | schematic, pfdcp |
-| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.626 | 1.287 | 1.979 | model, model |
-| bandwidth_high, greatest crossover (MHz) | at most 3 | 2.014 | 1.878 | 2.277 | model, model |
-| phase_margin, least margin with the sampling delay (°) | at least 50 | 57.9 | 58.0 | 56.3 | model, model |
+| static_phase_error, 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | 79.1 | 131.1 | 87.1 | schematic, pfdcp |
+| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.616 | 1.299 | 1.960 | model, model |
+| bandwidth_high, greatest crossover (MHz) | at most 3 | 2.013 | 1.864 | 2.280 | model, model |
+| phase_margin, least margin with the sampling delay (°) | at least 50 | 57.9 | 58.1 | 56.3 | model, model |
 | relock, worst in-band ±1 step (µs) | at most 2 | 1.076 | 1.501 | 0.751 | model, model |
-| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.22 | 9.07 | 8.97 | model, model |
+| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.22 | 9.22 | 9.07 | model, model |
 | lock_typical and lock_corners, locked from preset codes and a 2 ns error | at least 1 | 1 | 1 | 1 | model settling run and ten transistor cycles on the schematic, loop |
-| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 10.1 | 15.6 | 6.9 | model against schematic, loop |
-| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 4.59 | | | schematic, power |
+| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 10.4 | 16.0 | 6.9 | model against schematic, loop |
+| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 4.58 | | | schematic, power |
 | logic_bench, failed checks of 58 | at most 0 | 0 | | | model with the logic in d_cosim, logic |
 | logic_cases, cases run | at least 6 | 11 | | | model with the logic in d_cosim, logic |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | RTL in Icarus, logic |
 | jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | | not built | | |
 | logic_slack, logic_routing | | not built | | | |
-| reference_spur, stretch (dBc) | at most −40 | −76.4 | −84.0 | −74.8 | model, model |
+| reference_spur, stretch (dBc) | at most −40 | −76.4 | −84.2 | −74.9 | model, model |
 | relock_fast, stretch (µs) | at most 1 | 1.076, missed | 1.501, missed | 0.751 | model, model |
 
 | Row of the project | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| window_margin, least margin of any ratio inside some band's window (%) | at least 0 | 6.19 | 0.89 | 5.32 | schematic, vco |
+| window_margin, least margin of any ratio inside some band's window (%) | at least 0 | 6.15 | 0.88 | 5.34 | schematic, vco |
 | clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.479 | 0.462 | 0.482 | schematic, clkgate |
 | clkgate_gated, clk_out pulses while gated | at most 0 | 0 | 0 | 0 | schematic, clkgate |
 
 | Further figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band 0 and band 15 centres at vmid (MHz) | 1324.3, 449.7 | 1066.0, 336.6 | 1741.4, 625.5 | schematic, vco |
+| band 0 and band 15 centres at vmid (MHz) | 1323.8, 449.8 | 1065.9, 336.6 | 1741.3, 625.4 | schematic, vco |
 | ring and V-to-I power near 1.12 GHz (mW) | 2.08 | 1.68 | 2.96 | schematic, vco |
 | clkbuf power into 250 fF (mW) | 1.51 | 1.38 | 1.66 | schematic, vco |
 | clk_out duty cycle (%) | 51.2 | 53.1 | 51.0 | schematic, vco |
 | clk_out rise and fall, 20 to 80 % (ps) | 87, 73 | 101, 95 | 73, 55 | schematic, vco |
 | divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | schematic, divider |
-| retimer setup slack (ps) | 618 | 562 | 515 | schematic, divider |
+| retimer setup slack (ps) | 615 | 557 | 513 | schematic, divider |
 | static phase error without mismatch, worst of six conditions (ps) | 15.4 | 39.9 | 21.1 | schematic, pfdcp at --samples 0 while designing |
 | model settle time to ±250 ps from the 2 ns start (µs) | 0.501 | 0.226 | 0.451 | model, loop |
-| transistor phase error, first and tenth cycle (ps) | 1998, −283 | 1999, −288 | 2001, −398 | schematic, loop |
-| band, pump code and lock voltage of the loop bench | 1, 19, 0.816 V | 0, 21, 0.975 V | 5, 21, 0.995 V | schematic tuning, loop |
-| transistor time steps and CPU of the ten cycles | 16,258, 634 s | 16,267, 601 s | 16,199, 768 s | schematic, loop |
+| transistor phase error, first and tenth cycle (ps) | 1999, −291 | 1999, −263 | 2001, −398 | schematic, loop |
+| band, pump code and lock voltage of the loop bench | 1, 19, 0.817 V | 0, 21, 0.975 V | 5, 21, 0.995 V | schematic tuning, loop |
+| transistor time steps and CPU of the ten cycles | 15,905, 461 s | 15,915, 442 s | 15,846, 506 s | schematic, loop |
 | logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2109 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit 3e7aa9a, `signoff run signoff/cindel.toml` as `make test` runs it. Its spec check was OPEN, with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and its lock check passed. The run ended SIGNOFF FAIL, because one of its three planted faults gave no value. The logic fault's copy crashed on an import in the logic bench (benches/model.py hid the model package where the project root was already on Python's path), so the fault counted as not caught. The prescaler and pump faults were caught. The import was mended in the commit after that run, and only the faults check was started again on a fresh clone of it. That check also reruns the clean design's spec check, so it had not finished when this was written. In it, the logic fault's copy ran the logic bench without error and gave 20 failed checks, against 0 on the clean design in the CI run.
+The figures come from the CI run of this release on a clean clone of commit be2ef7f, `signoff run signoff/cindel.toml` as `make test` runs it. Its lock check passed, its spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and its faults check caught all three planted faults. The run ended SIGNOFF OPEN.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
@@ -118,4 +118,4 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 4912 s (82 minutes) of wall time on an 8-core 2.0 GHz machine, over the 60 minutes aimed at. The spec check took 2706 s and the faults check 2173 s. The model bench's tuning fits of all 16 bands are the largest part, at three corners and again at three corners under the pump fault, followed by the 60 mismatch samples of the pfdcp bench. A cheaper tuning fit is the next step, and the miss stands in signoff/pending (ci-time).
+.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 2362 s (39 minutes) of wall time on an 8-core 2.0 GHz machine, against the 60 minutes aimed at. The spec check took 1280 s and the faults check 1050 s. The faults check runs two runs of each fault side by side, so its length is about two model benches, which the pump fault reruns at every corner.
