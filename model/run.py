@@ -151,7 +151,7 @@ def choose_setting(folder, header, netlist, vdd, ratio):
 
     The shared band choice predicts the band from the centres of bands 0 and 15 and
     measures the nine-point curve of that band alone, which the settling run's fit needs.
-    A predicted band whose curve does not reach N fref fails the search.
+    Where that curve does not reach N fref, the next band on its side is measured too.
     """
     from model import tuning
 

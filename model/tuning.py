@@ -69,6 +69,22 @@ def predict_band(first_centre, last_centre, target, bands=BANDS):
     return int(numpy.argmin(numpy.abs(numpy.log(target * inverse))))
 
 
+def outer_band(curves, target, bands=BANDS):
+    """Next band beyond the measured ones on the side of target, where none of them covers it.
+
+    Returns None where a measured band covers target or no band lies beyond. A lower code
+    is a faster band.
+    """
+    values = [numpy.asarray(frequencies, dtype=float) for _, frequencies in curves.values()]
+    if any(each[0] <= target <= each[-1] for each in values):
+        return None
+    if target > max(each[-1] for each in values):
+        band = min(curves) - 1
+    else:
+        band = max(curves) + 1
+    return band if 0 <= band < bands else None
+
+
 def choose_band(folder, header, vdd, ratio, netlist=None, candidates=3):
     """Pick the band whose tuning range covers N fref best, with fc, ICP and the lock voltage.
 
@@ -90,6 +106,13 @@ def choose_band(folder, header, vdd, ratio, netlist=None, candidates=3):
     low = min(max(predicted - candidates // 2, 0), BANDS - candidates)
     nearest = range(low, low + candidates)
     curves = tuning.measure_curves(folder, header, netlist, vdd, nearest, tag="tuning")
+
+    # Measure the next band on the target's side where no measured band covers it
+    outside = outer_band(curves, target)
+    if outside is not None:
+        progress(f"no band of {min(curves)} to {max(curves)} covers {target / 1e6:.0f} MHz, so band {outside} "
+                 "is measured too")
+        curves.update(tuning.measure_curves(folder, header, netlist, vdd, [outside], tag="tuning"))
     band, lock = pick_band(curves, target, vdd)
     centre = float(curves[band][1][tuning.POINTS // 2])
     return {
