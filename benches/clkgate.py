@@ -1,7 +1,6 @@
 """Clock gate bench"""
 
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -56,11 +55,6 @@ PROBES = ("v(clk_out)", "v(out_p)", "v(en)", "v(enable)", "v(xclkbuf.open)")
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def transitions(time, signal, vdd):
@@ -443,17 +437,17 @@ def main():
     # Tune the ring near 1.12 GHz
     band, vtune, period = operating_point(folder, settings["header"], settings["netlist"], vdd)
     progress(f"band {band} at {vtune:.4f} V, {1e-6 / period:.2f} MHz after power-up")
-    progress(f"band search and period run took {children_cpu():.0f} CPU-s")
+    progress(f"band search and period run took {spice.children_cpu():.0f} CPU-s")
 
     # Run power-up, toggles and reset in one deck
     plan = schedule(period)
     path = os.path.join(folder, "clkgate.spice")
     table = write_deck(path, settings["header"], settings["netlist"], vdd, band, vtune, plan)
     progress(f"{PHASES} enable toggles and two power-ups over {plan['stop'] * 1e9:.0f} ns")
-    start = children_cpu()
+    start = spice.children_cpu()
     spice.run(path)
     waves = measure.load_table(table)
-    progress(f"main deck took {children_cpu() - start:.0f} CPU-s over {waves['time'].size - 1} accepted steps")
+    progress(f"main deck took {spice.children_cpu() - start:.0f} CPU-s over {waves['time'].size - 1} accepted steps")
     figures = judge(waves, vdd, plan)
 
     text = " ".join(f"{value:.2f}" for value in figures["fall_phases"])
@@ -468,7 +462,7 @@ def main():
     print(f"ring_mhz = {1e-6 / figures['period']:.2f}")
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.4f}")
-    progress(f"simulations took {children_cpu():.0f} CPU-s")
+    progress(f"simulations took {spice.children_cpu():.0f} CPU-s")
     return 0
 
 

@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import resource
 import sys
 
 import numpy
@@ -80,11 +79,6 @@ class Profile:
         at_top = self.cycles(self.ramp)
         return (f"(time < {self.ramp:.6e} ? ({self.start:.6e}*time + {0.5 * self.slope:.6e}*time*time)"
                 f" : ({at_top:.9e} + {self.top:.6e}*(time - {self.ramp:.6e})))")
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits(word):
@@ -503,7 +497,7 @@ def main():
     rows = []
 
     # Walk at a fixed frequency
-    stage = children_cpu()
+    stage = spice.children_cpu()
     walk = Profile(WALK_HZ[corner], WALK_HZ[corner], 0)
     walk_step = 1 / (WALK_STEPS_PER_PERIOD * WALK_HZ[corner])
     first_load = find_first_load(env, "walk", walk, walk_step)
@@ -521,10 +515,10 @@ def main():
     wrong += walk_wrong
     judged += walk_judged
     margin = load_margin(walk_table, vdd, first_load, changes)
-    print(f"walk took {children_cpu() - stage:.0f} CPU-s, {longest[0]} accepted steps", file=sys.stderr)
+    print(f"walk took {spice.children_cpu() - stage:.0f} CPU-s, {longest[0]} accepted steps", file=sys.stderr)
 
     # Ramp the frequency while the ratio walks, and hold the top for the last fifth
-    stage = children_cpu()
+    stage = spice.children_cpu()
     nominal = START_CYCLES / 2 + 0.8 * sum(WORDS)
     ramp_seconds = nominal / (0.5 * (RAMP_START_HZ + RAMP_TOP_HZ[corner]))
     ramp = Profile(RAMP_START_HZ, RAMP_TOP_HZ[corner], ramp_seconds)
@@ -542,19 +536,19 @@ def main():
     wrong += ramp_wrong
     judged += ramp_judged
     margin = min(margin, load_margin(ramp_table, vdd, first_ramp_load, changes))
-    print(f"ramp took {children_cpu() - stage:.0f} CPU-s, {ramp_table['time'].size - 1} accepted steps",
+    print(f"ramp took {spice.children_cpu() - stage:.0f} CPU-s, {ramp_table['time'].size - 1} accepted steps",
           file=sys.stderr)
 
     # Setup slack of tc at the retimer over the walk
-    stage = children_cpu()
+    stage = spice.children_cpu()
     setup = setup_times(env, WALK_HZ[corner])
-    print(f"setup took {children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
+    print(f"setup took {spice.children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
     slack = retime_slack(walk_table, vdd, first_load, setup)
 
     # Start the prescaler from every power-up state
-    stage = children_cpu()
+    stage = spice.children_cpu()
     start_periods, start_failures = start_check(env, WALK_HZ[corner])
-    print(f"start took {children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
+    print(f"start took {spice.children_cpu() - stage:.0f} CPU-s", file=sys.stderr)
 
     # Power of each block at 1.12 GHz, where the budget is set
     power = {}
@@ -566,7 +560,7 @@ def main():
                  for name in ("divbuf", "prescaler", "counters", "retimer")}
 
     # Report the cost, the longest run's steps since they do not depend on the machine
-    print(f"simulations took {children_cpu():.0f} CPU-s, the longest run ({longest[1]}) "
+    print(f"simulations took {spice.children_cpu():.0f} CPU-s, the longest run ({longest[1]}) "
           f"{longest[0]} accepted steps", file=sys.stderr)
 
     # Write per-period results

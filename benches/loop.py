@@ -50,9 +50,9 @@ def main():
     progress(f"loop bench at {setting_env['corner']}, vdd {vdd:g} V, N = {ratio}")
 
     # Measure the band in use and pick pump code and lock voltage
-    before = run.children_cpu()
+    before = spice.children_cpu()
     setting = run.choose_setting(folder, header, netlist, vdd, ratio)
-    tuning_cpu = run.children_cpu() - before
+    tuning_cpu = spice.children_cpu() - before
     progress(f"band {setting['band']}, fc {setting['fc_hz'] / 1e6:.1f} MHz, ICP code {setting['icp']}, "
              f"lock voltage {setting['vlock']:.4f} V, tuning {tuning_cpu:.0f} s")
 
@@ -68,9 +68,9 @@ def main():
              f"{transistors['steps']} steps in {transistors['cpu_s']:.0f} s")
 
     # Fit the model at the corner and run it from the same start until it settles
-    before = run.children_cpu()
+    before = spice.children_cpu()
     fits = run.model_fits(folder, header, netlist, setting, transistors["free_running_hz"])
-    fits_cpu = run.children_cpu() - before
+    fits_cpu = spice.children_cpu() - before
     model = run.run_model(folder, fits, setting, float(errors[0]), SETTLE_RUN_S, header, netlist)
     lock.write_lock_table(os.path.join(folder, "lock.csv"), model, model["names"][2])
     progress(f"model: ring periods in the last {parameters.LOCK_CYCLES} cycles "

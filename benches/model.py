@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -35,11 +34,6 @@ COLD_PROBES = ("v(lock)", "v(cal_fail)", "v(bias_en)", "v(preset)", "v(band3)", 
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def accepted_steps(log_text):
@@ -171,11 +165,11 @@ def main():
     progress(f"model bench at {env['corner']}, vdd {vdd:g} V")
     if not os.path.isfile(behavioural.OSCILLATOR_OSDI):
         raise RuntimeError(f"{behavioural.OSCILLATOR_OSDI} is missing, run make model")
-    start = children_cpu()
+    start = spice.children_cpu()
 
     # Fit the blocks at this corner
     fits = block_fits.measure_fits(folder, header, netlist, vdd)
-    fits_cpu = children_cpu() - start
+    fits_cpu = spice.children_cpu() - start
     progress(f"fits took {fits_cpu:.0f} CPU-s")
 
     # Sweep the linear loop over the window
@@ -200,7 +194,7 @@ def main():
     # Relock at every in-band step
     cases = relock_cases(fits, rows)
     progress(f"{len(cases)} relock cases")
-    relock_start = children_cpu()
+    relock_start = spice.children_cpu()
     worst, steps, failed_runs = None, 0, 0
     longest = (0, None)
     for ratio, step, band, why in cases:
@@ -214,12 +208,12 @@ def main():
             worst = (value, ratio, step, band)
         if not math.isfinite(relock):
             failed_runs += 1
-    relock_cpu = children_cpu() - relock_start
+    relock_cpu = spice.children_cpu() - relock_start
 
     # Cold start with the logic in d_cosim
     cold = None
     if os.path.isfile(behavioural.LOGIC_MODEL):
-        cold_start = children_cpu()
+        cold_start = spice.children_cpu()
         cold_values = []
         for ratio in COLD_RATIOS:
             time_s, cal_fail, count = run_cold_start(fits, folder, header, netlist, ratio)
@@ -229,7 +223,7 @@ def main():
             progress(f"cold start at N = {ratio}: {shown}{', CAL_FAIL raised' if cal_fail else ''}")
             cold_values.append(time_s if math.isfinite(time_s) else math.inf)
         cold = max(cold_values)
-        progress(f"cold start runs took {children_cpu() - cold_start:.0f} CPU-s")
+        progress(f"cold start runs took {spice.children_cpu() - cold_start:.0f} CPU-s")
     else:
         progress(f"{behavioural.LOGIC_MODEL} is missing, so cold start is not run and coldstart_us is not printed")
 
@@ -261,7 +255,7 @@ def main():
     print(f"steps = {steps}")
     print(f"relock_cpu_s = {relock_cpu:.1f}")
     print(f"fits_cpu_s = {fits_cpu:.1f}")
-    print(f"cpu_s = {children_cpu() - start:.1f}")
+    print(f"cpu_s = {spice.children_cpu() - start:.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Cindel detector and pump static phase error"""
 
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,8 +44,7 @@ def main():
     print(f"spe_ps = {offset * 1e12:.2f}")
 
     # Report the CPU time of the simulations
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"simulations took {usage.ru_utime + usage.ru_stime:.1f} CPU-s")
+    progress(f"simulations took {spice.children_cpu():.1f} CPU-s")
     return 0
 
 

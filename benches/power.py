@@ -1,7 +1,6 @@
 """Cindel supply power bench"""
 
 import os
-import resource
 import sys
 
 import numpy
@@ -27,11 +26,6 @@ SOLVER = " klu"
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def next_bands(curves, target, candidates=CANDIDATE_BANDS):
@@ -151,7 +145,7 @@ def main():
 
     # Find the lock point
     band, centre, vtune = lock_point(folder, env["header"], env["netlist"], vdd)
-    progress(f"lock point search took {children_cpu():.0f} CPU-s")
+    progress(f"lock point search took {spice.children_cpu():.0f} CPU-s")
     setting = {
         "ratio": parameters.RATIO,
         "vdd": vdd,
@@ -166,11 +160,11 @@ def main():
     progress(f"divider's first edge at {reference_edge * 1e9:.3f} ns")
     path = os.path.join(folder, "power.spice")
     table = power_deck(path, setting, reference_edge)
-    start = children_cpu()
+    start = spice.children_cpu()
     spice.run(path)
     waves = measure.load_table(table)
     time = waves["time"]
-    progress(f"power deck took {children_cpu() - start:.0f} CPU-s over {time.size - 1} accepted steps")
+    progress(f"power deck took {spice.children_cpu() - start:.0f} CPU-s over {time.size - 1} accepted steps")
     window_start = power_window(reference_edge)[0]
     edges = measure.crossings(time, waves["v(clk_out)"], 0.5 * vdd, "rise")
     edges = edges[edges >= window_start]
@@ -181,7 +175,7 @@ def main():
 
     # Report from the schematic run
     power = average_power(time, waves["i(vsupply)"], vdd, window_start)
-    progress(f"simulations took {children_cpu():.0f} CPU-s")
+    progress(f"simulations took {spice.children_cpu():.0f} CPU-s")
     print(f"total_mw = {power * 1e3:.3f}")
     print(f"clk_out_mhz = {frequency / 1e6:.1f}")
     print(f"band = {band}")

@@ -2,7 +2,6 @@
 
 import csv
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,11 +26,6 @@ SINGLE_LEVEL_STEPS = 50
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def clock_figures(waves, supply, skip_s):
@@ -144,7 +138,7 @@ def main():
     for band in numpy.flatnonzero(~numpy.isnan(locks)):
         print(f"lock_b{band}_v = {locks[band]:.3f}")
     print(f"longest_run_steps = {tuning.STEP_COUNTS[longest]}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -30,6 +31,12 @@ def signoff_env():
     settings["temp"] = float(settings["temp"])
     settings["process"] = os.environ.get("SIGNOFF_PROCESS", settings["corner"])
     return settings
+
+
+def children_cpu():
+    """CPU seconds that the finished simulations of this process took, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def transient_control(probes, step_s, stop_s, table, options="", runs=None):

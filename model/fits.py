@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -52,11 +51,6 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 class Stage:
     """Progress line with the CPU that the stage's simulations took."""
 
@@ -65,11 +59,11 @@ class Stage:
 
     def __enter__(self):
         progress(f"fits: {self.name}")
-        self.start = children_cpu()
+        self.start = spice.children_cpu()
         return self
 
     def __exit__(self, *exception):
-        progress(f"fits: {self.name} took {children_cpu() - self.start:.0f} CPU-s")
+        progress(f"fits: {self.name} took {spice.children_cpu() - self.start:.0f} CPU-s")
         return False
 
 

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import tempfile
 
@@ -45,11 +44,6 @@ def header_supply(header):
     if not match:
         raise ValueError(f"{header} sets no .param vdd")
     return float(match.group(1))
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def first_reference_edge(probe_table, vdd, names, guard_s=3e-9):
@@ -109,9 +103,9 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     probe_deck = os.path.join(folder, f"{tag}_probe.spice")
     probe_table = deck.loop_deck(probe_deck, setting, swaps, 0.0, probe_stop, max_step_s, probe=True,
                                  assembly=assembly, header=header, netlist=netlist, reltol=reltol)
-    before = children_cpu()
+    before = spice.children_cpu()
     spice.run(probe_deck)
-    probe_cpu = children_cpu() - before
+    probe_cpu = spice.children_cpu() - before
     reference_edge, divider_edge = first_reference_edge(probe_table, vdd, names)
     progress(f"{tag}: divider's first edge at {divider_edge * 1e9:.3f} ns, reference at {reference_edge * 1e9:.3f} ns")
     free_running, drift = probe_frequency(probe_table, vdd, names, divider_edge)
@@ -124,9 +118,9 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     loop_deck = os.path.join(folder, f"{tag}.spice")
     table = deck.loop_deck(loop_deck, setting, swaps, reference_edge, stop_s, max_step_s,
                            assembly=assembly, header=header, netlist=netlist, reltol=reltol)
-    before = children_cpu()
+    before = spice.children_cpu()
     log = spice.run(loop_deck)
-    cpu_s = children_cpu() - before
+    cpu_s = spice.children_cpu() - before
 
     if cycles is None:
         decision = lock.judge(table, vdd, setting["ratio"], names)
@@ -220,9 +214,9 @@ def run_model(folder, fits, setting, offset_s, stop_s, header, netlist, tag="loo
     loop.reference = behavioural.locked_reference(fits, loop, stop_s, offset_s=offset_s)
     path = os.path.join(folder, f"{tag}.spice")
     table = behavioural.write_deck(path, fits, [loop], stop_s, behavioural.MAX_STEP_S, header, netlist)
-    before = children_cpu()
+    before = spice.children_cpu()
     log = spice.run(path)
-    cpu_s = children_cpu() - before
+    cpu_s = spice.children_cpu() - before
 
     # Judge lock on the model's own probes
     probes = behavioural.loop_probes(loop)
