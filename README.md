@@ -70,7 +70,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | transistor time steps and CPU of the ten cycles | 15,905, 461 s | 15,915, 442 s | 15,846, 506 s | schematic, loop |
 | logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2109 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit be2ef7f, `signoff run signoff/cindel.toml` as `make test` runs it. Its lock check passed, its spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and its faults check caught all three planted faults. The run ended SIGNOFF OPEN.
+The figures come from the CI run of this release on a clean clone of commit be2ef7f, `signoff run signoff/cindel.toml` as `make test` runs it. Its lock check passed, its spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and its faults check caught all three planted faults. The run ended SIGNOFF OPEN. Two code commits came after that run, a fallback to the next band in the shared band choice and one shared function for the simulations' CPU time. They were checked with the unit tests and with the power, clock gate and loop benches at tt, which gave the same figures, and the whole CI was not run again.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
