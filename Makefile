@@ -4,6 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_CONFIG := signoff/cindel.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+# Cores for each smaller configuration, which runs beside the main one
+SIDE_CORES ?= 3
 LOOP_DIR := build/signoff/cindel.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/cindel.sim.vco/spec/vco/tt
 MODEL_DIR := build/signoff/cindel.sim.model/spec/model/tt
@@ -39,11 +43,24 @@ test: unit signoff
 unit: setup model logic-model
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup model logic-model
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# Run the smaller configurations in the background while the main one runs,
+# because the main one leaves cores idle in its fault runs. Their logs are
+# printed when all have ended.
+signoff: setup model logic-model layout
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		echo "signoff run -j $(SIDE_CORES) $$config in the background, log in $$log"; \
+		$(SIGNOFF) run -j $(SIDE_CORES) $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+		echo; echo "signoff run -j $(SIDE_CORES) $$config"; \
+		cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
@@ -57,6 +74,18 @@ build/model/oscillator.osdi: model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@.staging
 	mv $@.staging $@
+
+# Drawn cells. Magic runs in the build folder, so its .mag and .ext files stay there.
+LAYOUT_CELLS := prescaler retimer
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 </dev/null
+	test -s $@
 
 # Control logic
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -29,18 +29,4 @@ xp10 sample_bar sample vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 a
 xn11 sample_bar sample vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ small load on the dynamic output
 xp11 fb sample_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the detector input and line
 xn12 fb sample_bar vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the detector input and line
-
-* Add wire loads
-Cw_data_bar data_bar vss 1f $ wire, local
-Cw_data_bar_left data_bar_left vss 1f $ wire, local
-Cw_data_bar_pull data_bar_pull vss 1f $ wire, local
-Cw_data_bar_right data_bar_right vss 1f $ wire, local
-Cw_flop_first flop_first vss 1f $ wire, local
-Cw_flop_foot flop_foot vss 1f $ wire, local
-Cw_flop_hold flop_hold vss 1f $ wire, local
-Cw_flop_pull flop_pull vss 1f $ wire, local
-Cw_flop_second flop_second vss 1f $ wire, local
-Cw_ph_bar ph_bar vss 1f $ wire, local
-Cw_sample sample vss 1f $ wire, local
-Cw_sample_bar sample_bar vss 1f $ wire, local
 .ends
