@@ -58,30 +58,4 @@ xp19 ph_stack q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 xp20 ph q3 ph_stack vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the retimer's select pair and line, 2-high stack
 xn22 ph q2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the retimer's select pair and line
 xn23 ph q3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the retimer's select pair and line
-
-* Add wire loads
-Cw_flop1_first flop1_first vss 1f $ wire, local
-Cw_flop1_foot flop1_foot vss 1f $ wire, local
-Cw_flop1_gate flop1_gate vss 1f $ wire, local
-Cw_flop1_hold flop1_hold vss 1f $ wire, local
-Cw_flop1_pull flop1_pull vss 1f $ wire, local
-Cw_flop1_second flop1_second vss 1f $ wire, local
-Cw_flop2_first flop2_first vss 1f $ wire, local
-Cw_flop2_foot flop2_foot vss 1f $ wire, local
-Cw_flop2_gate flop2_gate vss 1f $ wire, local
-Cw_flop2_hold flop2_hold vss 1f $ wire, local
-Cw_flop2_pull flop2_pull vss 1f $ wire, local
-Cw_flop2_second flop2_second vss 1f $ wire, local
-Cw_flop3_first flop3_first vss 1f $ wire, local
-Cw_flop3_foot flop3_foot vss 1f $ wire, local
-Cw_flop3_hold flop3_hold vss 1f $ wire, local
-Cw_flop3_pull flop3_pull vss 1f $ wire, local
-Cw_flop3_second flop3_second vss 1f $ wire, local
-Cw_ph_stack ph_stack vss 1f $ wire, local
-Cw_pout_first pout_first vss 1f $ wire, local
-Cw_pout_second pout_second vss 1f $ wire, local
-Cw_q1b q1b vss 2f $ wire, flip-flop output within the cell
-Cw_q2b q2b vss 2f $ wire, flip-flop output within the cell
-Cw_q3 q3 vss 2f $ wire, flip-flop output within the cell
-Cw_q3b q3b vss 2f $ wire, flip-flop output within the cell
 .ends
