@@ -38,7 +38,9 @@ SETUP_STEP = 2e-12
 WALK_STEPS_PER_PERIOD = 22
 # Step the ramp at 40 ps, since it gives counts and a load margin in tens of ps
 RAMP_STEP = 40e-12
-START_RING_PERIODS = 20
+# Run the start decks for 24 ring periods. The slowest state settles after 5 and then needs
+# three whole periods of 5, which left no room on the extracted prescaler at ss.
+START_RING_PERIODS = 24
 # Power-up cases a start deck
 START_COPIES = 4
 # Solve the timing decks with KLU, about a fifth faster than the default solver

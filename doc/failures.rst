@@ -374,3 +374,29 @@ Shared power-up through a snapshot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To run the power-up once for both the period run and the toggles, the start deck was paused 200 ns in, saved with ngspice's snsave, reloaded with snload and resumed. The resumed ring ran at 1188.7 MHz over 220 to 280 ns against about 1100 MHz without the pause (ss, scratch copies of the period deck), so the snapshot does not carry the whole state. The bench still runs the power-up in both decks.
+
+Retimer layout
+--------------
+
+Generator devices missing from the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout script defined a rounding procedure named snap. Magic's device generator calls Magic's own snap command while it draws, so every gencell call stopped with "wrong # args" and the GDS held only the wiring, which `signoff extract signoff/prescaler.toml retimer` reported as no transistor in the layout. The procedure is now called on_grid, and the extraction matches all 23 devices.
+
+ck reached a pfet gate through poly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first routing had four metal1 tracks in the channel, and the ck gate shared by xp8 and xn8 took its contact on the track beside the nfets, so xp8 saw ck through about 2 um of poly. A fifth track lets ck run on the two outer tracks, joined by a metal2 strap, and each ck gate now has a poly run of about 0.5 um from its diffusion to its contact. The cell grew from 83.0 to 85.4 um².
+
+Planted fault broke DRC as well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the ph contact fault removed the gate's mcon with Magic's erase, which also took away the li and metal1 of the contact and left notches that both DRC decks reported (met1.1, m1.1 and m1.7). The patch now repaints li and metal1 after the erase, so the fault leaves DRC clean and fails only LVS.
+
+Noise
+-----
+
+V-to-I flicker far over the jitter row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first jitter estimate at ss came to 78.4 ps against the specification's 15 ps (`signoff sim signoff/cindel.toml noise --corner ss`, schematic). The ring gives 6.7 ps, the pump 1.4 ps and the filter resistors 1.8 ps, and the V-to-I and bias give 78.1 ps. Their noise is flicker, and from 100 kHz to 1 MHz 64 % of it comes from out_n_diode (W = 2 um, L = 0.3 um) and 16 % from out_n_copy. One such device sets vbn for all 96 units of the ring's sinks, so its relative current noise becomes the whole ring's, and the ring's frequency follows it. Scratch runs of the bench's V-to-I noise deck on copies of the netlist, with the band and lock voltage of the ss run kept, gave 47.6 ps with out_n_diode, out_n_copy and out_p_diode four times wider and longer, and 40.2 ps with every non-native transistor of the V-to-I four times wider and longer. Area alone does not reach the row. No fix is made yet. The candidates are source degeneration of the starving mirrors or a ring current taken from a reference of far lower relative noise, and either changes the V-to-I and the ring's bias.

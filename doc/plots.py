@@ -109,10 +109,43 @@ def coldstart_plot(source, target):
     print(f"wrote {target}", file=sys.stderr)
 
 
+def noise_plot(source, target):
+    """Phase noise of each source and their sum against offset, from the noise bench's CSV."""
+    columns = read_columns(source)
+    offsets = columns["offset_hz"]
+    labels = {
+        "total_dbc": "total",
+        "ring_free_dbc": "ring, free-running",
+        "ring_dbc": "ring, in loop",
+        "vtoi_dbc": "V-to-I and bias, in loop",
+        "pump_dbc": "pump",
+        "filter_dbc": "filter resistors",
+    }
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+
+    # Draw the sum wide and grey under one curve a source
+    for name, label in labels.items():
+        if name not in columns:
+            raise ValueError(f"{source} has no column {name}")
+        style = {"linewidth": 4.0, "color": "0.75"} if name == "total_dbc" else {"linewidth": 1.2}
+        if name == "ring_free_dbc":
+            style["linestyle"] = "--"
+        axes.semilogx(offsets, columns[name], label=label, **style)
+
+    axes.set_xlabel("offset from 1.12 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise at ss by source, estimate from ISF and device noise (schematic)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}", file=sys.stderr)
+
+
 def main(arguments):
-    plots = {"lock": lock_plot, "tuning": tuning_plot, "coldstart": coldstart_plot}
+    plots = {"lock": lock_plot, "tuning": tuning_plot, "coldstart": coldstart_plot, "noise": noise_plot}
     if len(arguments) != 3 or arguments[0] not in plots:
-        print("usage: plots.py lock|tuning|coldstart SOURCE TARGET.png", file=sys.stderr)
+        print("usage: plots.py lock|tuning|coldstart|noise SOURCE TARGET.png", file=sys.stderr)
         return 2
     plots[arguments[0]](arguments[1], arguments[2])
     return 0
