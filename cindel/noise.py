@@ -535,9 +535,11 @@ def starving_gain_deck(path, header, netlist, supply, vtune):
     """Operating point of the starving copies: gm and drain current on each gate."""
     lines = bias_deck_lines(header, netlist, supply, vtune, "starving devices' gm over current")
     lines += ["", ".control", "set num_threads=1", "option numdgt=9", "op"]
+
+    # Take each gate's model from the ring's first starving device on it, since the kit names the inner device after it
+    models = {words[2].lower(): words[5].lower() for words in reversed(starving_devices(netlist))}
     for gate in ("vbn", "vbp"):
-        model = "nfet_01v8" if gate == "vbn" else "pfet_01v8"
-        device = f"@m.xload_{gate}.msky130_fd_pr__{model}"
+        device = f"@m.xload_{gate}.m{models[gate]}"
         lines += [f"let gm_{gate} = {device}[gm]", f"let id_{gate} = {device}[id]",
                   f"print gm_{gate} id_{gate}"]
     lines += [".endc", ".end"]

@@ -400,3 +400,73 @@ V-to-I flicker far over the jitter row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first jitter estimate at ss came to 78.4 ps against the specification's 15 ps (`signoff sim signoff/cindel.toml noise --corner ss`, schematic). The ring gives 6.7 ps, the pump 1.4 ps and the filter resistors 1.8 ps, and the V-to-I and bias give 78.1 ps. Their noise is flicker, and from 100 kHz to 1 MHz 64 % of it comes from out_n_diode (W = 2 um, L = 0.3 um) and 16 % from out_n_copy. One such device sets vbn for all 96 units of the ring's sinks, so its relative current noise becomes the whole ring's, and the ring's frequency follows it. Scratch runs of the bench's V-to-I noise deck on copies of the netlist, with the band and lock voltage of the ss run kept, gave 47.6 ps with out_n_diode, out_n_copy and out_p_diode four times wider and longer, and 40.2 ps with every non-native transistor of the V-to-I four times wider and longer. Area alone does not reach the row. No fix is made yet. The candidates are source degeneration of the starving mirrors or a ring current taken from a reference of far lower relative noise, and either changes the V-to-I and the ring's bias.
+
+Jitter attempts
+---------------
+
+Each attempt below changed the circuits in a scratch copy of the tree and ran `signoff sim signoff/cindel.toml noise --corner ss` there, on the schematic. Every run locked on band 0 near 0.97 V with Kvco of 425 to 430 MHz/V, a crossover of 1.27 to 1.29 MHz and 60.8° of phase margin, as the first estimate did, so the figures compare directly with its 78.4 ps.
+
+Sixteen copies of the V-to-I
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every V-to-I device outside the reference amplifier became 16 parallel copies, with Rref and Rt each 16 resistors in parallel. out_n_diode is then 16 units of the ring's sink at 16 times the current, while every node voltage, the current per ring unit and the tuning gain stay as they were, and each device's relative current noise falls by a factor of 4. The estimate came to 21.8 ps, short of the row. The V-to-I and bias gave 20.6 ps, the ring 6.8 ps, the filter resistors 1.8 ps and the pump 1.4 ps, and out_n_diode and out_n_copy still gave 59 % and 15 % of the V-to-I's noise. The free-running L(f) at 1 MHz went from −70.1 to −81.2 dBc/Hz. The V-to-I's own supply power rose from 0.31 to 4.8 mW at tt, from an operating point of the noise bench's V-to-I deck at vtune = 0.9 V, run by hand. The vco bench was not run. The run took 373 CPU-s.
+
+Low-threshold sinks and eight copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Single diode-connected devices in .noise at ss, run by hand, showed where the flicker could go. At the ring's sink unit (W = 2 um, L = 0.3 um, 27 uA) nfet_01v8_lvt has 17 uV of gate flicker from 100 kHz to 1 MHz against 81 uV for nfet_01v8, and at the V-to-I's nfet mirrors (W = 2 um, L = 1 um) 25 uV against 61 uV. The pfets gave 18 to 23 uV at W = 4 um, L = 1 um in every flavour and at 16 times the gate area, so they had little to gain.
+
+The ring's 96 starving sinks, out_n_diode, out_n_copy, the three tails and the return mirror became nfet_01v8_lvt at their old sizes, and the whole V-to-I, amplifier included, became 8 parallel copies. The amplifier's tail stays nfet_01v8, because it mirrors the bias diode. The estimate came to 13.3 ps, which meets the row. The V-to-I and bias gave 12.2 ps, the ring 4.8 ps (its sinks flicker less too), the filter resistors 1.8 ps and the pump 1.4 ps. The V-to-I's noise is now spread over many devices, with out_n_diode at 27 %, sum_source 11 %, ref_source 10 % and out_n_copy 7 %. The free-running L(f) at 1 MHz is −85.9 dBc/Hz.
+
+The noise bench's starving-gain deck named the sink's inner device nfet_01v8 and could not run on the new ring. In the copy it now takes the model from the ring's netlist.
+
+The band centres moved by under 1 %, and the vco bench held its rows at every corner (table below, where the figures before the change come from the last CI run's results). The eight pair copies load vtune with 72 to 81 fF against 9 to 10 fF before, beside the filter's 0.39 pF C3, and the filter fit of the noise bench does not see it. The runs took 273 CPU-s for the noise bench and 481, 709 and 678 CPU-s for the vco bench at ss, ff and tt.
+
+Low-threshold sinks and twelve copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same circuit with 12 copies, and wire loads for a block of three rows, came to 11.4 ps at ss. The V-to-I and bias gave 10.1 ps, the ring 4.8 ps, the filter resistors 1.8 ps and the pump 1.4 ps, and the free-running L(f) at 1 MHz is −87.3 dBc/Hz. The same bench gave 10.9 ps at tt and 8.7 ps at ff. The vco bench held its rows at every corner, and the twelve pair copies load vtune with 108 to 121 fF. The runs took 280, 301 and 331 CPU-s for the noise bench at ss, tt and ff and 821, 839 and 902 CPU-s for the vco bench at ss, tt and ff, three runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, ss, ff)
+     - Limit
+     - Before
+     - Eight copies
+     - Twelve copies
+   * - range_low (MHz)
+     - at most 560
+     - 323.7, 253.1, 424.8
+     - 326.5, 253.9, 431.1
+     - 326.4, 253.8, 430.9
+   * - range_high (MHz)
+     - at least 1120
+     - 1562.1, 1231.7, 2099.6
+     - 1560.8, 1228.6, 2096.1
+     - 1561.2, 1229.1, 2096.1
+   * - band_overlap (%)
+     - at least 1
+     - 37.3, 29.4, 45.9
+     - 38.11, 30.71, 46.26
+     - 38.15, 30.72, 46.30
+   * - window_margin (%)
+     - at least 0
+     - 6.15, 0.88, 5.34
+     - 6.44, 0.49, 4.34
+     - 6.42, 0.51, 4.36
+   * - ring and V-to-I power near 1.12 GHz (mW)
+     -
+     - 2.08, 1.68, 2.96
+     - 4.30, 3.37, 5.89
+     - 5.58, 4.35, 7.56
+   * - jitter, 10 kHz to 20 MHz (ps)
+     - at most 15
+     - 78.4 at ss
+     - 13.3 at ss
+     - 10.9, 11.4, 8.7
+
+Twelve copies moved the model's agreement at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The twelve-copy circuit was put into the tree and checked with one bench at a time (`signoff sim signoff/cindel.toml BENCH --corner C`, schematic, extracted prescaler and retimer). The noise bench gave 11.4 ps at ss, clkgate held at ss (shortest pulse 0.466) and the model bench held every row at ss (bandwidth 1.276 to 1.895 MHz, margin 57.9°, relock 1.501 µs, cold start 9.32 µs). The whole PLL drew 8.16 mW at tt. The loop bench at ss, however, gave model_agreement 27.2 % against at most 20 %. Its transistor ring ran at 1113.9 MHz at the preset, 0.55 % below its tuning curve, so the model's curve was moved by 14.2 mV, and the transistor loop then corrected faster than the model (phase error −115 ps after ten cycles against +430 ps). Three scratch copies separated the causes. C3 made smaller by the pairs' added gate load gave 26.9 %, so the load on vtune is not the cause. Low-threshold sinks without the copies gave 17.1 % with a 5.3 mV curve shift. The twelve-copy circuit at tt gave 7.0 % with a 3.7 mV shift. The slow V-to-I's start-up in the loop deck at ss is the likely cause, and it was not confirmed. The circuits went back to the single V-to-I, so jitter stays missed at 78.4 ps in the tree. The next step is to find the offset at ss (longer settling before the loop deck's frequency probe, or the V-to-I's step response) and then adopt the twelve copies with the loop bench rerun at every corner.
