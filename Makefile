@@ -1,6 +1,8 @@
 # Cindel build and test
 
 PYTHON ?= python3
+# Python with the klayout module, for the layout plots
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -86,6 +88,18 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 </dev/null
 	test -s $@
+
+# Run each block's shortest bench at the crossings and write doc/crossings.rst
+.PHONY: crossings
+crossings: setup model logic-model layout
+	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py --set extracted
+	$(PYTHON) crossings/table.py
+
+# Plot the drawn cells
+.PHONY: layout-plots
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot.py $$cell build/layout/$$cell.gds doc/img/$${cell}_layout.png; done
 
 # Control logic
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -16,7 +16,7 @@ The plan of Cindel was reviewed before design started, by reviewers who had work
      - With the kit's spread of res_high_po (277 to 370 ohm/sq, +6 % at 125 °C) and MIM (±11.5 %), a ±18.8 % fine range at 1.71 V left band 0 at 1068 MHz at ss and band 15 at 578 MHz at ff, so the output range was lost at both extremes.
      - Blocks the range rows and lock at the corners.
      - Fine range of ±25 % at 1.8 V, band centres at tt from at most 530 MHz to at least 1.28 GHz, which leaves 5 % beyond each end of the range at the extreme corners.
-     - vco bench at tt, ss and ff (rows range_low, range_high, band_overlap). The crossing runs are pending (key crossings).
+     - vco bench at tt, ss and ff (rows range_low, range_high, band_overlap), and the crossing runs of every block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against transistors (the Crossing runs page of the documentation).
    * - 2
      - With the loop zero at a sixth of the crossover, the relock tail follows R1·C1, which is 1.35 times longer at ss. A ratio step from 15 to 14 at ss settled only after 2.05 to 2.27 µs.
      - Blocks the relock row.
@@ -41,7 +41,7 @@ The plan of Cindel was reviewed before design started, by reviewers who had work
      - tc reaches the retimer through two clock-to-output delays and the count decode, about 1 ns at ss, which is longer than the 741 ps period at 1.35 GHz. With tc in the retimer's setup window the feedback edge jumps by a ring period from cycle to cycle.
      - Blocks the divider rows.
      - The retimer takes tc only on the ring edge that a prescaler phase selects, the second or third after pout in both moduli. The divider bench prints the retimer's setup slack.
-     - Divider bench at tt, ss and ff (rows divider, divider_periods, figure retime_slack_ps). The extracted run is pending (key prescaler-layout).
+     - Divider bench at tt, ss and ff (rows divider, divider_periods, figure retime_slack_ps), on the extracted prescaler and retimer since they were drawn, in both configurations (row divider_extracted in the prescaler's), and at the crossings.
    * - 7
      - During a relock the feedback edge moves by up to 7.6 ns, so the counters' load can cross the reference's falling edge where new words appear. A second write can then load a torn word such as 31 or NA = 0. A write from 24 to 20 at ss peaked at 17 to 24 ns of phase error, close to a cycle slip.
      - Costs margin on the glitch-free ratio change.
@@ -86,12 +86,12 @@ A second reading of the plan and the specification, again without simulation, br
      - With slow transistors, low R and C, 1.71 V and 125 °C, band 0 with vtune at the rail runs above 1.35 GHz. A divider that fails there reads slow and latches the loop high.
      - Blocks lock at that crossing.
      - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing, made before the bench carried the wire loads between the ring and its buffers, put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
-     - Crossing runs and the model's cold start at that crossing. Pending (crossings).
+     - The crossing runs at slow_low_rc: the vco bench, the divider walked at 1.5 GHz and ramped to 2 GHz on the extracted cells, and the model bench with its fits made at that crossing, whose cold start includes N = 28 (the Crossing runs page of the documentation).
    * - S4
      - A divider that stops or never starts completes no output period, so a count of wrong periods alone stays at zero and passes.
      - A dead divider would pass.
      - The divider bench judges every scheduled output period and counts a missing or extra one as wrong, and it fails when fewer than 60 periods are judged. Unit tests feed it a dead divider and a missing period.
-     - Divider bench rows divider and divider_periods, and tests/test_divider_bench.py. The extracted configuration will use the same bench.
+     - Divider bench rows divider and divider_periods in the main configuration, divider_extracted in the prescaler's, and tests/test_divider_bench.py.
    * - S5
      - A band calibrated at 27 °C drifts by about 6 % by 125 °C. A ratio 20 % from the stored centre then counts as in band but needs more than the fine range, so vtune leaves the range where the pump holds its matching.
      - Loses lock or static phase error after heating.
