@@ -96,6 +96,13 @@ crossings: setup model logic-model layout
 	$(PYTHON) crossings/run.py --set extracted
 	$(PYTHON) crossings/table.py
 
+# Run the noise bench at ss and plot its phase noise by source
+NOISE_DIR := build/signoff/cindel.sim.noise/spec/noise/ss
+.PHONY: noise-plot
+noise-plot: setup model logic-model
+	$(SIGNOFF) sim signoff/cindel.toml noise --corner ss
+	$(PYTHON) doc/plots.py noise $(NOISE_DIR)/phase_noise.csv doc/img/phase_noise_ss.png
+
 # Plot the drawn cells
 .PHONY: layout-plots
 layout-plots: layout

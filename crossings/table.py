@@ -24,6 +24,7 @@ BLOCKS = (
     ("divider, walk at 1.5 GHz", "schematic", "divider_clamp", ("divider", "divider_periods")),
     ("model", "schematic", "model", ("cold_start", "bandwidth_low", "bandwidth_high", "phase_margin", "relock")),
     ("divider, extracted", "extracted", "divider_process", ("divider_extracted", "divider_periods")),
+    ("divider, extracted, walk at 1.5 GHz", "extracted", "divider_clamp", ("divider_extracted", "divider_periods")),
 )
 
 # Figures without a limit that bear on the crossings
@@ -36,6 +37,8 @@ FURTHER = (
     ("schematic", "divider_clamp", "fmax_mhz", "divider fmax on the ramp to 2 GHz, divider_clamp (MHz)"),
     ("extracted", "divider_process", "fmax_mhz", "extracted divider fmax, the ramp's top where nothing failed (MHz)"),
     ("extracted", "divider_process", "retime_slack_ps", "extracted retimer setup slack (ps)"),
+    ("extracted", "divider_clamp", "fmax_mhz", "extracted divider fmax on the ramp to 2 GHz, divider_clamp (MHz)"),
+    ("extracted", "divider_clamp", "retime_slack_ps", "extracted retimer setup slack, divider_clamp (ps)"),
 )
 
 UNITS = {"us": "µs", "deg": "°"}

@@ -3,7 +3,7 @@ Cindel datasheet
 
 Cindel is an integer-N charge-pump PLL that clocks one tile of a many-tile accelerator. It multiplies a 40 MHz reference by N = 14 to 28, so clk_out runs from 560 MHz to 1.12 GHz, on SKY130 at 1.8 V ± 5 % from −40 to 125 °C. The tile changes its DVFS level by writing a new N while the loop runs. The divider takes the new ratio only at its terminal count, so no divided period is ever short or long.
 
-Every transistor figure in this datasheet comes from the schematic (kit devices with junction areas and wire loads estimated from a floorplan sketch). None comes from an extracted layout, because no block is drawn yet. The loop's dynamics come from the model, a behavioural loop in ngspice whose blocks are fitted to transistor runs at the same corner. Each figure names the bench that made it.
+The prescaler and the retimer are drawn, and every bench that uses them simulates the netlist extracted from their layout (devices and wiring capacitance). Every other transistor figure in this datasheet comes from the schematic (kit devices with junction areas and wire loads estimated from a floorplan sketch). The loop's dynamics come from the model, a behavioural loop in ngspice whose blocks are fitted to transistor runs at the same corner. Each figure names the bench that made it.
 
 Design
 ------
@@ -170,10 +170,39 @@ A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits unt
 
 Clearing CTRL.EN gates clk_out first and turns the bias off 4 reference cycles later, so the gate closes while the ring still runs. A hard reset (rst_n low) turns the bias off at once and may cut the last clk_out pulse, and the tile is reset with it. Writes in the first two reference cycles after rst_n rises are lost, because reset is released through two flip-flops.
 
+Drawn cells
+-----------
+
+The prescaler and the retimer are drawn in Magic from the kit's device generators by the scripts layout/prescaler.tcl and layout/retimer.tcl, and `make layout` writes their GDS to build/layout/. Each cell has one row of pfets over an n-well and one row of nfets, with the gates facing a channel of metal1 tracks between the rows, metal2 straps from the drains, and vdd and vss rails on metal1 with the well and substrate taps under them. vss is the only substrate tie. The clock ck runs on metal1 tracks along the channel to every clocked gate. The ports (vdd, vss, ck, mc, pout, ph for the prescaler and vdd, vss, ck, ph, tc, fb for the retimer) are labelled on metal1.
+
+The configuration signoff/prescaler.toml checks both cells with Magic's full rules and the kit's KLayout deck, matches them to their schematics with Netgen, and runs the divider bench on the extracted cells driving the schematic counters (row divider_extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Size
+     - Wiring capacitance
+   * - prescaler
+     - 43
+     - 22.9 × 9.5 µm, 218 µm²
+     - 51.1 fF
+   * - retimer
+     - 23
+     - 85.4 µm²
+     - 24.1 fF
+
+The drawn prescaler is slower than its schematic, because its wiring carries about twice the estimated wire load (7.1 fF on q3 against 2 fF). From a ring edge to pout it takes 436 ps at ss against 324 ps on the schematic, and the retimer's setup slack falls from 557 to 421 ps at ss. Both cells still divide every scheduled period correctly at 1.35 GHz at ss and at 1.5 and 1.9 GHz at tt and ff.
+
+.. image:: img/prescaler_layout.png
+
+.. image:: img/retimer_layout.png
+
 Per-block figures
 -----------------
 
-The figures below are from the schematic at tt, 1.8 V and 27 °C, in the CI run of this release (`signoff run signoff/cindel.toml`), except where a row names another run. The README's results table gives the rows of the specification at every corner.
+The figures below are at tt, 1.8 V and 27 °C, in the CI run of this release (`signoff run signoff/cindel.toml`), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +225,11 @@ The figures below are from the schematic at tt, 1.8 V and 27 °C, in the CI run 
      - 0.45
    * - divbuf, prescaler, counters, retimer
      - supply power at N = 28, 1.12 GHz, divider bench
-     - 0.208, 0.144, 0.089, 0.016 mW
+     - 0.248, 0.165, 0.089, 0.018 mW
      - 1.3 mW together
    * - divider
      - retimer setup slack, margin from a load to a change of the ratio word, divider bench
-     - 615 ps, 3.49 ns
+     - 541 ps, 3.44 ns
      -
    * - cp
      - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
@@ -220,7 +249,7 @@ The figures below are from the schematic at tt, 1.8 V and 27 °C, in the CI run 
      - 150 ps
    * - whole PLL
      - supply power at 1.12 GHz into 250 fF, power bench
-     - 4.58 mW
+     - 4.65 mW
      - 6.1 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
@@ -258,7 +287,7 @@ The loop's dynamics come from the model bench, which fits the blocks at each cor
      - 48
      -
    * - worst relock after an in-band ±1 step (µs)
-     - 1.076
+     - 1.051
      - 1.501
      - 0.751
      - at most 2
@@ -273,10 +302,41 @@ The loop's dynamics come from the model bench, which fits the blocks at each cor
      - −74.9
      - at most −40, stretch
    * - model bench CPU, fits included (s)
-     - 647
-     - 531
-     - 738
+     - 769
+     - 613
+     - 862
      - 600 by the plan
+
+Jitter
+------
+
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at ss
+     - Jitter (ps rms)
+     - Budget of the plan (ps)
+   * - V-to-I and bias
+     - 78.1
+     - 4
+   * - ring
+     - 6.7
+     - 8
+   * - pump
+     - 1.4
+     - 4 with the detector
+   * - filter resistors
+     - 1.8
+     - 2
+   * - total, limit 15
+     - 78.4
+     - 10.1
+
+The V-to-I's flicker sets the jitter. One small diode (out_n_diode) sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise. Twelve parallel copies of the V-to-I with low-threshold sinks bring the estimate to 11.4 ps at ss in a scratch copy, at about 3.5 mW more at tt, but that circuit moved the model's agreement with the transistors at ss to 27.2 %, so it is not in this release (Design failures, section Jitter attempts).
+
+.. image:: img/phase_noise_ss.png
 
 Limitations
 -----------
@@ -286,5 +346,5 @@ Limitations
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * clkbuf draws 1.51 mW at tt, just over its 1.5 mW budget, and its rise time at ss is 101 ps, just over 100 ps, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
-* No block is drawn, so every transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
-* Jitter is not estimated yet.
+* Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
+* The jitter estimate at ss is 78.4 ps against the specification's 15 ps, from the V-to-I's flicker. This release misses the jitter row.

@@ -86,7 +86,7 @@ A second reading of the plan and the specification, again without simulation, br
      - With slow transistors, low R and C, 1.71 V and 125 °C, band 0 with vtune at the rail runs above 1.35 GHz. A divider that fails there reads slow and latches the loop high.
      - Blocks lock at that crossing.
      - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing, made before the bench carried the wire loads between the ring and its buffers, put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
-     - The crossing runs at slow_low_rc: the vco bench, the divider walked at 1.5 GHz and ramped to 2 GHz on the extracted cells, and the model bench with its fits made at that crossing, whose cold start includes N = 28 (the Crossing runs page of the documentation).
+     - The crossing runs at slow_low_rc (the Crossing runs page of the documentation). Band 0 with vtune at the supply ran at 1491 MHz there. The divider on the extracted prescaler and retimer walked N at 1.5 GHz with no wrong period and counted right up to 1713 MHz on its ramp, and the model bench, with its fits made at that crossing, took 9.02 µs for the worst cold start of N = 14, 21 and 28.
    * - S4
      - A divider that stops or never starts completes no output period, so a count of wrong periods alone stays at zero and passes.
      - A dead divider would pass.

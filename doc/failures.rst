@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note records a block or bench that did not work as first written, with its cause and the fix. All runs are schematic simulations.
+Each note records a block or bench that did not work as first written, with its cause and the fix. Runs are schematic simulations unless a note says otherwise.
 
 Oscillator
 ----------
@@ -392,6 +392,24 @@ Planted fault broke DRC as well
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first version of the ph contact fault removed the gate's mcon with Magic's erase, which also took away the li and metal1 of the contact and left notches that both DRC decks reported (met1.1, m1.1 and m1.7). The patch now repaints li and metal1 after the erase, so the fault leaves DRC clean and fails only LVS.
+
+Prescaler layout
+----------------
+
+Start check too short for the drawn prescaler
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the extracted prescaler the divider bench at ss printed start_failures = 1 (`signoff sim signoff/prescaler.toml divider --corner ss`, extracted prescaler and retimer). State 100 at modulus 5 settled after 5 ring periods as before, but its first pout edge came 126 ps later than on the schematic, so the start deck's 20 ring periods held only two whole periods of 5 after it, and the check needs three. The schematic had passed by 69 ps. The drawn cell carries about twice the estimated wire load (7.1 fF on q3 against 2 fF, and 7.9 fF on ck inside the cell), which makes ck to pout 436 ps at ss against 324 ps. A wider track pitch cut the ck to q3 coupling from 1.78 to 0.64 fF and gained 8 ps, which was not enough. The start decks now run 24 ring periods, and `signoff sim signoff/cindel.toml divider --corner ss` with both cells extracted then gave start_failures = 0, every state settled within 5 ring periods.
+
+Swallow fault lost with the drawn prescaler
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of a6abfb1 the faults check of the main configuration no longer caught the planted swallow-phase fault. Its patch changes the prescaler's schematic, and the benches now simulate the prescaler from its extracted layout, so the divider ran the unchanged cell. The fault stays as a listed miss on the pending list until the same slip is drawn in the layout script as well.
+
+Divider rows judged as schematic in the prescaler's configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run, signoff/prescaler.toml listed divbuf and counters as cells with no layout, so signoff held divider_extracted as met only on the schematic and failed it, although the prescaler and retimer were extracted. The configuration now lists only the two drawn cells and includes the schematic divbuf and counters as the bench's surroundings.
 
 Noise
 -----
