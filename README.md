@@ -74,7 +74,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | transistor time steps and CPU of the ten cycles | 15,908, 577 s | 15,918, 546 s | 15,898, 606 s | transistors with the drawn cells extracted, loop |
 | logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2109 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit a6abfb1, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them. For the whole PLL, the lock check passed, the spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and the faults check caught all three planted faults. The run ended SIGNOFF_CINDEL. For the drawn cells, DRC, LVS, extraction and the divider_extracted row passed at tt, ss and ff, and the faults check caught the missing ph contact. That run ended SIGNOFF_PRESCALER. The commits after that run change only the documents, the crossing table and its writer, and Makefile targets that CI does not run.
+The figures come from the CI run of this release on a clean clone of commit 84396ae, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them. For the whole PLL, the lock check passed, the spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and the faults check caught the pump and logic faults and listed the prescaler swallow fault as open, since its patch changes only the prescaler's schematic, which the benches no longer simulate. The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. An earlier CI run of a6abfb1 had failed on two points that 84396ae mends (see Design failures). The commits after 84396ae change only the documents.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
@@ -138,4 +138,4 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 2362 s (39 minutes) of wall time on an 8-core 2.0 GHz machine, against the 60 minutes aimed at. The spec check took 1280 s and the faults check 1050 s. The faults check runs two runs of each fault side by side, so its length is about two model benches, which the pump fault reruns at every corner.
+.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 3112 s (52 minutes) of wall time on an 8-core machine, against the 60 minutes aimed at. The drawn cells' configuration runs beside the main one on three cores, so it adds little to the wall time.
