@@ -1,7 +1,9 @@
 """Figures of oscillator tuning curves"""
 
+import math
 import os
 import sys
+from fractions import Fraction
 
 import numpy
 
@@ -9,6 +11,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import parameters
+
+# The logic counts fb edges over 32 reference cycles (rtl/cindel_frequency_counter.sv)
+COUNT_CYCLES = 32
+
+# A count within this share of a whole number is taken as whole, so float noise on an exact
+# centre does not split it into two roundings
+COUNT_WHOLE = 1e-9
 
 
 def check_curves(voltages, curves):
@@ -85,12 +94,59 @@ def transition_times(starts, ends):
     return float(numpy.mean(spans))
 
 
-def window_margins(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=parameters.WINDOW_LOW,
-                   high=parameters.WINDOW_HIGH):
-    """For each ratio, the best band's margin inside its window [low fc, high fc], as a share.
+def window_fraction(share):
+    """A window edge such as 0.85 as the exact fraction that the logic's integer test uses, 17/20."""
+    fraction = Fraction(str(share))
+    if fraction.denominator > 1000:
+        raise ValueError(f"window edge {share} is not a short decimal that an integer test can hold")
+    return fraction
 
-    The margin of a band is min(f / (low fc) - 1, high fc / f - 1) with f = N fref, so it is
-    negative where f lies outside the window. Each ratio takes the band with the largest margin.
+
+def count_window_margin(count, ratio, low=parameters.WINDOW_LOW, high=parameters.WINDOW_HIGH,
+                        cycles=COUNT_CYCLES):
+    """Margin by which cycles N lies inside [low M, high M] with M = count N, as a share.
+
+    This is the logic's test in integers, 17 M <= 20 (32 N) and 100 (32 N) <= 106 M for the
+    window of 0.85 to 1.06: the margin is min(32 N / (low M) - 1, high M / (32 N) - 1), each term
+    computed from the integer difference of the test's two sides, so it is at least 0 exactly
+    where the logic finds the band in its window and 0 on the test's edges.
+    """
+    if int(count) != count or int(ratio) != ratio or count < 1 or ratio < 1:
+        raise ValueError(f"count {count} and ratio {ratio} must be positive integers")
+    low, high = window_fraction(low), window_fraction(high)
+    if not 0 < low < 1 < high:
+        raise ValueError(f"window from {float(low)} to {float(high)} does not hold the centre")
+    centre = int(count) * int(ratio)
+    target = int(cycles) * int(ratio)
+
+    # Compare cross-multiplied integers, 17 M <= 20 T and 100 T <= 106 M for 0.85 and 1.06
+    below = Fraction(low.denominator * target - low.numerator * centre, low.numerator * centre)
+    above = Fraction(high.numerator * centre - high.denominator * target, high.denominator * target)
+    return float(min(below, above))
+
+
+def window_counts(centre_hz, ratio, reference_hz=parameters.REFERENCE_HZ, cycles=COUNT_CYCLES):
+    """The counts the logic can read for a band, fb edges over cycles reference cycles.
+
+    The count is cycles fc / (N fref) rounded down or up, as the start phase falls. A count that
+    comes out whole (within COUNT_WHOLE) reads one value whatever the phase.
+    """
+    exact = cycles * centre_hz / (ratio * reference_hz)
+    nearest = round(exact)
+    if abs(exact - nearest) <= COUNT_WHOLE * exact:
+        return (int(nearest),)
+    return (int(math.floor(exact)), int(math.ceil(exact)))
+
+
+def window_margins(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=parameters.WINDOW_LOW,
+                   high=parameters.WINDOW_HIGH, cycles=COUNT_CYCLES):
+    """For each ratio, the best band's margin inside the logic's window on its rounded counts, as a share.
+
+    The logic counts fb edges over cycles reference cycles at vmid, M = count N, and takes a band
+    where low M <= cycles N <= high M in integers (rtl/cindel_window.sv). The count is the exact
+    cycles fc / (N fref) rounded down or up by the start phase, so a band's margin is the smaller
+    of count_window_margin over the two roundings: at least 0 only where both pass the logic's
+    test. Each ratio takes the band with the largest margin.
     """
     centres = numpy.asarray(centres, dtype=float)
     ratios = numpy.asarray(ratios, dtype=float)
@@ -98,13 +154,20 @@ def window_margins(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=pa
         raise ValueError("window margin needs at least one band centre")
     if not numpy.all(numpy.isfinite(centres)) or numpy.any(centres <= 0):
         raise ValueError("band centres hold a missing or non-positive frequency")
-    if ratios.ndim != 1 or ratios.size < 1 or numpy.any(ratios <= 0):
+    if ratios.ndim != 1 or ratios.size < 1 or not numpy.all(numpy.isfinite(ratios)) or numpy.any(ratios < 1):
         raise ValueError("window margin needs positive ratios")
-    if not 0 < low < 1 < high:
-        raise ValueError(f"window from {low} to {high} does not hold the centre")
+    if numpy.any(ratios != numpy.round(ratios)):
+        raise ValueError("window margin needs whole ratios")
+    if not (numpy.isfinite(reference_hz) and reference_hz > 0):
+        raise ValueError(f"reference of {reference_hz} Hz is not a frequency")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"count over {cycles} reference cycles is not a whole number of cycles")
 
-    # Score every band at every ratio, keep the best band
-    targets = ratios[:, None] * reference_hz
-    below = targets / (low * centres[None, :]) - 1
-    above = high * centres[None, :] / targets - 1
-    return numpy.minimum(below, above).max(axis=1)
+    # Score every band at every ratio on both roundings of its count, keep the best band
+    result = []
+    for ratio in ratios.astype(int):
+        scores = [min(count_window_margin(count, ratio, low, high, cycles)
+                      for count in window_counts(centre, ratio, reference_hz, cycles))
+                  for centre in centres]
+        result.append(max(scores))
+    return numpy.array(result)

@@ -301,6 +301,11 @@ power      two bands searched first, a window of two reference periods          
 
 Against the run of 3e7aa9a, the figures that rows judge moved by at most 1.7 % (cold_start 9.07 to 9.22 us at ss, bandwidth_low 1.979 to 1.960 MHz at ff, model_agreement 15.6 to 16.0 % at ss), through the small shifts of the tuning curves. The clean-clone CI run of commit be2ef7f took 2362 s (spec 1280 s, faults 1050 s) and ended SIGNOFF OPEN with all three faults caught. The model, vco and divider benches still take longer than the plan's budgets, and stand in signoff/pending.
 
+Window margin left out the count's rounding
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window_margin row took N fref against 0.85 to 1.06 times each band's centre at vmid, but the logic compares 32 N with M = count N (rtl/cindel_window.sv, 17 M <= 20 (32 N) and 100 (32 N) <= 106 M), where the count of fb edges over 32 reference cycles is 32 fc / (N fref) rounded down or up by the start phase, and one count at N = 28 is 3.6 % of M. At ss band 0's centre was 1065.9 MHz, 0.88 % inside the top of its window at N = 28 on the centre, but its count reads 30 or 31, and with 30, M = 840 fails 100 (896) <= 106 (840), so a cold start ends in CAL_FAIL for about half of all start phases. The vco bench now applies the logic's integer test to both roundings of each band's count and takes the smaller margin, each term from the integer difference of the test's two sides, so the margin is 0 on the test's edges and at least 0 only where both counts pass. The same centre gives −0.63 % at N = 28 (counts 30 and 31) and a centre of 1090 MHz gives +2.69 % (31 and 32), by hand from the integer test and in the unit tests. With 32 cycles the ratio cancels from the test, so a band holds N exactly when 32 fc / (N fref) lies from 31 to 37, a window of 0.969 to 1.156 times N fref for the centre in place of the 0.943 to 1.176 that the centre alone gave, and band 0 at ss needs a centre of at least 1085 MHz for N = 28.
+
 Model
 -----
 

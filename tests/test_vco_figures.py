@@ -1,13 +1,17 @@
 """Tuning figure tests"""
 
 import os
+import re
 import sys
+from fractions import Fraction
 
 import numpy
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
 from benches import vco_figures  # noqa: E402
+from model import parameters  # noqa: E402
 
 VOLTAGES = numpy.array([0.45, 0.675, 0.9, 1.125, 1.35])
 
@@ -129,51 +133,140 @@ def test_transition_without_end_fails():
         vco_figures.transition_times([2e-9], [1e-9])
 
 
-# Window margin
+# Window margin on the logic's rounded counts
 
-def test_window_margin_of_a_known_band():
-    print("window margin of a known band")
-    centres = [1000e6]
-    margins = vco_figures.window_margins(centres, [25], 40e6, low=0.85, high=1.09)
-    assert margins[0] == pytest.approx(min(1000 / (0.85 * 1000) - 1, 1.09 * 1000 / 1000 - 1))
-    margins = vco_figures.window_margins(centres, [27], 40e6, low=0.85, high=1.09)
-    assert margins[0] == pytest.approx(1.09 * 1000 / 1080 - 1)
+def rtl_window():
+    """The logic's window test as (17, 20) and (100, 106), read from rtl/cindel_window.sv."""
+    with open(os.path.join(ROOT, "rtl", "cindel_window.sv")) as handle:
+        text = handle.read()
+    low = re.search(r"20'd(\d+) \* centre_wide <= 20'd(\d+) \* target", text)
+    high = re.search(r"20'd(\d+) \* target <= 20'd(\d+) \* centre_wide", text)
+    assert low and high, "window test not found in rtl/cindel_window.sv"
+    return tuple(int(value) for value in low.groups()), tuple(int(value) for value in high.groups())
 
 
-def test_ratio_outside_every_window_gives_negative_margin():
-    print("ratio outside every window")
-    margins = vco_figures.window_margins([1000e6], [20, 28], 40e6, low=0.85, high=1.09)
-    assert margins[0] == pytest.approx(800 / 850 - 1)
-    assert margins[1] == pytest.approx(1090 / 1120 - 1)
-    assert numpy.all(margins < 0)
+def passes_rtl(count, ratio):
+    """The logic's own test on M = count N and a target of 32 N."""
+    (low_m, low_t), (high_t, high_m) = rtl_window()
+    centre, target = count * ratio, 32 * ratio
+    return low_m * centre <= low_t * target and high_t * target <= high_m * centre
+
+
+def test_window_edges_are_the_logics():
+    print("the figure's window edges are the integers of rtl/cindel_window.sv")
+    (low_m, low_t), (high_t, high_m) = rtl_window()
+    assert vco_figures.window_fraction(parameters.WINDOW_LOW) == Fraction(low_m, low_t)
+    assert vco_figures.window_fraction(parameters.WINDOW_HIGH) == Fraction(high_m, high_t)
+
+
+def test_count_margin_has_the_sign_of_the_logics_test():
+    print("margin >= 0 exactly where the logic's test passes, every count and ratio")
+    for ratio in range(14, 29):
+        for count in range(20, 45):
+            margin = vco_figures.count_window_margin(count, ratio)
+            assert (margin >= 0) == passes_rtl(count, ratio), (count, ratio, margin)
+
+
+def test_count_margin_is_zero_on_the_tests_edges():
+    print("a count on the integer test's edge gives 0, one past it a negative margin")
+    # 0.8 M <= 32 N holds with equality at count 40, and 32 N <= 1.28 M at count 25
+    assert vco_figures.count_window_margin(40, 21, low=0.8) == 0
+    assert vco_figures.count_window_margin(41, 21, low=0.8) < 0 < vco_figures.count_window_margin(39, 21, low=0.8)
+    assert vco_figures.count_window_margin(25, 21, high=1.28) == 0
+    assert vco_figures.count_window_margin(24, 21, high=1.28) < 0 < vco_figures.count_window_margin(26, 21, high=1.28)
+
+
+def test_band_0_at_ss_fails_on_its_lower_count():
+    print("1065.9 MHz at N = 28 reads 30 or 31, and 30 fails 100 (32 N) <= 106 M")
+    assert vco_figures.window_counts(1065.9e6, 28, 40e6) == (30, 31)
+    margins = vco_figures.window_margins([1065.9e6], [28], 40e6)
+    # count 30: M = 840, 106 M = 89040 against 100 (32 N) = 89600
+    assert margins[0] == pytest.approx((89040 - 89600) / 89600)
+    assert margins[0] < 0
+
+
+def test_band_at_1090_mhz_passes_on_both_counts():
+    print("1090 MHz at N = 28 reads 31 or 32, both inside, 31 nearer the top")
+    assert vco_figures.window_counts(1090e6, 28, 40e6) == (31, 32)
+    margins = vco_figures.window_margins([1090e6], [28], 40e6)
+    # count 31: M = 868, 106 M = 92008 against 89600; 20 (32 N) = 17920 against 17 M = 14756
+    # count 32: M = 896, 94976 against 89600 and 17920 against 15232
+    expected = min((92008 - 89600) / 89600, (17920 - 14756) / 14756, (94976 - 89600) / 89600,
+                   (17920 - 15232) / 15232)
+    assert margins[0] == pytest.approx(expected)
+    assert expected == pytest.approx(0.026875)
+
+
+def test_continuous_margin_would_have_passed_band_0_at_ss():
+    print("the centre alone sits inside the window, only the rounded count falls out")
+    assert 1.06 * 32 * 1065.9e6 / 40e6 / (32 * 28) - 1 > 0
+    assert vco_figures.window_margins([1065.9e6], [28], 40e6)[0] < 0
+
+
+def test_whole_count_reads_one_value():
+    print("1120 MHz at N = 28 counts 32 whatever the phase")
+    assert vco_figures.window_counts(1120e6, 28, 40e6) == (32,)
+    margins = vco_figures.window_margins([1120e6], [28], 40e6)
+    assert margins[0] == pytest.approx(min((94976 - 89600) / 89600, (17920 - 15232) / 15232))
+
+
+def test_low_edge_of_the_window():
+    print("a fast band reads a count above the window's top count of 37")
+    # 1500 MHz at N = 14 counts 85.7; the same band at N = 28 counts 42 or 43, and 17 M > 20 (32 N)
+    margins = vco_figures.window_margins([1500e6], [28], 40e6)
+    assert margins[0] == pytest.approx((17920 - 17 * 43 * 28) / (17 * 43 * 28))
+    assert margins[0] < 0
 
 
 def test_each_ratio_takes_its_best_band_in_either_order():
-    print("best band in either order")
-    for centres in ([1000e6, 800e6], [800e6, 1000e6]):
-        margins = vco_figures.window_margins(centres, [21], 40e6, low=0.85, high=1.09)
-        assert margins[0] == pytest.approx(min(840 / 680 - 1, 872 / 840 - 1))
+    print("best band in either order of unequal bands")
+    expected = vco_figures.window_margins([1090e6], [28], 40e6)[0]
+    for centres in ([1065.9e6, 1090e6], [1090e6, 1065.9e6]):
+        margins = vco_figures.window_margins(centres, [28], 40e6)
+        assert margins[0] == pytest.approx(expected)
+    for centres in ([1065.9e6, 700e6], [700e6, 1065.9e6]):
+        margins = vco_figures.window_margins(centres, [28], 40e6)
+        assert margins[0] == pytest.approx(-560 / 89600)
 
 
 def test_worst_ratio_found_in_either_order():
     print("worst ratio in either order")
-    centres = [1000e6, 700e6]
-    for ratios in ([17, 22, 26], [26, 22, 17]):
-        margins = vco_figures.window_margins(centres, ratios, 40e6, low=0.85, high=1.09)
-        assert ratios[int(numpy.argmin(margins))] == 22
+    centres = [1065.9e6, 700e6]
+    for ratios in ([17, 28, 25], [25, 17, 28], [28, 25, 17]):
+        margins = vco_figures.window_margins(centres, ratios, 40e6)
+        assert ratios[int(numpy.argmin(margins))] == 28
 
 
 def test_window_margin_takes_the_logic_window():
-    print("default window is the logic's, 0.85 M to 1.06 M")
-    margins = vco_figures.window_margins([1000e6], [26], 40e6)
-    assert margins[0] == pytest.approx(1.06 * 1000 / 1040 - 1)
+    print("default window is the logic's, 0.85 M to 1.06 M over 32 cycles")
+    assert vco_figures.window_margins([1065.9e6], [28], 40e6)[0] == pytest.approx(
+        vco_figures.window_margins([1065.9e6], [28], 40e6, low=0.85, high=1.06, cycles=32)[0])
 
 
-def test_window_margin_with_missing_centre_fails():
-    print("garbled window input")
+def test_window_margin_with_missing_or_garbled_input_fails():
+    print("missing and garbled window input")
+    bad = [
+        dict(centres=[1000e6, numpy.nan], ratios=[20]),
+        dict(centres=[], ratios=[20]),
+        dict(centres=[1000e6, 0.0], ratios=[20]),
+        dict(centres=[[1000e6, 900e6]], ratios=[20]),
+        dict(centres=["fast"], ratios=[20]),
+        dict(centres=[1000e6], ratios=[]),
+        dict(centres=[1000e6], ratios=[20.5]),
+        dict(centres=[1000e6], ratios=[0]),
+        dict(centres=[1000e6], ratios=[numpy.nan]),
+        dict(centres=[1000e6], ratios=[20], low=1.1, high=1.09),
+        dict(centres=[1000e6], ratios=[20], low=0.85123456789),
+        dict(centres=[1000e6], ratios=[20], reference_hz=numpy.nan),
+        dict(centres=[1000e6], ratios=[20], cycles=31.5),
+    ]
+    for case in bad:
+        centres = case.pop("centres")
+        ratios = case.pop("ratios")
+        with pytest.raises(ValueError):
+            vco_figures.window_margins(centres, ratios, **({"reference_hz": 40e6} | case))
     with pytest.raises(ValueError):
-        vco_figures.window_margins([1000e6, numpy.nan], [20], 40e6)
+        vco_figures.count_window_margin(30.5, 28)
     with pytest.raises(ValueError):
-        vco_figures.window_margins([], [20], 40e6)
-    with pytest.raises(ValueError):
-        vco_figures.window_margins([1000e6], [20], 40e6, low=1.1, high=1.09)
+        vco_figures.count_window_margin(0, 28)
+
