@@ -23,6 +23,12 @@ RATIOS = range(14, 29)
 SINGLE_LEVEL_PERIODS = 11
 SINGLE_LEVEL_STEPS = 50
 
+# Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns, at
+# about 50 trap steps a ring period, since the band capacitors' floating nodes settle that slowly
+DRIFT_EARLY_S = (20e-9, 40e-9)
+DRIFT_LATE_S = (250e-9, 300e-9)
+DRIFT_STEPS_PER_PERIOD = 50
+
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
@@ -41,6 +47,24 @@ def clock_figures(waves, supply, skip_s):
     rise = vco_figures.transition_times(crossings(0.2, "rise"), crossings(0.8, "rise"))
     fall = vco_figures.transition_times(crossings(0.8, "fall"), crossings(0.2, "fall"))
     return duty, rise, fall
+
+
+def drift_run(folder, header, netlist, band, vtune, supply, frequency):
+    """Signed frequency drift of one band held at vtune, as a share, from one deck of the tuning cell.
+
+    The deck is the tuning decks' loaded oscillator (divbuf, clkbuf, the divider's clock and the
+    tree), started from its operating point and stepped at DRIFT_STEPS_PER_PERIOD of frequency.
+    """
+    tag = f"drift_b{band}"
+    path = os.path.join(folder, f"{tag}.spice")
+    stop = DRIFT_LATE_S[1]
+    step = 1.0 / (DRIFT_STEPS_PER_PERIOD * frequency)
+    table = tuning.write_deck(path, header, netlist, band, [(0.0, vtune), (stop, vtune)], supply, step, stop)
+    spice.run(path)
+    waves = measure.load_table(table)
+    tuning.STEP_COUNTS[tag] = int(waves["time"].size)
+    edges = measure.crossings(waves["time"], waves["v(out_p)"], 0.5 * supply, "rise")
+    return vco_figures.frequency_drift(edges, DRIFT_EARLY_S, DRIFT_LATE_S)
 
 
 def main():
@@ -82,6 +106,18 @@ def main():
     worst = list(RATIOS)[int(numpy.argmin(margins))]
     progress(f"least window margin {100 * margins.min():.2f} % at N = {worst}")
 
+    # Hold band 0 and the band nearest the target at vmid = vdd / 2, the middle control voltage and
+    # the one the centres are measured at, and keep the worst drift's magnitude
+    started = spice.children_cpu()
+    drifts = {}
+    for band in vco_figures.drift_bands(centres, TARGET_HZ):
+        drifts[band] = drift_run(folder, header, netlist, band, voltages[middle], vdd, centres[band])
+        progress(f"band {band} at {voltages[middle]:.3f} V drifts {100 * drifts[band]:+.3f} % from "
+                 f"{1e9 * DRIFT_EARLY_S[0]:.0f}-{1e9 * DRIFT_EARLY_S[1]:.0f} ns to "
+                 f"{1e9 * DRIFT_LATE_S[0]:.0f}-{1e9 * DRIFT_LATE_S[1]:.0f} ns")
+    drift_cpu = spice.children_cpu() - started
+    drift = vco_figures.worst_drift(drifts)
+
     # Pick the band that locks nearest vmid for the supply and power run
     vmid = 0.5 * vdd
     if numpy.all(numpy.isnan(locks)):
@@ -122,6 +158,10 @@ def main():
     print(f"overlap_min_pct = {100 * overlaps.min():.2f}")
     print(f"window_margin_pct = {100 * margins.min():.2f}")
     print(f"window_worst_ratio = {worst}")
+    print(f"drift_pct = {100 * drift:.3f}")
+    for band, value in drifts.items():
+        print(f"drift_b{band}_pct = {100 * value:.3f}")
+    print(f"drift_cpu_s = {drift_cpu:.1f}")
     print(f"kvdd_mhz_per_v = {kvdd / 1e6:.2f}")
     print(f"supply_band = {near}")
     print(f"supply_band_mhz = {values[1] / 1e6:.2f}")

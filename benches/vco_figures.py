@@ -12,12 +12,15 @@ sys.path.insert(0, ROOT)
 
 from model import parameters
 
-# The logic counts fb edges over 32 reference cycles (rtl/cindel_frequency_counter.sv)
+# Count fb edges over 32 reference cycles, as the logic's frequency counter does
 COUNT_CYCLES = 32
 
 # A count within this share of a whole number is taken as whole, so float noise on an exact
 # centre does not split it into two roundings
 COUNT_WHOLE = 1e-9
+
+# Least rising edges in a drift window, two whole periods
+DRIFT_MIN_EDGES = 3
 
 
 def check_curves(voltages, curves):
@@ -94,6 +97,56 @@ def transition_times(starts, ends):
     return float(numpy.mean(spans))
 
 
+def drift_bands(centres, target_hz):
+    """Band 0 and the band whose centre lies nearest target_hz, once each, in that order."""
+    centres = numpy.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size < 1:
+        raise ValueError("drift bands need at least one band centre")
+    if not numpy.all(numpy.isfinite(centres)) or numpy.any(centres <= 0):
+        raise ValueError("band centres hold a missing or non-positive frequency")
+    if not (numpy.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target of {target_hz} Hz is not a frequency")
+    nearest = int(numpy.argmin(numpy.abs(centres - target_hz)))
+    return [0] if nearest == 0 else [0, nearest]
+
+
+def window_frequency(edges, window):
+    """Mean frequency of the rising edges inside window (start, stop), over the whole periods between them."""
+    edges = numpy.asarray(edges, dtype=float)
+    start, stop = window
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError("edges must be a vector of finite times")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edges do not rise in time")
+    if not start < stop:
+        raise ValueError(f"window from {start:.4g} to {stop:.4g} s is empty")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < DRIFT_MIN_EDGES:
+        raise ValueError(f"{inside.size} edges from {start:.4g} to {stop:.4g} s, {DRIFT_MIN_EDGES} needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def frequency_drift(edges, early, late):
+    """Change of the mean frequency from the early window to the late one, as a share of the early one.
+
+    A ring that speeds up gives a positive drift.
+    """
+    if not early[1] <= late[0]:
+        raise ValueError("the late window must start after the early one ends")
+    first = window_frequency(edges, early)
+    return (window_frequency(edges, late) - first) / first
+
+
+def worst_drift(drifts):
+    """Magnitude of the largest drift of {band: signed drift}, so that a limit on it bounds both signs."""
+    values = numpy.array(list(drifts.values()), dtype=float)
+    if values.size < 1:
+        raise ValueError("no band's drift to judge")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError("a band's drift is missing")
+    return float(numpy.max(numpy.abs(values)))
+
+
 def window_fraction(share):
     """A window edge such as 0.85 as the exact fraction that the logic's integer test uses, 17/20."""
     fraction = Fraction(str(share))
@@ -106,10 +159,10 @@ def count_window_margin(count, ratio, low=parameters.WINDOW_LOW, high=parameters
                         cycles=COUNT_CYCLES):
     """Margin by which cycles N lies inside [low M, high M] with M = count N, as a share.
 
-    This is the logic's test in integers, 17 M <= 20 (32 N) and 100 (32 N) <= 106 M for the
-    window of 0.85 to 1.06: the margin is min(32 N / (low M) - 1, high M / (32 N) - 1), each term
-    computed from the integer difference of the test's two sides, so it is at least 0 exactly
-    where the logic finds the band in its window and 0 on the test's edges.
+    The margin is min(32 N / (low M) - 1, high M / (32 N) - 1). Each term comes from the integer
+    difference of the two sides of the logic's test, 17 M <= 20 (32 N) and 100 (32 N) <= 106 M
+    for the window of 0.85 to 1.06, so the margin is 0 on the test's edges and at least 0 exactly
+    where the logic finds the band in its window.
     """
     if int(count) != count or int(ratio) != ratio or count < 1 or ratio < 1:
         raise ValueError(f"count {count} and ratio {ratio} must be positive integers")
@@ -145,7 +198,7 @@ def window_margins(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=pa
     The logic counts fb edges over cycles reference cycles at vmid, M = count N, and takes a band
     where low M <= cycles N <= high M in integers (rtl/cindel_window.sv). The count is the exact
     cycles fc / (N fref) rounded down or up by the start phase, so a band's margin is the smaller
-    of count_window_margin over the two roundings: at least 0 only where both pass the logic's
+    of count_window_margin over the two roundings, and at least 0 only where both pass the logic's
     test. Each ratio takes the band with the largest margin.
     """
     centres = numpy.asarray(centres, dtype=float)

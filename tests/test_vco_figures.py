@@ -270,3 +270,93 @@ def test_window_margin_with_missing_or_garbled_input_fails():
     with pytest.raises(ValueError):
         vco_figures.count_window_margin(0, 28)
 
+
+# Frequency drift at fixed vtune
+
+EARLY = (20e-9, 40e-9)
+LATE = (250e-9, 300e-9)
+
+
+def ring_edges(frequency_at, stop=300e-9):
+    """Rising edges of a ring whose frequency follows frequency_at(time)."""
+    edges = [0.0]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1.0 / frequency_at(edges[-1]))
+    return numpy.array(edges)
+
+
+def test_steady_ring_does_not_drift():
+    print("a steady 1 GHz ring drifts by nothing")
+    edges = ring_edges(lambda time: 1e9)
+    assert vco_figures.window_frequency(edges, EARLY) == pytest.approx(1e9)
+    assert vco_figures.frequency_drift(edges, EARLY, LATE) == pytest.approx(0, abs=1e-12)
+
+
+def test_known_step_of_frequency():
+    print("a ring 0.25 % faster after 100 ns drifts by +0.25 %")
+    edges = ring_edges(lambda time: 1e9 * (1.0025 if time > 100e-9 else 1.0))
+    assert vco_figures.frequency_drift(edges, EARLY, LATE) == pytest.approx(0.0025, rel=1e-6)
+
+
+def test_drift_keeps_its_sign_in_either_direction():
+    print("a ring that slows drifts negative, one that speeds up positive")
+    slowing = ring_edges(lambda time: 1e9 * (1 - 0.004 * time / 300e-9))
+    rising = ring_edges(lambda time: 1e9 * (1 + 0.004 * time / 300e-9))
+    assert vco_figures.frequency_drift(slowing, EARLY, LATE) < 0 < vco_figures.frequency_drift(rising, EARLY, LATE)
+    # Mean frequency of a linear ramp over each window is its value at the window's middle, near enough
+    assert vco_figures.frequency_drift(rising, EARLY, LATE) == pytest.approx((0.004 * 245 / 300) / (1 + 0.004 * 0.1),
+                                                                             rel=0.02)
+
+
+def test_window_frequency_uses_whole_periods_inside_the_window():
+    print("edges outside the window do not count")
+    edges = numpy.concatenate([numpy.arange(0, 20e-9, 0.5e-9), 20e-9 + numpy.arange(0, 21) * 1e-9])
+    assert vco_figures.window_frequency(edges, (20e-9, 40e-9)) == pytest.approx(1e9)
+
+
+def test_drift_with_missing_or_garbled_edges_fails():
+    print("a ring that stops, edges out of order and swapped windows fail")
+    stopped = ring_edges(lambda time: 1e9, stop=100e-9)
+    with pytest.raises(ValueError):
+        vco_figures.frequency_drift(stopped, EARLY, LATE)
+    edges = ring_edges(lambda time: 1e9)
+    with pytest.raises(ValueError):
+        vco_figures.frequency_drift(edges[::-1], EARLY, LATE)
+    garbled = edges.copy()
+    garbled[100] = numpy.nan
+    with pytest.raises(ValueError):
+        vco_figures.frequency_drift(garbled, EARLY, LATE)
+    with pytest.raises(ValueError):
+        vco_figures.frequency_drift(edges, LATE, EARLY)
+    with pytest.raises(ValueError):
+        vco_figures.window_frequency(edges, (40e-9, 20e-9))
+    with pytest.raises(ValueError):
+        vco_figures.window_frequency([], EARLY)
+
+
+def test_drift_bands_are_band_0_and_the_one_nearest_the_target():
+    print("band 0 and the band nearest 1.12 GHz, once each")
+    assert vco_figures.drift_bands([1300e6, 1130e6, 970e6], 1.12e9) == [0, 1]
+    assert vco_figures.drift_bands([1066e6, 966e6, 839e6], 1.12e9) == [0]
+    assert vco_figures.drift_bands([970e6, 1130e6, 1300e6], 1.12e9) == [0, 1]
+    with pytest.raises(ValueError):
+        vco_figures.drift_bands([1066e6, numpy.nan], 1.12e9)
+    with pytest.raises(ValueError):
+        vco_figures.drift_bands([], 1.12e9)
+
+
+def test_worst_drift_is_the_largest_magnitude_in_either_order():
+    print("worst drift of unequal bands in either order, as a magnitude")
+    assert vco_figures.worst_drift({0: 0.001, 1: -0.004}) == pytest.approx(0.004)
+    assert vco_figures.worst_drift({1: -0.004, 0: 0.001}) == pytest.approx(0.004)
+    assert vco_figures.worst_drift({0: 0.0036, 1: 0.0017}) == pytest.approx(0.0036)
+    assert vco_figures.worst_drift({1: 0.0017, 0: 0.0036}) == pytest.approx(0.0036)
+    assert vco_figures.worst_drift({0: -0.0002}) == pytest.approx(0.0002)
+
+
+def test_worst_drift_of_nothing_or_a_missing_band_fails():
+    print("no drift or a missing one fails")
+    with pytest.raises(ValueError):
+        vco_figures.worst_drift({})
+    with pytest.raises(ValueError):
+        vco_figures.worst_drift({0: 0.001, 1: numpy.nan})
