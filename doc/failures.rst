@@ -94,7 +94,7 @@ The first centre measurement stepped the band code from 0 to 15 at vmid in one d
 Ring frequency creeps after the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The band capacitors' switch nodes float while their bits are off, and the ring's frequency creeps for about 0.8 us after the operating point as they charge, which no tuning deck saw, since each holds a level for ten periods. The vco bench now holds band 0 and the band whose centre lies nearest 1.12 GHz at vtune = vmid (vdd / 2, where the centres are measured) for 300 ns, in the tuning decks' loaded oscillator with trap integration at 50 steps a period of the band's centre, and prints drift_pct, the magnitude of the larger change of the mean frequency from 20-40 ns to 250-300 ns as a share of the first, for the ring_drift row of at most 0.05 % at every corner. It printed 0.362 % at tt (band 0 +0.362 %, band 1 +0.167 %) and 0.463 % at ss (band 0, also the band nearest 1.12 GHz, 1063.2 MHz in the first window and 1068.1 MHz in the second), so the row fails on the floating ring (`signoff sim signoff/cindel.toml vco --corner tt,ss`). Band 15, whose switches are all closed, drifted by −0.029 % at ss in a scratch run of the same deck. The drift decks took 128 and 66 CPU-s of the bench's 552 and 464 at tt and ss, run beside other benches, about 16,000 to 20,000 accepted steps each, and longest_run_steps now counts them.
+The band capacitors' switch nodes float while their bits are off, and the ring's frequency creeps for about 0.8 us after the operating point as they charge, which no tuning deck saw, since each holds a level for ten periods. The vco bench now holds band 0 and the band whose centre lies nearest 1.12 GHz at vtune = vmid (vdd / 2, where the centres are measured) for 300 ns, in the tuning decks' loaded oscillator with trap integration at 50 steps a period of the band's centre, and prints drift_pct, the magnitude of the larger change of the mean frequency from 20-40 ns to 250-300 ns as a share of the first, for the ring_drift row of at most 0.05 % at every corner. It printed 0.362 % at tt (band 0 +0.362 %, band 1 +0.167 %) and 0.463 % at ss (band 0, also the band nearest 1.12 GHz, 1063.2 MHz in the first window and 1068.1 MHz in the second), so the row fails on the floating ring (`signoff sim signoff/cindel.toml vco --corner tt,ss`). Band 15, whose switches are all closed, drifted by −0.029 % at ss in a scratch run of the same deck. Two runs gave the same figures. The drift decks took 110 to 128 CPU-s of the bench's 548 to 552 at tt (two decks) and 54 to 66 CPU-s of 464 to 475 at ss (one deck), with other benches sharing the machine, and 16,000 to 20,000 accepted steps each, which longest_run_steps now counts.
 
 Bias, detector and pump
 -----------------------
