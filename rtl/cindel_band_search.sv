@@ -91,7 +91,10 @@ module cindel_band_search (
                 found       <= 1'b0;
                 band        <= band_override ? override_band : BAND_START;
                 count_start <= 1'b1;
-            end else if (searching && count_done) begin
+            // Take a count only where none was asked for on the same edge. A
+            // restart asks for a new count while the count in flight may still
+            // end, one cycle later, at the old ratio.
+            end else if (searching && count_done && !count_start) begin
                 if (better) begin
                     best_valid    <= 1'b1;
                     best_band     <= band;

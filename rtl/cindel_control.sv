@@ -31,10 +31,13 @@ module cindel_control (
     logic        near_sync;
     logic [4:0]  target_ratio;
     logic        ratio_written;
+    logic        band_written;
+    logic        band_held;
     logic        enable;
     logic        auto_relock;
     logic        band_override;
     logic [3:0]  band_auto;
+    logic [3:0]  override_band;
     logic [4:0]  icp_auto;
     logic [4:0]  icp_selected;
     logic        set_lol;
@@ -87,11 +90,14 @@ module cindel_control (
         .cal_fail       (cal_fail),
         .clk_enable     (clk_enable),
         .set_lol        (set_lol),
+        .band_held      (band_held),
         .target_ratio   (target_ratio),
         .ratio_written  (ratio_written),
+        .band_written   (band_written),
         .enable         (enable),
         .auto_relock    (auto_relock),
         .band_override  (band_override),
+        .override_band  (override_band),
         .band           (band),
         .icp            (icp_selected),
         .lol            (lol),
@@ -110,6 +116,7 @@ module cindel_control (
         .enable        (enable),
         .auto_relock   (auto_relock),
         .ratio_written (ratio_written),
+        .band_written  (band_written),
         .search_done   (search_done),
         .search_found  (search_found),
         .code_ready    (code_ready),
@@ -127,7 +134,8 @@ module cindel_control (
         .follow        (follow),
         .request_code  (request_code),
         .acquiring     (acquiring),
-        .walk          (walk)
+        .walk          (walk),
+        .band_held     (band_held)
     );
 
     // Frequency counter
@@ -149,7 +157,7 @@ module cindel_control (
         .start         (search_start),
         .ratio         (running_ratio),
         .band_override (band_override),
-        .override_band (band),
+        .override_band (override_band),
         .count_done    (count_done),
         .count_centre  (count_centre),
         .count_start   (count_start),

@@ -149,10 +149,12 @@ module cindel_ratio_walker (
                     seen_low <= 1'b1;
                     held     <= '0;
                 end else if (window_back) begin
-                    holdoff <= 1'b0;
-                    held    <= held + 4'd1;
+                    held <= held + 4'd1;
+
+                    // End the hold-off only once the window has held for 8 cycles
                     if (held == HELD_CYCLES - 4'd1) begin
-                        state <= IDLE;
+                        holdoff <= 1'b0;
+                        state   <= IDLE;
                     end
                 end
             end

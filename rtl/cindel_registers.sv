@@ -15,11 +15,14 @@ module cindel_registers (
     input  logic       cal_fail,
     input  logic       clk_enable,
     input  logic       set_lol,
+    input  logic       band_held,
     output logic [4:0] target_ratio,
     output logic       ratio_written,
+    output logic       band_written,
     output logic       enable,
     output logic       auto_relock,
     output logic       band_override,
+    output logic [3:0] override_band,
     output logic [3:0] band,
     output logic [4:0] icp,
     output logic       lol,
@@ -84,12 +87,15 @@ module cindel_registers (
         end
     end
 
-    // Band and pump code track the logic until overridden
+    // Band and pump code track the logic until overridden. A band written
+    // with the override restarts the count of the band.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band_register <= 4'd8;
             icp_register  <= 5'd20;
+            band_written  <= 1'b0;
         end else begin
+            band_written <= write_band && band_override;
             if (!band_override) begin
                 band_register <= band_auto;
             end else if (write_band) begin
@@ -103,8 +109,11 @@ module cindel_registers (
         end
     end
 
-    assign band = band_override ? band_register : band_auto;
-    assign icp  = icp_override ? icp_register : icp_auto;
+    // Keep the band in use until the sequencer lets it go, so that a written
+    // band reaches the ring only after clk_out is gated and the preset closed
+    assign band          = (band_override && !band_held) ? band_register : band_auto;
+    assign override_band = band_register;
+    assign icp           = icp_override ? icp_register : icp_auto;
 
     // Sticky flags, set wins over a clear in the same cycle
     always_ff @(posedge clk_ref or negedge rst_n) begin

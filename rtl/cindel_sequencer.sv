@@ -8,6 +8,7 @@ module cindel_sequencer (
     input  logic       enable,
     input  logic       auto_relock,
     input  logic       ratio_written,
+    input  logic       band_written,
     input  logic       search_done,
     input  logic       search_found,
     input  logic       code_ready,
@@ -25,7 +26,8 @@ module cindel_sequencer (
     output logic       follow,
     output logic       request_code,
     output logic       acquiring,
-    output logic       walk
+    output logic       walk,
+    output logic       band_held
 );
 
     localparam logic [7:0] BIAS_CYCLES    = 8'd80;
@@ -54,6 +56,16 @@ module cindel_sequencer (
     logic             start_next;
     logic             cal_fail_next;
     logic             lol_next;
+    logic             restart;
+
+    // Start the search again on a legal ratio or an overriding band
+    assign restart = ratio_written || band_written;
+
+    // Hold the band in use from the code to the gate, and one cycle after,
+    // so that the band moves only once the preset holds vtune
+    function automatic logic holds_band(input sequencer_state_t mode);
+        return mode == CODE || mode == ACQUIRE || mode == LOCKED || mode == GATE;
+    endfunction
 
     // Choose the next state
     always_comb begin
@@ -80,10 +92,14 @@ module cindel_sequencer (
                 end
             end
 
+            // A restart wins over a done on the same edge, which belongs to the
+            // search that the restart ends
             SEARCH: begin
-                if (ratio_written) begin
+                if (restart) begin
                     start_next = 1'b1;
                     retry_next = 1'b0;
+                end else if (search_start) begin
+                    state_next = SEARCH;
                 end else if (search_done && search_found) begin
                     state_next = CODE;
                 end else if (search_done) begin
@@ -93,7 +109,7 @@ module cindel_sequencer (
             end
 
             CODE: begin
-                if (ratio_written) begin
+                if (restart) begin
                     state_next = SEARCH;
                     start_next = 1'b1;
                     retry_next = 1'b0;
@@ -104,7 +120,7 @@ module cindel_sequencer (
             end
 
             ACQUIRE: begin
-                if (ratio_written) begin
+                if (restart) begin
                     state_next = SEARCH;
                     start_next = 1'b1;
                     retry_next = 1'b0;
@@ -130,7 +146,7 @@ module cindel_sequencer (
                     end else begin
                         state_next = HALT;
                     end
-                end else if (out_of_band) begin
+                end else if (band_written || out_of_band) begin
                     state_next  = GATE;
                     timer_clear = 1'b1;
                 end
@@ -145,7 +161,7 @@ module cindel_sequencer (
             end
 
             HALT: begin
-                if (ratio_written) begin
+                if (restart) begin
                     state_next = SEARCH;
                     start_next = 1'b1;
                     retry_next = 1'b0;
@@ -196,6 +212,7 @@ module cindel_sequencer (
             request_code <= 1'b0;
             acquiring    <= 1'b0;
             walk         <= 1'b0;
+            band_held    <= 1'b0;
         end else begin
             state        <= state_next;
             timer        <= (timer_clear || state_next != state) ? 8'd0 : timer + 8'd1;
@@ -214,6 +231,7 @@ module cindel_sequencer (
                          && state_next != GATE;
             acquiring    <= state_next == ACQUIRE;
             walk         <= state_next == LOCKED;
+            band_held    <= holds_band(state_next) || holds_band(state);
         end
     end
 

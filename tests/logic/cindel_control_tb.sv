@@ -12,7 +12,12 @@ module cindel_control_tb;
     localparam int  SETTLE_CYCLES    = 24;
     localparam int  COLD_START_LIMIT = 480;
     localparam int  STATE_SEARCH     = 2;
+    localparam int  STATE_CODE       = 3;
+    localparam int  STATE_ACQUIRE    = 4;
     localparam int  STATE_HALT       = 7;
+    localparam int  ACQUIRE_CYCLES   = 160;
+    localparam int  HOLDOFF_LIMIT    = 160;
+    localparam int  PHASES           = 48;
 
     logic       clk_ref = 1'b0;
     logic       rst_n = 1'b0;
@@ -57,20 +62,65 @@ module cindel_control_tb;
     // Run the 40 MHz reference
     always #12.5 clk_ref = ~clk_ref;
 
-    // Loop stand-in. Band centres fall as 1/(1 + 0.15 band) from the top
-    // band, scaled per case for a corner. With the preset closed the ring
-    // runs at its centre; with it open the loop reaches N fref within the
+    // Loop stand-in. Band centres come from a table, by default falling as
+    // 1/(1 + 0.15 band) from the top band, scaled per case for a spread, or
+    // read from the vco bench's centres at a corner. With the preset closed the
+    // ring runs at its centre; with it open the loop reaches N fref within the
     // band's reach (-23.8 %, +18.7 %) and holds the window after 24 quiet cycles.
     real scale = 1.0;
+    real centre_table [16];
+    string centre_source = "stand-in";
     bit  never_near = 1'b0;
     int  kick_cycles = 0;
     int  quiet_cycles = 0;
+    real start_delay_ns = 0.0;
     real vco_hz;
     real half_period_ns;
 
     function automatic real band_centre(input int code);
-        return scale * TOP_CENTRE_HZ / (1.0 + BAND_STEP * code);
+        return scale * centre_table[code];
     endfunction
+
+    // Fill the table with the stand-in's own centres
+    task automatic use_standin_centres();
+        for (int code = 0; code < 16; code++) begin
+            centre_table[code] = TOP_CENTRE_HZ / (1.0 + BAND_STEP * code);
+        end
+        centre_source = "stand-in";
+    endtask
+
+    // Read the 16 centres of a corner, in MHz, after one heading line. A
+    // missing or garbled file ends the run, so it can never pass.
+    task automatic read_centres(input string corner);
+        string folder;
+        string path;
+        string heading;
+        string name;
+        real   value;
+        int    file;
+        int    items;
+        if (!$value$plusargs("cases=%s", folder)) folder = "tests/cases";
+        path = $sformatf("%s/band_centres_%s.txt", folder, corner);
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("FATAL cannot open %s", path);
+            $finish;
+        end
+        items = $fgets(heading, file);
+        for (int code = 0; code < 16; code++) begin
+            items = $fscanf(file, "%s = %f\n", name, value);
+            if (items != 2 || name != $sformatf("centre_b%0d_mhz", code) || !(value > 0.0)) begin
+                $display("FATAL %s: no centre_b%0d_mhz line", path, code);
+                $finish;
+            end
+            centre_table[code] = value * 1.0e6;
+        end
+        $fclose(file);
+        scale         = 1.0;
+        centre_source = path;
+    endtask
+
+    initial use_standin_centres();
 
     function automatic bit reachable(input int code, input int divide);
         real target_hz;
@@ -91,12 +141,14 @@ module cindel_control_tb;
         half_period_ns = 0.5e9 * ratio / vco_hz;
     end
 
-    // Divide the ring, stopped while the bias is off
+    // Divide the ring, stopped while the bias is off. The first edge after the
+    // bias rises waits start_delay_ns more, which sets the phase of fb against
+    // the reference for the whole run.
     always begin
-        if (bias_en !== 1'b1) begin
-            fb = 1'b0;
-            @(posedge bias_en);
-        end else begin
+        fb = 1'b0;
+        wait (bias_en === 1'b1);
+        #(start_delay_ns);
+        while (bias_en === 1'b1) begin
             #(half_period_ns) fb = ~fb;
         end
     end
@@ -104,6 +156,14 @@ module cindel_control_tb;
     // Raise the window flag once the loop has settled
     logic [3:0] last_band;
     logic [4:0] last_ratio;
+
+    // A glitch, once armed, drops the flag for glitch_low cycles after it has
+    // been back for glitch_back cycles, without disturbing the loop.
+    bit glitch_armed = 1'b0;
+    bit glitch_seen = 1'b0;
+    int glitch_back = 2;
+    int glitch_low = 6;
+    int mask_cycles = 0;
 
     always @(posedge clk_ref) begin
         if (bias_en !== 1'b1 || preset || band != last_band || ratio != last_ratio
@@ -115,9 +175,17 @@ module cindel_control_tb;
         if (kick_cycles > 0) begin
             kick_cycles = kick_cycles - 1;
         end
+        if (glitch_armed && quiet_cycles == SETTLE_CYCLES + glitch_back) begin
+            mask_cycles  = glitch_low;
+            glitch_armed = 1'b0;
+            glitch_seen  = 1'b1;
+        end
         last_band  = band;
         last_ratio = ratio;
-        near <= #2 !never_near && quiet_cycles >= SETTLE_CYCLES;
+        near <= #2 !never_near && mask_cycles == 0 && quiet_cycles >= SETTLE_CYCLES;
+        if (mask_cycles > 0) begin
+            mask_cycles = mask_cycles - 1;
+        end
     end
 
     // Case bookkeeping
@@ -170,10 +238,12 @@ module cindel_control_tb;
 
     // Reset with a loop of the given spread, then write the ratio during bias
     task automatic cold_start(input real spread, input int divide);
-        scale       = spread;
-        never_near  = 1'b0;
-        kick_cycles = 0;
-        rst_n       = 1'b0;
+        scale        = spread;
+        never_near   = 1'b0;
+        kick_cycles  = 0;
+        glitch_armed = 1'b0;
+        mask_cycles  = 0;
+        rst_n        = 1'b0;
         repeat (4) @(posedge clk_ref);
         @(negedge clk_ref) rst_n = 1'b1;
 
@@ -222,6 +292,71 @@ module cindel_control_tb;
         return (1280 * divide + centre) / (2 * centre);
     endfunction
 
+    // Window of a band's true centre, as the logic's window but in real numbers
+    function automatic bit holds(input int code, input int divide);
+        real target_hz;
+        target_hz = divide * REFERENCE_HZ;
+        return 0.85 * band_centre(code) <= target_hz && target_hz <= 1.06 * band_centre(code);
+    endfunction
+
+    // Band centre on the count's scale, M = 32 fc / fref
+    function automatic real true_count_centre(input int code);
+        return 32.0 * band_centre(code) / REFERENCE_HZ;
+    endfunction
+
+    // Judge a lock at a ratio: a band whose window holds it, the code from the
+    // band's own count, and a count of that band at this ratio, so within one
+    // count (N on the scale of M) of its true centre
+    task automatic judge_lock(input int divide, input string label);
+        int  centre;
+        real error;
+        centre = dut.band_search.chosen_centre;
+        error  = centre - true_count_centre(band);
+        check(lock === 1'b1, $sformatf("%s: no lock, cal_fail %b, band %0d, M %0d", label, cal_fail, band,
+                                       centre));
+        if (lock === 1'b1) begin
+            check(ratio == divide, $sformatf("%s: ratio %0d, not %0d", label, ratio, divide));
+            check(holds(band, divide), $sformatf("%s: band %0d at %0.1f MHz does not hold %0d", label, band,
+                                                 band_centre(band) / 1.0e6, divide));
+            check(icp == rounded_code(divide, centre),
+                  $sformatf("%s: code %0d for N %0d and M %0d", label, icp, divide, centre));
+            check(error < divide && error > -divide,
+                  $sformatf("%s: M %0d for band %0d, whose centre counts %0.1f", label, centre, band,
+                            true_count_centre(band)));
+            check(preset === 1'b0 && cal_fail === 1'b0, $sformatf("%s: preset or cal_fail high in lock", label));
+        end
+    endtask
+
+    // The band moves only while the preset holds vtune. The preset is
+    // sampled on the falling edge before, so a move on the edge that closes
+    // it counts as a move with the preset open.
+    logic preset_at_fall = 1'b1;
+
+    always @(negedge clk_ref) preset_at_fall = preset;
+
+    always @(band) begin
+        if (rst_n === 1'b1 && dut.reset_n === 1'b1 && preset_at_fall !== 1'b1) begin
+            check(1'b0, $sformatf("band moved to %0d with the preset open", band));
+        end
+    end
+
+    // Count acquisitions that ran out of time
+    int acquire_expired = 0;
+
+    always @(posedge clk_ref) begin
+        if (dut.sequencer.state == STATE_ACQUIRE && dut.sequencer.timer == ACQUIRE_CYCLES - 1) begin
+            acquire_expired++;
+        end
+    end
+
+    task automatic wait_for_state(input int state, input int limit, output int cycles);
+        cycles = 0;
+        while (dut.sequencer.state != state && cycles < limit) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+    endtask
+
     // Watch every change of ratio during a walk
     bit  watch_walk = 1'b0;
     int  last_seen_ratio;
@@ -251,10 +386,10 @@ module cindel_control_tb;
 
     always @(posedge clk_ref) begin
         window_held   = dut.near_sync ? window_held + 1 : 0;
-        window_missed = dut.near_sync ? 0 : window_missed + 1;
+        window_missed = (dut.near_sync || dut.holdoff) ? 0 : window_missed + 1;
     end
 
-    // Check lock after 32 held windows and LOL after 4 misses
+    // Check lock after 32 held windows and LOL after 4 misses outside a step
     always @(posedge lock) begin
         check(window_held >= 32, $sformatf("lock after %0d held windows", window_held));
     end
@@ -341,6 +476,258 @@ module cindel_control_tb;
         end_case();
     endtask
 
+
+    // Gate, lock and band after a write, until the band moves
+    task automatic watch_gate(input int band_before, input int limit, output real gate_ns,
+                              output real band_change_ns);
+        int cycles;
+        gate_ns        = -1.0;
+        band_change_ns = -1.0;
+        cycles         = 0;
+        while (band_change_ns < 0.0 && cycles < limit) begin
+            @(clk_enable or band or posedge clk_ref);
+            if (clk_enable === 1'b0 && gate_ns < 0.0) gate_ns = $realtime;
+            if (band != band_before && band_change_ns < 0.0) band_change_ns = $realtime;
+            if (clk_ref) cycles++;
+        end
+    endtask
+
+    // A ratio write at every cycle of one search at 28 restarts it at 14
+    task automatic restart_sweep_case();
+        int cycles;
+        int search_cycles;
+        int errors_before;
+        int failed_writes;
+        begin_case("restart_sweep_n28_to_n14");
+
+        // Time one search
+        cold_start(1.0, 28);
+        wait_for_state(STATE_SEARCH, 200, cycles);
+        search_cycles = 0;
+        while (dut.sequencer.state == STATE_SEARCH && search_cycles < 1000) begin
+            @(posedge clk_ref);
+            search_cycles++;
+        end
+        $display("  one search at N = 28 lasts %0d cycles", search_cycles);
+
+        // Write 14 at each cycle of it, and one either side
+        failed_writes = 0;
+        for (int offset = 0; offset <= search_cycles + 1; offset++) begin
+            cold_start(1.0, 28);
+            wait_for_state(STATE_SEARCH, 200, cycles);
+            acquire_expired = 0;
+            errors_before   = case_errors;
+            repeat (offset) @(posedge clk_ref);
+            write_register(3'd0, 8'd14);
+            wait_for_lock(COLD_START_LIMIT, cycles);
+            judge_lock(14, $sformatf("write %0d cycles into the search", offset));
+            check(acquire_expired == 0, $sformatf("write %0d cycles into the search: ACQUIRE ran out %0d times",
+                                                  offset, acquire_expired));
+            if (case_errors > errors_before) failed_writes++;
+        end
+        $display("  %0d of %0d writes failed", failed_writes, search_cycles + 2);
+        end_case();
+    endtask
+
+    // The window returns for 2 cycles after a step, then drops for 6
+    task automatic walk_holdoff_case();
+        int cycles;
+        begin_case("walk_holdoff");
+        cold_start(1.0, 21);
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        start_watch();
+        glitch_seen  = 1'b0;
+        glitch_back  = 2;
+        glitch_low   = 6;
+        glitch_armed = 1'b1;
+        write_register(3'd0, 8'd20);
+        cycles = 0;
+        while ((ratio != 5'd20 || dut.ratio_walker.state != 0) && cycles < 400) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+        repeat (20) @(posedge clk_ref);
+        watch_walk = 1'b0;
+        check(glitch_seen, "the window never dropped after the step");
+        check(ratio == 5'd20 && steps == 1, $sformatf("walk to 20 ended at %0d after %0d steps", ratio, steps));
+        check(!lock_dropped && !clock_dropped && lol === 1'b0, "lock or clk_enable dropped, or LOL set");
+        end_case();
+    endtask
+
+    // The window never returns after a step: LOL once the hold-off gives up
+    task automatic walk_holdoff_limit_case();
+        int  cycles;
+        real step_ns;
+        real lol_ns;
+        begin_case("walk_holdoff_limit");
+        cold_start(1.0, 21);
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        write_register(3'd0, 8'd20);
+        @(ratio);
+        step_ns    = $realtime;
+        never_near = 1'b1;
+        cycles = 0;
+        while (lol !== 1'b1 && cycles < 2 * HOLDOFF_LIMIT) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+        lol_ns = $realtime;
+        check(lol === 1'b1, "no LOL after the hold-off gave up");
+        check(lol_ns - step_ns >= HOLDOFF_LIMIT * 25.0 && lol_ns - step_ns <= (HOLDOFF_LIMIT + 10) * 25.0,
+              $sformatf("LOL %0.1f cycles after the step", (lol_ns - step_ns) / 25.0));
+        $display("  LOL %0.1f cycles after the step", (lol_ns - step_ns) / 25.0);
+        never_near = 1'b0;
+        end_case();
+    endtask
+
+    // A BAND write while locked gates clk_out, counts the band and acquires it
+    task automatic band_write_locked_case();
+        int  cycles;
+        int  band_before;
+        real write_ns;
+        real gate_ns;
+        real band_change_ns;
+        begin_case("band_write_locked");
+        cold_start(1.0, 21);
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        band_before = band;
+        write_register(3'd1, 8'h07);
+        repeat (4) @(posedge clk_ref);
+        check(lock === 1'b1 && clk_enable === 1'b1 && band == band_before, "BAND_OVERRIDE alone disturbed the lock");
+        acquire_expired = 0;
+        write_register(3'd2, 8'd3);
+        write_ns = $realtime;
+        watch_gate(band_before, 100, gate_ns, band_change_ns);
+        check(gate_ns >= 0.0 && gate_ns - write_ns <= 3 * 25.0 && band_change_ns > gate_ns,
+              $sformatf("clk_enable fell at %0.1f ns, band moved at %0.1f ns after the write", gate_ns - write_ns,
+                        band_change_ns - write_ns));
+        check(lock === 1'b0 && dut.walk === 1'b0, "lock or walk kept once the band moved");
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        judge_lock(21, "after the write");
+        check(band == 4'd3, $sformatf("locked in band %0d, not the written 3", band));
+        check(lol === 1'b0, "LOL set by a band write");
+        check(acquire_expired == 0, "ACQUIRE ran out");
+        $display("  gated %0.1f ns and band moved %0.1f ns after the write, locked %0d cycles later",
+                 gate_ns - write_ns, band_change_ns - write_ns, cycles);
+        end_case();
+    endtask
+
+    // A BAND write during a walk ends the walk
+    task automatic band_write_walk_case();
+        int  cycles;
+        int  band_before;
+        real write_ns;
+        real gate_ns;
+        real band_change_ns;
+        begin_case("band_write_during_walk");
+        cold_start(1.0, 21);
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        band_before = band;
+        write_register(3'd1, 8'h07);
+        write_register(3'd0, 8'd19);
+        cycles = 0;
+        while (ratio != 5'd20 && cycles < 100) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+        check(ratio == 5'd20 && lock === 1'b1, "the walk took no first step");
+        acquire_expired = 0;
+        write_register(3'd2, 8'd5);
+        write_ns = $realtime;
+        watch_gate(band_before, 100, gate_ns, band_change_ns);
+        check(gate_ns >= 0.0 && gate_ns - write_ns <= 3 * 25.0 && band_change_ns > gate_ns,
+              $sformatf("clk_enable fell at %0.1f ns, band moved at %0.1f ns after the write", gate_ns - write_ns,
+                        band_change_ns - write_ns));
+        check(lock === 1'b0 && dut.walk === 1'b0 && dut.holdoff === 1'b0 && dut.ratio_walker.state == 0,
+              "lock, walk or hold-off kept once the band moved");
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        judge_lock(19, "after the write");
+        check(band == 4'd5, $sformatf("locked in band %0d, not the written 5", band));
+        check(lol === 1'b0, "LOL set by a band write");
+        check(acquire_expired == 0, "ACQUIRE ran out");
+        end_case();
+    endtask
+
+    // Ratio writes 50 cycles apart keep the search from ending
+    task automatic back_to_back_search_case();
+        int cycles;
+        int left;
+        begin_case("back_to_back_search_writes");
+        cold_start(1.0, 28);
+        wait_for_state(STATE_SEARCH, 200, cycles);
+        acquire_expired = 0;
+        left = 0;
+        for (int write = 0; write < 6; write++) begin
+            for (int cycle = 0; cycle < 50; cycle++) begin
+                @(posedge clk_ref);
+                if (dut.sequencer.state != STATE_SEARCH || preset !== 1'b1 || lock !== 1'b0) left++;
+            end
+            write_register(3'd0, write % 2 ? 8'd22 : 8'd20);
+        end
+        check(left == 0, $sformatf("search left, or preset opened, in %0d cycles of the writes", left));
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        judge_lock(22, "after the last write");
+        check(acquire_expired == 0, "ACQUIRE ran out");
+        $display("  locked %0d cycles after the last write", cycles);
+        end_case();
+    endtask
+
+    // BAND writes 20 cycles apart during a search with the override
+    task automatic back_to_back_band_case();
+        int cycles;
+        int left;
+        begin_case("back_to_back_band_writes");
+        cold_start(1.0, 21);
+        write_register(3'd1, 8'h07);
+        wait_for_state(STATE_SEARCH, 200, cycles);
+        acquire_expired = 0;
+        left = 0;
+        for (int write = 0; write < 4; write++) begin
+            for (int cycle = 0; cycle < 20; cycle++) begin
+                @(posedge clk_ref);
+                if (dut.sequencer.state != STATE_SEARCH || preset !== 1'b1) left++;
+            end
+            write_register(3'd2, write % 2 ? 8'd3 : 8'd4);
+        end
+        check(left == 0, $sformatf("search left, or preset opened, in %0d cycles of the writes", left));
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        judge_lock(21, "after the last write");
+        check(band == 4'd3, $sformatf("locked in band %0d, not the last written 3", band));
+        check(acquire_expired == 0, "ACQUIRE ran out");
+        end_case();
+    endtask
+
+    // Cold start from start phases spread over the longest fb period of any
+    // band, with the centres that the vco bench measured at a corner
+    task automatic phase_case(input string corner, input int divide);
+        int  cycles;
+        int  errors_before;
+        int  failed_phases;
+        real period_ns;
+        begin_case($sformatf("cold_start_phases_%s_n%0d", corner, divide));
+        read_centres(corner);
+        period_ns = 0.0;
+        for (int code = 0; code < 16; code++) begin
+            if (1.0e9 * divide / band_centre(code) > period_ns) period_ns = 1.0e9 * divide / band_centre(code);
+        end
+        failed_phases = 0;
+        for (int phase = 0; phase < PHASES; phase++) begin
+            start_delay_ns = period_ns * phase / PHASES;
+            errors_before  = case_errors;
+            acquire_expired = 0;
+            cold_start(1.0, divide);
+            wait_for_lock(COLD_START_LIMIT, cycles);
+            judge_lock(divide, $sformatf("phase %0d of %0d", phase, PHASES));
+            check(acquire_expired == 0, $sformatf("phase %0d of %0d: ACQUIRE ran out", phase, PHASES));
+            if (case_errors > errors_before) failed_phases++;
+        end
+        $display("  %s: %0d of %0d start phases over %0.1f ns failed", centre_source, failed_phases, PHASES,
+                 period_ns);
+        start_delay_ns = 0.0;
+        use_standin_centres();
+        end_case();
+    endtask
+
     initial begin
         int          cycles;
         logic [7:0]  value;
@@ -350,6 +737,8 @@ module cindel_control_tb;
         real         gate_ns;
         real         band_change_ns;
         real         bias_off_ns;
+        string       corners [2];
+        int          ratios [4];
 
         $display("control logic unit testbench");
 
@@ -543,6 +932,24 @@ module cindel_control_tb;
         check(lock === 1'b1 && ratio == 5'd28 && band == expected_band(28),
               $sformatf("locked %0b at ratio %0d in band %0d", lock, ratio, band));
         end_case();
+
+        // Faults of a restart, a step's hold-off and a band override
+        restart_sweep_case();
+        walk_holdoff_case();
+        walk_holdoff_limit_case();
+        band_write_locked_case();
+        band_write_walk_case();
+        back_to_back_search_case();
+        back_to_back_band_case();
+
+        // Cold starts over the start phase at the corners' centres
+        corners = '{"ss", "ff"};
+        ratios  = '{14, 21, 27, 28};
+        foreach (corners[corner]) begin
+            foreach (ratios[index]) begin
+                phase_case(corners[corner], ratios[index]);
+            end
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
