@@ -119,7 +119,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - 0x03
    * - BAND
      - 2
-     - BAND[3:0], written only with BAND_OVERRIDE, reads the band in use
+     - BAND[3:0], written only with BAND_OVERRIDE, reads the band in use; a written band replaces the search
      - 8
    * - ICP
      - 3
@@ -143,8 +143,8 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - bias on, preset closed
      - 80 reference cycles have passed
    * - SEARCH
-     - four binary steps from band 8, then a count of the chosen band and its nearer neighbour, 34 cycles a count
-     - a measured band's window holds the ratio (CODE), or none does (HALT with CAL_FAIL)
+     - four binary steps from band 8, then a count of the chosen band and its nearer neighbour, 34 cycles a count; with BAND_OVERRIDE, one count of the written band
+     - a measured band's window holds the ratio (CODE), or none does (HALT with CAL_FAIL); a legal ratio write or a BAND write starts it again
    * - CODE
      - pump code round(640·N/M) by a sequential divide
      - the code is ready, about 7 cycles
@@ -153,20 +153,24 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - 32 near flags in a row (LOCKED), or 160 cycles without them (one more SEARCH, then HALT with CAL_FAIL)
    * - LOCKED
      - lock high, clk_out released, ratio walks
-     - 4 missed windows (LOL, then GATE with AUTO_RELOCK or HALT), or an out-of-band write (GATE)
+     - 4 missed windows outside a step (LOL, then GATE with AUTO_RELOCK or HALT), an out-of-band write or a BAND write (GATE)
    * - GATE
      - clk_out gated, lock low
      - 4 cycles later, to SEARCH
    * - HALT
      - bias on, preset closed, clk_out gated
-     - a ratio write, to SEARCH
+     - a legal ratio write or a BAND write, to SEARCH
    * - STOP
      - EN cleared, clk_out gated
      - 4 cycles later, to RESET with the bias off
 
-Each count lasts 32 reference cycles after a wait of 2, and gives count = 32·fc/(N·fref). The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(640·N/M), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 17 to 21.
+Each count lasts 32 reference cycles after a wait of 2, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(640·N/M), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 17 to 21.
 
-A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. The lock detector ignores the window after each step until it returns, and gives up after 160 cycles. A legal ratio write during SEARCH, CODE, ACQUIRE or HALT starts the search again.
+A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
+
+A legal ratio write during SEARCH, CODE, ACQUIRE or HALT starts the search again at the new ratio, and a count in flight is discarded, because it was made at the old ratio. A search takes about 5 µs (212 reference cycles at N = 28 in the unit testbench), so if you write RATIO more often than that while the loop is not locked, the search never ends. Wait for LOCK or CAL_FAIL before you write again.
+
+With CTRL.BAND_OVERRIDE set, the band you write to BAND replaces the search. The search then makes one count of that band, and the pump code comes from that count. A BAND write while locked clears LOCK and ends any walk, gates clk_out, and after 4 cycles counts the new band and enters ACQUIRE with the code from that count. LOL is not set. The band reaches the ring only after clk_out is gated and the preset has closed. A BAND write during SEARCH, CODE, ACQUIRE or HALT starts the search again, as a ratio write does. If the written band's window does not hold the ratio, the logic raises CAL_FAIL. Setting BAND_OVERRIDE alone changes nothing, since BAND holds the band in use until you write it.
 
 Clearing CTRL.EN gates clk_out first and turns the bias off 4 reference cycles later, so the gate closes while the ring still runs. A hard reset (rst_n low) turns the bias off at once and may cut the last clk_out pulse, and the tile is reset with it. Writes in the first two reference cycles after rst_n rises are lost, because reset is released through two flip-flops.
 

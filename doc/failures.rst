@@ -342,6 +342,26 @@ Calibration thrown off by the pump
 
 The logic bench shows the fault of the note "Pump running against the preset" above as failed cases. The search calibrated N = 14 into band 8 and N = 28 into band 4, and neither window holds its ratio. The calibration that cannot succeed at N = 28 never raised CAL_FAIL, and the one at N = 14 locked with clk_out released. At the end of BIAS vtune stood at 0.48 V at N = 14 and 1.81 V at N = 28, the second past the supply only because the model's pump has no compliance. The control logic now holds the pump code at 0 while the preset is closed. With it, BIAS ends at 0.87 V, the search calibrates N = 14 into band 14 and N = 28 into band 1, and the bench passes all 58 checks of its 11 cases. Runs: `signoff sim signoff/cindel.toml logic --corner tt` on the plan's fits, before and after the change.
 
+Stale count taken after a restart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A legal ratio write during SEARCH restarted the band search, but the count in flight went on. Its done could arrive one cycle after the restart and was taken as the first band's result, counted at the old ratio and scaled by the new one. Where the search's done and the restart met on the same edge, the sequencer went to CODE while the search started again. The unit testbench now writes N = 14 at every cycle of a 212-cycle search at N = 28 (case restart_sweep_n28_to_n14). Before the change 3 of 214 writes failed there, two with M = 448 for band 8 whose centre counts 472.7, and one that moved the band with the preset open and ran out of ACQUIRE. The band search now drops a count that ends on the edge where it asks for a new one, and the sequencer ignores a done while its restart is on its way to the search. All 214 writes then lock in a band whose window holds 14, with the code from that band's own count. The same sweep from 14 to 28, 21 to 27 and 27 to 15 in a scratch copy of the testbench also passed every write. Runs: `python3 -m pytest -q tests/logic`, before and after the change.
+
+Hold-off ended on the first returned window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock detector's hold-off after a walk step ended on the first cycle that the window flag came back, although the step itself waited for 8 held cycles. A flag back for 2 cycles and low for 6 reached 4 misses, so the logic gated clk_out, set LOL and searched again (unit testbench, case walk_holdoff, 19 errors before the change). The walker now clears the hold-off only where it ends the step, after 8 held cycles, or at the 160-cycle limit. The case walk_holdoff_limit checks that a window that never returns still gives LOL 166.5 cycles after the step.
+
+Band override left the clock running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A BAND write with BAND_OVERRIDE reached the ring at once, so while locked clk_enable stayed high with the ring far off frequency until loss of lock gated it, and during a walk the walker went on with the old band's M and code. A BAND write while locked now sends the sequencer through GATE to a search of one count, and the register block holds the band in use until one cycle after the preset has closed. A first version of the change gave the search the band output, which was still held at the old band when the search started, so it counted and locked the old band (cases band_write_locked and band_write_during_walk, locked in band 4 and not the written 3 and 5). The search now takes the written value from the register itself.
+
+Cold start at N = 28 over the start phase at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit testbench runs a cold start from 48 start phases of fb over the longest fb period of any band, at N = 14, 21, 27 and 28, with the band centres of the vco bench at ss and ff (schematic, `signoff sim signoff/cindel.toml vco --corner ss` and `--corner ff`). With band 0 at 1065.89 MHz at ss, 30 of the 48 start phases at N = 28 ended in CAL_FAIL, because band 0 counts 30 or 31 there and a count of 30 gives M = 840, outside the window. Every other ratio and corner locked from every phase. The case cold_start_phases_ss_n28 stays as a listed miss until band 0 runs at 1085 MHz or more at ss. The ss centres come from the lines of the ss run's output, copied before the ff run of the same bench emptied its run folder.
+
 Clock gate
 ----------
 

@@ -12,7 +12,6 @@ module cindel_control_tb;
     localparam int  SETTLE_CYCLES    = 24;
     localparam int  COLD_START_LIMIT = 480;
     localparam int  STATE_SEARCH     = 2;
-    localparam int  STATE_CODE       = 3;
     localparam int  STATE_ACQUIRE    = 4;
     localparam int  STATE_HALT       = 7;
     localparam int  ACQUIRE_CYCLES   = 160;
