@@ -14,6 +14,9 @@ CODES = (17, 22)
 # Edges of the control range
 RANGE_EDGE_V = 0.45
 
+# Largest pump code that the logic uses, for the dummy node's long pulses
+FOLLOW_CODE = max(CODES)
+
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
@@ -42,6 +45,13 @@ def main():
     name, offset = pump.worst(offsets)
     progress(f"worst condition {name}")
     print(f"spe_ps = {offset * 1e12:.2f}")
+    search_cpu = spice.children_cpu()
+
+    # Hold long pulses at the largest code and both ends of the range
+    levels = (RANGE_EDGE_V, vdd - RANGE_EDGE_V)
+    distances = pump.dummy_follow(folder, env["header"], env["netlist"], vdd, FOLLOW_CODE, levels)
+    print(f"dummy_follow_mv = {max(distances.values()) * 1e3:.2f}")
+    progress(f"dummy node run took {spice.children_cpu() - search_cpu:.1f} CPU-s")
 
     # Report the CPU time of the simulations
     progress(f"simulations took {spice.children_cpu():.1f} CPU-s")

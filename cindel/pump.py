@@ -120,7 +120,7 @@ def bench_lines(header, netlist, vdd, code, vcp, ref_rises, fb_rises, title, wit
 
 
 def block_lines(steering, with_filter=False):
-    """Bias and pump, with the detector or static sources steering the pump."""
+    """Bias and pump, with the detector or static sources steering the pump, or with the switch inputs left to the caller."""
     lines = ["* bias and pump", "xbias vdd 0 en vmid ibias_n ibias_p iref_cp bias",
              "xcp vdd 0 up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp ibias_n vcp cp"]
     if steering == "detector":
@@ -130,8 +130,8 @@ def block_lines(steering, with_filter=False):
         lines += ["", "* switch states through the source impedance"]
         for name in ("up", "upb", "dn", "dnb"):
             lines += deck.static_input(name, 0)
-    else:
-        raise ValueError(f"steering must be 'detector' or 'static', not {steering!r}")
+    elif steering != "driven":
+        raise ValueError(f"steering must be 'detector', 'static' or 'driven', not {steering!r}")
     if with_filter:
         lines += ["", "* filter with its preset switch off", "xlpf vcp vtune vmid preset 0 lpf"]
     return lines
@@ -372,6 +372,109 @@ def measure_detector(folder, header, netlist, vdd):
     widths = [0.5 * (abs(inside) + abs(outside)) for inside, outside in sides]
     result["near_window_s"] = float(numpy.mean(widths))
     progress(f"near window {widths[0] * 1e12:.0f} ps leading, {widths[1] * 1e12:.0f} ps lagging")
+    return result
+
+
+# Dummy node follow
+
+# Long pulses as in band search and relock, one of each direction, with gaps that let the driver recover
+FOLLOW_PULSE_S = 100e-9
+FOLLOW_FIRST_S = 20e-9
+FOLLOW_GAP_S = 100e-9
+
+# Time after a pulse's end that still counts, for the switch-over back to the dummy node
+FOLLOW_TAIL_S = 10e-9
+FOLLOW_MAX_STEP_S = 1e-9
+
+
+def follow_windows():
+    """Start and end of the up and the down pulse, and of each pulse's judged window."""
+    up = FOLLOW_FIRST_S
+    down = up + FOLLOW_PULSE_S + FOLLOW_GAP_S
+    return {"up": (up, up + FOLLOW_PULSE_S), "down": (down, down + FOLLOW_PULSE_S)}
+
+
+def pulse_pwl(start, stop, low, high):
+    """Corners of one pulse between two levels, crossing mid-swing at start and stop."""
+    edge = parameters.EDGE_S
+    points = [(0.0, low), (start - 0.5 * edge, low), (start + 0.5 * edge, high),
+              (stop - 0.5 * edge, high), (stop + 0.5 * edge, low)]
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def follow_deck(path, header, netlist, vdd, code, levels):
+    """Pump with an up pulse and then a down pulse from static switch drives, one transient at each held vcp."""
+    windows = follow_windows()
+    stop = windows["down"][1] + FOLLOW_TAIL_S + 1e-9
+    lines = ["* Cindel dummy node follow"] + include_lines(header, netlist) + [""]
+    lines += static_lines(code) + [""] + block_lines("driven") + [""] + wire_lines("static")
+
+    # Drive the switches through the source impedance, the bar inputs opposite
+    lines += ["", "* one up pulse, then one down pulse"]
+    drives = {"up": ("up", 0.0, vdd), "upb": ("up", vdd, 0.0), "dn": ("down", 0.0, vdd), "dnb": ("down", vdd, 0.0)}
+    for name, (pulse, low, high) in drives.items():
+        start, end = windows[pulse]
+        lines += [f"v{name} {name}_source 0 pwl({pulse_pwl(start, end, low, high)})",
+                  f"r{name} {name}_source {name} {parameters.SOURCE_OHM:g}"]
+    lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
+
+    # Run each held level in turn
+    probes = "v(vcp) v(xcp.dummy) v(up) v(dn)"
+    tables, runs = [], []
+    for index, level in enumerate(levels):
+        table = f"{os.path.splitext(path)[0]}_{index}.txt"
+        tables.append(table)
+        runs += [f"* vcp held at {level:.4f} V", f"alter vhold dc = {level:.6f}",
+                 f"tran {STEP_S:g} {stop:.6e} 0 {FOLLOW_MAX_STEP_S:g}", f"wrdata {table} {probes}", "destroy all"]
+    lines += spice.transient_control(probes, STEP_S, stop, None, f" reltol={RELTOL:g} noopiter", runs)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return tables
+
+
+def follow_distance(waves, vdd, windows):
+    """Largest distance of the dummy node from vcp in each window, in volts, {name: distance}.
+
+    Each window must hold its pulse on the pump's switch input, so that a run that never
+    steered the current cannot read as a dummy node that followed.
+    """
+    for name in ("time", "v(vcp)", "v(xcp.dummy)", "v(up)", "v(dn)"):
+        if name not in waves:
+            raise ValueError(f"the follow run has no {name}")
+    time = numpy.asarray(waves["time"], dtype=float)
+    distance = numpy.abs(numpy.asarray(waves["v(xcp.dummy)"], dtype=float) - numpy.asarray(waves["v(vcp)"], dtype=float))
+    if time.ndim != 1 or time.shape != distance.shape or not numpy.all(numpy.isfinite(distance)):
+        raise ValueError("the follow run needs finite node voltages on one time vector")
+    result = {}
+    for name, (start, stop) in windows.items():
+        if start < time[0] or stop + FOLLOW_TAIL_S > time[-1]:
+            raise ValueError(f"the {name} window {start:g} to {stop:g} s is outside the run")
+
+        # Check that the switch input was high through the pulse
+        probe = "v(up)" if name == "up" else "v(dn)"
+        middle = (time > start + 1e-9) & (time < stop - 1e-9)
+        if not numpy.any(middle) or numpy.min(numpy.asarray(waves[probe])[middle]) < 0.9 * vdd:
+            raise RuntimeError(f"the {name} pulse did not hold its switch on")
+        inside = (time >= start) & (time <= stop + FOLLOW_TAIL_S)
+        result[name] = float(numpy.max(distance[inside]))
+    return result
+
+
+def dummy_follow(folder, header, netlist, vdd, code, levels):
+    """Largest distance of the dummy node from vcp over an up and a down pulse at each held vcp, {(pulse, vcp): volts}."""
+    levels = [float(level) for level in levels]
+    if not levels:
+        raise ValueError("the follow run needs at least one vcp level")
+    code_bits(code)
+    path = os.path.join(folder, "follow.spice")
+    tables = follow_deck(path, header, netlist, vdd, code, levels)
+    spice.run(path)
+    result = {}
+    for level, table in zip(levels, tables):
+        distances = follow_distance(measure.load_table(table), vdd, follow_windows())
+        for pulse, distance in distances.items():
+            result[(pulse, level)] = distance
+            progress(f"dummy node at code {code}, vcp {level:.3f} V, {pulse} pulse: {distance * 1e3:.1f} mV from vcp")
     return result
 
 

@@ -422,3 +422,99 @@ def test_bench_conditions_cover_range_and_codes():
     assert named["code17_low"] == (17, 0.45)
     assert named["code22_mid"] == (22, 0.9)
     assert named["code22_high"] == pytest.approx((22, 1.35))
+
+
+# Dummy node follow
+
+def follow_waves(up_step, down_step, vcp=0.45, points=40001):
+    """Dummy node that steps from vcp by a given amount through each pulse of the follow run, with the switch inputs."""
+    windows = pump.follow_windows()
+    stop = windows["down"][1] + pump.FOLLOW_TAIL_S + 1e-9
+    time = numpy.linspace(0, stop, points)
+    dummy = numpy.full_like(time, vcp)
+    waves = {"time": time, "v(vcp)": numpy.full_like(time, vcp)}
+    for name, step in (("up", up_step), ("down", down_step)):
+        start, end = windows[name]
+        dummy += pulse(time, start, end - start, step)
+        waves["v(up)" if name == "up" else "v(dn)"] = pulse(time, start, end - start, VDD)
+    waves["v(xcp.dummy)"] = dummy
+    return waves
+
+
+def test_follow_distance_of_known_steps():
+    print("dummy node 30 mV below vcp in the up pulse, 12 mV above in the down pulse")
+    distances = pump.follow_distance(follow_waves(-30e-3, 12e-3), VDD, pump.follow_windows())
+    assert distances["up"] == pytest.approx(30e-3, abs=1e-6)
+    assert distances["down"] == pytest.approx(12e-3, abs=1e-6)
+
+
+def test_follow_distance_in_both_orders():
+    print("the larger step is found whichever pulse holds it, whatever its sign")
+    first = pump.follow_distance(follow_waves(-45e-3, 20e-3, vcp=1.26), VDD, pump.follow_windows())
+    second = pump.follow_distance(follow_waves(20e-3, -45e-3, vcp=1.26), VDD, pump.follow_windows())
+    assert max(first.values()) == pytest.approx(45e-3, abs=1e-6)
+    assert max(second.values()) == pytest.approx(45e-3, abs=1e-6)
+    assert first["up"] == pytest.approx(second["down"], abs=1e-6)
+
+
+def test_follow_distance_counts_the_switch_over():
+    print("a kick 5 ns after the pulse's end is counted, one after the tail is not")
+    windows = pump.follow_windows()
+    waves = follow_waves(-10e-3, 10e-3)
+    end = windows["up"][1]
+    waves["v(xcp.dummy)"] = waves["v(xcp.dummy)"] + pulse(waves["time"], end + 5e-9, 1e-9, 40e-3)
+    assert pump.follow_distance(waves, VDD, windows)["up"] == pytest.approx(40e-3, abs=1e-6)
+    waves = follow_waves(-10e-3, 10e-3)
+    waves["v(xcp.dummy)"] = waves["v(xcp.dummy)"] + pulse(waves["time"], end + pump.FOLLOW_TAIL_S + 20e-9, 1e-9, 40e-3)
+    assert pump.follow_distance(waves, VDD, windows)["up"] == pytest.approx(10e-3, abs=1e-6)
+
+
+def test_follow_distance_rejects_bad_runs():
+    print("a run without its pulse, a missing node, a short or garbled run fails")
+    windows = pump.follow_windows()
+    waves = follow_waves(-10e-3, 10e-3)
+    waves["v(up)"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(RuntimeError):
+        pump.follow_distance(waves, VDD, windows)
+    waves = follow_waves(-10e-3, 10e-3)
+    del waves["v(xcp.dummy)"]
+    with pytest.raises(ValueError):
+        pump.follow_distance(waves, VDD, windows)
+    waves = follow_waves(-10e-3, 10e-3)
+    waves["v(xcp.dummy)"][100] = numpy.nan
+    with pytest.raises(ValueError):
+        pump.follow_distance(waves, VDD, windows)
+    waves = follow_waves(-10e-3, 10e-3)
+    short = waves["time"] < windows["down"][1]
+    with pytest.raises(ValueError):
+        pump.follow_distance({name: values[short] for name, values in waves.items()}, VDD, windows)
+
+
+def test_follow_deck_runs_each_level_with_both_pulses(tmp_path):
+    print("follow deck of two held levels, an up and a down pulse through the source impedance")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    path = tmp_path / "follow.spice"
+    tables = pump.follow_deck(str(path), str(header), str(netlist), VDD, 22, [0.45, 1.35])
+    lines = path.read_text().splitlines()
+    assert [line for line in lines if line.startswith("alter vhold")] == ["alter vhold dc = 0.450000", "alter vhold dc = 1.350000"]
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == tables
+    assert len([line for line in lines if line.startswith("tran ")]) == 2
+    sources = {line.split()[0]: line for line in lines if line.startswith(("vup ", "vupb ", "vdn ", "vdnb "))}
+    assert sorted(sources) == ["vdn", "vdnb", "vup", "vupb"]
+    assert not any(line.startswith("xpfd") for line in lines)
+    assert "rup up_source up 100" in lines
+
+
+def test_dummy_follow_fails_on_a_missing_table(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(pump.spice, "run", lambda path: "")
+    with pytest.raises(ValueError):
+        pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [0.45])
+    with pytest.raises(ValueError):
+        pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [])
