@@ -38,9 +38,9 @@ BRACKET_S = 12e-12
 SEARCH_ROUNDS = 4
 
 # First round of the search
-# Span 40 ps either side of 25 ps, where the mismatch samples of every corner mostly fall.
+# Span 40 ps either side of 0 ps, where the mismatch samples of every corner mostly fall.
 # A wider span saves second rounds but biases the zero, because a cycle's charge follows the last cycle's offset.
-FIRST_GUESS_S = 25e-12
+FIRST_GUESS_S = 0.0
 FIRST_SPAN_S = 40e-12
 
 # Charge runs, largest step and the run past the last cycle
@@ -471,7 +471,10 @@ def dummy_follow(folder, header, netlist, vdd, code, levels):
     spice.run(path)
     result = {}
     for level, table in zip(levels, tables):
-        distances = follow_distance(measure.load_table(table), vdd, follow_windows())
+        waves = measure.load_table(table)
+        if "v(vcp)" in waves and abs(float(numpy.median(waves["v(vcp)"])) - level) > 1e-3:
+            raise RuntimeError(f"the follow run at {level:.3f} V held vcp at {float(numpy.median(waves['v(vcp)'])):.3f} V")
+        distances = follow_distance(waves, vdd, follow_windows())
         for pulse, distance in distances.items():
             result[(pulse, level)] = distance
             progress(f"dummy node at code {code}, vcp {level:.3f} V, {pulse} pulse: {distance * 1e3:.1f} mV from vcp")
@@ -639,7 +642,7 @@ def zero_charge_offsets(folder, header, netlist, vdd, conditions, tag="charge", 
 
     Positive when the feedback edge must lag the reference. Each round runs three cycles a
     condition and interpolates between the two that bracket zero. The first round spans
-    40 ps either side of a first guess of 25 ps, which brackets most mismatch samples at
+    40 ps either side of a first guess of 0 ps, which brackets most mismatch samples at
     once. A condition left without a bracket gets a secant estimate from its two points
     nearest zero, and the next round runs at that estimate and 12 ps either side. Without
     quick decks the search starts from one cycle at zero offset and a step by the nominal

@@ -71,22 +71,22 @@ Xbit0_replica_up replica_up up_bias replica_up_source0 vdd sky130_fd_pr__pfet_01
 Xbit0_replica_down replica_down down_bias replica_down_source0 vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the down bit
 
 * steer the up current
-Xsteer_up_out_n up_out up vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half carries low vcp
-Xsteer_up_out_p up_out upb vcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half carries high vcp
-Xsteer_up_dummy_n up_out upb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the output switch
-Xsteer_up_dummy_p up_out up dummy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the output switch
+Xsteer_up_out_n up_out up vcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet half carries low vcp, twice the first width so that the pair's on-resistance mismatch steps the node less
+Xsteer_up_out_p up_out upb vcp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half carries high vcp, twice the first width so that the pair's on-resistance mismatch steps the node less
+Xsteer_up_dummy_n up_out upb dummy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the output switch
+Xsteer_up_dummy_p up_out up dummy vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the output switch
 
 * steer the down current
-Xsteer_down_out_n down_in dn vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half carries low vcp
-Xsteer_down_out_p down_in dnb vcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half carries high vcp
-Xsteer_down_dummy_n down_in dnb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the output switch
-Xsteer_down_dummy_p down_in dn dummy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the output switch
+Xsteer_down_out_n down_in dn vcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet half carries low vcp, twice the first width so that the pair's on-resistance mismatch steps the node less
+Xsteer_down_out_p down_in dnb vcp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half carries high vcp, twice the first width so that the pair's on-resistance mismatch steps the node less
+Xsteer_down_dummy_n down_in dnb dummy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the output switch
+Xsteer_down_dummy_p down_in dn dummy vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the output switch
 
 * copy the closed switches
-Xreplica_up_n replica_up vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the up output switch
-Xreplica_up_p replica_up vss replica vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the up output switch
-Xreplica_down_n replica_down vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the down output switch
-Xreplica_down_p replica_down vss replica vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the down output switch
+Xreplica_up_n replica_up vdd replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the up output switch
+Xreplica_up_p replica_up vss replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the up output switch
+Xreplica_down_n replica_down vdd replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the down output switch
+Xreplica_down_p replica_down vss replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the down output switch
 
 * bias the amplifiers
 Xamp_fold_ref amp_fold_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
@@ -95,16 +95,23 @@ Xamp_cascode_ref amp_cascode_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=
 Xamp_cascode_diode amp_cascode_bias amp_cascode_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width leaves 0.3 V across the folding sources
 
 * hold the dummy node at vcp
-Xdummy_tail dummy_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 10 uA units, so the up and down mismatch that the amplifier must absorb leaves little offset
-Xdummy_in1 dummy_fold1 vcp dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native pair takes vcp down to 0.45 V, 8x the replica pair's area because its offset steps the steered nodes
-Xdummy_in2 dummy_fold2 dummy dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other input
-Xdummy_fold1 dummy_fold1 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, twice the tail's half, so 20 uA is left for the cascode
-Xdummy_fold2 dummy_fold2 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other folding source
-Xdummy_cascode1 dummy_load amp_cascode_bias dummy_fold1 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x the replica's W/L for 4x its current, so the folding sources keep their headroom, and 2 um long for output resistance
-Xdummy_cascode2 dummy amp_cascode_bias dummy_fold2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other cascode
-Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um long for output resistance, since the output follows vcp and the diode does not
-Xdummy_load2 dummy dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
-Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF takes the steered charge while the amplifier catches up
+* The driver must supply the whole pump current while a long pulse steers one source to vcp. A
+* folded-cascode stage gives its output current from the input difference, so its error is the
+* current over the transconductance, and the tail is sized for that rather than for the current.
+Xdummy_fold_ref dummy_fold_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
+Xdummy_fold_diode dummy_fold_bias dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the folding sources
+Xdummy_cascode_ref dummy_cascode_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
+Xdummy_cascode_diode dummy_cascode_bias dummy_cascode_bias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ leaves 0.06 to 0.09 V above saturation on the folding sources and cascodes at vdd - 0.45 V
+Xdummy_tail dummy_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 units of 10 uA, three times the 76 uA of code 31 at ff, for 50 mV of error at code 22
+Xdummy_in1 dummy_fold1 vcp dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native pair takes vcp down to 0.45 V, 16 units keep it near weak inversion for transconductance
+Xdummy_in2 dummy_fold2 dummy dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other input
+Xdummy_fold1 dummy_fold1 dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 240 uA, the whole tail, so the output can source and sink the tail; 1 um long for headroom at vdd - 0.45 V
+Xdummy_fold2 dummy_fold2 dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other folding source
+Xdummy_cascode1 dummy_load dummy_cascode_bias dummy_fold1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=12 mult=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the folding current, short for headroom at vdd - 0.45 V
+Xdummy_cascode2 dummy dummy_cascode_bias dummy_fold2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=12 mult=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other cascode
+Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=48 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um long for output resistance; longer slowed the mirror and the follow
+Xdummy_load2 dummy dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=48 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
+Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF takes the steered current while the amplifier catches up, and halves the step of a long pulse's first nanoseconds
 
 * match the down current to the up current at vcp
 Xreplica_tail replica_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
@@ -156,7 +163,9 @@ Cw_replica_up replica_up vss 3f
 Cw_replica_down replica_down vss 3f
 Cw_amp_fold_bias amp_fold_bias vss 2f
 Cw_amp_cascode_bias amp_cascode_bias vss 2f
-Cw_dummy_tail dummy_tail vss 2f
+Cw_dummy_tail dummy_tail vss 3f
+Cw_dummy_fold_bias dummy_fold_bias vss 2f
+Cw_dummy_cascode_bias dummy_cascode_bias vss 2f
 Cw_dummy_fold1 dummy_fold1 vss 1f
 Cw_dummy_fold2 dummy_fold2 vss 1f
 Cw_dummy_load dummy_load vss 1f

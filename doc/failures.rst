@@ -157,6 +157,112 @@ Charge search cuts that moved the static phase error
 
 To cut the pfdcp bench's cost, the search for the zero-charge offset was shortened and compared sample by sample with the last CI run. Steady pairs of two cycles at each of two offsets read spe_ps about 1 ps above the full search, and 7 of 40 samples moved by more than 2 ps. A first round at 20 ± 50 ps moved 3 of 40 samples by 2.1 to 2.65 ps, because a cycle's charge follows the previous cycle's offset, so the first round now runs at 25, −15 and 65 ps. Pausing the transient to set later offsets made ngspice report a convergence failure, which the log check rejects. A pseudo-transient operating point (optran) moved the pump currents by up to 45 %. A 1 ns step with a trimmed run moved the ripple's fundamental from 5.7 to 10.2 nA at tt, so the ripple keeps its full deck. The kept search moves spe_ps by at most 1.8 ps a sample at tt, ss and ff (`signoff sim signoff/cindel.toml pfdcp --corner C`, 20 samples).
 
+Static phase error without margin at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pfdcp bench gave a static phase error of 131.1 ps at ss (3σ of 20 samples, the signed worst of six conditions) against 150 ps, and a rerun gave the same. With 20 samples the 95 % upper bound of σ is 1.37 times its estimate, so that left no margin. The samples fell in two groups, because the worst condition was code 17 at vcp 1.26 V in most samples (+32 to +78 ps) and code 17 at 0.45 V in two (near −31 ps). Without mismatch the six offsets ran from −8.5 ps at 0.45 V to +39.8 ps at 1.26 V, so the spread over vcp counted as much as the mismatch.
+
+Two causes stood out. The kit scales an nfet_01v8's threshold mismatch by factors of its width and length that grow steeply below about 1 um of width, so a 0.42 um by 0.15 um device has a σ of about 55 mV against 13 mV at 1.68 um, and the detector's set and reset paths and buffers were built of such devices. The dummy amplifier's offset moved the conditions by about −7 ps per millivolt, and without mismatch it already sat 0.5 mV above vcp at 0.45 V and 2.2 mV below it at vdd − 0.45 V, where its folding sources and cascodes had left saturation.
+
+Each attempt below was run at ss on scratch copies of the circuits through the bench's own script with the corner's models, first without mismatch and then on the samples of the same seeds that signoff draws. The kept circuit was then run through `signoff sim signoff/cindel.toml pfdcp --corner C` with its 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt at ss
+     - Offsets without mismatch, code 17 then code 22, at 0.45 V, vmid and vdd − 0.45 V (ps)
+     - 3σ of 20 samples (ps)
+   * - circuits as they were
+     - −8.5, 14.5, 39.8, −3.7, 12.9, 22.6
+     - 131.1
+   * - detector's last buffer stages twice as wide
+     - −6.1, 12.6, 36.2, −2.6, 11.1, 22.1
+     - not run
+   * - steering and replica switches twice as wide
+     - −2.8, 16.1, 27.5, −1.2, 15.1, 20.7
+     - not run
+   * - dummy node held at vcp by an ideal source, to size the amplifier's share
+     - −4.8, 13.3, 24.7, −1.1, 11.9, 14.3
+     - not run
+   * - switches twice as wide, and the detector's flip-flops, reset loop and buffers four times the logic size
+     - −14.5, 8.4, 12.3, −11.1, 9.4, 9.3
+     - not run (four samples moved by up to −40 ps at vdd − 0.45 V)
+   * - the same with the dummy amplifier rebuilt (next note)
+     - −15.3, 8.9, 10.0, −11.6, 9.8, 7.7
+     - 68.0
+   * - the same with the NOR and the delay stage back at the logic size (kept)
+     - see the table below
+     - 75.7
+
+The kept circuit has the detector's flip-flops, reset driver and output buffers at four times the logic size, the steering and replica switches at twice their width, and the rebuilt dummy amplifier. With the detector resized, the two samples at +77 and +78 ps fell to +35 and +39 ps. The samples still fall on both sides, since code 17 at 0.45 V stays about 12 ps below the mean of the other conditions. Much of the remaining spread is the dummy amplifier's offset, which moved one sample by 17 ps at 0.45 V against an ideal follower. The bench's CPU rose from 1456 to 1763 s over the three corners (user and system time of `signoff sim` on this host, the runs before from a clean copy of the tree before the change). The dummy node's runs take 44 to 57 s a corner, and the rest comes from the charge search, which now takes about 520 accepted steps a run in place of 440 with the faster edges of the larger detector. Its first round now spans 40 ps either side of 0 ps in place of 25 ps, where the kept circuit's samples fall, and no sample needed a second round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfdcp bench, 20 samples
+     - tt
+     - ss
+     - ff
+   * - static_phase_error, 3σ (ps), before
+     - 79.1
+     - 131.1
+     - 87.1
+   * - static_phase_error, 3σ (ps), kept circuit
+     - 70.5
+     - 75.7
+     - 56.6
+   * - dummy_follow, worst sample (mV), kept circuit
+     - 36.9
+     - 32.9
+     - 42.3
+   * - bench CPU (s), before and kept
+     - 504, 561
+     - 392, 485
+     - 560, 717
+
+Scaled reset loop shortened the reset pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the NOR and the reset delay stage scaled four times along with the flip-flops, the up and dn pulses at zero offset fell from 308 to 218 ps at tt and from 241 to 166 ps at ff, below the 250 ps of the plan, because the delay stage drove its larger load faster. Both flip-flops share these two stages, so their mismatch does not part up from dn, and they went back to the logic size. The pulses then lasted 321 ps at tt and 241 ps at ff, with ref to up and fb to dn delays of 172.7 and 172.2 ps at tt and a near window of 920 ps (measure_detector on scratch copies, without mismatch). Near zero offset the net charge per cycle rose with the offset at 39 to 61 uA at ff, close to the pump current, so the detector has no dead zone.
+
+Dummy driver short of the pump current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With up held on at ss, 125 °C and code 22, the dummy node fell to 0.17 V at vcp 0.45 V and 0.31 V at vcp 1.26 V, because the dummy driver's 40 uA tail gave only 32 uA there. The new pfdcp figure dummy_follow_mv read 298 mV at ss without mismatch. The tail was first raised to 12 units of 10 uA, 1.5 times the 76.4 uA of code 31 at ff (the largest code, which ICP_OVERRIDE can select), with folding sources to match. The node then followed, but read 56, 62 and 70 mV at ss, tt and ff without mismatch. A folded-cascode stage gives its output current from its input difference, so while a pulse steers one source to vcp the node sits about Icp/Gm from vcp, 36 mV for 35 uA and 0.96 mS at ss, and overshoots further in the first 5 ns while the folding nodes catch up. Current capacity alone does not reach the row's 50 mV, and the transconductance sets the size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy driver, tail units of 10 uA, input pair units, capacitor
+     - dummy_follow at ff without mismatch (mV)
+     - worst of 20 samples at ff (mV)
+   * - 12, 8, 2 pF
+     - 70.4
+     - not run
+   * - 16, 12, 2 pF
+     - 53.6
+     - not run
+   * - 20, 16, 2 pF
+     - 44.2
+     - 57.3
+   * - 24, 16, 2 pF
+     - 39.0
+     - 49.8
+   * - 28, 16, 2 pF
+     - 35.4
+     - 45.2
+   * - 20, 16, 4 pF
+     - 38.5
+     - 49.0
+   * - 24, 16, 4 pF (kept)
+     - 34.2
+     - 42.8
+   * - 24, 16, 4 pF, loads 8 um long
+     - 39.4
+     - 50.0
+
+The samples spread by up to 15 mV because the tail follows the β-multiplier's current, which mismatch moves. The kept driver has 24 units of tail, folding sources of 16 um by 1 um and cascodes of 16 um by 0.5 um with their own bias, so that both keep 60 to 90 mV above saturation at vdd − 0.45 V, and a 4 pF capacitor. Longer loads cut the systematic offset at vdd − 0.45 V from −1.9 to −1.2 mV but slowed the mirror, so they stay 4 um long. The driver can source or sink about 230 uA, three times code 31 at ff. The bias and pump draw 685 uA at tt against 304 uA before (operating point of the pump alone, both switches off), about 0.69 mW more. The sixteen-unit input pair adds 88 fF on vcp, where the pump now shows 188 to 199 fF against 100 to 106 fF before (AC at 1 MHz at tt, ss and ff, without the filter).
+
 Divider
 -------
 

@@ -146,13 +146,13 @@ def line_of_charge(zero_s, slope=40e-6):
 
 
 def test_search_brackets_in_its_first_round(monkeypatch):
-    print("zero charge at 37 ps, inside the first round's span")
-    run_round, asked = line_of_charge(37e-12)
+    print("zero charge at 27 ps, inside the first round's span")
+    run_round, asked = line_of_charge(27e-12)
     monkeypatch.setattr(pump, "run_round", run_round)
     found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45), (22, 0.9)])
-    assert found == pytest.approx([37e-12, 37e-12], abs=1e-16)
+    assert found == pytest.approx([27e-12, 27e-12], abs=1e-16)
     assert len(asked) == 1
-    assert asked[0][1][0] == pytest.approx([25e-12, -15e-12, 65e-12])
+    assert asked[0][1][0] == pytest.approx([0.0, -40e-12, 40e-12])
 
 
 def test_search_steps_by_secant_outside_its_span(monkeypatch):
@@ -518,3 +518,35 @@ def test_dummy_follow_fails_on_a_missing_table(tmp_path, monkeypatch):
         pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [0.45])
     with pytest.raises(ValueError):
         pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [])
+
+
+def test_bench_follows_at_the_largest_code_in_use():
+    assert pfdcp.FOLLOW_CODE == 22
+    assert pfdcp.FOLLOW_CODE == max(code for code, _ in pfdcp.conditions(1.8).values())
+
+
+def test_dummy_follow_reads_each_level_and_fails_on_a_wrong_one(tmp_path, monkeypatch):
+    print("follow run at 0.45 and 1.35 V from written tables, then with vcp held at the wrong level")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    names = ["time", "v(vcp)", "v(xcp.dummy)", "v(up)", "v(dn)"]
+
+    def writer(held):
+        def run(path):
+            for index, (level, steps) in enumerate(held):
+                waves = follow_waves(*steps, vcp=level, points=4001)
+                table = numpy.column_stack([waves[name] for name in names])
+                numpy.savetxt(f"{os.path.splitext(path)[0]}_{index}.txt", table, header=" ".join(names), comments="")
+            return ""
+        return run
+
+    monkeypatch.setattr(pump.spice, "run", writer([(0.45, (-20e-3, 5e-3)), (1.35, (8e-3, -33e-3))]))
+    result = pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [0.45, 1.35])
+    assert result[("up", 0.45)] == pytest.approx(20e-3, abs=1e-6)
+    assert result[("down", 1.35)] == pytest.approx(33e-3, abs=1e-6)
+    assert max(result.values()) == pytest.approx(33e-3, abs=1e-6)
+    monkeypatch.setattr(pump.spice, "run", writer([(0.45, (-20e-3, 5e-3)), (0.45, (8e-3, -33e-3))]))
+    with pytest.raises(RuntimeError):
+        pump.dummy_follow(str(tmp_path), str(header), str(netlist), VDD, 22, [0.45, 1.35])
