@@ -194,7 +194,7 @@ Each attempt below was run at ss on scratch copies of the circuits through the b
      - see the table below
      - 75.7
 
-The kept circuit has the detector's flip-flops, reset driver and output buffers at four times the logic size, the steering and replica switches at twice their width, and the rebuilt dummy amplifier. With the detector resized, the two samples at +77 and +78 ps fell to +35 and +39 ps. The samples still fall on both sides, since code 17 at 0.45 V stays about 12 ps below the mean of the other conditions. Much of the remaining spread is the dummy amplifier's offset, which moved one sample by 17 ps at 0.45 V against an ideal follower. The bench's CPU rose from 1456 to 1763 s over the three corners (user and system time of `signoff sim` on this host, the runs before from a clean copy of the tree before the change). The dummy node's runs take 44 to 57 s a corner, and the rest comes from the charge search, which now takes about 520 accepted steps a run in place of 440 with the faster edges of the larger detector. Its first round now spans 40 ps either side of 0 ps in place of 25 ps, where the kept circuit's samples fall, and no sample needed a second round.
+The kept circuit has the detector's flip-flops, reset driver and output buffers at four times the logic size, the steering and replica switches at twice their width, and the rebuilt dummy amplifier. With the detector resized, the two samples at +77 and +78 ps fell to +35 and +39 ps. Over the same 20 samples at ss, the difference of the ref to up and fb to dn delays at zero offset went from a mean of 6.0 ps and σ of 9.3 ps to 1.0 ps and 2.3 ps (the detector's timing run of four cycles on scratch copies). The samples still fall on both sides, since code 17 at 0.45 V stays about 12 ps below the mean of the other conditions. Much of the remaining spread is the dummy amplifier's offset, which moved one sample by 17 ps at 0.45 V against an ideal follower. The bench's CPU rose from 1456 to 1763 s over the three corners (user and system time of `signoff sim` on this host, the runs before from a clean copy of the tree before the change). The dummy node's runs take 44 to 57 s a corner, and the rest comes from the charge search, which now takes about 520 accepted steps a run in place of 440 with the faster edges of the larger detector. Its first round now spans 40 ps either side of 0 ps in place of 25 ps, where the kept circuit's samples fall, and no sample needed a second round.
 
 .. list-table::
    :header-rows: 1
