@@ -6,7 +6,7 @@ xr1 vcp vzero vss sky130_fd_pr__res_high_po w=1 l=40.1 $ 13.4 kOhm puts the zero
 xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=16 mult=16 $ 16 squares of 29.45 um give 28 pF
 
 * first pole
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.384 pF, the pump output of about 0.19 pF and the preset switch bring it to the 0.52 pF of the design
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.384 pF, 88 fF less than before because the resized pump puts 0.19 pF on vcp in place of 0.10 pF
 
 * second pole
 xr3 vcp vtune vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kOhm with C3 puts the pole at 20 times crossover
