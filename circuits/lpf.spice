@@ -10,7 +10,7 @@ xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ 0.47 pF, the pump output 
 
 * second pole
 xr3 vcp vtune vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kOhm with C3 puts the pole at 20 times crossover
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 0.39 pF, the V-to-I input and wire bring it to 0.42 pF
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.295 pF, the twelve-copy V-to-I input of 109 fF with its wire and this wire bring it to 0.42 pF
 
 * preset switch
 xpreset vcp preset vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm on, below R1, and 0.5 um long for low leakage at 125 C

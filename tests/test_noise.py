@@ -326,3 +326,27 @@ def test_device_shares_rank_the_summary():
     assert shares[0][1] == pytest.approx(0.9)
     with pytest.raises(ValueError):
         noise.device_shares("onoise_total = 5.0e-03\n")
+
+
+# Starving devices
+
+def test_starving_gain_deck_takes_each_gate_model_from_the_ring(tmp_path):
+    print("starving devices' models from the ring's netlist")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(open(os.path.join(ROOT, "circuits", "ring.spice")).read())
+    deck = tmp_path / "starving.spice"
+    noise.starving_gain_deck(str(deck), "header.spice", str(netlist), SUPPLY, 0.9)
+    text = deck.read_text()
+    assert "@m.xload_vbn.msky130_fd_pr__nfet_01v8_lvt[gm]" in text
+    assert "@m.xload_vbp.msky130_fd_pr__pfet_01v8[gm]" in text
+    assert text.count("Xload_") == 12
+
+    # Follow a ring whose sinks are standard-threshold devices
+    netlist.write_text(netlist.read_text().replace("nfet_01v8_lvt", "nfet_01v8"))
+    noise.starving_gain_deck(str(deck), "header.spice", str(netlist), SUPPLY, 0.9)
+    assert "@m.xload_vbn.msky130_fd_pr__nfet_01v8[gm]" in deck.read_text()
+
+    # Refuse a ring without sinks on vbn
+    netlist.write_text("\n".join(line for line in netlist.read_text().splitlines() if not line.startswith("Xstarve_n")))
+    with pytest.raises(ValueError):
+        noise.starving_gain_deck(str(deck), "header.spice", str(netlist), SUPPLY, 0.9)
