@@ -33,6 +33,9 @@ Xout_n_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 m=12 mult=12 
 Xout_n_copy vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to out_n_diode
 Xout_p_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twelve units of the ring's starving sources
 
+* hold vmid against the twelve pairs' gate charge
+Xmid_hold vss vmid vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=7 m=3 mult=3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.3 pF gate capacitor, since a vtune step kicked the 10 kOhm vmid through the pairs and the ring's current overshot 5 % of the step for 10 ns; more slowed vmid at power-up
+
 * wire loads from a floorplan sketch, twelve copies of a 40 um square in three rows of four,
 * 160 um by 120 um, with each copy's compensation cap over its devices
 Cw_amp_tail amp_tail vss 4f $ 40 um met1 at 0.09 fF/um joining the copies' tails

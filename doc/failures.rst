@@ -91,6 +91,27 @@ Centres from one deck
 
 The first centre measurement stepped the band code from 0 to 15 at vmid in one deck. Against the curves' centres at tt, the odd bands agreed within 0.09 %, but the even bands read 0.16 to 0.34 % low, each after a switch that opened bit 0. With the even codes first and the odd codes after, band 1 read 0.37 % low after the switch from 14 to 1 opened bits 1 to 3, and the error faded over the next bands. Band 0, measured 2 ns after rest, read 0.24 % low. The centres now come from two decks split at bit 3, each with its even codes rising and then its odd codes falling, so that no switch opens bit 0 or bit 3, and the first band of each deck is led by 20 ns. They then agree with the curves within 0.22 % at tt and 0.18 % at ss (scratch runs on the CI run's netlists).
 
+Floating band capacitor nodes drifted the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bit-0 gate capacitors' channel nodes and the MIM bits' bottom plates floated while their bit was off. From the operating point at ss, band 0 at vtune 0.9745 V, the ring read 1114.16 MHz from 20 to 40 ns and 1119.07 MHz from 250 to 300 ns, a drift of +0.44 %, as the floating nodes' charge settled through the switches' junctions. The tuning curves and the loop's transistor cycles measured that drift as if it were tuning. These scratch runs hold one loaded oscillator at a fixed vtune for 300 ns, built as the vco bench builds its decks, and compare the ring's frequency over the two windows.
+
+A resistor from each node to a local mid-supply level was tried first: 24 res_xhigh_po of 0.35 um by 80 um (about 0.5 MOhm at every corner) to a 20 kOhm divider decoupled by 2 pF. The drift fell to +0.041 %, but band 0 fell by 3.7 % to 1073.8 MHz, because half of each 80 um resistor's poly capacitance sits on the node it holds. The same resistors across the capacitors, from each node to its ring node, settled at once (−0.014 %) but put all of that capacitance on the ring nodes, and band 0 fell to 949 MHz.
+
+The ring now ties each off node to its own ring node through a minimum pfet (W 0.42 um, L 0.15 um) whose gate is the band bit. While the bit is off, the pfet shorts the capacitor, so the node follows its ring node within the rails, and no junction is forward-biased and no node is taken past the supply. While the bit is on, the pfet is off and the switch holds the node at vss. No mid-supply level is needed, so none can couple the ring's swing into vmid. Band 0 at ss fell by 3.3 % to 1082.8 MHz with the old V-to-I, and the drift was −0.012 %. With the twelve-copy V-to-I and the final band bank, the drift from 20–40 ns to 250–300 ns is below 0.001 % in every run: band 0 at vmid at tt, ss and ff, band 0 at 0.9745 V at ss, band 2 at tt and band 5 at ff, the bands nearest 1.12 GHz.
+
+Band 0 too slow at ss for the count's rounding
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic's count is 32·fc/(N·40 MHz) rounded down or up by the start phase, and its window test passes a count of 31 to 37 only. So a ratio needs a band whose centre lies within 31/32 to 37/32 of N·40 MHz: band 0 at ss at least 1085 MHz for N = 28, and band 15 at ff at most 647.5 MHz for N = 14. Band 0 at ss centred at 1065.9 MHz, and the pfet ties above would have taken it to about 1031 MHz. The ring's frequency grows as about the 0.6th power of its current in band 0 and the 0.85th in band 15 (scratch runs at vmid), so a current that brought band 0 to 1085 MHz alone would have put band 15 at ff near 670 MHz. The band bank is now 1.19 times its last size (MIM sides of 2.58, 3.72 and 5.34 um and a gate capacitor of 2.49 um by 0.8 um), and Rref and Rt are 51.5 and 38.5 um long (15 % more current than 59 and 44.1 um). The vco bench (`signoff sim signoff/cindel.toml vco --corner C`, schematic) gives band 0's centre at ss as 1114.4 MHz and band 15's at ff as 632.8 MHz. From its printed centres, the least margin of any ratio inside some band's limits for a count rounded either way, min(fc/(31/32·N·40 MHz), (37/32·N·40 MHz)/fc) − 1 for the best band, is 3.08 % at tt (N = 25, band 2), 2.71 % at ss (N = 28, band 0) and 2.33 % at ff (N = 14, band 15).
+
+vtune steps kicked vmid through the twelve pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the twelve-copy V-to-I, each vtune step of the tuning staircase made the ring overshoot its new frequency by about 0.35 % and return over some 15 periods, so 6 or 7 of the 16 bands at each corner failed the geometric settling test and ran again with levels held twice as long (vco bench, tt, ss and ff, 895, 805 and 874 CPU-s). A scratch transient of the noise bench's V-to-I deck at tt, vtune stepped by 67.5 mV, showed vbn overshooting by 5.2 % of its step at 5 ns and settling with a time constant of about 4 ns. The twelve vmid-side pair devices couple the step into vmid, which the bias block sets through 10 kOhm with no capacitor, and the reference amplifier follows vmid.
+
+A 5 pF gate capacitor on vmid inside the V-to-I cut the overshoot to 0.4 % of the step, and the vco bench retried no band (614, 612 and 610 CPU-s at tt, ss and ff). But vmid then settled with a time constant of about 56 ns after the bias started, and the clock gate bench at ss, which places its enable toggles by the ring's period 200 ns after power-up, saw the ring still speeding up: 10 of its 20 phase bins were hit and the shortest pulse was 0.4478 of a period against at least 0.45. The capacitor is now 1.3 pF (three nfet_01v8_lvt of 7 um by 7 um), a time constant of about 19 ns. The overshoot is 1.5 % of the step at tt, and the clock gate bench at ss gives a shortest pulse of 0.4664 with 19 of 20 bins hit, as before the change.
+
 Bias, detector and pump
 -----------------------
 
@@ -488,3 +509,12 @@ Twelve copies moved the model's agreement at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The twelve-copy circuit was put into the tree and checked with one bench at a time (`signoff sim signoff/cindel.toml BENCH --corner C`, schematic, extracted prescaler and retimer). The noise bench gave 11.4 ps at ss, clkgate held at ss (shortest pulse 0.466) and the model bench held every row at ss (bandwidth 1.276 to 1.895 MHz, margin 57.9°, relock 1.501 µs, cold start 9.32 µs). The whole PLL drew 8.16 mW at tt. The loop bench at ss, however, gave model_agreement 27.2 % against at most 20 %. Its transistor ring ran at 1113.9 MHz at the preset, 0.55 % below its tuning curve, so the model's curve was moved by 14.2 mV, and the transistor loop then corrected faster than the model (phase error −115 ps after ten cycles against +430 ps). Three scratch copies separated the causes. C3 made smaller by the pairs' added gate load gave 26.9 %, so the load on vtune is not the cause. Low-threshold sinks without the copies gave 17.1 % with a 5.3 mV curve shift. The twelve-copy circuit at tt gave 7.0 % with a 3.7 mV shift. The slow V-to-I's start-up in the loop deck at ss is the likely cause, and it was not confirmed. The circuits went back to the single V-to-I, so jitter stays missed at 78.4 ps in the tree. The next step is to find the offset at ss (longer settling before the loop deck's frequency probe, or the V-to-I's step response) and then adopt the twelve copies with the loop bench rerun at every corner.
+
+Twelve copies adopted with the driven band nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the ring's band nodes stopped drifting (see Floating band capacitor nodes drifted the ring), the twelve-copy V-to-I went into the tree. The ring's 96 sinks, out_n_diode, out_n_copy, the three tails and the return mirror are nfet_01v8_lvt, and every V-to-I device, amplifier and compensation capacitor included, is one instance with m=12 mult=12 (ref_source m=24), resistors too, so the simulator sees one device for each. The amplifier's tail stays nfet_01v8 as a copy of the bias diode. The block's wire loads are those of twelve 40 um copies in three rows of four. Its input loads vtune with 109 fF at tt, ss and ff with its wire, against 9 fF before, so C3 is now 12 um square (0.295 pF) and the total on vtune stays at the plan's 0.42 pF. The V-to-I's output pole with the ring's gate load is at 188 MHz on vbn and 159 MHz on vbp at ss (scratch .ac of the noise bench's V-to-I deck), against 79 and 34 MHz before.
+
+The noise bench (`signoff sim signoff/cindel.toml noise --corner ss`, schematic) gives 10.99 ps at ss: the V-to-I and bias 9.66 ps, the ring 4.68 ps, the filter resistors 1.87 ps and the pump 1.40 ps. Of the V-to-I's noise from 100 kHz to 1 MHz, out_n_diode gives 25 %, sum_source and ref_source 10 % each. The free-running L(f) at 1 MHz is −87.7 dBc/Hz. The run took 328 CPU-s. The whole PLL draws 8.90 mW at tt (power bench), and the ring and V-to-I 6.31 mW near 1.12 GHz (vco bench).
+
+The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same.
