@@ -171,6 +171,16 @@ def assembly_netlist(setting, reference_lines):
     return lines
 
 
+def held_vtune_lines(setting, assembly=False):
+    """A source that holds vtune at the lock voltage, which opens the loop at the preset.
+
+    The pump, filter and detector still run as in the closed loop, but the ring sees vtune at
+    its preset whatever the pump does.
+    """
+    prefix = "xpll." if assembly else ""
+    return ["* vtune held at the preset, so the loop is open", f"vhold_vtune {prefix}vtune 0 {setting['vlock']:.4f}"]
+
+
 def preset_lines(setting, swaps, assembly=False):
     """Filter preset to the lock voltage and latches in their reset state.
 
@@ -198,8 +208,11 @@ def preset_lines(setting, swaps, assembly=False):
 
 
 def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=False,
-              assembly=False, header=None, netlist=None, reltol=None):
-    """Write one loop deck and name its waveform table beside it."""
+              assembly=False, header=None, netlist=None, reltol=None, hold_vtune=False):
+    """Write one loop deck and name its waveform table beside it.
+
+    With hold_vtune, a source holds vtune at the lock voltage and the deck is otherwise the same.
+    """
     title = "probe" if probe else "loop"
     table = os.path.splitext(path)[0] + ".txt"
     reference = held_reference() if probe else reference_source(first_edge_s)
@@ -222,6 +235,8 @@ def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=Fals
         probes = "v(ref) v(fb) v(vtune) v(out_p)"
 
     lines += [""] + body + [""]
+    if hold_vtune:
+        lines += held_vtune_lines(setting, assembly) + [""]
     lines += preset_lines(setting, swaps, assembly)
     tolerance = f" reltol={reltol:g}" if reltol else ""
     lines += spice.transient_control(probes, max_step_s, stop_s, table, tolerance)

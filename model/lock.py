@@ -114,4 +114,144 @@ def judge_cycles(table, vdd, ratio, names, cycles):
         "correction_v": change,
         "correction_right": right_sign,
         "waves": waves,
+        "edges": found,
     }
+
+
+# Ring frequency at the preset
+
+def rising_edges(edges):
+    """Edge times as a float vector, failing where one is not finite or they do not rise."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError("edge times must be a vector")
+    if not numpy.all(numpy.isfinite(edges)):
+        raise ValueError("an edge time is not finite")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edge times do not rise")
+    return edges
+
+
+def frequency_before(ring_edges, end_s, periods):
+    """Ring frequency over the last whole periods that end at or before end_s.
+
+    This is the anchor: the frequency that the ring runs at when the hold at the preset ends
+    and the loop closes.
+    """
+    ring_edges = rising_edges(ring_edges)
+    if periods < 1:
+        raise ValueError(f"an anchor needs at least one period, not {periods}")
+    chosen = ring_edges[ring_edges <= end_s]
+    if chosen.size < periods + 1:
+        raise ValueError(f"the ring gave {chosen.size} edges before {end_s * 1e9:.3f} ns, "
+                         f"{periods + 1} needed")
+    chosen = chosen[-(periods + 1):]
+    return periods / float(chosen[-1] - chosen[0])
+
+
+def anchor_trend_pct(ring_edges, end_s, periods):
+    """Change of the ring's frequency from the first to the second half of the anchor's periods, in percent of the anchor.
+
+    A ring still settling from its start, or drifting, when the hold ends shows here, so this
+    says whether the hold before the loop closes is long enough for the anchor to stand.
+    """
+    ring_edges = rising_edges(ring_edges)
+    if periods < 2:
+        raise ValueError(f"a trend needs at least two periods, not {periods}")
+    chosen = ring_edges[ring_edges <= end_s]
+    if chosen.size < periods + 1:
+        raise ValueError(f"the ring gave {chosen.size} edges before {end_s * 1e9:.3f} ns, "
+                         f"{periods + 1} needed")
+    chosen = chosen[-(periods + 1):]
+    half = periods // 2
+    first = half / float(chosen[half] - chosen[0])
+    second = (periods - half) / float(chosen[-1] - chosen[half])
+    whole = periods / float(chosen[-1] - chosen[0])
+    return 100 * (second - first) / whole
+
+
+def window_frequencies(ring_edges, windows, least_periods=2):
+    """Ring frequency over the whole periods inside each (start, stop) window.
+
+    A window with fewer than least_periods whole periods fails, so a stopped ring or a
+    window past the end of the run cannot pass as a frequency.
+    """
+    ring_edges = rising_edges(ring_edges)
+    result = []
+    for start, stop in windows:
+        if not stop > start:
+            raise ValueError(f"window {start:g} to {stop:g} s does not run forward")
+        inside = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+        if inside.size < least_periods + 1:
+            raise ValueError(f"the ring gave {inside.size} edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, "
+                             f"{least_periods + 1} needed")
+        result.append((inside.size - 1) / float(inside[-1] - inside[0]))
+    return numpy.array(result)
+
+
+def cycle_frequencies(ring_edges, ref_edges, cycles):
+    """Ring frequency in each of the first cycles reference periods, from the whole ring periods inside each."""
+    ref_edges = rising_edges(ref_edges)
+    if cycles < 1 or ref_edges.size < cycles + 1:
+        raise ValueError(f"{cycles} cycles need {cycles + 1} reference edges, got {ref_edges.size}")
+    windows = list(zip(ref_edges[:cycles], ref_edges[1:cycles + 1]))
+    return window_frequencies(ring_edges, windows)
+
+
+def largest_change_pct(start_hz, frequencies):
+    """Signed change from start_hz of the frequency that departs furthest, in percent, and its index."""
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise ValueError("a change needs at least one frequency")
+    if not (math.isfinite(start_hz) and start_hz > 0 and numpy.all(numpy.isfinite(frequencies))):
+        raise ValueError("frequencies must be finite and the start above zero")
+    changes = 100 * (frequencies - start_hz) / start_hz
+    index = int(numpy.argmax(numpy.abs(changes)))
+    return float(changes[index]), index
+
+
+def curve_departure_pct(ring_edges, ref_edges, time, vtune, curve, cycles):
+    """Ring frequency in each cycle against the curve's frequency at that cycle's mean vtune, in percent.
+
+    The ring's periods average its frequency over the cycle, and the curve is linear between
+    its points, so the curve at the time-averaged vtune is the frequency that the model's
+    oscillator would average over the same span.
+    """
+    ref_edges = rising_edges(ref_edges)
+    ring_edges = rising_edges(ring_edges)
+    time, vtune = measure.check_wave(time, vtune)
+    voltages, frequencies = (numpy.asarray(values, dtype=float) for values in curve)
+    if voltages.size < 2 or numpy.any(numpy.diff(voltages) <= 0):
+        raise ValueError("the curve needs rising vtune points")
+    if cycles < 1 or ref_edges.size < cycles + 1:
+        raise ValueError(f"{cycles} cycles need {cycles + 1} reference edges, got {ref_edges.size}")
+    result = []
+    for start, stop in zip(ref_edges[:cycles], ref_edges[1:cycles + 1]):
+        inside = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+        if inside.size < 3:
+            raise ValueError(f"the ring gave {inside.size} edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        first, last = float(inside[0]), float(inside[-1])
+        if first < time[0] or last > time[-1]:
+            raise ValueError("vtune does not cover the cycle")
+        grid = numpy.concatenate(([first], time[(time > first) & (time < last)], [last]))
+        level = numpy.interp(grid, time, vtune)
+        mean = float(numpy.sum(0.5 * (level[1:] + level[:-1]) * numpy.diff(grid)) / (last - first))
+        if not voltages[0] <= mean <= voltages[-1]:
+            raise ValueError(f"vtune {mean:.4f} V lies outside the curve")
+        expected = float(numpy.interp(mean, voltages, frequencies))
+        ring = (inside.size - 1) / (last - first)
+        result.append(100 * (ring - expected) / expected)
+    return numpy.array(result)
+
+
+def ring_windows(stop_s, start_s=5e-9, step_s=100e-9):
+    """Time windows of a run at the preset: 5 to 25, 25 to 50 and 50 to 100 ns, then every 100 ns to stop_s.
+
+    The first window ends where the loop would close, near the first reference edge. The last
+    window ends at stop_s.
+    """
+    if not (math.isfinite(stop_s) and stop_s > 2 * start_s):
+        raise ValueError(f"a run of {stop_s!r} s is too short for windows from {start_s * 1e9:g} ns")
+    bounds = [start_s, 25e-9, 50e-9] + [step_s * count for count in range(1, int(stop_s / step_s) + 1)]
+    bounds = [bound for bound in bounds if bound < stop_s * (1 - 1e-9)] + [stop_s]
+    return list(zip(bounds[:-1], bounds[1:]))

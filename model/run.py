@@ -28,6 +28,11 @@ PROBE_PERIODS = 10
 # corner. A probe without that edge fails.
 PROBE_RING_PERIODS = 35
 
+# Ring periods that end where the hold at the preset ends and the loop closes, whose frequency
+# anchors the model's curve. The loop deck runs as its probe up to its first reference edge,
+# so the ten transistor cycles start from the state that the anchor was read in.
+ANCHOR_PERIODS = 10
+
 # Stop the loop a quarter reference period after its last reference edge. That still holds
 # a feedback edge lagging by 6 ns, three times the 2 ns start, and a later one fails the run.
 LOOP_TAIL_PERIODS = 0.25
@@ -87,12 +92,11 @@ def accepted_steps(log_text):
     return int(spice.measured(log_text, "Accepted timepoints"))
 
 
-def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, assembly=False,
-             reltol=None, tag="loop", cycles=None):
-    """Probe for the divider's first edge, then run the loop from a 2 ns phase error.
+def run_probe(folder, setting, swaps, max_step_s, header, netlist=None, assembly=False, reltol=None, tag="loop"):
+    """Run the loop deck with the reference held low, and place the first reference edge on the divider's first edge.
 
-    With cycles given, the run stops a quarter period after the reference edge that ends the
-    last of those cycles, and stop_s is not used.
+    Returns the reference and divider edges, the ring's mean frequency from PROBE_SKIP_S to
+    the divider's edge, vtune's movement over that span, the probe's table and its CPU time.
     """
     os.makedirs(folder, exist_ok=True)
     names = ASSEMBLY_NAMES if assembly else LOOP_NAMES
@@ -109,8 +113,33 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     reference_edge, divider_edge = first_reference_edge(probe_table, vdd, names)
     progress(f"{tag}: divider's first edge at {divider_edge * 1e9:.3f} ns, reference at {reference_edge * 1e9:.3f} ns")
     free_running, drift = probe_frequency(probe_table, vdd, names, divider_edge)
-    progress(f"{tag}: ring at {free_running / 1e6:.2f} MHz with vtune at its preset {setting['vlock']:.4f} V "
-             f"(drift {drift * 1e3:.2f} mV) before the first reference edge")
+    progress(f"{tag}: probe ring averaged {free_running / 1e6:.3f} MHz from {PROBE_SKIP_S * 1e9:.0f} ns to the "
+             f"divider's first edge, vtune within {drift * 1e3:.2f} mV of its preset {setting['vlock']:.4f} V")
+    return {
+        "reference_edge_s": reference_edge,
+        "divider_edge_s": divider_edge,
+        "free_running_hz": free_running,
+        "probe_drift_v": drift,
+        "probe_table": probe_table,
+        "probe_cpu_s": probe_cpu,
+    }
+
+
+def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, assembly=False,
+             reltol=None, tag="loop", cycles=None):
+    """Probe for the divider's first edge, then run the loop from a 2 ns phase error.
+
+    With cycles given, the run stops a quarter period after the reference edge that ends the
+    last of those cycles, and stop_s is not used.
+    """
+    names = ASSEMBLY_NAMES if assembly else LOOP_NAMES
+    vdd = setting["vdd"]
+    probe = run_probe(folder, setting, swaps, max_step_s, header, netlist, assembly, reltol, tag)
+    reference_edge = probe["reference_edge_s"]
+    divider_edge = probe["divider_edge_s"]
+    probe_table = probe["probe_table"]
+    probe_cpu = probe["probe_cpu_s"]
+    free_running = probe["free_running_hz"]
     if cycles is not None:
         stop_s = reference_edge + (cycles + LOOP_TAIL_PERIODS) * parameters.reference_period()
 
@@ -126,6 +155,17 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
         decision = lock.judge(table, vdd, setting["ratio"], names)
     else:
         decision = lock.judge_cycles(table, vdd, setting["ratio"], names, cycles)
+
+    # Anchor on the ring's last periods before the loop closes, in this run and in its probe
+    hold_end = min(reference_edge, divider_edge)
+    anchor = lock.frequency_before(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
+    trend = lock.anchor_trend_pct(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
+    probe_waves = measure.load_table(probe_table)
+    probe_ring = measure.crossings(probe_waves["time"], probe_waves[names[3]], 0.5 * vdd, "rise")
+    probe_anchor = lock.frequency_before(probe_ring, hold_end, ANCHOR_PERIODS)
+    progress(f"{tag}: anchor {anchor / 1e6:.3f} MHz over the last {ANCHOR_PERIODS} ring periods before "
+             f"{hold_end * 1e9:.3f} ns in the loop run, {probe_anchor / 1e6:.3f} MHz in its probe, "
+             f"{trend:+.3f} % from the first to the second half of those periods")
     decision.update({
         "cpu_s": cpu_s,
         "probe_cpu_s": probe_cpu,
@@ -134,10 +174,42 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
         "names": names,
         "reference_edge_s": reference_edge,
         "divider_edge_s": divider_edge,
+        "hold_end_s": hold_end,
         "free_running_hz": free_running,
+        "anchor_hz": anchor,
+        "anchor_trend_pct": trend,
+        "probe_anchor_hz": probe_anchor,
         "stop_s": stop_s,
     })
     return decision
+
+
+def run_held(folder, setting, swaps, reference_edge, stop_s, max_step_s, header, netlist=None, assembly=False,
+             reltol=None, tag="loop_held"):
+    """The loop deck with vtune held at its preset, from the same operating point and reference.
+
+    Returns the ring's and the reference's rising edges, the waveforms, the accepted steps and
+    the CPU time.
+    """
+    names = ASSEMBLY_NAMES if assembly else LOOP_NAMES
+    path = os.path.join(folder, f"{tag}.spice")
+    table = deck.loop_deck(path, setting, swaps, reference_edge, stop_s, max_step_s, assembly=assembly,
+                           header=header, netlist=netlist, reltol=reltol, hold_vtune=True)
+    before = spice.children_cpu()
+    log = spice.run(path)
+    cpu_s = spice.children_cpu() - before
+    waves, found = lock.edges(table, setting["vdd"], names)
+    vtune = waves[names[2]]
+    return {
+        "ring": found["ring"],
+        "ref": found["ref"],
+        "waves": waves,
+        "names": names,
+        "table": table,
+        "vtune_span_v": float(vtune.max() - vtune.min()),
+        "steps": accepted_steps(log),
+        "cpu_s": cpu_s,
+    }
 
 
 def choose_setting(folder, header, netlist, vdd, ratio):
@@ -154,32 +226,46 @@ def choose_setting(folder, header, netlist, vdd, ratio):
     return setting
 
 
-def shifted_curve(curve, preset_v, free_running_hz):
-    """Tuning curve moved along vtune so that it gives free_running_hz at preset_v.
+def shifted_curve(curve, preset_v, anchor_hz):
+    """Tuning curve moved along vtune so that it gives anchor_hz at preset_v.
 
     The tuning run and the whole PLL differ by a few millivolts of lock voltage, which
     turns the 2 ns start into a phase step with a frequency step on top. The model sees
     the same frequency step only where its curve passes through the frequency that the
-    whole PLL's ring ran at before the first reference edge.
+    whole PLL's ring runs at when its hold at the preset ends and the loop closes.
     """
     voltages, frequencies = (numpy.asarray(values, dtype=float) for values in curve)
-    if not frequencies[0] <= free_running_hz <= frequencies[-1]:
-        raise RuntimeError(f"the ring ran at {free_running_hz / 1e6:.1f} MHz at its preset, "
+    if not frequencies[0] <= anchor_hz <= frequencies[-1]:
+        raise RuntimeError(f"the ring ran at {anchor_hz / 1e6:.1f} MHz at its preset, "
                            "outside its own band's measured curve")
-    offset = preset_v - float(numpy.interp(free_running_hz, frequencies, voltages))
+    offset = preset_v - float(numpy.interp(anchor_hz, frequencies, voltages))
     return voltages + offset, frequencies.copy(), offset
 
 
-def model_fits(folder, header, netlist, setting, free_running_hz):
-    """Behavioural fits at the corner for the band and pump code in use."""
+def curve_offset_pct(curve, preset_v, anchor_hz):
+    """Anchor frequency against the tuning curve's frequency at the preset, in percent."""
+    voltages, frequencies = (numpy.asarray(values, dtype=float) for values in curve)
+    if voltages.size < 2 or numpy.any(numpy.diff(voltages) <= 0):
+        raise ValueError("the curve needs rising vtune points")
+    if not voltages[0] <= preset_v <= voltages[-1]:
+        raise ValueError(f"preset {preset_v:.4f} V lies outside the curve")
+    if not (math.isfinite(anchor_hz) and anchor_hz > 0):
+        raise ValueError(f"anchor {anchor_hz!r} is not a frequency")
+    expected = float(numpy.interp(preset_v, voltages, frequencies))
+    return 100 * (anchor_hz - expected) / expected
+
+
+def model_fits(folder, header, netlist, setting, anchor_hz):
+    """Behavioural fits at the corner for the band and pump code in use, the curve through the anchor."""
     from cindel import pump, tuning
     from model import behavioural, fits as block_fits
 
     vdd = setting["vdd"]
     band = setting["band"]
-    voltages, frequencies, offset = shifted_curve(setting["curve"], setting["vlock"], free_running_hz)
-    progress(f"model: band {band} curve moved by {offset * 1e3:+.1f} mV to run at "
-             f"{free_running_hz / 1e6:.2f} MHz at the preset")
+    voltages, frequencies, offset = shifted_curve(setting["curve"], setting["vlock"], anchor_hz)
+    offset_pct = curve_offset_pct(setting["curve"], setting["vlock"], anchor_hz)
+    progress(f"model: band {band} curve moved by {offset * 1e3:+.2f} mV to run at the anchor "
+             f"{anchor_hz / 1e6:.3f} MHz at the preset, {offset_pct:+.3f} % from the measured curve")
 
     # Measure the pump at its code and the detector
     control = [float(value) for value in tuning.control_voltages(vdd)]
@@ -197,6 +283,8 @@ def model_fits(folder, header, netlist, setting, free_running_hz):
         "detector": {key: float(detector[key]) for key in
                      ("reset_s", "ref_to_up_s", "fb_to_dn_s", "near_window_s")},
         "curve_offset_v": offset,
+        "curve_offset_pct": offset_pct,
+        "curve": (voltages.copy(), frequencies.copy()),
     }
 
     # Measure the divider's delay and its counting up to past the band's top
