@@ -98,12 +98,12 @@ The bit-0 gate capacitors' channel nodes and the MIM bits' bottom plates floated
 
 A resistor from each node to a local mid-supply level was tried first: 24 res_xhigh_po of 0.35 um by 80 um (about 0.5 MOhm at every corner) to a 20 kOhm divider decoupled by 2 pF. The drift fell to +0.041 %, but band 0 fell by 3.7 % to 1073.8 MHz, because half of each 80 um resistor's poly capacitance sits on the node it holds. The same resistors across the capacitors, from each node to its ring node, settled at once (−0.014 %) but put all of that capacitance on the ring nodes, and band 0 fell to 949 MHz.
 
-The ring now ties each off node to its own ring node through a minimum pfet (W 0.42 um, L 0.15 um) whose gate is the band bit. While the bit is off, the pfet shorts the capacitor, so the node follows its ring node within the rails, and no junction is forward-biased and no node is taken past the supply. While the bit is on, the pfet is off and the switch holds the node at vss. No mid-supply level is needed, so none can couple the ring's swing into vmid. Band 0 at ss fell by 3.3 % to 1082.8 MHz with the old V-to-I, and the drift was −0.012 %. With the twelve-copy V-to-I and the final band bank, the drift from 20–40 ns to 250–300 ns is below 0.001 % in every run: band 0 at vmid at tt, ss and ff, band 0 at 0.9745 V at ss, band 2 at tt and band 5 at ff, the bands nearest 1.12 GHz.
+The ring now ties each off node to its own ring node through a minimum pfet (W 0.42 um, L 0.15 um) whose gate is the band bit. While the bit is off, the pfet shorts the capacitor, so the node follows its ring node within the rails, and no junction is forward-biased and no node is taken past the supply. While the bit is on, the pfet is off and the switch holds the node at vss. No mid-supply level is needed, so none can couple the ring's swing into vmid. Band 0 at ss fell by 3.3 % to 1082.8 MHz with the old V-to-I, and the drift was −0.012 %. With the twelve-copy V-to-I and the final band bank, the drift from 20–40 ns to 250–300 ns is below 0.001 % in every run: band 0 at vmid at tt, ss and ff, band 0 at 0.9745 V at ss, band 2 at tt and band 5 at ff, the bands nearest 1.12 GHz. One tuning deck of band 0 at ss, run alone on the vco bench's netlists with a second deck beside it, took 63.7 CPU-s against 56.3 CPU-s for the single V-to-I with floating band nodes, and a copy without the 24 pfets took about 5 % more than the old one, so the pfets cost about a tenth of each deck.
 
 Band 0 too slow at ss for the count's rounding
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic's count is 32·fc/(N·40 MHz) rounded down or up by the start phase, and its window test passes a count of 31 to 37 only. So a ratio needs a band whose centre lies within 31/32 to 37/32 of N·40 MHz: band 0 at ss at least 1085 MHz for N = 28, and band 15 at ff at most 647.5 MHz for N = 14. Band 0 at ss centred at 1065.9 MHz, and the pfet ties above would have taken it to about 1031 MHz. The ring's frequency grows as about the 0.6th power of its current in band 0 and the 0.85th in band 15 (scratch runs at vmid), so a current that brought band 0 to 1085 MHz alone would have put band 15 at ff near 670 MHz. The band bank is now 1.19 times its last size (MIM sides of 2.58, 3.72 and 5.34 um and a gate capacitor of 2.49 um by 0.8 um), and Rref and Rt are 51.5 and 38.5 um long (15 % more current than 59 and 44.1 um). The vco bench (`signoff sim signoff/cindel.toml vco --corner C`, schematic) gives band 0's centre at ss as 1114.4 MHz and band 15's at ff as 632.8 MHz. From its printed centres, the least margin of any ratio inside some band's limits for a count rounded either way, min(fc/(31/32·N·40 MHz), (37/32·N·40 MHz)/fc) − 1 for the best band, is 3.08 % at tt (N = 25, band 2), 2.71 % at ss (N = 28, band 0) and 2.33 % at ff (N = 14, band 15).
+The logic's count is 32·fc/(N·40 MHz) rounded down or up by the start phase, and its window test passes a count of 31 to 37 only. So a ratio needs a band whose centre lies within 31/32 to 37/32 of N·40 MHz: band 0 at ss at least 1085 MHz for N = 28, and band 15 at ff at most 647.5 MHz for N = 14. Band 0 at ss centred at 1065.9 MHz, and the pfet ties above would have taken it to about 1031 MHz. The ring's frequency grows as about the 0.6th power of its current in band 0 and the 0.85th in band 15 (scratch runs at vmid), so a current that brought band 0 to 1085 MHz alone would have put band 15 at ff near 670 MHz. The band bank is now 1.19 times its last size (MIM sides of 2.58, 3.72 and 5.34 um and a gate capacitor of 2.49 um by 0.8 um), and Rref and Rt are 51.5 and 38.5 um long (15 % more current than 59 and 44.1 um). The vco bench (`signoff sim signoff/cindel.toml vco --corner C`, schematic) gives band 0's centre at ss as 1114.8 MHz and band 15's at ff as 632.8 MHz. From its printed centres, the least margin of any ratio inside some band's limits for a count rounded either way, min(fc/(31/32·N·40 MHz), (37/32·N·40 MHz)/fc) − 1 for the best band, is 3.02 % at tt (N = 25, band 2), 2.75 % at ss (N = 28, band 0) and 2.33 % at ff (N = 14, band 15). Ranges, overlaps and the old window margin hold (table below).
 
 vtune steps kicked vmid through the twelve pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -513,8 +513,48 @@ The twelve-copy circuit was put into the tree and checked with one bench at a ti
 Twelve copies adopted with the driven band nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the ring's band nodes stopped drifting (see Floating band capacitor nodes drifted the ring), the twelve-copy V-to-I went into the tree. The ring's 96 sinks, out_n_diode, out_n_copy, the three tails and the return mirror are nfet_01v8_lvt, and every V-to-I device, amplifier and compensation capacitor included, is one instance with m=12 mult=12 (ref_source m=24), resistors too, so the simulator sees one device for each. The amplifier's tail stays nfet_01v8 as a copy of the bias diode. The block's wire loads are those of twelve 40 um copies in three rows of four. Its input loads vtune with 109 fF at tt, ss and ff with its wire, against 9 fF before, so C3 is now 12 um square (0.295 pF) and the total on vtune stays at the plan's 0.42 pF. The V-to-I's output pole with the ring's gate load is at 188 MHz on vbn and 159 MHz on vbp at ss (scratch .ac of the noise bench's V-to-I deck), against 79 and 34 MHz before.
+Once the ring's band nodes stopped drifting (see Floating band capacitor nodes drifted the ring), the twelve-copy V-to-I went into the tree. The ring's 96 sinks, out_n_diode, out_n_copy, the three tails and the return mirror are nfet_01v8_lvt, and every V-to-I device, amplifier and compensation capacitor included, is one instance with m=12 mult=12 (ref_source m=24), resistors too, so the simulator sees one device for each. The amplifier's tail stays nfet_01v8 as a copy of the bias diode. The block's wire loads are those of twelve 40 um copies in three rows of four. Its input loads vtune with 109 fF at tt, ss and ff with its wire, against 9 fF before, so C3 is now 12 um square (0.295 pF) and the total on vtune stays at the plan's 0.42 pF. The V-to-I's output pole with the ring's gate load is at 200 MHz on vbn and 178 MHz on vbp at ss (scratch .ac of the noise bench's V-to-I deck).
 
-The noise bench (`signoff sim signoff/cindel.toml noise --corner ss`, schematic) gives 10.99 ps at ss: the V-to-I and bias 9.66 ps, the ring 4.68 ps, the filter resistors 1.87 ps and the pump 1.40 ps. Of the V-to-I's noise from 100 kHz to 1 MHz, out_n_diode gives 25 %, sum_source and ref_source 10 % each. The free-running L(f) at 1 MHz is −87.7 dBc/Hz. The run took 328 CPU-s. The whole PLL draws 8.90 mW at tt (power bench), and the ring and V-to-I 6.31 mW near 1.12 GHz (vco bench).
+The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) gives 10.96 ps at ss: the V-to-I and bias 9.63 ps, the ring 4.68 ps, the filter resistors 1.87 ps and the pump 1.39 ps. Of the V-to-I's noise from 100 kHz to 1 MHz, out_n_diode gives 25 %, sum_source and ref_source 10 % each. The free-running L(f) at 1 MHz is −87.7 dBc/Hz. The same bench gives 9.44 ps at tt and 7.93 ps at ff. The whole PLL draws 8.90 mW at tt (power bench), and the ring and V-to-I 6.31 mW near 1.12 GHz (vco bench). The model bench at ss holds the loop rows with the new Kvco and C3: bandwidth 1.246 to 1.770 MHz, phase margin 60.6°, relock 1.526 us, cold start 9.27 us. The loop bench was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, ss, ff)
+     - Limit
+     - Before
+     - Now
+   * - range_low (MHz)
+     - at most 560
+     - 323.7, 253.1, 424.8
+     - 334.9, 258.9, 446.7
+   * - range_high (MHz)
+     - at least 1120
+     - 1562.1, 1231.7, 2099.6
+     - 1627.8, 1270.0, 2189.8
+   * - band_overlap (%)
+     - at least 1
+     - 37.3, 29.4, 45.9
+     - 29.1, 22.4, 36.6
+   * - window_margin (%)
+     - at least 0
+     - 6.15, 0.88, 5.34
+     - 5.09, 5.51, 4.12
+   * - margin on counts rounded either way (%)
+     - at least 0
+     - −1.76 at ss (N = 28, band 0)
+     - 3.02, 2.75, 2.33
+   * - band 0 and band 15 centres (MHz)
+     -
+     - 1323.8, 449.8; 1065.9, 336.6; 1741.3, 625.4
+     - 1399.1, 451.6; 1114.8, 336.0; 1844.2, 632.8
+   * - ring and V-to-I power near 1.12 GHz (mW)
+     -
+     - 2.08, 1.68, 2.96
+     - 6.31, 4.80, 8.43
+   * - jitter, 10 kHz to 20 MHz (ps)
+     - at most 15
+     - 78.4 at ss
+     - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same.
