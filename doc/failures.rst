@@ -220,12 +220,50 @@ The bench now runs the specification's two-run form. The settling run uses the b
 Model started off the transistors' frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first comparison at tt gave an agreement of 24.6 %, and the model's phase error fell far slower than the transistors'. The bench took the ring's free-running frequency from the whole probe run, but the probe's detector sets dn on the divider's first edge with no reference edge to end it, so vtune fell by 232 mV before the probe ended. The frequency read 1112.1 MHz, and the model's curve was moved by 13 mV to match it, a 0.7 % frequency step that the transistors never saw. The frequency is now taken from the ring's edges before the divider's first edge, where vtune holds its preset within 0.2 mV. It reads 1120.16 MHz, the curve moves by 0.1 mV, and the same model run gives an agreement of 9.0 % over the ten cycles (a run of the model alone on the transistor run's figures).
+The first comparison at tt gave an agreement of 24.6 %, and the model's phase error fell far slower than the transistors'. The bench took the ring's free-running frequency from the whole probe run, but the probe's detector sets dn on the divider's first edge with no reference edge to end it, so vtune fell by 232 mV before the probe ended. The frequency read 1112.1 MHz, and the model's curve was moved by 13 mV to match it, a 0.7 % frequency step that the transistors never saw. The frequency is now taken from the ring's edges before the divider's first edge, where vtune holds its preset within 0.2 mV. It reads 1120.16 MHz, the curve moves by 0.1 mV, and the same model run gives an agreement of 9.0 % over the ten cycles (a run of the model alone on the transistor run's figures). The anchor has since moved to the ring's last ten periods before the loop closes (see Ring drifted under the ten cycles).
 
 Coarser step moved the ring's frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A coarser step in the ten transistor cycles would cut their cost in proportion, but the simulated ring slows as the step grows. At tt, copies of the bench's probe and loop decks at 40 steps a ring period read the free-running ring at 1119.20 MHz against 1120.24 MHz at 50, and at 25 steps at 1115.99 MHz. The transistor phase errors moved by up to 70 ps at 40 steps and 290 ps at 25, and the last one went from −283 ps to −217 and +4 ps. Device bypass halved the probe's CPU but read the ring at 1147.0 MHz. The bench keeps 50 steps a ring period and its tolerances, and now stops the probe 35 ring periods in and the loop a quarter period after its last reference edge, which leaves every figure as it was.
+
+Ring drifted under the ten cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench took the ring's frequency for the model's curve as a mean from 5 ns to the divider's first edge of its probe. That span holds the ring's start from its kick. At ss (loop bench, schematic) the probe's ring ran 1203 MHz in its first period, 1125.6 MHz at 5 ns and 1116.7 MHz from 16.8 ns, so the mean read 1118.241 MHz, 0.134 % above the frequency at which the loop closes. The ring then drifts upward for the rest of the run, because the band capacitors' switch nodes float while their bits are low.
+
+The bench now anchors the model's curve on the ring's last ten periods before the loop closes, read in the loop run itself, which runs as its probe up to its first reference edge. The ten cycles therefore start from the state that the anchor was read in, and the probe reads the same anchor. A second run of the same deck with vtune held at the preset by a source gives the ring's own change over the ten cycles (ring_change_pct). Reading the free ring before the loop closes would need a hold as long as the ten cycles in both the probe and the loop run, so the held run costs less. It costs as much as the loop run, 15,918 steps at ss, and the bench took 18.5, 21.4 and 20.8 minutes of wall time at ss, tt and ff on one core (`signoff sim signoff/cindel.toml loop --corner C`).
+
+==============================  ==========  ==========  ==========
+Figure (loop bench, schematic)  ss          tt          ff
+==============================  ==========  ==========  ==========
+anchor_mhz                      1116.749    1118.787    1119.244
+anchor_offset_mv                +7.69       +2.04       +1.25
+anchor_offset_pct               −0.290      −0.108      −0.068
+ring_change_pct (tenth cycle)   +0.465      +0.155      +0.055
+agreement_pct                   23.0        6.5         5.0
+model_settle_us                 0.277       0.176       0.401
+cpu_s, held_cpu_s               467, 420    562, 447    504, 402
+==============================  ==========  ==========  ==========
+
+With the mean from 5 ns the same ss run gave 16.2 %, because the anchor then sat 0.134 % above the ring and hid part of the drift. The held ring at ss moved +0.074 % in the first cycle and +0.465 % by the tenth, and the closed loop's ring ran −0.093 % against the model's curve in the first cycle and +0.502 % in the tenth. The drift, not the anchor, sets the agreement at ss. At ff the probe's vtune moved by 1.68 mV before the loop closed, so the held run, whose vtune sits exactly at the preset, read its own anchor 0.036 % above the loop run's. ring_change_pct is therefore taken from the held run's own anchor.
+
+A design run of the same held deck for 1 µs (CINDEL_LOOP_RING_US=1, ss, schematic, 56,476 steps, 1546 CPU-s) shows the drift.
+
+================  ==========  ==================
+Window            Ring (MHz)  From the anchor
+================  ==========  ==================
+5 to 25 ns        1118.483    +0.151 %
+25 to 50 ns       1117.630    +0.074 %
+50 to 100 ns      1119.267    +0.221 %
+100 to 200 ns     1120.823    +0.360 %
+200 to 300 ns     1121.893    +0.456 %
+400 to 500 ns     1122.934    +0.549 %
+600 to 700 ns     1123.433    +0.594 %
+900 to 1000 ns    1123.801    +0.627 %
+================  ==========  ==================
+
+The first window holds the start from the kick. The ring still rose by 0.004 % over its last 100 ns. Once every band node has a DC path, ring_change_pct should stay below 0.05 %, and anchor_trend_pct, the change between the halves of the anchor's periods, shows whether the hold before the loop closes is still long enough.
 
 Benches
 -------
