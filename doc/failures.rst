@@ -246,7 +246,7 @@ model_settle_us                 0.277       0.176       0.401
 cpu_s, held_cpu_s               467, 420    562, 447    504, 402
 ==============================  ==========  ==========  ==========
 
-With the mean from 5 ns the same ss run gave 16.2 %, because the anchor then sat 0.134 % above the ring and hid part of the drift. The held ring at ss moved +0.074 % in the first cycle and +0.465 % by the tenth, and the closed loop's ring ran −0.093 % against the model's curve in the first cycle and +0.502 % in the tenth. The drift, not the anchor, sets the agreement at ss. At ff the probe's vtune moved by 1.68 mV before the loop closed, so the held run, whose vtune sits exactly at the preset, read its own anchor 0.036 % above the loop run's. ring_change_pct is therefore taken from the held run's own anchor.
+The bench with the mean from 5 ns gave 16.2 % at ss on the same circuits, because the anchor then sat 0.134 % above the ring and hid part of the drift. The held ring at ss moved +0.074 % in the first cycle and +0.465 % by the tenth, and the closed loop's ring ran −0.093 % against the model's curve in the first cycle and +0.502 % in the tenth. The drift, not the anchor, sets the agreement at ss. At ff the probe's vtune moved by 1.68 mV before the loop closed, so the held run, whose vtune sits exactly at the preset, read its own anchor 0.036 % above the loop run's. ring_change_pct is therefore taken from the held run's own anchor.
 
 A design run of the same held deck for 1 µs (CINDEL_LOOP_RING_US=1, ss, schematic, 56,476 steps, 1546 CPU-s) shows the drift.
 
