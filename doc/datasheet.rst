@@ -143,7 +143,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - bias on, preset closed
      - 80 reference cycles have passed
    * - SEARCH
-     - four binary steps from band 8, then a count of the chosen band and its nearer neighbour, 34 cycles a count; with BAND_OVERRIDE, one count of the written band
+     - four binary steps from band 8, then a count of the chosen band and its nearer neighbour, 39 cycles a count with 4 to settle after each band change; with BAND_OVERRIDE, one count of the written band
      - a measured band's window holds the ratio (CODE), or none does (HALT with CAL_FAIL); a legal ratio write or a BAND write starts it again
    * - CODE
      - pump code round(640·N/M) by a sequential divide
@@ -168,7 +168,7 @@ Each count lasts 32 reference cycles after a wait of 2, and gives count = 32·fc
 
 A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
 
-A legal ratio write during SEARCH, CODE, ACQUIRE or HALT starts the search again at the new ratio, and a count in flight is discarded, because it was made at the old ratio. A search takes about 5 µs (212 reference cycles at N = 28 in the unit testbench), so if you write RATIO more often than that while the loop is not locked, the search never ends. Wait for LOCK or CAL_FAIL before you write again.
+A legal ratio write during SEARCH, CODE, ACQUIRE or HALT starts the search again at the new ratio, and a count in flight is discarded, because it was made at the old ratio. A search takes about 6 µs (236 reference cycles at N = 28 in the unit testbench), so if you write RATIO more often than that while the loop is not locked, the search never ends. Wait for LOCK or CAL_FAIL before you write again.
 
 With CTRL.BAND_OVERRIDE set, the band you write to BAND replaces the search. The search then makes one count of that band, and the pump code comes from that count. A BAND write while locked clears LOCK and ends any walk, gates clk_out, and after 4 cycles counts the new band and enters ACQUIRE with the code from that count. LOL is not set. The band reaches the ring only after clk_out is gated and the preset has closed. A BAND write during SEARCH, CODE, ACQUIRE or HALT starts the search again, as a ratio write does. If the written band's window does not hold the ratio, the logic raises CAL_FAIL. Setting BAND_OVERRIDE alone changes nothing, since BAND holds the band in use until you write it.
 

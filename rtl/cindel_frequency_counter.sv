@@ -12,7 +12,10 @@ module cindel_frequency_counter (
     output logic [12:0] centre
 );
 
-    localparam logic [4:0] SETTLE_CYCLES = 5'd2;
+    // Settle for 4 cycles, 100 ns, which covers one whole fb period of the
+    // slowest band the search can meet (band 15 at ss with N = 28, 83 ns).
+    localparam logic [4:0] SETTLE_CYCLES = 5'd4;
+    localparam logic [4:0] SYNC_CYCLES   = 5'd2;
     localparam logic [4:0] COUNT_CYCLES  = 5'd31;
 
     logic [7:0] fb_binary;
@@ -54,8 +57,9 @@ module cindel_frequency_counter (
         end
     end
 
-    // Wait two cycles after the band change, then count for 32.
-    // The synchroniser delays both samples alike, so its latency cancels.
+    // Settle, then count for 32 cycles. A sample shows the fb count of two
+    // edges before, so the first sample waits out the synchroniser too, or it
+    // would show the count at the band change itself.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             timer       <= '0;
@@ -72,7 +76,7 @@ module cindel_frequency_counter (
                 counting <= 1'b0;
             end else if (settling) begin
                 timer <= timer + 5'd1;
-                if (timer == SETTLE_CYCLES - 5'd1) begin
+                if (timer == SETTLE_CYCLES + SYNC_CYCLES - 5'd1) begin
                     first_count <= binary_sampled;
                     settling    <= 1'b0;
                     counting    <= 1'b1;

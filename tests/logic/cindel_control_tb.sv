@@ -326,6 +326,22 @@ module cindel_control_tb;
         end
     endtask
 
+    // Check every count that the search takes, on the search's own terms, not
+    // only the chosen one. A count of fb edges over 32 cycles reads one low or
+    // one high by phase, so M lies within N of the counted band's true centre.
+    bit watch_counts = 1'b1;
+
+    always @(posedge clk_ref) begin
+        if (watch_counts && dut.band_search.searching && dut.frequency_counter.done
+            && !dut.band_search.count_start && !dut.band_search.start && !dut.band_search.clear) begin
+            check(dut.frequency_counter.centre - true_count_centre(dut.band_search.band) < ratio
+                  && true_count_centre(dut.band_search.band) - dut.frequency_counter.centre < ratio,
+                  $sformatf("count of band %0d at N %0d gave M %0d, whose centre counts %0.1f",
+                            dut.band_search.band, ratio, dut.frequency_counter.centre,
+                            true_count_centre(dut.band_search.band)));
+        end
+    end
+
     // The band moves only while the preset holds vtune. The preset is
     // sampled on the falling edge before, so a move on the edge that closes
     // it counts as a move with the preset open.
@@ -696,6 +712,49 @@ module cindel_control_tb;
         end_case();
     endtask
 
+    // Count band 8 right after band 15 at ss, from start phases over band 15's
+    // fb period. Band 15 is the slowest band, and band 8's count at N = 20
+    // (20.01 on the true centre) leaves no room for a late first sample.
+    // Clear the override and restart with a ratio write, so that the search
+    // itself moves the band on the edge that asks for the count.
+    task automatic slow_to_fast_count_case();
+        int  cycles;
+        int  errors_before;
+        int  failed_phases;
+        real period_ns;
+        begin_case("count_after_slowest_band_ss_n20");
+        read_centres("ss");
+        period_ns = 1.0e9 * 20 / band_centre(15);
+        failed_phases = 0;
+        for (int phase = 0; phase < PHASES; phase++) begin
+            start_delay_ns  = period_ns * phase / PHASES;
+            errors_before   = case_errors;
+            acquire_expired = 0;
+
+            // Hold band 15 through BIAS and into its count
+            cold_start(1.0, 20);
+            write_register(3'd1, 8'h07);
+            write_register(3'd2, 8'd15);
+            wait_for_state(STATE_SEARCH, 200, cycles);
+            repeat (8) @(posedge clk_ref);
+            write_register(3'd1, 8'h03);
+            check(band == 4'd15 && dut.frequency_counter.counting === 1'b1,
+                  $sformatf("phase %0d of %0d: band 15 not counting", phase, PHASES));
+
+            // Restart the search from band 8
+            write_register(3'd0, 8'd20);
+            wait_for_lock(COLD_START_LIMIT, cycles);
+            judge_lock(20, $sformatf("phase %0d of %0d", phase, PHASES));
+            check(acquire_expired == 0, $sformatf("phase %0d of %0d: ACQUIRE ran out", phase, PHASES));
+            if (case_errors > errors_before) failed_phases++;
+        end
+        $display("  %s: %0d of %0d start phases over %0.1f ns failed", centre_source, failed_phases, PHASES,
+                 period_ns);
+        start_delay_ns = 0.0;
+        use_standin_centres();
+        end_case();
+    endtask
+
     // Cold start from start phases spread over the longest fb period of any
     // band, with the centres that the vco bench measured at a corner
     task automatic phase_case(input string corner, input int divide);
@@ -949,6 +1008,9 @@ module cindel_control_tb;
                 phase_case(corners[corner], ratios[index]);
             end
         end
+
+        // Count right after a change from the slowest band
+        slow_to_fast_count_case();
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -36,7 +36,9 @@ CASES = [
     "band_write_during_walk",
     "back_to_back_search_writes",
     "back_to_back_band_writes",
-] + [f"cold_start_phases_{corner}_n{ratio}" for corner in ("ss", "ff") for ratio in (14, 21, 27, 28)]
+] + [f"cold_start_phases_{corner}_n{ratio}" for corner in ("ss", "ff") for ratio in (14, 21, 27, 28)] + [
+    "count_after_slowest_band_ss_n20",
+]
 
 # Listed misses, which may fail without failing the test. Band 0 runs at
 # 1065.9 MHz in the vco bench at ss, so a count of 30 at N = 28 leaves its
