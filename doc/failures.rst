@@ -504,7 +504,7 @@ Count started at the band change
 
 With the ss centres of the redesigned ring (band 0 at 1114.79 MHz), one of the 48 start phases at N = 27 locked with M = 864 for band 0, a count of 32 where the window holds 33.03 fb periods. The counter waited 2 cycles after its start, but each sample shows the fb count of two reference edges before, through the synchroniser, so the first sample showed the count at the very edge that moved the band. The testbench's ring stand-in ends the half period in progress at the old band's frequency, as a ring still settling to its new band would. At that phase band 1 ran the first half period after the move to band 0 (13.94 ns in place of 12.11 ns), and the window's 33rd edge came 0.35 ns after the edge of the last sample.
 
-The counter now takes its first sample 6 cycles after its start, so the sample shows the count 4 cycles (100 ns) after the band change. That is longer than one fb period of the slowest band the search can meet, band 15 at ss with N = 28 (83 ns). A count now lasts 39 cycles from the band change to its result, in place of 35, so a cold start of six counts takes 24 cycles (0.6 µs) longer. The unit testbench locks 385 cycles after the ratio write in place of 361, and the logic bench locks 9.49 µs and 9.64 µs after reset release at N = 14 and 28.
+The counter now takes its first sample 6 cycles after its start, so the sample shows the count 4 cycles (100 ns) after the band change. That is longer than one fb period of the slowest band the search can meet, band 15 at ss with N = 28 (83 ns). A count now lasts 39 cycles from the band change to its result, in place of 35, so a cold start of six counts takes 24 cycles (0.6 µs) longer. The unit testbench locks 385 cycles after the ratio write in place of 361, and the logic bench locks 9.49 µs and 9.64 µs after reset release at N = 14 and 28. The model bench at ss gives a cold start of 9.571 µs against at most 12 (`signoff sim signoff/cindel.toml model --corner ss`, schematic fits, logic in d_cosim).
 
 The unit testbench now checks every count that the search takes against the counted band's true centre, and the case count_after_slowest_band_ss_n20 counts band 8 right after band 15, from 48 phases over band 15's fb period. Band 8 counts 20.01 there on its true centre, so a late first sample reads 19.
 
