@@ -624,7 +624,7 @@ In the CI run of a6abfb1 the faults check of the main configuration no longer ca
 The patch now plants a slip that both files can carry: the swallow flip-flop's merged AND gate (xp2 and xn2) takes q1b, its own output, in place of q3, in circuits/prescaler.spice and layout/prescaler.tcl, and the fault's entry rebuilds the layout with `make layout`. q3b could not stand in the layout, because its track also carries other nets and a gate of q3b on it merges them, which only LVS sees; q1b's track on the same row reaches the swallow gate 0.14 um from the end of mc's, at the metal1 spacing. On a scratch copy with the patch and `make layout`, `signoff run signoff/prescaler.toml --only drc,lvs` passed DRC with no violation and LVS with 43 devices and 6 ports matching, and `signoff sim signoff/cindel.toml divider --corner ss` on the extracted cells printed wrong_periods = 55 of 69 periods (start_failures = 8, fmax_mhz = 470.2), against 0 of 66 in the last CI run of the clean tree.
 
 Divider rows judged as schematic in the prescaler's configuration
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the same run, signoff/prescaler.toml listed divbuf and counters as cells with no layout, so signoff held divider_extracted as met only on the schematic and failed it, although the prescaler and retimer were extracted. The configuration now lists only the two drawn cells and includes the schematic divbuf and counters as the bench's surroundings.
 

@@ -40,12 +40,8 @@ CASES = [
     "count_after_slowest_band_ss_n20",
 ]
 
-# Listed misses, which may fail without failing the test. Band 0 runs at
-# 1065.9 MHz in the vco bench at ss, so a count of 30 at N = 28 leaves its
-# window and the search ends in CAL_FAIL for about half the start phases.
-MISSES = {
-    "cold_start_phases_ss_n28": "band 0 at ss below 1085 MHz, so a low count at N = 28 fails the window",
-}
+# Listed misses, which may fail without failing the test, each with its reason
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
