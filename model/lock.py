@@ -132,20 +132,25 @@ def rising_edges(edges):
     return edges
 
 
+def last_edges(ring_edges, end_s, periods):
+    """The rising edges of the last whole periods that end at or before end_s."""
+    ring_edges = rising_edges(ring_edges)
+    chosen = ring_edges[ring_edges <= end_s]
+    if chosen.size < periods + 1:
+        raise ValueError(f"the ring gave {chosen.size} edges before {end_s * 1e9:.3f} ns, "
+                         f"{periods + 1} needed")
+    return chosen[-(periods + 1):]
+
+
 def frequency_before(ring_edges, end_s, periods):
     """Ring frequency over the last whole periods that end at or before end_s.
 
     This is the anchor: the frequency that the ring runs at when the hold at the preset ends
     and the loop closes.
     """
-    ring_edges = rising_edges(ring_edges)
     if periods < 1:
         raise ValueError(f"an anchor needs at least one period, not {periods}")
-    chosen = ring_edges[ring_edges <= end_s]
-    if chosen.size < periods + 1:
-        raise ValueError(f"the ring gave {chosen.size} edges before {end_s * 1e9:.3f} ns, "
-                         f"{periods + 1} needed")
-    chosen = chosen[-(periods + 1):]
+    chosen = last_edges(ring_edges, end_s, periods)
     return periods / float(chosen[-1] - chosen[0])
 
 
@@ -155,14 +160,9 @@ def anchor_trend_pct(ring_edges, end_s, periods):
     A ring still settling from its start, or drifting, when the hold ends shows here, so this
     says whether the hold before the loop closes is long enough for the anchor to stand.
     """
-    ring_edges = rising_edges(ring_edges)
     if periods < 2:
         raise ValueError(f"a trend needs at least two periods, not {periods}")
-    chosen = ring_edges[ring_edges <= end_s]
-    if chosen.size < periods + 1:
-        raise ValueError(f"the ring gave {chosen.size} edges before {end_s * 1e9:.3f} ns, "
-                         f"{periods + 1} needed")
-    chosen = chosen[-(periods + 1):]
+    chosen = last_edges(ring_edges, end_s, periods)
     half = periods // 2
     first = half / float(chosen[half] - chosen[0])
     second = (periods - half) / float(chosen[-1] - chosen[half])
