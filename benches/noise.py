@@ -71,7 +71,7 @@ def main():
     kvco = loop.local_gain({"vdd": vdd, "curves": {band: setting["curves"][band]}}, band, vlock)
     up, down = pump.measure_currents(folder, header, netlist, vdd, [code], [vlock])[(code, vlock)]
     icp = 0.5 * (up + down)
-    filter_values = fits.measure_filter(folder, header, netlist, vdd)
+    filter_values, _ = fits.measure_filter(folder, header, netlist, vdd)
     progress(f"band {band}, lock at {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, pump code {code} "
              f"gives {icp * 1e6:.1f} uA")
 

@@ -47,6 +47,9 @@ LEVEL_EDGE_S = 50e-12
 # Nominal divider delay, a retimed edge two ring periods of 1.12 GHz and a buffer after its start
 NOMINAL_DIVIDER_DELAY_S = 2 / 1.12e9 + 100e-12
 
+# Nominal pin loads beside the filter cell, the pump's output and the V-to-I's input
+NOMINAL_LOADS = {"vcp_f": 0.19e-12, "vtune_f": 0.109e-12}
+
 # Thevenin resistance of the bias's vmid divider, two 20 kOhm halves
 BIAS_OHM = 10e3
 
@@ -81,7 +84,8 @@ def nominal_fits(vdd):
 
     Each band follows fc (1 + 0.556 (vtune - vmid)), the pump gives code 2 uA each way,
     the detector resets after 250 ps with a 1 ns near window, and the divider adds
-    two ring periods at 1.12 GHz and 100 ps, and counts to 2 GHz.
+    two ring periods at 1.12 GHz and 100 ps, and counts to 2 GHz. The pump and the V-to-I
+    load vcp and vtune with the design's 0.19 pF and 109 fF.
     """
     voltages = control_voltages(vdd)
     curves = {}
@@ -101,6 +105,7 @@ def nominal_fits(vdd):
         "detector": {"reset_s": parameters.PFD_RESET_S, "ref_to_up_s": 100e-12,
                      "fb_to_dn_s": 100e-12, "near_window_s": 1e-9},
         "divider": {"delay_s": NOMINAL_DIVIDER_DELAY_S, "fmax_hz": 2e9},
+        "loads": dict(NOMINAL_LOADS),
     }
 
 
@@ -387,6 +392,7 @@ def divider_subcircuit(fits):
 def loop_subcircuit(fits):
     """One behavioural loop between digital control inputs and digital fb and near."""
     vdd = fits["vdd"]
+    loads = fits["loads"]
     inputs = "band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 preset bias_en"
     return [
         "* behavioural loop around the kit's filter cell",
@@ -408,8 +414,10 @@ def loop_subcircuit(fits):
         "aswitches [up dn] [up_a dn_a] pump_bridge",
         "xpump up_a dn_a icp4_a icp3_a icp2_a icp1_a icp0_a bias_a vcp vss pump_model",
         "",
-        "* filter, the kit's cell",
+        "* filter, the kit's cell, with the pins that load it in the transistor loop",
         "xlpf vcp vtune vmid preset_a vss lpf",
+        f"cpump_load vcp vss {loads['vcp_f']:.4e} $ pump output, idle, measured at the corner",
+        f"cvtoi_load vtune vss {loads['vtune_f']:.4e} $ V-to-I input, measured at the corner",
         "",
         "* oscillator",
         "xtuning vtune band3_a band2_a band1_a band0_a bias_a frequency vss tuning_model",

@@ -90,7 +90,11 @@ def supply_and_inputs(setting, reference_lines):
 
 
 def loop_netlist(setting, swaps, reference_lines):
-    """Instance lines of the loop with the blocks in swaps as transistors and the rest behavioural."""
+    """Instance lines of the loop with the blocks in swaps as transistors and the rest behavioural.
+
+    A behavioural pump or oscillator leaves its pin's load out, so the lpf cell gets the
+    measured load of the missing pin from setting["loads"] (model.fits.measure_filter).
+    """
     vsupply = setting["vdd"]
     fc = setting["fc_hz"]
     lines = supply_and_inputs(setting, reference_lines)
@@ -115,8 +119,12 @@ def loop_netlist(setting, swaps, reference_lines):
             f"xcp vdd 0 up upb dn dnb vcp cp_model icp={parameters.pump_current(setting['icp']):g}",
         ]
 
-    # Place the filter
+    # Place the filter with the pins of the behavioural blocks
     lines += ["", "* filter", "xlpf vcp vtune vmid preset 0 lpf"]
+    if "pump" not in swaps:
+        lines += [f"cpump_load vcp 0 {setting['loads']['vcp_f']:.4e} $ pump output, idle, measured at the corner"]
+    if "vco" not in swaps:
+        lines += [f"cvtoi_load vtune 0 {setting['loads']['vtune_f']:.4e} $ V-to-I input, measured at the corner"]
 
     # Place the oscillator
     lines += ["", "* oscillator"]

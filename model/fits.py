@@ -46,6 +46,12 @@ RAMP_TOP_SHARE = 1.1
 # Filter AC run, frequencies from below the zero to above the last pole
 FILTER_HZ = numpy.logspace(4, 9, 26)
 
+# Pin loads of the pump and the V-to-I, read around the loop's crossover. A load beyond
+# 10 pF is no cell's pin, so it marks a garbled run.
+LOAD_CELLS = ("bias", "cp", "vtoi")
+LOAD_HZ = (1e5, 1e7)
+LOAD_LIMIT_F = 10e-12
+
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
@@ -140,18 +146,50 @@ def measure_divider(folder, header, netlist, vdd, top_hz):
 # Filter
 
 def filter_deck(path, header, netlist, vdd):
-    """The lpf cell fed by an AC current into vcp, preset open, vmid and vtune at vmid."""
+    """The lpf cell fed by an AC current into vcp, and the pump and V-to-I pins driven alone.
+
+    The filter's part has preset open and vmid and vtune at vmid. The pump sits idle at the
+    centre code with up and down off, and the pump and V-to-I take their bias from the bias
+    cell. A unit AC voltage on each pin, held at the bias cell's vmid, gives its admittance.
+    """
     table = os.path.splitext(path)[0] + ".txt"
-    lines = [
-        "* Cindel filter values from an AC run",
-        f".include {header}",
-        f".include {netlist or behavioural.FILTER_CELL}",
+    cells = [netlist] if netlist else [behavioural.FILTER_CELL] + [
+        os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in LOAD_CELLS]
+    code = parameters.bits(parameters.PUMP_CODE_AT_CENTRE, 5)
+    lines = ["* Cindel filter values and their loads from an AC run", f".include {header}"]
+    lines += [f".include {cell}" for cell in cells]
+    lines += [
         "",
+        "* filter cell alone",
         f"vmid vmid 0 {0.5 * vdd:g}",
         "vpreset preset 0 0",
         f"rbias vcp vmid 1e12 $ DC path for vcp, far above every impedance of the filter",
         "iac 0 vcp dc 0 ac 1",
         "xlpf vcp vtune vmid preset 0 lpf",
+        "",
+        "* supply and bias cell",
+        f"vsupply vdd 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
+        "xbias vdd 0 en vmid_bias ibias_n ibias_p iref_cp bias",
+        "",
+        "* pump idle at the centre code",
+        "vup up 0 0",
+        f"vupb upb 0 {vdd:g}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd:g}",
+    ]
+    lines += [f"vicp{4 - index} icp{4 - index} 0 {vdd if bit else 0:g}" for index, bit in enumerate(code)]
+    lines += ["xcp vdd 0 up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp ibias_n pump_vcp cp"]
+    lines += pin_drive("pump", "pump_vcp", "vmid_bias")
+    lines += [
+        "",
+        "* V-to-I with its outputs on their wires",
+        "xvtoi vdd 0 vtoi_vtune vmid_bias ibias_n vbp vbn vtoi",
+        "cw_vbp vbp 0 6f",
+        "cw_vbn vbn 0 6f",
+    ]
+    lines += pin_drive("vtoi", "vtoi_vtune", "vmid_bias")
+    lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -164,13 +202,36 @@ def filter_deck(path, header, netlist, vdd):
         "let zero_im = imag(v(xlpf.vzero))",
         "let tune_re = real(v(vtune))",
         "let tune_im = imag(v(vtune))",
-        f"wrdata {table} vcp_re vcp_im zero_re zero_im tune_re tune_im",
+    ]
+    lines += pin_vectors("pump") + pin_vectors("vtoi")
+    lines += [
+        f"wrdata {table} vcp_re vcp_im zero_re zero_im tune_re tune_im "
+        "pump_re pump_im vtoi_re vtoi_im",
         ".endc",
         ".end",
     ]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table
+
+
+def pin_drive(name, pin, hold):
+    """A unit AC voltage on pin, held at the DC level of node hold without loading it."""
+    return [
+        f"e{name}_hold {name}_hold 0 {hold} 0 1",
+        f"v{name}_drive {pin} {name}_hold dc 0 ac 1",
+    ]
+
+
+def pin_vectors(name):
+    """The current into the pin driven by pin_drive, real and imaginary parts.
+
+    The source's current flows from the pin into the source, so the pin takes its negative.
+    """
+    return [
+        f"let {name}_re = -real(i(v{name}_drive))",
+        f"let {name}_im = -imag(i(v{name}_drive))",
+    ]
 
 
 def filter_values(frequency, vcp, zero, tune):
@@ -201,20 +262,64 @@ def filter_values(frequency, vcp, zero, tune):
     return values
 
 
-def measure_filter(folder, header, netlist, vdd):
-    """R1, C1, C2, R3, C3 of the lpf cell at the corner."""
-    path = os.path.join(folder, "fits_filter.spice")
-    table = filter_deck(path, header, netlist, vdd)
-    spice.run(path)
+def pin_capacitance(frequency, current, band=LOAD_HZ):
+    """Capacitance of a pin from its current under a unit AC voltage, Im(I) / (2 pi f).
+
+    Takes the median over the frequencies within band, where the loop's crossover lies.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    current = numpy.asarray(current, dtype=complex)
+    if frequency.shape != current.shape:
+        raise ValueError("pin capacitance needs a current at every frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3:
+        raise ValueError(f"pin capacitance needs three points from {band[0]:g} to {band[1]:g} Hz")
+    capacitance = float(numpy.median(current[inside].imag / (2 * numpy.pi * frequency[inside])))
+    if not (math.isfinite(capacitance) and 0 < capacitance < LOAD_LIMIT_F):
+        raise RuntimeError(f"pin capacitance {capacitance:g} F is not a load that a cell can give")
+    return capacitance
+
+
+def read_filter(table):
+    """The lpf cell's values and the pump and V-to-I loads from the table of filter_deck."""
     waves = measure.load_table(table)
     frequency = waves.get("frequency", waves.get("time"))
     if frequency is None:
         raise RuntimeError(f"{table} holds no frequency column")
-    values = filter_values(frequency, waves["vcp_re"] + 1j * waves["vcp_im"],
-                           waves["zero_re"] + 1j * waves["zero_im"], waves["tune_re"] + 1j * waves["tune_im"])
-    progress("filter: R1 {:.2f} kOhm, C1 {:.2f} pF, C2 {:.3f} pF, R3 {:.2f} kOhm, C3 {:.3f} pF".format(
-        values["r1"] / 1e3, values["c1"] * 1e12, values["c2"] * 1e12, values["r3"] / 1e3, values["c3"] * 1e12))
+    missing = [name for name in ("vcp_re", "zero_re", "tune_re", "pump_re", "vtoi_re") if name not in waves]
+    if missing:
+        raise RuntimeError(f"{table} lacks {' '.join(missing)}")
+    cell = filter_values(frequency, waves["vcp_re"] + 1j * waves["vcp_im"],
+                         waves["zero_re"] + 1j * waves["zero_im"], waves["tune_re"] + 1j * waves["tune_im"])
+    loads = {"vcp_f": pin_capacitance(frequency, waves["pump_re"] + 1j * waves["pump_im"]),
+             "vtune_f": pin_capacitance(frequency, waves["vtoi_re"] + 1j * waves["vtoi_im"])}
+    return cell, loads
+
+
+def loaded_filter(cell, loads):
+    """The filter as the loop sees it, the pump's output on C2 and the V-to-I's input on C3."""
+    values = dict(cell)
+    values["c2"] = cell["c2"] + loads["vcp_f"]
+    values["c3"] = cell["c3"] + loads["vtune_f"]
     return values
+
+
+def measure_filter(folder, header, netlist, vdd):
+    """R1, C1, C2, R3, C3 of the loaded filter at the corner, and the loads on vcp and vtune.
+
+    Returns the values that the linear loop takes and the loads that a behavioural deck
+    places beside the lpf cell, so both see the same filter.
+    """
+    path = os.path.join(folder, "fits_filter.spice")
+    table = filter_deck(path, header, netlist, vdd)
+    spice.run(path)
+    cell, loads = read_filter(table)
+    values = loaded_filter(cell, loads)
+    progress("filter cell: R1 {:.2f} kOhm, C1 {:.2f} pF, C2 {:.3f} pF, R3 {:.2f} kOhm, C3 {:.3f} pF".format(
+        cell["r1"] / 1e3, cell["c1"] * 1e12, cell["c2"] * 1e12, cell["r3"] / 1e3, cell["c3"] * 1e12))
+    progress("filter loads: pump {:.1f} fF on vcp, V-to-I {:.1f} fF on vtune, so C2 {:.3f} pF and C3 {:.3f} pF".format(
+        loads["vcp_f"] * 1e15, loads["vtune_f"] * 1e15, values["c2"] * 1e12, values["c3"] * 1e12))
+    return values, loads
 
 
 # Tuning
@@ -346,7 +451,7 @@ def measure_fits(folder, header, netlist, vdd, ripple_code=22):
 
     # Read the filter's values
     with Stage("filter values"):
-        fits["filter"] = measure_filter(folder, header, netlist, vdd)
+        fits["filter"], fits["loads"] = measure_filter(folder, header, netlist, vdd)
 
     # Measure the pump's ripple where cindel.pump offers it
     if hasattr(pump, "pump_ripple"):

@@ -290,6 +290,9 @@ def model_fits(folder, header, netlist, setting, anchor_hz):
     # Measure the divider's delay and its counting up to past the band's top
     top = block_fits.RAMP_TOP_SHARE * float(behavioural.extended_curve(fits, band)[1].max())
     fits["divider"] = block_fits.measure_divider(folder, header, netlist, vdd, top)
+
+    # Load the filter with the pump and the V-to-I
+    fits["filter"], fits["loads"] = block_fits.measure_filter(folder, header, netlist, vdd)
     return fits
 
 
@@ -359,6 +362,12 @@ def main():
         setting = model_setting(arguments.ratio, vdd, centre)
     progress(f"band {setting['band']}, fc {setting['fc_hz'] / 1e6:.1f} MHz, ICP code {setting['icp']}, "
              f"lock voltage {setting['vlock']:.3f} V")
+
+    # Measure the pins that a behavioural pump or oscillator leaves off the filter
+    if set(swaps) != set(deck.SWAPS):
+        from model import fits as block_fits
+        os.makedirs(arguments.dir, exist_ok=True)
+        _, setting["loads"] = block_fits.measure_filter(arguments.dir, arguments.header, None, vdd)
 
     # Close the loop
     tag = "loop_" + ("_".join(swaps) if swaps else "model")

@@ -85,7 +85,7 @@ def test_filter_values_known_answer():
     frequency = fits.FILTER_HZ
     found = fits.filter_values(frequency, *filter_response(values, frequency))
     for name, value in values.items():
-        assert found[name] == pytest.approx(value, rel=1e-6), name
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
 
 
 def test_filter_values_swapped_nodes_fail():
@@ -96,7 +96,7 @@ def test_filter_values_swapped_nodes_fail():
         found = fits.filter_values(fits.FILTER_HZ, vcp, tune, zero)
     except RuntimeError:
         return
-    assert found["c1"] != pytest.approx(values["c1"], rel=0.5)
+    assert found["c1"] != pytest.approx(values["c1"], rel=0.5, abs=0)
 
 
 def test_filter_values_short_input_fails():
