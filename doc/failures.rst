@@ -509,6 +509,47 @@ Coarser divider delay run
 
 A 40 ps step in the divider delay run of the model's fits cut it from 31 to 21 CPU-s at tt but moved the delay from 840.4 to 852.6 ps, so the run keeps its 20 ps step. Holding only the band in use in the relock decks changed the phase errors by up to 9 ps for about 6 % of their time, so the decks now drop only the pump codes that a run cannot reach, which leaves their output unchanged.
 
+Filter fitted without the pins that load it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's filter was the lpf cell alone, and its fit ran the cell alone too. In the transistor loop the pump's output loads vcp and the V-to-I's input loads vtune, and both grew when the pump was resized and the V-to-I went to twelve copies. The cell's C2 and C3 were cut so that the totals stay at 0.52 pF and 0.42 pF, so the model saw C2 and C3 about a third short. The filter's AC run now also drives the idle pump's vcp pin and the V-to-I's vtune pin alone, both biased by the bias cell and held at its vmid, and reads each pin's capacitance from 100 kHz to 10 MHz. The linear loop takes the cell's C2 and C3 with these loads added, and the behavioural decks place a capacitor of each measured load beside the lpf cell. At ss the pump gives 187.8 fF and the V-to-I 108.5 fF, so C2 reads 0.637 pF in place of 0.449 pF and C3 0.453 pF in place of 0.344 pF. The run costs about 1 CPU-s.
+
+The pump's pin holds 187.7 fF within 0.1 % up to 1 MHz and rises above 10 MHz, to 193.5 fF at 15.8 MHz and 385 fF at 100 MHz. The V-to-I's pin stays within 2 % of 108.5 fF up to 630 MHz. Its conductance is slightly negative and about 5 % of the capacitive part at 2.5 MHz, and the model leaves it out.
+
+.. list-table:: Model and loop benches at ss, schematic, before and after the loads
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Cell alone
+     - With the loads
+   * - bw_min_mhz
+     - at least 1
+     - 1.246
+     - 1.236
+   * - bw_max_mhz
+     - at most 3
+     - 1.770
+     - 1.748
+   * - pm_min_deg
+     - at least 50
+     - 60.6
+     - 58.11
+   * - relock_us
+     - at most 2
+     - 1.526
+     - 1.501
+   * - coldstart_us
+     - at most 12
+     - 9.27
+     - 9.296
+   * - agreement_pct
+     - at most 20
+     - 3.4 to 6.5
+     - 5.4
+
+Runs: `signoff sim signoff/cindel.toml model --corner ss` (615.7 CPU-s, 486.5 of them for the fits) and `signoff sim signoff/cindel.toml loop --corner ss` (1217 CPU-s, 501 of them for the ten transistor cycles), both on the schematic with the prescaler and retimer extracted. The loop stayed locked. The model figures before the change are those of the note on the twelve-copy V-to-I under Noise, and the agreement before is that of the loop bench's earlier runs at ss. The noise bench, whose filter fit now carries the same loads, was not rerun.
+
 Control logic
 -------------
 
@@ -733,4 +774,4 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 78.4 at ss
      - 9.44, 10.96, 7.93
 
-The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same.
+The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
