@@ -86,7 +86,7 @@ def test_kick_pulse_carries_its_charge():
             {"time_s": 7e-9, "node": noise.OUTPUT_NODE, "charge_c": 1e-15}]
     values = numpy.array([float(word) for word in noise.kick_wave(plan, noise.INNER_NODE).split()])
     time, current = values[0::2], values[1::2]
-    assert numpy.trapezoid(current, time) == pytest.approx(6e-15, rel=1e-6)
+    assert numpy.trapezoid(current, time) == pytest.approx(6e-15, rel=1e-6, abs=0)
 
 
 def test_kick_plan_alternates_nodes_and_doubles_the_check():
@@ -137,8 +137,8 @@ def test_split_density_finds_floor_and_flicker():
     frequencies = numpy.logspace(3, 10, 15)
     density = 1e-16 / frequencies + 4e-23
     white, flicker = noise.split_density(frequencies, density)
-    assert white == pytest.approx(4e-23, rel=0.02)
-    assert flicker[2] == pytest.approx(1e-16 / frequencies[2], rel=0.01)
+    assert white == pytest.approx(4e-23, rel=0.02, abs=0)
+    assert flicker[2] == pytest.approx(1e-16 / frequencies[2], rel=0.01, abs=0)
 
 
 # Budget
@@ -219,12 +219,12 @@ def test_ring_node_density_uses_rms_for_white_and_mean_for_flicker():
 
     # A constant ISF keeps both parts
     density = budget.ring_node_density(isf_phases, numpy.full(30, 2e3), phases, white, flicker)
-    assert density == pytest.approx(4e6 * (4e-23 + 9e-22), rel=1e-9)
+    assert density == pytest.approx(4e6 * (4e-23 + 9e-22), rel=1e-9, abs=0)
 
     # A sine ISF averages flicker away but keeps half its square for white
     sine = 2e3 * numpy.sin(2 * numpy.pi * isf_phases)
     density = budget.ring_node_density(isf_phases, sine, phases, white, flicker)
-    assert density == pytest.approx(0.5 * 4e6 * 4e-23, rel=0.02)
+    assert density == pytest.approx(0.5 * 4e6 * 4e-23, rel=0.02, abs=0)
 
     # Flicker that is on only where the ISF is positive does not cancel
     gated = numpy.zeros((1, 24, 2))
@@ -276,7 +276,7 @@ def test_flicker_shares_split_each_node():
 
 def test_timing_and_frequency_noise_to_phase_noise():
     print("L(f) from timing and frequency densities")
-    assert budget.timing_to_phase_noise(1e-20, 1e9, 1e6) == pytest.approx(5e-15)
+    assert budget.timing_to_phase_noise(1e-20, 1e9, 1e6) == pytest.approx(5e-15, rel=1e-9, abs=0)
     assert budget.frequency_to_phase_noise(2e4, 1e6) == pytest.approx(1e-8)
 
 

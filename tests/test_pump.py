@@ -54,15 +54,15 @@ def test_charge_of_a_known_pulse():
     print("charge of a 40 uA, 300 ps pulse")
     time = numpy.linspace(0, 25e-9, 25001)
     current = pulse(time, 5e-9, 300e-12, 40e-6)
-    assert pump.net_charge(time, current, 0, 25e-9) == pytest.approx(12e-15, rel=1e-3)
-    assert pump.net_charge(time, -current, 0, 25e-9) == pytest.approx(-12e-15, rel=1e-3)
+    assert pump.net_charge(time, current, 0, 25e-9) == pytest.approx(12e-15, rel=1e-3, abs=0)
+    assert pump.net_charge(time, -current, 0, 25e-9) == pytest.approx(-12e-15, rel=1e-3, abs=0)
 
 
 def test_charge_counts_only_its_window():
     time = numpy.linspace(0, 50e-9, 50001)
     current = pulse(time, 5e-9, 300e-12, 40e-6) + pulse(time, 30e-9, 300e-12, -20e-6)
-    assert pump.net_charge(time, current, 0, 25e-9) == pytest.approx(12e-15, rel=1e-3)
-    assert pump.net_charge(time, current, 25e-9, 50e-9) == pytest.approx(-6e-15, rel=1e-3)
+    assert pump.net_charge(time, current, 0, 25e-9) == pytest.approx(12e-15, rel=1e-3, abs=0)
+    assert pump.net_charge(time, current, 25e-9, 50e-9) == pytest.approx(-6e-15, rel=1e-3, abs=0)
 
 
 def test_charge_rejects_bad_input():
@@ -152,7 +152,7 @@ def test_search_brackets_in_its_first_round(monkeypatch):
     found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45), (22, 0.9)])
     assert found == pytest.approx([27e-12, 27e-12], abs=1e-16)
     assert len(asked) == 1
-    assert asked[0][1][0] == pytest.approx([0.0, -40e-12, 40e-12])
+    assert asked[0][1][0] == pytest.approx([0.0, -40e-12, 40e-12], rel=1e-9, abs=0)
 
 
 def test_search_steps_by_secant_outside_its_span(monkeypatch):
@@ -162,7 +162,7 @@ def test_search_steps_by_secant_outside_its_span(monkeypatch):
     found = pump.zero_charge_offsets("folder", "header", "netlist", VDD, [(17, 0.45)])
     assert found[0] == pytest.approx(-80e-12, abs=1e-16)
     assert len(asked) == 2
-    assert asked[1][1][0] == pytest.approx([-80e-12, -92e-12, -68e-12])
+    assert asked[1][1][0] == pytest.approx([-80e-12, -92e-12, -68e-12], rel=1e-9, abs=0)
 
 
 def test_full_search_starts_at_zero_offset(monkeypatch):
@@ -174,7 +174,7 @@ def test_full_search_starts_at_zero_offset(monkeypatch):
     assert [tag for tag, _ in asked] == ["ripple_0", "ripple_1"]
     assert asked[0][1] == [[0.0]]
     first = 37e-12 * 40e-6 / pump.parameters.pump_current(17)
-    assert asked[1][1][0] == pytest.approx([first, first - 12e-12, first + 12e-12])
+    assert asked[1][1][0] == pytest.approx([first, first - 12e-12, first + 12e-12], rel=1e-9, abs=0)
 
 
 def test_search_fails_on_a_falling_charge(monkeypatch):
@@ -253,8 +253,8 @@ def test_window_edges_of_a_flag():
     offsets = numpy.arange(-2000, 2001, 200) * 1e-12
     flags = numpy.abs(offsets) < 900e-12
     lead, lag = pump.window_edges(offsets, flags)
-    assert lead == pytest.approx((-800e-12, -1000e-12))
-    assert lag == pytest.approx((800e-12, 1000e-12))
+    assert lead == pytest.approx((-800e-12, -1000e-12), rel=1e-9, abs=0)
+    assert lag == pytest.approx((800e-12, 1000e-12), rel=1e-9, abs=0)
 
 
 def test_window_edges_reject_broken_flags():
@@ -273,8 +273,8 @@ def test_window_edges_reject_broken_flags():
 
 def test_side_points_lie_between_the_ends():
     print("100 ps steps from 900 to 1300 ps on each side")
-    assert pump.side_points(-900e-12, -1300e-12, 100e-12) == pytest.approx([-1200e-12, -1100e-12, -1000e-12])
-    assert pump.side_points(900e-12, 1300e-12, 100e-12) == pytest.approx([1000e-12, 1100e-12, 1200e-12])
+    assert pump.side_points(-900e-12, -1300e-12, 100e-12) == pytest.approx([-1200e-12, -1100e-12, -1000e-12], rel=1e-9, abs=0)
+    assert pump.side_points(900e-12, 1300e-12, 100e-12) == pytest.approx([1000e-12, 1100e-12, 1200e-12], rel=1e-9, abs=0)
     assert len(pump.side_points(900e-12, 910e-12, 10e-12)) == 0
     with pytest.raises(ValueError):
         pump.side_points(900e-12, 1300e-12, 300e-12)
@@ -284,12 +284,12 @@ def test_narrowed_side_in_both_orders():
     print("near flag drops between 1000 and 1100 ps")
     points = [-1200e-12, -1100e-12, -1000e-12]
     flags = [False, False, True]
-    assert pump.narrowed(-900e-12, -1300e-12, points, flags) == pytest.approx((-1000e-12, -1100e-12))
-    assert pump.narrowed(-900e-12, -1300e-12, points[::-1], flags[::-1]) == pytest.approx((-1000e-12, -1100e-12))
+    assert pump.narrowed(-900e-12, -1300e-12, points, flags) == pytest.approx((-1000e-12, -1100e-12), rel=1e-9, abs=0)
+    assert pump.narrowed(-900e-12, -1300e-12, points[::-1], flags[::-1]) == pytest.approx((-1000e-12, -1100e-12), rel=1e-9, abs=0)
     assert pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12, 1200e-12], [True, False, False]) \
-        == pytest.approx((1000e-12, 1100e-12))
+        == pytest.approx((1000e-12, 1100e-12), rel=1e-9, abs=0)
     assert pump.narrowed(900e-12, 1300e-12, [1000e-12, 1100e-12, 1200e-12], [False, False, False]) \
-        == pytest.approx((900e-12, 1000e-12))
+        == pytest.approx((900e-12, 1000e-12), rel=1e-9, abs=0)
 
 
 def test_narrowed_side_rejects_broken_flags():

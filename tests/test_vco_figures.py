@@ -119,13 +119,13 @@ def test_duty_cycle_with_missing_fall_fails():
 
 def test_transition_time_of_known_ramp():
     starts = numpy.array([1e-9, 2e-9, 3e-9])
-    assert vco_figures.transition_times(starts, starts + 60e-12) == pytest.approx(60e-12)
+    assert vco_figures.transition_times(starts, starts + 60e-12) == pytest.approx(60e-12, rel=1e-9, abs=0)
 
 
 def test_transition_time_pairs_each_start_with_next_end():
     starts = numpy.array([1e-9, 2e-9])
     ends = numpy.array([0.5e-9, 1.05e-9, 2.05e-9])
-    assert vco_figures.transition_times(starts, ends) == pytest.approx(50e-12)
+    assert vco_figures.transition_times(starts, ends) == pytest.approx(50e-12, rel=1e-9, abs=0)
 
 
 def test_transition_without_end_fails():
