@@ -8,11 +8,11 @@ The prescaler and the retimer are drawn, and every bench that uses them simulate
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain amplifier holds at the filter voltage, and a replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain folded-cascode amplifier holds at the filter voltage, with a 4 pF capacitor and about three times the largest pump current to spare, so long pulses in a search or a relock leave the node within 50 mV of vcp, and a replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
-The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2 = 0.52 pF, followed by R3 = 10 kΩ and C3 = 0.42 pF, all of res_high_po and cap_mim_m3_1. A preset switch ties the pump output to vmid while the loop is held.
+The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2 = 0.52 pF, followed by R3 = 10 kΩ and C3 = 0.42 pF, all of res_high_po and cap_mim_m3_1. C2 and C3 count the pump's output (about 0.19 pF) and the V-to-I's input (about 0.11 pF), so the cell itself holds 0.384 pF and 0.295 pF. A preset switch ties the pump output to vmid while the loop is held.
 
-The V-to-I converter (vtoi) forces vmid across a res_high_po and steers (vtune − vmid)/Rt through a native-device pair, so the ring current is Iosc = vmid/Rb + (vtune − vmid)/Rt. At a fixed band the frequency therefore follows 1/(R·C) rather than mobility or supply. A current clamp at +37 % of the centre current limits the top of band 0. The ring is three pseudo-differential current-starved stages with weak cross-coupled pairs. Four band bits switch binary-weighted capacitors on all six nodes, MIM for bits 1 to 3 and an NMOS gate capacitor for bit 0, whose unit lies below the MIM's minimum size. Band 0 is the fastest.
+The V-to-I converter (vtoi) forces vmid across a res_high_po and steers (vtune − vmid)/Rt through a native-device pair, so the ring current is Iosc = vmid/Rb + (vtune − vmid)/Rt. At a fixed band the frequency therefore follows 1/(R·C) rather than mobility or supply. A current clamp at +37 % of the centre current limits the top of band 0. The output diode that sets the gate of all 96 starving sinks is the V-to-I's main noise source, so the V-to-I is twelve units in parallel with low-threshold nfet mirrors, and a 1.3 pF capacitor inside it holds vmid against the kicks of its twelve input pairs. The ring is three pseudo-differential current-starved stages with weak cross-coupled pairs and low-threshold starving sinks. Four band bits switch binary-weighted capacitors on all six nodes, MIM for bits 1 to 3 and an NMOS gate capacitor for bit 0, whose unit lies below the MIM's minimum size. While a bit is off, a minimum pfet gated by the bit shorts each of its capacitors, so no capacitor node floats and the ring holds its frequency from its first periods. Band 0 is the fastest.
 
 Two buffers load the ring alike. divbuf squares the ring output into the divider clock ck, and clkbuf drives clk_out into 250 fF of clock tree through a tapered inverter chain. clkbuf holds a glitch-free gate. clk_enable passes two flip-flops clocked by the ring and a latch that is open while the clock is low, so clk_out stops and restarts low with whole pulses. The flip-flops and the latch are cleared while en is low, because a stopped ring cannot clock them, and after en rises the gate waits about ten ring cycles, counted by a small charge pump, while the ring's swing grows.
 
@@ -164,7 +164,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - EN cleared, clk_out gated
      - 4 cycles later, to RESET with the bias off
 
-Each count lasts 32 reference cycles after a wait of 2, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(640·N/M), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 17 to 21.
+Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(640·N/M), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 17 to 21.
 
 A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
 
@@ -206,7 +206,7 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 Per-block figures
 -----------------
 
-The figures below are at tt, 1.8 V and 27 °C, in the CI run of this release (`signoff run signoff/cindel.toml`), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
+The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -216,16 +216,16 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of this release (`s
      - Value
      - Budget of the plan
    * - vtoi and ring
-     - supply power near 1.12 GHz (band 1), vco bench
-     - 2.08 mW
-     - 2.8 mW
+     - supply power near 1.12 GHz (band 2), vco bench
+     - 6.31 mW
+     - 5.6 mW
    * - clkbuf with its gate
      - supply power into 250 fF, duty cycle, rise and fall, vco bench
-     - 1.51 mW, 51.2 %, 87 ps, 73 ps
+     - 1.498 mW, 51.9 %, 86.6 ps, 73.4 ps
      - 1.5 mW, 50 ± 5 %, under 100 ps
    * - clkbuf with its gate
      - shortest clk_out pulse across enable changes and power-up, clkgate bench
-     - 0.479 of a ring period
+     - 0.480 of a ring period
      - 0.45
    * - divbuf, prescaler, counters, retimer
      - supply power at N = 28, 1.12 GHz, divider bench
@@ -237,7 +237,7 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of this release (`s
      -
    * - cp
      - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
-     - 38.95 to 39.68 µA
+     - 39.00 to 39.69 µA
      - 40 µA
    * - cp
      - up and down mismatch at codes 17 to 22 over the control range, without mismatch (cindel/pump.py while designing)
@@ -245,22 +245,22 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of this release (`s
      - under 2 %
    * - pfd
      - ref to up and fb to dn delays, reset pulse, near window (cindel/pump.py while designing)
-     - 251 ps, 249 ps, 308 ps, 930 ps
+     - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
    * - pfd and cp
      - static phase error, 3σ of 20 mismatch samples, worst of six conditions, pfdcp bench
-     - 79.1 ps (mean 21.2 ps, σ 19.3 ps)
+     - 70.5 ps (mean 7.6 ps, σ 21.0 ps)
      - 150 ps
    * - whole PLL
      - supply power at 1.12 GHz into 250 fF, power bench
-     - 4.65 mW
-     - 6.1 mW, limit 15 mW
+     - 9.63 mW
+     - 8.9 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
-     - 2109, of which 263 flip-flops
+     - 2057
      -
 
-The loop's dynamics come from the model bench, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop.
+The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop.
 
 .. list-table::
    :header-rows: 1
@@ -271,50 +271,52 @@ The loop's dynamics come from the model bench, which fits the blocks at each cor
      - ff
      - Limit
    * - least crossover over the window (MHz)
-     - 1.616
-     - 1.299
-     - 1.960
+     - 1.529
+     - 1.236
+     - 1.761
      - 1 to 3
    * - greatest crossover (MHz)
-     - 2.013
-     - 1.864
-     - 2.280
+     - 1.810
+     - 1.748
+     - 2.081
      - 1 to 3
    * - least phase margin, with half a reference period of delay (°)
-     - 57.9
-     - 58.1
-     - 56.3
+     - 57.70
+     - 58.11
+     - 55.59
      - at least 50
    * - (N, band) pairs inside the window
-     - 42
-     - 30
-     - 48
+     - 38
+     - 29
+     - 50
      -
    * - worst relock after an in-band ±1 step (µs)
-     - 1.051
+     - 1.076
      - 1.501
      - 0.751
      - at most 2
    * - worst cold start of N = 14, 21, 28 (µs)
-     - 9.22
-     - 9.22
-     - 9.07
+     - 9.771
+     - 9.621
+     - 9.771
      - at most 12
    * - reference spur from the pump's ripple (dBc)
-     - −76.4
-     - −84.2
-     - −74.9
+     - −78.2
+     - −88.9
+     - −71.1
      - at most −40, stretch
    * - model bench CPU, fits included (s)
-     - 769
-     - 613
-     - 862
+     - 746
+     - 569
+     - 853
      - 600 by the plan
+
+The model's filter is the kit's lpf cell with the pump's output and the V-to-I's input beside it, each measured by an AC run at the corner (187.8 fF on vcp and 108.5 fF on vtune at ss), so the model sees the same C2 and C3 as the transistor loop.
 
 Jitter
 ------
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit e2c205c.
 
 .. list-table::
    :header-rows: 1
@@ -323,22 +325,22 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
      - Jitter (ps rms)
      - Budget of the plan (ps)
    * - V-to-I and bias
-     - 78.1
-     - 4
+     - 9.84
+     - 10
    * - ring
-     - 6.7
-     - 8
+     - 4.78
+     - 5
    * - pump
-     - 1.4
-     - 4 with the detector
+     - 1.44
+     - 2 with the detector
    * - filter resistors
-     - 1.8
+     - 1.88
      - 2
    * - total, limit 15
-     - 78.4
-     - 10.1
+     - 11.19
+     - 11.6
 
-The V-to-I's flicker sets the jitter. One small diode (out_n_diode) sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise. Twelve parallel copies of the V-to-I with low-threshold sinks bring the estimate to 11.4 ps at ss in a scratch copy, at about 3.5 mW more at tt, but that circuit moved the model's agreement with the transistors at ss to 27.2 %, so it is not in this release (Design failures, section Jitter attempts).
+The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, bring the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts). The same bench gives 9.67 ps at tt and 8.13 ps at ff on the same commit (`signoff sim signoff/cindel.toml noise --corner tt` and ff, design runs outside CI, since the row is set at ss). Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.7 dBc/Hz at 1 MHz and −109.0 dBc/Hz at 10 MHz.
 
 .. image:: img/phase_noise_ss.png
 
@@ -346,9 +348,10 @@ Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
-* At ss the least window margin is 0.88 % (N = 28 in band 0), because the window's top was narrowed to 1.06 for the drift measured at the ff process.
+* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the CI run of commit e2c205c. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
-* clkbuf draws 1.51 mW at tt, just over its 1.5 mW budget, and its rise time at ss is 101 ps, just over 100 ps, since the gate was added.
+* clk_out rises in 101.2 ps at ss, just over the 100 ps budget of clkbuf, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
-* The jitter estimate at ss is 78.4 ps against the specification's 15 ps, from the V-to-I's flicker. This release misses the jitter row.
+* The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
+* The crossing runs (Crossing runs page) predate the driven band nodes, the twelve-copy V-to-I, the resized detector and pump and the longer count settling. They have not been run on this release's circuits.

@@ -132,3 +132,83 @@ After the first loop, the plan gained a clock gate in clkbuf, a pump code from t
      - Costs margin on the glitch-free clock.
      - The gate is cleared while en is low and waits about ten ring cycles after en rises. Clearing CTRL.EN gates clk_out 4 reference cycles before the bias turns off.
      - clkgate bench (power-up with enable high and low, en low while enable is high, 20 enable phases), rows clkgate_pulse and clkgate_gated at tt, ss and ff, and the logic bench's clear_enable case.
+
+Review of the drawn cells, the jitter estimate and the crossings
+-----------------------------------------------------------------
+
+After the prescaler and the retimer were drawn and the noise bench was built, the landed design was read as a whole by a review that had no part in it. It reran the noise, pfdcp, divider and loop benches at ss, ran the logic through register sequences of its own in an Icarus bench around a behavioural loop, and planted the swallow slip in a copy of the layout. Each finding comes from a run. The plan was then revised and read once more by hand, which brought findings 23 to 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - One unit-size V-to-I output diode set the gate of all 96 ring sinks, so its flicker moved the whole ring while the sinks' own noise averaged. The jitter estimate at ss was 78.4 ps against 15 ps, 78.1 ps of it from the V-to-I.
+     - Blocks the jitter row.
+     - Low-threshold starving sinks in the ring (nfet_01v8_lvt) and a V-to-I scaled twelve times with low-threshold nfet mirrors, each device written once with m and mult. C3 is 0.295 pF, so that the V-to-I's 109 fF input keeps the design's 0.42 pF, and a 1.3 pF gate capacitor on vmid inside the V-to-I holds vmid against the kicks of the twelve pairs.
+     - Noise bench at ss, row jitter, with each source's share printed. In the CI run of commit e2c205c the estimate at ss is 11.19 ps, 9.84 ps of it from the V-to-I and bias.
+   * - 15
+     - The bit-0 MOS capacitors' channel nodes and the MIM bottom plates floated while their bit was off. From the operating point at ss the ring crept by +0.36 % over about 0.8 µs, so the tuning curves and the loop bench's ten transistor cycles measured the drift as if it were tuning.
+     - Costs the model_agreement margin and blocked the V-to-I fix.
+     - Each band capacitor has a minimum pfet, gated by its band bit, that shorts it while the bit is off. Every node then has a DC path in both states of its bit.
+     - vco bench, own row ring_drift at tt, ss and ff (drift_pct, the frequency change at vmid from 20–40 ns to 250–300 ns, worst of band 0 and the band nearest 1.12 GHz), and the loop bench's anchor. In the CI run of commit e2c205c ring_drift is 0.001 % at tt and ss and 0.000 % at ff, the transistor ring held at the preset changed by at most 0.005 % over the ten cycles at any corner, and model_agreement is 5.7, 5.4 and 6.0 % at tt, ss and ff, against 16.2 % at ss before.
+   * - 16
+     - Static phase error at ss was 131.1 ps against 150 ps (3σ of 20 samples). With 20 samples the 95 % upper bound of σ is 1.37 times the estimate, so the margin could not be shown.
+     - Costs margin on static_phase_error.
+     - The detector's flip-flops, reset driver, output buffers and pass gates are four times the logic size, and the pump's steering and replica switches twice as wide.
+     - pfdcp bench at tt, ss and ff with 20 mismatch samples, row static_phase_error. 70.5, 75.7 and 56.6 ps at tt, ss and ff in the CI run of commit e2c205c, against 131.1 ps at ss before.
+   * - 17
+     - With up held on at ss, 125 °C, code 22, the pump's dummy driver carried only 32 of 35 µA and the dummy node fell to 0.17 V, so long pulses in search and relock dump charge at each switch-over.
+     - Costs margin on relock and cold start.
+     - The dummy driver is a folded cascode with a 240 µA tail and a 16-unit input pair, good for about 230 µA, three times the pump current at code 31, and the dummy capacitor is 4 pF. Its transconductance at code 22, not its current, set the size.
+     - pfdcp bench, own row dummy_follow at tt, ss and ff. 36.9, 32.9 and 42.3 mV at tt, ss and ff in the CI run of commit e2c205c.
+   * - 18
+     - A legal ratio write during SEARCH could take the count in flight, made at the old ratio, as the first band's result. Of the writes of N = 14 at each cycle of an N = 28 search, 5 ended in CAL_FAIL or in ACQUIRE on a wrong band with a wrong pump code.
+     - Blocks cold start after a write.
+     - A restart discards the count in flight, and a restart wins over a done on the same edge.
+     - Logic unit testbench case restart_sweep_n28_to_n14 (a write at every cycle of one search, each ending locked on a band whose window holds the new ratio, with ICP = round(640·N/M)).
+   * - 19
+     - The lock detector's hold-off after a walk step ended on the first cycle that the window returned. Near back for 2 cycles and then low for 6 gave loss of lock, a gated clk_out and a new search.
+     - Costs margin on relock.
+     - The hold-off ends only after the window has held for 8 cycles, with the 160-cycle limit kept.
+     - Logic unit testbench cases walk_holdoff and walk_holdoff_limit.
+   * - 20
+     - A BAND write while locked left clk_out running for 8 cycles with the ring 48 % slow, and the datasheet did not say that an override replaces the search.
+     - Costs margin on the glitch-free clock.
+     - A BAND write while locked clears lock and any walk, gates clk_out, counts the new band and acquires with the code from that count. The datasheet states it.
+     - Logic unit testbench cases band_write_locked and band_write_during_walk.
+   * - 21
+     - The swallow fault patched only the prescaler's schematic, which no bench simulates since the prescaler was drawn, so the divider bench could not fail.
+     - Leaves the divider row without a planted fault.
+     - The fault plants the slip (swallow gate from q1b in place of q3) in both the schematic and the layout script, and is built with make layout. The patched layout passes DRC and LVS.
+     - Faults check on row divider. A scratch copy at ss gave 55 wrong periods of 69 on the extracted prescaler, and the faults check of the CI run of commit e2c205c caught it.
+   * - 22
+     - The crossing runs simulated the drawn cells' schematics, which lost their wire loads when drawn, and ran the model bench at one crossing only.
+     - Costs margin on the crossing claims.
+     - The crossings simulate the extraction of the drawn cells, and the model bench runs at all four crossings.
+     - Not yet run on the repaired circuits. It stands on the pending list (crossings).
+   * - 23
+     - The count reads 30 or 31 at N = 28 with band 0 at 1065.9 MHz at ss, and a count of 30 fails the window test, so half of all start phases of a cold start at N = 28 ended in CAL_FAIL. The window margin of 0.88 % left out the count's 3.6 % step.
+     - Blocks cold start and calibration at ss.
+     - The band bank is 1.19 times larger and the V-to-I carries 15 % more current, so band 0 at ss centres at 1114.8 MHz (at least 1085 MHz needed) and band 15 at ff at 632.8 MHz (at most 647.5 MHz). The count also settles for 4 reference cycles after each band change, because a first sample taken on the band change let a count read two low at ss.
+     - vco bench row window_margin, now on the logic's integer test with the count rounded down and up, and the logic unit testbench's cold starts at N = 14, 21, 27 and 28 from 48 start phases over one fb period with the ss and ff centres of the vco bench (cases cold_start_phases_*). In the CI run of commit e2c205c window_margin is 4.58, 2.69 and 1.75 % at tt, ss and ff, and no start phase of any phase-swept cold start failed. With the new centres, a first sample taken on the band change once made a count read two low (1 of 48 phases at ss, N = 27). The count now settles longer, and the case count_after_slowest_band_ss_n20 covers it.
+   * - 24
+     - An off band node follows about 0.9 of the ring's swing. Tied to vss it forward-biases the switch's junction, tied to vdd it reaches 2.4 to 2.6 V, and a low resistance loads the ring through the off capacitor.
+     - Costs margin on range and reliability.
+     - The off node is shorted to its own ring node by the pfet of finding 15, so it follows that node within the rails and needs no mid-supply level. Resistors of 0.5 MΩ to a local level were tried and cost band 0 3.7 % through their own capacitance (Design failures, Floating band capacitor nodes drifted the ring).
+     - vco bench rows at tt, ss and ff, and ring_drift. The range, overlap and window rows hold at every corner in the CI run of commit e2c205c.
+   * - 25
+     - A BAND write while locked during a walk left lock high under the hold-off while the walker went on with the old band's M and code.
+     - Costs margin on the glitch-free clock.
+     - As finding 20. The write clears the walk with lock.
+     - Logic unit testbench case band_write_during_walk.
+   * - 26
+     - Every legal write during SEARCH restarts it, about 5 µs, so writes closer than that never let it finish.
+     - Costs margin on cold start.
+     - Stated in the datasheet as a rule for software. Counts that do not depend on the target would be needed to keep them across a restart.
+     - Logic unit testbench case back_to_back_search_writes.

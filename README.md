@@ -2,7 +2,7 @@
 
 Cindel is a per-tile clock PLL for a many-tile accelerator, on SKY130 at 1.8 V ± 5 % from −40 to 125 °C. It multiplies a 40 MHz reference by an integer N from 14 to 28, so the tile clock runs from 560 MHz to 1.12 GHz. A tile moves between DVFS levels by writing a new N while the loop runs, so the feedback divider's speed and its glitch-free ratio change are the centre of the design.
 
-The loop is an integer-N charge-pump PLL. A tristate PFD drives a current-steering pump whose up and down currents are matched by a replica loop, into a third-order passive filter of res_high_po and cap_mim_m3_1. A V-to-I converter turns vtune into the starving current of a three-stage pseudo-differential ring with 16 switched-capacitor bands. The divider is a pulse-swallow design: a 4/5 Johnson-counter prescaler whose AND gates are merged into its flip-flops, NA and NB down-counters that load a new ratio only at their terminal count, and a retiming flip-flop that takes the divided edge on a ring edge chosen by a prescaler phase. The clock buffer has a glitch-free gate, so the tile never sees the frequencies of a band search.
+The loop is an integer-N charge-pump PLL. A tristate PFD drives a current-steering pump whose up and down currents are matched by a replica loop, into a third-order passive filter of res_high_po and cap_mim_m3_1. A V-to-I converter turns vtune into the starving current of a three-stage pseudo-differential ring with 16 switched-capacitor bands. The V-to-I is twelve low-threshold units in parallel, because the flicker of the diode that sets all 96 starving sinks sets the jitter, and a pfet shorts each band capacitor while its bit is off, so no capacitor node floats and the ring holds its frequency from its first periods. The divider is a pulse-swallow design: a 4/5 Johnson-counter prescaler whose AND gates are merged into its flip-flops, NA and NB down-counters that load a new ratio only at their terminal count, and a retiming flip-flop that takes the divided edge on a ring edge chosen by a prescaler phase. The clock buffer has a glitch-free gate, so the tile never sees the frequencies of a band search.
 
 The control logic in SystemVerilog calibrates the loop. It searches the band by counting the divided clock, keeps the count M of the chosen band, sets the pump code ICP = round(640·N/M) so that the loop bandwidth holds across ratios, bands and corners, declares lock, and walks a new ratio in steps of one while the loop runs. A ratio outside the band's window gates clk_out and searches again.
 
@@ -26,59 +26,62 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 323.7 | 253.1 | 424.8 | schematic, vco |
-| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1562.1 | 1231.7 | 2099.6 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 1 | 37.3 | 29.4 | 45.9 | schematic, vco |
+| range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 334.9 | 258.9 | 446.7 | schematic, vco |
+| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1627.8 | 1270.0 | 2189.8 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 1 | 29.10 | 22.40 | 36.64 | schematic, vco |
 | divider, wrong output periods | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
 | divider_periods, periods judged | at least 60 | 66 | 66 | 66 | extracted prescaler and retimer, divider |
 | divider_extracted, wrong output periods, in the prescaler's configuration | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
-| static_phase_error, 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | 79.1 | 131.1 | 87.1 | schematic, pfdcp |
-| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.616 | 1.299 | 1.960 | model, model |
-| bandwidth_high, greatest crossover (MHz) | at most 3 | 2.013 | 1.864 | 2.280 | model, model |
-| phase_margin, least margin with the sampling delay (°) | at least 50 | 57.9 | 58.1 | 56.3 | model, model |
-| relock, worst in-band ±1 step (µs) | at most 2 | 1.051 | 1.501 | 0.751 | model, model |
-| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.22 | 9.22 | 9.07 | model, model |
+| static_phase_error, 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | 70.5 | 75.7 | 56.6 | schematic, pfdcp |
+| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.529 | 1.236 | 1.761 | model, model |
+| bandwidth_high, greatest crossover (MHz) | at most 3 | 1.810 | 1.748 | 2.081 | model, model |
+| phase_margin, least margin with the sampling delay (°) | at least 50 | 57.70 | 58.11 | 55.59 | model, model |
+| relock, worst in-band ±1 step (µs) | at most 2 | 1.076 | 1.501 | 0.751 | model, model |
+| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.771 | 9.621 | 9.771 | model, model |
 | lock_typical and lock_corners, locked from preset codes and a 2 ns error | at least 1 | 1 | 1 | 1 | model settling run, and ten transistor cycles with the drawn cells extracted, loop |
-| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 9.8 | 16.2 | 6.7 | model against transistors, loop |
-| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 4.65 | | | schematic with the drawn cells extracted, power |
+| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 5.7 | 5.4 | 6.0 | model against transistors, loop |
+| jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | 9.67 (design run) | 11.19 | 8.13 (design run) | estimate from the ISF and device noise on the schematic, noise |
+| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 9.63 | | | schematic with the drawn cells extracted, power |
 | logic_bench, failed checks of 58 | at most 0 | 0 | | | model with the logic in d_cosim, logic |
 | logic_cases, cases run | at least 6 | 11 | | | model with the logic in d_cosim, logic |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | RTL in Icarus, logic |
-| jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | | 78.4, missed | | estimate from the ISF and device noise on the schematic, noise |
 | logic_slack, logic_routing | | not built | | | |
-| reference_spur, stretch (dBc) | at most −40 | −76.4 | −84.2 | −74.9 | model, model |
-| relock_fast, stretch (µs) | at most 1 | 1.051, missed | 1.501, missed | 0.751 | model, model |
+| reference_spur, stretch (dBc) | at most −40 | −78.2 | −88.9 | −71.1 | model, model |
+| relock_fast, stretch (µs) | at most 1 | 1.076, missed | 1.501, missed | 0.751 | model, model |
 
 | Row of the project | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| window_margin, least margin of any ratio inside some band's window (%) | at least 0 | 6.15 | 0.88 | 5.34 | schematic, vco |
-| clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.479 | 0.462 | 0.482 | schematic, clkgate |
+| window_margin, least margin of any ratio inside some band's window, on the logic's integer test with the count rounded down and up (%) | at least 0 | 4.58 | 2.69 | 1.75 | schematic, vco |
+| ring_drift, ring's frequency change at vmid from 20–40 ns to 250–300 ns after the operating point (%) | at most 0.05 | 0.001 | 0.001 | 0.000 | schematic, vco |
+| dummy_follow, pump's dummy node from vcp through 100 ns up and down pulses, worst of 20 mismatch samples (mV) | at most 50 | 36.9 | 32.9 | 42.3 | schematic, pfdcp |
+| clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.480 | 0.466 | 0.475 | schematic, clkgate |
 | clkgate_gated, clk_out pulses while gated | at most 0 | 0 | 0 | 0 | schematic, clkgate |
 
 | Further figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band 0 and band 15 centres at vmid (MHz) | 1323.8, 449.8 | 1065.9, 336.6 | 1741.3, 625.4 | schematic, vco |
-| ring and V-to-I power near 1.12 GHz (mW) | 2.08 | 1.68 | 2.96 | schematic, vco |
-| clkbuf power into 250 fF (mW) | 1.51 | 1.38 | 1.66 | schematic, vco |
-| clk_out duty cycle (%) | 51.2 | 53.1 | 51.0 | schematic, vco |
-| clk_out rise and fall, 20 to 80 % (ps) | 87, 73 | 101, 95 | 73, 55 | schematic, vco |
+| band 0 and band 15 centres at vmid (MHz) | 1399.1, 451.6 | 1114.8, 336.0 | 1844.2, 632.8 | schematic, vco |
+| ring and V-to-I power near 1.12 GHz (mW) | 6.31 | 4.80 | 8.43 | schematic, vco |
+| clkbuf power into 250 fF (mW) | 1.498 | 1.370 | 1.645 | schematic, vco |
+| clk_out duty cycle (%) | 51.9 | 53.3 | 51.2 | schematic, vco |
+| clk_out rise and fall, 20 to 80 % (ps) | 86.6, 73.4 | 101.2, 94.5 | 72.6, 54.7 | schematic, vco |
 | divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | extracted prescaler and retimer, divider |
-| retimer setup slack (ps) | 541 | 421 | 436 | extracted prescaler and retimer, divider (615, 557 and 513 on the schematic) |
+| retimer setup slack (ps) | 541 | 421 | 436 | extracted prescaler and retimer, divider |
 | prescaler and retimer, area and wiring capacitance | 218 µm², 51.1 fF and 85.4 µm², 24.1 fF | | | extraction, prescaler configuration |
-| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 78.1, 6.7, 1.8, 1.4 | | estimate on the schematic, noise |
-| free-running phase noise at 1 and 10 MHz, ring with V-to-I (dBc/Hz) | | −70.1, −95.8 | | estimate on the schematic, noise |
-| static phase error without mismatch, worst of six conditions (ps) | 15.4 | 39.9 | 21.1 | schematic, pfdcp at --samples 0 while designing |
-| model settle time to ±250 ps from the 2 ns start (µs) | 0.501 | 0.226 | 0.451 | model, loop |
-| transistor phase error, first and tenth cycle (ps) | 1999, −290 | 1998, −271 | 1998, −401 | transistors with the drawn cells extracted, loop |
-| band, pump code and lock voltage of the loop bench | 1, 19, 0.817 V | 0, 21, 0.975 V | 5, 21, 0.995 V | schematic tuning, loop |
-| transistor time steps and CPU of the ten cycles | 15,908, 577 s | 15,918, 546 s | 15,898, 606 s | transistors with the drawn cells extracted, loop |
-| logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2109 | | | `make synth`, while designing |
+| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 9.84, 4.78, 1.88, 1.44 | | estimate on the schematic, noise |
+| free-running phase noise at 1 and 10 MHz, ring with V-to-I (dBc/Hz) | | −87.7, −109.0 | | estimate on the schematic, noise |
+| static phase error, mean and σ of 20 mismatch samples (ps) | 7.6, 21.0 | 8.6, 22.4 | −3.1, 17.9 | schematic, pfdcp |
+| model settle time to ±250 ps from the 2 ns start (µs) | 0.451 | 0.252 | 0.476 | model, loop |
+| anchor of the model's curve against the tuning curve (mV, %) | 2.92, −0.140 | 4.88, −0.189 | 1.50, −0.075 | transistors with the drawn cells extracted, loop |
+| transistor ring's frequency change over the ten cycles at the preset (%) | −0.002 | 0.001 | 0.005 | transistors with the drawn cells extracted, loop |
+| transistor phase error, first and tenth cycle (ps) | 1997, −102 | 1997, 166 | 1997, −304 | transistors with the drawn cells extracted, loop |
+| band, pump code and lock voltage of the loop bench | 2, 20, 0.896 V | 0, 20, 0.867 V | 5, 20, 0.951 V | schematic tuning, loop |
+| logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2057 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit 84396ae, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them. For the whole PLL, the lock check passed, the spec check was OPEN with 21 of 24 items passed and the three that failed (jitter, logic_slack, logic_routing) on the pending list, and the faults check caught the pump and logic faults and listed the prescaler swallow fault as open, since its patch changes only the prescaler's schematic, which the benches no longer simulate. The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. An earlier CI run of a6abfb1 had failed on two points that 84396ae mends (see Design failures). The commits after 84396ae change only the documents.
+The figures come from the CI run of this release on a clean clone of commit e2c205c, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 24 of 26 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. The commits after e2c205c change only the documents, the plots and the pending list's wording.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
-The plots below come from the same CI run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt (model run of the loop bench), the ring's tuning curves at tt (vco bench, schematic) and the phase noise by source at ss (noise bench, an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
+The plots below come from the same CI run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt (model run of the loop bench), and the ring's tuning curves at tt (vco bench, schematic). The phase noise by source at ss comes from the noise bench on commit e2c205c, run with `signoff sim` while CI ran (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
 
 ![Cold start of the model at tt, N = 28](doc/img/coldstart_tt.png)
 
@@ -92,7 +95,7 @@ The plots below come from the same CI run: a cold start of the model with the lo
 
 ![Drawn retimer](doc/img/retimer_layout.png)
 
-The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at slow and cold, fast and hot at 1.71 V, and slow transistors against fast passives and the reverse. Every row was met there, the divider on the extracted cells included, and the model's cold start at slow transistors with low R and C, 1.71 V and 125 °C took 9.02 µs. `make crossings` runs them again.
+The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at slow and cold, fast and hot at 1.71 V, and slow transistors against fast passives and the reverse. Every row was met there, and the least bandwidth seen was 1.128 MHz, on the model at slow transistors with low R and C, 1.71 V and 125 °C. Those runs were made on the circuits before this release's repairs (driven band nodes, twelve-copy V-to-I, resized detector and pump, longer count settling), with the drawn cells as schematics without wire loads and the model at that one crossing only. They have not been run again on this release, so the crossings stand on the pending list. `make crossings` runs them.
 
 ## Sign-off
 
@@ -138,4 +141,4 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 3112 s (52 minutes) of wall time on an 8-core machine, against the 60 minutes aimed at. The drawn cells' configuration runs beside the main one on three cores, so it adds little to the wall time.
+.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 3877 s (65 minutes) of wall time on an 8-core machine, and 19,279 CPU-s (321 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run` with an empty HOME). That is over the 60 minutes aimed at, and 321 CPU-minutes would need at least 161 minutes on a 2-core machine, longer than CI's 120. The spec check took 2444 s, with the loop bench's longest corner (about 1300 CPU-s, ten transistor cycles and the same deck held at the preset) last to finish, and the faults check 1367 s, mostly the pump fault's three model runs. Two design runs of the noise bench shared the machine at the lowest priority during the last half hour of the spec check, and two more during the first ten minutes of the faults check. The drawn cells' configuration runs beside the main one on three cores, so it adds little to the wall time.
