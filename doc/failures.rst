@@ -515,7 +515,7 @@ Twelve copies adopted with the driven band nodes
 
 Once the ring's band nodes stopped drifting (see Floating band capacitor nodes drifted the ring), the twelve-copy V-to-I went into the tree. The ring's 96 sinks, out_n_diode, out_n_copy, the three tails and the return mirror are nfet_01v8_lvt, and every V-to-I device, amplifier and compensation capacitor included, is one instance with m=12 mult=12 (ref_source m=24), resistors too, so the simulator sees one device for each. The amplifier's tail stays nfet_01v8 as a copy of the bias diode. The block's wire loads are those of twelve 40 um copies in three rows of four. Its input loads vtune with 109 fF at tt, ss and ff with its wire, against 9 fF before, so C3 is now 12 um square (0.295 pF) and the total on vtune stays at the plan's 0.42 pF. The V-to-I's output pole with the ring's gate load is at 200 MHz on vbn and 178 MHz on vbp at ss (scratch .ac of the noise bench's V-to-I deck).
 
-The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) gives 10.96 ps at ss: the V-to-I and bias 9.63 ps, the ring 4.68 ps, the filter resistors 1.87 ps and the pump 1.39 ps. Of the V-to-I's noise from 100 kHz to 1 MHz, out_n_diode gives 25 %, sum_source and ref_source 10 % each. The free-running L(f) at 1 MHz is −87.7 dBc/Hz. The same bench gives 9.44 ps at tt and 7.93 ps at ff. The whole PLL draws 8.90 mW at tt (power bench), and the ring and V-to-I 6.31 mW near 1.12 GHz (vco bench). The model bench at ss holds the loop rows with the new Kvco and C3: bandwidth 1.246 to 1.770 MHz, phase margin 60.6°, relock 1.526 us, cold start 9.27 us. The loop bench was not run.
+The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) gives 10.96 ps at ss: the V-to-I and bias 9.63 ps, the ring 4.68 ps, the filter resistors 1.87 ps and the pump 1.39 ps. Of the V-to-I's noise from 100 kHz to 1 MHz, out_n_diode gives 25 %, sum_source and ref_source 10 % each. The free-running L(f) at 1 MHz is −87.7 dBc/Hz. The same bench gives 9.44 ps at tt and 7.93 ps at ff. The whole PLL draws 8.90 mW at tt (power bench), and the ring and V-to-I 6.31 mW near 1.12 GHz (vco bench). The model bench at ss holds the loop rows with the new Kvco and C3: bandwidth 1.246 to 1.770 MHz, phase margin 60.6°, relock 1.526 us, cold start 9.27 us. The loop bench at ss (`signoff sim signoff/cindel.toml loop --corner ss`, schematic with the extracted prescaler and retimer) locked, found the transistor ring at 1117.84 MHz at its 0.867 V preset, moved the model's band 0 curve by 5.0 mV, and gave model_agreement 3.4 % against 27.2 % in the twelve-copy trial above and 16.2 % in the last CI run. Its phase error after ten cycles was +105 ps on transistors and +110 ps in the model. The loop bench was not run at tt or ff.
 
 .. list-table::
    :header-rows: 1
