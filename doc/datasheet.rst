@@ -10,7 +10,7 @@ Design
 
 The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain folded-cascode amplifier holds at the filter voltage, with a 4 pF capacitor and about three times the largest pump current to spare, so long pulses in a search or a relock leave the node within 50 mV of vcp, and a replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
-The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2 = 0.52 pF, followed by R3 = 10 kΩ and C3 = 0.42 pF, all of res_high_po and cap_mim_m3_1. C2 and C3 count the pump's output (about 0.19 pF) and the V-to-I's input (about 0.11 pF), so the cell itself holds 0.384 pF and 0.295 pF. A preset switch ties the pump output to vmid while the loop is held.
+The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 
 The V-to-I converter (vtoi) forces vmid across a res_high_po and steers (vtune − vmid)/Rt through a native-device pair, so the ring current is Iosc = vmid/Rb + (vtune − vmid)/Rt. At a fixed band the frequency therefore follows 1/(R·C) rather than mobility or supply. A current clamp at +37 % of the centre current limits the top of band 0. The output diode that sets the gate of all 96 starving sinks is the V-to-I's main noise source, so the V-to-I is twelve units in parallel with low-threshold nfet mirrors, and a 1.3 pF capacitor inside it holds vmid against the kicks of its twelve input pairs. The ring is three pseudo-differential current-starved stages with weak cross-coupled pairs and low-threshold starving sinks. Four band bits switch binary-weighted capacitors on all six nodes, MIM for bits 1 to 3 and an NMOS gate capacitor for bit 0, whose unit lies below the MIM's minimum size. While a bit is off, a minimum pfet gated by the bit shorts each of its capacitors, so no capacitor node floats and the ring holds its frequency from its first periods. Band 0 is the fastest.
 
