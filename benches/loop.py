@@ -55,10 +55,11 @@ def write_agreement_table(path, times, transistor_errors, model_errors):
 def ring_change(transistors, held, cycles):
     """The held ring's frequency at the anchor's periods and in each cycle, and its largest change, in percent.
 
-    The held run is the transistor deck with vtune held at the preset, so the loop is open and
-    the ring's frequency can move only by itself. Its anchor is read over the same ring periods
-    before the first reference edge as the loop run's, and each cycle's frequency is taken over
-    the whole ring periods between two reference edges.
+    The held run is the whole PLL's oscillator path alone with vtune held at the preset, from
+    the loop deck's operating point and reference, so the ring's frequency can move only by
+    itself. Its anchor is read over the same ring periods before the first reference edge as
+    the loop run's, and each cycle's frequency is taken over the whole ring periods between two
+    reference edges.
     """
     anchor = lock.frequency_before(held["ring"], transistors["hold_end_s"], run.ANCHOR_PERIODS)
     frequencies = lock.cycle_frequencies(held["ring"], held["ref"], cycles)
@@ -220,17 +221,17 @@ def main(arguments=None):
     progress(f"transistors: vtune moved {transistors['correction_v'] * 1e3:+.2f} mV over the first cycle, "
              f"{transistors['steps']} steps in {transistors['cpu_s']:.0f} s")
 
-    # Run the same deck with vtune held at the preset over the same span
-    # This costs one more run of the ten cycles. Reading the free ring before the loop closes
-    # would need a hold as long as the ten cycles in both the probe and the loop run, which
-    # costs two, and would move the cycles away from the operating point.
-    held = run.run_held(folder, setting, swaps, transistors["reference_edge_s"], transistors["stop_s"], max_step,
-                        header, netlist=netlist, assembly=True, reltol=RELTOL, tag="loop_held")
+    # Run the oscillator path alone with vtune held at the preset over the same span
+    # Its ring sees the whole PLL's bias, V-to-I, buffers and wires, from the loop deck's
+    # operating point, but no detector, pump, filter or divider, so it took 15 % of the loop run's CPU at tt.
+    held = run.run_oscillator(folder, setting, transistors["reference_edge_s"], transistors["stop_s"], max_step,
+                              header, netlist, reltol=RELTOL, tag="loop_oscillator")
     held_anchor, held_frequencies, change, change_index = ring_change(transistors, held, TRANSISTOR_CYCLES)
     held_changes = 100 * (held_frequencies - held_anchor) / held_anchor
-    progress(f"held: vtune held at {setting['vlock']:.4f} V, ring {held_anchor / 1e6:.3f} MHz before the first "
+    progress(f"oscillator: vtune held at {setting['vlock']:.4f} V, ring {held_anchor / 1e6:.3f} MHz before the first "
              f"reference edge, {held['steps']} steps in {held['cpu_s']:.0f} s")
-    progress("held: ring change from there in each cycle (%) " + " ".join(f"{value:+.3f}" for value in held_changes))
+    progress("oscillator: ring change from there in each cycle (%) "
+             + " ".join(f"{value:+.3f}" for value in held_changes))
 
     # Fit the model at the corner, its curve through the anchor, and run it from the same start until it settles
     before = spice.children_cpu()
@@ -274,11 +275,16 @@ def main(arguments=None):
                              "below zero where the ring runs faster than its tuning curve"),
         ("anchor_offset_pct", "the anchor against the measured tuning curve at the preset"),
         ("ring_change_pct", "largest change of the ring's frequency in a cycle from its own anchor, over the "
-                            "ten cycles, in the same deck with vtune held at the preset (held run)"),
+                            "ten cycles, with vtune held at the preset, in the oscillator path alone (bias, V-to-I, "
+                            "ring, both buffers, the divider's clock pins as a load) from the same operating point"),
         ("ring_change_last_pct", "the same for the tenth cycle"),
         ("ring_vs_curve_*_pct", "closed loop's ring against the model's curve at the cycle's mean vtune, first "
                                 "and tenth cycle; it holds the V-to-I's lag behind vtune as well as drift"),
-        ("steps, cpu_s", "accepted steps and CPU seconds of the ten closed-loop cycles; held_* of the held run"),
+        ("oscillator_anchor_mhz", "that oscillator path's ring over the anchor's periods, without the pump's "
+                                  "load on the bias, so it is not the loop run's anchor"),
+        ("steps, cpu_s", "accepted steps and CPU seconds of the ten closed-loop cycles; oscillator_* of the held "
+                         "oscillator path, probe_, tuning_, fits_ and model_cpu_s of the other parts, total_cpu_s "
+                         "of every simulation of the bench"),
     ):
         progress(f"figure {name}: {meaning}")
     print(f"locked = {int(locked)}")
@@ -302,19 +308,20 @@ def main(arguments=None):
     print(f"ring_vs_curve_last_pct = {departures[-1]:.3f}")
     print(f"steps = {transistors['steps']}")
     print(f"cpu_s = {transistors['cpu_s']:.0f}")
-    print(f"held_steps = {held['steps']}")
-    print(f"held_cpu_s = {held['cpu_s']:.0f}")
+    print(f"oscillator_steps = {held['steps']}")
+    print(f"oscillator_cpu_s = {held['cpu_s']:.0f}")
     print(f"probe_cpu_s = {transistors['probe_cpu_s']:.0f}")
     print(f"tuning_cpu_s = {tuning_cpu:.0f}")
     print(f"fits_cpu_s = {fits_cpu:.0f}")
     print(f"model_steps = {model['steps']}")
     print(f"model_cpu_s = {model['cpu_s']:.0f}")
+    print(f"total_cpu_s = {spice.children_cpu():.0f}")
     print(f"band = {setting['band']}")
     print(f"fc_mhz = {setting['fc_hz'] / 1e6:.1f}")
     print(f"icp_code = {setting['icp']}")
     print(f"vlock_v = {setting['vlock']:.4f}")
     print(f"probe_mean_mhz = {transistors['free_running_hz'] / 1e6:.3f}")
-    print(f"held_anchor_mhz = {held_anchor / 1e6:.3f}")
+    print(f"oscillator_anchor_mhz = {held_anchor / 1e6:.3f}")
     return 0
 
 

@@ -1,8 +1,9 @@
 """Cindel loop decks"""
 
 import os
+import re
 
-from cindel import spice
+from cindel import spice, tuning
 from model import parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,6 +20,16 @@ SWAP_CELLS = {
 
 # Load of the tile clock tree on clk_out
 CLOCK_TREE_F = 250e-15
+
+# Cells of the whole PLL's oscillator path for the held deck: the bias, the V-to-I, the ring and
+# both buffers. The divider's clock pins stay as the tuning cell's lumped load on ck, because
+# with the prescaler, counters and retimer in place the held deck cost 2.9 times as much at tt
+# and 4.8 times at ff, and gave the same ring change within 0.001 %. The detector, pump and
+# filter reach the ring only through vtune, which the held deck holds with a source, and through
+# the bias's pump outputs, which are left open.
+OSCILLATOR_CELLS = ("bias", "vtoi", "ring", "clkbuf", "divbuf")
+OSCILLATOR_LOADS = (f"Cdivider_clock ck vss {tuning.DIVIDER_CLOCK_F:g} $ prescaler and retimer clock gates",)
+OSCILLATOR_SUBCIRCUIT = "cindel_oscillator"
 
 # Wire loads of the whole PLL's oscillator nets, so the lock voltage carries over
 OSCILLATOR_WIRES = [
@@ -189,6 +200,52 @@ def held_vtune_lines(setting, assembly=False):
     return ["* vtune held at the preset, so the loop is open", f"vhold_vtune {prefix}vtune 0 {setting['vlock']:.4f}"]
 
 
+def oscillator_assembly(path, cells=OSCILLATOR_CELLS, source=ASSEMBLY, extra=OSCILLATOR_LOADS):
+    """The whole PLL's subcircuit cut down to the given cells and the wire loads on their nets.
+
+    The cut keeps the whole PLL's ports, instance lines and wire capacitors as they stand in
+    source, so the oscillator sees the loads of the whole PLL. extra lines go in before the end.
+    """
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    header = next((index for index, line in enumerate(lines) if line.lower().startswith(".subckt cindel ")), None)
+    if header is None:
+        raise ValueError(f"{source} holds no .subckt cindel")
+
+    # Keep the instances of the chosen cells and collect their nets
+    kept, nets, found = [], set(), set()
+    ending = None
+    for index in range(header + 1, len(lines)):
+        fields = lines[index].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            ending = index
+            break
+        if fields[0][0] in "xX" and fields[-1] in cells:
+            kept.append(lines[index])
+            nets.update(fields[1:-1])
+            found.add(fields[-1])
+    missing = [cell for cell in cells if cell not in found]
+    if ending is None or missing:
+        raise ValueError(f"{source} lacks {' '.join(missing) or '.ends'} in its .subckt cindel")
+
+    # Keep the wire loads on those nets
+    wires = []
+    for line in lines[header + 1:ending]:
+        match = re.match(r"^\s*Cw_\w+\s+(\w+)\s+vss\s+\S+", line, re.IGNORECASE)
+        if match and match.group(1) in nets:
+            wires.append(line.strip())
+
+    ports = lines[header].split()[2:]
+    body = [f"* Cindel oscillator path, cut from {os.path.basename(source)} by model/deck.py",
+            f".subckt {OSCILLATOR_SUBCIRCUIT} {' '.join(ports)}"]
+    body += kept + ["* wire loads on those nets"] + wires + list(extra) + [f".ends {OSCILLATOR_SUBCIRCUIT}"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(body) + "\n")
+    return sorted(nets)
+
+
 def preset_lines(setting, swaps, assembly=False):
     """Filter preset to the lock voltage and latches in their reset state.
 
@@ -213,6 +270,34 @@ def preset_lines(setting, swaps, assembly=False):
     if "vco" in swaps:
         nodes += [("out_p", vdd), ("out_n", "0")]
     return [".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes)]
+
+
+def oscillator_deck(path, setting, first_edge_s, stop_s, max_step_s, header, netlist, reltol=None,
+                    cells=OSCILLATOR_CELLS, extra=OSCILLATOR_LOADS):
+    """Held deck of the oscillator path alone, from the same operating point and reference as the loop deck.
+
+    The whole PLL's subcircuit is cut to cells (see oscillator_assembly) and instanced as xpll
+    with the loop deck's inputs, reference and initial ring state, and a source holds vtune at
+    the lock voltage. The reference drives nothing but its own pin, and marks the cycles.
+    """
+    table = os.path.splitext(path)[0] + ".txt"
+    assembly = os.path.splitext(path)[0] + "_cells.spice"
+    oscillator_assembly(assembly, cells, extra=extra)
+    lines = [f"* Cindel oscillator held at the preset, N = {setting['ratio']}, band {setting['band']}"]
+    lines += [f".include {header}", f".include {netlist}", f".include {assembly}", ""]
+    body = assembly_netlist(setting, reference_source(first_edge_s))
+    lines += [line.replace(" cindel", f" {OSCILLATOR_SUBCIRCUIT}") if line.startswith("xpll ") else line
+              for line in body]
+    lines += [""] + held_vtune_lines(setting, assembly=True) + [""]
+    vdd = f"{setting['vdd']:g}"
+    lines += [f".ic v(xpll.vtune)={setting['vlock']:.4f} v(xpll.out_p)={vdd} v(xpll.out_n)=0"]
+    tolerance = f" reltol={reltol:g}" if reltol else ""
+    probes = "v(ref) v(xpll.vtune) v(xpll.out_p)"
+    lines += spice.transient_control(probes, max_step_s, stop_s, table, tolerance)
+    lines.insert(lines.index(".endc"), "rusage accept")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return table
 
 
 def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=False,

@@ -18,6 +18,7 @@ from model import deck, lock, parameters
 
 LOOP_NAMES = ("v(ref)", "v(fb)", "v(vtune)", "v(out_p)")
 ASSEMBLY_NAMES = ("v(ref)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.out_p)")
+OSCILLATOR_NAMES = ("v(ref)", "v(xpll.vtune)", "v(xpll.out_p)")
 
 # Ring periods of the probe run that give the free-running frequency at the preset
 PROBE_SKIP_S = 5e-9
@@ -205,6 +206,40 @@ def run_held(folder, setting, swaps, reference_edge, stop_s, max_step_s, header,
         "ref": found["ref"],
         "waves": waves,
         "names": names,
+        "table": table,
+        "vtune_span_v": float(vtune.max() - vtune.min()),
+        "steps": accepted_steps(log),
+        "cpu_s": cpu_s,
+    }
+
+
+def run_oscillator(folder, setting, reference_edge, stop_s, max_step_s, header, netlist, reltol=None,
+                   tag="loop_oscillator"):
+    """The whole PLL's oscillator path alone with vtune held at its preset, from the loop deck's operating point.
+
+    The deck (model.deck.oscillator_deck) keeps the cells that load the ring and the wire loads
+    on their nets, and the loop deck's inputs, reference and initial ring state. Returns the
+    ring's and the reference's rising edges, vtune's span, the accepted steps and the CPU time.
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{tag}.spice")
+    table = deck.oscillator_deck(path, setting, reference_edge, stop_s, max_step_s, header, netlist, reltol=reltol)
+    before = spice.children_cpu()
+    log = spice.run(path)
+    cpu_s = spice.children_cpu() - before
+
+    # Read the ring and the reference at mid-supply
+    waves = measure.load_table(table)
+    missing = [name for name in OSCILLATOR_NAMES if name not in waves]
+    if missing:
+        raise RuntimeError(f"{table} lacks {' '.join(missing)}")
+    reference_name, vtune_name, ring_name = OSCILLATOR_NAMES
+    found = {name: measure.crossings(waves["time"], waves[column], 0.5 * setting["vdd"], "rise")
+             for name, column in (("ref", reference_name), ("ring", ring_name))}
+    vtune = waves[vtune_name]
+    return {
+        "ring": found["ring"],
+        "ref": found["ref"],
         "table": table,
         "vtune_span_v": float(vtune.max() - vtune.min()),
         "steps": accepted_steps(log),

@@ -215,6 +215,94 @@ def test_held_deck_holds_vtune_and_is_otherwise_the_loop_deck(tmp_path):
     assert [line for line in plain_lines if line not in held_lines] == []
 
 
+
+# Oscillator path held alone
+
+def test_oscillator_assembly_keeps_the_oscillator_cells_and_their_wires(tmp_path):
+    progress("oscillator path: the whole PLL's oscillator instances and the wires on their nets, nothing else")
+    path = tmp_path / "oscillator.spice"
+    nets = deck.oscillator_assembly(str(path))
+    text = path.read_text()
+    lines = text.splitlines()
+    assert lines[1].startswith(".subckt cindel_oscillator vdd vss ref preset en clk_enable band3")
+    assert lines[-1] == ".ends cindel_oscillator"
+    for cell in ("bias", "vtoi", "ring", "clkbuf", "divbuf"):
+        assert any(line.startswith("x") and line.endswith(f" {cell}") for line in lines)
+    for cell in ("pfd", "cp", "lpf", "prescaler", "counters", "retimer"):
+        assert not any(line.startswith("x") and line.endswith(f" {cell}") for line in lines)
+
+    # Keep the oscillator's wires and leave the loop's own nets out
+    for wire in ("Cw_vtune vtune vss 5f", "Cw_out_p out_p vss 10f", "Cw_ck ck vss 8f", "Cw_ibias_n ibias_n vss 15f"):
+        assert wire in lines
+    for net in ("vcp", "up", "fb", "pout", "ref", "near"):
+        assert not any(line.startswith(f"Cw_{net} ") for line in lines)
+        assert net not in nets
+    assert "Cdivider_clock ck vss 2.6e-14 $ prescaler and retimer clock gates" in lines
+
+
+def test_oscillator_assembly_fails_on_a_missing_cell(tmp_path):
+    progress("oscillator path: a cell that the whole PLL lacks fails")
+    with pytest.raises(ValueError):
+        deck.oscillator_assembly(str(tmp_path / "oscillator.spice"), cells=("bias", "nocell"))
+    broken = tmp_path / "broken.spice"
+    broken.write_text("* no subcircuit\nxring vdd vss vbp vbn band3 band2 band1 band0 out_p out_n ring\n")
+    with pytest.raises(ValueError):
+        deck.oscillator_assembly(str(tmp_path / "oscillator.spice"), source=str(broken))
+
+
+def test_oscillator_deck_holds_vtune_with_the_loop_decks_inputs(tmp_path):
+    progress("oscillator deck: the loop deck's inputs and reference, vtune held, the ring started apart")
+    setting = {"ratio": 28, "vdd": 1.8, "band": 0, "fc_hz": 1.12e9, "icp": 21, "vlock": 0.9745}
+    loop = tmp_path / "loop.spice"
+    held = tmp_path / "held.spice"
+    deck.loop_deck(str(loop), setting, list(deck.SWAPS), 25e-9, 300e-9, 18e-12, assembly=True,
+                   header="header.spice", netlist="cells.spice")
+    table = deck.oscillator_deck(str(held), setting, 25e-9, 300e-9, 18e-12, "header.spice", "cells.spice",
+                                 reltol=5e-3)
+    assert table == str(tmp_path / "held.txt")
+    lines = held.read_text().splitlines()
+    loop_lines = loop.read_text().splitlines()
+    assert f".include {tmp_path / 'held_cells.spice'}" in lines
+    assert "vhold_vtune xpll.vtune 0 0.9745" in lines
+    assert ".ic v(xpll.vtune)=0.9745 v(xpll.out_p)=1.8 v(xpll.out_n)=0" in lines
+    assert next(line for line in lines if line.startswith("xpll ")).endswith(" cindel_oscillator")
+
+    # Give it the loop deck's sources, reference and step
+    sources = [line for line in loop_lines if line[:1] in "vr" and not line.startswith("vhold")]
+    assert sources and all(line in lines for line in sources)
+    assert next(line for line in lines if line.startswith("tran ")) == \
+        next(line for line in loop_lines if line.startswith("tran "))
+    assert ".option method=trap reltol=0.005" in lines
+
+
+def test_run_oscillator_reads_ring_and_reference_and_fails_without_them(tmp_path, monkeypatch):
+    progress("run_oscillator: ring and reference edges from its table, and a table without the ring fails")
+    setting = {"ratio": 28, "vdd": 1.8, "band": 1, "icp": 19, "vlock": 0.8163, "fc_hz": 1169.4e6}
+    columns = {"ring": run.OSCILLATOR_NAMES}
+
+    def fake_run(path):
+        time = numpy.linspace(0, 100e-9, 20001)
+        ring = 0.9 * (1 - numpy.cos(2 * numpy.pi * 1.12e9 * time))
+        ref = numpy.where((time % PERIOD) > 0.5 * PERIOD, 1.8, 0.0)
+        with open(os.path.splitext(path)[0] + ".txt", "w") as handle:
+            handle.write(" ".join(("time",) + columns["ring"]) + "\n")
+            for row in zip(time, ref, numpy.full_like(time, 0.8163), ring):
+                handle.write(" ".join(f"{value:.9e}" for value in row[:len(columns["ring"]) + 1]) + "\n")
+        return "Accepted timepoints = 15904\n"
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    held = run.run_oscillator(str(tmp_path), setting, 12.5e-9, 100e-9, 17.9e-12, "header.spice", "cells.spice")
+    assert held["steps"] == 15904
+    assert held["ref"] == pytest.approx([12.5e-9, 37.5e-9, 62.5e-9, 87.5e-9], abs=1e-11)
+    assert numpy.diff(held["ring"]) == pytest.approx(numpy.full(held["ring"].size - 1, 1 / 1.12e9), rel=1e-3)
+    assert held["vtune_span_v"] == pytest.approx(0.0)
+
+    # Fail on a table without the ring
+    columns["ring"] = run.OSCILLATOR_NAMES[:2]
+    with pytest.raises(RuntimeError):
+        run.run_oscillator(str(tmp_path), setting, 12.5e-9, 100e-9, 17.9e-12, "header.spice", "cells.spice")
+
+
 # Bench's ring change over the ten cycles
 
 def test_bench_ring_change_known_answer():
