@@ -138,7 +138,6 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     probe = run_probe(folder, setting, swaps, max_step_s, header, netlist, assembly, reltol, tag)
     reference_edge = probe["reference_edge_s"]
     divider_edge = probe["divider_edge_s"]
-    probe_table = probe["probe_table"]
     probe_cpu = probe["probe_cpu_s"]
     free_running = probe["free_running_hz"]
     if cycles is not None:
@@ -157,16 +156,15 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     else:
         decision = lock.judge_cycles(table, vdd, setting["ratio"], names, cycles)
 
-    # Anchor on the ring's last periods before the loop closes, in this run and in its probe
+    # Anchor on the ring's last periods before the loop closes
+    # Read them in this run alone, because up to the first reference edge it is its probe's deck
+    # and the probe gave the same anchor to the last digit (CI run of e2c205c, every corner).
     hold_end = min(reference_edge, divider_edge)
     anchor = lock.frequency_before(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
     trend = lock.anchor_trend_pct(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
-    probe_waves = measure.load_table(probe_table)
-    probe_ring = measure.crossings(probe_waves["time"], probe_waves[names[3]], 0.5 * vdd, "rise")
-    probe_anchor = lock.frequency_before(probe_ring, hold_end, ANCHOR_PERIODS)
     progress(f"{tag}: anchor {anchor / 1e6:.3f} MHz over the last {ANCHOR_PERIODS} ring periods before "
-             f"{hold_end * 1e9:.3f} ns in the loop run, {probe_anchor / 1e6:.3f} MHz in its probe, "
-             f"{trend:+.3f} % from the first to the second half of those periods")
+             f"{hold_end * 1e9:.3f} ns in the loop run, {trend:+.3f} % from the first to the second half "
+             "of those periods")
     decision.update({
         "cpu_s": cpu_s,
         "probe_cpu_s": probe_cpu,
@@ -179,7 +177,6 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
         "free_running_hz": free_running,
         "anchor_hz": anchor,
         "anchor_trend_pct": trend,
-        "probe_anchor_hz": probe_anchor,
         "stop_s": stop_s,
     })
     return decision

@@ -354,7 +354,6 @@ def test_loop_run_anchors_on_its_last_periods_before_the_first_reference_edge(tm
                             netlist="cells.spice", assembly=True, tag="loop_transistors", cycles=10)
     assert decision["hold_end_s"] == pytest.approx(25.4e-9, abs=1e-11)
     assert decision["anchor_hz"] == pytest.approx(1.125e9, rel=1e-4)
-    assert decision["probe_anchor_hz"] == pytest.approx(decision["anchor_hz"], rel=1e-6)
     assert decision["free_running_hz"] < 1.12e9
 
 
