@@ -16,7 +16,7 @@ MODEL_DIR := build/signoff/cindel.sim.model/spec/model/tt
 
 .PHONY: all setup loop plots test unit signoff clean
 
-# Run the loop at tt and plot its lock transient
+# Run the loop at tt and plot its lock transient with its transistor cycles
 all: loop doc/img/lock_tt.png
 
 setup: build/setup.stamp
@@ -29,8 +29,8 @@ build/setup.stamp: requirements.txt
 loop: setup model logic-model
 	$(SIGNOFF) sim signoff/cindel.toml loop --corner tt
 
-doc/img/lock_tt.png: $(LOOP_DIR)/lock.csv
-	$(PYTHON) doc/plots.py lock $< $@
+doc/img/lock_tt.png: $(LOOP_DIR)/lock.csv $(LOOP_DIR)/agreement.csv
+	$(PYTHON) doc/plots.py lock $^ $@
 
 # Plot the tuning curves from the vco bench and a cold start from the model bench, at tt
 plots: setup model logic-model

@@ -22,26 +22,48 @@ def read_columns(path):
     return {name: [float(row[name]) for row in rows] for name in rows[0]}
 
 
-def lock_plot(source, target):
-    """Phase error and vtune of the transistor loop against time."""
+def read_transistor_cycles(path):
+    """Time from the first reference edge and phase error of each transistor cycle in the loop bench's agreement table."""
+    columns = read_columns(path)
+    missing = [name for name in ("cycle", "time_s", "transistor_error_s") if name not in columns]
+    if missing:
+        raise ValueError(f"{path} has no column {' '.join(missing)}")
+    times = columns["time_s"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path} holds cycle times that do not rise")
+    return [time - times[0] for time in times], columns["transistor_error_s"]
+
+
+def lock_plot(source, target, cycles_source):
+    """Phase error and vtune of the model's settling, with the transistor cycles of the same run over it.
+
+    Both runs start from a 2 ns phase error at their first reference edge, so each is drawn
+    against the time from that edge.
+    """
     columns = read_columns(source)
-    time_us = [value * 1e6 for value in columns["time_s"]]
+    start = columns["time_s"][0]
+    time_us = [(value - start) * 1e6 for value in columns["time_s"]]
+    cycle_times, cycle_errors = read_transistor_cycles(cycles_source)
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
 
-    # Phase error at the detector
-    upper.plot(time_us, [value * 1e9 for value in columns["phase_error_s"]], ".-", markersize=3)
+    # Phase error at the detector, model and transistors
+    upper.plot(time_us, [value * 1e9 for value in columns["phase_error_s"]], ".-", markersize=3,
+               label="model, block fits at tt")
+    upper.plot([value * 1e6 for value in cycle_times], [value * 1e9 for value in cycle_errors], "o",
+               markersize=4, markerfacecolor="none", color="tab:red",
+               label="transistors, PLL schematic with the drawn\nprescaler and retimer extracted")
     upper.axhspan(-0.25, 0.25, color="tab:green", alpha=0.2, label="±250 ps")
     upper.set_ylabel("phase error (ns)")
-    upper.legend(loc="upper right")
+    upper.legend(loc="upper right", fontsize=7)
     upper.grid(True, alpha=0.3)
 
-    # Control voltage
+    # Control voltage of the model
     lower.plot(time_us, columns["vtune_v"], ".-", markersize=3, color="tab:orange")
-    lower.set_ylabel("vtune (V)")
-    lower.set_xlabel("time (µs)")
+    lower.set_ylabel("vtune, model (V)")
+    lower.set_xlabel("time from the first reference edge (µs)")
     lower.grid(True, alpha=0.3)
 
-    figure.suptitle("Loop at tt, N = 28, from a 2 ns phase error (model on block fits at tt)", fontsize=9)
+    figure.suptitle("Loop at tt, N = 28, from a 2 ns phase error (one loop bench run at tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}", file=sys.stderr)
@@ -144,10 +166,16 @@ def noise_plot(source, target):
 
 def main(arguments):
     plots = {"lock": lock_plot, "tuning": tuning_plot, "coldstart": coldstart_plot, "noise": noise_plot}
-    if len(arguments) != 3 or arguments[0] not in plots:
-        print("usage: plots.py lock|tuning|coldstart|noise SOURCE TARGET.png", file=sys.stderr)
+    usage = "usage: plots.py lock LOCK.csv AGREEMENT.csv TARGET.png | tuning|coldstart|noise SOURCE TARGET.png"
+    if not arguments or arguments[0] not in plots or len(arguments) != (4 if arguments[0] == "lock" else 3):
+        print(usage, file=sys.stderr)
         return 2
-    plots[arguments[0]](arguments[1], arguments[2])
+
+    # Give the lock plot its model table, its transistor cycles and its target
+    if arguments[0] == "lock":
+        lock_plot(arguments[1], arguments[3], arguments[2])
+    else:
+        plots[arguments[0]](arguments[1], arguments[2])
     return 0
 
 
