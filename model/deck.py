@@ -281,13 +281,22 @@ def oscillator_deck(path, setting, first_edge_s, stop_s, max_step_s, header, net
     the lock voltage. The reference drives nothing but its own pin, and marks the cycles.
     """
     table = os.path.splitext(path)[0] + ".txt"
+
+    # Cut the whole PLL to the oscillator path
     assembly = os.path.splitext(path)[0] + "_cells.spice"
     oscillator_assembly(assembly, cells, extra=extra)
     lines = [f"* Cindel oscillator held at the preset, N = {setting['ratio']}, band {setting['band']}"]
     lines += [f".include {header}", f".include {netlist}", f".include {assembly}", ""]
+
+    # Place it with the loop deck's inputs and reference
     body = assembly_netlist(setting, reference_source(first_edge_s))
-    lines += [line.replace(" cindel", f" {OSCILLATOR_SUBCIRCUIT}") if line.startswith("xpll ") else line
-              for line in body]
+    instance = next(index for index, line in enumerate(body) if line.startswith("xpll "))
+    if not body[instance].endswith(" cindel"):
+        raise ValueError(f"the whole PLL's instance line does not end in its cell: {body[instance]}")
+    body[instance] = body[instance][:-len("cindel")] + OSCILLATOR_SUBCIRCUIT
+    lines += body
+
+    # Hold vtune and start the ring with its outputs apart
     lines += [""] + held_vtune_lines(setting, assembly=True) + [""]
     vdd = f"{setting['vdd']:g}"
     lines += [f".ic v(xpll.vtune)={setting['vlock']:.4f} v(xpll.out_p)={vdd} v(xpll.out_n)=0"]
