@@ -281,7 +281,7 @@ def main(arguments=None):
         ("ring_vs_curve_*_pct", "closed loop's ring against the model's curve at the cycle's mean vtune, first "
                                 "and tenth cycle; it holds the V-to-I's lag behind vtune as well as drift"),
         ("oscillator_anchor_mhz", "that oscillator path's ring over the anchor's periods, without the pump's "
-                                  "load on the bias, so it is not the loop run's anchor"),
+                                  "load on the bias and with the divider lumped, so it is not the loop run's anchor"),
         ("steps, cpu_s", "accepted steps and CPU seconds of the ten closed-loop cycles; oscillator_* of the held "
                          "oscillator path, probe_, tuning_, fits_ and model_cpu_s of the other parts, total_cpu_s "
                          "of every simulation of the bench"),
