@@ -795,3 +795,44 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
+
+Loop bench held run and repeats
+-------------------------------
+
+Held run cut to the oscillator path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench ran its whole ten-cycle transistor deck a second time with vtune held at the preset, only to read the ring's own frequency change over the ten cycles (ring_change_pct). That held run cost as much as the closed-loop cycles, 481, 476 and 591 CPU-s at tt, ss and ff in the CI run of e2c205c, of 1271 to 1492 CPU-s a corner. The bench now holds vtune on the whole PLL's oscillator path alone: the bias, the V-to-I, the ring and both buffers with the whole PLL's wire loads on their nets, the divider's clock pins as the tuning cell's 26 fF on ck, and the loop deck's inputs, initial ring state, reference and span. The reference drives nothing and only marks the cycles. The detector, pump, filter and divider are left out, so the deck's anchor is not the whole PLL's, and the figures of this run are now named oscillator_anchor_mhz, oscillator_steps and oscillator_cpu_s.
+
+=================================  ====================  ====================  ====================
+Figure (loop bench, schematic)     tt, before and now    ss, before and now    ff, before and now
+=================================  ====================  ====================  ====================
+ring_change_pct                    −0.002, −0.002        +0.001, +0.002        +0.005, +0.003
+ring_change_cycle                  10, 9                 2, 2                  1, 8
+ring_change_last_pct               −0.002, −0.001        −0.001, −0.000        +0.002, +0.002
+held or oscillator anchor (MHz)    1118.484, 1118.531    1117.867, 1117.929    1119.266, 1119.274
+held_cpu_s, oscillator_cpu_s       481, 67               476, 89               591, 109
+cpu_s of the closed-loop cycles    518, 459              493, 472              588, 664
+whole bench, CPU-s                 1312, 775             1271, 849             1492, 1144
+=================================  ====================  ====================  ====================
+
+Before is the CI run of e2c205c, and now is `signoff sim signoff/cindel.toml loop --corner C -j 1` on this change, each corner on one core of a machine that other work shared, so compare the held run with the closed-loop run of the same column: it took 15 to 19 % of the closed-loop cycles' CPU, against 93 to 101 % before. Every other figure, agreement_pct (5.7, 5.4 and 6.0 %) among them, is the same as in the CI run. On the CI run's part costs, the bench would take about 910, 890 and 1000 CPU-s at tt, ss and ff in place of 1312, 1271 and 1492.
+
+Divider in the held deck
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held deck was first cut with the prescaler, counters and retimer behind the divider's buffer, since they load the ring through it. At tt it took 282 CPU-s against 97 s without them, and at ff 312 against 65 s (scratch decks run side by side with other work). It gave the whole PLL's held anchor to within 0.0003 % (1118.487 against 1118.484 MHz at tt, 1119.266 against 1119.266 MHz at ff), but the same per-cycle changes as the deck without the divider to within 0.001 %. The lumped 26 fF shifts the anchor by up to 0.004 % and not the change from it, so the divider was left out. Without and with it, the ff deck read +0.0020 and +0.0024 % in the first cycle where the whole held PLL read +0.0048 %. The part of the whole PLL that gives the rest, the detector, pump and filter working on the bias while vtune is held, was not separated.
+
+Ring change read from the closed loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reading the ring's change from the closed-loop run against the measured tuning curve would cost no run at all, and the bench already prints it as ring_vs_curve_first_pct and ring_vs_curve_last_pct. In the CI run of e2c205c it read −0.008 to +0.015 % at tt where the held ring moved by −0.001 to −0.002 %, because it also holds the V-to-I's lag behind vtune and any difference in gain between the whole PLL's ring and the tuning cell's curve. It would not tell the reader the same thing, so it was not used for ring_change_pct.
+
+Repeats left in the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to its first reference edge the loop run is its probe's deck, so it repeats about 25 ns of the probe's 31 ns. The probe must end before the loop deck is written, because the reference's first edge is placed from the divider's first edge in the probe, so that span stays. The anchor that the bench also read from the probe over the same ring periods gave the same value to the last digit at every corner, and is now read in the loop run alone.
+
+The band search measures the centre of band 0 at vmid, and at ss, where band 0 is the band in use, its nine-point curve measures vmid again. The two differ by 0.12 % (1113.5 against 1114.8 MHz at ss in the CI run of e2c205c), because a staircase level settles from the level before it, so they are not one measurement and neither was cut.
+
+None of the fits (pump currents at the code in use, detector timing, divider delay and ramp, filter values and pin loads) is measured anywhere else in the bench. The detector's 100 ps and 10 ps runs narrow only the near window, which sets the model's near flag and no loop bench figure. They took about 38 s of wall time of the 130 CPU-s of fits at tt (file times of the tt run above). They are not a repeat and were left in.
