@@ -18,6 +18,7 @@ from model import deck, lock, parameters
 
 LOOP_NAMES = ("v(ref)", "v(fb)", "v(vtune)", "v(out_p)")
 ASSEMBLY_NAMES = ("v(ref)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.out_p)")
+OSCILLATOR_NAMES = ("v(ref)", "v(xpll.vtune)", "v(xpll.out_p)")
 
 # Ring periods of the probe run that give the free-running frequency at the preset
 PROBE_SKIP_S = 5e-9
@@ -137,7 +138,6 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     probe = run_probe(folder, setting, swaps, max_step_s, header, netlist, assembly, reltol, tag)
     reference_edge = probe["reference_edge_s"]
     divider_edge = probe["divider_edge_s"]
-    probe_table = probe["probe_table"]
     probe_cpu = probe["probe_cpu_s"]
     free_running = probe["free_running_hz"]
     if cycles is not None:
@@ -156,16 +156,15 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     else:
         decision = lock.judge_cycles(table, vdd, setting["ratio"], names, cycles)
 
-    # Anchor on the ring's last periods before the loop closes, in this run and in its probe
+    # Anchor on the ring's last periods before the loop closes
+    # Read them in this run alone, because up to the first reference edge it is its probe's deck
+    # and the probe gave the same anchor to the last digit (CI run of e2c205c, every corner).
     hold_end = min(reference_edge, divider_edge)
     anchor = lock.frequency_before(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
     trend = lock.anchor_trend_pct(decision["edges"]["ring"], hold_end, ANCHOR_PERIODS)
-    probe_waves = measure.load_table(probe_table)
-    probe_ring = measure.crossings(probe_waves["time"], probe_waves[names[3]], 0.5 * vdd, "rise")
-    probe_anchor = lock.frequency_before(probe_ring, hold_end, ANCHOR_PERIODS)
     progress(f"{tag}: anchor {anchor / 1e6:.3f} MHz over the last {ANCHOR_PERIODS} ring periods before "
-             f"{hold_end * 1e9:.3f} ns in the loop run, {probe_anchor / 1e6:.3f} MHz in its probe, "
-             f"{trend:+.3f} % from the first to the second half of those periods")
+             f"{hold_end * 1e9:.3f} ns in the loop run, {trend:+.3f} % from the first to the second half "
+             "of those periods")
     decision.update({
         "cpu_s": cpu_s,
         "probe_cpu_s": probe_cpu,
@@ -178,7 +177,6 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
         "free_running_hz": free_running,
         "anchor_hz": anchor,
         "anchor_trend_pct": trend,
-        "probe_anchor_hz": probe_anchor,
         "stop_s": stop_s,
     })
     return decision
@@ -205,6 +203,40 @@ def run_held(folder, setting, swaps, reference_edge, stop_s, max_step_s, header,
         "ref": found["ref"],
         "waves": waves,
         "names": names,
+        "table": table,
+        "vtune_span_v": float(vtune.max() - vtune.min()),
+        "steps": accepted_steps(log),
+        "cpu_s": cpu_s,
+    }
+
+
+def run_oscillator(folder, setting, reference_edge, stop_s, max_step_s, header, netlist, reltol=None,
+                   tag="loop_oscillator"):
+    """The whole PLL's oscillator path alone with vtune held at its preset, from the loop deck's operating point.
+
+    The deck (model.deck.oscillator_deck) keeps the cells that load the ring and the wire loads
+    on their nets, and the loop deck's inputs, reference and initial ring state. Returns the
+    ring's and the reference's rising edges, vtune's span, the accepted steps and the CPU time.
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{tag}.spice")
+    table = deck.oscillator_deck(path, setting, reference_edge, stop_s, max_step_s, header, netlist, reltol=reltol)
+    before = spice.children_cpu()
+    log = spice.run(path)
+    cpu_s = spice.children_cpu() - before
+
+    # Read the ring and the reference at mid-supply
+    waves = measure.load_table(table)
+    missing = [name for name in OSCILLATOR_NAMES if name not in waves]
+    if missing:
+        raise RuntimeError(f"{table} lacks {' '.join(missing)}")
+    reference_name, vtune_name, ring_name = OSCILLATOR_NAMES
+    found = {name: measure.crossings(waves["time"], waves[column], 0.5 * setting["vdd"], "rise")
+             for name, column in (("ref", reference_name), ("ring", ring_name))}
+    vtune = waves[vtune_name]
+    return {
+        "ring": found["ring"],
+        "ref": found["ref"],
         "table": table,
         "vtune_span_v": float(vtune.max() - vtune.min()),
         "steps": accepted_steps(log),
