@@ -21,8 +21,9 @@ CLOCK_TREE_F = 250e-15
 MAX_STEP_S = 20e-12
 
 # Schedule, in seconds and in ring periods
-# The toggles begin 200 ns after en rises. The ring starts about 110 ns after en at tt and
-# ss, and its frequency still rises by about 0.1 % over the toggles at ss.
+# The toggles begin within a ring period of 200 ns after en rises, half a phase bin after a
+# ring edge. The ring starts about 80 ns after en at tt and ss, and its frequency still
+# rises by about 0.1 % over the toggles at ss.
 START_S = 20e-9
 SETTLE_S = 200e-9
 RESET_S = 60e-9
@@ -30,7 +31,23 @@ PHASES = 20
 OFF_PERIODS = 7
 ON_PERIODS = 7
 TAIL_PERIODS = 12
-PERIOD_RUN_S = 120e-9
+
+# Place the toggles by the ring period of the same run
+# The main deck pauses 2 ns before the toggles, the median ring period of the 40 ns before
+# places them, and the deck resumes with them. In the main decks of the CI run of e2c205c, the
+# median period from 180 to 220 ns lay within 0.004 % of the one over the toggles at tt, ss
+# and ff, where a separate run of the power-up and 120 ns more read 0.012 to 0.014 % off.
+PAUSE_LEAD_S = 2e-9
+PERIOD_WINDOW_S = 40e-9
+
+# Carry the sources' breakpoints across the pause
+# ngspice sets a PWL source's next breakpoint only as it passes the corner before, so a source
+# altered at the pause would lose the breakpoints of its edges. Each version of en and enable
+# has a corner 1 ns after the pause, where the new version takes up the chain.
+LINK_AFTER_PAUSE_S = 1e-9
+
+# Longest ring period that the run's stop time allows, as a share of 1 / 1.12 GHz
+SLOWEST_PERIOD_SHARE = 1.25
 
 # Hold enable low 60 ns after the second power-up. The bias does not discharge in the
 # 60 ns reset, so the ring restarts within a nanosecond and is within 0.2 % of its period
@@ -51,6 +68,10 @@ MID_SHARE = 0.5
 HIGH_SHARE = 0.8
 
 PROBES = ("v(clk_out)", "v(out_p)", "v(en)", "v(enable)", "v(xclkbuf.open)")
+
+# Comments that carry the ring period and the first toggle in the toggle script
+PERIOD_NOTE = "ring_period_s"
+BEGIN_NOTE = "first_toggle_s"
 
 
 def progress(text):
@@ -190,8 +211,11 @@ def phases(moments, ring_rises, period):
     return numpy.array(result)
 
 
-def schedule(period):
-    """Edges of en and enable, and the windows that judge clk_out, for a ring of the given period."""
+def schedule(period, begin=START_S + SETTLE_S):
+    """Edges of en and enable, and the windows that judge clk_out, for a ring of the given period.
+
+    The first toggle falls at begin.
+    """
     en = [(0.0, 0), (START_S, 1)]
     enable = [(0.0, 1)]
     gated = [(0.0, START_S + OPEN_PERIODS * period)]
@@ -199,7 +223,6 @@ def schedule(period):
     cut = []
 
     # Toggle enable at phases spread over a ring period
-    begin = START_S + SETTLE_S
     falls, rises = [], []
     for step in range(PHASES):
         fall = begin + step * (OFF_PERIODS + ON_PERIODS) * period + step * period / PHASES
@@ -227,24 +250,39 @@ def schedule(period):
     return {
         "en": en, "enable": enable, "gated": gated, "open": opened, "cut": cut,
         "falls": falls, "rises": rises, "toggles": (begin, reset), "release": release, "stop": stop,
+        "period": period,
     }
 
 
-def pwl(events, vdd):
-    """PWL text of a logic source with real edges, each crossing mid-swing at its event time."""
+def pwl(events, vdd, link=None):
+    """PWL text of a logic source with real edges, each crossing mid-swing at its event time.
+
+    link, where given, adds a corner at that time at the level the source holds there, which
+    must lie outside every edge.
+    """
     edge = parameters.EDGE_S
     points = [f"0 {vdd * events[0][1]:.4f}"]
     level = events[0][1]
     for moment, value in events[1:]:
         if value == level:
             continue
+        if link is not None and link < moment + 0.5 * edge:
+            if link > moment - 0.5 * edge:
+                raise ValueError(f"a corner at {link * 1e9:.3f} ns lies inside an edge")
+            points.append(f"{link:.6e} {vdd * level:.4f}")
+            link = None
         points += [f"{moment - 0.5 * edge:.6e} {vdd * level:.4f}", f"{moment + 0.5 * edge:.6e} {vdd * value:.4f}"]
         level = value
+    if link is not None:
+        points.append(f"{link:.6e} {vdd * level:.4f}")
     return " ".join(points)
 
 
-def write_deck(path, header, netlist, vdd, band, vtune, plan):
-    """The loaded oscillator and clock buffer with en and enable driven through the source impedance."""
+def write_deck(path, header, netlist, vdd, band, vtune, plan, runs=None):
+    """The loaded oscillator and clock buffer with en and enable driven through the source impedance.
+
+    runs, where given, replace the one transient to the plan's stop (see spice.transient_control).
+    """
     table = os.path.splitext(path)[0] + ".txt"
     wires = tuning.assembly_wires()
     ohm = f"{parameters.SOURCE_OHM:g}"
@@ -255,7 +293,7 @@ def write_deck(path, header, netlist, vdd, band, vtune, plan):
         "",
         "* supply and bias",
         f"vsupply vdd 0 {vdd:.4f}",
-        f"ven en_source 0 pwl({pwl(plan['en'], vdd)})",
+        f"ven en_source 0 pwl({pwl(plan['en'], vdd, plan.get('link'))})",
         f"ren en_source en {ohm}",
         "xbias vdd 0 en vmid ibias_n ibias_p iref_cp bias",
         "rpump_input iref_cp 0 1k $ pump reference input",
@@ -274,7 +312,7 @@ def write_deck(path, header, netlist, vdd, band, vtune, plan):
     lines += [
         "",
         "* clock enable, tuning voltage and band",
-        f"venable enable_source 0 pwl({pwl(plan['enable'], vdd)})",
+        f"venable enable_source 0 pwl({pwl(plan['enable'], vdd, plan.get('link'))})",
         f"renable enable_source enable {ohm}",
         f"vtune tune_source 0 {vtune:.4f}",
         f"rtune tune_source vtune {ohm}",
@@ -284,7 +322,7 @@ def write_deck(path, header, netlist, vdd, band, vtune, plan):
 
     # Hold the ring apart while the bias is off, as a stopped ring is left
     lines += ["", f".ic v(out_p)={vdd:.4f} v(out_n)=0"]
-    lines += spice.transient_control(" ".join(PROBES), MAX_STEP_S, plan["stop"], table)
+    lines += spice.transient_control(" ".join(PROBES), MAX_STEP_S, plan["stop"], table, runs=runs)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return table
@@ -340,7 +378,7 @@ def measure_centre(folder, header, netlist, vdd, band, centres):
 
 
 def operating_point(folder, header, netlist, vdd):
-    """Band and vtune that put the loaded ring near 1.12 GHz, and the ring period there."""
+    """Band and vtune that put the loaded ring near 1.12 GHz."""
     vmid = 0.5 * vdd
     centres = {}
     band = next_band(centres)
@@ -356,28 +394,137 @@ def operating_point(folder, header, netlist, vdd):
     centre = centres[band]
     vtune = vmid + (TARGET_HZ - centre) / parameters.oscillator_gain(centre)
     vtune = float(numpy.clip(vtune, tuning.RANGE_EDGE_V, vdd - tuning.RANGE_EDGE_V))
-
-    # Measure the period after the bench's own power-up, since the toggles are placed by it
-    return band, vtune, settled_period(folder, header, netlist, vdd, band, vtune)
+    return band, vtune
 
 
-def settled_period(folder, header, netlist, vdd, band, vtune):
-    """Ring period of the bench's deck where the toggles begin, after the same power-up.
+def pause_time():
+    """Time at which the main deck stops to place the toggles, before the first toggle's edge."""
+    return START_S + SETTLE_S - PAUSE_LEAD_S
 
-    The deck is the main deck up to the first toggle, so its ring edges there are the same,
-    and it holds enable high for PERIOD_RUN_S more to measure the period.
-    """
-    begin = START_S + SETTLE_S
-    plan = {"en": [(0.0, 0), (START_S, 1)], "enable": [(0.0, 1)], "stop": begin + PERIOD_RUN_S}
-    path = os.path.join(folder, "clkgate_period.spice")
-    table = write_deck(path, header, netlist, vdd, band, vtune, plan)
-    spice.run(path)
-    waves = measure.load_table(table)
-    rises = measure.crossings(waves["time"], waves["v(out_p)"], MID_SHARE * vdd, "rise")
-    rises = rises[rises >= begin]
+
+def link_time():
+    """Time of the corner that carries the sources' breakpoints across the pause."""
+    return pause_time() + LINK_AFTER_PAUSE_S
+
+
+def stop_bound():
+    """Stop time of the main deck's transient, the schedule's end for the slowest ring allowed."""
+    return schedule(SLOWEST_PERIOD_SHARE / TARGET_HZ)["stop"]
+
+
+def rises_before(time, ring, vdd, pause):
+    """Rises of out_p at mid-swing over the window that ends at the pause."""
+    time, ring = measure.check_wave(time, ring)
+    if time[-1] < pause:
+        raise ValueError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the pause at {pause * 1e9:.2f} ns")
+    rises = measure.crossings(time, ring, MID_SHARE * vdd, "rise")
+    rises = rises[(rises >= pause - PERIOD_WINDOW_S) & (rises <= pause)]
     if rises.size < 10:
-        raise RuntimeError(f"the ring gave {rises.size} edges in the period run")
-    return float(numpy.median(measure.periods(rises)))
+        raise ValueError(f"the ring gave {rises.size} edges in the {PERIOD_WINDOW_S * 1e9:.0f} ns before the toggles")
+    return rises
+
+
+def period_before(time, ring, vdd, pause):
+    """Median ring period over the window that ends at the pause."""
+    return float(numpy.median(measure.periods(rises_before(time, ring, vdd, pause))))
+
+
+def first_toggle(last_rise, period, earliest=START_S + SETTLE_S):
+    """Time of the first toggle, half a phase bin after a ring rise, at or after earliest.
+
+    The toggles then fall at the middle of each of the PHASES bins of a period, so that
+    none lies on a bin's edge, where a picosecond would move it into the next.
+    """
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if last_rise > earliest:
+        raise ValueError("the last ring rise lies after the earliest toggle")
+    count = numpy.ceil((earliest - last_rise - period / (2 * PHASES)) / period)
+    return float(last_rise + count * period + period / (2 * PHASES))
+
+
+def toggle_script(period, begin, vdd, bound):
+    """ngspice script that sets the toggles from begin and the second power-up for a ring period, and resumes to the end."""
+    if not period > 0:
+        raise ValueError("period must be positive")
+    plan = schedule(period, begin)
+    if plan["falls"][0] - 0.5 * parameters.EDGE_S <= link_time():
+        raise ValueError("the first toggle lies before the pause and its linking corner")
+    if plan["stop"] > bound:
+        raise ValueError(f"a ring period of {period * 1e12:.1f} ps ends the schedule after the run's stop time")
+    return "\n".join([
+        "*ng_script",
+        f"* {PERIOD_NOTE} {period:.9e}",
+        f"* {BEGIN_NOTE} {begin:.9e}",
+        f"alter @venable[pwl] = [ {pwl(plan['enable'], vdd, link_time())} ]",
+        f"alter @ven[pwl] = [ {pwl(plan['en'], vdd, link_time())} ]",
+        "delete all",
+        f"stop when time gt {plan['stop']:.6e}",
+        "resume",
+    ]) + "\n"
+
+
+def script_schedule(text):
+    """Schedule that a toggle script was written for, from its ring period and first toggle."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "*" and words[1] in (PERIOD_NOTE, BEGIN_NOTE):
+            values[words[1]] = float(words[2])
+    for name in (PERIOD_NOTE, BEGIN_NOTE):
+        if name not in values:
+            raise ValueError(f"the toggle script gives no {name}")
+    if not values[PERIOD_NOTE] > 0 or not values[BEGIN_NOTE] > 0:
+        raise ValueError(f"the toggle script gives a period of {values[PERIOD_NOTE]} and a first toggle at {values[BEGIN_NOTE]}")
+    return schedule(values[PERIOD_NOTE], values[BEGIN_NOTE])
+
+
+def place_toggles(table, vdd, bound, script):
+    """Write the toggle script from the paused run's table, called by ngspice through shell."""
+    waves = measure.load_table(table)
+    if "v(out_p)" not in waves:
+        raise ValueError(f"{table} has no v(out_p)")
+    rises = rises_before(waves["time"], waves["v(out_p)"], vdd, pause_time())
+    period = float(numpy.median(measure.periods(rises)))
+    text = toggle_script(period, first_toggle(rises[-1], period), vdd, bound)
+    with open(script, "w") as handle:
+        handle.write(text)
+
+
+def run_gate(folder, header, netlist, vdd, band, vtune):
+    """Power-up, toggles and reset in one run, paused before the toggles to place them; the waves and the plan."""
+    path = os.path.join(folder, "clkgate.spice")
+    base = os.path.splitext(path)[0]
+    table, start_table, script = base + ".txt", base + "_start.txt", base + "_toggles.ngs"
+    for name in (table, start_table, script):
+        if os.path.exists(name):
+            os.remove(name)
+
+    # Start with en's power-up alone and enable high, the toggles set at the pause
+    pause, bound = pause_time(), stop_bound()
+    start = {"en": [(0.0, 0), (START_S, 1)], "enable": [(0.0, 1)], "stop": bound, "link": link_time()}
+    probes = " ".join(PROBES)
+    helper = f"{sys.executable} {os.path.abspath(__file__)} --place-toggles {start_table} {vdd:.6f} {bound:.6e} {script}"
+    runs = [
+        f"stop when time gt {pause:.6e}",
+        f"tran {MAX_STEP_S:g} {bound:.6e} 0 {MAX_STEP_S:g}",
+        f"wrdata {start_table} v(out_p)",
+        f"shell {helper}",
+        f"source {script}",
+        f"wrdata {table} {probes}",
+    ]
+    write_deck(path, header, netlist, vdd, band, vtune, start, runs)
+    spice.run(path, pauses=2)
+
+    # Read back the period that placed the toggles
+    if not os.path.isfile(script):
+        raise RuntimeError("the main deck wrote no toggle script")
+    with open(script) as handle:
+        plan = script_schedule(handle.read())
+    waves = measure.load_table(table)
+    if waves["time"][-1] < plan["stop"]:
+        raise RuntimeError(f"the main deck stopped at {waves['time'][-1] * 1e9:.1f} ns, before {plan['stop'] * 1e9:.1f} ns")
+    return waves, plan
 
 
 def judge(waves, vdd, plan):
@@ -435,19 +582,17 @@ def main():
     progress(f"clkgate at {settings['corner']}: {vdd:.2f} V, {settings['temp']:g} C")
 
     # Tune the ring near 1.12 GHz
-    band, vtune, period = operating_point(folder, settings["header"], settings["netlist"], vdd)
-    progress(f"band {band} at {vtune:.4f} V, {1e-6 / period:.2f} MHz after power-up")
-    progress(f"band search and period run took {spice.children_cpu():.0f} CPU-s")
+    band, vtune = operating_point(folder, settings["header"], settings["netlist"], vdd)
+    progress(f"band {band} at {vtune:.4f} V")
+    progress(f"band search took {spice.children_cpu():.0f} CPU-s")
 
     # Run power-up, toggles and reset in one deck
-    plan = schedule(period)
-    path = os.path.join(folder, "clkgate.spice")
-    table = write_deck(path, settings["header"], settings["netlist"], vdd, band, vtune, plan)
-    progress(f"{PHASES} enable toggles and two power-ups over {plan['stop'] * 1e9:.0f} ns")
+    progress(f"{PHASES} enable toggles and two power-ups, placed by the ring period at {pause_time() * 1e9:.0f} ns")
     start = spice.children_cpu()
-    spice.run(path)
-    waves = measure.load_table(table)
-    progress(f"main deck took {spice.children_cpu() - start:.0f} CPU-s over {waves['time'].size - 1} accepted steps")
+    waves, plan = run_gate(folder, settings["header"], settings["netlist"], vdd, band, vtune)
+    progress(f"ring at {1e-6 / plan['period']:.2f} MHz before the toggles")
+    progress(f"main deck took {spice.children_cpu() - start:.0f} CPU-s over {waves['time'].size - 1} accepted steps "
+             f"to {plan['stop'] * 1e9:.0f} ns")
     figures = judge(waves, vdd, plan)
 
     text = " ".join(f"{value:.2f}" for value in figures["fall_phases"])
@@ -466,7 +611,22 @@ def main():
     return 0
 
 
+def place_toggles_command(arguments):
+    """Toggle placement as ngspice's shell runs it, with a failure written where the log check finds it."""
+    try:
+        if len(arguments) != 4:
+            raise ValueError("usage: clkgate.py --place-toggles TABLE VDD STOP_BOUND SCRIPT")
+        table, vdd, bound, script = arguments
+        place_toggles(table, float(vdd), float(bound), script)
+    except (RuntimeError, ValueError) as error:
+        print(f"error: clkgate toggle placement failed: {error}", flush=True)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--place-toggles"]:
+        sys.exit(place_toggles_command(sys.argv[2:]))
     try:
         sys.exit(main())
     except (RuntimeError, ValueError) as error:

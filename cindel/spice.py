@@ -61,16 +61,33 @@ def transient_control(probes, step_s, stop_s, table, options="", runs=None):
     ]
 
 
-def check_log(text, log_path="ngspice log"):
-    """Raise on any failure that ngspice reports in its output."""
+# Note that ngspice prints where a stop command pauses a transient
+# A pause that meets a step which has just failed to converge is reported as the step's
+# failure, though the transient resumes from it (clock gate bench at ss, whose ring edges
+# matched those of the unpaused deck within 0.2 ps). Both count only right after the stop's line.
+PAUSE = re.compile(
+    r"condition met: stop [^\n]*\n\s*doAnalyses: (pause requested|Too many iterations without convergence)[ \t]*$",
+    re.MULTILINE,
+)
+
+
+def check_log(text, log_path="ngspice log", pauses=0):
+    """Raise on any failure that ngspice reports in its output.
+
+    pauses is the number of planned stops of a transient, whose notes must appear exactly that often.
+    """
+    found = len(PAUSE.findall(text))
+    if found != pauses:
+        raise RuntimeError(f"ngspice paused {found} times, not {pauses} ({log_path})")
+    text = PAUSE.sub("", text)
     match = FAILURE.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
         raise RuntimeError(f"ngspice failed ({log_path}): {line.strip()}")
 
 
-def run(deck_path, log_path=None):
-    """Run one deck in batch mode and check its log."""
+def run(deck_path, log_path=None, pauses=0):
+    """Run one deck in batch mode and check its log, with pauses planned stops of its transients."""
     log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
     print(f"running {os.path.basename(deck_path)}", file=sys.stderr, flush=True)
     # Flush ngspice's output by lines, so that a note on stderr cannot split a printed number
@@ -85,7 +102,7 @@ def run(deck_path, log_path=None):
         text = log.read()
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode} ({log_path})")
-    check_log(text, log_path)
+    check_log(text, log_path, pauses)
     return text
 
 

@@ -14,6 +14,9 @@ PERIOD = 1e-9
 EDGE = 20e-12
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
+# First toggle of a paused run
+BEGIN = 220.4e-9
+
 
 def wave(edges, stop, start_level=0, points=40001):
     """Waveform with linear edges of 20 ps, each (time, level) crossing mid-swing at its time."""
@@ -177,6 +180,180 @@ def test_schedule_spreads_enable_over_a_period():
     assert sorted(numpy.round(fall_phases * clkgate.PHASES).astype(int) % clkgate.PHASES) == list(range(20))
     assert numpy.unique(numpy.floor(rise_phases * clkgate.PHASES)).size == 20
     assert all(fall < rise for fall, rise in zip(plan["falls"], plan["rises"]))
+
+
+# Toggle placement from the paused run
+
+def ring_before_pause(period, points=60001):
+    """Ring clock of the given period from 100 ns to 5 ns past the pause, sampled to 230 ns."""
+    pause = clkgate.pause_time()
+    first = 100e-9
+    cycles = int((pause + 5e-9 - first) / period)
+    edges = []
+    for cycle in range(cycles):
+        begin = first + cycle * period
+        edges += [(begin, 1), (begin + 0.5 * period, 0)]
+    return wave(edges, 230e-9, points=points)
+
+
+def test_period_before_the_pause_of_a_known_ring():
+    time, signal = ring_before_pause(0.893e-9)
+    period = clkgate.period_before(time, signal, VDD, clkgate.pause_time())
+    assert period == pytest.approx(0.893e-9, rel=1e-3)
+
+
+def test_period_before_the_pause_reads_only_its_window():
+    # Put a slower ring before the window, which must not count
+    time, signal = ring_before_pause(0.893e-9)
+    early = time < clkgate.pause_time() - clkgate.PERIOD_WINDOW_S - 5e-9
+    slow_time, slow_signal = wave(clock(0.5, 40, first=10e-9), 230e-9, points=time.size)
+    signal[early] = numpy.interp(time[early], slow_time, slow_signal)
+    period = clkgate.period_before(time, signal, VDD, clkgate.pause_time())
+    assert period == pytest.approx(0.893e-9, rel=1e-3)
+
+
+def test_period_before_the_pause_fails_without_a_ring():
+    time = numpy.linspace(0, 230e-9, 2301)
+    with pytest.raises(ValueError, match="edges"):
+        clkgate.period_before(time, numpy.zeros_like(time), VDD, clkgate.pause_time())
+
+
+def test_period_before_the_pause_fails_on_a_run_that_ends_early():
+    time, signal = ring_before_pause(0.893e-9)
+    keep = time < clkgate.pause_time() - 1e-9
+    with pytest.raises(ValueError, match="before the pause"):
+        clkgate.period_before(time[keep], signal[keep], VDD, clkgate.pause_time())
+
+
+def test_period_before_the_pause_fails_on_garbled_input():
+    time, signal = ring_before_pause(0.893e-9)
+    signal[5000] = numpy.nan
+    with pytest.raises(ValueError):
+        clkgate.period_before(time, signal, VDD, clkgate.pause_time())
+    with pytest.raises(ValueError):
+        clkgate.period_before(time[::-1], signal, VDD, clkgate.pause_time())
+
+
+def test_toggle_script_sets_the_schedule_of_its_period():
+    period = 0.893e-9
+    text = clkgate.toggle_script(period, BEGIN, VDD, clkgate.stop_bound())
+    lines = text.splitlines()
+    assert lines[0] == "*ng_script"
+    assert lines[-1] == "resume"
+    plan = clkgate.schedule(period, BEGIN)
+    assert clkgate.script_schedule(text)["period"] == pytest.approx(period, rel=1e-8)
+    assert clkgate.script_schedule(text)["falls"] == pytest.approx(plan["falls"], rel=1e-8)
+    link = clkgate.link_time()
+    assert f"alter @venable[pwl] = [ {clkgate.pwl(plan['enable'], VDD, link)} ]" in lines
+    assert f"alter @ven[pwl] = [ {clkgate.pwl(plan['en'], VDD, link)} ]" in lines
+    assert lines.index("delete all") < lines.index(f"stop when time gt {plan['stop']:.6e}") < lines.index("resume")
+
+
+def test_toggle_script_of_a_longer_period_ends_later():
+    short = clkgate.schedule(0.85e-9, BEGIN)
+    long = clkgate.schedule(0.95e-9, BEGIN)
+    assert long["stop"] > short["stop"]
+    assert f"{long['stop']:.6e}" in clkgate.toggle_script(0.95e-9, BEGIN, VDD, clkgate.stop_bound())
+
+
+def test_link_corner_holds_the_level_in_both_versions():
+    link = clkgate.link_time()
+    plan = clkgate.schedule(0.893e-9, BEGIN)
+    before = clkgate.pwl([(0.0, 1)], VDD, link).split()
+    after = clkgate.pwl(plan["enable"], VDD, link).split()
+    assert before == ["0", "1.8000", f"{link:.6e}", "1.8000"]
+    assert after[:4] == before
+    assert float(after[4]) > link
+    assert clkgate.pwl(plan["enable"], VDD).split() == after[:2] + after[4:]
+    en_before = clkgate.pwl([(0.0, 0), (clkgate.START_S, 1)], VDD, link).split()
+    en_after = clkgate.pwl(plan["en"], VDD, link).split()
+    assert en_after[:len(en_before)] == en_before
+
+
+def test_link_corner_inside_an_edge_fails():
+    with pytest.raises(ValueError, match="inside an edge"):
+        clkgate.pwl([(0.0, 1), (10e-9, 0)], VDD, 10e-9 + 5e-12)
+
+
+def test_toggles_lie_after_the_pause():
+    plan = clkgate.schedule(0.893e-9, BEGIN)
+    assert clkgate.pause_time() < clkgate.link_time() < plan["falls"][0] - 0.5 * clkgate.parameters.EDGE_S
+    assert clkgate.pause_time() - clkgate.PERIOD_WINDOW_S > clkgate.START_S
+
+
+def test_toggle_script_fails_past_the_stop_bound():
+    slow = 1.3 / clkgate.TARGET_HZ
+    with pytest.raises(ValueError, match="stop time"):
+        clkgate.toggle_script(slow, BEGIN, VDD, clkgate.stop_bound())
+    with pytest.raises(ValueError):
+        clkgate.toggle_script(0.0, BEGIN, VDD, clkgate.stop_bound())
+
+
+def test_script_without_a_period_or_first_toggle_fails():
+    period = f"* {clkgate.PERIOD_NOTE} 8.93e-10"
+    begin = f"* {clkgate.BEGIN_NOTE} 2.2e-07"
+    assert clkgate.script_schedule("\n".join(["*ng_script", period, begin]))["toggles"][0] == pytest.approx(2.2e-7)
+    with pytest.raises(ValueError, match=clkgate.PERIOD_NOTE):
+        clkgate.script_schedule("\n".join(["*ng_script", begin, "resume"]))
+    with pytest.raises(ValueError, match=clkgate.BEGIN_NOTE):
+        clkgate.script_schedule("\n".join(["*ng_script", period, "resume"]))
+    with pytest.raises(ValueError):
+        clkgate.script_schedule(f"*ng_script\n* {clkgate.PERIOD_NOTE} nonsense\n{begin}\n")
+    with pytest.raises(ValueError):
+        clkgate.script_schedule(f"*ng_script\n* {clkgate.PERIOD_NOTE} -8.93e-10\n{begin}\n")
+
+
+def test_first_toggle_lies_half_a_bin_after_a_ring_rise():
+    period = 0.9e-9
+    earliest = clkgate.START_S + clkgate.SETTLE_S
+    for last in (earliest - 1.9e-9, earliest - 0.9e-9 + 1e-12, earliest - 0.5e-9, earliest - 0.01e-9):
+        begin = clkgate.first_toggle(last, period)
+        phase = ((begin - last) / period) % 1.0
+        assert phase == pytest.approx(0.5 / clkgate.PHASES, abs=1e-9)
+        assert earliest <= begin < earliest + period
+
+
+def test_first_toggle_spreads_the_falls_over_the_middles_of_the_bins():
+    period = 0.9e-9
+    last = 219.3e-9
+    plan = clkgate.schedule(period, clkgate.first_toggle(last, period))
+    phases = ((numpy.array(plan["falls"]) - last) / period) % 1.0 * clkgate.PHASES
+    assert sorted(numpy.floor(phases).astype(int)) == list(range(clkgate.PHASES))
+    assert numpy.allclose(phases % 1.0, 0.5, atol=1e-6)
+
+
+def test_first_toggle_rejects_bad_input():
+    with pytest.raises(ValueError):
+        clkgate.first_toggle(219e-9, 0.0)
+    with pytest.raises(ValueError):
+        clkgate.first_toggle(230e-9, 0.9e-9)
+
+
+def test_place_toggles_writes_the_script(tmp_path):
+    time, signal = ring_before_pause(0.893e-9)
+    table = tmp_path / "start.txt"
+    numpy.savetxt(table, numpy.column_stack([time, signal]), header="time v(out_p)", comments="")
+    script = tmp_path / "toggles.ngs"
+    assert clkgate.place_toggles_command([str(table), "1.8", f"{clkgate.stop_bound():.6e}", str(script)]) == 0
+    plan = clkgate.script_schedule(script.read_text())
+    assert plan["period"] == pytest.approx(0.893e-9, rel=1e-3)
+    assert plan["toggles"][0] >= clkgate.START_S + clkgate.SETTLE_S
+
+
+def test_place_toggles_reports_a_garbled_table(tmp_path, capsys):
+    script = tmp_path / "toggles.ngs"
+    table = os.path.join(CASES, "clkgate_garbled.txt")
+    assert clkgate.place_toggles_command([table, "1.8", f"{clkgate.stop_bound():.6e}", str(script)]) == 1
+    assert capsys.readouterr().out.startswith("error: ")
+    assert not script.exists()
+
+
+def test_place_toggles_reports_a_short_table_and_missing_arguments(tmp_path, capsys):
+    script = tmp_path / "toggles.ngs"
+    table = os.path.join(CASES, "clkgate_no_clock.txt")
+    assert clkgate.place_toggles_command([table, "1.8", "1e-6", str(script)]) == 1
+    assert "error: " in capsys.readouterr().out
+    assert clkgate.place_toggles_command([table]) == 1
 
 
 # Band search

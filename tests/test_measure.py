@@ -236,6 +236,29 @@ def test_log_errors_are_raised():
     spice.check_log("Circuit: x\nNo. of Data Rows : 2001\n")
 
 
+def test_planned_pauses_pass_and_others_fail():
+    paused = "condition met: stop  when time > 2e-07\ndoAnalyses: pause requested\nNo. of Data Rows : 9\n"
+    spice.check_log(paused, pauses=1)
+    with pytest.raises(RuntimeError, match="paused 1 times, not 0"):
+        spice.check_log(paused)
+    with pytest.raises(RuntimeError, match="paused 1 times, not 2"):
+        spice.check_log(paused, pauses=2)
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        spice.check_log(paused + "doAnalyses: TRAN:  Timestep too small\n", pauses=1)
+    with pytest.raises(RuntimeError, match="error: clkgate"):
+        spice.check_log(paused + "error: clkgate toggle placement failed\n", pauses=1)
+
+
+def test_pause_at_an_unconverged_step_counts_only_after_its_stop():
+    stopped = "Reference value :  2.17e-07\r6 : condition met: stop  when time > 2.18e-07\n"
+    unconverged = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    spice.check_log(stopped + unconverged + "No. of Data Rows : 9\n", pauses=1)
+    with pytest.raises(RuntimeError):
+        spice.check_log("Circuit: x\n" + unconverged, pauses=0)
+    with pytest.raises(RuntimeError):
+        spice.check_log(stopped + "doAnalyses: pause requested\n" + unconverged, pauses=1)
+
+
 def test_measured_value_must_exist():
     assert spice.measured("tp                  =  6.640295e-11 targ= 2e-09\n", "tp") == pytest.approx(6.640295e-11)
     with pytest.raises(RuntimeError):
