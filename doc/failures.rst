@@ -795,3 +795,24 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
+
+Bench cost
+----------
+
+Charge decks at their floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut the pfdcp bench further, its charge deck was timed with ngspice's rusage on a scratch copy (tt, sample 1, one process alone). Loading and expanding the netlist took 2.0 to 2.7 s, each of the six operating points about 0.67 s (780 iterations of dynamic gmin stepping), and each 77 ns transient about 2 s over 536 accepted and 139 rejected steps, set by the local error at a reltol of 1e-4. The follow deck took 2.2 s, of which 1.3 s was its own netlist. The bench's simulations took 22.5 CPU-s a sample against 31 to 46 CPU-s in the CI run of e2c205c, where eight runs shared the host. Every sample of that run bracketed its zero in the first round, and the search uses all three cycles of each condition, so no round or cycle could be dropped.
+
+Looser step control moved the charge. A trtol of 10 or 14 (default 7) cut the accepted steps of the first condition from 536 to 486 or 450, but moved the net charge of its three cycles by up to 1.5 and 3.3 ps of offset at 40 uA, and a chgtol of 1e-13 cut them to 314 and moved the charge by up to 13 ps. A print step of 20 ps in place of 5 ps and itl4 = 30 left the steps as they were. No gmin setting made the operating point much cheaper: a gminfactor of 3, 5, 30 or 100 took 746, 800, 718 or 1030 iterations, and fixed gmin steps failed and fell back to source stepping (1674 to 1876 iterations). The bench is unchanged.
+
+Clock gate toggles placed in the main deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock gate bench ran the 220 ns power-up twice, once in a period run that measured the ring period after it and once in the main deck, whose ring edges up to the first toggle were the same to 0.0 ps. The main deck now pauses 2 ns before the toggles, a helper places them from the ring period of the 40 ns before, and the deck resumes. Three things went wrong on the way.
+
+The first paused run lost the breakpoints of the altered en and enable sources, because ngspice sets a PWL source's next breakpoint only as it passes the corner before. It took 30402 accepted steps against 30664, and shortest_pulse read 0.4804 against 0.4798 at tt. Both versions of each source now carry a corner 1 ns after the pause, and the run takes 30708 steps.
+
+With that fixed, the period from before the toggles lay within 0.001 % of the ring's over them at tt, so the phases of the 20 toggles sat exactly a bin apart, starting on a bin's edge at 0.20, and two fell into one bin (phase_bins 19 against 20). The first toggle now falls half a bin after a ring edge.
+
+At ss, ngspice reported the pause as "Too many iterations without convergence", because it met a step that had just failed to converge, and the log check failed the run. The transient had resumed, with a step cut from 20 ps to 2 ps, and its ring edges matched the unpaused CI deck within 0.2 ps up to 225 ns. The log check now counts that note as a planned pause where it follows the stop's own line, and still fails on it anywhere else.
