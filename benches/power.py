@@ -22,6 +22,9 @@ STEPS_PER_RING_PERIOD = 50
 FREQUENCY_TOLERANCE = 0.03
 # Solve the probe and the power deck with KLU, about a fifth faster than the default solver
 SOLVER = " klu"
+# Stop the probe at the divider's first rise only after 10 ns, since fb starts high and
+# falls at 2.4 ns at tt. A rise before then stays in the table, which the stop only shortens.
+PROBE_GUARD_S = 10e-9
 
 
 def progress(text):
@@ -79,6 +82,23 @@ def lock_point(folder, header, netlist, vdd):
     return band, centre, vtune
 
 
+def probe_text(text, vdd):
+    """Probe deck solved as the power deck and stopped at the divider's first edge.
+
+    The divider leaves its power-up state on a knife edge that another solver's operating
+    point can move by a prescaler period, so the probe solves with the power deck's solver.
+    The transient stops at the first step past the edge's mid-swing, which leaves the two
+    steps around the crossing as they were in a run to the end.
+    """
+    option = ".option method=trap"
+    lines = text.split("\n")
+    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if text.count(option) != 1 or len(transients) != 1:
+        raise ValueError("the probe deck needs one trap option line and one transient")
+    lines.insert(transients[0], f"stop when time gt {PROBE_GUARD_S:g} when v(xpll.fb) gt {0.5 * vdd:.6f}")
+    return "\n".join(lines).replace(option, option + SOLVER, 1)
+
+
 def divider_first_edge(folder, setting):
     """Divider's first edge with the reference held low, so the run can start without phase error."""
     env = spice.signoff_env()
@@ -87,13 +107,11 @@ def divider_first_edge(folder, setting):
     table = deck.loop_deck(path, setting, list(deck.SWAPS), 0.0, 1.5 * parameters.reference_period(), max_step,
                            probe=True, assembly=True, header=env["header"], netlist=env["netlist"])
 
-    # Solve as the power deck will, since the divider leaves its power-up state on a knife edge
-    # that another solver's operating point can move by a prescaler period
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:
-        handle.write(text.replace(".option method=trap", ".option method=trap" + SOLVER, 1))
-    spice.run(path)
+        handle.write(probe_text(text, setting["vdd"]))
+    spice.run(path, pauses=1)
     waves = measure.load_table(table)
     edges = measure.crossings(waves["time"], waves["v(xpll.fb)"], 0.5 * setting["vdd"], "rise")
     if edges.size == 0:

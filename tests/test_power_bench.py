@@ -66,3 +66,38 @@ def test_window_is_whole_reference_periods_after_the_first_edge():
     start, end = power.power_window(27e-9)
     assert start == pytest.approx(27e-9 + power.SETTLE_PERIODS * 25e-9)
     assert end - start == pytest.approx(power.WINDOW_PERIODS * 25e-9)
+
+
+# Probe deck
+
+PROBE = """* Cindel probe
+.option method=trap
+.control
+save v(ref) v(xpll.fb)
+tran 1.8e-11 3.75e-08 0 1.8e-11
+wrdata probe.txt v(ref) v(xpll.fb)
+rusage accept
+.endc
+.end
+"""
+
+
+def test_probe_stops_at_the_first_divider_edge():
+    lines = power.probe_text(PROBE, 1.8).split("\n")
+    assert lines[1] == ".option method=trap" + power.SOLVER
+    stop = lines.index("stop when time gt 1e-08 when v(xpll.fb) gt 0.900000")
+    assert lines[stop + 1].startswith("tran ")
+    assert lines.index("save v(ref) v(xpll.fb)") < stop
+
+
+def test_probe_stop_follows_the_supply():
+    assert "when v(xpll.fb) gt 0.855000" in power.probe_text(PROBE, 1.71)
+
+
+def test_probe_without_a_transient_or_option_fails():
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE.replace("tran ", "op "), 1.8)
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE.replace(".option method=trap", ""), 1.8)
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE + "tran 1e-11 1e-9\n", 1.8)
