@@ -424,11 +424,6 @@ def rises_before(time, ring, vdd, pause):
     return rises
 
 
-def period_before(time, ring, vdd, pause):
-    """Median ring period over the window that ends at the pause."""
-    return float(numpy.median(measure.periods(rises_before(time, ring, vdd, pause))))
-
-
 def first_toggle(last_rise, period, earliest=START_S + SETTLE_S):
     """Time of the first toggle, half a phase bin after a ring rise, at or after earliest.
 

@@ -198,8 +198,9 @@ def ring_before_pause(period, points=60001):
 
 def test_period_before_the_pause_of_a_known_ring():
     time, signal = ring_before_pause(0.893e-9)
-    period = clkgate.period_before(time, signal, VDD, clkgate.pause_time())
-    assert period == pytest.approx(0.893e-9, rel=1e-3)
+    rises = clkgate.rises_before(time, signal, VDD, clkgate.pause_time())
+    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3)
+    assert rises[-1] <= clkgate.pause_time() < rises[-1] + 0.893e-9
 
 
 def test_period_before_the_pause_reads_only_its_window():
@@ -208,30 +209,31 @@ def test_period_before_the_pause_reads_only_its_window():
     early = time < clkgate.pause_time() - clkgate.PERIOD_WINDOW_S - 5e-9
     slow_time, slow_signal = wave(clock(0.5, 40, first=10e-9), 230e-9, points=time.size)
     signal[early] = numpy.interp(time[early], slow_time, slow_signal)
-    period = clkgate.period_before(time, signal, VDD, clkgate.pause_time())
-    assert period == pytest.approx(0.893e-9, rel=1e-3)
+    rises = clkgate.rises_before(time, signal, VDD, clkgate.pause_time())
+    assert rises[0] >= clkgate.pause_time() - clkgate.PERIOD_WINDOW_S
+    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3)
 
 
 def test_period_before_the_pause_fails_without_a_ring():
     time = numpy.linspace(0, 230e-9, 2301)
     with pytest.raises(ValueError, match="edges"):
-        clkgate.period_before(time, numpy.zeros_like(time), VDD, clkgate.pause_time())
+        clkgate.rises_before(time, numpy.zeros_like(time), VDD, clkgate.pause_time())
 
 
 def test_period_before_the_pause_fails_on_a_run_that_ends_early():
     time, signal = ring_before_pause(0.893e-9)
     keep = time < clkgate.pause_time() - 1e-9
     with pytest.raises(ValueError, match="before the pause"):
-        clkgate.period_before(time[keep], signal[keep], VDD, clkgate.pause_time())
+        clkgate.rises_before(time[keep], signal[keep], VDD, clkgate.pause_time())
 
 
 def test_period_before_the_pause_fails_on_garbled_input():
     time, signal = ring_before_pause(0.893e-9)
     signal[5000] = numpy.nan
     with pytest.raises(ValueError):
-        clkgate.period_before(time, signal, VDD, clkgate.pause_time())
+        clkgate.rises_before(time, signal, VDD, clkgate.pause_time())
     with pytest.raises(ValueError):
-        clkgate.period_before(time[::-1], signal, VDD, clkgate.pause_time())
+        clkgate.rises_before(time[::-1], signal, VDD, clkgate.pause_time())
 
 
 def test_toggle_script_sets_the_schedule_of_its_period():
