@@ -24,6 +24,7 @@ FREQUENCY_TOLERANCE = 0.03
 SOLVER = " klu"
 # Stop the probe at the divider's first rise only after 10 ns, since fb starts high and
 # falls at 2.4 ns at tt. A rise before then stays in the table, which the stop only shortens.
+# The stop's time condition sets a breakpoint at 10 ns, which moved the edge by 0.15 ps at tt.
 PROBE_GUARD_S = 10e-9
 
 
@@ -87,8 +88,8 @@ def probe_text(text, vdd):
 
     The divider leaves its power-up state on a knife edge that another solver's operating
     point can move by a prescaler period, so the probe solves with the power deck's solver.
-    The transient stops at the first step past the edge's mid-swing, which leaves the two
-    steps around the crossing as they were in a run to the end.
+    The transient stops at the first step past the edge's mid-swing, so the table still
+    holds the two steps around the crossing.
     """
     option = ".option method=trap"
     lines = text.split("\n")

@@ -62,9 +62,9 @@ def transient_control(probes, step_s, stop_s, table, options="", runs=None):
 
 
 # Note that ngspice prints where a stop command pauses a transient
-# A pause that meets a step which has just failed to converge is reported as the step's
-# failure, though the transient resumes from it (clock gate bench at ss, whose ring edges
-# matched those of the unpaused deck within 0.2 ps). Both count only right after the stop's line.
+# A pause is sometimes reported as a step that failed to converge, though the transient
+# resumes from it (clock gate bench at ss, whose ring edges matched those of the unpaused
+# deck within 0.2 ps, and the power probe at tt). Both count only right after the stop's line.
 PAUSE = re.compile(
     r"condition met: stop [^\n]*\n\s*doAnalyses: (pause requested|Too many iterations without convergence)[ \t]*$",
     re.MULTILINE,
