@@ -815,4 +815,4 @@ The first paused run lost the breakpoints of the altered en and enable sources, 
 
 With that fixed, the period from before the toggles lay within 0.001 % of the ring's over them at tt, so the phases of the 20 toggles sat exactly a bin apart, starting on a bin's edge at 0.20, and two fell into one bin (phase_bins 19 against 20). The first toggle now falls half a bin after a ring edge.
 
-At ss, ngspice reported the pause as "Too many iterations without convergence", because it met a step that had just failed to converge, and the log check failed the run. The transient had resumed from the stop's breakpoint, with its steps cut from 20 ps to 2 ps as at any breakpoint, and its ring edges matched the unpaused CI deck within 0.2 ps up to 225 ns. The power bench's probe, now stopped at the divider's first edge, met the same note at tt. The log check now counts that note as a planned pause where it follows the stop's own line, and still fails on it anywhere else.
+At ss, ngspice reported the pause as "Too many iterations without convergence" in place of "pause requested", and the log check failed the run. Why it picks one note or the other was not found. The transient had resumed from the stop's breakpoint, with its steps cut from 20 ps to 2 ps as at any breakpoint, and its ring edges matched the unpaused CI deck within 0.2 ps up to 225 ns. The power bench's probe, now stopped at the divider's first edge, met the same note at tt. The log check now counts that note as a planned pause where it follows the stop's own line, and still fails on it anywhere else.
