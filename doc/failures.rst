@@ -816,3 +816,5 @@ The first paused run lost the breakpoints of the altered en and enable sources, 
 With that fixed, the period from before the toggles lay within 0.001 % of the ring's over them at tt, so the phases of the 20 toggles sat exactly a bin apart, starting on a bin's edge at 0.20, and two fell into one bin (phase_bins 19 against 20). The first toggle now falls half a bin after a ring edge.
 
 At ss, ngspice reported the pause as "Too many iterations without convergence" in place of "pause requested", and the log check failed the run. Why it picks one note or the other was not found. The transient had resumed from the stop's breakpoint, with its steps cut from 20 ps to 2 ps as at any breakpoint, and its ring edges matched the unpaused CI deck within 0.2 ps up to 225 ns. The power bench's probe, now stopped at the divider's first edge, met the same note at tt. The log check now counts that note as a planned pause where it follows the stop's own line, and still fails on it anywhere else.
+
+The kept bench gives shortest_pulse 0.4798, 0.4665 and 0.4753 at tt, ss and ff against 0.4798, 0.4664 and 0.4753 in the CI run of e2c205c, gated_pulses and missing_pulses 0, 20, 19 and 20 phase bins against 20, 19 and 19, and the same band, vtune and ring frequency within 0.01 MHz (`signoff sim signoff/cindel.toml clkgate --corner C -j 1`). Its simulations took 198 CPU-s at tt against 302 CPU-s for the old bench run just before it on the same loaded host, and about 33,000 accepted steps a corner against 50,000.
