@@ -277,6 +277,58 @@ def test_link_corner_inside_an_edge_fails():
         clkgate.pwl([(0.0, 1), (10e-9, 0)], VDD, 10e-9 + 5e-12)
 
 
+# Pause and resume in ngspice
+
+PAUSE_S = 1.5e-9
+LINK_S = 1.7e-9
+LATER = [(0.0, 1), (2e-9, 0), (3e-9, 1), (4.5e-9, 0)]
+
+
+def rc_deck(tmp_path, name, first, later=None, link=None):
+    """RC load on a PWL source, altered at a pause to its later events where these are given."""
+    table = tmp_path / f"{name}.txt"
+    script = tmp_path / f"{name}.ngs"
+    lines = [f"* {name}", f"venable src 0 pwl({clkgate.pwl(first, VDD, link)})", "r1 src out 1k", "c1 out 0 100f",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "save v(out)"]
+    if later is None:
+        lines += ["tran 1e-12 6e-09 0 2e-11"]
+    else:
+        lines += [f"stop when time gt {PAUSE_S:g}", "tran 1e-12 8e-09 0 2e-11", f"source {script}"]
+        script.write_text("\n".join(["*ng_script", f"alter @venable[pwl] = [ {clkgate.pwl(later, VDD, link)} ]",
+                                     "delete all", "stop when time gt 6e-09", "resume"]) + "\n")
+    lines += [f"wrdata {table} v(out)", ".endc", ".end"]
+    deck = tmp_path / f"{name}.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    clkgate.spice.run(str(deck), pauses=0 if later is None else 2)
+    return clkgate.measure.load_table(str(table))
+
+
+def corners_hit(time):
+    """How many corners of the later events' edges are time points of a run."""
+    edge = clkgate.parameters.EDGE_S
+    corners = [moment + sign * 0.5 * edge for moment, _ in LATER[1:] for sign in (-1, 1)]
+    return sum(bool(numpy.any(numpy.isclose(time, corner, rtol=0, atol=1e-16))) for corner in corners)
+
+
+def test_paused_source_keeps_its_breakpoints_and_edges(tmp_path):
+    print("ngspice: an RC load whose source is altered at a pause follows the unpaused run")
+    whole = rc_deck(tmp_path, "whole", LATER, link=LINK_S)
+    paused = rc_deck(tmp_path, "paused", LATER[:1], LATER, link=LINK_S)
+    assert corners_hit(whole["time"]) == corners_hit(paused["time"]) == 6
+    for edge in ("rise", "fall"):
+        expected = clkgate.measure.crossings(whole["time"], whole["v(out)"], 0.5 * VDD, edge)
+        found = clkgate.measure.crossings(paused["time"], paused["v(out)"], 0.5 * VDD, edge)
+        assert found.size == expected.size > 0
+        assert numpy.max(numpy.abs(found - expected)) < 0.1e-12
+    assert paused["time"][-1] >= 6e-9
+
+
+def test_paused_source_without_the_link_loses_its_breakpoints(tmp_path):
+    print("ngspice: without a corner after the pause, the altered source's edges get no breakpoints")
+    paused = rc_deck(tmp_path, "unlinked", LATER[:1], LATER)
+    assert corners_hit(paused["time"]) < 6
+
+
 def test_toggles_lie_after_the_pause():
     plan = clkgate.schedule(0.893e-9, BEGIN)
     assert clkgate.pause_time() < clkgate.link_time() < plan["falls"][0] - 0.5 * clkgate.parameters.EDGE_S
