@@ -48,17 +48,29 @@ def next_bands(curves, target, candidates=CANDIDATE_BANDS):
     return []
 
 
+def neighbour(curves, band):
+    """Measured band nearest to band as (band, voltages, frequencies), to size its deck, or None."""
+    if not curves:
+        return None
+    nearest = min(curves, key=lambda measured: (abs(measured - band), measured))
+    voltages, values = curves[nearest]
+    return nearest, list(voltages), list(values)
+
+
 def lock_point(folder, header, netlist, vdd):
     """Band and vtune that put the loaded ring at N fref, by coarse curves then two secant steps."""
     vmid = 0.5 * vdd
     voltages = [tuning.RANGE_EDGE_V, vmid - 0.2, vmid, vmid + 0.2, vdd - tuning.RANGE_EDGE_V]
 
     # Measure coarse curves until two bands straddle the target at vmid
+    # Size a band measured later from its nearest measured neighbour, as the second band is
+    # sized from the first. Its curve serves the band choice alone.
     curves = {}
     bands = list(FIRST_BANDS)
     while bands:
         points = [(band, vtune) for band in bands for vtune in voltages]
-        frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd)
+        frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd,
+                                            neighbour(curves, bands[0]))
         for band in bands:
             values = [frequencies[points.index((band, vtune))] for vtune in voltages]
             curves[band] = (numpy.array(voltages), numpy.array(values))

@@ -20,11 +20,14 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def measure_points(folder, tag, header, includes, points, vdd):
-    """Frequency of each (band, vtune) point, one staircase deck a band."""
+def measure_points(folder, tag, header, includes, points, vdd, known=None):
+    """Frequency of each (band, vtune) point, one staircase deck a band.
+
+    known, a measured (band, voltages, frequencies) in rising vtune, sizes the first band's
+    deck in place of a guess, as each band sizes the next.
+    """
     netlist = list(includes) if includes else None
     result = numpy.full(len(points), numpy.nan)
-    known = None
     for band in sorted({band for band, _ in points}):
         chosen = [index for index, point in enumerate(points) if point[0] == band]
         voltages = sorted({float(points[index][1]) for index in chosen})

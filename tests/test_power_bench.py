@@ -101,3 +101,38 @@ def test_probe_without_a_transient_or_option_fails():
         power.probe_text(PROBE.replace(".option method=trap", ""), 1.8)
     with pytest.raises(ValueError):
         power.probe_text(PROBE + "tran 1e-11 1e-9\n", 1.8)
+
+
+# Sizing from a measured band
+
+def test_neighbour_is_the_nearest_measured_band():
+    curves = curves_of({1: 1208e6, 2: 1123e6})
+    band, voltages, values = power.neighbour(curves, 3)
+    assert band == 2
+    assert values[2] == pytest.approx(1123e6)
+    assert power.neighbour(curves, 0)[0] == 1
+    assert power.neighbour(curves_of({2: 1123e6, 1: 1208e6}), 3)[0] == 2
+
+
+def test_neighbour_of_nothing_measured_is_none():
+    assert power.neighbour({}, 1) is None
+
+
+def test_measure_points_sizes_its_first_band_from_a_known_one(monkeypatch):
+    print("a known band's curve, read at the new band's voltages, sizes the first deck")
+    seen = []
+
+    def levels(folder, tag, header, netlist, band, voltages, vdd, known=None):
+        seen.append((band, known))
+        return numpy.full(len(voltages), 1e9 - 1e8 * band), None, None
+
+    monkeypatch.setattr(power.tuning.tuning, "run_levels", levels)
+    points = [(3, 0.45), (3, 0.9), (4, 0.9)]
+    power.tuning.measure_points("folder", "tag", "header", ["netlist"], points, 1.8,
+                                (2, [0.45, 0.9, 1.35], [1.0e9, 1.1e9, 1.2e9]))
+    assert seen[0][0] == 3 and seen[0][1][0] == 2
+    assert list(seen[0][1][1]) == pytest.approx([1.0e9, 1.1e9])
+    assert seen[1][0] == 4 and seen[1][1][0] == 3
+    seen.clear()
+    power.tuning.measure_points("folder", "tag", "header", ["netlist"], points, 1.8)
+    assert seen[0][1] is None
