@@ -66,3 +66,73 @@ def test_window_is_whole_reference_periods_after_the_first_edge():
     start, end = power.power_window(27e-9)
     assert start == pytest.approx(27e-9 + power.SETTLE_PERIODS * 25e-9)
     assert end - start == pytest.approx(power.WINDOW_PERIODS * 25e-9)
+
+
+# Probe deck
+
+PROBE = """* Cindel probe
+.option method=trap
+.control
+save v(ref) v(xpll.fb)
+tran 1.8e-11 3.75e-08 0 1.8e-11
+wrdata probe.txt v(ref) v(xpll.fb)
+rusage accept
+.endc
+.end
+"""
+
+
+def test_probe_stops_at_the_first_divider_edge():
+    lines = power.probe_text(PROBE, 1.8).split("\n")
+    assert lines[1] == ".option method=trap" + power.SOLVER
+    stop = lines.index("stop when time gt 1e-08 when v(xpll.fb) gt 0.900000")
+    assert lines[stop + 1].startswith("tran ")
+    assert lines.index("save v(ref) v(xpll.fb)") < stop
+
+
+def test_probe_stop_follows_the_supply():
+    assert "when v(xpll.fb) gt 0.855000" in power.probe_text(PROBE, 1.71)
+
+
+def test_probe_without_a_transient_or_option_fails():
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE.replace("tran ", "op "), 1.8)
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE.replace(".option method=trap", ""), 1.8)
+    with pytest.raises(ValueError):
+        power.probe_text(PROBE + "tran 1e-11 1e-9\n", 1.8)
+
+
+# Sizing from a measured band
+
+def test_neighbour_is_the_nearest_measured_band():
+    curves = curves_of({1: 1208e6, 2: 1123e6})
+    band, voltages, values = power.neighbour(curves, 3)
+    assert band == 2
+    assert values[2] == pytest.approx(1123e6)
+    assert power.neighbour(curves, 0)[0] == 1
+    assert power.neighbour(curves_of({2: 1123e6, 1: 1208e6}), 3)[0] == 2
+
+
+def test_neighbour_of_nothing_measured_is_none():
+    assert power.neighbour({}, 1) is None
+
+
+def test_measure_points_sizes_its_first_band_from_a_known_one(monkeypatch):
+    print("a known band's curve, read at the new band's voltages, sizes the first deck")
+    seen = []
+
+    def levels(folder, tag, header, netlist, band, voltages, vdd, known=None):
+        seen.append((band, known))
+        return numpy.full(len(voltages), 1e9 - 1e8 * band), None, None
+
+    monkeypatch.setattr(power.tuning.tuning, "run_levels", levels)
+    points = [(3, 0.45), (3, 0.9), (4, 0.9)]
+    power.tuning.measure_points("folder", "tag", "header", ["netlist"], points, 1.8,
+                                (2, [0.45, 0.9, 1.35], [1.0e9, 1.1e9, 1.2e9]))
+    assert seen[0][0] == 3 and seen[0][1][0] == 2
+    assert list(seen[0][1][1]) == pytest.approx([1.0e9, 1.1e9])
+    assert seen[1][0] == 4 and seen[1][1][0] == 3
+    seen.clear()
+    power.tuning.measure_points("folder", "tag", "header", ["netlist"], points, 1.8)
+    assert seen[0][1] is None
