@@ -93,7 +93,7 @@ build/layout/%.gds: layout/%.tcl
 .PHONY: crossings
 crossings: setup model logic-model layout
 	$(PYTHON) crossings/run.py
-	$(PYTHON) crossings/run.py --set extracted
+	$(PYTHON) crossings/run.py --set drawn
 	$(PYTHON) crossings/table.py
 
 # Run the noise bench at ss and plot its phase noise by source

@@ -15,20 +15,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_low_rc", "fast_high_rc")
 
 # Each block's shortest bench, with about the CPU minutes of one run, to start the longest first.
-# The pfdcp figure is for its 20 mismatch samples. The schematic set keeps to the schematics,
-# since the sign-off configuration simulates the drawn cells from their extraction.
+# The pfdcp figure is for its 20 mismatch samples. Both sets simulate the drawn prescaler and retimer
+# from their extraction, as sign-off does: the whole PLL's set through the [[cell]] layouts of
+# signoff/cindel.toml, the drawn cells' set through signoff/prescaler.toml. The divider runs in the
+# drawn cells' set alone, since the whole PLL's set would simulate the same netlists.
 SETS = {
-    "schematic": {
+    "pll": {
         "config": "crossings/cindel.toml",
-        "options": ["--schematic"],
-        "benches": [("model", ("slow_low_rc",), 12), ("pfdcp", CROSSINGS, 10), ("vco", CROSSINGS, 9),
-                    ("divider_process", CROSSINGS, 9), ("divider_clamp", ("slow_low_rc",), 9),
+        "options": [],
+        "match": ["signoff", "extract", "signoff/cindel.toml", "prescaler", "retimer",
+                  "--out", "build/crossings/pll/extract"],
+        "benches": [("model", CROSSINGS, 14), ("vco", CROSSINGS, 13), ("pfdcp", CROSSINGS, 13),
                     ("clkgate", CROSSINGS, 4)],
     },
-    "extracted": {
+    "drawn": {
         "config": "crossings/prescaler.toml",
         "options": [],
-        "match": ["signoff", "extract", "signoff/prescaler.toml", "prescaler", "retimer"],
+        "match": ["signoff", "extract", "signoff/prescaler.toml", "prescaler", "retimer",
+                  "--out", "build/crossings/drawn/extract"],
         "benches": [("divider_process", CROSSINGS, 9), ("divider_clamp", ("slow_low_rc",), 9)],
     },
 }
@@ -128,7 +132,8 @@ def run_one(label, chosen, bench, crossing):
 
 def main():
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings")
-    parser.add_argument("--set", choices=sorted(SETS), default="schematic", help="schematic or extracted cells")
+    parser.add_argument("--set", choices=sorted(SETS), default="pll",
+                        help="pll: the whole PLL's configuration; drawn: the drawn cells' configuration")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--crossing", action="append", choices=CROSSINGS, help="only this crossing (repeatable)")
@@ -148,7 +153,7 @@ def main():
         matched = subprocess.run(chosen["match"], cwd=ROOT, capture_output=True, text=True)
         print(matched.stdout + matched.stderr, file=sys.stderr, end="")
         if matched.returncode:
-            progress("the drawn cells do not match their schematics, so the extracted runs are not started")
+            progress("the drawn cells could not be extracted, so the runs are not started")
             return 1
 
     # Read the record of earlier runs
