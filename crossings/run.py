@@ -33,7 +33,7 @@ SETS = {
         "options": [],
         "match": ["signoff", "extract", "signoff/prescaler.toml", "prescaler", "retimer",
                   "--out", "build/crossings/drawn/extract"],
-        "benches": [("divider_process", CROSSINGS, 9), ("divider_clamp", ("slow_low_rc",), 9)],
+        "benches": [("divider_process", CROSSINGS, 9), ("divider_clamp", ("slow_cold", "slow_low_rc"), 9)],
     },
 }
 KEPT = os.path.join(ROOT, "crossings", "runs")
