@@ -6,6 +6,7 @@ import math
 import os
 import re
 import statistics
+import subprocess
 import sys
 import tomllib
 
@@ -15,35 +16,48 @@ LIMIT_FILES = ("signoff/cindel.limits.toml", "signoff/cindel.toml", "signoff/pre
 CORNER_FILE = "crossings/cindel.toml"
 OUTPUT = "doc/crossings.rst"
 
-# Block, set of runs, bench and the rows that it is held to
+# The sets of runs: the whole PLL's configuration and the drawn cells' configuration, both with the
+# drawn prescaler and retimer extracted
+SETS = {
+    "pll": "the whole PLL's configuration, crossings/cindel.toml",
+    "drawn": "the drawn cells' configuration, crossings/prescaler.toml",
+}
+SET_LABELS = {"pll": "", "drawn": ", drawn cells"}
+
+# Block, set of runs, bench and the rows that it is held to. The divider runs in the drawn cells' set
+# alone, which holds both divider rows: the whole PLL's divider row is judged on the same extraction.
 BLOCKS = (
-    ("vco", "schematic", "vco", ("range_low", "range_high", "band_overlap", "window_margin")),
-    ("clkgate", "schematic", "clkgate", ("clkgate_pulse", "clkgate_gated")),
-    ("pfdcp", "schematic", "pfdcp", ("static_phase_error",)),
-    ("divider", "schematic", "divider_process", ("divider", "divider_periods")),
-    ("divider, walk at 1.5 GHz", "schematic", "divider_clamp", ("divider", "divider_periods")),
-    ("model", "schematic", "model", ("cold_start", "bandwidth_low", "bandwidth_high", "phase_margin", "relock")),
-    ("divider, extracted", "extracted", "divider_process", ("divider_extracted", "divider_periods")),
-    ("divider, extracted, walk at 1.5 GHz", "extracted", "divider_clamp", ("divider_extracted", "divider_periods")),
+    ("vco", "pll", "vco", ("range_low", "range_high", "band_overlap", "window_margin", "ring_drift")),
+    ("clkgate", "pll", "clkgate", ("clkgate_pulse", "clkgate_gated")),
+    ("pfdcp", "pll", "pfdcp", ("static_phase_error", "dummy_follow")),
+    ("model", "pll", "model", ("cold_start", "bandwidth_low", "bandwidth_high", "phase_margin", "relock",
+                               "relock_fast", "reference_spur")),
+    ("divider", "drawn", "divider_process", ("divider", "divider_extracted", "divider_periods")),
+    ("divider, walk at 1.5 GHz", "drawn", "divider_clamp", ("divider", "divider_extracted", "divider_periods")),
 )
+
+# What the divider bench simulates, to tell whether the drawn cells' divider runs still stand
+DIVIDER_PATHS = ("circuits/divbuf.spice", "circuits/prescaler.spice", "circuits/counters.spice",
+                 "circuits/retimer.spice", "layout/", "benches/divider.py", "circuits/top/")
 
 # Figures without a limit that bear on the crossings
 FURTHER = (
-    ("schematic", "vco", "clamp_b0_mhz", "band 0 with vtune at the supply (MHz)"),
-    ("schematic", "vco", "centre_b0_mhz", "band 0 centre at vmid (MHz)"),
-    ("schematic", "vco", "centre_b15_mhz", "band 15 centre at vmid (MHz)"),
-    ("schematic", "divider_process", "fmax_mhz", "divider fmax, the ramp's top where nothing failed (MHz)"),
-    ("schematic", "divider_process", "retime_slack_ps", "retimer setup slack (ps)"),
-    ("schematic", "divider_clamp", "fmax_mhz", "divider fmax on the ramp to 2 GHz, divider_clamp (MHz)"),
-    ("extracted", "divider_process", "fmax_mhz", "extracted divider fmax, the ramp's top where nothing failed (MHz)"),
-    ("extracted", "divider_process", "retime_slack_ps", "extracted retimer setup slack (ps)"),
-    ("extracted", "divider_clamp", "fmax_mhz", "extracted divider fmax on the ramp to 2 GHz, divider_clamp (MHz)"),
-    ("extracted", "divider_clamp", "retime_slack_ps", "extracted retimer setup slack, divider_clamp (ps)"),
+    ("pll", "vco", "clamp_b0_mhz", "band 0 with vtune at the supply (MHz)"),
+    ("pll", "vco", "centre_b0_mhz", "band 0 centre at vmid (MHz)"),
+    ("pll", "vco", "centre_b15_mhz", "band 15 centre at vmid (MHz)"),
+    ("pll", "vco", "window_worst_ratio", "ratio of the least window margin"),
+    ("pll", "model", "pairs", "(N, band) pairs in the window"),
+    ("pll", "model", "unreachable_pairs", "pairs in the window that the curves cannot lock"),
+    ("drawn", "divider_process", "fmax_mhz", "divider fmax, the ramp's top where nothing failed (MHz)"),
+    ("drawn", "divider_process", "retime_slack_ps", "retimer setup slack (ps)"),
+    ("drawn", "divider_clamp", "fmax_mhz", "divider fmax on the ramp to 2 GHz, divider_clamp (MHz)"),
+    ("drawn", "divider_clamp", "retime_slack_ps", "retimer setup slack, divider_clamp (ps)"),
 )
 
 UNITS = {"us": "µs", "deg": "°"}
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 VERDICT = re.compile(r"^row (\S+), (met|missed|measured|not measured)\b", re.MULTILINE)
+LOWEST = re.compile(r"^lowest crossover: (N = \d+), (band \d+), (code \d+)", re.MULTILINE)
 
 
 class CrossingError(Exception):
@@ -104,36 +118,45 @@ def within(row, value):
 
 
 def judge(row, texts, failed):
-    """(figure, met) of a row from the bench output of each of its points.
+    """(figure, met) of a row from the bench output of each of its points."""
+    return assess(row, texts, failed)[:2]
+
+
+def assess(row, texts, failed):
+    """(figure, met, margin) of a row from the bench output of each of its points.
 
     texts holds one output a point. A run that signoff saw fail may lack the figure, which reads as
-    missed. A figure missing from a run that did not fail, or a garbled one, raises.
+    missed with no margin. A figure missing from a run that did not fail, or a garbled one, raises.
+    The margin is the distance inside the nearer limit of the worst value, negative outside.
     """
     quantity = row["figure"].rpartition(".")[2]
     values = [figures(text, quantity) for text in texts]
     if not texts or not all(values):
         if failed:
-            return "none, the run failed", False
+            return "none, the run failed", False, None
         raise CrossingError(f"{quantity} was not printed by a run that did not fail")
+    if row.get("samples") and len(values) != row["samples"]:
+        raise CrossingError(f"row {row['name']} needs {row['samples']} samples, and {len(values)} ran")
     statistic = row.get("statistic", "worst")
 
     # Judge every printed value
     if statistic == "worst":
         numbers = [value for found in values for value in found]
         worst = min(numbers, key=lambda value: margin(row, value))
-        return f"{worst:g}", all(within(row, value) for value in numbers)
+        return f"{worst:g}", all(within(row, value) for value in numbers), margin(row, worst)
 
     # Judge mean and three sigma of one value a sample
     if statistic != "3sigma":
         raise CrossingError(f"row {row['name']} asks for {statistic}, which the table does not compute")
     if any(len(found) != 1 for found in values):
         raise CrossingError(f"{quantity} was printed more than once in a sample")
-    if len(values) != row.get("samples"):
-        raise CrossingError(f"row {row['name']} needs {row.get('samples')} samples, and {len(values)} ran")
+    if not row.get("samples"):
+        raise CrossingError(f"row {row['name']} asks for 3sigma without samples")
     numbers = [found[0] for found in values]
     mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
     ends = (mean - 3 * sigma, mean + 3 * sigma)
-    return f"{ends[0]:.1f} to {ends[1]:.1f} (mean ± 3σ of {len(numbers)})", all(within(row, end) for end in ends)
+    return (f"{ends[0]:.1f} to {ends[1]:.1f} (mean ± 3σ of {len(numbers)})", all(within(row, end) for end in ends),
+            min(margin(row, end) for end in ends))
 
 
 def verdicts(text):
@@ -158,8 +181,18 @@ def read_runs(folder):
     return runs
 
 
+def row_name(row):
+    return f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
+
+
 def table_rows(rows, sets):
-    """(block, crossing, row name, figure, limit, result) of every row that was run."""
+    """(block, crossing, row name, figure, limit, result) of every row that was run. A stretch row is named so."""
+    return [(found["block"], found["crossing"], row_name(rows[found["name"]]), found["figure"], found["limit"],
+             "met" if found["met"] else "missed") for found in judged_rows(rows, sets)]
+
+
+def judged_rows(rows, sets):
+    """Each row judged at each crossing of each block, with its margin and its run."""
     found = []
     for block, chosen, bench, names in BLOCKS:
         runs = sets.get(chosen)
@@ -172,13 +205,137 @@ def table_rows(rows, sets):
             said = verdicts(run["sim"])
             for name in names:
                 row = rows[name]
-                figure, met = judge(row, run["texts"], run["exit_code"] != 0)
+                figure, met, distance = assess(row, run["texts"], run["exit_code"] != 0)
 
                 # Refuse a result that differs from signoff's where it judged the same row
                 if name in said and said[name] in ("met", "missed") and (said[name] == "met") != met:
                     raise CrossingError(f"{name} at {crossing}: signoff says {said[name]}, the table {met}")
-                found.append((block, crossing, name, figure, limit_text(row), "met" if met else "missed"))
+                found.append({"block": block, "set": chosen, "bench": bench, "crossing": crossing, "name": name,
+                              "figure": figure, "limit": limit_text(row), "met": met, "margin": distance,
+                              "run": run})
     return found
+
+
+def worst_rows(rows, judged):
+    """(row name, worst figure, where, limit, result) of each row, the worst over its crossings and benches.
+
+    A run that failed is the worst. Where names the crossing, and the bench when the row has two.
+    """
+    by_name = {}
+    for found in judged:
+        by_name.setdefault(found["name"], []).append(found)
+    lines = []
+    for name, found in by_name.items():
+        worst = min(found, key=lambda entry: -math.inf if entry["margin"] is None else entry["margin"])
+        where = worst["crossing"]
+        if len({entry["bench"] for entry in found}) > 1:
+            where += f", {worst['bench']}"
+        missed = [entry["crossing"] + (f" ({entry['bench']})" if len({e['bench'] for e in found}) > 1 else "")
+                  for entry in found if not entry["met"]]
+        result = f"missed at {joined(missed)}" if missed else f"met in all {len(found)} runs"
+        lines.append((row_name(rows[name]), worst["figure"], where, worst["limit"], result))
+    return lines
+
+
+def least_bandwidth(rows, judged):
+    """A sentence on the least bandwidth seen at any crossing, with its run, or '' without model runs."""
+    found = [entry for entry in judged if entry["name"] == "bandwidth_low"]
+    if not found:
+        return ""
+    measured = [entry for entry in found if entry["margin"] is not None]
+    if not measured:
+        return "No model run at a crossing printed a bandwidth."
+    least = min(measured, key=lambda entry: float(entry["figure"]))
+    run = least["run"]
+    unit = UNITS.get(rows["bandwidth_low"].get("unit"), rows["bandwidth_low"].get("unit", ""))
+    pair = LOWEST.findall("\n".join(run["texts"]))
+    at = f", at {', '.join(pair[0])}" if pair else ""
+    logs = joined(f"``{log}``" for log in run.get("logs", []))
+    text = (f"The least bandwidth seen at any crossing is {least['figure']} {unit}{at}, on the model run at "
+            f"{least['crossing']} (commit {run.get('commit', 'unknown')}, log {logs or 'not kept'}), against the "
+            f"limit of {least['limit']}.")
+    failed = [entry["crossing"] for entry in found if entry["margin"] is None]
+    if failed:
+        text += f" The model run failed at {joined(failed)}, so its bandwidth there is unknown."
+    return text
+
+
+def printed(run, name):
+    """Every value printed under name in a run's bench output."""
+    return [value for text in run["texts"] for value in figures(text, name)]
+
+
+def divider_coverage(sets):
+    """Whether the divider counted correctly up to band 0 with vtune at the supply at each crossing.
+
+    The ramp's top where nothing failed, fmax_mhz, of any divider run at a crossing must reach the
+    vco bench's clamp_b0_mhz there. A crossing without both figures is named as unknown.
+    """
+    vco = sets.get("pll", {})
+    divider = sets.get("drawn", {})
+    short, unknown = [], []
+    for crossing in CROSSINGS:
+        clamp = printed(vco[("vco", crossing)], "clamp_b0_mhz") if ("vco", crossing) in vco else []
+        tops = [value for (bench, at), run in divider.items() if at == crossing and bench.startswith("divider")
+                for value in printed(run, "fmax_mhz")]
+        if not clamp or not tops:
+            unknown.append(crossing)
+        elif max(clamp) > max(tops):
+            short.append(f"at {crossing} band 0 runs at {max(clamp):g} MHz and the divider is shown to count "
+                         f"correctly only up to {max(tops):g} MHz")
+    if not short and not unknown:
+        return ("At every crossing the divider counted correctly up to the frequency of band 0 with vtune at the "
+                "supply, the fastest the ring can run.")
+    text = []
+    if short:
+        text.append(f"With vtune at the supply, {joined(short)}.")
+    if unknown:
+        text.append(f"At {joined(unknown)} a vco or divider run is missing, so the divider's reach against band 0 "
+                    f"is not known there.")
+    return " ".join(text)
+
+
+def git_log(start, end, paths):
+    """Commits from start to end that change any of paths, one line each."""
+    result = subprocess.run(["git", "log", "--oneline", f"{start}..{end}", "--", *paths], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    return [line for line in result.stdout.splitlines() if line.strip()]
+
+
+def is_older(start, end):
+    """Whether commit start comes before commit end, so that end may have changed what start ran."""
+    if start == end:
+        return False
+    result = subprocess.run(["git", "merge-base", "--is-ancestor", end, start], cwd=ROOT, capture_output=True)
+    return result.returncode != 0
+
+
+def divider_note(sets, log=git_log, older=is_older):
+    """Whether the drawn cells' divider runs made before the whole PLL's runs still stand on their commit.
+
+    A divider run on the commit of the whole PLL's runs or after it needs no word.
+    """
+    drawn = [run for (bench, _), run in sets.get("drawn", {}).items() if bench.startswith("divider")]
+    later = sorted({run["commit"] for run in sets.get("pll", {}).values()})
+    commits = sorted({run["commit"] for run in drawn if any(older(run["commit"], end) for end in later)})
+    if not commits:
+        return ""
+    paths = " ".join(DIVIDER_PATHS)
+    changes = {(start, end): log(start, end, DIVIDER_PATHS) for start in commits for end in later
+               if older(start, end)}
+    ranges = joined(f"``git log {start}..{end} -- {paths}``" for start, end in changes)
+    plural = "s" * (len(commits) > 1)
+    if not any(changes.values()):
+        return (f"The divider's runs on commit{plural} {joined(commits)}, made in the drawn cells' set with the "
+                f"prescaler and retimer extracted, stand as the divider's crossing figures: nothing that the divider "
+                f"bench simulates changed since, as {ranges} lists no commit. The whole PLL's set does not repeat "
+                f"them, since with the drawn cells extracted it would simulate the same netlists. The divider runs "
+                f"of the earlier schematic set, which simulated the prescaler and retimer from their schematics "
+                f"without wire loads, are no longer in the table.")
+    listed = joined(f"{line.split()[0]} (from {start} to {end})" for (start, end), lines in changes.items()
+                    for line in lines)
+    return (f"The divider's figures below are stale: commits {listed} change what the divider bench simulates "
+            f"since the drawn cells' set ran it. Run ``python3 crossings/run.py --set drawn`` again.")
 
 
 def further_rows(sets):
@@ -235,23 +392,40 @@ def run_text(sets):
     """Which command ran the benches, and on which commit each run started."""
     forms = dict.fromkeys(command_form(run) for runs in sets.values() for run in runs.values())
     commands = joined(f"``{form}``" for form in forms)
-    lines = [line for chosen, runs in sets.items()
-             for line in run_lines(runs, ", extracted" if chosen == "extracted" else "")]
+    lines = [line for chosen, runs in sets.items() for line in run_lines(runs, SET_LABELS[chosen])]
     commits = sorted({line[2] for line in lines})
     scripts = joined(f"``{script}``" for script in dict.fromkeys(
         run.get("started_by", "python3 crossings/run.py") for runs in sets.values() for run in runs.values()))
     text = [f"The figures come from {scripts}, which ran each bench as {commands}, "
             f"at most three at a time, on commit{'s' * (len(commits) > 1)} {joined(commits)}."]
+    renamed = sorted({run["commit"] for runs in sets.values() for run in runs.values()
+                      if "--set extracted" in run.get("started_by", "")})
+    if renamed:
+        text[0] += (f" The drawn cells' set was named extracted when its runs on commit{'s' * (len(renamed) > 1)} "
+                    f"{joined(renamed)} were made.")
     if len(commits) > 1 or any(line[3] != "none" for line in lines):
-        text[0] += (" The project changed while the runs went on, so the table below gives the commit on which each "
-                    "run started and the cells whose netlist in that run differs from that commit. Such a cell was "
-                    "simulated from the working copy, with changes that had not been committed yet.")
+        text[0] += (" The table below gives the commit on which each run started and the cells whose netlist in that "
+                    "run differs from that commit. Such a cell was simulated from the working copy, with changes "
+                    "that had not been committed yet.")
         text += ["", *list_table(("Bench", "Crossings", "Commit", "Cells not as committed"), lines, (20, 40, 14, 26))]
     return text
 
 
-def document(rows, sets, corners, extracted_note):
-    """The text of doc/crossings.rst."""
+def clamp_text(sets):
+    """Where the divider also runs with the frequencies of tt, and why, or '' where it does not."""
+    crossings = [crossing for crossing in CROSSINGS if ("divider_clamp", crossing) in sets.get("drawn", {})]
+    if not crossings:
+        return ""
+    return (f"At {joined(crossings)} band 0 with vtune at the supply runs above 1.35 GHz, so the divider also runs "
+            f"there as bench divider_clamp, with a walk at 1.5 GHz and a ramp to 2 GHz, the bench's frequencies at "
+            f"tt. ")
+
+
+def document(rows, sets, corners, drawn_note, judged=None):
+    """The text of doc/crossings.rst. judged holds the rows judged by judged_rows, from which rows are drawn."""
+    judged = judged_rows(rows, sets) if judged is None else judged
+    found = [(entry["block"], entry["crossing"], row_name(rows[entry["name"]]), entry["figure"], entry["limit"],
+              "met" if entry["met"] else "missed") for entry in judged]
     text = [
         ".. Generated by crossings/table.py from the runs kept in crossings/runs. Edit the script, not this file.",
         "",
@@ -260,17 +434,20 @@ def document(rows, sets, corners, extracted_note):
         "",
         "The corners tt, ss and ff move the transistors, the passives, the supply and the temperature together. "
         "The specification's ranges also allow them to cross, so each block's shortest bench runs once at the four "
-        "crossings below, outside CI. The configuration crossings/cindel.toml adds these corners to the sign-off "
-        "configuration and takes its blocks, benches and rows from it.",
+        "crossings below, outside CI. Two configurations add these corners: crossings/cindel.toml to the whole "
+        "PLL's sign-off configuration, signoff/cindel.toml, and crossings/prescaler.toml to the drawn cells' "
+        "configuration, signoff/prescaler.toml. Each takes its blocks, benches and rows from the one that it "
+        "includes, and both simulate the drawn prescaler and retimer from their extraction, with their wire loads, "
+        "as sign-off does.",
         "",
     ]
     text += list_table(("Crossing", "Transistors", "Supply (V)", "Temperature (°C)", "Resistors and capacitors"),
                        [(corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                          corner["res"]) for corner in corners], (18, 14, 14, 18, 24))
     text += [
-        "You can run them again with ``python3 crossings/run.py`` and write this page with "
-        "``python3 crossings/table.py``. Add ``--set extracted`` to the first for the divider on the drawn "
-        "prescaler and retimer.",
+        "You can run them again with ``python3 crossings/run.py`` for the whole PLL's set (vco, clkgate, pfdcp "
+        "and model) and ``python3 crossings/run.py --set drawn`` for the drawn cells' set (the divider), and write "
+        "this page with ``python3 crossings/table.py``. ``make crossings`` does all three.",
         "",
         "Results",
         "-------",
@@ -279,19 +456,35 @@ def document(rows, sets, corners, extracted_note):
         "",
         "The divider bench picks its walk and ramp frequencies by corner name, so at a crossing it runs as bench "
         "divider_process with the frequencies of the crossing's process: a walk and ramp top at 1.35 GHz for ss, "
-        "and a walk at 1.9 GHz and a ramp to 2 GHz for ff. At slow_low_rc band 0 with vtune at the supply runs "
-        "above 1.35 GHz, so the divider also runs there as bench divider_clamp, with a walk at 1.5 GHz and a ramp to "
-        "2 GHz, the bench's frequencies at tt. The model's cold start is the worst of N = 14, 21 and 28, with the "
-        "block fits made at slow_low_rc, and the same run gives the model's loop rows there. The static phase error "
-        "is held as mean ± 3σ of its 20 mismatch samples. The power row holds at tt alone and is not run here.",
+        f"and a walk at 1.9 GHz and a ramp to 2 GHz for ff. {clamp_text(sets)}The divider row of the whole PLL "
+        "and the divider_extracted row of "
+        "the drawn cells are both held to these runs, since both are now judged on the extracted prescaler and "
+        "retimer.",
+        "",
+        "The model bench fits the blocks at each crossing, sweeps the linear loop over every ratio and band in the "
+        "window for the bandwidth and phase margin rows, relocks after every in-band ratio step of +1 or -1, and "
+        "takes the cold start as the worst of N = 14, 21 and 28 with the logic in d_cosim. The static phase error "
+        "is held as "
+        "mean ± 3σ of its 20 mismatch samples and dummy_follow in every one of them. Stretch rows gate nothing. "
+        "The power row holds at tt alone and jitter at ss alone, and the loop bench's rows are not run here.",
         "",
     ]
-    text += list_table(("Block", "Crossing", "Row", "Figure", "Limit", "Result"), rows, (14, 14, 18, 22, 16, 10))
-    if extracted_note:
-        text += [extracted_note, ""]
-    elif "extracted" in sets and not any(bench == "divider_clamp" for bench, _ in sets["extracted"]):
-        text += ["The extracted divider has no divider_clamp run, so at slow_low_rc it is held only up to 1.35 GHz, "
-                 "below band 0 with vtune at the supply.", ""]
+    if drawn_note:
+        text += [drawn_note, ""]
+    if "pll" in sets and "drawn" in sets:
+        text += [divider_coverage(sets), ""]
+    text += list_table(("Block", "Crossing", "Row", "Figure", "Limit", "Result"), found, (14, 14, 18, 22, 16, 10))
+
+    # Give each row's worst figure and the least bandwidth
+    if judged:
+        text += ["Worst over the crossings", "------------------------", "",
+                 "Each row's worst figure over the crossings, the one nearest its limit or furthest beyond it, and "
+                 "where it was seen.", ""]
+        text += list_table(("Row", "Worst figure", "Crossing", "Limit", "Result"), worst_rows(rows, judged),
+                           (18, 22, 20, 16, 24))
+        bandwidth = least_bandwidth(rows, judged)
+        if bandwidth:
+            text += [bandwidth, ""]
 
     # Add the figures without a limit
     further = further_rows(sets)
@@ -304,7 +497,7 @@ def document(rows, sets, corners, extracted_note):
 
     # Add the CPU of each run
     text += ["Cost", "----", "", "CPU minutes of each run, signoff included.", ""]
-    cost = [(f"{bench}{', extracted' if chosen == 'extracted' else ''}",
+    cost = [(f"{bench}{SET_LABELS[chosen]}",
              *(f"{runs[(bench, crossing)]['cpu_s'] / 60:.1f}" if (bench, crossing) in runs else ""
                for crossing in CROSSINGS))
             for chosen, runs in sets.items() for bench in dict.fromkeys(bench for bench, _ in runs)]
@@ -316,39 +509,44 @@ def main():
     parser = argparse.ArgumentParser(description="Write doc/crossings.rst from the kept crossing runs")
     parser.add_argument("--runs", default=os.path.join(ROOT, "crossings", "runs"), help="folder of the kept runs")
     parser.add_argument("--output", default=os.path.join(ROOT, OUTPUT))
-    parser.add_argument("--no-extracted", metavar="REASON", default="",
-                        help="why the extracted divider rows are left out")
+    parser.add_argument("--no-drawn", metavar="REASON", default="",
+                        help="why the drawn cells' divider rows are left out")
     args = parser.parse_args()
 
     # Read the rows, the crossings and the runs
     rows = spec_rows()
     corners = [corner for corner in read_toml(CORNER_FILE)["corner"] if corner["name"] in CROSSINGS]
     sets = {}
-    for chosen in ("schematic", "extracted"):
+    for chosen in SETS:
         if os.path.isfile(os.path.join(args.runs, chosen, "run.json")):
-            progress(f"reading the {chosen} runs")
+            progress(f"reading the runs of {SETS[chosen]}")
             sets[chosen] = read_runs(os.path.join(args.runs, chosen))
-    if "schematic" not in sets:
-        raise CrossingError(f"no schematic runs in {args.runs}")
-    if "extracted" not in sets and not args.no_extracted:
-        raise CrossingError("there are no extracted runs: give --no-extracted with the reason")
-    note = f"The divider on the extracted prescaler and retimer is not in the table: {args.no_extracted}" \
-        if args.no_extracted else ""
+    if "pll" not in sets:
+        raise CrossingError(f"no runs of the whole PLL's set in {args.runs}")
+    if "drawn" not in sets and not args.no_drawn:
+        raise CrossingError("there are no runs of the drawn cells' set: give --no-drawn with the reason")
+    note = f"The divider on the drawn prescaler and retimer is not in the table: {args.no_drawn}" \
+        if args.no_drawn else divider_note(sets)
 
     # Judge each row and write the page
-    found = table_rows(rows, sets)
-    for block, crossing, name, figure, limit, result in found:
-        progress(f"{block} at {crossing}: {name} {figure} ({limit}) {result}")
+    judged = judged_rows(rows, sets)
+    for entry in judged:
+        progress(f"{entry['block']} at {entry['crossing']}: {entry['name']} {entry['figure']} ({entry['limit']}) "
+                 f"{'met' if entry['met'] else 'missed'}")
+    for line in worst_rows(rows, judged):
+        progress(f"worst of {line[0]}: {line[1]} at {line[2]} ({line[3]}), {line[4]}")
     with open(args.output, "w") as handle:
-        handle.write(document(found, sets, corners, note))
-    missed = sum(line[-1] == "missed" for line in found)
-    progress(f"wrote {os.path.relpath(args.output, ROOT)}: {len(found)} rows, {missed} missed")
+        handle.write(document(rows, sets, corners, note, judged))
+    missed = sum(not entry["met"] and not rows[entry["name"]].get("stretch") for entry in judged)
+    stretch = sum(not entry["met"] and bool(rows[entry["name"]].get("stretch")) for entry in judged)
+    progress(f"wrote {os.path.relpath(args.output, ROOT)}: {len(judged)} rows, {missed} missed, "
+             f"{stretch} stretch rows missed")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingError, OSError, KeyError, ValueError) as error:
+    except (CrossingError, OSError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"crossing table failed: {error}", file=sys.stderr)
         sys.exit(1)
