@@ -191,7 +191,7 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - The crossing runs simulated the drawn cells' schematics, which lost their wire loads when drawn, and ran the model bench at one crossing only.
      - Costs margin on the crossing claims.
      - The crossings simulate the extraction of the drawn cells, and the model bench runs at all four crossings.
-     - Not yet run on the repaired circuits. It stands on the pending list (crossings).
+     - The crossing runs of commit 539c3e4: vco, clkgate, pfdcp and model at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc in the whole PLL's configuration, crossings/cindel.toml, which extracts the prescaler and retimer from their layouts as signoff/cindel.toml does. The divider's runs at the same crossings come from the drawn cells' configuration, crossings/prescaler.toml, on commit 25783b6, since no later commit changes what the divider simulates, and its walk at 1.5 GHz with a ramp to 2 GHz at slow_cold from commit 1491745, since band 0 with vtune at the supply now runs above 1.35 GHz there. The figures are on the Crossing runs page.
    * - 23
      - The count reads 30 or 31 at N = 28 with band 0 at 1065.9 MHz at ss, and a count of 30 fails the window test, so half of all start phases of a cold start at N = 28 ended in CAL_FAIL. The window margin of 0.88 % left out the count's 3.6 % step.
      - Blocks cold start and calibration at ss.
