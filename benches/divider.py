@@ -36,8 +36,10 @@ SENSES = ("rise", "fall")
 SETUP_STEP = 2e-12
 # Steps a walk period, 30 ps at tt, where the retime slack moves 0.6 % from a 20 ps step (1.7 % at 40 ps)
 WALK_STEPS_PER_PERIOD = 22
-# Step the ramp at 40 ps, since it gives counts and a load margin in tens of ps
-RAMP_STEP = 40e-12
+# Step the ramp as far as each corner's edges allow, since it gives counts and a load margin in
+# tens of ps. Past about 25 ps at ff and 40 ps at tt the step control rejects a step at most
+# ring edges, and each rejection costs more than the shorter step (see doc/failures.rst).
+RAMP_STEP = {"ss": 55e-12, "tt": 40e-12, "ff": 25e-12}
 # Run the start decks for 24 ring periods. The slowest state settles after 5 and then needs
 # three whole periods of 5, which left no room on the extracted prescaler at ss.
 START_RING_PERIODS = 24
@@ -373,7 +375,9 @@ def retime_slack(table, vdd, load_time, setup):
 
 
 def start_deck(env, path, frequency, table, cases):
-    """One prescaler for each (modulus, power-up state) case, each set by .ic and clocked from low."""
+    """One prescaler for each (modulus, power-up state) case, each set by .ic and clocked from low.
+
+    The deck steps as the walk does, WALK_STEPS_PER_PERIOD times a ring period."""
     vdd = env["vdd"]
     profile = Profile(frequency, frequency, 0)
     phase = f"({frequency:.6e}*time + 0.25)"
@@ -404,7 +408,8 @@ def start_deck(env, path, frequency, table, cases):
                      f"v(xprescaler{name}.q2b)={(1 - flops[1]) * vdd} v(xprescaler{name}.q3)={flops[2] * vdd}")
         probes += [f"v(ck{name})", f"v(pout{name})"]
     stop = profile.time_of(START_RING_PERIODS)
-    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran 20p {stop:.6e}",
+    step = 1 / (WALK_STEPS_PER_PERIOD * frequency)
+    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran {step:.3e} {stop:.6e}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -524,13 +529,13 @@ def main():
     nominal = START_CYCLES / 2 + 0.8 * sum(WORDS)
     ramp_seconds = nominal / (0.5 * (RAMP_START_HZ + RAMP_TOP_HZ[corner]))
     ramp = Profile(RAMP_START_HZ, RAMP_TOP_HZ[corner], ramp_seconds)
-    first_ramp_load = find_first_load(env, "ramp", ramp, RAMP_STEP)
+    first_ramp_load = find_first_load(env, "ramp", ramp, RAMP_STEP[corner])
     if first_ramp_load is None:
         first_ramp_load = ramp.time_of(START_CYCLES / 2)
     loads, changes, stop = schedule(ramp, first_ramp_load)
     deck = os.path.join(directory, "ramp.sp")
     table_path = os.path.join(directory, "ramp.dat")
-    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path, RAMP_STEP)
+    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path, RAMP_STEP[corner])
     spice.run(deck)
     ramp_table = measure.load_table(table_path)
     longest = max(longest, (ramp_table["time"].size - 1, "ramp"))

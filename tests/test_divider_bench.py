@@ -194,3 +194,18 @@ def test_setup_deck_holds_only_its_copies(tmp_path):
     assert text.count(" retimer\n") == 2
     assert "xretimerrise13 " in text and "xretimerfall6 " in text
     assert "wrdata" in text and "v(ckrise13) v(fbrise13) v(fbfall6)" in text
+
+
+# Steps
+
+def test_start_deck_steps_as_the_walk(tmp_path):
+    env = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    path = tmp_path / "start0.sp"
+    divider.start_deck(env, str(path), 1.5e9, str(tmp_path / "start0.dat"), [(4, 0), (5, 7)])
+    assert "tran 3.030e-11 " in path.read_text()
+
+
+def test_ramp_step_stays_under_each_corners_limit():
+    assert set(divider.RAMP_STEP) == set(divider.WALK_HZ)
+    assert divider.RAMP_STEP["ff"] <= 25e-12
+    assert divider.RAMP_STEP["tt"] <= 40e-12
