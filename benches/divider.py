@@ -47,6 +47,11 @@ START_RING_PERIODS = 24
 START_COPIES = 4
 # Solve the timing decks with KLU, about a fifth faster than the default solver
 SOLVER = "klu"
+# Bypass the devices whose terminals did not move in the walk and ramp decks. In 60 ns runs it
+# saved 15 % of the CPU at tt and ss and a third at ff, and moved no edge by more than 0.03 ps
+# once the divider ran. The setup and start decks evaluate every device, because their latches
+# resolve near balance.
+BYPASS = "bypass=1"
 # Settle and average the power over whole divider periods at N = 28 and 1.12 GHz
 POWER_SETTLE_S = 25e-9
 POWER_WINDOW_S = 50e-9
@@ -144,7 +149,7 @@ Cw_ck ck 0 8f
 xdivider vdd 0 ck n4 n3 n2 n1 n0 fb divider
 Cw_fb fb 0 8f
 {fb_load_lines()}{word_sources(vdd, changes, first_word)}
-.option method=trap {SOLVER}
+.option method=trap {SOLVER} {BYPASS}
 .control
 set num_threads=1
 tran {step:.3e} {stop:.6e}
@@ -176,7 +181,10 @@ def find_first_load(env, run, profile, step):
     table = measure.load_table(table_path)
     feedback = edges(table, "v(fb)", vdd)
     prescaled = edges(table, "v(xdivider.pout)", vdd)
-    if feedback.size == 0 or not numpy.any(prescaled < feedback[0]):
+
+    # Skip a crossing of fb at the operating point, which no prescaler edge led
+    feedback = feedback[feedback > prescaled[0]] if prescaled.size else feedback[:0]
+    if feedback.size == 0:
         print(f"{run}: no feedback edge within {FIRST_LOAD_CYCLES} ring periods of the start", file=sys.stderr)
         return None
     load = prescaled[prescaled < feedback[0]][-1]

@@ -13,7 +13,7 @@ import divider  # noqa: E402
 
 # Clock the prescaler at the top of the divider bench's ramp, 1.35 GHz at ss and 2 GHz at tt and ff
 CLOCK_HZ = divider.RAMP_TOP_HZ
-# Ratios whose modulus sequences the run walks, every swallow count and run of fours, then long runs of fives
+# Ratios whose modulus sequences the run walks, every swallow count, then a run of eight fives
 WORDS = list(range(14, 29)) + [15, 15, 14]
 # Periods of four before the first ratio, from the state that the run starts in
 LEAD_PERIODS = 3

@@ -795,3 +795,44 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
+
+Divider bench cost
+------------------
+
+Ramp step past the fast corner's edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of e2c205c the divider's ramp at ff took 400 CPU-s for 16,563 accepted steps, 24 ms a step against 13 ms in the walk. Scratch runs of 60 ns of the bench's divider deck at a fixed frequency (word 20, the netlists that `signoff sim signoff/cindel.toml divider` wrote, extracted prescaler and retimer, ngspice's rusage) showed why. At ff and 2 GHz a 40 ps maximum step gave 593 rejected steps beside 2,050 accepted and 27,473 Newton iterations, 30 ps gave 574 rejected and 27,964 iterations, and 25 ps gave 1 rejected and 14,791 iterations. The step control rejects a step that spans one of the fast corner's ring edges and redoes it in small steps. At 800 MHz the same happens (160 rejected at 40 ps, 14,321 iterations against 11,504 at 25 ps). A shorter step still, 20 and 15 ps, cost more again (16,211 and 18,430 iterations).
+
+The other corners have slower edges. At tt and 2 GHz, 40 ps gave 9,699 iterations (210 rejected), 33 ps 11,316, 25 ps 12,193 and 50 ps 10,377, and at 600 MHz 50 ps saved 9 % against 40 ps, so the tt ramp keeps 40 ps. At ss, 55 ps took 6,463 iterations at 1.35 GHz against 7,544 at 40 ps, and 60 ps took 4,902 at 600 MHz against 6,499. The ramp now steps at 25 ps at ff, 40 ps at tt and 55 ps at ss. The start decks step 22 times a ring period as the walk does, in place of 20 ps, which cut a deck of four cases at tt from 3,659 to 2,828 iterations.
+
+Device bypass in the walk and ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Device bypass moved the ring's frequency in the vco bench (see Cheaper tuning decks moved the curves), because an oscillator carries each small error on. The divider's decks are driven by the stimulus and carry nothing on. In the same 60 ns runs, `.option bypass=1` left the Newton iterations and accepted steps as they were (10,021 and 1,988 at tt) and cut the user time from 21.2 to 18.1 and 19.8 s at tt (two runs each, one after the other), from 18.6 to 15.8 s at ss and from 36.4 to 24.4 s at ff. Every edge of ck, pout, ph, tc and fb after the first 2 ns stayed within 0.03 ps at ff. Near the operating point it did move the start. At ff, fb crossed the threshold at 0.04 ns, which the first-load search would have taken as the first feedback edge, and in the run at ss the prescaler fell into its cycle two ring periods later. The search now skips a feedback crossing that no prescaler edge led, and the walk and ramp decks, with their start runs, bypass devices. The setup and start decks do not, because their latches resolve near balance.
+
+Cuts that were dropped
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each run that finds the first load (walk_start, ramp_start) simulates the 45 ring periods that the walk or ramp then simulates again. Stopping it at the first feedback edge with ngspice's `stop when` and `resume` ran, but the log then held "doAnalyses: Too many iterations without convergence" at the pause, which the runner's log check takes as a failed run, so the start runs keep their fixed length. A looser reltol did not help: 60 ns of the tt walk took 10,021 Newton iterations at the default, 9,926 at 2e-3 and 9,796 at 4e-3, all at the walk's step with no rejection, so the tolerances stay.
+
+Swallow fault rerun the whole divider bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted swallow slip named the divider row, so the faults check reran the divider bench at tt, ss and ff, about 1,540 CPU-s and 860 s of wall time in the CI run of e2c205c, for a slip that any period at modulus 5 shows. The modulus bench now checks the prescaler alone. It clocks the extracted prescaler through divbuf at the top of the divider's ramp (1.35 GHz at ss, 2 GHz at tt and ff), starts it by .ic just after a sampling edge, drives mc with the moduli that the counters ask for at N = 14 to 28 and then 15, 15 and 14 (runs of one to three and eight fives, and of one to ten fours), and judges each pout edge by the ring edge it follows. The row prescaler_modulus holds it to no wrong period, and the fault now names that row. On the tree, `signoff sim signoff/cindel.toml modulus --corner C` judged 84 periods, 31 of them at modulus 5, with none wrong at tt, ss and ff, in 13, 13 and 21 CPU-s. On a copy with the patch applied and `make layout` run, it found 89 of 91 periods wrong at every corner.
+
+Divider bench after the cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the corner's ramp step, the walk's step in the start decks and bypass in the walk and ramp, `signoff sim signoff/cindel.toml divider --corner C` (extracted prescaler and retimer, schematic divbuf and counters) printed every figure as the CI run of e2c205c did, but for retime_slack_ps at ss (420.8 against 420.7) and load_margin_ns at tt (3.43 against 3.44). At tt bypass moved the counters' first load from 19.49 to 16.82 ns in the walk and from 57.81 to 50.95 ns in the ramp, and every period still counted right. Other runs shared the machine, with a load of 4 to 9 on 8 cores, so the CPU seconds below compare only roughly. The setup and start stages, which changed least, took about what they took in CI.
+
+=======  =====================================  =====================================
+Corner   CI run of e2c205c, CPU-s               After the cuts, CPU-s
+         (walk, ramp, setup, start, total)      (walk, ramp, setup, start, total)
+=======  =====================================  =====================================
+tt       159, 170, 22, 41, 436                  134, 164, 24, 39, 410
+ss       159, 203, 29, 41, 433                  130, 132, 27, 31, 319
+ff       204, 400, 23, 44, 672                  175, 280, 23, 43, 521
+=======  =====================================  =====================================
+
+The ramp took 14,275, 13,943 and 22,681 accepted steps at tt, ss and ff, against 14,320, 18,646 and 16,563 before.

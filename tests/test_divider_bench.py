@@ -209,3 +209,32 @@ def test_ramp_step_stays_under_each_corners_limit():
     assert set(divider.RAMP_STEP) == set(divider.WALK_HZ)
     assert divider.RAMP_STEP["ff"] <= 25e-12
     assert divider.RAMP_STEP["tt"] <= 40e-12
+
+
+# First load
+
+def first_load_from(monkeypatch, tmp_path, edge_times, stop=20e-9):
+    """First load that the start run finds in a table of the given rising edges."""
+    table = clock_table(edge_times, stop)
+    monkeypatch.setattr(divider.spice, "run", lambda deck: "")
+    monkeypatch.setattr(divider.measure, "load_table", lambda path: table)
+    env = {"vdd": VDD, "dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
+    return divider.find_first_load(env, "walk", divider.Profile(1.5e9, 1.5e9, 0), 30e-12)
+
+
+def test_first_load_is_the_prescaler_edge_before_the_first_feedback_edge(monkeypatch, tmp_path):
+    load = first_load_from(monkeypatch, tmp_path, {"v(fb)": [6.5e-9, 16.5e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9, 7e-9, 9e-9]})
+    assert load == pytest.approx(5e-9, abs=10e-12)
+
+
+def test_first_load_skips_a_feedback_crossing_at_the_operating_point(monkeypatch, tmp_path):
+    load = first_load_from(monkeypatch, tmp_path, {"v(fb)": [0.04e-9, 6.5e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9, 7e-9]})
+    assert load == pytest.approx(5e-9, abs=10e-12)
+
+
+def test_first_load_without_feedback_is_none(monkeypatch, tmp_path):
+    assert first_load_from(monkeypatch, tmp_path, {"v(fb)": [0.04e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9]}) is None
+    assert first_load_from(monkeypatch, tmp_path, {"v(fb)": [6.5e-9], "v(xdivider.pout)": []}) is None
