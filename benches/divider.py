@@ -38,7 +38,7 @@ SETUP_STEP = 2e-12
 WALK_STEPS_PER_PERIOD = 22
 # Step the ramp as far as each corner's edges allow, since it gives counts and a load margin in
 # tens of ps. Past about 25 ps at ff and 40 ps at tt the step control rejects a step at most
-# ring edges, and each rejection costs more than the shorter step (see doc/failures.rst).
+# ring edges, and each rejection costs more than the shorter step.
 RAMP_STEP = {"ss": 55e-12, "tt": 40e-12, "ff": 25e-12}
 # Run the start decks for 24 ring periods. The slowest state settles after 5 and then needs
 # three whole periods of 5, which left no room on the extracted prescaler at ss.
@@ -48,9 +48,9 @@ START_COPIES = 4
 # Solve the timing decks with KLU, about a fifth faster than the default solver
 SOLVER = "klu"
 # Bypass the devices whose terminals did not move in the walk and ramp decks. In 60 ns runs it
-# saved 15 % of the CPU at tt and ss and a third at ff, and moved no edge by more than 0.03 ps
-# once the divider ran. The setup and start decks evaluate every device, because their latches
-# resolve near balance.
+# saved about a tenth of the CPU at tt, 15 % at ss and a third at ff, and moved no edge by more
+# than 0.03 ps once the divider ran. The setup and start decks evaluate every device, because
+# their latches resolve near balance.
 BYPASS = "bypass=1"
 # Settle and average the power over whole divider periods at N = 28 and 1.12 GHz
 POWER_SETTLE_S = 25e-9
