@@ -36,8 +36,10 @@ SENSES = ("rise", "fall")
 SETUP_STEP = 2e-12
 # Steps a walk period, 30 ps at tt, where the retime slack moves 0.6 % from a 20 ps step (1.7 % at 40 ps)
 WALK_STEPS_PER_PERIOD = 22
-# Step the ramp at 40 ps, since it gives counts and a load margin in tens of ps
-RAMP_STEP = 40e-12
+# Step the ramp as far as each corner's edges allow, since it gives counts and a load margin in
+# tens of ps. Past about 25 ps at ff and 40 ps at tt the step control rejects a step at most
+# ring edges, and each rejection costs more than the shorter step.
+RAMP_STEP = {"ss": 55e-12, "tt": 40e-12, "ff": 25e-12}
 # Run the start decks for 24 ring periods. The slowest state settles after 5 and then needs
 # three whole periods of 5, which left no room on the extracted prescaler at ss.
 START_RING_PERIODS = 24
@@ -45,6 +47,11 @@ START_RING_PERIODS = 24
 START_COPIES = 4
 # Solve the timing decks with KLU, about a fifth faster than the default solver
 SOLVER = "klu"
+# Bypass the devices whose terminals did not move in the walk and ramp decks. In 60 ns runs it
+# saved about a tenth of the CPU at tt, 15 % at ss and a third at ff, and moved no edge by more
+# than 0.03 ps once the divider ran. The setup and start decks evaluate every device, because
+# their latches resolve near balance.
+BYPASS = "bypass=1"
 # Settle and average the power over whole divider periods at N = 28 and 1.12 GHz
 POWER_SETTLE_S = 25e-9
 POWER_WINDOW_S = 50e-9
@@ -142,7 +149,7 @@ Cw_ck ck 0 8f
 xdivider vdd 0 ck n4 n3 n2 n1 n0 fb divider
 Cw_fb fb 0 8f
 {fb_load_lines()}{word_sources(vdd, changes, first_word)}
-.option method=trap {SOLVER}
+.option method=trap {SOLVER} {BYPASS}
 .control
 set num_threads=1
 tran {step:.3e} {stop:.6e}
@@ -174,7 +181,10 @@ def find_first_load(env, run, profile, step):
     table = measure.load_table(table_path)
     feedback = edges(table, "v(fb)", vdd)
     prescaled = edges(table, "v(xdivider.pout)", vdd)
-    if feedback.size == 0 or not numpy.any(prescaled < feedback[0]):
+
+    # Skip a crossing of fb at the operating point, which no prescaler edge led
+    feedback = feedback[feedback > prescaled[0]] if prescaled.size else feedback[:0]
+    if feedback.size == 0:
         print(f"{run}: no feedback edge within {FIRST_LOAD_CYCLES} ring periods of the start", file=sys.stderr)
         return None
     load = prescaled[prescaled < feedback[0]][-1]
@@ -373,7 +383,9 @@ def retime_slack(table, vdd, load_time, setup):
 
 
 def start_deck(env, path, frequency, table, cases):
-    """One prescaler for each (modulus, power-up state) case, each set by .ic and clocked from low."""
+    """One prescaler for each (modulus, power-up state) case, each set by .ic and clocked from low.
+
+    The deck steps as the walk does, WALK_STEPS_PER_PERIOD times a ring period."""
     vdd = env["vdd"]
     profile = Profile(frequency, frequency, 0)
     phase = f"({frequency:.6e}*time + 0.25)"
@@ -404,7 +416,8 @@ def start_deck(env, path, frequency, table, cases):
                      f"v(xprescaler{name}.q2b)={(1 - flops[1]) * vdd} v(xprescaler{name}.q3)={flops[2] * vdd}")
         probes += [f"v(ck{name})", f"v(pout{name})"]
     stop = profile.time_of(START_RING_PERIODS)
-    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran 20p {stop:.6e}",
+    step = 1 / (WALK_STEPS_PER_PERIOD * frequency)
+    lines += [f".option method=trap {SOLVER}", ".control", "set num_threads=1", f"tran {step:.3e} {stop:.6e}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -524,13 +537,13 @@ def main():
     nominal = START_CYCLES / 2 + 0.8 * sum(WORDS)
     ramp_seconds = nominal / (0.5 * (RAMP_START_HZ + RAMP_TOP_HZ[corner]))
     ramp = Profile(RAMP_START_HZ, RAMP_TOP_HZ[corner], ramp_seconds)
-    first_ramp_load = find_first_load(env, "ramp", ramp, RAMP_STEP)
+    first_ramp_load = find_first_load(env, "ramp", ramp, RAMP_STEP[corner])
     if first_ramp_load is None:
         first_ramp_load = ramp.time_of(START_CYCLES / 2)
     loads, changes, stop = schedule(ramp, first_ramp_load)
     deck = os.path.join(directory, "ramp.sp")
     table_path = os.path.join(directory, "ramp.dat")
-    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path, RAMP_STEP)
+    divider_deck(env, deck, ramp, stop, changes, WORDS[0], table_path, RAMP_STEP[corner])
     spice.run(deck)
     ramp_table = measure.load_table(table_path)
     longest = max(longest, (ramp_table["time"].size - 1, "ramp"))

@@ -194,3 +194,47 @@ def test_setup_deck_holds_only_its_copies(tmp_path):
     assert text.count(" retimer\n") == 2
     assert "xretimerrise13 " in text and "xretimerfall6 " in text
     assert "wrdata" in text and "v(ckrise13) v(fbrise13) v(fbfall6)" in text
+
+
+# Steps
+
+def test_start_deck_steps_as_the_walk(tmp_path):
+    env = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    path = tmp_path / "start0.sp"
+    divider.start_deck(env, str(path), 1.5e9, str(tmp_path / "start0.dat"), [(4, 0), (5, 7)])
+    assert "tran 3.030e-11 " in path.read_text()
+
+
+def test_ramp_step_stays_under_each_corners_limit():
+    assert set(divider.RAMP_STEP) == set(divider.WALK_HZ)
+    assert divider.RAMP_STEP["ff"] <= 25e-12
+    assert divider.RAMP_STEP["tt"] <= 40e-12
+
+
+# First load
+
+def first_load_from(monkeypatch, tmp_path, edge_times, stop=20e-9):
+    """First load that the start run finds in a table of the given rising edges."""
+    table = clock_table(edge_times, stop)
+    monkeypatch.setattr(divider.spice, "run", lambda deck: "")
+    monkeypatch.setattr(divider.measure, "load_table", lambda path: table)
+    env = {"vdd": VDD, "dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
+    return divider.find_first_load(env, "walk", divider.Profile(1.5e9, 1.5e9, 0), 30e-12)
+
+
+def test_first_load_is_the_prescaler_edge_before_the_first_feedback_edge(monkeypatch, tmp_path):
+    load = first_load_from(monkeypatch, tmp_path, {"v(fb)": [6.5e-9, 16.5e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9, 7e-9, 9e-9]})
+    assert load == pytest.approx(5e-9, abs=10e-12)
+
+
+def test_first_load_skips_a_feedback_crossing_at_the_operating_point(monkeypatch, tmp_path):
+    load = first_load_from(monkeypatch, tmp_path, {"v(fb)": [0.04e-9, 6.5e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9, 7e-9]})
+    assert load == pytest.approx(5e-9, abs=10e-12)
+
+
+def test_first_load_without_feedback_is_none(monkeypatch, tmp_path):
+    assert first_load_from(monkeypatch, tmp_path, {"v(fb)": [0.04e-9],
+                                                   "v(xdivider.pout)": [1e-9, 3e-9, 5e-9]}) is None
+    assert first_load_from(monkeypatch, tmp_path, {"v(fb)": [6.5e-9], "v(xdivider.pout)": []}) is None
