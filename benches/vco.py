@@ -75,19 +75,12 @@ def main():
     netlist = settings["netlist"]
     progress(f"vco at {settings['corner']}: {vdd:.2f} V, {settings['temp']:g} C")
 
-    # Measure nine points of every band
-    measured = tuning.measure_curves(folder, header, netlist, vdd, range(BANDS))
-    voltages = tuning.control_voltages(vdd)
+    # Measure the ends and the middle of every band. Each level starts from rest, because a
+    # three-level staircase read its upper levels up to 0.34 % high after the 0.45 V steps.
+    ends = tuning.end_voltages(vdd)
+    measured = tuning.measure_curves(folder, header, netlist, vdd, range(BANDS), voltages=ends, from_rest=True)
     curves = numpy.array([measured[band][1] for band in range(BANDS)])
-    middle = tuning.POINTS // 2
-
-    # Write the whole table for plots
-    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vtune_v", "frequency_mhz"])
-        for band in range(BANDS):
-            for column, vtune in enumerate(voltages):
-                writer.writerow([band, f"{vtune:.4f}", f"{curves[band, column] / 1e6:.3f}"])
+    middle = 1
 
     # Check that each band tunes upward and that codes order the bands
     if numpy.any(numpy.diff(curves, axis=1) <= 0):
@@ -95,24 +88,52 @@ def main():
     if numpy.any(numpy.diff(curves[:, middle]) >= 0):
         raise RuntimeError("band centres do not fall with the band code")
 
+    # Fill in the nine levels of each band whose ends hold the target, for its lock voltage and slope
+    voltages = tuning.control_voltages(vdd)
+    inner = tuning.inner_voltages(vdd)
+    lock_bands = numpy.flatnonzero(~numpy.isnan(vco_figures.lock_voltages(ends, curves, TARGET_HZ)))
+    full = {}
+    for band in lock_bands:
+        between = tuning.measure_between(folder, f"inner_b{band}", header, netlist, band, inner, vdd, ends,
+                                         curves[band])
+        merged_voltages, full[band] = vco_figures.merge_levels(ends, curves[band], inner, between)
+        if not numpy.allclose(merged_voltages, voltages):
+            raise RuntimeError(f"band {band} does not hold the nine control voltages")
+    progress(f"bands {' '.join(str(band) for band in lock_bands)} reach {TARGET_HZ / 1e9:.2f} GHz inside the "
+             "control range and have all nine levels")
+
+    # Write every measured point for plots
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vtune_v", "frequency_mhz"])
+        for band in range(BANDS):
+            points = (voltages, full[band]) if band in full else (ends, curves[band])
+            for vtune, frequency in zip(*points):
+                writer.writerow([band, f"{vtune:.4f}", f"{frequency / 1e6:.3f}"])
+
     # Range, overlap, slopes, lock voltages and the window
     fmin = curves[:, 0].min()
     fmax = curves[:, -1].max()
-    overlaps = vco_figures.band_overlaps(voltages, curves)
-    slopes = vco_figures.band_slopes(voltages, curves)
-    locks = vco_figures.lock_voltages(voltages, curves, TARGET_HZ)
+    overlaps = vco_figures.band_overlaps(ends, curves)
+    # Take a band's slope over its nine levels where it has them, else through its three points
+    slopes = vco_figures.band_slopes(ends, curves)
+    locks = numpy.full(BANDS, numpy.nan)
+    if full:
+        rows = numpy.array([full[band] for band in lock_bands])
+        slopes[lock_bands] = vco_figures.band_slopes(voltages, rows)
+        locks[lock_bands] = vco_figures.lock_voltages(voltages, rows, TARGET_HZ)
     centres = curves[:, middle]
     margins = vco_figures.window_margins(centres, RATIOS, REFERENCE_HZ)
     worst = list(RATIOS)[int(numpy.argmin(margins))]
     progress(f"least window margin {100 * margins.min():.2f} % at N = {worst}")
 
-    # Hold band 0 and the band nearest the target at vmid = vdd / 2, the middle control voltage and
-    # the one the centres are measured at, and keep the worst drift's magnitude
+    # Hold band 0 and the band nearest the target at vmid = vdd / 2, where the centres are
+    # measured, and keep the worst drift's magnitude
     started = spice.children_cpu()
     drifts = {}
     for band in vco_figures.drift_bands(centres, TARGET_HZ):
-        drifts[band] = drift_run(folder, header, netlist, band, voltages[middle], vdd, centres[band])
-        progress(f"band {band} at {voltages[middle]:.3f} V drifts {100 * drifts[band]:+.3f} % from "
+        drifts[band] = drift_run(folder, header, netlist, band, ends[middle], vdd, centres[band])
+        progress(f"band {band} at {ends[middle]:.3f} V drifts {100 * drifts[band]:+.3f} % from "
                  f"{1e9 * DRIFT_EARLY_S[0]:.0f}-{1e9 * DRIFT_EARLY_S[1]:.0f} ns to "
                  f"{1e9 * DRIFT_LATE_S[0]:.0f}-{1e9 * DRIFT_LATE_S[1]:.0f} ns")
     drift_cpu = spice.children_cpu() - started
@@ -128,7 +149,8 @@ def main():
         vlock = float(locks[near])
 
     # Step the supply around the lock point, one deck a supply
-    known = (near, [float(numpy.interp(vlock, voltages, curves[near]))])
+    near_voltages, near_curve = (voltages, full[near]) if near in full else (ends, curves[near])
+    known = (near, [float(numpy.interp(vlock, near_voltages, near_curve))])
     values = []
     for index, supply in enumerate((vdd - SUPPLY_STEP_V, vdd, vdd + SUPPLY_STEP_V)):
         value, waves, windows = tuning.run_levels(folder, f"supply_{index}", header, netlist, near, [vlock], supply,

@@ -29,7 +29,7 @@ def check_curves(voltages, curves):
     curves = numpy.asarray(curves, dtype=float)
     if voltages.ndim != 1 or voltages.size < 2:
         raise ValueError("tuning needs at least two control voltages")
-    if curves.ndim != 2 or curves.shape[1] != voltages.size or curves.shape[0] < 2:
+    if curves.ndim != 2 or curves.shape[1] != voltages.size or curves.shape[0] < 1:
         raise ValueError(f"tuning table of shape {curves.shape} does not match {voltages.size} voltages")
     if not numpy.all(numpy.isfinite(curves)) or numpy.any(curves <= 0):
         raise ValueError("tuning table holds a missing or non-positive frequency")
@@ -45,6 +45,8 @@ def band_overlaps(voltages, curves):
     the top of band b + 1 less the bottom of band b, so a gap comes out negative.
     """
     voltages, curves = check_curves(voltages, curves)
+    if curves.shape[0] < 2:
+        raise ValueError("overlap needs at least two bands")
     bottoms = curves.min(axis=1)
     tops = curves.max(axis=1)
     return (tops[1:] - bottoms[:-1]) / bottoms[:-1]
@@ -54,6 +56,24 @@ def band_slopes(voltages, curves):
     """Least-squares slope of each band's frequency against the control voltage."""
     voltages, curves = check_curves(voltages, curves)
     return numpy.array([numpy.polyfit(voltages, row, 1)[0] for row in curves])
+
+
+def merge_levels(voltages, frequencies, other_voltages, other_frequencies):
+    """One band's points from two decks as one curve in rising vtune, (voltages, frequencies).
+
+    A level that both decks measured would be a repeated measurement, so it fails.
+    """
+    voltages = numpy.concatenate([numpy.asarray(voltages, dtype=float), numpy.asarray(other_voltages, dtype=float)])
+    frequencies = numpy.concatenate([numpy.asarray(frequencies, dtype=float),
+                                     numpy.asarray(other_frequencies, dtype=float)])
+    if voltages.shape != frequencies.shape:
+        raise ValueError("each level needs one frequency")
+    order = numpy.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if numpy.any(numpy.diff(voltages) <= 1e-9):
+        raise ValueError("two decks measured the same level")
+    check_curves(voltages, frequencies[None, :])
+    return voltages, frequencies
 
 
 def lock_voltages(voltages, curves, target):

@@ -92,6 +92,17 @@ def control_voltages(vdd):
     return numpy.linspace(RANGE_EDGE_V, vdd - RANGE_EDGE_V, POINTS)
 
 
+def end_voltages(vdd):
+    """The two ends of the control range and vmid = vdd / 2, the first, middle and last of the nine."""
+    return control_voltages(vdd)[[0, POINTS // 2, POINTS - 1]]
+
+
+def inner_voltages(vdd):
+    """The six of the nine control voltages that end_voltages leaves out, rising."""
+    voltages = control_voltages(vdd)
+    return numpy.delete(voltages, [0, POINTS // 2, POINTS - 1])
+
+
 def band_bits(band):
     """Band code bits 3 to 0."""
     if not 0 <= band < 16:
@@ -194,10 +205,13 @@ def band_sources(band, supply):
     return lines
 
 
-def write_deck(path, header, netlist, band, points, supply, step_s, stop_s, clocks=False):
+def write_deck(path, header, netlist, band, points, supply, step_s, stop_s, clocks=False, rests=None):
     """One loaded oscillator with its own bias, vtune following the PWL points.
 
     band is one code, or (time, code) PWL points that step the code as vtune's points step vtune.
+    rests, where given, is [(vtune, stop_s)] in place of points: one transient a level, each
+    started from the operating point at its vtune, and the deck then writes one table a level.
+    Returns the table, or the list of tables.
 
     One copy a deck, because ngspice expands the kit's per-instance models in a time that grows
     with the square of the device count, so two copies in one deck cost more than two decks.
@@ -222,23 +236,37 @@ def write_deck(path, header, netlist, band, points, supply, step_s, stop_s, cloc
     lines += [f"Cw_{net} {net} 0 {wires[net]} $ wire as in the whole PLL" for net in BIAS_WIRES]
 
     # Drive vtune and the band code
-    wave = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    if rests is None:
+        tune = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+    else:
+        tune = f"dc {rests[0][0]:.4f}"
     if isinstance(band, (int, numpy.integer)):
         lines += ["", f"* band {band}"]
     else:
         lines += ["", "* band code stepped " + " ".join(str(int(round(code))) for _, code in band[::2])]
-    lines += source_lines("tune", "tune", f"pwl({wave})")
+    lines += source_lines("tune", "tune", tune)
     lines += band_sources(band, supply)
     lines.append("Xcell vdd 0 tune vmid ibias_n band_3 band_2 band_1 band_0 out_p out_n clk_out vdd_osc vdd_clock "
                  "tuning_cell")
-    probes = ["v(out_p)"] + (["v(clk_out)"] if clocks else []) + ["i(vosc)", "i(vclock)"]
+    probes = " ".join(["v(out_p)"] + (["v(clk_out)"] if clocks else []) + ["i(vosc)", "i(vclock)"])
 
     # Kick the ring out of its metastable point
     lines += ["", f".ic v(out_p)={supply:.3f} v(out_n)=0"]
-    lines += spice.transient_control(" ".join(probes), step_s, stop_s, table, SOLVER_OPTIONS)
+    if rests is None:
+        lines += spice.transient_control(probes, step_s, stop_s, table, SOLVER_OPTIONS)
+        result = table
+    else:
+
+        # Start each level's transient from its own operating point
+        result = [os.path.splitext(path)[0] + f"_{index}.txt" for index in range(len(rests))]
+        runs = []
+        for (vtune, stop), level_table in zip(rests, result):
+            runs += [f"alter vtune dc = {vtune:.4f}", f"tran {step_s:g} {stop:g} 0 {step_s:g}",
+                     f"wrdata {level_table} {probes}"]
+        lines += spice.transient_control(probes, step_s, stop_s, table, SOLVER_OPTIONS, runs)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return table
+    return result
 
 
 def settled_frequency(edges):
@@ -342,6 +370,50 @@ def run_staircase(folder, tag, header, netlist, bands, voltages, supply, guesses
     raise RuntimeError(f"{tag}: no steady measurement after four runs")
 
 
+def run_rests(folder, tag, header, netlist, band, voltages, supply, guesses, fast_factor, periods=LEVEL_PERIODS,
+              steps_per_period=STEPS_PER_PERIOD):
+    """Settled frequency of one band at each vtune, each level a transient from its own operating point.
+
+    A step of vtune leaves the V-to-I and vmid settling for tens of nanoseconds, longer than a
+    level's hold, so a level reached by a large step reads high. Each level here starts at rest
+    instead, and its ring settles within three periods. The time step and holds are sized as in
+    run_staircase, one step for all levels, held longer or stepped finer as needed.
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{tag}.spice")
+    voltages = numpy.asarray(voltages, dtype=float)
+    guesses = numpy.asarray(guesses, dtype=float)
+    if voltages.ndim != 1 or voltages.size < 1 or guesses.shape != voltages.shape:
+        raise ValueError("levels from rest need one guess at each control voltage")
+    step = 1.0 / (steps_per_period * fast_factor * guesses.max())
+    stretch = 1
+    for attempt in range(4):
+        stops = [START_S + stretch * periods / (HOLD_MARGIN * guess) for guess in guesses]
+        tables = write_deck(path, header, netlist, band, None, supply, step, max(stops),
+                            rests=list(zip(voltages, stops)))
+        spice.run(path)
+        waves = [measure.load_table(table) for table in tables]
+        STEP_COUNTS[tag] = int(sum(wave["time"].size for wave in waves))
+        try:
+            values = numpy.array([level_frequencies(wave, supply, [(START_S, stop)])[0]
+                                  for wave, stop in zip(waves, stops)])
+        except ShortRun as error:
+            if stretch >= LONGEST_STRETCH:
+                raise RuntimeError(f"{tag}: {error} after {stretch} times its hold, so the ring does not "
+                                   "oscillate steadily")
+            stretch *= 2
+            progress(f"{tag}: {error}, holding each level {stretch}x longer")
+            continue
+
+        # Step finer where the fastest level has too few steps a period
+        if 1.0 / (values.max() * step) >= MIN_STEPS_PER_PERIOD * steps_per_period / STEPS_PER_PERIOD:
+            return values
+        step = 1.0 / (steps_per_period * STEP_MARGIN * values.max())
+        guesses = numpy.maximum(guesses, values)
+        progress(f"{tag}: {1e-6 * values.max():.0f} MHz needs a finer step, running at {1e12 * step:.1f} ps")
+    raise RuntimeError(f"{tag}: no steady measurement after four runs")
+
+
 def run_levels(folder, tag, header, netlist, band, voltages, supply, known=None, clocks=False, periods=None,
                steps_per_period=STEPS_PER_PERIOD):
     """Settled frequency at each vtune level of one band, held longer or stepped finer as needed.
@@ -383,24 +455,34 @@ def centre_guesses(centre, voltages):
 
 
 def measure_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning", centres=None,
-                   steps_per_period=STEPS_PER_PERIOD, periods=None):
-    """Nine-point tuning curve of each band, {band: (voltages, frequencies)} in rising vtune.
+                   steps_per_period=STEPS_PER_PERIOD, periods=None, voltages=None, from_rest=False):
+    """Tuning curve of each band, {band: (voltages, frequencies)} in rising vtune.
 
     Each band runs in its own deck, sized from the band measured before it. centres, a
-    {band: frequency at vdd / 2} from measure_centres, sizes the first band in place of a guess.
-    steps_per_period and periods (see run_levels) let a caller trade accuracy for time.
+    {band: frequency at vdd / 2} from measure_centres, sizes the first band of a nine-point
+    measurement in place of a guess. steps_per_period and periods (see run_levels) let a caller
+    trade accuracy for time. voltages, the nine control voltages unless given, are the levels.
+    from_rest starts each level from its own operating point (see run_rests) in place of the
+    vtune staircase.
     """
     bands = sorted(set(int(band) for band in bands))
     if not bands:
         raise ValueError("no band to measure")
-    voltages = control_voltages(vdd)
+    voltages = control_voltages(vdd) if voltages is None else numpy.asarray(voltages, dtype=float)
+    if voltages.ndim != 1 or voltages.size < 1 or numpy.any(numpy.diff(voltages) <= 0):
+        raise ValueError("tuning levels must be rising control voltages")
     curves = {}
     known = None
     for band in bands:
         tag_band = f"{tag}_b{band}"
 
-        # Size the first band from its measured centre where there is one
-        if known is None and centres and band in centres:
+        # Start each level from rest where asked, else size a first band from its centre
+        if from_rest:
+            guesses, fast_factor = guess_frequencies(band, voltages, known)
+            hold = periods or (LEVEL_PERIODS if known else GUESSED_LEVEL_PERIODS)
+            values = run_rests(folder, tag_band, header, netlist, band, voltages, float(vdd), guesses, fast_factor,
+                               periods=hold, steps_per_period=steps_per_period)
+        elif known is None and centres and band in centres and voltages.size == POINTS:
             guesses, fast_factor = centre_guesses(centres[band], voltages)
             values, _, _ = run_staircase(folder, tag_band, header, netlist, band, voltages, float(vdd), guesses,
                                          fast_factor, periods=periods or LEVEL_PERIODS,
@@ -413,6 +495,32 @@ def measure_curves(folder, header, netlist, vdd, bands=range(16), tag="tuning", 
         text = " ".join(f"{value / 1e6:.0f}" for value in values)
         progress(f"band {band:2d} (MHz): {text}")
     return curves
+
+
+def measure_between(folder, tag, header, netlist, band, voltages, vdd, known_voltages, known_frequencies):
+    """Settled frequency of one band at levels between points already measured on it, each from rest.
+
+    Each level is guessed by straight lines between the known points, which lies under a band's
+    falling gain, so the guess is low as a hold needs. Returns the frequencies in rising vtune.
+    """
+    voltages = numpy.asarray(voltages, dtype=float)
+    known_voltages = numpy.asarray(known_voltages, dtype=float)
+    known_frequencies = numpy.asarray(known_frequencies, dtype=float)
+    if voltages.ndim != 1 or voltages.size < 1 or numpy.any(numpy.diff(voltages) <= 0):
+        raise ValueError("levels between measured points must be rising control voltages")
+    if known_voltages.size < 2 or known_voltages.shape != known_frequencies.shape:
+        raise ValueError("levels between measured points need at least two measured points")
+    if not numpy.all(numpy.isfinite(known_frequencies)) or numpy.any(known_frequencies <= 0):
+        raise ValueError("a measured point is not a frequency")
+    if voltages[0] < known_voltages.min() or voltages[-1] > known_voltages.max():
+        raise ValueError("a level lies outside the measured points")
+
+    # Guess each level on the chords between the measured points, and start each from rest
+    guesses = numpy.interp(voltages, known_voltages, known_frequencies)
+    values = run_rests(folder, tag, header, netlist, band, voltages, float(vdd), guesses, STEP_MARGIN)
+    text = " ".join(f"{value / 1e6:.0f}" for value in values)
+    progress(f"band {band:2d} between its points (MHz): {text}")
+    return values
 
 
 def centre_decks(bands):

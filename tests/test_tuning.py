@@ -46,6 +46,15 @@ def test_nine_control_voltages_span_the_range():
     assert voltages[4] == pytest.approx(0.9)
 
 
+def test_end_and_inner_voltages_split_the_nine():
+    print("ends and middle, and the six between them")
+    ends = tuning.end_voltages(1.71)
+    inner = tuning.inner_voltages(1.71)
+    assert ends == pytest.approx([0.45, 0.855, 1.26])
+    assert inner.size == 6
+    assert numpy.sort(numpy.concatenate([ends, inner])) == pytest.approx(tuning.control_voltages(1.71))
+
+
 # Settled frequency
 
 def test_settled_frequency_of_a_rising_approach():
@@ -227,6 +236,61 @@ def test_coarser_step_checks_its_own_floor(monkeypatch):
     tuning.run_staircase("folder", "coarse", "header", None, 0, [0.9], 1.8, [1.0e9], 1.0, steps_per_period=36)
     assert len(runs) == 1
     assert runs[0] == pytest.approx(1 / 36e9)
+
+
+def test_levels_from_rest_run_one_transient_each(tmp_path, monkeypatch):
+    print("three levels from rest: one deck, one transient and one table a level, in order")
+    levels = [(0.45, 0.60e9), (0.9, 0.80e9), (1.35, 0.95e9)]
+
+    def run(path):
+        text = open(path).read()
+        for index, (vtune, frequency) in enumerate(levels):
+            assert f"alter vtune dc = {vtune:.4f}" in text
+            write_wave(os.path.splitext(path)[0] + f"_{index}.txt", [(frequency, 20e-9)])
+        return ""
+
+    monkeypatch.setattr(tuning.spice, "run", run)
+    values = tuning.run_rests(str(tmp_path), "rest", "header.spice", "cells.spice", 4,
+                              [level[0] for level in levels], 1.8, [0.55e9, 0.75e9, 0.9e9], tuning.STEP_MARGIN)
+    assert values == pytest.approx([level[1] for level in levels], rel=1e-3)
+    text = open(tmp_path / "rest.spice").read()
+    assert text.count("tran ") == 3 and "Vtune tune_source 0 dc 0.4500" in text
+    assert tuning.STEP_COUNTS["rest"] == 3 * 10000
+
+
+def test_levels_from_rest_refuse_mismatched_guesses():
+    print("a guess short of the levels fails")
+    with pytest.raises(ValueError):
+        tuning.run_rests("folder", "rest", "header", None, 4, [0.45, 0.9], 1.8, [0.6e9], 1.15)
+
+
+def test_levels_between_are_guessed_on_the_chords(monkeypatch):
+    print("levels between measured points guessed on straight lines, low on a falling gain")
+    held = {}
+
+    def record(folder, tag, header, netlist, band, voltages, supply, guesses, factor, **options):
+        held["guesses"], held["factor"] = numpy.array(guesses), factor
+        return numpy.array(guesses)
+
+    monkeypatch.setattr(tuning, "run_rests", record)
+    values = tuning.measure_between("folder", "inner", "header", None, 2, [0.675, 1.125], 1.8,
+                                    [0.45, 0.9, 1.35], [800e6, 1000e6, 1100e6])
+    assert held["guesses"] == pytest.approx([900e6, 1050e6])
+    assert held["factor"] == tuning.STEP_MARGIN
+    assert values == pytest.approx([900e6, 1050e6])
+
+
+def test_levels_between_refuse_bad_input():
+    print("a level outside the points, one point, or a missing frequency fails")
+    ends = [0.45, 0.9, 1.35]
+    with pytest.raises(ValueError):
+        tuning.measure_between("folder", "inner", "header", None, 2, [1.5], 1.8, ends, [8e8, 1e9, 1.1e9])
+    with pytest.raises(ValueError):
+        tuning.measure_between("folder", "inner", "header", None, 2, [0.6], 1.8, [0.45], [8e8])
+    with pytest.raises(ValueError):
+        tuning.measure_between("folder", "inner", "header", None, 2, [0.6], 1.8, ends, [8e8, numpy.nan, 1.1e9])
+    with pytest.raises(ValueError):
+        tuning.measure_between("folder", "inner", "header", None, 2, [0.9, 0.6], 1.8, ends, [8e8, 1e9, 1.1e9])
 
 
 def test_guess_scales_from_a_measured_band():

@@ -97,6 +97,35 @@ def test_band_tuning_downward_fails_lock_search():
         vco_figures.lock_voltages(VOLTAGES, curves, 800e6)
 
 
+# Merged levels
+
+def test_merged_levels_rise_and_keep_their_pairs():
+    print("three ends and two inner levels merged in either order")
+    voltages, frequencies = vco_figures.merge_levels([0.45, 0.9, 1.35], [8e8, 1e9, 1.1e9], [1.125, 0.675],
+                                                     [1.06e9, 9.1e8])
+    assert voltages == pytest.approx([0.45, 0.675, 0.9, 1.125, 1.35])
+    assert frequencies == pytest.approx([8e8, 9.1e8, 1e9, 1.06e9, 1.1e9])
+
+
+def test_merged_levels_refuse_a_repeat_or_a_gap():
+    print("a level measured twice, or a missing frequency, fails")
+    with pytest.raises(ValueError):
+        vco_figures.merge_levels([0.45, 0.9, 1.35], [8e8, 1e9, 1.1e9], [0.9], [1e9])
+    with pytest.raises(ValueError):
+        vco_figures.merge_levels([0.45, 0.9, 1.35], [8e8, 1e9, 1.1e9], [0.675], [numpy.nan])
+    with pytest.raises(ValueError):
+        vco_figures.merge_levels([0.45, 0.9, 1.35], [8e8, 1e9, 1.1e9], [0.675, 1.125], [9e8])
+
+
+def test_one_band_has_a_slope_and_lock_but_no_overlap():
+    print("slope and lock voltage of a single band, overlap needs two")
+    curve = linear_bands([1000e6])
+    assert vco_figures.band_slopes(VOLTAGES, curve) == pytest.approx([500e6])
+    assert vco_figures.lock_voltages(VOLTAGES, curve, 1100e6) == pytest.approx([1.1])
+    with pytest.raises(ValueError):
+        vco_figures.band_overlaps(VOLTAGES, curve)
+
+
 # Duty cycle and edges
 
 def test_duty_cycle_of_known_clock():
