@@ -23,11 +23,13 @@ RATIOS = range(14, 29)
 SINGLE_LEVEL_PERIODS = 11
 SINGLE_LEVEL_STEPS = 50
 
-# Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns, at
-# about 50 trap steps a ring period, since the band capacitors' floating nodes settle that slowly
+# Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns,
+# since the band capacitors' floating nodes settle that slowly. Step 25 times a ring period: the
+# step slows the ring alike in both windows, and band 0 at tt read 0.4 % low at 25 steps against
+# 50 but drifted +0.0000 % against +0.0002 % for two thirds of the CPU.
 DRIFT_EARLY_S = (20e-9, 40e-9)
 DRIFT_LATE_S = (250e-9, 300e-9)
-DRIFT_STEPS_PER_PERIOD = 50
+DRIFT_STEPS_PER_PERIOD = 25
 
 
 def progress(text):
@@ -88,40 +90,52 @@ def main():
     if numpy.any(numpy.diff(curves[:, middle]) >= 0):
         raise RuntimeError("band centres do not fall with the band code")
 
-    # Fill in the nine levels of each band whose ends hold the target, for its lock voltage and slope
+    # Measure the two of the nine levels around each band's 1.12 GHz crossing, guessed from a
+    # parabola through its three points, and step over where the crossing lies beyond them
     voltages = tuning.control_voltages(vdd)
-    inner = tuning.inner_voltages(vdd)
-    lock_bands = numpy.flatnonzero(~numpy.isnan(vco_figures.lock_voltages(ends, curves, TARGET_HZ)))
-    full = {}
-    for band in lock_bands:
-        between = tuning.measure_between(folder, f"inner_b{band}", header, netlist, band, inner, vdd, ends,
-                                         curves[band])
-        merged_voltages, full[band] = vco_figures.merge_levels(ends, curves[band], inner, between)
-        if not numpy.allclose(merged_voltages, voltages):
-            raise RuntimeError(f"band {band} does not hold the nine control voltages")
-    progress(f"bands {' '.join(str(band) for band in lock_bands)} reach {TARGET_HZ / 1e9:.2f} GHz inside the "
-             "control range and have all nine levels")
+    points = {band: (ends, curves[band]) for band in range(BANDS)}
+    locks = numpy.full(BANDS, numpy.nan)
+    for band in range(BANDS):
+        estimate = vco_figures.lock_estimate(ends, curves[band], TARGET_HZ)
+        if numpy.isnan(estimate):
+            continue
+        below, above = vco_figures.lock_bracket(voltages, estimate)
+        for attempt in range(tuning.POINTS):
+            known_voltages = points[band][0]
+            wanted = [index for index in (below, above)
+                      if not numpy.any(numpy.isclose(known_voltages, voltages[index]))]
+            if wanted:
+                tag = f"lock_b{band}" if attempt == 0 else f"lock_b{band}_{attempt}"
+                values = tuning.measure_between(folder, tag, header, netlist, band, voltages[wanted], vdd,
+                                                *points[band])
+                points[band] = vco_figures.merge_levels(*points[band], voltages[wanted], values)
+            low, high = (float(numpy.interp(voltages[index], *points[band])) for index in (below, above))
+            if low > TARGET_HZ:
+                below, above = below - 1, below
+            elif high < TARGET_HZ:
+                below, above = above, above + 1
+            else:
+                break
+        else:
+            raise RuntimeError(f"band {band} has no pair of levels around {TARGET_HZ / 1e9:.2f} GHz")
+        locks[band] = vco_figures.lock_voltages(points[band][0], points[band][1][None, :], TARGET_HZ)[0]
+        progress(f"band {band} reaches {TARGET_HZ / 1e9:.2f} GHz at {locks[band]:.4f} V, between "
+                 f"{voltages[below]:.4f} and {voltages[above]:.4f} V, against {estimate:.4f} V from its parabola")
 
     # Write every measured point for plots
     with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vtune_v", "frequency_mhz"])
         for band in range(BANDS):
-            points = (voltages, full[band]) if band in full else (ends, curves[band])
-            for vtune, frequency in zip(*points):
+            for vtune, frequency in zip(*points[band]):
                 writer.writerow([band, f"{vtune:.4f}", f"{frequency / 1e6:.3f}"])
 
-    # Range, overlap, slopes, lock voltages and the window
+    # Range, overlap, slopes and the window. A band's slope is taken through its three points, the
+    # slope between its ends, which reads up to 0.7 % under a least-squares slope of nine levels.
     fmin = curves[:, 0].min()
     fmax = curves[:, -1].max()
     overlaps = vco_figures.band_overlaps(ends, curves)
-    # Take a band's slope over its nine levels where it has them, else through its three points
     slopes = vco_figures.band_slopes(ends, curves)
-    locks = numpy.full(BANDS, numpy.nan)
-    if full:
-        rows = numpy.array([full[band] for band in lock_bands])
-        slopes[lock_bands] = vco_figures.band_slopes(voltages, rows)
-        locks[lock_bands] = vco_figures.lock_voltages(voltages, rows, TARGET_HZ)
     centres = curves[:, middle]
     margins = vco_figures.window_margins(centres, RATIOS, REFERENCE_HZ)
     worst = list(RATIOS)[int(numpy.argmin(margins))]
@@ -149,8 +163,7 @@ def main():
         vlock = float(locks[near])
 
     # Step the supply around the lock point, one deck a supply
-    near_voltages, near_curve = (voltages, full[near]) if near in full else (ends, curves[near])
-    known = (near, [float(numpy.interp(vlock, near_voltages, near_curve))])
+    known = (near, [float(numpy.interp(vlock, *points[near]))])
     values = []
     for index, supply in enumerate((vdd - SUPPLY_STEP_V, vdd, vdd + SUPPLY_STEP_V)):
         value, waves, windows = tuning.run_levels(folder, f"supply_{index}", header, netlist, near, [vlock], supply,

@@ -88,6 +88,41 @@ def lock_voltages(voltages, curves, target):
     return result
 
 
+def lock_estimate(voltages, frequencies, target):
+    """Control voltage at which a band reaches target, from a parabola through its three points.
+
+    The parabola follows a band's falling gain better than straight lines between the points.
+    Returns nan where the band does not reach target between its first and last points.
+    """
+    voltages, curve = check_curves(voltages, numpy.asarray(frequencies, dtype=float)[None, :])
+    row = curve[0]
+    if voltages.size != 3:
+        raise ValueError(f"a lock estimate takes three points, not {voltages.size}")
+    if numpy.any(numpy.diff(row) <= 0):
+        raise ValueError("the band does not tune upward")
+    if not row[0] <= target <= row[-1]:
+        return numpy.nan
+
+    # Take the parabola's root inside the points, or the straight line where it has none
+    roots = numpy.roots(numpy.polyfit(voltages, row, 2) - numpy.array([0.0, 0.0, target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-12 and voltages[0] - 1e-9 <= root.real <= voltages[-1] + 1e-9]
+    if len(inside) == 1:
+        return float(inside[0])
+    return float(numpy.interp(target, row, voltages))
+
+
+def lock_bracket(grid, estimate):
+    """Indices of the two neighbouring levels of grid around estimate, (below, above)."""
+    grid = numpy.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or numpy.any(numpy.diff(grid) <= 0):
+        raise ValueError("the levels must rise")
+    if not grid[0] <= estimate <= grid[-1]:
+        raise ValueError(f"{estimate} V lies outside the levels")
+    below = min(int(numpy.searchsorted(grid, estimate + 1e-9, side="right")) - 1, grid.size - 2)
+    return below, below + 1
+
+
 def duty_cycle(rises, falls):
     """Mean share of the period spent high, from rising and falling crossings of mid-swing."""
     rises = numpy.asarray(rises, dtype=float)

@@ -97,6 +97,43 @@ def test_band_tuning_downward_fails_lock_search():
         vco_figures.lock_voltages(VOLTAGES, curves, 800e6)
 
 
+# Lock estimate and bracket
+
+def test_lock_estimate_of_a_known_parabola():
+    print("a parabola through three points finds the crossing of a curving band exactly")
+    voltages = numpy.array([0.45, 0.9, 1.35])
+    frequencies = 1e9 + 500e6 * (voltages - 0.9) - 150e6 * (voltages - 0.9) ** 2
+    target = 1e9 + 500e6 * 0.2 - 150e6 * 0.04
+    assert vco_figures.lock_estimate(voltages, frequencies, target) == pytest.approx(1.1, abs=1e-9)
+    line = 1e9 + 500e6 * (voltages - 0.9)
+    assert vco_figures.lock_estimate(voltages, line, 1.05e9) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_lock_estimate_misses_and_bad_input():
+    print("a band that misses the target gives nan, a falling band or a fourth point fails")
+    voltages = [0.45, 0.9, 1.35]
+    assert numpy.isnan(vco_figures.lock_estimate(voltages, [5e8, 6e8, 7e8], 1.12e9))
+    with pytest.raises(ValueError):
+        vco_figures.lock_estimate(voltages, [1.2e9, 1.1e9, 1.0e9], 1.12e9)
+    with pytest.raises(ValueError):
+        vco_figures.lock_estimate(VOLTAGES[:4], [1.0e9, 1.1e9, 1.2e9, 1.3e9], 1.12e9)
+    with pytest.raises(ValueError):
+        vco_figures.lock_estimate(voltages, [1.0e9, numpy.nan, 1.3e9], 1.12e9)
+
+
+def test_lock_bracket_takes_the_neighbouring_levels():
+    print("levels below and above an estimate, at the ends and on a level")
+    grid = numpy.linspace(0.45, 1.35, 9)
+    assert vco_figures.lock_bracket(grid, 0.8953) == (3, 4)
+    assert vco_figures.lock_bracket(grid, 0.9) == (4, 5)
+    assert vco_figures.lock_bracket(grid, 0.45) == (0, 1)
+    assert vco_figures.lock_bracket(grid, 1.35) == (7, 8)
+    with pytest.raises(ValueError):
+        vco_figures.lock_bracket(grid, 1.4)
+    with pytest.raises(ValueError):
+        vco_figures.lock_bracket(grid[::-1], 0.9)
+
+
 # Merged levels
 
 def test_merged_levels_rise_and_keep_their_pairs():
