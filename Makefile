@@ -32,11 +32,12 @@ loop: setup model logic-model
 doc/img/lock_tt.png: $(LOOP_DIR)/lock.csv
 	$(PYTHON) doc/plots.py lock $< $@
 
-# Plot the tuning curves from the vco bench and a cold start from the model bench, at tt
+# Plot the tuning from the vco bench's points and the model bench's curves, and a cold start
+# from the model bench, at tt
 plots: setup model logic-model
 	$(SIGNOFF) sim signoff/cindel.toml vco --corner tt
-	$(PYTHON) doc/plots.py tuning $(VCO_DIR)/tuning.csv doc/img/tuning_tt.png
 	$(SIGNOFF) sim signoff/cindel.toml model --corner tt
+	$(PYTHON) doc/plots.py tuning $(VCO_DIR)/tuning.csv $(MODEL_DIR)/fits_tuning.csv doc/img/tuning_tt.png
 	$(PYTHON) doc/plots.py coldstart $(MODEL_DIR)/coldstart_28.txt doc/img/coldstart_tt.png
 
 # Run the unit tests, then sign off every configuration

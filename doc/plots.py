@@ -47,26 +47,42 @@ def lock_plot(source, target):
     print(f"wrote {target}", file=sys.stderr)
 
 
-def tuning_plot(source, target):
-    """Frequency of every band against vtune."""
-    columns = read_columns(source)
-    bands = sorted(set(int(value) for value in columns["band"]))
-    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+def band_points(path, least):
+    """{band: (voltages, frequencies in MHz)} in rising vtune from a tuning table, least points a band."""
+    columns = read_columns(path)
+    points = {}
+    for code, vtune, frequency in zip(columns["band"], columns["vtune_v"], columns["frequency_mhz"]):
+        points.setdefault(int(code), []).append((vtune, frequency))
+    for band, pairs in points.items():
+        if len(pairs) < least:
+            raise ValueError(f"{path} holds {len(pairs)} points of band {band}, {least} needed")
+        pairs.sort()
+    return {band: ([pair[0] for pair in pairs], [pair[1] for pair in pairs]) for band, pairs in sorted(points.items())}
 
-    # One curve a band
-    for band in bands:
-        points = [
-            (vtune, frequency)
-            for code, vtune, frequency in zip(columns["band"], columns["vtune_v"], columns["frequency_mhz"])
-            if int(code) == band
-        ]
-        points.sort()
-        axes.plot([point[0] for point in points], [point[1] for point in points], ".-", label=str(band))
+
+def tuning_plot(vco_source, model_source, target):
+    """Frequency of every band against vtune: the model's measured curves and the vco bench's points."""
+    points = band_points(vco_source, 3)
+    curves = band_points(model_source, 9)
+    unknown = sorted(set(curves) - set(points))
+    if unknown:
+        raise ValueError(f"{model_source} holds bands {unknown} that {vco_source} lacks")
+    figure, axes = pyplot.subplots(figsize=(6, 4.5), dpi=100)
+    colours = pyplot.get_cmap("tab20")
+
+    # Draw each band's nine-point curve where the model measured one, and the vco bench's points on it
+    for index, (band, (voltages, frequencies)) in enumerate(points.items()):
+        colour = colours(index % 20)
+        if band in curves:
+            axes.plot(*curves[band], "-", color=colour, linewidth=1.0)
+        axes.plot(voltages, frequencies, "o", color=colour, markersize=3, label=str(band))
 
     axes.axhspan(560, 1120, color="tab:green", alpha=0.1)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning by band at tt, loaded by both buffers (schematic)", fontsize=9)
+    axes.set_title("Ring tuning by band at tt, loaded by both buffers (schematic)\n"
+                   "points: vco bench, each level from rest\n"
+                   "lines: model bench's fits, nine levels of each band whose window holds a ratio", fontsize=8)
     axes.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -144,10 +160,12 @@ def noise_plot(source, target):
 
 def main(arguments):
     plots = {"lock": lock_plot, "tuning": tuning_plot, "coldstart": coldstart_plot, "noise": noise_plot}
-    if len(arguments) != 3 or arguments[0] not in plots:
-        print("usage: plots.py lock|tuning|coldstart|noise SOURCE TARGET.png", file=sys.stderr)
+    sources = {"tuning": 2}
+    if not arguments or arguments[0] not in plots or len(arguments) != 2 + sources.get(arguments[0], 1):
+        print("usage: plots.py lock|coldstart|noise SOURCE TARGET.png\n"
+              "       plots.py tuning VCO_TABLE MODEL_TABLE TARGET.png", file=sys.stderr)
         return 2
-    plots[arguments[0]](arguments[1], arguments[2])
+    plots[arguments[0]](*arguments[1:])
     return 0
 
 

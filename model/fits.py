@@ -1,5 +1,6 @@
 """Block fits at the corner"""
 
+import csv
 import math
 import os
 import sys
@@ -20,8 +21,10 @@ PUMP_CODES = range(round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_LOW)
                    round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_HIGH) + 1)
 
 # Measure the curve of a band whose centre lies within this share of a window that holds a
-# ratio, since its centre from the centre decks may differ a little from the curve's.
-CENTRE_GUARD = 0.01
+# ratio, since its centre from the centre decks may differ a little from the curve's. The two
+# differed by at most 0.084 % at tt, ss and ff (CI run of e2c205c), and 1 % had put band 12 at tt
+# and band 3 at ff, which hold no ratio, among the measured curves.
+CENTRE_GUARD = 0.003
 
 # Step the curves 36 times a period of their fastest level. Against 50 steps and eleven periods,
 # band 5 at tt read at most 0.18 % low, and less at its slow end, so Kvco moves by under 0.2 %
@@ -42,6 +45,12 @@ DIVIDER_STEP_S = 20e-12
 
 # Ramp top, beyond the fastest that the ring reaches in any band at the V-to-I clamp
 RAMP_TOP_SHARE = 1.1
+
+# Narrow each side of the near window to 10 ps in three runs, 100, 50 and 10 ps apart, which
+# takes 16 cycles where one 10 ps run after the 100 ps one took 24. A cycle's flag follows the
+# last cycle's offset by up to 10 ps, so the last run keeps neighbours 10 ps apart: with a 20 ps
+# run before it, its two lone cycles put the lagging side 10 ps lower at tt and ss.
+DETECTOR_STEPS_S = (100e-12, 50e-12, 10e-12)
 
 # Filter AC run, frequencies from below the zero to above the last pole
 FILTER_HZ = numpy.logspace(4, 9, 26)
@@ -141,6 +150,43 @@ def measure_divider(folder, header, netlist, vdd, top_hz):
     progress(f"divider: delay {delay * 1e12:.0f} ps at {DELAY_HZ / 1e9:.1f} GHz, counts right up to "
              f"{fmax / 1e6:.0f} MHz{' (the ramp top)' if reached_top else ''}")
     return {"delay_s": delay, "fmax_hz": fmax, "fmax_is_ramp_top": reached_top}
+
+
+# Detector
+
+def measure_detector(folder, header, netlist, vdd, steps=DETECTOR_STEPS_S):
+    """Timing of the transistor detector driving the pump, as cindel.pump.measure_detector gives it.
+
+    The edges are timed at zero offset and the near window swept coarsely, as there. Each side
+    is then narrowed through steps, each run testing the offsets between the last one inside
+    and the first one outside, so the sides land on the same 10 ps pairs in fewer cycles.
+    """
+    from cindel import pump
+
+    progress("detector timing at zero offset and the near window")
+
+    # Time the edges at zero offset, then sweep the offset coarsely
+    offsets = numpy.concatenate([numpy.zeros(pump.TIMING_CYCLES), pump.WINDOW_COARSE_S])
+    waves = pump.run_offsets(folder, "detector_coarse", header, netlist, vdd, offsets,
+                             "v(ref) v(fb) v(up) v(dn) v(near)")
+    result = pump.detector_timing(waves, vdd, range(1, pump.TIMING_CYCLES))
+    sides = pump.window_edges(pump.WINDOW_COARSE_S, pump.near_flags(waves, vdd, len(offsets))[pump.TIMING_CYCLES:])
+
+    # Narrow each side of the window, one finer step a run
+    for step in steps:
+        points = [pump.side_points(inside, outside, step) for inside, outside in sides]
+        offsets = numpy.concatenate(points)
+        waves = pump.run_offsets(folder, f"detector_{step * 1e12:.0f}ps", header, netlist, vdd, offsets,
+                                 "v(ref) v(fb) v(near)")
+        flags = numpy.split(numpy.asarray(pump.near_flags(waves, vdd, len(offsets))), [len(points[0])])
+        sides = [pump.narrowed(inside, outside, values, side_flags)
+                 for (inside, outside), values, side_flags in zip(sides, points, flags)]
+
+    # Put each side between its last offset inside and first outside
+    widths = [0.5 * (abs(inside) + abs(outside)) for inside, outside in sides]
+    result["near_window_s"] = float(numpy.mean(widths))
+    progress(f"near window {widths[0] * 1e12:.0f} ps leading, {widths[1] * 1e12:.0f} ps lagging")
+    return result
 
 
 # Filter
@@ -354,6 +400,16 @@ def scaled_curve(curves, centre, vdd):
     return nearest, numpy.array(voltages, dtype=float), scale * numpy.asarray(frequencies, dtype=float)
 
 
+def write_curves(path, curves):
+    """A table of {band: (voltages, frequencies)}, one row a point, band by band in rising vtune."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vtune_v", "frequency_mhz"])
+        for band, (voltages, frequencies) in sorted(curves.items()):
+            for vtune, frequency in zip(voltages, frequencies):
+                writer.writerow([band, f"{vtune:.4f}", f"{frequency / 1e6:.3f}"])
+
+
 def measure_tuning(folder, header, netlist, vdd):
     """Nine-point curves of the bands whose window can hold a ratio, and centres of the rest.
 
@@ -382,6 +438,9 @@ def measure_tuning(folder, header, netlist, vdd):
     if abs(shares[worst]) > CENTRE_GUARD:
         raise RuntimeError(f"band {worst} centre differs by {100 * shares[worst]:.2f} % between its curve and "
                            "the centre decks, more than the guard that chose the curves")
+
+    # Write the measured curves for the tuning plot
+    write_curves(os.path.join(folder, "fits_tuning.csv"), curves)
 
     # Scale a measured curve to each remaining centre
     scaled = {}
@@ -431,7 +490,7 @@ def measure_fits(folder, header, netlist, vdd, ripple_code=22):
         currents = pump.measure_currents(folder, header, netlist, vdd, list(PUMP_CODES), list(voltages))
     check_currents(currents)
     with Stage("detector timing"):
-        detector = pump.measure_detector(folder, header, netlist, vdd)
+        detector = measure_detector(folder, header, netlist, vdd)
 
     fits = {
         "source": "measured",

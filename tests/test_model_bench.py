@@ -305,8 +305,9 @@ def test_pump_codes_span_the_window():
 
 
 def test_curve_bands_follow_the_window_with_its_guard():
-    print("window 528 to 1318 MHz: 0.5 % above it is measured with the guard, 1.6 % below is not")
-    centres = {0: 1324e6, 1: 1000e6, 2: 520e6, 3: 300e6}
+    print("window 528 to 1318 MHz: 0.2 % above it is measured with the guard, 0.5 % above and 1.6 % below are not")
+    centres = {0: 1320e6, 1: 1000e6, 2: 520e6, 3: 300e6}
+    assert fits.curve_bands({0: 1324e6, 1: 1000e6}) == [1]
     assert fits.curve_bands(centres) == [0, 1]
     assert fits.curve_bands(centres, guard=0.0) == [1]
     assert fits.curve_bands(dict(reversed(list(centres.items())))) == [0, 1]
@@ -336,7 +337,7 @@ def test_scaled_curve_refuses_missing_input():
         fits.scaled_curve({4: (voltages, 600e6 * numpy.ones(9))}, float("nan"), 1.8)
 
 
-def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys):
+def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys, tmp_path):
     print("curves for the bands that a window holds, scaled curves for the rest")
     from cindel import tuning
 
@@ -353,8 +354,12 @@ def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys):
 
     monkeypatch.setattr(tuning, "measure_centres", fake_centres)
     monkeypatch.setattr(tuning, "measure_curves", fake_curves)
-    curves = fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)
+    curves = fits.measure_tuning(str(tmp_path), "header.spice", "cells.spice", 1.8)
     assert asked == fits.curve_bands(centres) and 0 < len(asked) < 16
+    with open(tmp_path / "fits_tuning.csv") as handle:
+        rows = handle.read().splitlines()
+    assert rows[0] == "band,vtune_v,frequency_mhz" and len(rows) == 1 + 9 * len(asked)
+    assert sorted({int(row.split(",")[0]) for row in rows[1:]}) == asked
     lines = [line for line in capsys.readouterr().err.splitlines() if "scaled to that centre" in line]
     assert len(lines) == 16 - len(asked)
     assert all(f"curve of band {max(asked)} scaled" in line for line in lines)
@@ -365,7 +370,7 @@ def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys):
     # Refuse centres that no window can hold
     monkeypatch.setattr(tuning, "measure_centres", lambda *args, **kwargs: {band: 5e9 for band in range(16)})
     with pytest.raises(RuntimeError):
-        fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)
+        fits.measure_tuning(str(tmp_path), "header.spice", "cells.spice", 1.8)
 
 
 def test_measure_tuning_refuses_centres_beyond_the_guard(monkeypatch):
@@ -382,3 +387,42 @@ def test_measure_tuning_refuses_centres_beyond_the_guard(monkeypatch):
     monkeypatch.setattr(tuning, "measure_curves", fake_curves)
     with pytest.raises(RuntimeError):
         fits.measure_tuning("unused", "header.spice", "cells.spice", 1.8)
+
+
+def test_detector_fit_narrows_the_window_in_three_runs(monkeypatch):
+    print("near window from -917 to 1283 ps, found to 10 ps after runs 100, 50 and 10 ps apart")
+    from cindel import pump
+
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from test_pump import VDD, cycle_waves, pulse
+
+    tags, cycles = [], []
+
+    def run_offsets(folder, tag, header, netlist, vdd, offsets, probes):
+        tags.append(tag)
+        cycles.append(len(offsets))
+        waves = cycle_waves(offsets)
+        waves["v(near)"] = numpy.zeros_like(waves["time"])
+        for cycle, offset in enumerate(offsets):
+            if -917e-12 < offset < 1283e-12:
+                start = pump.FIRST_EDGE_S + cycle * PERIOD
+                waves["v(near)"] += pulse(waves["time"], start, PERIOD, VDD)
+        return waves
+    monkeypatch.setattr(pump, "run_offsets", run_offsets)
+    result = fits.measure_detector("folder", "header", "netlist", VDD)
+    assert tags == ["detector_coarse", "detector_100ps", "detector_50ps", "detector_10ps"]
+    assert cycles[1:] == [6, 2, 8]
+    assert result["near_window_s"] == pytest.approx(0.5 * (915e-12 + 1285e-12), abs=1e-15)
+    assert result["ref_to_up_s"] == pytest.approx(250e-12, abs=1e-12)
+    assert result["fb_to_dn_s"] == pytest.approx(240e-12, abs=1e-12)
+
+    # Refuse a flag that drops inside a side
+    def broken(folder, tag, header, netlist, vdd, offsets, probes):
+        waves = run_offsets(folder, tag, header, netlist, vdd, offsets, probes)
+        if tag == "detector_10ps":
+            waves["v(near)"] = numpy.where(numpy.abs(waves["time"] - pump.FIRST_EDGE_S - 1.5 * PERIOD) < 0.5 * PERIOD,
+                                           VDD, waves["v(near)"])
+        return waves
+    monkeypatch.setattr(pump, "run_offsets", broken)
+    with pytest.raises(RuntimeError):
+        fits.measure_detector("folder", "header", "netlist", VDD)
