@@ -23,13 +23,12 @@ RATIOS = range(14, 29)
 SINGLE_LEVEL_PERIODS = 11
 SINGLE_LEVEL_STEPS = 50
 
-# Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns,
-# since the band capacitors' floating nodes settle that slowly. Step 25 times a ring period: the
-# step slows the ring alike in both windows, and band 0 at tt read 0.4 % low at 25 steps against
-# 50 but drifted +0.0000 % against +0.0002 % for two thirds of the CPU.
+# Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns, at
+# about 50 trap steps a ring period, since the band capacitors' floating nodes settle that slowly.
+# At 25 steps band 5 at ff wandered by 0.01 % between windows.
 DRIFT_EARLY_S = (20e-9, 40e-9)
 DRIFT_LATE_S = (250e-9, 300e-9)
-DRIFT_STEPS_PER_PERIOD = 25
+DRIFT_STEPS_PER_PERIOD = 50
 
 
 def progress(text):
