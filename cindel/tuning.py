@@ -97,12 +97,6 @@ def end_voltages(vdd):
     return control_voltages(vdd)[[0, POINTS // 2, POINTS - 1]]
 
 
-def inner_voltages(vdd):
-    """The six of the nine control voltages that end_voltages leaves out, rising."""
-    voltages = control_voltages(vdd)
-    return numpy.delete(voltages, [0, POINTS // 2, POINTS - 1])
-
-
 def band_bits(band):
     """Band code bits 3 to 0."""
     if not 0 <= band < 16:

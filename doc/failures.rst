@@ -795,3 +795,123 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
+
+Tuning and fit cost
+-------------------
+
+The CI run of commit e2c205c took 65 minutes and 321 CPU-minutes. The vco bench took 813, 702 and 887 CPU-s at tt, ss and ff and the model bench 746, 569 and 853 CPU-s, and the model bench runs again at every corner for the pump fault. The notes below compare each cut with the command logs and tables of that run, one bench at one corner at a time (`signoff sim signoff/cindel.toml BENCH --corner C`, schematic with the extracted prescaler and retimer). CPU seconds moved by up to a third between identical decks while other runs shared the machine, so the notes give accepted steps beside them.
+
+Three-level staircase read high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench's rows need each band only at vtune 0.45 V, vmid and vdd − 0.45 V, so each band's deck first stepped vtune through those three levels in one staircase, with the holds and time step of the nine-level decks. After each 0.45 V step the ring settled too slowly for the level's hold, and the vmid and top levels read 0.10 to 0.26 % above the nine-level curves at tt and ff (bands 0 to 6, printed to 1 MHz), against the 0.15 % allowed. Band 2 at tt rose to 1125 MHz within four periods of the step and was still at 1124 MHz ten periods later. The step couples into vmid, which settles with a time constant of about 19 ns (see Ring overshoot after a vtune step). The runs were stopped after band 6 and the staircase was dropped.
+
+Tuning levels read from rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the three levels now runs as its own transient from its own operating point, three transients in one deck a band, with the time step sized for the band's top level as before. The ring settles within three periods of its start, as the drift decks showed. The first level, which the staircase also started from rest, reads as it did within 0.002 %. The vmid and top levels read 0.05 to 0.19 % below the nine-level staircase at tt and ff, the fast bands most, because every 0.11 V step of the staircase left the ring a little fast for the next level. Three readings of the CI run of e2c205c agree with the new ones. Held at vmid from rest in the drift decks, band 2 at tt ran at 1120.46 MHz from 20 to 40 ns and from 250 to 300 ns against its staircase centre of 1122.39 MHz, and band 0 at ss at 1112.50 MHz against 1114.79 MHz. The supply deck at the lock voltage, also started from rest, read band 2 at tt at 1118.44 MHz where the staircase curve put 1120 MHz, and reads 1120.02 MHz at the new lock voltage.
+
+The figures that follow from the curves moved by as much, more than the 0.15 % allowed for a cut at a few points: centre_b1 at tt by −0.15 %, the top of band 1 at ff by −0.19 %. They are kept, because the new readings are the settled frequencies and the old ones carried the staircase's error, and the table below gives every row's figure before and after. The model bench's fits keep the nine-level staircase, since the model and loop benches' figures rest on it, so their curves still read about 0.1 to 0.2 % above the settled ring.
+
+Slopes and lock voltages from fewer points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+kvco_bN is now the least-squares slope of a band's three points, which is the slope between its ends. On the nine-point curves of the CI run of e2c205c this reads 0.20 to 0.67 % below the nine-point slope at tt, ss and ff, as the band's gain falls towards its top, and the settled levels take it a further 0.3 to 0.4 % lower. No row and no other bench reads kvco_bN, since the model and loop benches fit their own nine-point curves. A slope from the three points stays outside the 0.15 % allowed for the points themselves, so the figure's new meaning is written beside it in the bench.
+
+A band that reaches 1.12 GHz between its ends gets the two of the nine levels around its crossing, found from a parabola through its three points, and lock_bN_v is interpolated between them as the nine-point curve gave it. On the CI run's curves the parabola put each crossing within 3 mV of the nine-point one, inside the right pair of levels for all 12 crossings at tt, ss and ff, and the bench steps to the next pair where a measured level shows otherwise. At tt the lock voltages came out as in a run of all nine levels from rest, 0.480, 0.749, 0.898 and 1.201 V against 0.479, 0.745, 0.896 and 1.197 V from the staircase.
+
+Coarser drift decks
+~~~~~~~~~~~~~~~~~~~
+
+The drift decks hold band 0 and the band nearest 1.12 GHz for 300 ns at 50 steps a ring period. A copy of the tt deck of band 0 at 25 steps a period read the ring 0.40 % low in both windows alike and its drift as +0.0000 % against +0.0002 % at 50 steps, for 66 CPU-s against 100 CPU-s (ngspice alone, one other run beside it). In the bench at ff, however, band 5 at 25 steps wandered by 0.01 % between 20 ns windows, 1114.62 MHz from 20 to 40 ns and 1114.52 MHz after, and drift_pct read 0.010 % against 0.000 % at 50 steps, where the row allows 0.05 %. At 35 steps a copy of that deck held 1115.831 MHz in every window and a copy of band 0's tt deck drifted −0.0001 %, but 35 steps was not tried at ss or on band 0 at ff, so the decks keep 50 steps a period.
+
+Detector window in fewer cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's detector fit swept the near window's offset in 400 ps steps, then narrowed each side with three offsets 100 ps apart and nine 10 ps apart, 24 cycles after the coarse sweep. A run of four offsets 20 ps apart and one lone offset at 10 ps took 16 cycles, but put the lagging side at 915 ps against 925 ps at tt and at 1285 ps against 1295 ps at ss, because a cycle's flag follows the offset of the cycle before it, and the lone 10 ps offsets followed offsets on the other side. The fit now narrows with one offset 50 ps from each side's edge and then four 10 ps apart, also 16 cycles, where each 10 ps offset follows its neighbour as before.
+
+Curves for bands that hold no ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's fits measured a nine-point curve for every band whose centre, moved by 1 % either way, lies in a window that holds a ratio, since the centre decks and the curves' middle points may differ. They differed by at most 0.084 % at tt, ss and ff in the CI run of e2c205c, and the 1 % guard had measured curves for band 12 at tt (525.2 MHz) and band 3 at ff (1326 MHz), whose windows hold no ratio, so that the model used those curves only at vmid. The guard is now 0.3 %. The model bench measures 11 curves at tt and 12 at ff in place of 12 and 13, and every figure at tt and ss is as in the CI run. At ff band 4 is now the first curve, sized from its centre in place of band 3's curve, and its points moved by up to 1 MHz, as did those of bands 14 and 15. One relock case at ff took a reference cycle longer (0.676 against 0.651 us, the worst stays 0.751 us), coldstart_us went from 9.771 to 9.796 us, one reference cycle, and spur_dbc from −71.07 to −71.09 dBc.
+
+The centres are still measured in the centre decks for every band and again as the middle level of the curves of the bands that can hold a ratio. In the CI run of e2c205c a centre cost about 6 CPU-s in a band-stepping deck and a nine-point curve about 26 CPU-s, and which bands need a curve is known only from their centres. Finding them from the curves instead would measure a curve for the first band outside the windows at each end and size the first curve from a guess, which by those costs would take about as much as the centres it saves. This was not run, and the centres stay as they are.
+
+Figures and cost after these cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco and model benches at tt, ss and ff on the code after these notes gave the figures below (`signoff sim signoff/cindel.toml vco --corner C` and `model --corner C`, schematic with the extracted prescaler and retimer, two runs at a time with other work sharing the machine). The accepted steps count every transistor deck of the vco bench and the model's transistor fits (centres, curves, detector, divider and ripple). CPU seconds rose for the same decks with the machine's load: the model bench's decks at tt took 638 CPU-s in one run and 805 CPU-s in another with only the detector's three runs changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, ss, ff)
+     - Limit
+     - CI run of e2c205c
+     - Now
+   * - range_low (MHz)
+     - at most 560
+     - 334.90, 258.93, 446.71
+     - 334.90, 258.93, 446.71
+   * - range_high (MHz)
+     - at least 1120
+     - 1627.81, 1269.96, 2189.82
+     - 1626.02, 1268.50, 2187.81
+   * - band_overlap (%)
+     - at least 1
+     - 29.10, 22.40, 36.64
+     - 28.88, 22.22, 36.37
+   * - window_margin (%)
+     - at least 0
+     - 4.58, 2.69, 1.75
+     - 4.58, 2.69, 1.75
+   * - ring_drift (%)
+     - at most 0.05
+     - 0.001, 0.001, 0.000
+     - 0.000, 0.000, 0.000
+   * - supply band at its lock voltage (MHz)
+     -
+     - 1118.44, 1118.18, 1118.55
+     - 1120.02, 1119.60, 1119.91
+   * - its lock voltage (V)
+     -
+     - 0.896, 0.867, 0.948
+     - 0.898, 0.870, 0.951
+   * - bandwidth (MHz)
+     - 1 to 3
+     - 1.529–1.810, 1.236–1.748, 1.761–2.081
+     - 1.529–1.810, 1.236–1.748, 1.761–2.081
+   * - phase_margin (deg)
+     - at least 50
+     - 57.70, 58.11, 55.59
+     - 57.70, 58.11, 55.59
+   * - relock (us)
+     - at most 2
+     - 1.076, 1.501, 0.751
+     - 1.076, 1.501, 0.751
+   * - cold_start (us)
+     - at most 12
+     - 9.771, 9.621, 9.771
+     - 9.771, 9.621, 9.796
+   * - reference_spur (dBc)
+     - at most −40
+     - −78.24, −88.89, −71.07
+     - −78.24, −88.89, −71.09
+   * - vco bench, accepted steps
+     -
+     - 156,305, 131,777, 167,854
+     - 88,725, 61,832, 102,008
+   * - vco bench, CPU-s
+     -
+     - 813, 702, 887
+     - 548, 377, 604
+   * - model fits, accepted transistor steps
+     -
+     - 105,194, 80,880, 116,163
+     - 97,410, 78,766, 108,307
+   * - model bench, CPU-s
+     -
+     - 746, 569, 853
+     - 805, 673, 1009
+
+The largest part of the vco bench at tt and ff is now its drift decks, 37,842 and 44,998 steps, against 47,461 and 53,489 for all its tuning decks. The model bench's is set by its nine-point curves, about 5,400 steps a band, which the bandwidth rows need, and by the centre decks; neither was cut here, so the model bench stays far over the plan's 10 CPU-minutes.

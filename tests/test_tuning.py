@@ -46,13 +46,11 @@ def test_nine_control_voltages_span_the_range():
     assert voltages[4] == pytest.approx(0.9)
 
 
-def test_end_and_inner_voltages_split_the_nine():
-    print("ends and middle, and the six between them")
+def test_end_voltages_are_the_first_middle_and_last_of_the_nine():
+    print("ends and middle of the control range at 1.71 V")
     ends = tuning.end_voltages(1.71)
-    inner = tuning.inner_voltages(1.71)
     assert ends == pytest.approx([0.45, 0.855, 1.26])
-    assert inner.size == 6
-    assert numpy.sort(numpy.concatenate([ends, inner])) == pytest.approx(tuning.control_voltages(1.71))
+    assert ends == pytest.approx(tuning.control_voltages(1.71)[[0, 4, 8]])
 
 
 # Settled frequency
