@@ -811,7 +811,7 @@ Tuning levels read from rest
 
 Each of the three levels now runs as its own transient from its own operating point, three transients in one deck a band, with the time step sized for the band's top level as before. The ring settles within three periods of its start, as the drift decks showed. The first level, which the staircase also started from rest, reads as it did within 0.002 %. The vmid and top levels read 0.05 to 0.19 % below the nine-level staircase at tt and ff, the fast bands most, because every 0.11 V step of the staircase left the ring a little fast for the next level. Three readings of the CI run of e2c205c agree with the new ones. Held at vmid from rest in the drift decks, band 2 at tt ran at 1120.46 MHz from 20 to 40 ns and from 250 to 300 ns against its staircase centre of 1122.39 MHz, and band 0 at ss at 1112.50 MHz against 1114.79 MHz. The supply deck at the lock voltage, also started from rest, read band 2 at tt at 1118.44 MHz where the staircase curve put 1120 MHz, and reads 1120.02 MHz at the new lock voltage.
 
-The figures that follow from the curves moved by as much, more than the 0.15 % allowed for a cut at a few points: centre_b1 at tt by −0.15 %, the top of band 1 at ff by −0.19 %. They are kept, because the new readings are the settled frequencies and the old ones carried the staircase's error, and the table below gives every row's figure before and after. The model bench's fits keep the nine-level staircase, since the model and loop benches' figures rest on it, so their curves still read about 0.1 to 0.2 % above the settled ring.
+The figures that follow from the curves moved by as much, more than the 0.15 % allowed for a cut at a few points: centre_b1 at tt by −0.15 %, the top of band 1 at ff by −0.19 %. They are kept, because the new readings are the settled frequencies and the old ones carried the staircase's error, and the table below gives every row's figure before and after. The model bench's fits keep the nine-level staircase, since the model and loop benches' figures rest on it. Their curves were not compared with levels from rest, but the same staircase should read them high in the same way.
 
 Slopes and lock voltages from fewer points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
