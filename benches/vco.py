@@ -24,7 +24,8 @@ SINGLE_LEVEL_PERIODS = 11
 SINGLE_LEVEL_STEPS = 50
 
 # Compare the ring's mean frequency 20 to 40 ns after the operating point with 250 to 300 ns, at
-# about 50 trap steps a ring period, since the band capacitors' floating nodes settle that slowly
+# about 50 trap steps a ring period, since the band capacitors' floating nodes settle that slowly.
+# At 25 steps band 5 at ff wandered by 0.01 % between windows.
 DRIFT_EARLY_S = (20e-9, 40e-9)
 DRIFT_LATE_S = (250e-9, 300e-9)
 DRIFT_STEPS_PER_PERIOD = 50
@@ -75,19 +76,12 @@ def main():
     netlist = settings["netlist"]
     progress(f"vco at {settings['corner']}: {vdd:.2f} V, {settings['temp']:g} C")
 
-    # Measure nine points of every band
-    measured = tuning.measure_curves(folder, header, netlist, vdd, range(BANDS))
-    voltages = tuning.control_voltages(vdd)
+    # Measure the ends and the middle of every band. Each level starts from rest, because a
+    # three-level staircase read its upper levels up to 0.34 % high after the 0.45 V steps.
+    ends = tuning.end_voltages(vdd)
+    measured = tuning.measure_curves(folder, header, netlist, vdd, range(BANDS), voltages=ends, from_rest=True)
     curves = numpy.array([measured[band][1] for band in range(BANDS)])
-    middle = tuning.POINTS // 2
-
-    # Write the whole table for plots
-    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vtune_v", "frequency_mhz"])
-        for band in range(BANDS):
-            for column, vtune in enumerate(voltages):
-                writer.writerow([band, f"{vtune:.4f}", f"{curves[band, column] / 1e6:.3f}"])
+    middle = 1
 
     # Check that each band tunes upward and that codes order the bands
     if numpy.any(numpy.diff(curves, axis=1) <= 0):
@@ -95,24 +89,64 @@ def main():
     if numpy.any(numpy.diff(curves[:, middle]) >= 0):
         raise RuntimeError("band centres do not fall with the band code")
 
-    # Range, overlap, slopes, lock voltages and the window
+    # Measure the two of the nine levels around each band's 1.12 GHz crossing, guessed from a
+    # parabola through its three points, and step over where the crossing lies beyond them
+    voltages = tuning.control_voltages(vdd)
+    points = {band: (ends, curves[band]) for band in range(BANDS)}
+    locks = numpy.full(BANDS, numpy.nan)
+    for band in range(BANDS):
+        estimate = vco_figures.lock_estimate(ends, curves[band], TARGET_HZ)
+        if numpy.isnan(estimate):
+            continue
+        below, above = vco_figures.lock_bracket(voltages, estimate)
+        for attempt in range(tuning.POINTS):
+            known_voltages = points[band][0]
+            wanted = [index for index in (below, above)
+                      if not numpy.any(numpy.isclose(known_voltages, voltages[index]))]
+            if wanted:
+                tag = f"lock_b{band}" if attempt == 0 else f"lock_b{band}_{attempt}"
+                values = tuning.measure_between(folder, tag, header, netlist, band, voltages[wanted], vdd,
+                                                *points[band])
+                points[band] = vco_figures.merge_levels(*points[band], voltages[wanted], values)
+            low, high = (float(numpy.interp(voltages[index], *points[band])) for index in (below, above))
+            if low > TARGET_HZ:
+                below, above = below - 1, below
+            elif high < TARGET_HZ:
+                below, above = above, above + 1
+            else:
+                break
+        else:
+            raise RuntimeError(f"band {band} has no pair of levels around {TARGET_HZ / 1e9:.2f} GHz")
+        locks[band] = vco_figures.lock_voltages(points[band][0], points[band][1][None, :], TARGET_HZ)[0]
+        progress(f"band {band} reaches {TARGET_HZ / 1e9:.2f} GHz at {locks[band]:.4f} V, between "
+                 f"{voltages[below]:.4f} and {voltages[above]:.4f} V, against {estimate:.4f} V from its parabola")
+
+    # Write every measured point for plots
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vtune_v", "frequency_mhz"])
+        for band in range(BANDS):
+            for vtune, frequency in zip(*points[band]):
+                writer.writerow([band, f"{vtune:.4f}", f"{frequency / 1e6:.3f}"])
+
+    # Range, overlap, slopes and the window. A band's slope is taken through its three points, the
+    # slope between its ends, which reads up to 0.7 % under a least-squares slope of nine levels.
     fmin = curves[:, 0].min()
     fmax = curves[:, -1].max()
-    overlaps = vco_figures.band_overlaps(voltages, curves)
-    slopes = vco_figures.band_slopes(voltages, curves)
-    locks = vco_figures.lock_voltages(voltages, curves, TARGET_HZ)
+    overlaps = vco_figures.band_overlaps(ends, curves)
+    slopes = vco_figures.band_slopes(ends, curves)
     centres = curves[:, middle]
     margins = vco_figures.window_margins(centres, RATIOS, REFERENCE_HZ)
     worst = list(RATIOS)[int(numpy.argmin(margins))]
     progress(f"least window margin {100 * margins.min():.2f} % at N = {worst}")
 
-    # Hold band 0 and the band nearest the target at vmid = vdd / 2, the middle control voltage and
-    # the one the centres are measured at, and keep the worst drift's magnitude
+    # Hold band 0 and the band nearest the target at vmid = vdd / 2, where the centres are
+    # measured, and keep the worst drift's magnitude
     started = spice.children_cpu()
     drifts = {}
     for band in vco_figures.drift_bands(centres, TARGET_HZ):
-        drifts[band] = drift_run(folder, header, netlist, band, voltages[middle], vdd, centres[band])
-        progress(f"band {band} at {voltages[middle]:.3f} V drifts {100 * drifts[band]:+.3f} % from "
+        drifts[band] = drift_run(folder, header, netlist, band, ends[middle], vdd, centres[band])
+        progress(f"band {band} at {ends[middle]:.3f} V drifts {100 * drifts[band]:+.3f} % from "
                  f"{1e9 * DRIFT_EARLY_S[0]:.0f}-{1e9 * DRIFT_EARLY_S[1]:.0f} ns to "
                  f"{1e9 * DRIFT_LATE_S[0]:.0f}-{1e9 * DRIFT_LATE_S[1]:.0f} ns")
     drift_cpu = spice.children_cpu() - started
@@ -128,7 +162,7 @@ def main():
         vlock = float(locks[near])
 
     # Step the supply around the lock point, one deck a supply
-    known = (near, [float(numpy.interp(vlock, voltages, curves[near]))])
+    known = (near, [float(numpy.interp(vlock, *points[near]))])
     values = []
     for index, supply in enumerate((vdd - SUPPLY_STEP_V, vdd, vdd + SUPPLY_STEP_V)):
         value, waves, windows = tuning.run_levels(folder, f"supply_{index}", header, netlist, near, [vlock], supply,

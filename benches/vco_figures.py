@@ -29,7 +29,7 @@ def check_curves(voltages, curves):
     curves = numpy.asarray(curves, dtype=float)
     if voltages.ndim != 1 or voltages.size < 2:
         raise ValueError("tuning needs at least two control voltages")
-    if curves.ndim != 2 or curves.shape[1] != voltages.size or curves.shape[0] < 2:
+    if curves.ndim != 2 or curves.shape[1] != voltages.size or curves.shape[0] < 1:
         raise ValueError(f"tuning table of shape {curves.shape} does not match {voltages.size} voltages")
     if not numpy.all(numpy.isfinite(curves)) or numpy.any(curves <= 0):
         raise ValueError("tuning table holds a missing or non-positive frequency")
@@ -45,6 +45,8 @@ def band_overlaps(voltages, curves):
     the top of band b + 1 less the bottom of band b, so a gap comes out negative.
     """
     voltages, curves = check_curves(voltages, curves)
+    if curves.shape[0] < 2:
+        raise ValueError("overlap needs at least two bands")
     bottoms = curves.min(axis=1)
     tops = curves.max(axis=1)
     return (tops[1:] - bottoms[:-1]) / bottoms[:-1]
@@ -54,6 +56,24 @@ def band_slopes(voltages, curves):
     """Least-squares slope of each band's frequency against the control voltage."""
     voltages, curves = check_curves(voltages, curves)
     return numpy.array([numpy.polyfit(voltages, row, 1)[0] for row in curves])
+
+
+def merge_levels(voltages, frequencies, other_voltages, other_frequencies):
+    """One band's points from two decks as one curve in rising vtune, (voltages, frequencies).
+
+    A level that both decks measured would be a repeated measurement, so it fails.
+    """
+    voltages = numpy.concatenate([numpy.asarray(voltages, dtype=float), numpy.asarray(other_voltages, dtype=float)])
+    frequencies = numpy.concatenate([numpy.asarray(frequencies, dtype=float),
+                                     numpy.asarray(other_frequencies, dtype=float)])
+    if voltages.shape != frequencies.shape:
+        raise ValueError("each level needs one frequency")
+    order = numpy.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if numpy.any(numpy.diff(voltages) <= 1e-9):
+        raise ValueError("two decks measured the same level")
+    check_curves(voltages, frequencies[None, :])
+    return voltages, frequencies
 
 
 def lock_voltages(voltages, curves, target):
@@ -66,6 +86,41 @@ def lock_voltages(voltages, curves, target):
         if row[0] <= target <= row[-1]:
             result[band] = float(numpy.interp(target, row, voltages))
     return result
+
+
+def lock_estimate(voltages, frequencies, target):
+    """Control voltage at which a band reaches target, from a parabola through its three points.
+
+    The parabola follows a band's falling gain better than straight lines between the points.
+    Returns nan where the band does not reach target between its first and last points.
+    """
+    voltages, curve = check_curves(voltages, numpy.asarray(frequencies, dtype=float)[None, :])
+    row = curve[0]
+    if voltages.size != 3:
+        raise ValueError(f"a lock estimate takes three points, not {voltages.size}")
+    if numpy.any(numpy.diff(row) <= 0):
+        raise ValueError("the band does not tune upward")
+    if not row[0] <= target <= row[-1]:
+        return numpy.nan
+
+    # Take the parabola's root inside the points, or the straight line where it has none
+    roots = numpy.roots(numpy.polyfit(voltages, row, 2) - numpy.array([0.0, 0.0, target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-12 and voltages[0] - 1e-9 <= root.real <= voltages[-1] + 1e-9]
+    if len(inside) == 1:
+        return float(inside[0])
+    return float(numpy.interp(target, row, voltages))
+
+
+def lock_bracket(grid, estimate):
+    """Indices of the two neighbouring levels of grid around estimate, (below, above)."""
+    grid = numpy.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or numpy.any(numpy.diff(grid) <= 0):
+        raise ValueError("the levels must rise")
+    if not grid[0] <= estimate <= grid[-1]:
+        raise ValueError(f"{estimate} V lies outside the levels")
+    below = min(int(numpy.searchsorted(grid, estimate + 1e-9, side="right")) - 1, grid.size - 2)
+    return below, below + 1
 
 
 def duty_cycle(rises, falls):
