@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_CONFIG := signoff/cindel.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 # Cores for each smaller configuration, which runs beside the main one
-SIDE_CORES ?= 3
+SIDE_CORES ?= 2
 LOOP_DIR := build/signoff/cindel.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/cindel.sim.vco/spec/vco/tt
 MODEL_DIR := build/signoff/cindel.sim.model/spec/model/tt
@@ -40,8 +40,16 @@ plots: setup model logic-model
 	$(PYTHON) doc/plots.py tuning $(VCO_DIR)/tuning.csv $(MODEL_DIR)/fits_tuning.csv doc/img/tuning_tt.png
 	$(PYTHON) doc/plots.py coldstart $(MODEL_DIR)/coldstart_28.txt doc/img/coldstart_tt.png
 
-# Run the unit tests, then sign off every configuration
-test: unit signoff
+# Run the unit tests in the background while every configuration is signed off, and print
+# their log at the end, since they need one core for about a minute
+test: setup model logic-model layout
+	@status=0; mkdir -p build; \
+	echo "python3 -m pytest -q tests in the background, log in build/unit.log"; \
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	echo; echo "python3 -m pytest -q tests"; cat build/unit.log; \
+	exit $$status
 
 unit: setup model logic-model
 	$(PYTHON) -m pytest -q tests
