@@ -434,7 +434,7 @@ def patch_deck(text, drift):
 def run_deck(folder, name, fits, schedule, header, netlist, drift=None):
     """Write a deck of the loop with the logic, run it, and return its waveforms."""
     path = os.path.join(folder, f"logic_{name}.spice")
-    loop = behavioural.Loop(LOOP_NAME, ratio=21, band=8, icp=20, vtune=0.0)
+    loop = behavioural.Loop(LOOP_NAME, ratio=21, band=8, icp=parameters.PUMP_CODE_AT_CENTRE, vtune=0.0)
     logic = {"reset_release_s": schedule.release_s, "writes": schedule.writes}
     extra = [f"v({name})" for name in behavioural.LOGIC_OUTPUTS]
     table = behavioural.write_deck(path, fits, [loop], schedule.stop_s, behavioural.MAX_STEP_S, header, netlist,

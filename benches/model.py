@@ -136,7 +136,7 @@ def run_cold_start(fits, folder, header, netlist, ratio):
     period = parameters.reference_period()
     stop = COLD_RUN_S
     reference = behavioural.reference_edges(FIRST_REFERENCE_S, stop)
-    loop = behavioural.Loop("pll", ratio=RATIO_RESET, band=8, icp=20, vtune=0.0)
+    loop = behavioural.Loop("pll", ratio=RATIO_RESET, band=8, icp=parameters.PUMP_CODE_AT_CENTRE, vtune=0.0)
 
     # Write the ratio once the logic's reset synchroniser has let go
     writes = []
@@ -167,8 +167,8 @@ def main():
         raise RuntimeError(f"{behavioural.OSCILLATOR_OSDI} is missing, run make model")
     start = spice.children_cpu()
 
-    # Fit the blocks at this corner
-    fits = block_fits.measure_fits(folder, header, netlist, vdd)
+    # Fit the blocks at this corner, with the ripple at the highest code the logic can pick
+    fits = block_fits.measure_fits(folder, header, netlist, vdd, ripple_code=max(block_fits.PUMP_CODES))
     fits_cpu = spice.children_cpu() - start
     progress(f"fits took {fits_cpu:.0f} CPU-s")
 

@@ -124,7 +124,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
    * - ICP
      - 3
      - ICP[4:0], written only with ICP_OVERRIDE, reads the code in use
-     - 20
+     - 22
    * - STATUS
      - 4
      - LOCK, LOL, CAL_FAIL, RATIO_ERR, CLK_GATED (bits 0 to 4); writing 1 clears LOL and RATIO_ERR
@@ -146,7 +146,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - four binary steps from band 8, then a count of the chosen band and its nearer neighbour, 39 cycles a count with 4 to settle after each band change; with BAND_OVERRIDE, one count of the written band
      - a measured band's window holds the ratio (CODE), or none does (HALT with CAL_FAIL); a legal ratio write or a BAND write starts it again
    * - CODE
-     - pump code round(640·N/M) by a sequential divide
+     - pump code round(704·N/M) by a sequential divide
      - the code is ready, about 7 cycles
    * - ACQUIRE
      - preset open
@@ -164,7 +164,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - EN cleared, clk_out gated
      - 4 cycles later, to RESET with the bias off
 
-Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(640·N/M), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 17 to 21.
+Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(704·N/M) = round(22·N·fref/fc), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 19 to 23, and 22 at a band's centre.
 
 A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
 

@@ -171,7 +171,7 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - A legal ratio write during SEARCH could take the count in flight, made at the old ratio, as the first band's result. Of the writes of N = 14 at each cycle of an N = 28 search, 5 ended in CAL_FAIL or in ACQUIRE on a wrong band with a wrong pump code.
      - Blocks cold start after a write.
      - A restart discards the count in flight, and a restart wins over a done on the same edge.
-     - Logic unit testbench case restart_sweep_n28_to_n14 (a write at every cycle of one search, each ending locked on a band whose window holds the new ratio, with ICP = round(640·N/M)).
+     - Logic unit testbench case restart_sweep_n28_to_n14 (a write at every cycle of one search, each ending locked on a band whose window holds the new ratio, with ICP = round(704·N/M)).
    * - 19
      - The lock detector's hold-off after a walk step ended on the first cycle that the window returned. Near back for 2 cycles and then low for 6 gave loss of lock, a gated clk_out and a new search.
      - Costs margin on relock.

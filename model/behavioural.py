@@ -155,9 +155,9 @@ def band_centre(fits, band):
 
 
 def pump_code(ratio, centre_hz):
-    """Code the logic picks, round(640 N / M) with M = 32 fc / fref."""
+    """Code the logic picks, round(704 N / M) with M = 32 fc / fref."""
     count_centre = 32 * centre_hz / parameters.REFERENCE_HZ
-    return int(math.floor(640 * ratio / count_centre + 0.5))
+    return int(math.floor(32 * parameters.PUMP_CODE_AT_CENTRE * ratio / count_centre + 0.5))
 
 
 def in_window(ratio, centre_hz):

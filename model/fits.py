@@ -15,7 +15,7 @@ import numpy
 from cindel import measure, spice
 from model import behavioural, loop as linear_loop, parameters
 
-# Pump codes that the logic can pick, round(640 N / M) over its window, 17 to 21
+# Pump codes that the logic can pick, round(704 N / M) over its window, 19 to 23
 PUMP_CODES = range(round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_LOW),
                    round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_HIGH) + 1)
 

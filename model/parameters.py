@@ -5,7 +5,7 @@ REFERENCE_HZ = 40e6
 RATIO = 28
 KVCO_PER_HZ = 0.556
 PUMP_UNIT_A = 2e-6
-PUMP_CODE_AT_CENTRE = 20
+PUMP_CODE_AT_CENTRE = 22
 
 # Detector and divider
 PFD_RESET_S = 250e-12
@@ -28,7 +28,7 @@ SOURCE_OHM = 100.0
 
 
 def pump_code(ratio, centre_hz):
-    """Pump code that holds Icp Kvco / N across bands: round(20 N fref / fc)."""
+    """Pump code that holds Icp Kvco / N across bands: round(22 N fref / fc)."""
     return int(round(PUMP_CODE_AT_CENTRE * ratio * REFERENCE_HZ / centre_hz))
 
 

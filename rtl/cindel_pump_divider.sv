@@ -13,7 +13,7 @@ module cindel_pump_divider (
 );
 
     localparam logic [4:0] CODE_MAX   = 5'd31;
-    localparam logic [4:0] CODE_RESET = 5'd20;
+    localparam logic [4:0] CODE_RESET = 5'd22;
 
     logic [19:0] numerator;
     logic [19:0] divisor_start;
@@ -23,8 +23,9 @@ module cindel_pump_divider (
     logic [2:0]  bit_index;
     logic        busy;
 
-    // Round 640 N / M as floor((1280 N + M) / 2M)
-    assign numerator     = {5'd0, ratio, 10'd0} + {7'd0, ratio, 8'd0} + {7'd0, centre};
+    // Round 704 N / M as floor((1408 N + M) / 2M)
+    assign numerator     = {5'd0, ratio, 10'd0} + {7'd0, ratio, 8'd0} + {8'd0, ratio, 7'd0}
+                         + {7'd0, centre};
     assign divisor_start = {6'd0, centre, 1'b0};
     assign shifted       = divisor << bit_index;
 

@@ -20,7 +20,7 @@ module cindel_ratio_walker (
 );
 
     localparam logic [4:0] RATIO_RESET  = 5'd21;
-    localparam logic [4:0] CODE_RESET   = 5'd20;
+    localparam logic [4:0] CODE_RESET   = 5'd22;
     localparam logic [7:0] BLANK_CYCLES = 8'd8;
     localparam logic [7:0] GIVE_UP      = 8'd160;
     localparam logic [3:0] HELD_CYCLES  = 4'd8;

@@ -92,7 +92,7 @@ module cindel_registers (
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band_register <= 4'd8;
-            icp_register  <= 5'd20;
+            icp_register  <= 5'd22;
             band_written  <= 1'b0;
         end else begin
             band_written <= write_band && band_override;

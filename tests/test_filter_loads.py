@@ -131,12 +131,13 @@ def test_loaded_filter_puts_each_load_on_its_node():
 
 
 def test_filter_deck_holds_the_idle_pump_and_the_v_to_i(tmp_path):
-    print("filter deck: pump idle at code 20, both pins driven from the bias cell's vmid")
+    print("filter deck: pump idle at code 22, both pins driven from the bias cell's vmid")
     table = fits.filter_deck(str(tmp_path / "filter.spice"), "header.spice", None, 1.71)
     text = (tmp_path / "filter.spice").read_text()
     assert table == str(tmp_path / "filter.txt")
     for piece in ("vup up 0 0", "vdn dn 0 0", "vupb upb 0 1.71", "vicp4 icp4 0 1.71", "vicp2 icp2 0 1.71",
-                  "vicp3 icp3 0 0", "xbias vdd 0 en vmid_bias", "pump_vcp cp", "xvtoi vdd 0 vtoi_vtune vmid_bias",
+                  "vicp1 icp1 0 1.71", "vicp3 icp3 0 0", "vicp0 icp0 0 0", "xbias vdd 0 en vmid_bias",
+                  "pump_vcp cp", "xvtoi vdd 0 vtoi_vtune vmid_bias",
                   "epump_hold pump_hold 0 vmid_bias 0 1", "vvtoi_drive vtoi_vtune vtoi_hold dc 0 ac 1",
                   "set num_threads=1", "pump_re pump_im vtoi_re vtoi_im"):
         assert piece in text, piece

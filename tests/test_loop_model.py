@@ -21,10 +21,10 @@ def progress(text):
 # Pump code and lock voltage
 
 def test_pump_code_follows_ratio_and_centre():
-    assert parameters.pump_code(28, 1120e6) == 20
-    assert parameters.pump_code(28, 1152.6e6) == 19
-    assert parameters.pump_code(14, 1120e6) == 10
-    assert parameters.pump_code(28, 560e6) == 40
+    assert parameters.pump_code(28, 1120e6) == 22
+    assert parameters.pump_code(28, 1152.6e6) == 21
+    assert parameters.pump_code(14, 1120e6) == 11
+    assert parameters.pump_code(28, 560e6) == 44
 
 
 def test_lock_voltage_sign_and_size():

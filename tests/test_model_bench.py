@@ -155,10 +155,10 @@ def test_highest_frequency_first_wrong_period():
 # Deck writer
 
 def test_pump_code_and_window():
-    print("pump code round(640 N / M) and the logic's window")
-    assert behavioural.pump_code(28, 1120e6) == 20
-    assert behavioural.pump_code(14, 1120e6) == 10
-    assert behavioural.pump_code(28, 1000e6) == 22
+    print("pump code round(704 N / M) and the logic's window")
+    assert behavioural.pump_code(28, 1120e6) == 22
+    assert behavioural.pump_code(14, 1120e6) == 11
+    assert behavioural.pump_code(28, 1000e6) == 25
     high = parameters.WINDOW_HIGH
     low = parameters.WINDOW_LOW
     assert behavioural.in_window(28, 1120e6 / (0.999 * high))
@@ -296,8 +296,8 @@ def test_check_currents_refuses_a_garbled_value():
 # Tuning fits
 
 def test_pump_codes_span_the_window():
-    print("pump codes 17 to 21, round(640 N / M) at both window edges")
-    assert list(fits.PUMP_CODES) == [17, 18, 19, 20, 21]
+    print("pump codes 19 to 23, round(704 N / M) at both window edges")
+    assert list(fits.PUMP_CODES) == [19, 20, 21, 22, 23]
     centre = 1000e6
     codes = {behavioural.pump_code(ratio, centre) for ratio in range(14, 29)
              if behavioural.in_window(ratio, centre)}

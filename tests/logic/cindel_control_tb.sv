@@ -287,8 +287,9 @@ module cindel_control_tb;
         return choice;
     endfunction
 
+    // Round 704 N / M, the pump code at the centre being 22
     function automatic int rounded_code(input int divide, input int centre);
-        return (1280 * divide + centre) / (2 * centre);
+        return (1408 * divide + centre) / (2 * centre);
     endfunction
 
     // Window of a band's true centre, as the logic's window but in real numbers
@@ -465,7 +466,7 @@ module cindel_control_tb;
         check(lock === 1'b1, $sformatf("no lock within %0d cycles", COLD_START_LIMIT));
         check(band == choice, $sformatf("band %0d chosen, nearest centre is band %0d", band, choice));
         check(ratio == divide, $sformatf("ratio %0d presented", ratio));
-        check(icp >= 17 && icp <= 22, $sformatf("pump code %0d outside 17 to 22", icp));
+        check(icp >= 19 && icp <= 23, $sformatf("pump code %0d outside 19 to 23", icp));
         check(icp == rounded_code(divide, dut.band_search.chosen_centre),
               $sformatf("pump code %0d for centre %0d", icp, dut.band_search.chosen_centre));
         check(preset === 1'b0 && bias_en === 1'b1 && cal_fail === 1'b0, "preset, bias or cal_fail wrong in lock");

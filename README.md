@@ -4,7 +4,7 @@ Cindel is a per-tile clock PLL for a many-tile accelerator, on SKY130 at 1.8 V �
 
 The loop is an integer-N charge-pump PLL. A tristate PFD drives a current-steering pump whose up and down currents are matched by a replica loop, into a third-order passive filter of res_high_po and cap_mim_m3_1. A V-to-I converter turns vtune into the starving current of a three-stage pseudo-differential ring with 16 switched-capacitor bands. The V-to-I is twelve low-threshold units in parallel, because the flicker of the diode that sets all 96 starving sinks sets the jitter, and a pfet shorts each band capacitor while its bit is off, so no capacitor node floats and the ring holds its frequency from its first periods. The divider is a pulse-swallow design: a 4/5 Johnson-counter prescaler whose AND gates are merged into its flip-flops, NA and NB down-counters that load a new ratio only at their terminal count, and a retiming flip-flop that takes the divided edge on a ring edge chosen by a prescaler phase. The clock buffer has a glitch-free gate, so the tile never sees the frequencies of a band search.
 
-The control logic in SystemVerilog calibrates the loop. It searches the band by counting the divided clock, keeps the count M of the chosen band, sets the pump code ICP = round(640·N/M) so that the loop bandwidth holds across ratios, bands and corners, declares lock, and walks a new ratio in steps of one while the loop runs. A ratio outside the band's window gates clk_out and searches again.
+The control logic in SystemVerilog calibrates the loop. It searches the band by counting the divided clock, keeps the count M of the chosen band, sets the pump code ICP = round(704·N/M) so that the loop bandwidth holds across ratios, bands and corners, declares lock, and walks a new ratio in steps of one while the loop runs. A ratio outside the band's window gates clk_out and searches again.
 
 ```
  ref_clk ──►┌─────┐ up/dn ┌────┐  ┌───────────┐ vtune ┌──────┐ iosc ┌─────────────────┐ ┌────────┐
