@@ -260,7 +260,7 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (
      - 2057
      -
 
-The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop.
+The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop. That run set the pump code with 640 in place of 704. With 704 the model bench gives crossovers of 1.668 to 2.006 MHz at tt, 1.349 to 1.867 MHz at ss and 1.919 to 2.278 MHz at ff, with least margins of 56.90°, 57.30° and 55.07° (runs of commit 36c539f, in the Design failures page under Pump code).
 
 .. list-table::
    :header-rows: 1

@@ -795,3 +795,63 @@ The noise bench (`signoff sim signoff/cindel.toml noise --corner C`, schematic) 
      - 9.44, 10.96, 7.93
 
 The noise bench's filter fit measures the filter cell alone, so it reads C3 as the 0.295 pF capacitor (0.344 pF at ss) and leaves out the V-to-I's 109 fF. The model bench's fit does the same. Both fits now add the measured pin loads (see Filter fitted without the pins that load it, under Model).
+
+Pump code
+---------
+
+Crossover under 1 MHz with slow transistors and low R and C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing runs of the model bench on the circuits of commit e2c205c (`signoff sim crossings/cindel.toml model --corner C`) gave a least crossover of 0.968 MHz at slow_low_rc (ss, 1.71 V, 125 °C, low R and C), 3.2 % under bandwidth_low. It fell at N = 25 in band 4 with code 21 and vtune at 0.979 V, where Kvco is only 262 MHz/V because the V-to-I compresses at 1.71 V and 125 °C, and R1 is low there too. The pump code round(640·N/M) corrects for the band's frequency, not for these. Over tt, ss, ff and the four crossings the crossover ran from 0.968 to 2.392 MHz, a spread of 2.47 that fits inside the specification's 1 to 3 MHz, but its geometric centre sat at 1.52 MHz against the range's 1.73 MHz.
+
+The logic now sets ICP = round(704·N/M), which is 22 at a band's centre in place of 20, and so raises every pump current by 10 %. The pump divider computes floor((1408·N + M)/2M). The codes inside the window now run from 19 to 23, far from the saturation at 31, and the model bench measures the pump at those five codes and its ripple at code 23. The phase margin sets how far the constant can go, because at fast_high_rc (ff, 1.89 V, −40 °C, high R and C) the highest crossover moves toward the C2 and R3·C3 poles and the half-period sampling delay. With 704 it leaves 51.7° there. The next whole code at the centre, 23 (736), raises the currents by 15 % and was not run.
+
+The table compares the model bench on commit 36c539f (`signoff sim signoff/cindel.toml model --corner C` at tt, ss and ff, and through the crossings' configuration at the rest) with the CI run of commit e2c205c at tt, ss and ff and with the crossing runs of the same circuits at the rest, whose output is not kept in the tree. A crossing's margin before is the lesser of the margins at its least and greatest crossovers, since those runs gave no other. The new runs simulate the prescaler and retimer from their extraction and the other blocks as schematics, as the CI run does. The worst reference spur is now −78.4, −93.3 and −72.1 dBc at tt, ss and ff, from the ripple at code 23 where the CI run measured it at code 22, so it does not compare directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least crossover (MHz), before and now
+     - Greatest crossover (MHz), before and now
+     - Least phase margin (°), before and now
+     - Relock, cold start (µs) now
+   * - tt
+     - 1.529, 1.668
+     - 1.810, 2.006
+     - 57.70, 56.90
+     - 1.051, 9.721
+   * - ss
+     - 1.236, 1.349
+     - 1.748, 1.867
+     - 58.11, 57.30
+     - 1.476, 9.546
+   * - ff
+     - 1.761, 1.919
+     - 2.081, 2.278
+     - 55.59, 55.07
+     - 0.751, 9.746
+   * - slow_cold
+     - 1.330, 1.446
+     - 1.628, 1.785
+     - 59.0, 58.18
+     - 1.350, 9.896
+   * - fast_hot_low
+     - 1.330, 1.440
+     - 1.794, 1.975
+     - 55.6, 56.10
+     - 0.826, 9.746
+   * - slow_low_rc
+     - 0.968, 1.042
+     - 1.426, 1.497
+     - 51.8, 52.88
+     - 1.276, 9.796
+   * - fast_high_rc
+     - 2.120, 2.230
+     - 2.392, 2.633
+     - 53.7, 51.70
+     - 1.276, 9.971
+
+Over every corner the crossover now runs from 1.042 to 2.633 MHz, with its geometric centre at 1.66 MHz, 4.2 % above bandwidth_low and 12 % under bandwidth_high. Relock at tt, ss and ff moved from 1.076, 1.501 and 0.751 µs to 1.051, 1.476 and 0.751 µs, and cold start from 9.771, 9.621 and 9.771 µs to 9.721, 9.546 and 9.746 µs, so relock_fast stays missed at tt and ss. At slow_low_rc the pair N = 25 in band 1 lies inside the window, but its curve cannot lock there, as the bench reports under unreachable_pairs. The pump code does not move that.
+
+The other benches ran on the same commit. The loop bench at tt (`signoff sim signoff/cindel.toml loop --corner tt`, transistors with the schematic blocks) locked on band 2 with code 22 and gave model_agreement 5.4 % against 5.7 %. The noise bench at ss (schematic, an estimate from the impulse sensitivity and device noise) gave 10.71 ps of jitter against 11.19 ps, at a crossover of 1.353 MHz and 60.0° of margin. The logic bench passed its 11 cases and 58 checks, and locked N = 14 and 28 with codes 22 and 23. The runs took 860, 658 and 972 CPU-s for the model bench at tt, ss and ff, 663, 828, 845 and 872 CPU-s at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc, 1429 CPU-s for the loop bench, 448 for the noise bench and 444 for the logic bench.
