@@ -4,7 +4,7 @@ Cindel is a per-tile clock PLL for a many-tile accelerator, on SKY130 at 1.8 V �
 
 The loop is an integer-N charge-pump PLL. A tristate PFD drives a current-steering pump whose up and down currents are matched by a replica loop, into a third-order passive filter of res_high_po and cap_mim_m3_1. A V-to-I converter turns vtune into the starving current of a three-stage pseudo-differential ring with 16 switched-capacitor bands. The V-to-I is twelve low-threshold units in parallel, because the flicker of the diode that sets all 96 starving sinks sets the jitter, and a pfet shorts each band capacitor while its bit is off, so no capacitor node floats and the ring holds its frequency from its first periods. The divider is a pulse-swallow design: a 4/5 Johnson-counter prescaler whose AND gates are merged into its flip-flops, NA and NB down-counters that load a new ratio only at their terminal count, and a retiming flip-flop that takes the divided edge on a ring edge chosen by a prescaler phase. The clock buffer has a glitch-free gate, so the tile never sees the frequencies of a band search.
 
-The control logic in SystemVerilog calibrates the loop. It searches the band by counting the divided clock, keeps the count M of the chosen band, sets the pump code ICP = round(640·N/M) so that the loop bandwidth holds across ratios, bands and corners, declares lock, and walks a new ratio in steps of one while the loop runs. A ratio outside the band's window gates clk_out and searches again.
+The control logic in SystemVerilog calibrates the loop. It searches the band by counting the divided clock, keeps the count M of the chosen band, sets the pump code ICP = round(704·N/M) so that the loop bandwidth holds across ratios, bands and corners, declares lock, and walks a new ratio in steps of one while the loop runs. A ratio outside the band's window gates clk_out and searches again.
 
 ```
  ref_clk ──►┌─────┐ up/dn ┌────┐  ┌───────────┐ vtune ┌──────┐ iosc ┌─────────────────┐ ┌────────┐
@@ -77,7 +77,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | band, pump code and lock voltage of the loop bench | 2, 20, 0.896 V | 0, 20, 0.867 V | 5, 20, 0.951 V | schematic tuning, loop |
 | logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2057 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit e2c205c, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 24 of 26 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. The commits after e2c205c change only the documents, the plots and the pending list's wording.
+The figures come from the CI run of this release on a clean clone of commit e2c205c, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 24 of 26 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. The commits after e2c205c change only the documents, the plots and the pending list's wording, except commit 36c539f, which raises the pump code's constant from 640 to 704 and so moves the loop's rows. Its model, loop, noise and logic runs with `signoff sim` are in the Design failures page under Pump code, and the table above keeps the CI run's figures until the next CI run.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
