@@ -7,9 +7,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from cindel import pump, spice  # noqa: E402
+from model import parameters  # noqa: E402
 
-# Lowest and highest pump codes that the logic can pick
-CODES = (17, 22)
+# Lowest and highest pump codes that the logic can pick, round(22 N / count) over its window
+CODES = (round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_LOW),
+         round(parameters.PUMP_CODE_AT_CENTRE * parameters.WINDOW_HIGH))
 
 # Edges of the control range
 RANGE_EDGE_V = 0.45

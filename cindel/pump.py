@@ -24,7 +24,7 @@ NEAR_LOAD_F = 2e-15
 TIMING_CYCLES = 4
 WINDOW_COARSE_S = numpy.arange(-2600, 2601, 400) * 1e-12
 WINDOW_STEPS_S = (100e-12, 10e-12)
-DETECTOR_CODE = 20
+DETECTOR_CODE = parameters.PUMP_CODE_AT_CENTRE
 
 # Transient print step, largest step and tolerance
 # Tighten reltol rather than the largest step, which costs four times the CPU for the same charge.
@@ -342,7 +342,7 @@ def run_offsets(folder, tag, header, netlist, vdd, offsets, probes, code=DETECTO
 
 
 def measure_detector(folder, header, netlist, vdd):
-    """Timing of the transistor detector driving the pump at code 20 with vcp at mid-supply, in seconds.
+    """Timing of the transistor detector driving the pump at the centre code with vcp at mid-supply, in seconds.
 
     reset_s is the width of the up and dn pulses at zero offset, ref_to_up_s and fb_to_dn_s
     run from an input's mid-swing crossing to its output's, and near_window_s is the offset

@@ -419,9 +419,9 @@ def test_garbled_currents_log_fails(tmp_path, monkeypatch):
 def test_bench_conditions_cover_range_and_codes():
     named = pfdcp.conditions(1.8)
     assert len(named) == 6
-    assert named["code17_low"] == (17, 0.45)
-    assert named["code22_mid"] == (22, 0.9)
-    assert named["code22_high"] == pytest.approx((22, 1.35))
+    assert named["code19_low"] == (19, 0.45)
+    assert named["code23_mid"] == (23, 0.9)
+    assert named["code23_high"] == pytest.approx((23, 1.35))
 
 
 # Dummy node follow
@@ -521,7 +521,7 @@ def test_dummy_follow_fails_on_a_missing_table(tmp_path, monkeypatch):
 
 
 def test_bench_follows_at_the_largest_code_in_use():
-    assert pfdcp.FOLLOW_CODE == 22
+    assert pfdcp.FOLLOW_CODE == 23
     assert pfdcp.FOLLOW_CODE == max(code for code, _ in pfdcp.conditions(1.8).values())
 
 
