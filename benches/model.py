@@ -4,13 +4,14 @@ import math
 import os
 import re
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import numpy
 
-from cindel import measure, spice
+from cindel import measure, pool, spice
 from model import behavioural, fits as block_fits, loop as linear_loop, parameters
 
 RATIOS = range(14, 29)
@@ -162,70 +163,86 @@ def run_cold_start(fits, folder, header, netlist, ratio):
 def main():
     env = spice.signoff_env()
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
-    progress(f"model bench at {env['corner']}, vdd {vdd:g} V")
+    progress(f"model bench at {env['corner']}, vdd {vdd:g} V, {pool.SIZE} simulations side by side")
     if not os.path.isfile(behavioural.OSCILLATOR_OSDI):
         raise RuntimeError(f"{behavioural.OSCILLATOR_OSDI} is missing, run make model")
-    start = spice.children_cpu()
+    bench_start = time.monotonic()
+    with spice.CpuMeter() as total:
 
-    # Fit the blocks at this corner
-    fits = block_fits.measure_fits(folder, header, netlist, vdd)
-    fits_cpu = spice.children_cpu() - start
-    progress(f"fits took {fits_cpu:.0f} CPU-s")
+        # Fit the blocks at this corner
+        with spice.CpuMeter() as fits_meter:
+            fits = block_fits.measure_fits(folder, header, netlist, vdd)
+        fits_cpu = fits_meter.seconds
+        progress(f"fits took {fits_cpu:.0f} CPU-s, {time.monotonic() - bench_start:.0f} s wall")
 
-    # Sweep the linear loop over the window
-    rows, unreachable = linear_loop.sweep(fits)
-    low = min(rows, key=lambda row: row["unity_hz"])
-    high = max(rows, key=lambda row: row["unity_hz"])
-    worst_margin = min(rows, key=lambda row: row["margin_deg"])
-    for name, row in (("lowest crossover", low), ("highest crossover", high), ("least margin", worst_margin)):
-        progress(f"{name}: N = {row['ratio']}, band {row['band']}, code {row['code']}, vtune {row['vlock']:.3f} V, "
-                 f"Kvco {row['kvco'] / 1e6:.0f} MHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
-                 f"{row['unity_hz'] / 1e6:.3f} MHz, {row['margin_deg']:.1f} deg")
-    if unreachable:
-        progress(f"pairs in the window that the curves cannot lock: {unreachable}")
+        # Sweep the linear loop over the window
+        rows, unreachable = linear_loop.sweep(fits)
+        low = min(rows, key=lambda row: row["unity_hz"])
+        high = max(rows, key=lambda row: row["unity_hz"])
+        worst_margin = min(rows, key=lambda row: row["margin_deg"])
+        for name, row in (("lowest crossover", low), ("highest crossover", high), ("least margin", worst_margin)):
+            progress(f"{name}: N = {row['ratio']}, band {row['band']}, code {row['code']}, "
+                     f"vtune {row['vlock']:.3f} V, Kvco {row['kvco'] / 1e6:.0f} MHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
+                     f"{row['unity_hz'] / 1e6:.3f} MHz, {row['margin_deg']:.1f} deg")
+        if unreachable:
+            progress(f"pairs in the window that the curves cannot lock: {unreachable}")
 
-    # Reference spur from the pump ripple
-    spur = None
-    if "ripple" in fits:
-        ripple = fits["ripple"]["fundamental_amps"]
-        spur = max(linear_loop.spur_dbc(row["kvco"], ripple, fits["filter"]) for row in rows)
-        progress(f"ripple fundamental {ripple * 1e9:.2f} nA at code {fits['ripple']['code']}, worst spur {spur:.1f} dBc")
+        # Reference spur from the pump ripple
+        spur = None
+        if "ripple" in fits:
+            ripple = fits["ripple"]["fundamental_amps"]
+            spur = max(linear_loop.spur_dbc(row["kvco"], ripple, fits["filter"]) for row in rows)
+            progress(f"ripple fundamental {ripple * 1e9:.2f} nA at code {fits['ripple']['code']}, "
+                     f"worst spur {spur:.1f} dBc")
 
-    # Relock at every in-band step
-    cases = relock_cases(fits, rows)
-    progress(f"{len(cases)} relock cases")
-    relock_start = spice.children_cpu()
-    worst, steps, failed_runs = None, 0, 0
-    longest = (0, None)
-    for ratio, step, band, why in cases:
-        relock, load, count = run_relock(fits, folder, header, netlist, ratio, step, band)
-        steps += count
-        longest = max(longest, (count, f"relock {ratio} -> {ratio + step} in band {band}"))
-        shown = f"{relock * 1e6:.3f} us" if math.isfinite(relock) else f"not settled within {RELOCK_RUN_S * 1e6:.1f} us"
-        progress(f"relock {ratio} -> {ratio + step} in band {band} ({why}): {shown}, load at {load * 1e9:.1f} ns")
-        value = relock if math.isfinite(relock) else math.inf
-        if worst is None or value > worst[0]:
-            worst = (value, ratio, step, band)
-        if not math.isfinite(relock):
-            failed_runs += 1
-    relock_cpu = spice.children_cpu() - relock_start
+        # Start the cold starts first, as the longest runs, and every relock case beside them
+        cases = relock_cases(fits, rows)
+        progress(f"{len(cases)} relock cases")
+        cold_ratios = COLD_RATIOS if os.path.isfile(behavioural.LOGIC_MODEL) else ()
+        with pool.Pool(report=False) as workers:
+            with spice.CpuMeter() as cold_meter:
+                cold_parts = [workers.submit(f"cold start at N = {ratio}", run_cold_start, fits, folder, header,
+                                             netlist, ratio) for ratio in cold_ratios]
+            with spice.CpuMeter() as relock_meter:
+                relock_parts = [workers.submit(f"relock {ratio} -> {ratio + step} in band {band}", run_relock, fits,
+                                               folder, header, netlist, ratio, step, band)
+                                for ratio, step, band, why in cases]
+            relock_results = workers.results(relock_parts)
+            cold_results = workers.results(cold_parts)
 
-    # Cold start with the logic in d_cosim
-    cold = None
-    if os.path.isfile(behavioural.LOGIC_MODEL):
-        cold_start = spice.children_cpu()
-        cold_values = []
-        for ratio in COLD_RATIOS:
-            time_s, cal_fail, count = run_cold_start(fits, folder, header, netlist, ratio)
+        # Report the relock runs in case order
+        worst, steps, failed_runs = None, 0, 0
+        longest = (0, None)
+        for (ratio, step, band, why), (relock, load, count) in zip(cases, relock_results):
             steps += count
-            longest = max(longest, (count, f"cold start at N = {ratio}"))
-            shown = f"{time_s * 1e6:.2f} us" if math.isfinite(time_s) else f"no lock within {COLD_RUN_S * 1e6:.0f} us"
-            progress(f"cold start at N = {ratio}: {shown}{', CAL_FAIL raised' if cal_fail else ''}")
-            cold_values.append(time_s if math.isfinite(time_s) else math.inf)
-        cold = max(cold_values)
-        progress(f"cold start runs took {spice.children_cpu() - cold_start:.0f} CPU-s")
-    else:
-        progress(f"{behavioural.LOGIC_MODEL} is missing, so cold start is not run and coldstart_us is not printed")
+            longest = max(longest, (count, f"relock {ratio} -> {ratio + step} in band {band}"))
+            shown = (f"{relock * 1e6:.3f} us" if math.isfinite(relock)
+                     else f"not settled within {RELOCK_RUN_S * 1e6:.1f} us")
+            progress(f"relock {ratio} -> {ratio + step} in band {band} ({why}): {shown}, load at {load * 1e9:.1f} ns")
+            value = relock if math.isfinite(relock) else math.inf
+            if worst is None or value > worst[0]:
+                worst = (value, ratio, step, band)
+            if not math.isfinite(relock):
+                failed_runs += 1
+        relock_cpu = relock_meter.seconds
+        if relock_parts:
+            progress(f"relock runs took {relock_cpu:.0f} CPU-s, {pool.span_s(relock_parts):.0f} s wall")
+
+        # Report the cold starts with the logic in d_cosim
+        cold = None
+        if cold_ratios:
+            cold_values = []
+            for ratio, (time_s, cal_fail, count) in zip(cold_ratios, cold_results):
+                steps += count
+                longest = max(longest, (count, f"cold start at N = {ratio}"))
+                shown = (f"{time_s * 1e6:.2f} us" if math.isfinite(time_s)
+                         else f"no lock within {COLD_RUN_S * 1e6:.0f} us")
+                progress(f"cold start at N = {ratio}: {shown}{', CAL_FAIL raised' if cal_fail else ''}")
+                cold_values.append(time_s if math.isfinite(time_s) else math.inf)
+            cold = max(cold_values)
+            progress(f"cold start runs took {cold_meter.seconds:.0f} CPU-s, {pool.span_s(cold_parts):.0f} s wall")
+        else:
+            progress(f"{behavioural.LOGIC_MODEL} is missing, so cold start is not run and coldstart_us is not printed")
 
     # Report the longest run, since its step count does not depend on the machine
     if longest[1] is not None:
@@ -255,7 +272,8 @@ def main():
     print(f"steps = {steps}")
     print(f"relock_cpu_s = {relock_cpu:.1f}")
     print(f"fits_cpu_s = {fits_cpu:.1f}")
-    print(f"cpu_s = {spice.children_cpu() - start:.1f}")
+    print(f"cpu_s = {total.seconds:.1f}")
+    progress(f"model bench took {time.monotonic() - bench_start:.0f} s wall")
     return 0
 
 

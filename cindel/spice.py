@@ -1,10 +1,12 @@
 """ngspice runs"""
 
+import contextvars
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 
 FAILURE = re.compile(
     r"^\s*(error\b|error:)|doAnalyses|Timestep too small|simulation\(s\) aborted|"
@@ -34,9 +36,64 @@ def signoff_env():
 
 
 def children_cpu():
-    """CPU seconds that the finished simulations of this process took, user and system."""
+    """CPU seconds that the finished simulations of this process took, user and system.
+
+    This counts every finished child, so it cannot tell apart parts that run side by side.
+    Use a CpuMeter there.
+    """
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# CPU meters open in this context, each summing the CPU of the simulations run under it
+METERS = contextvars.ContextVar("cindel_cpu_meters", default=())
+
+
+class CpuMeter:
+    """CPU seconds of the simulations run inside it, each taken from its own child's rusage.
+
+    A pool part (cindel.pool) carries the meters open where it was started, so a meter also
+    counts the runs of the parts started inside it, even where they end after it closes.
+    """
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.runs = 0
+        self._lock = threading.Lock()
+
+    def add(self, seconds):
+        with self._lock:
+            self.seconds += seconds
+            self.runs += 1
+
+    def __enter__(self):
+        self._token = METERS.set(METERS.get() + (self,))
+        return self
+
+    def __exit__(self, *exception):
+        METERS.reset(self._token)
+        return False
+
+
+def run_child(command, log, cwd=None):
+    """Run one command with its output to the open file log; return its exit code and CPU seconds.
+
+    The CPU is the child's own user and system time from os.wait4, which holds only that
+    process and the children it waited for, so parts run side by side do not mix. Every open
+    meter takes it, also where the command failed.
+    """
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=cwd)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    for meter in METERS.get():
+        meter.add(seconds)
+    return process.returncode, seconds
 
 
 def transient_control(probes, step_s, stop_s, table, options="", runs=None):
@@ -92,16 +149,12 @@ def run(deck_path, log_path=None, pauses=0):
     print(f"running {os.path.basename(deck_path)}", file=sys.stderr, flush=True)
     # Flush ngspice's output by lines, so that a note on stderr cannot split a printed number
     with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["stdbuf", "-oL", "ngspice", "-b", deck_path],
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            cwd=os.path.dirname(os.path.abspath(deck_path)),
-        )
+        code, _ = run_child(["stdbuf", "-oL", "ngspice", "-b", deck_path], log,
+                            cwd=os.path.dirname(os.path.abspath(deck_path)))
     with open(log_path) as log:
         text = log.read()
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode} ({log_path})")
+    if code != 0:
+        raise RuntimeError(f"ngspice exited {code} ({log_path})")
     check_log(text, log_path, pauses)
     return text
 

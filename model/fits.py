@@ -4,6 +4,7 @@ import csv
 import math
 import os
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
@@ -13,7 +14,7 @@ if os.path.join(ROOT, "benches") not in sys.path:
 
 import numpy
 
-from cindel import measure, spice
+from cindel import measure, pool, spice
 from model import behavioural, loop as linear_loop, parameters
 
 # Pump codes that the logic can pick, round(640 N / M) over its window, 17 to 21
@@ -67,18 +68,21 @@ def progress(text):
 
 
 class Stage:
-    """Progress line with the CPU that the stage's simulations took."""
+    """Progress line with the CPU and wall time that the stage's own simulations took."""
 
     def __init__(self, name):
         self.name = name
+        self.meter = spice.CpuMeter()
 
     def __enter__(self):
         progress(f"fits: {self.name}")
-        self.start = spice.children_cpu()
+        self.start = time.monotonic()
+        self.meter.__enter__()
         return self
 
     def __exit__(self, *exception):
-        progress(f"fits: {self.name} took {spice.children_cpu() - self.start:.0f} CPU-s")
+        self.meter.__exit__(*exception)
+        progress(f"fits: {self.name} took {self.meter.seconds:.0f} CPU-s, {time.monotonic() - self.start:.0f} s wall")
         return False
 
 
@@ -126,30 +130,47 @@ def highest_frequency(waves, vdd, profile, ratio, skip_periods=RAMP_SKIP_PERIODS
     return float(profile.top), True
 
 
-def measure_divider(folder, header, netlist, vdd, top_hz):
-    """Delay and highest frequency of the transistor divider, divbuf to retimer."""
+def run_divider_delay(folder, header, netlist, vdd):
+    """Delay of the transistor divider, divbuf to retimer, at a fixed 1 GHz."""
     import divider as divider_bench
 
     env = divider_env(folder, header, netlist, vdd)
-
-    # Time the delay at a fixed frequency
     fixed = divider_bench.Profile(DELAY_HZ, DELAY_HZ, 0)
     path = os.path.join(folder, "fits_divider_delay.spice")
     table = os.path.join(folder, "fits_divider_delay.txt")
     divider_bench.divider_deck(env, path, fixed, DELAY_RUN_S, [], DIVIDER_RATIO, table, DIVIDER_STEP_S)
     spice.run(path)
-    delay = divider_delay(measure.load_table(table), vdd)
+    return divider_delay(measure.load_table(table), vdd)
 
-    # Ramp from 1 GHz to past the fastest band and find the first wrong period
+
+def run_divider_ramp(folder, header, netlist, vdd, top_hz):
+    """Highest frequency that the divider counts right, on a ramp from 1 GHz to top_hz.
+
+    Returns the frequency and whether it is the ramp's top.
+    """
+    import divider as divider_bench
+
+    env = divider_env(folder, header, netlist, vdd)
     ramp = divider_bench.Profile(RAMP_START_HZ, top_hz, RAMP_RUN_S)
     path = os.path.join(folder, "fits_divider_ramp.spice")
     table = os.path.join(folder, "fits_divider_ramp.txt")
     divider_bench.divider_deck(env, path, ramp, RAMP_RUN_S, [], DIVIDER_RATIO, table, DIVIDER_STEP_S)
     spice.run(path)
-    fmax, reached_top = highest_frequency(measure.load_table(table), vdd, ramp, DIVIDER_RATIO)
+    return highest_frequency(measure.load_table(table), vdd, ramp, DIVIDER_RATIO)
+
+
+def divider_result(delay, fmax, reached_top):
+    """The divider's fit from its two runs, with its progress line."""
     progress(f"divider: delay {delay * 1e12:.0f} ps at {DELAY_HZ / 1e9:.1f} GHz, counts right up to "
              f"{fmax / 1e6:.0f} MHz{' (the ramp top)' if reached_top else ''}")
     return {"delay_s": delay, "fmax_hz": fmax, "fmax_is_ramp_top": reached_top}
+
+
+def measure_divider(folder, header, netlist, vdd, top_hz):
+    """Delay and highest frequency of the transistor divider, divbuf to retimer."""
+    delay = run_divider_delay(folder, header, netlist, vdd)
+    fmax, reached_top = run_divider_ramp(folder, header, netlist, vdd, top_hz)
+    return divider_result(delay, fmax, reached_top)
 
 
 # Detector
@@ -473,54 +494,63 @@ def check_currents(currents):
 
 # Whole set
 
-def measure_fits(folder, header, netlist, vdd, ripple_code=22):
+def measure_fits(folder, header, netlist, vdd, ripple_code=22, size=pool.SIZE):
     """Every fit of the behavioural model at the corner of header, measured now.
 
     Returns the dict that model.behavioural.write_deck takes, with the filter values and,
-    where cindel.pump has it, the pump's ripple for the spur.
+    where cindel.pump has it, the pump's ripple for the spur. The tuning chain runs in one
+    part of a pool of size workers, and the blocks that do not depend on the curves run
+    beside it. Every deck is the one that the parts would write one after another.
     """
     from cindel import pump, tuning
 
     os.makedirs(folder, exist_ok=True)
     voltages = tuning.control_voltages(vdd)
+    with pool.Pool(size) as workers:
 
-    # Measure the oscillator, pump and detector
-    curves = measure_tuning(folder, header, netlist, vdd)
-    with Stage("pump currents"):
-        currents = pump.measure_currents(folder, header, netlist, vdd, list(PUMP_CODES), list(voltages))
-    check_currents(currents)
-    with Stage("detector timing"):
-        detector = measure_detector(folder, header, netlist, vdd)
+        # Start the tuning chain first, since it is the longest part
+        tuning_part = workers.submit("fits tuning", measure_tuning, folder, header, netlist, vdd)
 
-    fits = {
-        "source": "measured",
-        "vdd": vdd,
-        "curves": {band: (numpy.asarray(v, dtype=float), numpy.asarray(f, dtype=float))
-                   for band, (v, f) in curves.items()},
-        "currents": {(int(code), float(vtune)): (float(up), float(down))
-                     for (code, vtune), (up, down) in currents.items()},
-        "detector": {key: float(detector[key]) for key in
-                     ("reset_s", "ref_to_up_s", "fb_to_dn_s", "near_window_s")},
-    }
+        # Start the blocks that do not read the curves beside it
+        currents_part = workers.submit("fits pump currents", pump.measure_currents, folder, header, netlist, vdd,
+                                       list(PUMP_CODES), list(voltages))
+        detector_part = workers.submit("fits detector timing", measure_detector, folder, header, netlist, vdd)
+        delay_part = workers.submit("fits divider delay", run_divider_delay, folder, header, netlist, vdd)
+        filter_part = workers.submit("fits filter values", measure_filter, folder, header, netlist, vdd)
+        ripple_part = None
+        if hasattr(pump, "pump_ripple"):
+            ripple_part = workers.submit(f"fits pump ripple at code {ripple_code} and vmid", pump.pump_ripple,
+                                         folder, header, netlist, vdd, ripple_code, 0.5 * vdd)
 
-    # Measure the divider up to past the fastest band
-    fastest = max(behavioural.extended_curve(fits, band)[1].max() for band in fits["curves"])
-    with Stage("divider delay and highest frequency"):
-        fits["divider"] = measure_divider(folder, header, netlist, vdd, RAMP_TOP_SHARE * fastest)
+        # Wait for the curves and the pump, the detector and the divider's delay
+        curves, currents, detector, delay = workers.results([tuning_part, currents_part, detector_part, delay_part])
+        check_currents(currents)
+        fits = {
+            "source": "measured",
+            "vdd": vdd,
+            "curves": {band: (numpy.asarray(v, dtype=float), numpy.asarray(f, dtype=float))
+                       for band, (v, f) in curves.items()},
+            "currents": {(int(code), float(vtune)): (float(up), float(down))
+                         for (code, vtune), (up, down) in currents.items()},
+            "detector": {key: float(detector[key]) for key in
+                         ("reset_s", "ref_to_up_s", "fb_to_dn_s", "near_window_s")},
+        }
 
-    # Read the filter's values
-    with Stage("filter values"):
-        fits["filter"], fits["loads"] = measure_filter(folder, header, netlist, vdd)
+        # Ramp the divider up to past the fastest band, which the curves give
+        fastest = max(behavioural.extended_curve(fits, band)[1].max() for band in fits["curves"])
+        ramp_part = workers.submit("fits divider highest frequency", run_divider_ramp, folder, header, netlist, vdd,
+                                   RAMP_TOP_SHARE * fastest)
+        (fmax, reached_top), (fits["filter"], fits["loads"]) = workers.results([ramp_part, filter_part])
+        fits["divider"] = divider_result(delay, fmax, reached_top)
 
-    # Measure the pump's ripple where cindel.pump offers it
-    if hasattr(pump, "pump_ripple"):
-        with Stage(f"pump ripple at code {ripple_code} and vmid"):
-            ripple = pump.pump_ripple(folder, header, netlist, vdd, ripple_code, 0.5 * vdd)
-        fits["ripple"] = {"code": ripple_code, "vtune": 0.5 * vdd,
-                          "offset_s": float(ripple["offset_s"]),
-                          "fundamental_amps": float(ripple["fundamental_amps"])}
-    else:
-        progress("fits: cindel.pump has no pump_ripple, so no spur figure")
+        # Keep the pump's ripple where cindel.pump offers it
+        if ripple_part is not None:
+            ripple = workers.result(ripple_part)
+            fits["ripple"] = {"code": ripple_code, "vtune": 0.5 * vdd,
+                              "offset_s": float(ripple["offset_s"]),
+                              "fundamental_amps": float(ripple["fundamental_amps"])}
+        else:
+            progress("fits: cindel.pump has no pump_ripple, so no spur figure")
 
     detector = fits["detector"]
     progress(f"fits: reset {detector['reset_s'] * 1e12:.0f} ps, ref to up {detector['ref_to_up_s'] * 1e12:.0f} ps, "
