@@ -6,11 +6,12 @@ import math
 import os
 import re
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cindel import spice
+from cindel import pool, spice
 from model import lock, parameters, run
 
 # Run the specification's two-run form, because the transistor loop needs 1.3 to 1.9 us
@@ -200,44 +201,64 @@ def main(arguments=None):
     ratio = parameters.RATIO
     progress(f"loop bench at {setting_env['corner']}, vdd {vdd:g} V, N = {ratio}")
 
-    # Measure the band in use and pick pump code and lock voltage
-    before = spice.children_cpu()
-    setting = run.choose_setting(folder, header, netlist, vdd, ratio)
-    tuning_cpu = spice.children_cpu() - before
-    progress(f"band {setting['band']}, fc {setting['fc_hz'] / 1e6:.1f} MHz, ICP code {setting['icp']}, "
-             f"lock voltage {setting['vlock']:.4f} V, tuning {tuning_cpu:.0f} s")
-
-    # Run ten cycles on transistors from a 2 ns phase error
-    # The loop deck runs as its probe, at the preset, up to its first reference edge, and the
-    # anchor is the ring's frequency over its last periods before that edge.
+    bench_start = time.monotonic()
+    total = spice.CpuMeter()
+    fits_meter = spice.CpuMeter()
     max_step = 1.0 / (STEPS_PER_RING_PERIOD * ratio * parameters.REFERENCE_HZ)
     swaps = list(run.deck.SWAPS)
-    transistors = run.run_loop(folder, setting, swaps, None, max_step, header,
-                               netlist=netlist, assembly=True, reltol=RELTOL, tag="loop_transistors",
-                               cycles=TRANSISTOR_CYCLES)
+    with total, pool.Pool() as workers:
+
+        # Measure the band in use, and beside it the model fits that read neither band nor anchor
+        tuning_part = workers.submit("tuning", run.choose_setting, folder, header, netlist, vdd, ratio)
+        with fits_meter:
+            block_parts = {key: workers.submit(f"fits {name}", function, *arguments)
+                           for key, name, function, arguments in run.block_runs(folder, header, netlist, vdd)}
+        setting = workers.result(tuning_part)
+        tuning_cpu = tuning_part.cpu_s
+        progress(f"band {setting['band']}, fc {setting['fc_hz'] / 1e6:.1f} MHz, ICP code {setting['icp']}, "
+                 f"lock voltage {setting['vlock']:.4f} V, tuning {tuning_cpu:.0f} s")
+
+        # Measure the pump at the code in use, and probe the transistor loop for its first reference edge
+        with fits_meter:
+            pump_part = workers.submit("fits pump currents", run.measure_pump, folder, header, netlist, setting)
+        probe = workers.result(workers.submit("transistors probe", run.run_probe, folder, setting, swaps, max_step,
+                                              header, netlist, True, RELTOL, "loop_transistors"))
+
+        # Run ten cycles on transistors from a 2 ns phase error
+        # The loop deck runs as its probe, at the preset, up to its first reference edge, and the
+        # anchor is the ring's frequency over its last periods before that edge.
+        loop_part = workers.submit("transistors", run.close_loop, folder, setting, swaps, probe, None, max_step,
+                                   header, netlist=netlist, assembly=True, reltol=RELTOL, tag="loop_transistors",
+                                   cycles=TRANSISTOR_CYCLES)
+
+        # Run the oscillator path alone with vtune held at the preset over the same span beside it
+        # Its ring sees the whole PLL's bias, V-to-I, buffers and wires, from the loop deck's
+        # operating point, but no detector, pump, filter or divider, so it took 15 % of the loop run's CPU at tt.
+        held_part = workers.submit("oscillator", run.run_oscillator, folder, setting, probe["reference_edge_s"],
+                                   run.loop_stop(probe["reference_edge_s"], TRANSISTOR_CYCLES), max_step, header,
+                                   netlist, reltol=RELTOL, tag="loop_oscillator")
+        transistors, held = workers.results([loop_part, held_part])
+        measured = dict(zip(block_parts, workers.results(block_parts.values())))
+        measured["currents"] = workers.result(pump_part)
     errors = transistors["errors"]
     progress(f"transistors: ring periods a cycle {' '.join(str(count) for count in transistors['counts'])}")
     progress("transistors: phase error (ps) " + " ".join(f"{error * 1e12:.0f}" for error in errors))
     progress(f"transistors: vtune moved {transistors['correction_v'] * 1e3:+.2f} mV over the first cycle, "
              f"{transistors['steps']} steps in {transistors['cpu_s']:.0f} s")
-
-    # Run the oscillator path alone with vtune held at the preset over the same span
-    # Its ring sees the whole PLL's bias, V-to-I, buffers and wires, from the loop deck's
-    # operating point, but no detector, pump, filter or divider, so it took 15 % of the loop run's CPU at tt.
-    held = run.run_oscillator(folder, setting, transistors["reference_edge_s"], transistors["stop_s"], max_step,
-                              header, netlist, reltol=RELTOL, tag="loop_oscillator")
     held_anchor, held_frequencies, change, change_index = ring_change(transistors, held, TRANSISTOR_CYCLES)
     held_changes = 100 * (held_frequencies - held_anchor) / held_anchor
     progress(f"oscillator: vtune held at {setting['vlock']:.4f} V, ring {held_anchor / 1e6:.3f} MHz before the first "
              f"reference edge, {held['steps']} steps in {held['cpu_s']:.0f} s")
     progress("oscillator: ring change from there in each cycle (%) "
              + " ".join(f"{value:+.3f}" for value in held_changes))
+    progress(f"tuning, transistors and the fits beside them took {time.monotonic() - bench_start:.0f} s wall")
 
     # Fit the model at the corner, its curve through the anchor, and run it from the same start until it settles
-    before = spice.children_cpu()
-    fits = run.model_fits(folder, header, netlist, setting, transistors["anchor_hz"])
-    fits_cpu = spice.children_cpu() - before
-    model = run.run_model(folder, fits, setting, float(errors[0]), SETTLE_RUN_S, header, netlist)
+    with total:
+        with fits_meter:
+            fits = run.model_fits(folder, header, netlist, setting, transistors["anchor_hz"], measured)
+        fits_cpu = fits_meter.seconds
+        model = run.run_model(folder, fits, setting, float(errors[0]), SETTLE_RUN_S, header, netlist)
     lock.write_lock_table(os.path.join(folder, "lock.csv"), model, model["names"][2])
     progress(f"model: ring periods in the last {parameters.LOCK_CYCLES} cycles "
              f"{' '.join(str(count) for count in model['counts'])}, {model['steps']} steps in {model['cpu_s']:.0f} s")
@@ -315,13 +336,14 @@ def main(arguments=None):
     print(f"fits_cpu_s = {fits_cpu:.0f}")
     print(f"model_steps = {model['steps']}")
     print(f"model_cpu_s = {model['cpu_s']:.0f}")
-    print(f"total_cpu_s = {spice.children_cpu():.0f}")
+    print(f"total_cpu_s = {total.seconds:.0f}")
     print(f"band = {setting['band']}")
     print(f"fc_mhz = {setting['fc_hz'] / 1e6:.1f}")
     print(f"icp_code = {setting['icp']}")
     print(f"vlock_v = {setting['vlock']:.4f}")
     print(f"probe_mean_mhz = {transistors['free_running_hz'] / 1e6:.3f}")
     print(f"oscillator_anchor_mhz = {held_anchor / 1e6:.3f}")
+    progress(f"loop bench took {time.monotonic() - bench_start:.0f} s wall")
     return 0
 
 

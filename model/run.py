@@ -108,9 +108,9 @@ def run_probe(folder, setting, swaps, max_step_s, header, netlist=None, assembly
     probe_deck = os.path.join(folder, f"{tag}_probe.spice")
     probe_table = deck.loop_deck(probe_deck, setting, swaps, 0.0, probe_stop, max_step_s, probe=True,
                                  assembly=assembly, header=header, netlist=netlist, reltol=reltol)
-    before = spice.children_cpu()
-    spice.run(probe_deck)
-    probe_cpu = spice.children_cpu() - before
+    with spice.CpuMeter() as meter:
+        spice.run(probe_deck)
+    probe_cpu = meter.seconds
     reference_edge, divider_edge = first_reference_edge(probe_table, vdd, names)
     progress(f"{tag}: divider's first edge at {divider_edge * 1e9:.3f} ns, reference at {reference_edge * 1e9:.3f} ns")
     free_running, drift = probe_frequency(probe_table, vdd, names, divider_edge)
@@ -126,6 +126,11 @@ def run_probe(folder, setting, swaps, max_step_s, header, netlist=None, assembly
     }
 
 
+def loop_stop(reference_edge_s, cycles):
+    """End of a loop run a quarter period after the reference edge that ends the last of cycles."""
+    return reference_edge_s + (cycles + LOOP_TAIL_PERIODS) * parameters.reference_period()
+
+
 def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, assembly=False,
              reltol=None, tag="loop", cycles=None):
     """Probe for the divider's first edge, then run the loop from a 2 ns phase error.
@@ -133,23 +138,33 @@ def run_loop(folder, setting, swaps, stop_s, max_step_s, header, netlist=None, a
     With cycles given, the run stops a quarter period after the reference edge that ends the
     last of those cycles, and stop_s is not used.
     """
+    probe = run_probe(folder, setting, swaps, max_step_s, header, netlist, assembly, reltol, tag)
+    return close_loop(folder, setting, swaps, probe, stop_s, max_step_s, header, netlist, assembly, reltol, tag,
+                      cycles)
+
+
+def close_loop(folder, setting, swaps, probe, stop_s, max_step_s, header, netlist=None, assembly=False,
+               reltol=None, tag="loop", cycles=None):
+    """Run the loop from a 2 ns phase error on the first reference edge that probe (run_probe) placed.
+
+    cycles, where given, sets the stop as in run_loop.
+    """
     names = ASSEMBLY_NAMES if assembly else LOOP_NAMES
     vdd = setting["vdd"]
-    probe = run_probe(folder, setting, swaps, max_step_s, header, netlist, assembly, reltol, tag)
     reference_edge = probe["reference_edge_s"]
     divider_edge = probe["divider_edge_s"]
     probe_cpu = probe["probe_cpu_s"]
     free_running = probe["free_running_hz"]
     if cycles is not None:
-        stop_s = reference_edge + (cycles + LOOP_TAIL_PERIODS) * parameters.reference_period()
+        stop_s = loop_stop(reference_edge, cycles)
 
     # Close the loop and time the transistor part alone
     loop_deck = os.path.join(folder, f"{tag}.spice")
     table = deck.loop_deck(loop_deck, setting, swaps, reference_edge, stop_s, max_step_s,
                            assembly=assembly, header=header, netlist=netlist, reltol=reltol)
-    before = spice.children_cpu()
-    log = spice.run(loop_deck)
-    cpu_s = spice.children_cpu() - before
+    with spice.CpuMeter() as meter:
+        log = spice.run(loop_deck)
+    cpu_s = meter.seconds
 
     if cycles is None:
         decision = lock.judge(table, vdd, setting["ratio"], names)
@@ -193,9 +208,9 @@ def run_held(folder, setting, swaps, reference_edge, stop_s, max_step_s, header,
     path = os.path.join(folder, f"{tag}.spice")
     table = deck.loop_deck(path, setting, swaps, reference_edge, stop_s, max_step_s, assembly=assembly,
                            header=header, netlist=netlist, reltol=reltol, hold_vtune=True)
-    before = spice.children_cpu()
-    log = spice.run(path)
-    cpu_s = spice.children_cpu() - before
+    with spice.CpuMeter() as meter:
+        log = spice.run(path)
+    cpu_s = meter.seconds
     waves, found = lock.edges(table, setting["vdd"], names)
     vtune = waves[names[2]]
     return {
@@ -221,9 +236,9 @@ def run_oscillator(folder, setting, reference_edge, stop_s, max_step_s, header, 
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{tag}.spice")
     table = deck.oscillator_deck(path, setting, reference_edge, stop_s, max_step_s, header, netlist, reltol=reltol)
-    before = spice.children_cpu()
-    log = spice.run(path)
-    cpu_s = spice.children_cpu() - before
+    with spice.CpuMeter() as meter:
+        log = spice.run(path)
+    cpu_s = meter.seconds
 
     # Read the ring and the reference at mid-supply
     waves = measure.load_table(table)
@@ -287,9 +302,12 @@ def curve_offset_pct(curve, preset_v, anchor_hz):
     return 100 * (anchor_hz - expected) / expected
 
 
-def model_fits(folder, header, netlist, setting, anchor_hz):
-    """Behavioural fits at the corner for the band and pump code in use, the curve through the anchor."""
-    from cindel import pump, tuning
+def model_fits(folder, header, netlist, setting, anchor_hz, measured=None):
+    """Behavioural fits at the corner for the band and pump code in use, the curve through the anchor.
+
+    measured, where given, holds the runs that read neither the anchor nor the curve, made
+    beforehand by measure_blocks and measure_pump, so only the divider's ramp runs here.
+    """
     from model import behavioural, fits as block_fits
 
     vdd = setting["vdd"]
@@ -299,10 +317,12 @@ def model_fits(folder, header, netlist, setting, anchor_hz):
     progress(f"model: band {band} curve moved by {offset * 1e3:+.2f} mV to run at the anchor "
              f"{anchor_hz / 1e6:.3f} MHz at the preset, {offset_pct:+.3f} % from the measured curve")
 
-    # Measure the pump at its code and the detector
-    control = [float(value) for value in tuning.control_voltages(vdd)]
-    currents = pump.measure_currents(folder, header, netlist, vdd, [setting["icp"]], control)
-    detector = pump.measure_detector(folder, header, netlist, vdd)
+    # Measure the pump at its code, the detector, the divider's delay and the filter
+    if measured is None:
+        measured = dict(measure_blocks(folder, header, netlist, vdd))
+        measured["currents"] = measure_pump(folder, header, netlist, setting)
+    currents = measured["currents"]
+    detector = measured["detector"]
 
     # Give every band the curve of the band in use, because the deck holds a curve for
     # each band code and only the code in use is ever evaluated
@@ -319,13 +339,43 @@ def model_fits(folder, header, netlist, setting, anchor_hz):
         "curve": (voltages.copy(), frequencies.copy()),
     }
 
-    # Measure the divider's delay and its counting up to past the band's top
+    # Count the divider up to past the band's top, which the anchor moves
     top = block_fits.RAMP_TOP_SHARE * float(behavioural.extended_curve(fits, band)[1].max())
-    fits["divider"] = block_fits.measure_divider(folder, header, netlist, vdd, top)
+    fmax, reached_top = block_fits.run_divider_ramp(folder, header, netlist, vdd, top)
+    fits["divider"] = block_fits.divider_result(measured["divider_delay_s"], fmax, reached_top)
 
     # Load the filter with the pump and the V-to-I
-    fits["filter"], fits["loads"] = block_fits.measure_filter(folder, header, netlist, vdd)
+    fits["filter"], fits["loads"] = measured["filter"]
     return fits
+
+
+def block_runs(folder, header, netlist, vdd):
+    """(key, name, function, arguments) of each model fit that reads neither the band nor the anchor.
+
+    The detector narrows its window in 16 cycles (model.fits.measure_detector), which gave the
+    loop bench the same figures as the 24 cycles of cindel.pump.measure_detector at tt.
+    """
+    from model import fits as block_fits
+
+    arguments = (folder, header, netlist, vdd)
+    return [
+        ("detector", "detector timing", block_fits.measure_detector, arguments),
+        ("divider_delay_s", "divider delay", block_fits.run_divider_delay, arguments),
+        ("filter", "filter values", block_fits.measure_filter, arguments),
+    ]
+
+
+def measure_blocks(folder, header, netlist, vdd):
+    """The runs of block_runs one after another, {key: result}."""
+    return {key: function(*arguments) for key, _, function, arguments in block_runs(folder, header, netlist, vdd)}
+
+
+def measure_pump(folder, header, netlist, setting):
+    """Pump currents at the code in use over the nine control voltages."""
+    from cindel import pump, tuning
+
+    control = [float(value) for value in tuning.control_voltages(setting["vdd"])]
+    return pump.measure_currents(folder, header, netlist, setting["vdd"], [setting["icp"]], control)
 
 
 def run_model(folder, fits, setting, offset_s, stop_s, header, netlist, tag="loop_model"):
@@ -337,9 +387,9 @@ def run_model(folder, fits, setting, offset_s, stop_s, header, netlist, tag="loo
     loop.reference = behavioural.locked_reference(fits, loop, stop_s, offset_s=offset_s)
     path = os.path.join(folder, f"{tag}.spice")
     table = behavioural.write_deck(path, fits, [loop], stop_s, behavioural.MAX_STEP_S, header, netlist)
-    before = spice.children_cpu()
-    log = spice.run(path)
-    cpu_s = spice.children_cpu() - before
+    with spice.CpuMeter() as meter:
+        log = spice.run(path)
+    cpu_s = meter.seconds
 
     # Judge lock on the model's own probes
     probes = behavioural.loop_probes(loop)

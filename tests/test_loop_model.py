@@ -194,3 +194,65 @@ def test_probe_without_a_divider_edge_fails(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         run.run_loop(str(tmp_path), setting, list(run.deck.SWAPS), None, 17.9e-12, "header.spice",
                      netlist="cells.spice", assembly=True, tag="loop_transistors", cycles=10)
+
+
+# Model fits from runs made beside the transistor loop
+
+def test_loop_stop_known_answer():
+    progress("loop stop: ten cycles and a quarter period after a reference edge at 25 ns")
+    assert run.loop_stop(25e-9, 10) == pytest.approx(25e-9 + 10.25 / parameters.REFERENCE_HZ)
+    assert run.loop_stop(25e-9, 10) > run.loop_stop(25e-9, 9)
+
+
+def test_model_fits_take_the_measured_blocks(monkeypatch):
+    progress("model fits: measured blocks pass through, and only the ramp runs, up to the moved curve's top")
+    from model import fits as block_fits
+
+    voltages = numpy.linspace(0.45, 1.35, 9)
+    frequencies = numpy.linspace(900e6, 1300e6, 9)
+    setting = {"vdd": 1.8, "band": 2, "icp": 20, "vlock": 0.9, "curve": (voltages, frequencies)}
+    detector = {"reset_s": 321e-12, "ref_to_up_s": 173e-12, "fb_to_dn_s": 172e-12, "near_window_s": 920e-12}
+    measured = {"currents": {(20, 0.9): (40e-6, -39e-6)}, "detector": detector, "divider_delay_s": 892e-12,
+                "filter": ({"r1": 13e3}, {"vcp_f": 188e-15})}
+    ramps = []
+
+    def ramp(folder, header, netlist, vdd, top_hz):
+        ramps.append(top_hz)
+        return 1650e6, True
+
+    def refuse(*arguments, **keywords):
+        raise AssertionError("a block was measured again")
+
+    monkeypatch.setattr(block_fits, "run_divider_ramp", ramp)
+    monkeypatch.setattr(run, "measure_blocks", refuse)
+    monkeypatch.setattr(run, "measure_pump", refuse)
+
+    # Anchor 10 MHz below the curve at the preset, so the curve moves up in vtune
+    fits = run.model_fits("folder", "header", "netlist", setting, 1090e6, measured)
+    assert fits["curve_offset_v"] > 0
+    assert fits["divider"] == {"delay_s": 892e-12, "fmax_hz": 1650e6, "fmax_is_ramp_top": True}
+    assert fits["detector"] == detector
+    assert fits["filter"] == {"r1": 13e3}
+    assert fits["loads"] == {"vcp_f": 188e-15}
+    assert fits["currents"] == {(20, 0.9): (40e-6, -39e-6)}
+
+    # Check that the ramp's top follows the moved curve, not the measured one
+    from model import behavioural
+    moved = behavioural.extended_curve(fits, 2)[1].max()
+    assert ramps == [pytest.approx(block_fits.RAMP_TOP_SHARE * moved)]
+    unmoved = behavioural.extended_curve({"vdd": 1.8, "curves": {2: (voltages, frequencies)}}, 2)[1].max()
+    assert moved != pytest.approx(unmoved)
+
+
+def test_model_fits_fail_without_a_measured_block(monkeypatch):
+    progress("model fits: a measured set without the divider's delay fails")
+    from model import fits as block_fits
+
+    monkeypatch.setattr(block_fits, "run_divider_ramp", lambda *arguments: (1650e6, True))
+    voltages = numpy.linspace(0.45, 1.35, 9)
+    setting = {"vdd": 1.8, "band": 2, "icp": 20, "vlock": 0.9,
+               "curve": (voltages, numpy.linspace(900e6, 1300e6, 9))}
+    detector = {"reset_s": 1e-12, "ref_to_up_s": 1e-12, "fb_to_dn_s": 1e-12, "near_window_s": 1e-12}
+    with pytest.raises(KeyError):
+        run.model_fits("folder", "header", "netlist", setting, 1090e6,
+                       {"currents": {}, "detector": detector, "filter": ({}, {})})
