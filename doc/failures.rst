@@ -1020,3 +1020,10 @@ The vco and model benches at tt, ss and ff on the code after these notes gave th
      - 805, 673, 1009
 
 The largest part of the vco bench at tt and ff is now its drift decks, 37,842 and 44,998 steps, against 47,461 and 53,489 for all its tuning decks. The model bench's is set by its nine-point curves, about 5,400 steps a band, which the bandwidth rows need, and by the centre decks; neither was cut here, so the model bench stays far over the plan's 10 CPU-minutes.
+
+Model bench in a pool of three
+------------------------------
+
+The model bench now runs its simulations through a pool of three, each ngspice on one thread. The tuning chain stays in order in one part, because each band's deck is sized from the band measured before it. The pump currents, detector timing, divider delay, filter and pump ripple run beside it. The divider's ramp waits for the curves, because its top comes from the fastest band, and the behavioural decks read its highest frequency. The relock and cold start runs then share the pool.
+
+The wall time did not fall to half. At tt the bench took 13 min 49 s one run after another and 8 min 17 s in the pool, with every deck and every waveform table byte for byte the same (`signoff sim signoff/cindel.toml model --corner tt`, 59 decks compared, other work sharing the machine). The tuning chain alone took 406 s of the 492 s that the bench reported, and the ramp added 29 s after it. At ff the pool run took 12 min 3 s, 640 s of it in the chain. A shorter bench needs a shorter chain, which the notes under Tuning and fit cost tried. The ramp could start on a guess of its top and be checked against the curves, which would save about 30 s. That was not tried.
