@@ -1080,3 +1080,10 @@ The table compares the model bench on commit 36c539f (`signoff sim signoff/cinde
 Over every corner the crossover now runs from 1.042 to 2.633 MHz, with its geometric centre at 1.66 MHz, 4.2 % above bandwidth_low and 12 % under bandwidth_high. Relock at tt, ss and ff moved from 1.076, 1.501 and 0.751 µs to 1.051, 1.476 and 0.751 µs, and cold start from 9.771, 9.621 and 9.771 µs to 9.721, 9.546 and 9.746 µs, so relock_fast stays missed at tt and ss. At slow_low_rc the pair N = 25 in band 1 lies inside the window, but its curve cannot lock there, as the bench reports under unreachable_pairs. The pump code does not move that.
 
 The other benches ran on the same commit. The loop bench at tt (`signoff sim signoff/cindel.toml loop --corner tt`, transistors with the schematic blocks) locked on band 2 with code 22 and gave model_agreement 5.4 % against 5.7 %. The noise bench at ss (schematic, an estimate from the impulse sensitivity and device noise) gave 10.71 ps of jitter against 11.19 ps, at a crossover of 1.353 MHz and 60.0° of margin. The logic bench passed its 11 cases and 58 checks, and locked N = 14 and 28 with codes 22 and 23. The runs took 860, 658 and 972 CPU-s for the model bench at tt, ss and ff, 663, 828, 845 and 872 CPU-s at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc, 1429 CPU-s for the loop bench, 448 for the noise bench and 444 for the logic bench.
+
+Model bench in a pool of three
+------------------------------
+
+The model bench now runs its simulations through a pool of three, each ngspice on one thread. The tuning chain stays in order in one part, because each band's deck is sized from the band measured before it. The pump currents, detector timing, divider delay, filter and pump ripple run beside it. The divider's ramp waits for the curves, because its top comes from the fastest band, and the behavioural decks read its highest frequency. The relock and cold start runs then share the pool.
+
+The wall time did not fall to half. At tt the bench took 13 min 49 s one run after another and 8 min 17 s in the pool, with every deck and every waveform table byte for byte the same (`signoff sim signoff/cindel.toml model --corner tt`, 59 decks compared, other work sharing the machine). The tuning chain alone took 406 s of the 492 s that the bench reported, and the ramp added 29 s after it. At ff the pool run took 12 min 3 s, 640 s of it in the chain. A shorter bench needs a shorter chain, which the notes under Tuning and fit cost tried. The ramp could start on a guess of its top and be checked against the curves, which would save about 30 s. That was not tried.
