@@ -397,7 +397,7 @@ def run_text(sets):
     scripts = joined(f"``{script}``" for script in dict.fromkeys(
         run.get("started_by", "python3 crossings/run.py") for runs in sets.values() for run in runs.values()))
     text = [f"The figures come from {scripts}, which ran each bench as {commands}, "
-            f"at most three at a time, on commit{'s' * (len(commits) > 1)} {joined(commits)}."]
+            f"as many at a time as the script's --jobs gave, on commit{'s' * (len(commits) > 1)} {joined(commits)}."]
     renamed = sorted({run["commit"] for runs in sets.values() for run in runs.values()
                       if "--set extracted" in run.get("started_by", "")})
     if renamed:

@@ -86,7 +86,7 @@ A second reading of the plan and the specification, again without simulation, br
      - With slow transistors, low R and C, 1.71 V and 125 °C, band 0 with vtune at the rail runs above 1.35 GHz. A divider that fails there reads slow and latches the loop high.
      - Blocks lock at that crossing.
      - The divider must count to the clamped top of any band at that crossing. A scratch run of the vco bench at that crossing, made before the bench carried the wire loads between the ring and its buffers, put band 0 at 1552 MHz with vtune at the rail, and a scratch ramp of the divider at ss (125 °C, 1.71 V) divided correctly to 1985 MHz. Neither run is in CI.
-     - The crossing runs at slow_low_rc (the Crossing runs page of the documentation). Band 0 with vtune at the supply ran at 1491 MHz there. The divider on the extracted prescaler and retimer walked N at 1.5 GHz with no wrong period and counted right up to 1713 MHz on its ramp, and the model bench, with its fits made at that crossing, took 9.02 µs for the worst cold start of N = 14, 21 and 28.
+     - The crossing runs at slow_low_rc and slow_cold (the Crossing runs page of the documentation). Band 0 with vtune at the supply ran at 1506 MHz at slow_low_rc and 1380 MHz at slow_cold (vco bench, commit 539c3e4). The divider on the extracted prescaler and retimer walked N at 1.5 GHz with no wrong period and counted right up to 1713 MHz and 1643 MHz on its ramp there (commit 074d600), and the model bench, with its fits made at each crossing, took 9.796 µs at slow_low_rc and 9.896 µs at slow_cold for the worst cold start of N = 14, 21 and 28 (commit 0418e30).
    * - S4
      - A divider that stops or never starts completes no output period, so a count of wrong periods alone stays at zero and passes.
      - A dead divider would pass.
@@ -186,12 +186,12 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - The swallow fault patched only the prescaler's schematic, which no bench simulates since the prescaler was drawn, so the divider bench could not fail.
      - Leaves the divider row without a planted fault.
      - The fault plants the slip (swallow gate from q1b in place of q3) in both the schematic and the layout script, and is built with make layout. The patched layout passes DRC and LVS.
-     - Faults check on row divider. A scratch copy at ss gave 55 wrong periods of 69 on the extracted prescaler, and the faults check of the CI run of commit e2c205c caught it.
+     - Faults check on the project's row prescaler_modulus, whose modulus bench clocks the extracted prescaler alone at the top of the divider's ramp through every modulus sequence that the counters ask for. The patched copy gave 89 wrong periods of 91 at tt, ss and ff in design runs of the modulus bench. The faults check of the CI run of commit e2c205c caught the slip on row divider, before the fault moved to the shorter bench.
    * - 22
      - The crossing runs simulated the drawn cells' schematics, which lost their wire loads when drawn, and ran the model bench at one crossing only.
      - Costs margin on the crossing claims.
      - The crossings simulate the extraction of the drawn cells, and the model bench runs at all four crossings.
-     - The crossing runs of commit 539c3e4: vco, clkgate, pfdcp and model at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc in the whole PLL's configuration, crossings/cindel.toml, which extracts the prescaler and retimer from their layouts as signoff/cindel.toml does. The divider's runs at the same crossings come from the drawn cells' configuration, crossings/prescaler.toml, on commit 25783b6, since no later commit changes what the divider simulates, and its walk at 1.5 GHz with a ramp to 2 GHz at slow_cold from commit 1491745, since band 0 with vtune at the supply now runs above 1.35 GHz there. The figures are on the Crossing runs page.
+     - The crossing runs on the Crossing runs page: vco and clkgate at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc on commit 539c3e4, and model and pfdcp at the same crossings on commit 0418e30, after the pump code's constant moved to 704, in the whole PLL's configuration, crossings/cindel.toml, which extracts the prescaler and retimer from their layouts as signoff/cindel.toml does. The divider ran in the drawn cells' configuration, crossings/prescaler.toml, at all four crossings and with its walk at 1.5 GHz and ramp to 2 GHz at slow_cold and slow_low_rc, on commit 074d600, since band 0 with vtune at the supply runs above 1.35 GHz at both. Every row was met at every crossing. The least crossover, 1.042 MHz at slow_low_rc, is the one that the constant of 704 raised from 0.968 MHz (Design failures, section Pump code).
    * - 23
      - The count reads 30 or 31 at N = 28 with band 0 at 1065.9 MHz at ss, and a count of 30 fails the window test, so half of all start phases of a cold start at N = 28 ended in CAL_FAIL. The window margin of 0.88 % left out the count's 3.6 % step.
      - Blocks cold start and calibration at ss.
