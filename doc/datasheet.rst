@@ -206,7 +206,7 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 Per-block figures
 -----------------
 
-The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
+The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (
      - 5.6 mW
    * - clkbuf with its gate
      - supply power into 250 fF, duty cycle, rise and fall, vco bench
-     - 1.498 mW, 51.9 %, 86.6 ps, 73.4 ps
+     - 1.501 mW, 51.9 %, 86.6 ps, 73.4 ps
      - 1.5 mW, 50 ± 5 %, under 100 ps
    * - clkbuf with its gate
      - shortest clk_out pulse across enable changes and power-up, clkgate bench
@@ -233,7 +233,7 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (
      - 1.3 mW together
    * - divider
      - retimer setup slack, margin from a load to a change of the ratio word, divider bench
-     - 541 ps, 3.44 ns
+     - 541 ps, 3.43 ns
      -
    * - cp
      - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
@@ -248,19 +248,19 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit e2c205c (
      - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
    * - pfd and cp
-     - static phase error, 3σ of 20 mismatch samples, worst of six conditions, pfdcp bench
-     - 70.5 ps (mean 7.6 ps, σ 21.0 ps)
+     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench
+     - −48.3 to 66.8 ps as mean ± 3σ (mean 9.2 ps, σ 19.2 ps)
      - 150 ps
    * - whole PLL
      - supply power at 1.12 GHz into 250 fF, power bench
-     - 9.63 mW
+     - 9.65 mW
      - 8.9 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
-     - 2057
+     - 2053
      -
 
-The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop. That run set the pump code with 640 in place of 704. With 704 the model bench gives crossovers of 1.668 to 2.006 MHz at tt, 1.349 to 1.867 MHz at ss and 1.919 to 2.278 MHz at ff, with least margins of 56.90°, 57.30° and 55.07° (runs of commit 36c539f, in the Design failures page under Pump code).
+The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop, with the pump code ICP = round(704·N/M). The least crossover at any of the four crossings of the Crossing runs page is 1.042 MHz, at slow_low_rc (crossing run of commit 0418e30).
 
 .. list-table::
    :header-rows: 1
@@ -271,19 +271,19 @@ The loop's dynamics come from the model bench in the same CI run, which fits the
      - ff
      - Limit
    * - least crossover over the window (MHz)
-     - 1.529
-     - 1.236
-     - 1.761
+     - 1.668
+     - 1.349
+     - 1.919
      - 1 to 3
    * - greatest crossover (MHz)
-     - 1.810
-     - 1.748
-     - 2.081
+     - 2.006
+     - 1.867
+     - 2.279
      - 1 to 3
    * - least phase margin, with half a reference period of delay (°)
-     - 57.70
-     - 58.11
-     - 55.59
+     - 56.90
+     - 57.30
+     - 55.07
      - at least 50
    * - (N, band) pairs inside the window
      - 38
@@ -291,24 +291,24 @@ The loop's dynamics come from the model bench in the same CI run, which fits the
      - 50
      -
    * - worst relock after an in-band ±1 step (µs)
-     - 1.076
-     - 1.501
+     - 1.051
+     - 1.476
      - 0.751
      - at most 2
    * - worst cold start of N = 14, 21, 28 (µs)
-     - 9.771
-     - 9.621
-     - 9.771
+     - 9.721
+     - 9.546
+     - 9.746
      - at most 12
-   * - reference spur from the pump's ripple (dBc)
-     - −78.2
-     - −88.9
-     - −71.1
+   * - reference spur from the pump's ripple at code 23 (dBc)
+     - −78.4
+     - −93.3
+     - −72.1
      - at most −40, stretch
    * - model bench CPU, fits included (s)
-     - 746
-     - 569
-     - 853
+     - 756
+     - 644
+     - 901
      - 600 by the plan
 
 The model's filter is the kit's lpf cell with the pump's output and the V-to-I's input beside it, each measured by an AC run at the corner (187.8 fF on vcp and 108.5 fF on vtune at ss), so the model sees the same C2 and C3 as the transistor loop.
@@ -316,7 +316,7 @@ The model's filter is the kit's lpf cell with the pump's output and the V-to-I's
 Jitter
 ------
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit e2c205c.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit 85a63e7.
 
 .. list-table::
    :header-rows: 1
@@ -325,22 +325,22 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
      - Jitter (ps rms)
      - Budget of the plan (ps)
    * - V-to-I and bias
-     - 9.84
+     - 9.42
      - 10
    * - ring
-     - 4.78
+     - 4.56
      - 5
    * - pump
-     - 1.44
+     - 1.42
      - 2 with the detector
    * - filter resistors
-     - 1.88
+     - 1.80
      - 2
    * - total, limit 15
-     - 11.19
+     - 10.71
      - 11.6
 
-The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, bring the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts). The same bench gives 9.67 ps at tt and 8.13 ps at ff on the same commit (`signoff sim signoff/cindel.toml noise --corner tt` and ff, design runs outside CI, since the row is set at ss). Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.7 dBc/Hz at 1 MHz and −109.0 dBc/Hz at 10 MHz.
+The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, bring the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps. The same bench gives 9.26 ps at tt and 7.76 ps at ff on commit 85a63e7 (`signoff sim signoff/cindel.toml noise --corner tt` and ff, design runs outside CI, since the row is set at ss). Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.7 dBc/Hz at 1 MHz and −109.0 dBc/Hz at 10 MHz.
 
 .. image:: img/phase_noise_ss.png
 
@@ -348,10 +348,10 @@ Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
-* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the CI run of commit e2c205c. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
+* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the CI run of commit 85a63e7. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
-* clk_out rises in 101.2 ps at ss, just over the 100 ps budget of clkbuf, since the gate was added.
+* clk_out rises in 101.1 ps at ss, just over the 100 ps budget of clkbuf, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* The crossing runs (Crossing runs page) predate the driven band nodes, the twelve-copy V-to-I, the resized detector and pump and the longer count settling. They have not been run on this release's circuits.
+* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings.

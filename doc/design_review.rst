@@ -186,7 +186,7 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - The swallow fault patched only the prescaler's schematic, which no bench simulates since the prescaler was drawn, so the divider bench could not fail.
      - Leaves the divider row without a planted fault.
      - The fault plants the slip (swallow gate from q1b in place of q3) in both the schematic and the layout script, and is built with make layout. The patched layout passes DRC and LVS.
-     - Faults check on the project's row prescaler_modulus, whose modulus bench clocks the extracted prescaler alone at the top of the divider's ramp through every modulus sequence that the counters ask for. The patched copy gave 89 wrong periods of 91 at tt, ss and ff in design runs of the modulus bench. The faults check of the CI run of commit e2c205c caught the slip on row divider, before the fault moved to the shorter bench.
+     - Faults check on the project's row prescaler_modulus, whose modulus bench clocks the extracted prescaler alone at the top of the divider's ramp through every modulus sequence that the counters ask for. The patched copy gave 89 wrong periods of 91 at tt, ss and ff in design runs of the modulus bench. The faults check of the CI run of commit e2c205c caught the slip on row divider, and that of commit 85a63e7 on row prescaler_modulus.
    * - 22
      - The crossing runs simulated the drawn cells' schematics, which lost their wire loads when drawn, and ran the model bench at one crossing only.
      - Costs margin on the crossing claims.

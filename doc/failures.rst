@@ -1087,3 +1087,13 @@ Model bench in a pool of three
 The model bench now runs its simulations through a pool of three, each ngspice on one thread. The tuning chain stays in order in one part, because each band's deck is sized from the band measured before it. The pump currents, detector timing, divider delay, filter and pump ripple run beside it. The divider's ramp waits for the curves, because its top comes from the fastest band, and the behavioural decks read its highest frequency. The relock and cold start runs then share the pool.
 
 The wall time did not fall to half. At tt the bench took 13 min 49 s one run after another and 8 min 17 s in the pool, with every deck and every waveform table byte for byte the same (`signoff sim signoff/cindel.toml model --corner tt`, 59 decks compared, other work sharing the machine). The tuning chain alone took 406 s of the 492 s that the bench reported, and the ramp added 29 s after it. At ff the pool run took 12 min 3 s, 640 s of it in the chain. A shorter bench needs a shorter chain, which the notes under Tuning and fit cost tried. The ramp could start on a guess of its top and be checked against the curves, which would save about 30 s. That was not tried.
+
+CI time
+-------
+
+Run order left the longest benches last
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches in signoff/cindel.toml are now listed longest first, but in the clean-clone CI run of commit 85a63e7 the spec check still started the vco, divider and 60 pfdcp runs first and the model and loop benches only about 12 minutes in, as the file times of the run folders show. Under the load of the other runs the model took 594 to 844 s and the loop about 14 minutes at each corner, so the spec check ended at 1667 s. The faults check then took 871 s, because the pump fault reruns the model bench at three corners two at a time. CI took 2569 s and 252 CPU-minutes in all, against 3877 s and 321 CPU-minutes before the cuts and an aim of 30 minutes and 200 CPU-minutes, so the item stands on the pending list as ci-cost.
+
+The CPU that is left is mostly the loop bench's ten transistor cycles, about 500 CPU-s a corner at 50 steps a ring period (see Coarser step moved the ring's frequency, above, for why the step stays), the model's nine-point curves, counted twice since the pump fault reruns them, the 60 pfdcp samples at their floor, and the divider bench, which both configurations run. The CPU-s of each part also rose under load: a pfdcp sample took 22.5 CPU-s on a quiet machine and 31 to 46 CPU-s in CI.

@@ -22,70 +22,71 @@ The control logic in SystemVerilog calibrates the loop. It searches the band by 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. The prescaler and the retimer are drawn, and every bench that uses them (divider, power, loop, and the divider fit of the model) simulates their extracted netlists, with the rest of the PLL as schematics. Every other transistor figure is from the schematic: kit devices with junction areas and wire loads estimated from a floorplan sketch. The model figures come from the behavioural loop in ngspice, whose oscillator, pump, detector, divider and filter are fitted to transistor runs of the blocks at the same corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. The prescaler and the retimer are drawn, and every bench that uses them (divider, modulus, power, loop, and the divider fit of the model) simulates their extracted netlists, with the rest of the PLL as schematics. Every other transistor figure is from the schematic: kit devices with junction areas and wire loads estimated from a floorplan sketch. The model figures come from the behavioural loop in ngspice, whose oscillator, pump, detector, divider and filter are fitted to transistor runs of the blocks at the same corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 334.9 | 258.9 | 446.7 | schematic, vco |
-| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1627.8 | 1270.0 | 2189.8 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 1 | 29.10 | 22.40 | 36.64 | schematic, vco |
+| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1626.0 | 1268.5 | 2187.8 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 1 | 28.88 | 22.22 | 36.37 | schematic, vco |
 | divider, wrong output periods | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
 | divider_periods, periods judged | at least 60 | 66 | 66 | 66 | extracted prescaler and retimer, divider |
 | divider_extracted, wrong output periods, in the prescaler's configuration | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
-| static_phase_error, 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | 70.5 | 75.7 | 56.6 | schematic, pfdcp |
-| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.529 | 1.236 | 1.761 | model, model |
-| bandwidth_high, greatest crossover (MHz) | at most 3 | 1.810 | 1.748 | 2.081 | model, model |
-| phase_margin, least margin with the sampling delay (°) | at least 50 | 57.70 | 58.11 | 55.59 | model, model |
-| relock, worst in-band ±1 step (µs) | at most 2 | 1.076 | 1.501 | 0.751 | model, model |
-| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.771 | 9.621 | 9.771 | model, model |
+| static_phase_error, mean ± 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | −48.3 to 66.8 | −53.1 to 70.0 | −51.2 to 52.9 | schematic, pfdcp |
+| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.668 | 1.349 | 1.919 | model, model; the least at any crossing is 1.042 at slow_low_rc (crossing run of commit 0418e30) |
+| bandwidth_high, greatest crossover (MHz) | at most 3 | 2.006 | 1.867 | 2.279 | model, model |
+| phase_margin, least margin with the sampling delay (°) | at least 50 | 56.90 | 57.30 | 55.07 | model, model |
+| relock, worst in-band ±1 step (µs) | at most 2 | 1.051 | 1.476 | 0.751 | model, model |
+| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.721 | 9.546 | 9.746 | model, model |
 | lock_typical and lock_corners, locked from preset codes and a 2 ns error | at least 1 | 1 | 1 | 1 | model settling run, and ten transistor cycles with the drawn cells extracted, loop |
-| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 5.7 | 5.4 | 6.0 | model against transistors, loop |
-| jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | 9.67 (design run) | 11.19 | 8.13 (design run) | estimate from the ISF and device noise on the schematic, noise |
-| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 9.63 | | | schematic with the drawn cells extracted, power |
+| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 5.4 | 5.3 | 5.8 | model against transistors, loop |
+| jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | 9.26 (design run) | 10.71 | 7.76 (design run) | estimate from the ISF and device noise on the schematic, noise |
+| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 9.65 | | | schematic with the drawn cells extracted, power |
 | logic_bench, failed checks of 58 | at most 0 | 0 | | | model with the logic in d_cosim, logic |
 | logic_cases, cases run | at least 6 | 11 | | | model with the logic in d_cosim, logic |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | RTL in Icarus, logic |
 | logic_slack, logic_routing | | not built | | | |
-| reference_spur, stretch (dBc) | at most −40 | −78.2 | −88.9 | −71.1 | model, model |
-| relock_fast, stretch (µs) | at most 1 | 1.076, missed | 1.501, missed | 0.751 | model, model |
+| reference_spur, stretch, at the highest pump code (dBc) | at most −40 | −78.4 | −93.3 | −72.1 | model, model |
+| relock_fast, stretch (µs) | at most 1 | 1.051, missed | 1.476, missed | 0.751 | model, model |
 
 | Row of the project | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | window_margin, least margin of any ratio inside some band's window, on the logic's integer test with the count rounded down and up (%) | at least 0 | 4.58 | 2.69 | 1.75 | schematic, vco |
-| ring_drift, ring's frequency change at vmid from 20–40 ns to 250–300 ns after the operating point (%) | at most 0.05 | 0.001 | 0.001 | 0.000 | schematic, vco |
-| dummy_follow, pump's dummy node from vcp through 100 ns up and down pulses, worst of 20 mismatch samples (mV) | at most 50 | 36.9 | 32.9 | 42.3 | schematic, pfdcp |
-| clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.480 | 0.466 | 0.475 | schematic, clkgate |
+| ring_drift, ring's frequency change at vmid from 20–40 ns to 250–300 ns after the operating point (%) | at most 0.05 | 0.000 | 0.000 | 0.000 | schematic, vco |
+| dummy_follow, pump's dummy node from vcp through 100 ns up and down pulses at code 23, worst of 20 mismatch samples (mV) | at most 50 | 38.6 | 34.4 | 44.3 | schematic, pfdcp |
+| clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.480 | 0.467 | 0.475 | schematic, clkgate |
 | clkgate_gated, clk_out pulses while gated | at most 0 | 0 | 0 | 0 | schematic, clkgate |
+| prescaler_modulus, prescaler periods off the modulus that mc selects, of 84 at the top of the divider's ramp | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf, modulus |
 
 | Further figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band 0 and band 15 centres at vmid (MHz) | 1399.1, 451.6 | 1114.8, 336.0 | 1844.2, 632.8 | schematic, vco |
+| band 0 and band 15 centres at vmid, each level from rest (MHz) | 1397.9, 451.4 | 1113.6, 335.9 | 1843.1, 632.4 | schematic, vco |
 | ring and V-to-I power near 1.12 GHz (mW) | 6.31 | 4.80 | 8.43 | schematic, vco |
-| clkbuf power into 250 fF (mW) | 1.498 | 1.370 | 1.645 | schematic, vco |
+| clkbuf power into 250 fF (mW) | 1.501 | 1.372 | 1.646 | schematic, vco |
 | clk_out duty cycle (%) | 51.9 | 53.3 | 51.2 | schematic, vco |
-| clk_out rise and fall, 20 to 80 % (ps) | 86.6, 73.4 | 101.2, 94.5 | 72.6, 54.7 | schematic, vco |
+| clk_out rise and fall, 20 to 80 % (ps) | 86.6, 73.4 | 101.1, 94.5 | 72.5, 54.7 | schematic, vco |
 | divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | extracted prescaler and retimer, divider |
 | retimer setup slack (ps) | 541 | 421 | 436 | extracted prescaler and retimer, divider |
 | prescaler and retimer, area and wiring capacitance | 218 µm², 51.1 fF and 85.4 µm², 24.1 fF | | | extraction, prescaler configuration |
-| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 9.84, 4.78, 1.88, 1.44 | | estimate on the schematic, noise |
+| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 9.42, 4.56, 1.80, 1.42 | | estimate on the schematic, noise |
 | free-running phase noise at 1 and 10 MHz, ring with V-to-I (dBc/Hz) | | −87.7, −109.0 | | estimate on the schematic, noise |
-| static phase error, mean and σ of 20 mismatch samples (ps) | 7.6, 21.0 | 8.6, 22.4 | −3.1, 17.9 | schematic, pfdcp |
-| model settle time to ±250 ps from the 2 ns start (µs) | 0.451 | 0.252 | 0.476 | model, loop |
-| anchor of the model's curve against the tuning curve (mV, %) | 2.92, −0.140 | 4.88, −0.189 | 1.50, −0.075 | transistors with the drawn cells extracted, loop |
-| transistor ring's frequency change over the ten cycles at the preset (%) | −0.002 | 0.001 | 0.005 | transistors with the drawn cells extracted, loop |
-| transistor phase error, first and tenth cycle (ps) | 1997, −102 | 1997, 166 | 1997, −304 | transistors with the drawn cells extracted, loop |
-| band, pump code and lock voltage of the loop bench | 2, 20, 0.896 V | 0, 20, 0.867 V | 5, 20, 0.951 V | schematic tuning, loop |
-| logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2057 | | | `make synth`, while designing |
+| static phase error, mean and σ of 20 mismatch samples (ps) | 9.2, 19.2 | 8.5, 20.5 | 0.8, 17.3 | schematic, pfdcp |
+| model settle time to ±250 ps from the 2 ns start (µs) | 0.176 | 0.227 | 0.426 | model, loop |
+| anchor of the model's curve against the tuning curve (mV, %) | 2.92, −0.140 | 4.87, −0.189 | 1.50, −0.075 | transistors with the drawn cells extracted, loop |
+| transistor ring's frequency change over the ten cycles with vtune held at the preset (%) | −0.002 | 0.002 | 0.003 | oscillator path of the transistor PLL, held, loop |
+| transistor phase error, first and tenth cycle (ps) | 1997, −154 | 1997, 84 | 1997, −324 | transistors with the drawn cells extracted, loop |
+| band, pump code and lock voltage of the loop bench | 2, 22, 0.896 V | 0, 22, 0.867 V | 5, 22, 0.951 V | schematic tuning, loop |
+| logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2053 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit e2c205c, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 24 of 26 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. The commits after e2c205c change only the documents, the plots and the pending list's wording, except commit 36c539f, which raises the pump code's constant from 640 to 704 and so moves the loop's rows. Its model, loop, noise and logic runs with `signoff sim` are in the Design failures page under Pump code, and the table above keeps the CI run's figures until the next CI run.
+The figures come from the CI run of this release on a clean clone of commit 85a63e7, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 25 of 27 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, now on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. Every row met in the run of e2c205c is still met. The pump code's constant is now 704 in place of 640, which raised the bandwidth rows by about 9 % and moved the phase margin, relock, cold start, spur and jitter figures with them (the Design failures page, section Pump code). The commits after 85a63e7 change only the documents, the plots and the pending list.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
-The plots below come from the same CI run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt (model run of the loop bench), and the ring's tuning curves at tt (vco bench, schematic). The phase noise by source at ss comes from the noise bench on commit e2c205c, run with `signoff sim` while CI ran (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
+The plots below come from the same CI run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt, with the model on block fits as a line and the ten transistor cycles of the same loop bench run as markers (the whole PLL on the schematic with the drawn prescaler and retimer extracted), and the ring's tuning curves at tt, as the model bench's nine-point curves of the bands a window can use and the vco bench's points of every band, its ends and centre and the two levels around 1.12 GHz where a band reaches it (schematic). The phase noise by source at ss comes from the noise bench of the same run (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
 
 ![Cold start of the model at tt, N = 28](doc/img/coldstart_tt.png)
 
-![Loop settling at tt from a 2 ns error](doc/img/lock_tt.png)
+![Loop settling at tt from a 2 ns error, model and transistor cycles](doc/img/lock_tt.png)
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -95,13 +96,13 @@ The plots below come from the same CI run: a cold start of the model with the lo
 
 ![Drawn retimer](doc/img/retimer_layout.png)
 
-The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at slow and cold, fast and hot at 1.71 V, and slow transistors against fast passives and the reverse. Every row was met there, and the least bandwidth seen was 1.128 MHz, on the model at slow transistors with low R and C, 1.71 V and 125 °C. Those runs were made on the circuits before this release's repairs (driven band nodes, twelve-copy V-to-I, resized detector and pump, longer count settling), with the drawn cells as schematics without wire loads and the model at that one crossing only. They have not been run again on this release, so the crossings stand on the pending list. `make crossings` runs them.
+The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider, divider_periods, divider_extracted). The power, jitter, loop, logic and prescaler_modulus rows were not run at the crossings. The drawn cells are simulated from their extraction in every crossing run. Every row that was run was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen anywhere is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600, on the same circuits. `make crossings` runs them all again.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are two configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, and the divider bench on the extracted cells with the schematic divbuf and counters. `make test` runs the second in the background with three cores while the first runs, and prints its log at the end.
+There are two configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, and the divider bench on the extracted cells with the schematic divbuf and counters. `make test` runs the second in the background with two cores while the first runs, and the unit tests beside both, and prints their logs at the end.
 
 ## Use
 
@@ -109,9 +110,9 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the models, runs the loop bench at tt and writes the lock transient to doc/img/lock_tt.png |
+| `make` | installs the Python packages, builds the models, runs the loop bench at tt and writes its model settling and transistor cycles to doc/img/lock_tt.png |
 | `make test` | builds the oscillator model and the logic's shared object, runs the unit tests and `signoff run` on every configuration in signoff/ |
-| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png and doc/img/coldstart_tt.png |
+| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png |
 | `make model` | compiles the Verilog-A oscillator to build/model/oscillator.osdi |
 | `make logic-model` | builds the control logic for d_cosim, build/logic/cindel_cosim.so |
 | `make lint` | lints the control logic with Verilator (-Wall) |
@@ -141,4 +142,27 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. On this release it took 3877 s (65 minutes) of wall time on an 8-core machine, and 19,279 CPU-s (321 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run` with an empty HOME). That is over the 60 minutes aimed at, and 321 CPU-minutes would need at least 161 minutes on a 2-core machine, longer than CI's 120. The spec check took 2444 s, with the loop bench's longest corner (about 1300 CPU-s, ten transistor cycles and the same deck held at the preset) last to finish, and the faults check 1367 s, mostly the pump fault's three model runs. Two design runs of the noise bench shared the machine at the lowest priority during the last half hour of the spec check, and two more during the first ten minutes of the faults check. The drawn cells' configuration runs beside the main one on three cores, so it adds little to the wall time.
+.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. The clean-clone run of commit 85a63e7 on an 8-core machine, with an empty HOME, took 2569 s (43 minutes) of wall time and 15,093 CPU-s (252 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run`). That misses the aims of 30 minutes and 200 CPU-minutes, so the item ci-cost stands on signoff/pending, and 252 CPU-minutes would need at least 126 minutes on a 2-core machine. The run of e2c205c before it took 3877 s and 19,279 CPU-s.
+
+The spec check took 1667 s and the faults check 871 s. The drawn cells' configuration ran beside the main one on two cores and took 1147 s for its spec check, and the unit tests ran beside both. In the spec check the vco, divider and pfdcp runs started first, and the model and loop benches only about 12 minutes in, so these two set its end. The faults check lasts about as long as two model runs one after the other, because the pump fault reruns the model bench at three corners, two at a time.
+
+The table gives the CPU of each bench's simulations in that run, as the benches print it (the loop's total_cpu_s, the model's, vco's and noise bench's cpu_s, the others' "simulations took" lines), summed over the corners and samples.
+
+| Bench | tt | ss | ff | All corners (CPU-s) | Before, run of e2c205c |
+|---|---|---|---|---|---|
+| loop | 903 | 854 | 965 | 2722 | 4075, with the whole PLL held in a second run |
+| model | 756 | 644 | 901 | 2301 | 2168 |
+| pfdcp, 20 samples a corner | 682 | 516 | 670 | 1869 | 2004 |
+| vco | 504 | 374 | 591 | 1469 | 2402 |
+| divider | 414 | 360 | 474 | 1248 | 1541 |
+| clkgate | 165 | 155 | 176 | 496 | 763 |
+| noise | | 461 | | 461 | 421 |
+| logic | 408 | | | 408 | 414 |
+| power | 301 | | | 301 | 293 |
+| modulus | 15 | 13 | 24 | 52 | |
+| faults: pump fault on the model | 687 | 556 | 740 | 1982 | 2024 |
+| faults: swallow fault, on the modulus bench since this release | 14 | 13 | 22 | 49 | 1202 on the divider |
+| faults: band search fault on the logic | 246 | | | 246 | 180 |
+| drawn cells' configuration: divider | 413 | 361 | 458 | 1232 | 1543 |
+
+The loop bench now holds only the oscillator path at the preset for its ring-change figure, the vco bench measures three levels a band from rest and the two levels around 1.12 GHz, the model and loop benches run independent simulations three at a time, the clock gate's toggles are placed from a pause in its main deck, and the divider's ramp steps by corner with device bypass. The Design failures page gives each cut with the figures before and after, and the cuts that were dropped because they moved a figure.
