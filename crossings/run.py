@@ -12,6 +12,10 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from cindel import spice  # noqa: E402
+
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_low_rc", "fast_high_rc")
 
 # Each block's shortest bench, with about the CPU minutes of one run, to start the longest first.
@@ -105,10 +109,7 @@ def run_one(label, chosen, bench, crossing):
 
     # Run signoff sim and take the CPU of its whole process tree
     with open(os.path.join(KEPT, label, f"{name}.sim.txt"), "w") as output:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+        exit_code, cpu = spice.run_child(command, output, cwd=ROOT)
 
     # Keep each point's bench output, one file a sample
     shutil.rmtree(kept, ignore_errors=True)
@@ -121,11 +122,11 @@ def run_one(label, chosen, bench, crossing):
         differing.update(cells_not_as_committed(os.path.join(os.path.dirname(log), "cells.spice"), commit))
 
     wall = time.time() - started
-    progress(f"done {label} {bench} at {crossing}: exit {process.returncode}, {cpu / 60:.1f} CPU-min, "
+    progress(f"done {label} {bench} at {crossing}: exit {exit_code}, {cpu / 60:.1f} CPU-min, "
              f"{wall / 60:.1f} min, {len(logs)} bench logs")
     if differing:
         progress(f"{bench} at {crossing} simulated {', '.join(sorted(differing))} not as committed")
-    return {"bench": bench, "crossing": crossing, "command": " ".join(command), "exit_code": process.returncode,
+    return {"bench": bench, "crossing": crossing, "command": " ".join(command), "exit_code": exit_code,
             "cpu_s": round(cpu, 1), "wall_s": round(wall, 1), "logs": logs, "commit": commit, "changed": changed,
             "not_as_committed": sorted(differing)}
 
