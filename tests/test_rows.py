@@ -1,0 +1,202 @@
+"""Row table tests"""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import rows  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "rows")
+
+
+@pytest.fixture
+def run(tmp_path):
+    """A copy of the made-up run, with the drawn latch's extraction log that git would not keep."""
+    folder = tmp_path / "made"
+    shutil.copytree(os.path.join(CASES, "run"), folder)
+    (folder / "cells" / "latch").mkdir(parents=True)
+    (folder / "cells" / "latch" / "extract.log").write_text("made-up extraction log\n")
+    return folder
+
+
+def judged(folder):
+    found = rows.configuration_rows(str(folder), CASES)
+    return {line["row"]["name"]: line for line in found["lines"]}
+
+
+# Known rows
+
+def test_row_with_three_corners(run):
+    print("reading a row with one value at each of three corners")
+    line = judged(run)["gain"]
+    assert line["corners"] == {"tt": "45.2", "ss": "41", "ff": "48.7"}
+    assert (line["least"], line["typical"], line["greatest"]) == ("41", "45.2", "48.7")
+    assert line["result"] == "met"
+    assert line["source"] == "schematic with the latch extracted, sweep"
+    assert rows.limit_text(line["row"]) == "at least 40 dB"
+
+
+def test_row_with_three_sigma_ends(run):
+    print("reading a row whose corners give mean ± 3σ of four samples")
+    line = judged(run)["offset"]
+    assert line["corners"] == {"tt": "−3.5 to 4.25", "ss": "−4.75 to 2.5", "ff": "−1 to 1.5"}
+    assert (line["least"], line["typical"], line["greatest"]) == ("−4.75", "", "4.25")
+    assert line["result"] == "met"
+    assert line["source"] == "schematic, mismatch"
+    assert rows.limit_text(line["row"]) == "−5 to 5 mV"
+    assert rows.description(line["row"]) == "input offset with mismatch, mean ± 3σ of 4 mismatch samples"
+
+
+def test_row_with_samples(run):
+    print("reading a project row judged in each of four samples a corner")
+    line = judged(run)["settle"]
+    assert line["own"]
+    assert line["corners"] == {"tt": "1.25 to 7.5", "ss": "2 to 9.5", "ff": "0.5 to 2.5"}
+    assert (line["least"], line["typical"], line["greatest"]) == ("0.5", "", "9.5")
+    assert line["result"] == "met"
+
+
+def test_stretch_row_missed_at_one_corner(run):
+    print("marking a stretch row missed at ss alone")
+    line = judged(run)["spur"]
+    assert line["corners"] == {"tt": "−45", "ss": "−38, missed", "ff": "−50"}
+    assert line["result"] == "missed at ss (stretch)"
+    assert line["source"] == "model on block fits to the schematic with the latch extracted, model"
+
+
+def test_unmeasured_row(run):
+    print("printing a row that the run did not measure as such")
+    line = judged(run)["slack"]
+    assert line["corners"] == {"tt": "not measured", "ss": "", "ff": ""}
+    assert (line["least"], line["typical"], line["greatest"]) == ("", "", "")
+    assert line["result"] == "not measured, pending (not built yet: the flow)"
+    assert line["source"] == "no bench named flow yet"
+
+
+def test_rows_in_order(run):
+    print("putting the specification's rows before the project's")
+    assert list(judged(run)) == ["gain", "offset", "spur", "slack", "settle"]
+
+
+def test_least_and_greatest_in_any_order(run):
+    print("finding the least and the greatest whichever order the values come in")
+    assert rows.spread([3.0, -1.0, 2.0]) == rows.spread([-1.0, 2.0, 3.0]) == rows.spread([2.0, 3.0, -1.0]) == "−1 to 3"
+    forward = judged(run)
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    values.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    backward = judged(run)
+    for name in forward:
+        for key in ("corners", "least", "typical", "greatest", "result"):
+            assert backward[name][key] == forward[name][key]
+
+
+def test_value_outside_the_limit_is_missed(run):
+    print("reading a value past the limit as missed, and refusing a report that says met")
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,ss,41.0", "gain,ss,20.5"))
+    with pytest.raises(rows.RowError, match="the run says met"):
+        judged(run)
+    report = run / "report.json"
+    report.write_text(report.read_text().replace('"name": "gain", "status": "pass"', '"name": "gain", "status": "fail"'))
+    line = judged(run)["gain"]
+    assert line["corners"]["ss"] == "20.5, missed"
+    assert line["result"] == "missed at ss"
+
+
+def test_corner_without_value_is_not_met(run):
+    print("reading a corner without a value as not measured")
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,ff,48.7,dB,schematic\n", ""))
+    with pytest.raises(rows.RowError, match="the run says met"):
+        judged(run)
+
+
+# Missing and garbled inputs
+
+@pytest.mark.parametrize("case, words", [
+    ("values_garbled.csv", "no number"),
+    ("values_short.csv", "has 4 fields"),
+    ("values_header.csv", "not the columns"),
+    ("values_corner.csv", "names no corner"),
+    ("values_nan.csv", "gives nan"),
+    ("values_unit.csv", "the row is in"),
+])
+def test_garbled_values_fail(run, case, words):
+    print(f"refusing {case}")
+    shutil.copy(os.path.join(CASES, case), run / "spec" / "values.csv")
+    with pytest.raises(rows.RowError, match=words):
+        judged(run)
+
+
+def test_missing_values_fail(run):
+    print("refusing a run without values.csv")
+    os.remove(run / "spec" / "values.csv")
+    with pytest.raises(rows.RowError, match="values.csv is missing"):
+        judged(run)
+
+
+def test_missing_report_fails(run):
+    print("refusing a run without report.json")
+    os.remove(run / "report.json")
+    with pytest.raises(rows.RowError, match="report.json is missing"):
+        judged(run)
+
+
+def test_row_without_verdict_fails(run):
+    print("refusing a row on which report.json says nothing")
+    report = run / "report.json"
+    report.write_text(report.read_text().replace("stretch row spur", "stretch row other"))
+    with pytest.raises(rows.RowError, match="no word on row spur"):
+        judged(run)
+
+
+# Whole script
+
+def generate(run, tmp_path):
+    output, table = tmp_path / "rows.rst", tmp_path / "results.md"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "rows.py"), str(run), "--label",
+                             "made-up run of commit 0000000", "--output", str(output), "--markdown", str(table),
+                             "--configs", CASES], capture_output=True, text=True)
+    return result, output, table
+
+
+def test_script_writes_both_tables(run, tmp_path):
+    print("writing the page and the Markdown tables")
+    result, output, table = generate(run, tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert text.startswith(".. Generated by doc/rows.py from the made-up run of commit 0000000.")
+    assert "   * - spur (stretch)\n" in text
+    assert "   * - settle (project)\n" in text
+    assert "Of its 4 gating rows, 3 are met, 0 missed and 1 not measured." in text
+    markdown = table.read_text().splitlines()
+    assert "| Row of the specification | Limit | tt | ss | ff | Source, bench |" in markdown
+    assert "| gain, open-loop gain at 1 kHz (dB) | at least 40 | 45.2 | 41 | 48.7 | " \
+           "schematic with the latch extracted, sweep |" in markdown
+    assert any(line.startswith("| spur, stretch, reference spur (dBc) | at most −40 | −45 | −38, missed |")
+               for line in markdown)
+    assert any(line.startswith("| settle, settling time to 1 % (ns)") for line in markdown)
+
+
+def test_script_fails_with_a_message(run, tmp_path):
+    print("stopping the script on a garbled values.csv")
+    shutil.copy(os.path.join(CASES, "values_garbled.csv"), run / "spec" / "values.csv")
+    result, output, _ = generate(run, tmp_path)
+    assert result.returncode == 1
+    assert "row table failed" in result.stderr and "no number" in result.stderr
+    assert not output.exists()
+
+
+# The project's own configurations
+
+def test_every_nature_names_a_bench():
+    print("checking that each bench in the table of natures is in the whole PLL's configuration")
+    config = rows.read_config(os.path.join(ROOT, "signoff", "cindel.toml"))
+    for key in rows.NATURE:
+        assert key.partition(".")[0] in config["benches"]
