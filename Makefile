@@ -112,6 +112,15 @@ noise-plot: setup model logic-model
 	$(SIGNOFF) sim signoff/cindel.toml noise --corner ss
 	$(PYTHON) doc/plots.py noise $(NOISE_DIR)/phase_noise.csv doc/img/phase_noise_ss.png
 
+# Write doc/rows.rst, every row at every corner, from the sign-off run in build/signoff/, and the
+# README's results tables to build/results.md. ROWS_LABEL names the run, since nothing in
+# build/signoff/ says which commit made it.
+RUNS := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
+.PHONY: rows
+rows:
+	@test -n "$(ROWS_LABEL)" || { echo 'give the run that made build/signoff/, as make rows ROWS_LABEL="CI run of commit 85a63e7"'; exit 1; }
+	$(PYTHON) doc/rows.py $(RUNS) --label "$(ROWS_LABEL)" --output doc/rows.rst --markdown build/results.md
+
 # Plot the drawn cells
 .PHONY: layout-plots
 layout-plots: layout

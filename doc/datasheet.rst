@@ -206,7 +206,9 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 Per-block figures
 -----------------
 
-The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them. The README's results table gives the rows of the specification at every corner.
+The page `Rows at every corner <rows.rst>`_ gives every row of the specification and of the project at tt, ss and ff, with its limit, its least, typical and greatest figure, whether it was met, and the netlist and bench that it came from. doc/rows.py generates it from the values and the report that a sign-off run leaves, and the page in this release comes from the CI run of commit 85a63e7. ``make rows ROWS_LABEL="..."`` writes it again from the run in build/signoff/.
+
+The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them.
 
 .. list-table::
    :header-rows: 1

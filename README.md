@@ -122,6 +122,7 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 | `make layout-plots` | writes doc/img/prescaler_layout.png and doc/img/retimer_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) |
 | `make noise-plot` | runs the noise bench at ss and writes doc/img/phase_noise_ss.png |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst |
+| `make rows ROWS_LABEL="CI run of commit …"` | writes doc/rows.rst, every row at every corner, and the results tables in Markdown to build/results.md, from the sign-off run in build/signoff/ |
 
 To work on one block, run its bench at one corner, for example `signoff sim signoff/cindel.toml divider --corner ss`. The run folder is build/signoff/cindel.sim.divider/spec/divider/ss.
 
@@ -138,7 +139,7 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 | tests/ | unit tests of the measurements, the logic's testbenches, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations (the whole PLL, and the drawn cells), their locked limits and the pending list |
 | crossings/ | the configurations and scripts of the crossing runs, and the figures of the last one |
-| doc/ | datasheet, design review, failure notes and plots |
+| doc/ | datasheet, design review, failure notes, plots and the generated table of every row at every corner |
 
 ## CI
 
