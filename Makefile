@@ -158,3 +158,16 @@ $(LOGIC_DIR)/cindel_cosim.so: model/cosim.sv $(RTL)
 # Count unknown outputs after reset in Icarus
 reset-test:
 	$(PYTHON) benches/logic_reset.py
+
+# Take the logic through the stock flow in build/flow, and plot the routed block
+FLOW_GDS := build/flow/results/sky130hd/cindel_control/base/6_final.gds
+.PHONY: flow logic-plot
+
+flow:
+	$(PYTHON) flow/run.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/run.py
+
+logic-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/plot.py --routed cindel_control $(FLOW_GDS) doc/img/logic_layout.png

@@ -24,6 +24,17 @@ LAYERS = [
     ("met2 label", 69, 5, "#000000", 1),
 ]
 
+# Layers of a routed block, without the cells' inner detail
+ROUTED_LAYERS = [
+    ("diff", 65, 20, "#b8dcb8", 0),
+    ("li", 67, 20, "#d6c8f0", 0),
+    ("met1", 68, 20, "#3a78e0", 5),
+    ("met2", 69, 20, "#e040b0", 5),
+    ("met3", 70, 20, "#20a0a0", 5),
+    ("met4", 71, 20, "#e08020", 5),
+    ("met5", 72, 20, "#808080", 5),
+]
+
 WIDTH_PIXELS = 1000
 MARGIN_UM = 0.6
 
@@ -45,7 +56,10 @@ def main():
     parser.add_argument("cell", help="top cell name, such as retimer")
     parser.add_argument("gds", help="layout, such as build/layout/retimer.gds")
     parser.add_argument("png", help="picture to write, such as doc/img/retimer_layout.png")
+    parser.add_argument("--routed", action="store_true",
+                        help="draw the diffusion, local interconnect and metals of a routed block")
     args = parser.parse_args()
+    layers = ROUTED_LAYERS if args.routed else LAYERS
 
     # Read the layout
     report(f"reading {args.gds}")
@@ -65,7 +79,7 @@ def main():
 
     # Colour the layers
     view.clear_layers()
-    for name, layer, datatype, colour, pattern in LAYERS:
+    for name, layer, datatype, colour, pattern in layers:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.name = name
@@ -78,9 +92,10 @@ def main():
 
     # Add a scale bar under the cell
     box = cell.dbbox()
+    margin = max(MARGIN_UM, box.width() / 50)
     length = scale_length(box.width())
     left = box.left
-    bottom = box.bottom - MARGIN_UM / 2
+    bottom = box.bottom - margin / 2
     ruler = lay.Annotation()
     ruler.p1 = db.DPoint(left, bottom)
     ruler.p2 = db.DPoint(left + length, bottom)
@@ -89,7 +104,7 @@ def main():
     view.insert_annotation(ruler)
 
     # Render the picture
-    target = box.enlarged(MARGIN_UM, MARGIN_UM)
+    target = box.enlarged(margin, margin)
     height_pixels = int(WIDTH_PIXELS * target.height() / target.width())
     report(f"rendering {args.cell}, {box.width():.2f} x {box.height():.2f} um")
     view.save_image_with_options(args.png, WIDTH_PIXELS, height_pixels, 0, 1, 0,
