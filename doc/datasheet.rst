@@ -174,6 +174,64 @@ With CTRL.BAND_OVERRIDE set, the band you write to BAND replaces the search. The
 
 Clearing CTRL.EN gates clk_out first and turns the bias off 4 reference cycles later, so the gate closes while the ring still runs. A hard reset (rst_n low) turns the bias off at once and may cut the last clk_out pulse, and the tile is reset with it. Writes in the first two reference cycles after rst_n rises are lost, because reset is released through two flip-flops.
 
+Layout of the control logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd. `make flow` runs flow/run.py, which takes rtl/ through the flow with flow/config.mk and flow/constraint.sdc, keeps its results, logs and reports in build/flow/, and then times the routed design with its extracted parasitics at the slow and fast corners. The flow bench of signoff/cindel.toml runs the same script, and `make logic-plot` draws the picture below from the routed GDS.
+
+The flow repairs and times two corners, slow on the kit's sky130_fd_sc_hd__ss_100C_1v60 Liberty and fast on sky130_fd_sc_hd__ff_n40C_1v95, with a derate of 0.95 early and 1.05 late on cells and wires at both. Both corners use the one extraction that the platform's OpenRCX rules give, at nominal wire resistance and capacitance, and no slow or fast wire corner. The repair aims at 0.3 ns of setup slack and 0.1 ns of hold slack, and the port budgets are set again once the clock tree is built, so that they count from the registers' mean clock arrival.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk_ref
+     - 25 ns
+     - 40 MHz reference
+   * - fb
+     - 6.25 ns
+     - the fastest ring, 2187.8 MHz at ff in band 0 with vtune at the rail, over the least ratio of 14 is 6.40 ns, rounded down to a quarter of the reference period
+   * - register inputs, all outputs
+     - 10 ns outside the block, no hold margin, 10 fF on each output
+     - the register interface and the analog blocks are taken as neighbours on the same reference tree
+   * - Gray count into the reference domain
+     - at most 6.25 ns, no hold check
+     - one fb period keeps the sampled bits within one count
+   * - reset release at the fb counter
+     - at most 25 ns, no hold check
+     - the ring is stopped while the bias is off, from reset until well after the release
+   * - near and rst_n into their synchronisers
+     - at most 10 ns, no hold check
+     - asynchronous inputs, each through two flip-flops
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routed figure
+     - Value
+   * - cells, without fill and tap cells
+     - 2349, of which 265 flip-flops
+   * - cell area
+     - 22704 µm², and 851 µm² of tap cells
+   * - block
+     - 231.6 × 231.6 µm
+   * - utilisation of the core
+     - 46 %
+   * - worst setup slack, slow / fast
+     - 0.161 / 1.818 ns
+   * - worst hold slack, slow / fast
+     - 0.323 / 0.141 ns
+   * - violations after detailed routing
+     - 0
+   * - run time, 2 cores
+     - 818 s, 1373 CPU-s
+
+The figures come from the flow bench on commit c22b196 (`signoff sim signoff/cindel.toml flow --corner tt -j 2`), on the extracted layout. The worst setup path runs from the ratio walker's falling-edge code register through the read multiplexer to reg_read_data, which leaves half a reference period less the 10 ns output budget. The worst hold check is the removal of the synchronised reset at a band search register at the fast corner. Routing took most of the run time, 181 s of global routing with its pin access and 493 s of detailed routing.
+
+.. image:: img/logic_layout.png
+
 Drawn cells
 -----------
 

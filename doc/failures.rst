@@ -1097,3 +1097,31 @@ Run order left the longest benches last
 The benches in signoff/cindel.toml are now listed longest first, but in the clean-clone CI run of commit 85a63e7 the spec check still started the vco, divider and 60 pfdcp runs first and the model and loop benches only about 12 minutes in, as the file times of the run folders show. Under the load of the other runs the model took 594 to 844 s and the loop about 14 minutes at each corner, so the spec check ended at 1667 s. The faults check then took 871 s, because the pump fault reruns the model bench at three corners two at a time. CI took 2569 s and 252 CPU-minutes in all, against 3877 s and 321 CPU-minutes before the cuts and an aim of 30 minutes and 200 CPU-minutes, so the item stands on the pending list as ci-cost.
 
 The CPU that is left is mostly the loop bench's ten transistor cycles, about 500 CPU-s a corner at 50 steps a ring period (see Coarser step moved the ring's frequency, above, for why the step stays), the model's nine-point curves, counted twice since the pump fault reruns them, the 60 pfdcp samples at their floor, and the divider bench, which both configurations run. The CPU-s of each part also rose under load: a pfdcp sample took 22.5 CPU-s on a quiet machine and 31 to 46 CPU-s in CI.
+
+Logic flow
+----------
+
+Tie cell padding named by its Liberty cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flow/padding.tcl passed [get_lib_cells */sky130_fd_sc_hd__conb_1] to set_placement_padding -masters, and detailed placement stopped with DPL-0039, because -masters takes the names of LEF masters and not Liberty cells. It now names sky130_fd_sc_hd__conb_1 directly.
+
+Asynchronous inputs untimed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first constraints bounded near and rst_n with set_max_delay from the port and gave them no input delay. OpenSTA starts no path at an input without a clock, so check_setup still listed near_crossing.first_stage as an unconstrained endpoint and the bound timed nothing. Both inputs now have an input delay of 0 on clk_ref, which only gives the paths a start, and the bounds of 10 ns replace their checks.
+
+Clocks without a common period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With fb at its exact shortest period of 6.39 ns, every report warned that clk_ref and fb have no common period (STA-1010). fb is now 6.25 ns, a quarter of the reference period and 2.3 % shorter than the fastest ring allows.
+
+Half-cycle read path
+~~~~~~~~~~~~~~~~~~~~
+
+The first routed run, with no setup margin in the repair and fb at 6.39 ns, gave 0.157 ns of setup slack at the slow corner and 0.170 ns of hold slack at the fast corner (flow/run.py on the flow files of commit c22b196 before those two changes). The worst path runs from the ratio walker's falling-edge code register through the read multiplexer to reg_read_data, so it has 12.5 ns less the 10 ns output budget. A setup margin of 0.3 ns in the repair did not move it: the repair after the clock tree stopped at 0.162 ns with RSZ-0062, unable to repair further, and the routed design gave 0.161 ns (flow bench on commit c22b196). Reading ICP from the ratio walker's rising-edge copy of the code would give the path a whole period, and a register that samples reg_read_data on the rising edge would read the same value. That change was not made, since it needs the logic bench and its fault to be run again.
+
+Routing time
+~~~~~~~~~~~~
+
+The flow takes 818 s and 1373 CPU-s on two cores for a block of 2349 cells, and routing takes 674 s of it. Pin access alone took 154 s of wall time and 300 CPU-s in global routing and 147 s and 291 CPU-s again at the start of detailed routing, and detailed routing needed seven passes from 904 violations to none. No setting that shortens either was tried.

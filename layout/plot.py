@@ -26,13 +26,12 @@ LAYERS = [
 
 # Layers of a routed block, without the cells' inner detail
 ROUTED_LAYERS = [
-    ("diff", 65, 20, "#b8dcb8", 0),
-    ("li", 67, 20, "#d6c8f0", 0),
-    ("met1", 68, 20, "#3a78e0", 5),
-    ("met2", 69, 20, "#e040b0", 5),
-    ("met3", 70, 20, "#20a0a0", 5),
-    ("met4", 71, 20, "#e08020", 5),
-    ("met5", 72, 20, "#808080", 5),
+    ("diff", 65, 20, "#d8ead8", 0),
+    ("met1", 68, 20, "#7fa8ec", 0),
+    ("met2", 69, 20, "#e070c0", 0),
+    ("met3", 70, 20, "#20a0a0", 0),
+    ("met4", 71, 20, "#e08020", 0),
+    ("met5", 72, 20, "#808080", 1),
 ]
 
 WIDTH_PIXELS = 1000
