@@ -135,7 +135,9 @@ def main():
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Run the flow and time the result
+    # Run the flow and time the result. The timing comes from a session of its
+    # own on the final database and the flow's extraction, one corner at a
+    # time, because the flow's final report gives one slack over both corners.
     run_flow()
     slack = parse_slack(run_report())
     for (corner, check), value in sorted(slack.items()):
