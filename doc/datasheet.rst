@@ -220,12 +220,16 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - 6.31 mW
      - 5.6 mW
    * - clkbuf with its gate
-     - supply power into 250 fF, duty cycle, rise and fall, vco bench
-     - 1.501 mW, 51.9 %, 86.6 ps, 73.4 ps
+     - supply power into 250 fF, duty cycle, rise and fall, vco bench (`signoff sim signoff/cindel.toml vco --corner tt` on commit b5f84b1)
+     - 1.496 mW, 51.1 %, 79.8 ps, 74.5 ps
      - 1.5 mW, 50 ± 5 %, under 100 ps
    * - clkbuf with its gate
-     - shortest clk_out pulse across enable changes and power-up, clkgate bench
-     - 0.480 of a ring period
+     - duty cycle, rise and fall at ss, vco bench (`signoff sim signoff/cindel.toml vco --corner ss` on commit b5f84b1)
+     - 52.0 %, 94.0 ps, 95.8 ps
+     - 50 ± 5 %, under 100 ps
+   * - clkbuf with its gate
+     - shortest clk_out pulse across enable changes and power-up, clkgate bench (`signoff sim signoff/cindel.toml clkgate --corner tt` on commit b5f84b1)
+     - 0.489 of a ring period
      - 0.45
    * - divbuf, prescaler, counters, retimer
      - supply power at N = 28, 1.12 GHz, divider bench
@@ -350,7 +354,6 @@ Limitations
 * The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
 * The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the CI run of commit 85a63e7. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
-* clk_out rises in 101.1 ps at ss, just over the 100 ps budget of clkbuf, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.

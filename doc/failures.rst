@@ -1097,3 +1097,58 @@ Run order left the longest benches last
 The benches in signoff/cindel.toml are now listed longest first, but in the clean-clone CI run of commit 85a63e7 the spec check still started the vco, divider and 60 pfdcp runs first and the model and loop benches only about 12 minutes in, as the file times of the run folders show. Under the load of the other runs the model took 594 to 844 s and the loop about 14 minutes at each corner, so the spec check ended at 1667 s. The faults check then took 871 s, because the pump fault reruns the model bench at three corners two at a time. CI took 2569 s and 252 CPU-minutes in all, against 3877 s and 321 CPU-minutes before the cuts and an aim of 30 minutes and 200 CPU-minutes, so the item stands on the pending list as ci-cost.
 
 The CPU that is left is mostly the loop bench's ten transistor cycles, about 500 CPU-s a corner at 50 steps a ring period (see Coarser step moved the ring's frequency, above, for why the step stays), the model's nine-point curves, counted twice since the pump fault reruns them, the 60 pfdcp samples at their floor, and the divider bench, which both configurations run. The CPU-s of each part also rose under load: a pfdcp sample took 22.5 CPU-s on a quiet machine and 31 to 46 CPU-s in CI.
+
+Clock buffer edge
+-----------------
+
+In the CI run of commit 85a63e7, clk_out rose in 101.1 ps at ss (20 to 80 %, vco bench, schematic) against under 100 ps, since the gate's NAND, with its series nfet pair, replaced the second inverter of the taper. The scratch runs below are copies of the vco bench's supply deck at the corner's lock point from the CI run of 85a63e7, with the buffer swapped and nothing else changed. They reproduce that run's clkbuf figures within 0.4 ps and 3 µW.
+
+Wider last pfet alone moved the duty cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A last pfet of 31 um in place of 27.5 um gave a rise of 92.7 ps at ss, but the duty cycle rose from 53.3 % to 54.4 %, within 0.6 % of its limit, and the buffer drew 21 µW more at ss. At 30 um the buffer drew 1.517 mW at tt against 1.501 mW and the plan's 1.5 mW. The stronger pull-up alone lengthens the high part of each clk_out period, and the wider gate slows second's rise, 88 ps at ss before. This was dropped for the resize below.
+
+First resize over the power budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NAND's gate nfet went from 6 to 12 um, since open is static while the clock runs, so its gate costs no clock power. Its clock nfet went from 6 to 4 um, which takes load off first_n and brings the duty cycle down, and the last pfet went to 30 um. On commit 42f0737 the vco bench at ss gave a rise of 93.9 ps, a fall of 94.7 ps and a duty cycle of 52.24 %, but at tt the buffer drew 1.503 mW against 1.501 mW before (`signoff sim signoff/cindel.toml vco --corner ss` and tt). The clock nfet now goes to 3.5 um and the NAND's pfet from 7 to 6.5 um, which unloads first_n further, and the last pfet to 30.5 um.
+
+The table compares the vco and clkgate benches on commit b5f84b1 (`signoff sim signoff/cindel.toml vco --corner C` and clkgate, schematic) with the CI run of 85a63e7. The receivers that face the ring are unchanged, yet the ring's band 0 centre moved by −0.03 % at each corner, most likely through the receiver's gate-drain capacitance, since first_n now drives 10 um of gate in place of 13 um. fmin and fmax moved by at most 0.03 %, the least overlap by 0.01 points, and the least window margin did not move at the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before and now
+     - ss, before and now
+     - ff, before and now
+   * - clkbuf power into 250 fF (mW)
+     - 1.501, 1.496
+     - 1.372, 1.369
+     - 1.646, 1.638
+   * - clk_out rise, 20 to 80 % (ps)
+     - 86.6, 79.8
+     - 101.1, 94.0
+     - 72.5, 67.1
+   * - clk_out fall, 80 to 20 % (ps)
+     - 73.4, 74.5
+     - 94.5, 95.8
+     - 54.7, 55.7
+   * - clk_out duty cycle (%)
+     - 51.94, 51.07
+     - 53.26, 52.00
+     - 51.20, 49.77
+   * - band 0 centre at vmid (MHz)
+     - 1397.90, 1397.53
+     - 1113.61, 1113.32
+     - 1843.10, 1842.58
+   * - least window margin (%)
+     - 4.58, 4.58
+     - 2.69, 2.69
+     - 1.75, 1.75
+   * - shortest clk_out pulse (share of a ring period)
+     - 0.4798, 0.4888
+     - 0.4665, 0.4793
+     - 0.4753, 0.4851
+
+Every clkgate run gave no pulse while gated and no missing pulse. The power bench at tt on the same commit gave 9.639 mW for the whole PLL against 9.645 mW.
