@@ -89,12 +89,12 @@ Xamp_cascode_diode amp_cascode_bias amp_cascode_bias vdd vdd sky130_fd_pr__pfet_
 Xdummy_tail dummy_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
 Xdummy_in1 dummy_fold1 dummy dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native pair takes vcp down to 0.45 V, 16 units for offset; the output stage inverts, so the dummy node drives this side
 Xdummy_in2 dummy_fold2 vcp dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other input
-Xdummy_fold1 dummy_fold1 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, as the replica's folding sources
-Xdummy_fold2 dummy_fold2 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other folding source
+Xdummy_fold1 dummy_fold1 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 10 uA, sixteen times the area of w=8 l=2 for offset
+Xdummy_fold2 dummy_fold2 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other folding source
 Xdummy_cascode1 dummy_load amp_cascode_bias dummy_fold1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the folding source
 Xdummy_cascode2 dummy_gate_p amp_cascode_bias dummy_fold2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the folding source
-Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long mirror load for offset
-Xdummy_load2 dummy_gate_n dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
+Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long mirror load, sixteen times the area of w=4 l=2 for offset
+Xdummy_load2 dummy_gate_n dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
 Xdummy_float_p dummy_gate_n dummy_float_p_bias dummy_gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pair, low threshold so its bias stack fits under vdd
 Xdummy_float_n dummy_gate_p dummy_float_n_bias dummy_gate_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating pair
 Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, about 24 uA at rest; 0.35 um long answered a pulse faster than 0.5 um, and 0.15 um lost the quiescent current
