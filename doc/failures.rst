@@ -1097,3 +1097,110 @@ Run order left the longest benches last
 The benches in signoff/cindel.toml are now listed longest first, but in the clean-clone CI run of commit 85a63e7 the spec check still started the vco, divider and 60 pfdcp runs first and the model and loop benches only about 12 minutes in, as the file times of the run folders show. Under the load of the other runs the model took 594 to 844 s and the loop about 14 minutes at each corner, so the spec check ended at 1667 s. The faults check then took 871 s, because the pump fault reruns the model bench at three corners two at a time. CI took 2569 s and 252 CPU-minutes in all, against 3877 s and 321 CPU-minutes before the cuts and an aim of 30 minutes and 200 CPU-minutes, so the item stands on the pending list as ci-cost.
 
 The CPU that is left is mostly the loop bench's ten transistor cycles, about 500 CPU-s a corner at 50 steps a ring period (see Coarser step moved the ring's frequency, above, for why the step stays), the model's nine-point curves, counted twice since the pump fault reruns them, the 60 pfdcp samples at their floor, and the divider bench, which both configurations run. The CPU-s of each part also rose under load: a pfdcp sample took 22.5 CPU-s on a quiet machine and 31 to 46 CPU-s in CI.
+
+Pump power attempts
+-------------------
+
+The plan gives pump, detector and bias 0.5 mW at tt near 1.12 GHz. The whole PLL drew 9.645 mW in the CI run of commit 85a63e7, and pump, detector and bias about 1.31 mW of it. Each attempt below had to keep every row that these blocks carry: static_phase_error at every corner (20 samples), dummy_follow, up and down mismatch under 2 % and leakage under 1 nA at 125 °C, the bias settled within 1 µs, and the model bench's rows.
+
+Where the current went
+~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point of bias and pump at tt, code 22 and vcp = 0.898 V, held by a source, with both pump sources steered to the dummy node, gave each branch below. The detector draws almost nothing at rest, so its figure is the mean over 100 ns of a 40 MHz transient at zero offset with the pump beside it, which gave the same means for bias and pump. Both are scratch decks of the three cells with the corner's models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch at tt, code 22
+     - Before (µA)
+     - Attempt 2 (µA)
+   * - bias core, start-up, V/R amplifier and reference
+     - 38.7
+     - 38.7
+   * - bias vmid divider
+     - 43.8
+     - 43.8
+   * - bias iref_cp to the pump
+     - 19.9
+     - 9.9
+   * - pump up reference diode
+     - 9.9
+     - 9.9
+   * - pump main up array (22 units)
+     - 43.3
+     - 43.3
+   * - pump replica up array
+     - 43.3 (22 units)
+     - 7.9 (4 units)
+   * - pump amplifier bias references
+     - 37.0
+     - 6.2
+   * - dummy driver folding sources
+     - 430.5
+     - 17.8
+   * - dummy driver output stage and its bias
+     - none
+     - 35.2
+   * - replica amplifier folding sources
+     - 17.7
+     - 10.8
+   * - detector, switching at 40 MHz
+     - 46.0
+     - 46.0
+   * - total, at 1.8 V
+     - 730.0 (1.314 mW)
+     - 269.4 (0.485 mW)
+
+The dummy driver took 449 µA of the 730. Its error while a long pulse steers one source to vcp is the pump current over its transconductance, so at code 23 a folded cascode needs at least about 90 µA of tail even in weak inversion to stay within 35 mV, and its folding sources must carry the tail and the output current beside it, about 180 µA at least. Without any driver the rest drew 281 µA (0.506 mW), so no sizing of a class-A driver reaches the budget.
+
+Attempt 1, class-AB dummy driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver became a folded-cascode first stage with a 10 µA tail and the replica amplifier's folding bias, driving a pfet and an nfet output whose gates a floating pair holds apart. Each floating device has a bias stack that copies one output unit and one floating device, so the outputs carried about 24 µA at rest at tt, and either output can carry many times that when the first stage pulls its gate. The floating pfet is a low-threshold device, because two pfet_01v8 thresholds in one stack did not fit under vdd. The stack's sink went into triode, the outputs rested at about 8 µA, and the node fell 137 mV from vcp at tt. Miller capacitors of 1.5 pF with 7.6 kΩ zero resistors tie both gates to the dummy node, so a load step turns the output on at once. The other changes were a replica of four fixed units in place of a copy of the whole array (the replica sets down_bias so that a down unit equals an up unit at vcp, which holds at every code), bias references for the amplifiers at a quarter of a unit, a replica amplifier at half its current, and iref_cp of 10 µA in place of 20 µA.
+
+The follow row set the output stage. In scratch runs of the follow deck without mismatch, about 22 µA at rest left 49 mV at tt, and output devices 0.35 µm long in place of 0.5 µm, with an 8.5 pF dummy capacitor in place of 4 pF, left 33.4, 31.6 and 34.4 mV at tt, ss and ff. Output devices 0.15 µm long lost control of the rest current (44 to 188 µA over the corners and the control range). Smaller Miller capacitors made the follow worse, because they carry the fast part of the response.
+
+`signoff sim signoff/cindel.toml pfdcp --corner ss -j 2` on commit 0472634 gave a static phase error of −77.6 to 78.0 ps as mean ± 3σ (σ 25.9 ps) against −53.1 to 70.0 ps before, and dummy_follow of 27.2 to 37.8 mV. It took 533 CPU-s. Over the same 20 samples the dummy node's offset rose from 0.9 to 1.5 mV rms (operating points at 0.45 and 1.26 V on scratch copies), because the folding sources and loads were now small devices of a few µA. The attempt lost 8 ps of margin at ss, so it was not run at tt and ff, and the next attempt took up the offset.
+
+Attempt 2, larger first-stage devices (kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dummy driver's folding sources became four devices of 8 µm by 8 µm and its mirror loads four of 4 µm by 8 µm, sixteen times the area at the same current. The outputs rest at 29 µA at tt. The dummy offset fell back to 0.9 to 1.0 mV rms in the same samples, with a mean of +0.5 mV and no drift across the control range (it was +0.8 mV at 0.45 V and −1.7 mV at 1.26 V before). Each run below is `signoff sim signoff/cindel.toml BENCH --corner C -j 2` on commit e8374f0, with its CPU from /usr/bin/time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss
+     - tt
+     - ff
+   * - static_phase_error, mean ± 3σ of 20 samples (ps), before
+     - −53.1 to 70.0
+     - −48.3 to 66.8
+     - −51.2 to 52.9
+   * - static_phase_error, attempt 2
+     - −62.6 to 59.4 (σ 20.3)
+     - −66.3 to 65.9 (σ 22.0)
+     - −58.8 to 52.0 (σ 18.5)
+   * - dummy_follow, worst sample (mV), before
+     - 34.4
+     - 38.6
+     - 44.3
+   * - dummy_follow, attempt 2
+     - 35.4
+     - 37.9
+     - 41.5
+   * - pfdcp bench CPU (s)
+     - 557
+     - 634
+     - 694
+
+The power bench at tt gave 8.813 mW for the whole PLL against 9.645 mW before, 0.832 mW less, which puts pump, detector and bias at about 0.48 mW in the whole PLL (274 CPU-s). The scratch split above gives 0.485 mW.
+
+The model bench at ss (578 CPU-s) fits the pump, and its rows did not move except the spur. It gave bandwidth 1.348 to 1.867 MHz against 1.349 to 1.867 MHz, phase margin 57.3° as before, relock 1.476 µs and cold start 9.546 µs as before, and the same pump load of 187.9 fF on vcp. The pump's ripple at code 23 and vmid rose from 1.2 to 2.1 nA at its fundamental, at an offset of 3.8 ps against 7.0 ps, so the reference spur rose from −93.3 to −88.9 dBc, still far under −40 dBc. relock_fast stays missed at ss as before.
+
+Without mismatch, scratch runs of cindel/pump.py gave up and down currents within 0.51 % at tt, 0.19 % at ss and 0.65 % at ff over codes 17 to 23 and vcp from 0.45 V to vdd − 0.45 V, against below 0.001 % with the full replica, because the four-unit replica's steering switches carry less current than the main array's. The pump currents themselves did not move (39.00 to 39.69 µA at code 20 at tt). With the 20 mismatch samples at ss the up and down currents at codes 19 and 23 differ by 1.4 % rms against 1.0 % before, about 6 ps rms of static phase error over a reset pulse of 400 ps. The leakage into vcp at ss and 125 °C stays 34 to 37 pA at codes 0 and 23. A steady load of 92 µA on the dummy node, twice code 23, moves it less than 0.4 mV at every corner, and a follow run at code 31 gave 43.0, 41.1 and 47.2 mV at tt, ss and ff against 43.3, 39.8 and 48.1 mV before.
+
+The bias block's outputs settle as before after en rises, each within 1 % of its swing (vmid in 22 ns, ibias_n in 22 ns and iref_cp in 353 ns at ss). The pump's own start is slower. Its folding bias line now has a reference of about 3 µA for about 540 µm² of gate and settles in 0.9 µs at ss, and until the folding sources conduct, both output gates sit near 0 V and hold the dummy node at vdd. The dummy node then comes within 2 mV of vcp 1.7 µs after en at ss, 1.4 µs at tt and 1.3 µs at ff, against 0.35 µs before (scratch transient from en rising, code 23, vcp held at 0.9 V). The sequencer waits 80 reference cycles (2 µs) after it raises bias_en and keeps the preset closed, and with it the pump code at 0, through the band search, so no pump current reaches the node before then. No bench checks that start.
+
+The budget is in reach, but with 3 % to spare. Of the 0.485 mW, the bias takes 0.166 mW, and its largest branch is the vmid divider's 44 µA. With the V-to-I's 1.3 pF on vmid, the divider's resistance sets the 19 ns settling that the clock gate bench needed (vtune steps kicked vmid through the twelve pairs, above). Four times the resistance would save 33 µA but give about 76 ns, longer than the 56 ns that failed there, so the divider was left alone and not run. The detector's switching takes 0.083 mW at the four-times sizes that the static phase error needs. The pump takes 0.236 mW, and its largest branch is the 43 µA that the loop needs at code 22. The driver's rest current sets the follow at ff, where a fifth less rest current (eight output units against ten) added 3.6 mV without mismatch, for about 11 µW.
