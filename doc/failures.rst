@@ -1197,7 +1197,7 @@ The dummy driver's folding sources became four devices of 8 µm by 8 µm and its
 
 The power bench at tt gave 8.813 mW for the whole PLL against 9.645 mW before, 0.832 mW less, which puts pump, detector and bias at about 0.48 mW in the whole PLL (274 CPU-s). The scratch split above gives 0.485 mW.
 
-The model bench at ss (578 CPU-s) fits the pump, and its rows did not move except the spur. It gave bandwidth 1.348 to 1.867 MHz against 1.349 to 1.867 MHz, phase margin 57.3° as before, relock 1.476 µs and cold start 9.546 µs as before, and the same pump load of 187.9 fF on vcp. The pump's ripple at code 23 and vmid rose from 1.2 to 2.1 nA at its fundamental, at an offset of 3.8 ps against 7.0 ps, so the reference spur rose from −93.3 to −88.9 dBc, still far under −40 dBc. relock_fast stays missed at ss as before.
+The model bench at ss (578 CPU-s) fits the pump, and its rows did not move except the spur. It gave bandwidth 1.348 to 1.867 MHz against 1.349 to 1.867 MHz, phase margin 57.3° as before, relock 1.476 µs and cold start 9.546 µs as before, and the same pump load of 187.9 fF on vcp. The pump's ripple at code 23 and vmid rose from 1.2 to 2.1 nA at its fundamental, at an offset of 3.8 ps against 7.0 ps, so the reference spur rose from −93.3 to −88.9 dBc, still far under −40 dBc. relock_fast stays missed at ss as before. The power bench at tt and the model bench at ss were repeated on commit d13d62b, which changes only the documents, and gave the same figures (277 and 575 CPU-s).
 
 Without mismatch, scratch runs of cindel/pump.py gave up and down currents within 0.51 % at tt, 0.19 % at ss and 0.65 % at ff over codes 17 to 23 and vcp from 0.45 V to vdd − 0.45 V, against below 0.001 % with the full replica, because the four-unit replica's steering switches carry less current than the main array's. The pump currents themselves did not move (39.00 to 39.69 µA at code 20 at tt). With the 20 mismatch samples at ss the up and down currents at codes 19 and 23 differ by 1.4 % rms against 1.0 % before, about 6 ps rms of static phase error over a reset pulse of 400 ps. The leakage into vcp at ss and 125 °C stays 34 to 37 pA at codes 0 and 23. A steady load of 92 µA on the dummy node, twice code 23, moves it less than 0.4 mV at every corner, and a follow run at code 31 gave 43.0, 41.1 and 47.2 mV at tt, ss and ff against 43.3, 39.8 and 48.1 mV before.
 
