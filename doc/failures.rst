@@ -1143,16 +1143,6 @@ The NAND's gate nfet went from 6 to 12 um, since open is static while the clock 
 
 The table compares the vco and clkgate benches on commit b5f84b1 (`signoff sim signoff/cindel.toml vco --corner C` and clkgate, schematic) with the CI run of 85a63e7. The receivers that face the ring are unchanged, yet the ring's band 0 centre moved by −0.03 % at each corner, most likely through the receiver's gate-drain capacitance, since first_n now drives 10 um of gate in place of 13 um. fmin and fmax moved by at most 0.03 %, the least overlap by 0.01 points, and the least window margin did not move at the printed digits.
 
-Pump power attempts
--------------------
-
-The plan gives pump, detector and bias 0.5 mW at tt near 1.12 GHz. The whole PLL drew 9.645 mW in the CI run of commit 85a63e7, and pump, detector and bias about 1.31 mW of it. Each attempt below had to keep every row that these blocks carry: static_phase_error at every corner (20 samples), dummy_follow, up and down mismatch under 2 % and leakage under 1 nA at 125 °C, the bias settled within 1 µs, and the model bench's rows.
-
-Where the current went
-~~~~~~~~~~~~~~~~~~~~~~
-
-An operating point of bias and pump at tt, code 22 and vcp = 0.898 V, held by a source, with both pump sources steered to the dummy node, gave each branch below. The detector draws almost nothing at rest, so its figure is the mean over 100 ns of a 40 MHz transient at zero offset with the pump beside it, which gave the same means for bias and pump. Both are scratch decks of the three cells with the corner's models.
-
 .. list-table::
    :header-rows: 1
 
@@ -1190,6 +1180,19 @@ An operating point of bias and pump at tt, code 22 and vcp = 0.898 V, held by a 
      - 0.4753, 0.4851
 
 Every clkgate run gave no pulse while gated and no missing pulse. The power bench at tt on the same commit gave 9.639 mW for the whole PLL against 9.645 mW.
+
+Pump power attempts
+-------------------
+
+The plan gives pump, detector and bias 0.5 mW at tt near 1.12 GHz. The whole PLL drew 9.645 mW in the CI run of commit 85a63e7, and pump, detector and bias about 1.31 mW of it. Each attempt below had to keep every row that these blocks carry: static_phase_error at every corner (20 samples), dummy_follow, up and down mismatch under 2 % and leakage under 1 nA at 125 °C, the bias settled within 1 µs, and the model bench's rows.
+
+Where the current went
+~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point of bias and pump at tt, code 22 and vcp = 0.898 V, held by a source, with both pump sources steered to the dummy node, gave each branch below. The detector draws almost nothing at rest, so its figure is the mean over 100 ns of a 40 MHz transient at zero offset with the pump beside it, which gave the same means for bias and pump. Both are scratch decks of the three cells with the corner's models.
+
+.. list-table::
+   :header-rows: 1
 
    * - Branch at tt, code 22
      - Before (µA)
