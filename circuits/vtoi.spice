@@ -2,17 +2,17 @@
 .subckt vtoi vdd vss vtune vmid ibias_n vbp vbn
 
 * force vmid across the reference resistor
-Xamp_tail amp_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve 10 uA units of ibias_n, one a copy
+Xamp_tail amp_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 10 uA units of ibias_n, since the tail sets no current of the ring
 Xamp_in_ref amp_mirror ref_top amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair keeps its tail in saturation at 0.85 V, twelve copies for a twelfth of the offset noise power
 Xamp_in_mid amp_out vmid amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to amp_in_ref
-Xamp_load_a amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror load for gain
-Xamp_load_b amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to amp_load_a
-Xamp_comp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=12 mult=12 $ dominant pole of the reference loop, one a copy so the loop keeps its bandwidth
-Xref_source ref_top amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units a copy carry vmid/Rref
-Xref_resistor ref_top vss vss sky130_fd_pr__res_high_po w=0.5 l=51.5 m=12 mult=12 $ Rref, sets the band centres with the ring capacitors, 15 % more current than l=59 puts band 0 at ss near 1100 MHz
+Xamp_load_a amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror load for gain, one unit a tail unit so its voltage and the offset stay
+Xamp_load_b amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to amp_load_a
+Xamp_comp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4 mult=4 $ dominant pole of the reference loop, one a tail unit so the loop keeps its bandwidth
+Xref_source ref_top amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units carry vmid/Rref, a reference branch at half the copies' current
+Xref_resistor ref_top vss vss sky130_fd_pr__res_high_po w=0.5 l=51.5 m=6 mult=6 $ Rref, sets the band centres with the ring capacitors, 15 % more current than l=59 puts band 0 at ss near 1100 MHz
 
 * copy the reference into the sum and the pair tails
-Xsum_source vbn amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=12 mult=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ centre current plus one tail
+Xsum_source vbn amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=12 mult=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ centre current plus one tail, 4.5 times ref_source
 Xtail_source tail_bias amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=12 mult=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the centre current keeps the pair linear
 Xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin and more for tail matching
 Xtail_tune follow_tune tail_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail of the vtune side
@@ -30,8 +30,8 @@ Xreturn_sink vbn pair_return vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=12 mu
 
 * make the ring's gate voltages
 Xout_n_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve units of the ring's low-threshold starving sinks, so its flicker falls by the square root of 12
-Xout_n_copy vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to out_n_diode
-Xout_p_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twelve units of the ring's starving sources
+Xout_n_copy vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of out_n_diode, since vbp needs the current's density and not its size
+Xout_p_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ six units of the ring's starving sources
 
 * hold vmid against the twelve pairs' gate charge
 Xmid_hold vss vmid vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=7 m=3 mult=3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.3 pF gate capacitor, since a vtune step kicked the 10 kOhm vmid through the pairs and the ring's current overshot 5 % of the step for 10 ns; more slowed vmid at power-up
