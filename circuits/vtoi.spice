@@ -7,7 +7,7 @@ Xamp_in_ref amp_mirror ref_top amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.
 Xamp_in_mid amp_out vmid amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to amp_in_ref
 Xamp_load_a amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror load for gain, one unit a tail unit so its voltage and the offset stay
 Xamp_load_b amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to amp_load_a
-Xamp_comp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4 mult=4 $ dominant pole of the reference loop, one a tail unit so the loop keeps its bandwidth
+Xamp_comp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4 mult=4 $ dominant pole of the reference loop, one a tail unit, since the pair's transconductance follows the tail
 Xref_source ref_top amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units carry vmid/Rref, a reference branch at half the copies' current
 Xref_resistor ref_top vss vss sky130_fd_pr__res_high_po w=0.5 l=51.5 m=6 mult=6 $ Rref, sets the band centres with the ring capacitors, 15 % more current than l=59 puts band 0 at ss near 1100 MHz
 

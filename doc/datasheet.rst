@@ -216,8 +216,8 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - Value
      - Budget of the plan
    * - vtoi and ring
-     - supply power near 1.12 GHz (band 2), vco bench
-     - 6.31 mW
+     - supply power near 1.12 GHz (band 2), vco bench (`signoff sim signoff/cindel.toml vco --corner tt` on commit 1ee366d)
+     - 5.50 mW
      - 5.6 mW
    * - clkbuf with its gate
      - supply power into 250 fF, duty cycle, rise and fall, vco bench
@@ -252,8 +252,8 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - −48.3 to 66.8 ps as mean ± 3σ (mean 9.2 ps, σ 19.2 ps)
      - 150 ps
    * - whole PLL
-     - supply power at 1.12 GHz into 250 fF, power bench
-     - 9.65 mW
+     - supply power at 1.12 GHz into 250 fF, power bench (`signoff sim signoff/cindel.toml power --corner tt` on commit 1ee366d)
+     - 8.83 mW
      - 8.9 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)

@@ -1097,3 +1097,130 @@ Run order left the longest benches last
 The benches in signoff/cindel.toml are now listed longest first, but in the clean-clone CI run of commit 85a63e7 the spec check still started the vco, divider and 60 pfdcp runs first and the model and loop benches only about 12 minutes in, as the file times of the run folders show. Under the load of the other runs the model took 594 to 844 s and the loop about 14 minutes at each corner, so the spec check ended at 1667 s. The faults check then took 871 s, because the pump fault reruns the model bench at three corners two at a time. CI took 2569 s and 252 CPU-minutes in all, against 3877 s and 321 CPU-minutes before the cuts and an aim of 30 minutes and 200 CPU-minutes, so the item stands on the pending list as ci-cost.
 
 The CPU that is left is mostly the loop bench's ten transistor cycles, about 500 CPU-s a corner at 50 steps a ring period (see Coarser step moved the ring's frequency, above, for why the step stays), the model's nine-point curves, counted twice since the pump fault reruns them, the 60 pfdcp samples at their floor, and the divider bench, which both configurations run. The CPU-s of each part also rose under load: a pfdcp sample took 22.5 CPU-s on a quiet machine and 31 to 46 CPU-s in CI.
+
+Ring and V-to-I power attempts
+------------------------------
+
+The plan gives the ring 2.1 mW and the V-to-I 3.5 mW at tt near 1.12 GHz, 5.6 mW together. In the CI run of 85a63e7 the vco bench's supply deck (band 2 at 0.898 V, 1120 MHz) gave them 6.31 mW, 0.71 mW or 394 uA over, after the ring's band current rose by 15 % for the count's rounding (see Band 0 too slow at ss for the count's rounding).
+
+Where the power went
+~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of that supply deck at tt, with the ring on a supply of its own and a zero-volt source in each supply branch of the V-to-I, gave the same 6.308 mW at 1119.4 MHz and the split below. Each branch is twelve units, so one unit carries a twelfth.
+
+===========================================  ==============  ==========  ===========================
+Branch                                       Current (uA)    Power (mW)  Sets the ring's current
+===========================================  ==============  ==========  ===========================
+ring, 96 starving sinks and sources          1091.3          1.964       is the ring's current
+amplifier, tail through its loads            113.7           0.205       no
+reference branch, ref_source into Rref       305.8           0.550       no, a reference
+sum_source, centre current and one tail      667.2           1.201       yes, through out_n_diode
+tail reference, tail_source into tail_diode  223.7           0.403       no, a reference
+vtune side of the pair, from the clamp       235.1           0.423       the pair's tail
+vmid side of the pair, through pair_diode    210.0           0.378       the pair's tail
+pair_copy into return_diode                  213.6           0.384       the pair's tail
+vbp branch, out_p_diode and out_n_copy       443.8           0.799       no, a copy of the output
+V-to-I in all                                2412.9          4.343
+===========================================  ==============  ==========  ===========================
+
+The ring stays under its 2.1 mW, and the whole excess lies in the V-to-I, 0.84 mW over its 3.5 mW. The ring's current follows its band centres, which the window margin pins, and sum_source's centre current is the ring's current by the mirror ratio, so neither is free. The pair's tail was raised to half the centre current so that the slope stays linear over the control range (see V-to-I compressed at the ends of the control range), so the four branches that carry it are not free either. That leaves the amplifier, the two reference branches and the vbp branch, 1088 uA in all, whose currents set no ring current and need not scale with the copies.
+
+None of them is free of noise. Of the V-to-I and bias noise from 100 kHz to 1 MHz at ss, 56 % of the power is channel thermal noise and 41 % flicker (the noise bench's summary in the same CI run). A reference device carries its own noise current into every copy by the mirror ratio, and at a fixed overdrive its thermal noise relative to its current grows as its current falls. So each cut raises the V-to-I's noise, as the plan says of its white floor.
+
+Scratch screens of each cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cut was screened on a scratch copy of the V-to-I with the bias and the ring's gate load, as the noise bench builds its V-to-I deck: the operating point at tt, ss and ff at vtune of vmid and vmid ± 0.45 V, and the noise bench's .noise at ss at its lock voltage of 0.867 V. The table gives the supply current saved at tt, the noise referred to vtune at 1 MHz (120.7 nV/√Hz before), and the V-to-I jitter that scales the CI run's 9.42 ps by that density. For the kept cut the scaling gave 10.53 ps and the noise bench then gave 10.528 ps. Every cut below moved the ring's sink current by under 0.04 % at every corner and level, the amplifier's most.
+
+=============================================================  ==========  ==============  ==============
+Cut                                                            Saved (uA)  1 MHz (nV/√Hz)  V-to-I (ps)
+=============================================================  ==========  ==============  ==============
+amplifier at four tail units, its loads and capacitor alike     75.9       123.2           9.61
+vbp branch at six units                                        222.1       125.8           9.81
+reference branch at half, ref_source 12 units and Rref 6       152.9       127.8           9.97
+tail reference at half, six units                              111.9       126.1           9.84
+tail reference at a quarter, three units                       167.8       136.2           10.63
+amplifier and vbp branch                                       298.0       128.2           10.00
+amplifier, vbp branch and tail reference at half               409.9       133.3           10.40
+amplifier, vbp branch and reference branch at half (kept)      450.9       135.0           10.53
+=============================================================  ==========  ==============  ==============
+
+Other ways were tried and dropped. The amplifier's tail cut alone, with its loads at twelve units, moved the ring's current by −1.2, −1.6 and −1.0 % at tt, ss and ff, because the loads' voltage set a systematic offset, so the loads follow the tail. A reference branch made longer in place of narrower, ref_source at L = 2 um or the tail reference at L = 4 um, kept its area and its flicker, but the mirrors then lost their ratio to the L = 1 um copies, and the ring's current rose by 16 to 19 %, by a different amount at each corner. The return, tail and pair mirrors at twice their width and length barely moved the noise (133.1 against 135.0 nV/√Hz), since their noise is mostly thermal. Resistors of 10 um of res_high_po under the return and tail mirrors cut the density to 130.4 nV/√Hz, but raised the ring's current by 1.6 to 1.7 % and cut the V-to-I's gain by 4 %, because the tails left saturation near the bottom of the control range.
+
+Free currents cut
+~~~~~~~~~~~~~~~~~
+
+The kept circuit runs the amplifier's tail, loads and compensation capacitor at four units in place of twelve, so that the loads keep their current density and the offset stays. The capacitor follows the tail because the pair's transconductance falls with it, and the reference loop's bandwidth and step response were not measured apart from the benches below. ref_source is 12 units and Rref 6, so that the reference branch carries half the copies' current and sum_source, tail_source and limit_source mirror it at twice their old ratio. out_n_copy and out_p_diode are six units, half of out_n_diode, since vbp needs the current's density and not its size, and the ring's pfet sources are still 16 units of out_p_diode's unit. The V-to-I's input pairs, mirrors, output diode and resistors Rt are as before, and its floorplan's wire loads were kept.
+
+The runs below are `signoff sim signoff/cindel.toml BENCH --corner C` on commit 1ee366d, through copies of the configuration so that two ran side by side with one core each, schematic with the extracted prescaler and retimer. Before is the CI run of 85a63e7. CPU is the user and system time of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Before
+     - Now
+   * - range_low at tt, ss, ff (MHz)
+     - at most 560
+     - 334.90, 258.93, 446.71
+     - 334.87, 258.97, 446.48
+   * - range_high at tt, ss, ff (MHz)
+     - at least 1120
+     - 1626.02, 1268.50, 2187.81
+     - 1626.07, 1268.55, 2187.61
+   * - band_overlap at tt, ss, ff (%)
+     - at least 1
+     - 28.88, 22.22, 36.37
+     - 28.88, 22.2, 36.38
+   * - window_margin at tt, ss, ff (%)
+     - at least 0
+     - 4.58, 2.69, 1.75
+     - 4.58, 2.69, 1.75
+   * - ring_drift at tt, ss, ff (%)
+     - at most 0.05
+     - 0.000 at each
+     - 0 at each
+   * - ring and V-to-I power near 1.12 GHz at tt, ss, ff (mW)
+     - 5.6 at tt, the plan's budget
+     - 6.308, 4.799, 8.436
+     - 5.497, 4.155, 7.399
+   * - jitter at ss (ps), estimate
+     - at most 15
+     - 10.71
+     - 11.70
+   * - V-to-I and bias share of the jitter at ss (ps), estimate
+     - 10, the plan's budget
+     - 9.42
+     - 10.53
+   * - whole PLL power at tt (mW)
+     - at most 15
+     - 9.645
+     - 8.834
+   * - shortest clk_out pulse at ss, share of a period
+     - at least 0.45
+     - 0.4665
+     - 0.4667
+   * - least and greatest crossover at ss on the model (MHz)
+     - at least 1, at most 3
+     - 1.349, 1.867
+     - 1.348, 1.867
+   * - phase margin, relock and cold start at ss on the model
+     - at least 50°, at most 2 us, at most 12 us
+     - 57.30°, 1.476 us, 9.546 us
+     - 57.30°, 1.476 us, 9.521 us
+   * - model_agreement at ss (%)
+     - at most 20
+     - 5.3
+     - 5.3
+   * - CPU of the runs (s)
+     -
+     -
+     - vco 523, 287 and 498 at tt, ss and ff, noise 438, power 285, clkgate 180, model 609, loop 827
+
+The band centres moved by at most 0.03 % (band 15 at ff, 632.21 against 632.39 MHz), kvdd by under 0.3 %, and the ring's part of the jitter, the loop's crossover (1.351 MHz) and phase margin (60.1°) stayed. The free-running phase noise at 1 MHz rose from −87.7 to −86.9 dBc/Hz. In the same runs the whole PLL drew 8.83 mW at tt (power bench), 0.81 mW less. The model bench, which fits Kvco from the tuning curves, gave the same loop at ss, and the loop bench at ss found the transistor ring at 1117.77 MHz at its preset against 1117.89 MHz and gave the same agreement. The model and loop benches ran alone, each through its own pool of three simulations on a share of two cores, and relock_fast stays missed at 1.476 us as before.
+
+Why the budget costs jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cut meets the 5.6 mW budget with 0.10 mW to spare, and every row holds, but the V-to-I's share of the jitter rises from 9.42 to 10.53 ps, over the plan's 10 ps for it, and the total from 10.71 to 11.70 ps, over the plan's 11.6 ps and under the specification's 15 ps. Of the 0.71 mW excess, the amplifier's 0.14 mW comes nearly free (about 0.2 ps by the screen), and the amplifier with the vbp branch gives 0.54 mW, three quarters of it, within the V-to-I's 10 ps. The last quarter needs a reference branch, and each reference branch costs about twice as much noise for its current as the vbp branch did. No cut changes the ring's current, so the window margin is as it was at every corner. To meet both budgets the V-to-I would need less noise for its current, which its topology does not give, or the ring a lower current, which the band centres rule out.
