@@ -1218,7 +1218,7 @@ The runs below are `signoff sim signoff/cindel.toml BENCH --corner C` on commit 
      -
      - vco 523, 287 and 498 at tt, ss and ff, noise 438, power 285, clkgate 180, model 609, loop 827
 
-The band centres moved by at most 0.03 % (band 15 at ff, 632.21 against 632.39 MHz), kvdd by under 0.3 %, and the ring's part of the jitter, the loop's crossover (1.351 MHz) and phase margin (60.1°) stayed. The free-running phase noise at 1 MHz rose from −87.7 to −86.9 dBc/Hz. In the same runs the whole PLL drew 8.83 mW at tt (power bench), 0.81 mW less. The model bench, which fits Kvco from the tuning curves, gave the same loop at ss, and the loop bench at ss found the transistor ring at 1117.77 MHz at its preset against 1117.89 MHz and gave the same agreement. The model and loop benches ran alone, each through its own pool of three simulations on a share of two cores, and relock_fast stays missed at 1.476 us as before.
+The band centres moved by at most 0.03 % (band 15 at ff, 632.21 against 632.39 MHz), kvdd by under 0.3 %, and the ring's part of the jitter, the loop's crossover (1.351 MHz) and phase margin (60.1°) stayed. The free-running phase noise at 1 MHz rose from −87.7 to −86.9 dBc/Hz. In the same runs the whole PLL drew 8.83 mW at tt (power bench), 0.81 mW less. The model bench, which fits Kvco from the tuning curves, gave the same loop at ss, and the loop bench at ss found the transistor ring at 1117.77 MHz at its preset against 1117.89 MHz and gave the same agreement. The model and loop benches ran alone, each through its own pool of three simulations on a share of two cores, and relock_fast stays missed at 1.476 us as before. The vco bench at tt, ss and ff, the noise bench at ss, the power bench at tt and the model bench at ss, run again on commit e2806b6, which changes only a comment of the V-to-I and these notes, printed every figure as on 1ee366d but for their CPU seconds (vco 462, 309 and 547, noise 421, power 265, model 583).
 
 Why the budget costs jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
