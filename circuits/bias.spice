@@ -41,7 +41,7 @@ Xamp_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * set 10 uA as vmid over R
 Xref_p sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x Lmin and more for mirror accuracy
 Xref_r sense vss vss sky130_fd_pr__res_high_po w=0.69 l=190 $ 90 kOhm, ratioed to the filter's R1
-Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit gives 10 uA
+Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give 20 uA
 
 * wire
 Cw_en en vss 2f

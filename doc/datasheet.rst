@@ -8,7 +8,7 @@ The prescaler and the retimer are drawn, and every bench that uses them simulate
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain amplifier holds at the filter voltage. The amplifier is a folded-cascode stage of 10 µA driving a class-AB output that rests at about 30 µA and can carry many times that, with an 8.5 pF capacitor on the node, so long pulses in a search or a relock leave the node within 50 mV of vcp. A replica loop of four units sets the down current equal to the up current at that voltage, which holds at every code. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 5.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain folded-cascode amplifier holds at the filter voltage, with a 4 pF capacitor and about three times the largest pump current to spare, so long pulses in a search or a relock leave the node within 50 mV of vcp, and a replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
 The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 
@@ -300,28 +300,24 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - 541 ps, 3.43 ns
      -
    * - cp
-     - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py on scratch copies of commit e8374f0)
+     - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
      - 39.00 to 39.69 µA
      - 40 µA
    * - cp
-     - up and down mismatch at codes 17 to 23 over the control range, without mismatch (cindel/pump.py on scratch copies of commit e8374f0)
-     - 0.51 % (0.19 % at ss, 0.65 % at ff)
+     - up and down mismatch at codes 17 to 22 over the control range, without mismatch (cindel/pump.py while designing)
+     - below 0.001 %
      - under 2 %
    * - pfd
      - ref to up and fb to dn delays, reset pulse, near window (cindel/pump.py while designing)
      - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
    * - pfd and cp
-     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench (`signoff sim signoff/cindel.toml pfdcp --corner tt` on commit e8374f0)
-     - −66.3 to 65.9 ps as mean ± 3σ (mean −0.2 ps, σ 22.0 ps)
+     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench
+     - −48.3 to 66.8 ps as mean ± 3σ (mean 9.2 ps, σ 19.2 ps)
      - 150 ps
-   * - bias, pfd and cp
-     - supply power at code 22, vcp at the lock voltage, 40 MHz at zero offset (scratch decks of the three cells on commit e8374f0)
-     - 0.485 mW (bias 0.166, pfd 0.083, cp 0.236)
-     - 0.5 mW
    * - whole PLL
-     - supply power at 1.12 GHz into 250 fF, power bench (`signoff sim signoff/cindel.toml power --corner tt` on commit e8374f0)
-     - 8.81 mW
+     - supply power at 1.12 GHz into 250 fF, power bench
+     - 9.65 mW
      - 8.9 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)

@@ -1288,6 +1288,11 @@ The bias block's outputs settle as before after en rises, each within 1 % of its
 
 The budget is in reach, but with 3 % to spare. Of the 0.485 mW, the bias takes 0.166 mW, and its largest branch is the vmid divider's 44 µA. With the V-to-I's 1.3 pF on vmid, the divider's resistance sets the 19 ns settling that the clock gate bench needed (vtune steps kicked vmid through the twelve pairs, above). Four times the resistance would save 33 µA but give about 76 ns, longer than the 56 ns that failed there, so the divider was left alone and not run. The detector's switching takes 0.083 mW at the four-times sizes that the static phase error needs. The pump takes 0.236 mW, and its largest branch is the 43 µA that the loop needs at code 22. The driver's rest current sets the follow at ff, where a fifth less rest current (eight output units against ten) added 3.6 mV without mismatch, for about 11 µW.
 
+Attempt 2 not kept
+~~~~~~~~~~~~~~~~~~
+
+The noise bench at ss on the merged circuits of attempt 2 (`signoff sim signoff/cindel.toml noise --corner ss`, commit f9c3edf with the resized clock buffer, schematic, an estimate from sensitivities and device noise) gave 11.31 ps of jitter against 10.71 ps in the CI run of 85a63e7, with the pump's share at 3.91 ps against 1.42 ps and the V-to-I's and the ring's as before (9.42 and 4.55 ps). The plan gives pump and detector 2 ps of jitter. The reference of half the current with twice the mirror ratio, and the replica amplifier and bias lines at a half and a quarter of their current, are the likely sources, since the dummy driver carries no current into vcp while a pulse is on. That split was not run. The attempt met a budget of the plan by spending 0.6 ps of the jitter row's margin and missing the plan's jitter budget for the pump, so it was taken out again, and the pump and bias are as they were in the CI run of 85a63e7. The item pump-power stays on the pending list with two recorded attempts.
+
 Ring and V-to-I power attempts
 ------------------------------
 
