@@ -1424,3 +1424,116 @@ Cut not kept
 ~~~~~~~~~~~~
 
 The cut was taken out again, and the V-to-I is as it was in the CI run of 85a63e7. It meets a budget of the plan by spending almost a quarter of the jitter row's margin at ss, which falls from 4.29 to 3.30 ps, while the power row has over 6 mW to spare. The plan's own jitter budget for the V-to-I, 10 ps, would be missed in its place. By the screens above, every cut that saves the 394 uA the budget needs gives the V-to-I at least 10.40 ps, so the two budgets of the plan cannot both be met with this V-to-I, and the item vtoi-power stays on the pending list with the CI run's 6.31 mW.
+
+Cost budgets
+------------
+
+The plan budgets the CPU of each bench, and the specification aims CI at 30 minutes. Four items stand on the pending list for these: the vco, model and divider benches over their budgets, and CI over its aim. The bench items had three recorded attempts each, which the notes above describe, and CI two. This section gathers them with the figure that each gave, and says why the rest is out of reach with the rows as they stand.
+
+vco bench
+~~~~~~~~~
+
+The plan gives the vco bench 9 CPU-minutes over three corners, about 180 CPU-s a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure (CPU-s at tt, ss, ff)
+     - Run
+   * - 1
+     - Coarser steps and shorter holds in the tuning decks, and KLU (Cheaper tuning decks moved the curves)
+     - 813, 702, 887, with the drift decks and the twelve-copy V-to-I added after the cut
+     - CI run of e2c205c
+   * - 2
+     - Three levels a band from rest, nine only around 1.12 GHz (Tuning levels read from rest)
+     - 504, 374, 591
+     - CI run of 85a63e7
+   * - 3
+     - Drift decks at 25 and 35 steps a period (Coarser drift decks), dropped because drift_pct moved at ff
+     - 66 against 100 CPU-s for one drift deck at tt
+     - scratch copies of the bench's decks
+
+The drift decks that the ring_drift row needs hold two loaded oscillators for 300 ns at 50 steps a ring period, and took 177, 83 and 212 CPU-s at tt, ss and ff in the CI run of 85a63e7, about the whole budget at tt and ff before any band is tuned. The budget predates that row. The best figure is the CI run of 85a63e7.
+
+Model bench
+~~~~~~~~~~~
+
+The plan gives the model bench 30 CPU-minutes over three corners, 600 CPU-s a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure (CPU-s at tt, ss, ff)
+     - Run
+   * - 1
+     - Curves only for bands whose window can hold a ratio, sized from measured centres
+     - 746, 569, 853
+     - CI run of e2c205c
+   * - 2
+     - Detector window in 16 cycles and a 0.3 % band guard (Detector window in fewer cycles, Curves for bands that hold no ratio)
+     - 756, 644, 901
+     - CI run of 85a63e7, after the pump code's constant rose to 704
+   * - 3
+     - A 40 ps step in the divider delay fit (Coarser divider delay run), dropped because the delay moved by 12 ps, and the pool of three (Model bench in a pool of three), which cut wall time and not CPU
+     - 21 against 31 CPU-s for the delay fit at tt
+     - scratch run, and `signoff sim signoff/cindel.toml model --corner tt`
+
+In the CI run of 85a63e7 at tt the fits took 629 CPU-s of the bench's 756, and of those the nine-point curves of the 11 bands that can hold a ratio took 330 CPU-s and the band centres 115 CPU-s. The bandwidth and phase margin rows read each pair's gain from those curves, so the curves stay, and the fits alone exceed the budget at tt and ff. The best figure is the CI run of 85a63e7.
+
+Divider bench
+~~~~~~~~~~~~~
+
+The plan gives the divider bench 9 CPU-minutes over three corners, about 180 CPU-s a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure (CPU-s at tt, ss, ff)
+     - Run
+   * - 1
+     - Walk at a 22nd of its period and setup decks at 2 ps (Walk at a 40 ps step moved the retime slack, Setup bisection at a 10 ps step took a late tc rise)
+     - 436, 433, 672
+     - CI run of e2c205c
+   * - 2
+     - Ramp step by corner and device bypass in the walk and ramp (Ramp step past the fast corner's edges, Device bypass in the walk and ramp)
+     - 414, 360, 474
+     - CI run of 85a63e7
+   * - 3
+     - Start runs stopped at the first feedback edge and a looser reltol (Cuts that were dropped), dropped because the log check rejects the pause and reltol saved under 3 %
+     - 9,796 against 10,021 Newton iterations for 60 ns of the walk at tt
+     - scratch runs
+
+The walk and ramp take 78 to 89 % of the bench. The walk must hold every ratio from 14 to 28 and back at the corner's top frequency, about 45 ring periods a ratio on the extracted prescaler and retimer, so it alone is near the budget. The best figure is the CI run of 85a63e7.
+
+CI
+~~
+
+The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CPU-minutes. CI runs every bench at three corners on 8 cores. Two rounds of cuts were measured in clean-clone CI runs, and the run between them added circuits and rows without a cut, so this item has two recorded attempts, not three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Wall time, CPU
+     - Run
+   * - 1
+     - Cheaper tuning, divider and loop decks, the drawn cells judged alone in their configuration beside the main one
+     - 3112 s
+     - CI run of 84396ae
+   * - 2
+     - No cut, but the twelve-copy V-to-I, the driven band nodes, the ring_drift and dummy_follow rows with their drift decks and long pulses, and the resized detector and pump, which added CPU to the vco, pfdcp and loop benches
+     - 3877 s, 321 CPU-minutes
+     - CI run of e2c205c
+   * - 3
+     - The loop's held run on the oscillator path alone, the tuning, divider and clock gate cuts, the swallow fault on the modulus bench, the pool of three, and the unit tests beside the sign-off
+     - 2569 s, 252 CPU-minutes
+     - CI run of 85a63e7
+
+The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 250 CPU-minutes, more than the 240 that 8 cores give in 30 minutes, before the vco, noise, power, clock gate and logic benches. The best figure is the CI run of 85a63e7.
