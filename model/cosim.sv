@@ -4,7 +4,7 @@
 
 module cindel_cosim (
     input  logic [15:0] inputs,
-    output logic [20:0] outputs
+    output logic [22:0] outputs
 );
 
     // Read data stays inside; the loop has no register reader
@@ -27,7 +27,9 @@ module cindel_cosim (
         .lock           (outputs[3]),
         .lol            (outputs[2]),
         .cal_fail       (outputs[1]),
-        .ratio_err      (outputs[0])
+        .ratio_err      (outputs[0]),
+        .assist_up      (outputs[22]),
+        .assist_down    (outputs[21])
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

@@ -23,7 +23,9 @@ module cindel_control (
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
-    output logic       ratio_err
+    output logic       ratio_err,
+    output logic       assist_up,
+    output logic       assist_down
 );
 /* verilator lint_on SYMRSVDWORD */
 
@@ -35,6 +37,7 @@ module cindel_control (
     logic        band_held;
     logic        enable;
     logic        auto_relock;
+    logic        relock_assist;
     logic        band_override;
     logic [3:0]  band_auto;
     logic [3:0]  override_band;
@@ -59,6 +62,7 @@ module cindel_control (
     logic        lock_found;
     logic        lock_lost;
     logic [4:0]  running_ratio;
+    logic [4:0]  running_code;
 
     // Assert reset at once and release it on the reference
     cindel_synchronizer #(.WIDTH(1)) reset_release (
@@ -86,6 +90,7 @@ module cindel_control (
         .reg_read_data  (reg_read_data),
         .band_auto      (band_auto),
         .icp_auto       (icp_auto),
+        .icp_running    (running_code),
         .lock           (lock),
         .cal_fail       (cal_fail),
         .clk_enable     (clk_enable),
@@ -96,6 +101,7 @@ module cindel_control (
         .band_written   (band_written),
         .enable         (enable),
         .auto_relock    (auto_relock),
+        .relock_assist  (relock_assist),
         .band_override  (band_override),
         .override_band  (override_band),
         .band           (band),
@@ -177,12 +183,16 @@ module cindel_control (
         .target_ratio  (target_ratio),
         .centre        (chosen_centre),
         .near_flag     (near_sync),
+        .assist        (relock_assist),
         .running_ratio (running_ratio),
+        .running_code  (running_code),
         .ratio         (ratio),
         .code          (icp_auto),
         .code_ready    (code_ready),
         .holdoff       (holdoff),
-        .out_of_band   (out_of_band)
+        .out_of_band   (out_of_band),
+        .assist_up     (assist_up),
+        .assist_down   (assist_down)
     );
 
     // Lock detector

@@ -11,12 +11,16 @@ module cindel_ratio_walker (
     input  logic [4:0]  target_ratio,
     input  logic [12:0] centre,
     input  logic        near_flag,
+    input  logic        assist,
     output logic [4:0]  running_ratio,
+    output logic [4:0]  running_code,
     output logic [4:0]  ratio,
     output logic [4:0]  code,
     output logic        code_ready,
     output logic        holdoff,
-    output logic        out_of_band
+    output logic        out_of_band,
+    output logic        assist_up,
+    output logic        assist_down
 );
 
     localparam logic [4:0] RATIO_RESET  = 5'd21;
@@ -24,6 +28,11 @@ module cindel_ratio_walker (
     localparam logic [7:0] BLANK_CYCLES = 8'd8;
     localparam logic [7:0] GIVE_UP      = 8'd160;
     localparam logic [3:0] HELD_CYCLES  = 4'd8;
+
+    // Cycles from the step to the packet's first rising edge. The ratio
+    // leaves on the falling edge after the step and the counters load it just
+    // before the next rising edge, so the packet starts after the load.
+    localparam logic [2:0] ASSIST_DELAY = 3'd1;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -33,7 +42,6 @@ module cindel_ratio_walker (
     } walker_state_t;
 
     walker_state_t state;
-    logic [4:0]    running_code;
     logic [4:0]    step_ratio;
     logic [4:0]    divide_ratio;
     logic          divide_start;
@@ -44,6 +52,13 @@ module cindel_ratio_walker (
     logic          seen_low;
     logic          window_back;
     logic          target_inside;
+    logic          step_taken;
+    logic [1:0]    packet_cycles;
+    logic          assist_sign;
+    logic [1:0]    assist_cycles;
+    logic [2:0]    assist_count;
+    logic [2:0]    assist_next;
+    logic          packet_on;
 
     // Test the target against the band in use. Only the window flag is
     // needed here, so the comparison outputs stay open.
@@ -158,6 +173,73 @@ module cindel_ratio_walker (
                     end
                 end
             end
+        end
+    end
+
+    // Charge packet of the relock assist, in whole reference cycles.
+    // A step of one moves vtune by fref / Kvco, a charge C fref / Kvco, which
+    // the pump delivers in T = C fref / (Kvco Icp). The code holds Icp at
+    // 2 uA x 22 N fref / fc and Kvco is 0.556 fc per volt, so
+    // T = C / (0.556 x 44 uA x N). The filter holds C = 29.0 pF with its pins
+    // and wires, so T = 1.185 us / N, 47.4 / N cycles of 25 ns, rounded here
+    // for the new ratio, whose code the pump has during the packet. Whole
+    // cycles gave a shorter worst relock on the model than half cycles.
+    always_comb begin
+        case (step_ratio)
+            5'd14:   packet_cycles = 2'd3;
+            5'd15:   packet_cycles = 2'd3;
+            5'd16:   packet_cycles = 2'd3;
+            5'd17:   packet_cycles = 2'd3;
+            5'd18:   packet_cycles = 2'd3;
+            5'd19:   packet_cycles = 2'd2;
+            5'd20:   packet_cycles = 2'd2;
+            5'd21:   packet_cycles = 2'd2;
+            5'd22:   packet_cycles = 2'd2;
+            5'd23:   packet_cycles = 2'd2;
+            5'd24:   packet_cycles = 2'd2;
+            5'd25:   packet_cycles = 2'd2;
+            5'd26:   packet_cycles = 2'd2;
+            5'd27:   packet_cycles = 2'd2;
+            5'd28:   packet_cycles = 2'd2;
+            default: packet_cycles = 2'd0;
+        endcase
+    end
+
+    // Arm one packet where a walk step is taken with the assist on
+    assign step_taken  = walk && !follow && !request_code && state == STEP && divide_done;
+    assign assist_next = assist_count - 3'd1;
+    assign packet_on   = assist_next != 3'd0 && assist_next <= {1'b0, assist_cycles};
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            assist_sign   <= 1'b0;
+            assist_cycles <= '0;
+            assist_count  <= '0;
+            assist_up     <= 1'b0;
+            assist_down   <= 1'b0;
+
+        // Drop a packet where the walk ends
+        end else if (!walk || follow || request_code) begin
+            assist_count <= '0;
+            assist_up    <= 1'b0;
+            assist_down  <= 1'b0;
+
+        // Take the sign and length with the step
+        end else if (step_taken && assist && packet_cycles != 2'd0) begin
+            assist_sign   <= step_ratio > running_ratio;
+            assist_cycles <= packet_cycles;
+            assist_count  <= ASSIST_DELAY + {1'b0, packet_cycles};
+            assist_up     <= 1'b0;
+            assist_down   <= 1'b0;
+
+        // Hold the packet for its cycles from ASSIST_DELAY cycles after the step
+        end else if (assist_count != 3'd0) begin
+            assist_count <= assist_next;
+            assist_up    <= packet_on && assist_sign;
+            assist_down  <= packet_on && !assist_sign;
+        end else begin
+            assist_up   <= 1'b0;
+            assist_down <= 1'b0;
         end
     end
 

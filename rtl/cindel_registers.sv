@@ -11,6 +11,7 @@ module cindel_registers (
     output logic [7:0] reg_read_data,
     input  logic [3:0] band_auto,
     input  logic [4:0] icp_auto,
+    input  logic [4:0] icp_running,
     input  logic       lock,
     input  logic       cal_fail,
     input  logic       clk_enable,
@@ -21,6 +22,7 @@ module cindel_registers (
     output logic       band_written,
     output logic       enable,
     output logic       auto_relock,
+    output logic       relock_assist,
     output logic       band_override,
     output logic [3:0] override_band,
     output logic [3:0] band,
@@ -72,23 +74,27 @@ module cindel_registers (
         end
     end
 
-    // Control bits, enabled with automatic relock out of reset
+    // Control bits, enabled with automatic relock and no assist out of reset
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             enable        <= 1'b1;
             auto_relock   <= 1'b1;
             band_override <= 1'b0;
             icp_override  <= 1'b0;
+            relock_assist <= 1'b0;
         end else if (write_ctrl) begin
             enable        <= reg_write_data[0];
             auto_relock   <= reg_write_data[1];
             band_override <= reg_write_data[2];
             icp_override  <= reg_write_data[3];
+            relock_assist <= reg_write_data[4];
         end
     end
 
     // Band and pump code track the logic until overridden. A band written
-    // with the override restarts the count of the band.
+    // with the override restarts the count of the band. Track the walker's
+    // rising-edge copy of the code, because its falling-edge copy leaves only
+    // half a period to this flip-flop.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band_register <= 4'd8;
@@ -102,7 +108,7 @@ module cindel_registers (
                 band_register <= reg_write_data[3:0];
             end
             if (!icp_override) begin
-                icp_register <= icp_auto;
+                icp_register <= icp_running;
             end else if (write_icp) begin
                 icp_register <= reg_write_data[4:0];
             end
@@ -134,13 +140,15 @@ module cindel_registers (
         end
     end
 
-    // Read back
+    // Read back. Read the automatic pump code from the walker's rising-edge
+    // copy, which leads the pump's falling-edge copy by half a period, because
+    // the falling-edge copy left only half a period through this multiplexer.
     always_comb begin
         case (reg_address)
             ADDRESS_RATIO:  reg_read_data = {3'd0, target_ratio};
-            ADDRESS_CTRL:   reg_read_data = {4'd0, icp_override, band_override, auto_relock, enable};
+            ADDRESS_CTRL:   reg_read_data = {3'd0, relock_assist, icp_override, band_override, auto_relock, enable};
             ADDRESS_BAND:   reg_read_data = {4'd0, band};
-            ADDRESS_ICP:    reg_read_data = {3'd0, icp};
+            ADDRESS_ICP:    reg_read_data = {3'd0, icp_override ? icp_register : icp_running};
             ADDRESS_STATUS: reg_read_data = {3'd0, !clk_enable, ratio_err, cal_fail, lol, lock};
             default:        reg_read_data = 8'd0;
         endcase

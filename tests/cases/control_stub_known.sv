@@ -20,7 +20,9 @@ module cindel_control (
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
-    output logic       ratio_err
+    output logic       ratio_err,
+    output logic       assist_up,
+    output logic       assist_down
 );
 
     // Hold a flop in reset
@@ -43,5 +45,7 @@ module cindel_control (
     assign lol           = reg_write;
     assign cal_fail      = reg_write_data[0];
     assign ratio_err     = 1'b0;
+    assign assist_up     = 1'b0;
+    assign assist_down   = 1'b0;
 
 endmodule

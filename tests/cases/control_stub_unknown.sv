@@ -20,7 +20,9 @@ module cindel_control (
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
-    output logic       ratio_err
+    output logic       ratio_err,
+    output logic       assist_up,
+    output logic       assist_down
 );
 
     // Keep a flop without reset, so it stays x while fb is still
@@ -28,9 +30,10 @@ module cindel_control (
         lock <= near;
     end
 
-    // Leave band floating and icp unknown
-    assign band = 4'bz;
-    assign icp  = 5'bx;
+    // Leave band and assist_up floating and icp unknown
+    assign band      = 4'bz;
+    assign icp       = 5'bx;
+    assign assist_up = 1'bz;
 
     // Tie the rest
     assign reg_read_data = 8'd0;
@@ -41,5 +44,6 @@ module cindel_control (
     assign lol           = 1'b0;
     assign cal_fail      = 1'b0;
     assign ratio_err     = 1'b0;
+    assign assist_down   = 1'b0;
 
 endmodule

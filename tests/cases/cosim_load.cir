@@ -14,7 +14,7 @@ ainputs [reset ref low low low low low low low low low low low low low low]
 + [rst_n ref_d fb_d near_d write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] input_bridge
 
 acontrol [rst_n ref_d fb_d near_d write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 preset_d bias_en_d clk_enable_d lock_d lol_d cal_fail_d ratio_err_d] control
++ [assist_up assist_down band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 preset_d bias_en_d clk_enable_d lock_d lol_d cal_fail_d ratio_err_d] control
 .model control d_cosim(simulation="../../build/logic/cindel_cosim.so" delay=1n)
 
 aoutputs [bias_en_d preset_d clk_enable_d] [bias_en preset clk_enable] output_bridge

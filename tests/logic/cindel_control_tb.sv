@@ -36,6 +36,8 @@ module cindel_control_tb;
     logic       lol;
     logic       cal_fail;
     logic       ratio_err;
+    logic       assist_up;
+    logic       assist_down;
 
     cindel_control dut (
         .clk_ref        (clk_ref),
@@ -55,7 +57,9 @@ module cindel_control_tb;
         .lock           (lock),
         .lol            (lol),
         .cal_fail       (cal_fail),
-        .ratio_err      (ratio_err)
+        .ratio_err      (ratio_err),
+        .assist_up      (assist_up),
+        .assist_down    (assist_down)
     );
 
     // Run the 40 MHz reference
@@ -713,6 +717,113 @@ module cindel_control_tb;
         end_case();
     endtask
 
+    // Packets of the relock assist, timed from the ratio's change
+    real ratio_change_ns = 0.0;
+    real packet_rise_ns = 0.0;
+    real packet_widths_ns [$];
+    real packet_delays_ns [$];
+    int  packet_signs [$];
+
+    always @(ratio) ratio_change_ns = $realtime;
+
+    always @(posedge assist_up or posedge assist_down) begin
+        packet_rise_ns = $realtime;
+        packet_delays_ns.push_back($realtime - ratio_change_ns);
+        packet_signs.push_back(assist_up === 1'b1 ? 1 : -1);
+    end
+
+    always @(negedge assist_up or negedge assist_down) begin
+        if (rst_n === 1'b1 && packet_signs.size() > packet_widths_ns.size()) begin
+            packet_widths_ns.push_back($realtime - packet_rise_ns);
+        end
+    end
+
+    // Packet length of the walker's table, in reference cycles
+    function automatic real packet_width_ns(input int divide);
+        case (divide)
+            19:      return 2 * 25.0;
+            20:      return 2 * 25.0;
+            21:      return 2 * 25.0;
+            default: return -1.0;
+        endcase
+    endfunction
+
+    // Judge the packets of a walk of steps of one from start to target
+    task automatic judge_packets(input string label, input int start, input int target);
+        int steps;
+        int sign;
+        int targets [4];
+        sign  = target > start ? 1 : -1;
+        steps = target > start ? target - start : start - target;
+        for (int index = 0; index < 4; index++) begin
+            targets[index] = start + sign * (index + 1);
+        end
+        check(packet_signs.size() == steps && packet_widths_ns.size() == steps,
+              $sformatf("%s: %0d packets for %0d steps", label, packet_signs.size(), steps));
+        for (int index = 0; index < steps && index < packet_widths_ns.size(); index++) begin
+            check(packet_signs[index] == sign,
+                  $sformatf("%s: step to %0d took a packet of sign %0d", label, targets[index], packet_signs[index]));
+            check(packet_widths_ns[index] > packet_width_ns(targets[index]) - 0.1
+                  && packet_widths_ns[index] < packet_width_ns(targets[index]) + 0.1,
+                  $sformatf("%s: step to %0d took %0.1f ns, not %0.1f ns", label, targets[index],
+                            packet_widths_ns[index], packet_width_ns(targets[index])));
+            check(packet_delays_ns[index] > 12.4 && packet_delays_ns[index] < 12.6,
+                  $sformatf("%s: packet %0.1f ns after the ratio changed, not 12.5 ns", label,
+                            packet_delays_ns[index]));
+        end
+        $display("  %s: %0d packets", label, packet_signs.size());
+    endtask
+
+    task automatic clear_packets();
+        packet_widths_ns.delete();
+        packet_delays_ns.delete();
+        packet_signs.delete();
+    endtask
+
+    // RELOCK_ASSIST set: one packet a step of the right sign and length, none
+    // for a walk without it or for a BAND write
+    task automatic relock_assist_case();
+        int cycles;
+        int band_before;
+        begin_case("relock_assist");
+        cold_start(1.0, 21);
+        wait_for_lock(COLD_START_LIMIT, cycles);
+
+        // Walk without the assist
+        clear_packets();
+        write_register(3'd0, 8'd20);
+        repeat (100) @(posedge clk_ref);
+        check(ratio == 5'd20 && packet_signs.size() == 0,
+              $sformatf("ratio %0d, %0d packets with the assist off", ratio, packet_signs.size()));
+
+        // Walk down and up with the assist
+        write_register(3'd1, 8'h13);
+        check(dut.relock_assist === 1'b1, "RELOCK_ASSIST not set by a CTRL write of 0x13");
+        clear_packets();
+        write_register(3'd0, 8'd19);
+        repeat (100) @(posedge clk_ref);
+        judge_packets("down to 19", 20, 19);
+        clear_packets();
+        write_register(3'd0, 8'd21);
+        repeat (200) @(posedge clk_ref);
+        judge_packets("up to 21", 19, 21);
+        check(ratio == 5'd21 && lock === 1'b1 && lol === 1'b0,
+              $sformatf("ratio %0d, lock %b, LOL %b after the walk", ratio, lock, lol));
+
+        // No packet for a BAND write
+        band_before = band;
+        clear_packets();
+        write_register(3'd1, 8'h17);
+        write_register(3'd2, 8'd3);
+        repeat (10) @(posedge clk_ref);
+        check(lock === 1'b0, "lock kept after a BAND write");
+        wait_for_lock(COLD_START_LIMIT, cycles);
+        check(band == 4'd3 && lock === 1'b1 && packet_signs.size() == 0,
+              $sformatf("band %0d, lock %b, %0d packets after a BAND write", band, lock, packet_signs.size()));
+        write_register(3'd1, 8'h03);
+        end_case();
+    endtask
+
     // Count band 8 right after band 15 at ss, from start phases over band 15's
     // fb period. Band 15 is the slowest band, and band 8's count at N = 20
     // (20.01 on the true centre) leaves no room for a late first sample.
@@ -1000,6 +1111,9 @@ module cindel_control_tb;
         band_write_walk_case();
         back_to_back_search_case();
         back_to_back_band_case();
+
+        // Packets of the relock assist
+        relock_assist_case();
 
         // Cold starts over the start phase at the corners' centres
         corners = '{"ss", "ff"};

@@ -4,7 +4,7 @@
 
 module cindel_reset_tb;
 
-    localparam int OUTPUT_BITS = 29;
+    localparam int OUTPUT_BITS = 31;
 
     logic                   clk_ref = 1'b0;
     logic                   rst_n;
@@ -24,6 +24,8 @@ module cindel_reset_tb;
     logic                   lol;
     logic                   cal_fail;
     logic                   ratio_err;
+    logic                   assist_up;
+    logic                   assist_down;
     logic [OUTPUT_BITS-1:0] unknown;
     int                     unknown_count;
 
@@ -45,7 +47,9 @@ module cindel_reset_tb;
         .lock           (lock),
         .lol            (lol),
         .cal_fail       (cal_fail),
-        .ratio_err      (ratio_err)
+        .ratio_err      (ratio_err),
+        .assist_up      (assist_up),
+        .assist_down    (assist_down)
     );
 
     // Run the 40 MHz reference
@@ -60,7 +64,7 @@ module cindel_reset_tb;
             reg_address = address[2:0];
             #0.1;
             outputs = {reg_read_data, band, icp, ratio, preset, bias_en, clk_enable,
-                       lock, lol, cal_fail, ratio_err};
+                       lock, lol, cal_fail, ratio_err, assist_up, assist_down};
             for (int i = 0; i < OUTPUT_BITS; i++) begin
                 if ($isunknown(outputs[i])) begin
                     unknown[i] = 1'b1;

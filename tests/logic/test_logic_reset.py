@@ -22,9 +22,9 @@ def test_known_stub_counts_zero(tmp_path):
 
 
 def test_unknown_stub_counts_each_bit(tmp_path):
-    # Four floating band bits, five unknown code bits, one flop without reset
+    # Four floating band bits, five unknown code bits, one flop without reset, assist_up floating
     stub = os.path.join(CASES, "control_stub_unknown.sv")
-    assert logic_reset.unknown_outputs(str(tmp_path), [stub]) == 10
+    assert logic_reset.unknown_outputs(str(tmp_path), [stub]) == 11
 
 
 def test_garbled_source_fails(tmp_path):

@@ -36,6 +36,7 @@ CASES = [
     "band_write_during_walk",
     "back_to_back_search_writes",
     "back_to_back_band_writes",
+    "relock_assist",
 ] + [f"cold_start_phases_{corner}_n{ratio}" for corner in ("ss", "ff") for ratio in (14, 21, 27, 28)] + [
     "count_after_slowest_band_ss_n20",
 ]
