@@ -18,7 +18,7 @@ import numpy
 
 import logic_reset
 from cindel import measure, spice
-from model import behavioural, parameters
+from model import assist, behavioural, parameters
 
 PERIOD_S = parameters.reference_period()
 FIRST_EDGE_S = 50e-9
@@ -35,6 +35,7 @@ CTRL = 1
 STATUS = 4
 CTRL_RUN = 0x03
 CTRL_STOP = 0x02
+CTRL_ASSIST = 0x13
 CLEAR_RATIO_ERR = 0x08
 
 # Limits that the plan sets
@@ -44,6 +45,10 @@ COLD_START_LIMIT_S = 12e-6
 STOP_CYCLES = 4
 LOAD_GUARD_S = 3e-9
 LOSS_LIMIT_S = 1e-6
+
+# Packet width against the walker's table, about one step of the deck
+PACKET_TOLERANCE_S = 1e-9
+ASSIST_STEPS = 2
 
 # Schedule of the cases, after reset release
 CASE_START_S = 13e-6
@@ -195,6 +200,65 @@ def nearest_change(loads, changes):
     if loads.size == 0 or changes.size == 0:
         return math.inf
     return float(numpy.min(numpy.abs(loads[:, None] - changes[None, :])))
+
+
+def pulses(time, signal, vdd, start, stop):
+    """(rise, fall) of each high pulse of a logic probe that rises in [start, stop].
+
+    A pulse still high at the end of the run falls at inf.
+    """
+    rises = edges(time, signal, vdd, "rise")
+    falls = edges(time, signal, vdd, "fall")
+    found = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        later = falls[falls > rise]
+        found.append((float(rise), float(later[0]) if later.size else math.inf))
+    return found
+
+
+def word_steps(loads, words, old):
+    """(load time, from, to) of each change of the loaded ratio, starting from old."""
+    if len(loads) != len(words):
+        raise ValueError(f"{len(loads)} loads for {len(words)} words")
+    steps = []
+    for time, word in zip(loads, words):
+        if word != old:
+            steps.append((float(time), int(old), int(word)))
+            old = word
+    return steps
+
+
+def packet_problems(steps, up, down, period=PERIOD_S, tolerance=PACKET_TOLERANCE_S):
+    """What is wrong with the assist's packets against the ratio steps that the counters loaded.
+
+    Each step takes one packet, on assist_up for a step up and on assist_down for a
+    step down, that starts within a period after the step's load and lasts the walker's
+    half cycles for the new ratio. A packet that no step accounts for is a problem too.
+    """
+    left = {1: list(up), -1: list(down)}
+    names = {1: "assist_up", -1: "assist_down"}
+    problems = []
+    for index, (load, old, new) in enumerate(steps):
+        if abs(new - old) != 1:
+            problems.append(f"step from {old} to {new} is not a step of one")
+            continue
+        sign = 1 if new > old else -1
+        end = steps[index + 1][0] if index + 1 < len(steps) else math.inf
+        mine = [packet for packet in left[sign] if load < packet[0] <= min(load + period, end)]
+        for packet in mine:
+            left[sign].remove(packet)
+        if len(mine) != 1:
+            problems.append(f"step {old} to {new} took {len(mine)} packets on {names[sign]}")
+            continue
+        rise, fall = mine[0]
+        expected = assist.packet_half_cycles(new) * 0.5 * period
+        if not abs((fall - rise) - expected) <= tolerance:
+            problems.append(f"step {old} to {new} took a packet of {(fall - rise) * 1e9:.1f} ns, "
+                            f"not {expected * 1e9:.1f} ns")
+    for sign, packets in left.items():
+        for rise, _ in packets:
+            problems.append(f"packet on {names[sign]} at {rise * 1e6:.3f} us follows no step")
+    return problems
 
 
 def range_excursion(time, vtune, enable, vdd, low, high, start=-math.inf, stop=math.inf):
@@ -757,6 +821,77 @@ def run_high_deck(folder, fits, header, netlist, results):
     judge_clear_enable(results, "clear_enable", trace, halt, resume, stop)
 
 
+def assist_targets(fits, band, ratio, steps=ASSIST_STEPS):
+    """Target of a walk of steps inside the band with margin, upwards where there is room."""
+    inside = band_ratios(fits, band)
+    for direction in (1, -1):
+        if all(ratio + count * direction in inside for count in range(1, steps + 1)):
+            return ratio + steps * direction
+    raise RuntimeError(f"band {band} holds no walk of {steps} steps from {ratio}")
+
+
+def outside_target(fits, band):
+    """The end ratio, 28 or 14, that lies farther outside the band's window."""
+    centre = count_centre(fits, band)
+    distances = {RATIO_MAX: 32 * RATIO_MAX / (WINDOW_HIGH * centre), RATIO_MIN: WINDOW_LOW * centre / (32 * RATIO_MIN)}
+    ratio = max(distances, key=distances.get)
+    if distances[ratio] <= 1 + COUNT_ERROR:
+        raise RuntimeError(f"band {band} holds both 14 and 28 within the count error")
+    return ratio
+
+
+def run_assist_deck(folder, fits, header, netlist, results):
+    """RELOCK_ASSIST set: a walk out and back in band, one packet a step, then an out-of-band write."""
+    case = "relock_assist"
+    ratio = walk_ratio(fits)
+    band = chosen_band(fits, ratio)
+    target = assist_targets(fits, band, ratio)
+    outside = outside_target(fits, band)
+    release = release_time()
+    leg = (ASSIST_STEPS + 1) * STEP_ALLOWANCE_S
+    stop = release + CASE_START_S + 2 * leg + RELOCK_RUN_S
+    schedule = Schedule(stop)
+    schedule.first_write(RATIO, ratio)
+    assisted = schedule.write(release + CASE_START_S - ENABLE_OFF_S, CTRL, CTRL_ASSIST)
+    out = schedule.write(release + CASE_START_S, RATIO, target)
+    back = schedule.write(out + leg, RATIO, ratio)
+    search = schedule.write(back + leg, RATIO, outside)
+    progress(f"assist deck: N = {ratio} in band {band}, RELOCK_ASSIST set, walk to {target} and back, "
+             f"then out of band to {outside}")
+    trace = run_deck(folder, "assist", fits, schedule, header, netlist)
+
+    results.case(case)
+    lock = trace.rise("lock", release, assisted)
+    results.add(case, "calibrated", lock is not None, "no lock before RELOCK_ASSIST was set")
+    early = pulses(trace.time, trace["assist_up"], trace.vdd, release, out) + pulses(
+        trace.time, trace["assist_down"], trace.vdd, release, out)
+    results.add(case, "no packet before a step", not early, f"{len(early)} packets before the first write")
+
+    # Judge each leg of the walk
+    for name, write, end, old, new in (("out", out, back - PERIOD_S, ratio, target),
+                                       ("back", back, search - PERIOD_S, target, ratio)):
+        loads, words = trace.loads(write, end)
+        problems = ratio_problems(words, old, new)
+        results.add(case, f"walk {name}", not problems, "; ".join(problems))
+        steps = word_steps(loads, words, old)
+        up = pulses(trace.time, trace["assist_up"], trace.vdd, write, end)
+        down = pulses(trace.time, trace["assist_down"], trace.vdd, write, end)
+        problems = packet_problems(steps, up, down)
+        results.add(case, f"packets {name}", not problems, "; ".join(problems))
+        relocked = trace.level("lock", end) == 1 and trace.word("n", end) == new
+        results.add(case, f"locked at {new}", relocked,
+                    f"lock {trace.level('lock', end)} at ratio {trace.word('n', end)} before the next write")
+        widths = ", ".join(f"{(fall - rise) * 1e9:.1f} ns" for rise, fall in up + down)
+        progress(f"  {case}: {name} {old} to {new}, {len(up)} packets up and {len(down)} down, widths {widths}")
+
+    # No packet for the search that an out-of-band write starts
+    searched = trace.first_level("lock", 0, search, trace.stop)
+    results.add(case, "search after the out-of-band write", searched is not None, "lock never fell")
+    late = pulses(trace.time, trace["assist_up"], trace.vdd, search, trace.stop) + pulses(
+        trace.time, trace["assist_down"], trace.vdd, search, trace.stop)
+    results.add(case, "no packet for a search", not late, f"{len(late)} packets after the out-of-band write")
+
+
 def run_cal_fail_deck(folder, name, fits, factor, ratio, header, netlist, results):
     """Calibration whose every band misses the ratio: CAL_FAIL, preset closed, clk_out gated."""
     case = f"cal_fail_{name}_n{ratio}"
@@ -885,6 +1020,7 @@ def main():
     run_low_deck(folder, fits, header, netlist, results)
     run_high_deck(folder, fits, header, netlist, results)
     run_walk_deck(folder, fits, header, netlist, results)
+    run_assist_deck(folder, fits, header, netlist, results)
     run_cal_fail_deck(folder, "slow", fits, slow, RATIO_MAX, header, netlist, results)
     run_cal_fail_deck(folder, "fast", fits, fast, RATIO_MIN, header, netlist, results)
     run_temperature_deck(folder, fits, header, netlist, results)

@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 import numpy
 
 from cindel import measure, pool, spice
-from model import behavioural, fits as block_fits, loop as linear_loop, parameters
+from model import assist, behavioural, fits as block_fits, loop as linear_loop, parameters
 
 RATIOS = range(14, 29)
 WINDOW_S = 250e-12
@@ -100,8 +100,11 @@ def relock_cases(fits, rows):
     return cases
 
 
-def run_relock(fits, folder, header, netlist, ratio, step, band):
-    """One locked loop, a ratio step on a falling reference edge, and its relock time."""
+def run_relock(fits, folder, header, netlist, ratio, step, band, assisted=False):
+    """One locked loop, a ratio step on a falling reference edge, and its relock time.
+
+    assisted adds the relock assist's packet for the step, placed by the walker's rule.
+    """
     centre = behavioural.band_centre(fits, band)
     vlock = behavioural.lock_voltage(fits, band, ratio * parameters.REFERENCE_HZ)
     target = ratio + step
@@ -114,8 +117,10 @@ def run_relock(fits, folder, header, netlist, ratio, step, band):
     stop = change + RELOCK_RUN_S
     loop.reference = behavioural.locked_reference(fits, loop, stop)
     loop.words = [(change, target, behavioural.pump_code(target, centre))]
+    if assisted:
+        loop.assist = [assist.packet(change, ratio, target)]
 
-    tag = f"relock_{ratio}_{target}_band{band}"
+    tag = f"relock_{ratio}_{target}_band{band}{'_assist' if assisted else ''}"
     path = os.path.join(folder, f"{tag}.spice")
     table = behavioural.write_deck(path, fits, [loop], stop, behavioural.MAX_STEP_S, header, netlist)
     log = spice.run(path)
@@ -128,6 +133,23 @@ def run_relock(fits, folder, header, netlist, ratio, step, band):
              for name in ("ref", "fb", "load")}
     relock, load = relock_time(edges["ref"], edges["fb"], edges["load"], change)
     return relock, load, accepted_steps(log)
+
+
+def worst_relock(cases, results):
+    """Worst relock over the cases as (seconds, ratio, step, band), inf where a run never settled.
+
+    Returns it with the count of unsettled runs, or (None, 0) where there is no case.
+    """
+    if len(cases) != len(results):
+        raise ValueError(f"{len(results)} relock results for {len(cases)} cases")
+    worst, failed = None, 0
+    for (ratio, step, band, _), (relock, _, _) in zip(cases, results):
+        if math.isnan(relock):
+            failed += 1
+        value = relock if math.isfinite(relock) else math.inf
+        if worst is None or value > worst[0]:
+            worst = (value, ratio, step, band)
+    return worst, failed
 
 
 # Cold start
@@ -207,26 +229,36 @@ def main():
                 relock_parts = [workers.submit(f"relock {ratio} -> {ratio + step} in band {band}", run_relock, fits,
                                                folder, header, netlist, ratio, step, band)
                                 for ratio, step, band, why in cases]
+            with spice.CpuMeter() as assist_meter:
+                assist_parts = [workers.submit(f"assisted relock {ratio} -> {ratio + step} in band {band}", run_relock,
+                                               fits, folder, header, netlist, ratio, step, band, True)
+                                for ratio, step, band, why in cases]
             relock_results = workers.results(relock_parts)
+            assist_results = workers.results(assist_parts)
             cold_results = workers.results(cold_parts)
 
-        # Report the relock runs in case order
-        worst, steps, failed_runs = None, 0, 0
+        # Report the relock runs in case order, without and with the assist
+        # Count the assisted runs' steps apart, so that steps keeps its meaning
+        steps, assist_steps = 0, 0
         longest = (0, None)
-        for (ratio, step, band, why), (relock, load, count) in zip(cases, relock_results):
-            steps += count
-            longest = max(longest, (count, f"relock {ratio} -> {ratio + step} in band {band}"))
-            shown = (f"{relock * 1e6:.3f} us" if math.isfinite(relock)
-                     else f"not settled within {RELOCK_RUN_S * 1e6:.1f} us")
-            progress(f"relock {ratio} -> {ratio + step} in band {band} ({why}): {shown}, load at {load * 1e9:.1f} ns")
-            value = relock if math.isfinite(relock) else math.inf
-            if worst is None or value > worst[0]:
-                worst = (value, ratio, step, band)
-            if not math.isfinite(relock):
-                failed_runs += 1
+        for label, results in (("relock", relock_results), ("assisted relock", assist_results)):
+            for (ratio, step, band, why), (relock, load, count) in zip(cases, results):
+                if label == "relock":
+                    steps += count
+                else:
+                    assist_steps += count
+                longest = max(longest, (count, f"{label} {ratio} -> {ratio + step} in band {band}"))
+                shown = (f"{relock * 1e6:.3f} us" if math.isfinite(relock)
+                         else f"not settled within {RELOCK_RUN_S * 1e6:.1f} us")
+                progress(f"{label} {ratio} -> {ratio + step} in band {band} ({why}): {shown}, "
+                         f"load at {load * 1e9:.1f} ns")
+        worst, failed_runs = worst_relock(cases, relock_results)
+        assist_worst, assist_failed = worst_relock(cases, assist_results)
         relock_cpu = relock_meter.seconds
+        assist_cpu = assist_meter.seconds
         if relock_parts:
-            progress(f"relock runs took {relock_cpu:.0f} CPU-s, {pool.span_s(relock_parts):.0f} s wall")
+            progress(f"relock runs took {relock_cpu:.0f} CPU-s, {pool.span_s(relock_parts):.0f} s wall, "
+                     f"assisted ones {assist_cpu:.0f} CPU-s, {pool.span_s(assist_parts):.0f} s wall")
 
         # Report the cold starts with the logic in d_cosim
         cold = None
@@ -261,6 +293,15 @@ def main():
             progress(f"{failed_runs} relock runs never settled, so relock_us shows the run length as a lower bound")
             print(f"relock_us = {RELOCK_RUN_S * 1e6:.3f}")
         print(f"relock_cases = {len(cases)}")
+    if assist_worst is not None:
+        ratio, step, band = assist_worst[1:]
+        progress(f"worst assisted relock: {ratio} -> {ratio + step} in band {band}")
+        if math.isfinite(assist_worst[0]):
+            print(f"relock_assist_us = {assist_worst[0] * 1e6:.3f}")
+        else:
+            progress(f"{assist_failed} assisted relock runs never settled, so relock_assist_us shows the run length "
+                     "as a lower bound")
+            print(f"relock_assist_us = {RELOCK_RUN_S * 1e6:.3f}")
     if spur is not None:
         print(f"spur_dbc = {spur:.2f}")
     if cold is not None:
@@ -270,7 +311,9 @@ def main():
             progress("a cold start never locked, so coldstart_us shows the run length as a lower bound")
             print(f"coldstart_us = {(COLD_RUN_S - RESET_RELEASE_S) * 1e6:.3f}")
     print(f"steps = {steps}")
+    print(f"assist_steps = {assist_steps}")
     print(f"relock_cpu_s = {relock_cpu:.1f}")
+    print(f"relock_assist_cpu_s = {assist_cpu:.1f}")
     print(f"fits_cpu_s = {fits_cpu:.1f}")
     print(f"cpu_s = {total.seconds:.1f}")
     progress(f"model bench took {time.monotonic() - bench_start:.0f} s wall")

@@ -61,7 +61,7 @@ LOOP_PROBES = ("ref", "fb", "load", "near", "vtune", "vcp", "out_p")
 
 # Logic outputs in the order of the d_cosim output vector, MSB first
 LOGIC_OUTPUTS = (
-    "band3", "band2", "band1", "band0", "icp4", "icp3", "icp2", "icp1", "icp0",
+    "assist_up", "assist_down", "band3", "band2", "band1", "band0", "icp4", "icp3", "icp2", "icp1", "icp0",
     "n4", "n3", "n2", "n1", "n0", "preset", "bias_en", "clk_enable", "lock", "lol", "cal_fail", "ratio_err",
 )
 REGISTER_INPUTS = ("write", "a2", "a1", "a0", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")
@@ -243,6 +243,8 @@ def tuning_subcircuit(fits):
 def pump_subcircuit(fits, used=None):
     """Pump as up and down current sources with the measured Icp(code, vcp).
 
+    assist_up and assist_down, the relock assist's packets, close the up and down
+    switches as up and dn do, so a packet takes the same measured current.
     The code bits form an index, and a ternary chain picks the measured table of that
     code. A code outside the measured ones scales the nearest table by code over its code.
     used lists the only codes that the deck can set, where it sets fewer than all 32.
@@ -254,7 +256,7 @@ def pump_subcircuit(fits, used=None):
         raise ValueError(f"used codes {chosen} are not 5-bit codes")
     lines = [
         "* pump, measured up and down currents against code and vcp",
-        ".subckt pump_model up dn icp4 icp3 icp2 icp1 icp0 bias vcp vss",
+        ".subckt pump_model up dn assist_up assist_down icp4 icp3 icp2 icp1 icp0 bias vcp vss",
         "bcode code vss v = " + " + ".join(
             f"{2 ** bit}*min(max(v(icp{bit}, vss)/{vdd:g}, 0), 1)" for bit in (4, 3, 2, 1, 0)),
     ]
@@ -269,9 +271,10 @@ def pump_subcircuit(fits, used=None):
             choices.append(table if code == nearest else f"{code / nearest:.6g}*{table}")
         lines.append(f"b{direction}_current {direction}_current vss v = {select_text('v(code)', choices, chosen)}")
     lines += [
-        "* up pushes into vcp, dn pulls out, both scaled by the switch edges and the bias",
+        "* up or assist_up pushes into vcp, dn or assist_down pulls out, scaled by the switch edges and the bias",
         f"bpump vss vcp i = min(max(v(bias, vss)/{vdd:g}, 0), 1)*("
-        f"v(up_current)*min(max(v(up, vss)/{vdd:g}, 0), 1) - v(dn_current)*min(max(v(dn, vss)/{vdd:g}, 0), 1))",
+        f"v(up_current)*min(max(max(v(up, vss), v(assist_up, vss))/{vdd:g}, 0), 1) - "
+        f"v(dn_current)*min(max(max(v(dn, vss), v(assist_down, vss))/{vdd:g}, 0), 1))",
         ".ends pump_model",
     ]
     return lines
@@ -393,7 +396,7 @@ def loop_subcircuit(fits):
     """One behavioural loop between digital control inputs and digital fb and near."""
     vdd = fits["vdd"]
     loads = fits["loads"]
-    inputs = "band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 preset bias_en"
+    inputs = "band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 preset bias_en assist_up assist_down"
     return [
         "* behavioural loop around the kit's filter cell",
         f".subckt cindel_loop vdd vss ref {inputs} fb_d near_d",
@@ -411,8 +414,8 @@ def loop_subcircuit(fits):
         "",
         "* detector and pump",
         "xdetector ref_d fb_d up dn near_d detector_model",
-        "aswitches [up dn] [up_a dn_a] pump_bridge",
-        "xpump up_a dn_a icp4_a icp3_a icp2_a icp1_a icp0_a bias_a vcp vss pump_model",
+        "aswitches [up dn assist_up assist_down] [up_a dn_a assist_up_a assist_down_a] pump_bridge",
+        "xpump up_a dn_a assist_up_a assist_down_a icp4_a icp3_a icp2_a icp1_a icp0_a bias_a vcp vss pump_model",
         "",
         "* filter, the kit's cell, with the pins that load it in the transistor loop",
         "xlpf vcp vtune vmid preset_a vss lpf",
@@ -504,7 +507,8 @@ class Loop:
     (time, ratio, icp) changes of the ratio and pump code together. reference holds the
     rising edge times of the loop's own reference, or None where the deck's shared
     reference drives it. preset holds (time, level) changes of the preset switch, which
-    starts open.
+    starts open. assist holds the relock assist's packets (start, stop, sign), sign +1
+    on assist_up and -1 on assist_down, where no logic drives the loop.
     """
     name: str
     ratio: int
@@ -514,6 +518,23 @@ class Loop:
     words: list = dataclasses.field(default_factory=list)
     reference: object = None
     preset: list = dataclasses.field(default_factory=list)
+    assist: list = dataclasses.field(default_factory=list)
+
+
+def assist_changes(packets):
+    """(time, level) changes of assist_up and assist_down from packets (start, stop, sign)."""
+    changes = {1: [], -1: []}
+    for start, stop, sign in sorted(packets):
+        if sign not in changes:
+            raise ValueError(f"packet sign {sign} is neither +1 nor -1")
+        if not 0 < start < stop:
+            raise ValueError(f"packet from {start:.4g} to {stop:.4g} s is empty or before the run")
+        changes[sign] += [(start, 1), (stop, 0)]
+    for sign, moments in changes.items():
+        times = [time for time, _ in moments]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError("packets of one sign overlap")
+    return changes[1], changes[-1]
 
 
 def first_feedback_edge(fits, loop):
@@ -573,12 +594,18 @@ def loop_lines(fits, loop, stop_s, logic_nodes=None):
         analog += [f"{prefix}_preset", f"{prefix}_bias_en"]
         controls["preset"] = f"{prefix}_preset_d"
         controls["bias_en"] = f"{prefix}_bias_en_d"
+
+        # Drive the assist's packets from their schedule
+        for name, changes in zip(("assist_up", "assist_down"), assist_changes(loop.assist)):
+            lines += level_source(f"{prefix}_{name}", f"{prefix}_{name}", vdd, 0, changes)
+            analog.append(f"{prefix}_{name}")
+            controls[name] = f"{prefix}_{name}_d"
         lines.append(f"a{prefix}_controls [{' '.join(analog)}] [{' '.join(node + '_d' for node in analog)}] "
                      "input_bridge")
 
     # Place the loop
     order = ["band3", "band2", "band1", "band0", "icp4", "icp3", "icp2", "icp1", "icp0",
-             "n4", "n3", "n2", "n1", "n0", "preset", "bias_en"]
+             "n4", "n3", "n2", "n1", "n0", "preset", "bias_en", "assist_up", "assist_down"]
     lines.append(f"x{prefix} vdd 0 {reference} {' '.join(controls[name] for name in order)} "
                  f"{prefix}_fb_d {prefix}_near_d cindel_loop")
     return lines
@@ -680,6 +707,8 @@ def write_deck(path, fits, loops, stop_s, max_step_s, header, netlist=None, logi
     table = os.path.splitext(path)[0] + ".txt"
     if logic and len(loops) != 1:
         raise ValueError("the logic drives exactly one loop")
+    if logic and any(loop.assist for loop in loops):
+        raise ValueError("the logic drives the assist of its loop, so the loop takes no packet schedule")
     if any(loop.reference is None for loop in loops) or logic:
         if reference is None:
             raise ValueError("a loop on the shared reference needs reference edges")

@@ -22,6 +22,16 @@ PHASE_STEP_S = 2e-9
 WINDOW_LOW = 0.85
 WINDOW_HIGH = 1.06
 
+# Filter capacitance that a step of vtune charges, C1 28 pF, C2 0.384 pF, C3 0.295 pF,
+# the pump's 0.19 pF and the V-to-I's 109 fF, and about 30 fF of wire
+FILTER_TOTAL_F = 29.0e-12
+
+# Relock assist, a packet from the first rising reference edge after the counters load
+# the new ratio, rounded to whole reference cycles, which gave a shorter worst relock on
+# the model at tt and ss than half cycles
+ASSIST_DELAY_CYCLES = 1
+ASSIST_QUANTUM_HALF_CYCLES = 2
+
 # Stimulus edges and source impedance
 EDGE_S = 30e-12
 SOURCE_OHM = 100.0

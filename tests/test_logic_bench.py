@@ -11,7 +11,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.append(os.path.join(ROOT, "benches"))
 import logic  # noqa: E402
-from model import behavioural  # noqa: E402
+from model import assist, behavioural  # noqa: E402
 
 VDD = 1.8
 EDGE = 20e-12
@@ -447,3 +447,78 @@ def test_temperature_plan_refuses_a_band_that_misses_the_ratio():
     for band in missed:
         assert logic.temperature_plan(fits, ratio, band) is None
     assert logic.temperature_plan(fits, ratio, None) is None
+
+
+# Relock assist
+
+def test_pulses_pair_rises_with_falls():
+    print("packets as (rise, fall), a pulse still high at the end falls at inf")
+    signal = level([(1e-6, 1), (1.0875e-6, 0), (3e-6, 1)])
+    found = logic.pulses(TIME, signal, VDD, 0, STOP)
+    assert found[0] == (pytest.approx(1e-6, abs=1e-10), pytest.approx(1.0875e-6, abs=1e-10))
+    assert found[1][0] == pytest.approx(3e-6, abs=1e-10) and math.isinf(found[1][1])
+    assert logic.pulses(TIME, signal, VDD, 2e-6, STOP)[0][0] == pytest.approx(3e-6, abs=1e-10)
+
+
+def test_word_steps_keep_each_change():
+    print("loaded ratios become steps from the old ratio")
+    steps = logic.word_steps([1e-6, 2e-6, 3e-6, 4e-6], [21, 22, 22, 23], 21)
+    assert steps == [(2e-6, 21, 22), (4e-6, 22, 23)]
+    with pytest.raises(ValueError):
+        logic.word_steps([1e-6], [21, 22], 21)
+
+
+def packet(load, ratio, sign=1, delay=3.5e-9):
+    """A packet of the walker's length for ratio, delay after the load."""
+    start = load + delay
+    return (start, start + assist.packet_half_cycles(ratio) * 12.5e-9)
+
+
+def test_one_packet_a_step_of_the_right_sign_passes():
+    print("a walk up and back with one packet each step passes")
+    steps = [(1e-6, 21, 22), (3e-6, 22, 23), (6e-6, 23, 22), (8e-6, 22, 21)]
+    up = [packet(1e-6, 22), packet(3e-6, 23)]
+    down = [packet(6e-6, 22), packet(8e-6, 21)]
+    assert logic.packet_problems(steps, up, down) == []
+
+
+def test_swapped_sign_fails():
+    print("a step up whose packet comes on assist_down fails")
+    steps = [(1e-6, 21, 22)]
+    problems = logic.packet_problems(steps, [], [packet(1e-6, 22)])
+    assert any("0 packets on assist_up" in problem for problem in problems)
+    assert any("follows no step" in problem for problem in problems)
+
+
+def test_packet_of_twice_the_length_fails():
+    print("a packet twice the walker's length fails, as does one of half")
+    steps = [(1e-6, 14, 15)]
+    start, stop = packet(1e-6, 15)
+    assert logic.packet_problems(steps, [(start, start + 2 * (stop - start))], [])
+    assert logic.packet_problems(steps, [(start, start + 0.5 * (stop - start))], [])
+
+
+def test_packet_before_the_load_or_twice_fails():
+    print("a packet that starts before the load, a second packet and a missing packet fail")
+    steps = [(1e-6, 21, 22)]
+    assert logic.packet_problems(steps, [packet(1e-6, 22, delay=-5e-9)], [])
+    assert logic.packet_problems(steps, [packet(1e-6, 22), packet(1e-6, 22, delay=15e-9)], [])
+    assert logic.packet_problems(steps, [], [])
+    assert logic.packet_problems([(1e-6, 21, 23)], [packet(1e-6, 23)], [])
+
+
+def test_outside_target_lies_beyond_the_window():
+    print("the out-of-band write goes to the end farther outside the band")
+    fits = behavioural.nominal_fits(VDD)
+    assert logic.outside_target(fits, 15) == 28
+    assert logic.outside_target(fits, 0) == 14
+
+
+def test_assist_targets_stay_in_band():
+    print("the assisted walk stays inside the band with margin")
+    fits = behavioural.nominal_fits(VDD)
+    ratio = logic.walk_ratio(fits)
+    band = logic.chosen_band(fits, ratio)
+    target = logic.assist_targets(fits, band, ratio)
+    assert abs(target - ratio) == logic.ASSIST_STEPS
+    assert all(each in logic.band_ratios(fits, band) for each in range(min(ratio, target), max(ratio, target) + 1))
