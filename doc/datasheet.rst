@@ -66,6 +66,41 @@ The control logic (rtl/, top module cindel_control) runs the loop. After rst_n r
 
 To change the DVFS level, write a new N to RATIO while the loop runs. A ratio inside the window of the band in use is walked there in steps of one, and clk_out keeps running. A ratio outside the window gates clk_out, searches again and releases clk_out at lock. A ratio outside 14 to 28 is refused.
 
+Relock assist
+-------------
+
+CTRL.RELOCK_ASSIST (bit 4) is clear after reset, and every other figure in this datasheet is with it clear. While you set it, each walk step of one also drives the logic's output assist_up (a step up, to N + 1) or assist_down (a step down) for a charge packet that should move vtune by one ratio step, C·fref/(Kvco·Icp) with C = 29.0 pF, the filter with its pins. The pump code holds Icp·Kvco/N constant, so the packet is about 1.19 µs/N, which the logic rounds to whole reference cycles, 3 cycles for a new ratio of 14 to 18 and 2 cycles for 19 to 28. The packet starts on the first rising reference edge after the counters load the new ratio, 12.5 ns after the ratio and pump code change. A search, a BAND write and an out-of-band write give no packet.
+
+The mode is measured on the model only, where the packet closes the pump's up or down switch with the pump's measured current. The transistor pump has no force input yet, and the transistor PLL (circuits/top/cindel.spice) has no pin for assist_up and assist_down, so they drive nothing there. On the model the assist makes relock slower, not faster:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - worst relock after an in-band ±1 step, RELOCK_ASSIST clear (µs)
+     - 1.051
+     - 1.476
+     - 0.751
+     - at most 2, and at most 1 as a stretch
+   * - the same with RELOCK_ASSIST set (µs)
+     - 1.151
+     - 1.551
+     - 0.876
+     -
+   * - step of the worst assisted relock
+     - 15 to 14, band 10
+     - 15 to 14, band 6
+     - 18 to 17, band 12
+     -
+
+The figures come from the model bench on commit 0e881da (`signoff sim signoff/cindel.toml model --corner C -j 2` at tt, ss and ff), outside CI. It runs each of its 30, 28 and 39 relock cases twice, without the packet and with the packet that the walker's rule places, and prints the worst as relock_us and relock_assist_us. The rows relock and relock_fast read relock_us. The assist is 0.100, 0.075 and 0.125 µs slower at tt, ss and ff, and misses the stretch of 1 µs by 0.151 µs at tt and 0.551 µs at ss. The logic bench's case relock_assist (`signoff sim signoff/cindel.toml logic --corner tt -j 2` on the same commit) walks N = 25 to 23 and back in band 3 with RELOCK_ASSIST set and finds one packet of 50 ns a step, of the step's sign, relock after each walk, and no packet for the search after an out-of-band write.
+
+The packet's current passes through R1, so while it flows the ring runs faster than the new ratio needs by Kvco·Icp·R1, and the ring gains R1·C·fref ≈ 15 of its periods, half to a whole reference period at the divider. In design runs the loop answered that advance with a phase error of 5 to 12 ns where an unassisted step peaked near 3 ns, and the filter's zero then took longer to bring it inside the 250 ps window. The Design failures page (section Relock assist) lists what was tried. Leave RELOCK_ASSIST clear.
+
 Control logic
 -------------
 
@@ -98,6 +133,9 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
    * - preset, bias_en, clk_enable
      - output
      - filter preset, bias enable and clock gate enable
+   * - assist_up, assist_down
+     - output
+     - relock assist packets into the pump's up and down switches, low unless CTRL.RELOCK_ASSIST is set; the transistor pump has no input for them
    * - lock, lol, cal_fail, ratio_err
      - output
      - status, also in STATUS
@@ -115,7 +153,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - 21
    * - CTRL
      - 1
-     - EN, AUTO_RELOCK, BAND_OVERRIDE, ICP_OVERRIDE (bits 0 to 3)
+     - EN, AUTO_RELOCK, BAND_OVERRIDE, ICP_OVERRIDE, RELOCK_ASSIST (bits 0 to 4); RELOCK_ASSIST is measured on the model only, since the transistor pump has no force input
      - 0x03
    * - BAND
      - 2
@@ -123,7 +161,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - 8
    * - ICP
      - 3
-     - ICP[4:0], written only with ICP_OVERRIDE, reads the code in use
+     - ICP[4:0], written only with ICP_OVERRIDE, reads the code in use, which the pump takes half a reference cycle later
      - 22
    * - STATUS
      - 4
@@ -212,23 +250,23 @@ The flow repairs and times two corners, slow on the kit's sky130_fd_sc_hd__ss_10
    * - Routed figure
      - Value
    * - cells, without fill and tap cells
-     - 2349, of which 265 flip-flops
+     - 2418, of which 274 flip-flops
    * - cell area
-     - 22704 µm², and 851 µm² of tap cells
+     - 23430 µm², and 861 µm² of tap cells
    * - block
-     - 231.6 × 231.6 µm
+     - 234.8 × 234.8 µm
    * - utilisation of the core
      - 46 %
    * - worst setup slack, slow / fast
-     - 0.161 / 1.818 ns
+     - 0.529 / 1.886 ns
    * - worst hold slack, slow / fast
-     - 0.323 / 0.141 ns
+     - 0.335 / 0.150 ns
    * - violations after detailed routing
      - 0
    * - run time, 2 cores
-     - 818 s, 1373 CPU-s
+     - 745 s, 1279 CPU-s
 
-The figures come from the flow bench on commit c22b196 (`signoff sim signoff/cindel.toml flow --corner tt -j 2`), on the extracted layout. The worst setup path runs from the ratio walker's falling-edge code register through the read multiplexer to reg_read_data, which leaves half a reference period less the 10 ns output budget. The worst hold check is the removal of the synchronised reset at a band search register at the fast corner. Routing took most of the run time, 181 s of global routing with its pin access and 493 s of detailed routing.
+The figures come from the flow bench on commit 0e881da (`signoff sim signoff/cindel.toml flow --corner tt -j 2`), on the extracted layout. The register block reads the automatic pump code from the ratio walker's rising-edge copy, so the read path to reg_read_data has a whole reference period. The worst setup path now runs from the walker's falling-edge code register to the icp output, which leaves half a reference period less the 10 ns output budget, as the ratio output does. The worst hold check is the removal of the synchronised reset at a frequency counter register at the fast corner. Routing took most of the run time, 179 s of global routing with its pin access and 412 s of detailed routing.
 
 .. image:: img/logic_layout.png
 
@@ -412,6 +450,7 @@ Limitations
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * clk_out rises in 101.1 ps at ss, just over the 100 ps budget of clkbuf, since the gate was added.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
+* CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL ignores assist_up and assist_down.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
 * Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings.

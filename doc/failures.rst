@@ -1125,3 +1125,32 @@ Routing time
 ~~~~~~~~~~~~
 
 The flow takes 818 s and 1373 CPU-s on two cores for a block of 2349 cells, and routing takes 674 s of it. Pin access alone took 154 s of wall time and 300 CPU-s in global routing and 147 s and 291 CPU-s again at the start of detailed routing, and detailed routing needed seven passes from 904 violations to none. No setting that shortens either was tried.
+
+Relock assist
+-------------
+
+Full packet after the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first assist drove a packet of the whole computed charge, C·fref/(Kvco·Icp) rounded to half reference cycles (7 half cycles at a new ratio of 14 down to 3 at 28), from the first rising reference edge after the counters load the new ratio. On the model, with the block fits measured at tt and at ss and every relock case of the model bench, the worst relock rose from 1.051 to 1.176 µs at tt and from 1.476 to 1.576 µs at ss. These were design runs outside CI, on the part-relock working tree before commit e7b0e70, with the packet scheduled by model/assist.py. The peak phase error after the load rose from about 3 ns to 5 to 12 ns.
+
+The packet's current passes through R1. While it flows, vtune sits Icp·R1 above the voltage on C1, and the ring gains Kvco·R1·Q = R1·C·fref, about 15 ring periods, on top of the charge that moves its frequency. At the divider that is 15/N of a reference period, 13 to 27 ns. An unassisted step delivers the same charge through the same R1, but spread over the time that the phase lags, so the two cancel. The loop cuts the packet's advance to the peak above, and the filter's zero, R1·C1 = 0.375 µs, then brings it inside the 250 ps window more slowly than the unassisted error of 3 ns. A packet short against R1·C1 cannot avoid this, whatever its timing, since the advance is R1 times the charge, and only a charge spread over about R1·C1 lets the lag cancel it, which is what the loop does unaided.
+
+Whole cycles gave 1.151 µs at tt and 1.551 µs at ss in the same runs, one reference cycle less at each corner, so the walker rounds to whole cycles, 3 for a new ratio of 14 to 18 and 2 for 19 to 28.
+
+Start of the packet
+~~~~~~~~~~~~~~~~~~~
+
+Starting the packet earlier or later did not help. For the steps 28 to 27 and 27 to 28 in band 2 and 21 to 22 in band 4 at tt, relock took 0.901, 0.901 and 0.951 µs without a packet. With a packet of the half-cycle rule it took 1.025, 0.976 and 1.026 µs from the falling edge that presents the ratio, 12 ns before the load, to the second rising edge after the load, and then rose with the start, to 1.101, 1.001 and 1.076 µs when the packet started 6 reference cycles after the load. A packet that began a reference cycle before the ratio changed, so that it straddled the load, gave 1.133 µs for 14 to 15 in band 10, against 1.126 µs from the edge after the load and 1.051 µs without a packet.
+
+Less and more charge
+~~~~~~~~~~~~~~~~~~~~
+
+A quarter, a half and twice the charge from the edge after the load did not help either. 14 to 15 in band 10 took 1.076, 1.101 and 1.226 µs against 1.051 µs without a packet, 28 to 27 took 0.926, 0.976 and 1.151 µs against 0.901 µs, and 21 to 22 took 0.976, 1.001 and 1.101 µs against 0.951 µs (tt, same design runs). A quarter of the charge lowered the peak phase error of 28 to 27 from 2.77 to 2.27 ns, but the tail still ended later.
+
+A packet that moved only C1's voltage would need the charge to bypass R1, for example a switch across R1 for the packet's length, or a force input at the zero node. Both change the transistor filter or pump, which this mode was not to touch, and were not tried. The assist stays in the logic, off by default, with its measured figures in the datasheet (section Relock assist).
+
+Half-cycle read path repaired
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read multiplexer now takes the automatic pump code from the ratio walker's rising-edge copy (section Half-cycle read path under Logic flow above), and so does the ICP register while it tracks the logic. The flow bench on commit 0e881da gave 0.529 ns of setup slack at the slow corner in place of 0.161 ns. The worst setup path now runs from the falling-edge code register to the icp output, which must change on the falling edge with the ratio. The logic bench and the logic's unit testbench pass with the change. The fault run of the logic bench (tests/faults/logic_band_direction.patch) was not repeated.

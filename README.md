@@ -78,7 +78,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | band, pump code and lock voltage of the loop bench | 2, 22, 0.896 V | 0, 22, 0.867 V | 5, 22, 0.951 V | schematic tuning, loop |
 | logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2053 | | | `make synth`, while designing |
 
-The figures come from the CI run of this release on a clean clone of commit 85a63e7, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 25 of 27 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, now on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist is not built. Every row met in the run of e2c205c is still met. The pump code's constant is now 704 in place of 640, which raised the bandwidth rows by about 9 % and moved the phase margin, relock, cold start, spur and jitter figures with them (the Design failures page, section Pump code). The commits after 85a63e7 change only the documents, the plots and the pending list, except c0af73f, which makes the crossing script outside CI time its runs through spice.run_child and was checked with the unit tests only.
+The figures come from the CI run of this release on a clean clone of commit 85a63e7, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 25 of 27 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, now on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss. The relock assist, CTRL.RELOCK_ASSIST (bit 4), came after this run. It is off after reset, is measured on the model only since the transistor pump has no force input for it, and makes relock slower there (the datasheet, section Relock assist). Every row met in the run of e2c205c is still met. The pump code's constant is now 704 in place of 640, which raised the bandwidth rows by about 9 % and moved the phase margin, relock, cold start, spur and jitter figures with them (the Design failures page, section Pump code). The commits after 85a63e7 change only the documents, the plots and the pending list, except c0af73f, which makes the crossing script outside CI time its runs through spice.run_child and was checked with the unit tests only.
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
