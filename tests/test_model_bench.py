@@ -426,3 +426,30 @@ def test_detector_fit_narrows_the_window_in_three_runs(monkeypatch):
     monkeypatch.setattr(pump, "run_offsets", broken)
     with pytest.raises(RuntimeError):
         fits.measure_detector("folder", "header", "netlist", VDD)
+
+
+# Worst relock, without and with the assist
+
+def test_worst_relock_in_both_orders():
+    print("the worst relock is the longest, whichever case comes first")
+    cases = [(14, 1, 10, "search"), (28, -1, 2, "search")]
+    for order in (1, -1):
+        results = [(1.151e-6, 0, 0), (0.901e-6, 0, 0)][::order]
+        worst, failed = bench.worst_relock(cases[::order], results)
+        assert worst == (pytest.approx(1.151e-6), 14, 1, 10)
+        assert failed == 0
+
+
+def test_worst_relock_takes_an_unsettled_run_as_worst():
+    print("a run that never settled is the worst and is counted")
+    cases = [(14, 1, 10, "search"), (28, -1, 2, "search")]
+    worst, failed = bench.worst_relock(cases, [(1.151e-6, 0, 0), (math.nan, 0, 0)])
+    assert math.isinf(worst[0]) and worst[1:] == (28, -1, 2)
+    assert failed == 1
+
+
+def test_worst_relock_with_missing_results_fails():
+    print("fewer results than cases fail, and no case gives no worst")
+    with pytest.raises(ValueError):
+        bench.worst_relock([(14, 1, 10, "search")], [])
+    assert bench.worst_relock([], []) == (None, 0)
