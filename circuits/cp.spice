@@ -96,22 +96,36 @@ Xamp_cascode_diode amp_cascode_bias amp_cascode_bias vdd vdd sky130_fd_pr__pfet_
 
 * hold the dummy node at vcp
 * The driver must supply the whole pump current while a long pulse steers one source to vcp. A
-* folded-cascode stage gives its output current from the input difference, so its error is the
-* current over the transconductance, and the tail is sized for that rather than for the current.
-Xdummy_fold_ref dummy_fold_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
-Xdummy_fold_diode dummy_fold_bias dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the folding sources
-Xdummy_cascode_ref dummy_cascode_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
-Xdummy_cascode_diode dummy_cascode_bias dummy_cascode_bias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ leaves 0.06 to 0.09 V above saturation on the folding sources and cascodes at vdd - 0.45 V
-Xdummy_tail dummy_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 units of 10 uA, three times the 76 uA of code 31 at ff, for 50 mV of error at code 22
-Xdummy_in1 dummy_fold1 vcp dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native pair takes vcp down to 0.45 V, 16 units keep it near weak inversion for transconductance
-Xdummy_in2 dummy_fold2 dummy dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other input
-Xdummy_fold1 dummy_fold1 dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 240 uA, the whole tail, so the output can source and sink the tail; 1 um long for headroom at vdd - 0.45 V
-Xdummy_fold2 dummy_fold2 dummy_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other folding source
-Xdummy_cascode1 dummy_load dummy_cascode_bias dummy_fold1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=12 mult=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the folding current, short for headroom at vdd - 0.45 V
-Xdummy_cascode2 dummy dummy_cascode_bias dummy_fold2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=12 mult=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other cascode
-Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=48 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um long for output resistance; longer slowed the mirror and the follow
-Xdummy_load2 dummy dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=48 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
-Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF takes the steered current while the amplifier catches up, and halves the step of a long pulse's first nanoseconds
+* folded-cascode first stage drives a class-AB output, whose floating pair sets a small quiescent
+* current in the output devices and lets either of them carry many times that.
+Xdummy_tail dummy_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
+Xdummy_in1 dummy_fold1 dummy dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native pair takes vcp down to 0.45 V, 16 units for offset; the output stage inverts, so the dummy node drives this side
+Xdummy_in2 dummy_fold2 vcp dummy_tail vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the other input
+Xdummy_fold1 dummy_fold1 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 10 uA off the amplifiers' 10 uA folding line, sixteen times the area of w=8 l=2 for offset
+Xdummy_fold2 dummy_fold2 amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other folding source
+Xdummy_cascode1 dummy_load amp_cascode_bias dummy_fold1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the folding source
+Xdummy_cascode2 dummy_gate_p amp_cascode_bias dummy_fold2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the folding source
+Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long mirror load, sixteen times the area of w=4 l=2 for offset
+Xdummy_load2 dummy_gate_n dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
+Xdummy_float_p dummy_gate_n dummy_float_p_bias dummy_gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pair, low threshold so its bias stack fits under vdd
+Xdummy_float_n dummy_gate_p dummy_float_n_bias dummy_gate_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating pair
+Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, about 24 uA at rest; 0.35 um long answered a pulse faster than 0.5 um, and 0.15 um lost the quiescent current
+Xdummy_out_n dummy dummy_gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight units, matched to the pfet's quiescent current
+Xdummy_cc_p dummy_gate_p dummy_zero_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller cap; it also ties the gate to the node, so a load step turns the output on at once
+Xdummy_rz_p dummy_zero_p dummy vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about 7.6 kOhm moves the Miller zero into the left half plane
+Xdummy_cc_n dummy_gate_n dummy_zero_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched to the pfet's Miller cap
+Xdummy_rz_n dummy_zero_n dummy vss sky130_fd_pr__res_high_po w=0.69 l=16 $ matched to the pfet's zero resistor
+
+* bias the floating pair
+* Each stack copies one output unit and one floating device, so the output devices carry eight
+* times the stack's current at rest.
+Xdummy_nbias_source dummy_float_n_bias amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the amplifiers' folding diode, about 2.5 uA off its 10 uA line
+Xdummy_nbias_float dummy_float_n_bias dummy_float_n_bias dummy_nbias_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the floating nfet
+Xdummy_nbias_out dummy_nbias_mid dummy_nbias_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of one output nfet unit
+Xdummy_pbias_sink dummy_float_p_bias ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the unit's length, about 2.5 uA
+Xdummy_pbias_float dummy_float_p_bias dummy_float_p_bias dummy_pbias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the floating pfet
+Xdummy_pbias_out dummy_pbias_mid dummy_pbias_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of one output pfet unit
+Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.5 pF takes the steered current while the output turns on; 4 pF left 39 to 41 mV at tt, ss and ff
 
 * match the down current to the up current at vcp
 Xreplica_tail replica_tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
@@ -164,11 +178,17 @@ Cw_replica_down replica_down vss 3f
 Cw_amp_fold_bias amp_fold_bias vss 2f
 Cw_amp_cascode_bias amp_cascode_bias vss 2f
 Cw_dummy_tail dummy_tail vss 3f
-Cw_dummy_fold_bias dummy_fold_bias vss 2f
-Cw_dummy_cascode_bias dummy_cascode_bias vss 2f
 Cw_dummy_fold1 dummy_fold1 vss 1f
 Cw_dummy_fold2 dummy_fold2 vss 1f
 Cw_dummy_load dummy_load vss 1f
+Cw_dummy_gate_p dummy_gate_p vss 2f
+Cw_dummy_gate_n dummy_gate_n vss 2f
+Cw_dummy_zero_p dummy_zero_p vss 1f
+Cw_dummy_zero_n dummy_zero_n vss 1f
+Cw_dummy_float_p_bias dummy_float_p_bias vss 1f
+Cw_dummy_float_n_bias dummy_float_n_bias vss 1f
+Cw_dummy_pbias_mid dummy_pbias_mid vss 1f
+Cw_dummy_nbias_mid dummy_nbias_mid vss 1f
 Cw_replica_tail replica_tail vss 1f
 Cw_replica_fold1 replica_fold1 vss 1f
 Cw_replica_fold2 replica_fold2 vss 1f
