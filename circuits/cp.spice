@@ -109,7 +109,7 @@ Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 m
 Xdummy_load2 dummy_gate_n dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
 Xdummy_float_p dummy_gate_n dummy_float_p_bias dummy_gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pair, low threshold so its bias stack fits under vdd
 Xdummy_float_n dummy_gate_p dummy_float_n_bias dummy_gate_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating pair
-Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, about 24 uA at rest; 0.35 um long answered a pulse faster than 0.5 um, and 0.15 um lost the quiescent current
+Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, about 33 uA at rest at tt; 0.35 um long answered a pulse faster than 0.5 um, and 0.15 um lost the quiescent current
 Xdummy_out_n dummy dummy_gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight units, matched to the pfet's quiescent current
 Xdummy_cc_p dummy_gate_p dummy_zero_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller cap; it also ties the gate to the node, so a load step turns the output on at once
 Xdummy_rz_p dummy_zero_p dummy vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about 7.6 kOhm moves the Miller zero into the left half plane

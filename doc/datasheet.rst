@@ -8,7 +8,7 @@ The prescaler and the retimer are drawn, and every bench that uses them simulate
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain folded-cascode amplifier holds at the filter voltage, with a 4 pF capacitor and about three times the largest pump current to spare, so long pulses in a search or a relock leave the node within 50 mV of vcp, and a replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 33 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
 The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 
@@ -312,12 +312,12 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
    * - pfd and cp
-     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench
-     - −48.3 to 66.8 ps as mean ± 3σ (mean 9.2 ps, σ 19.2 ps)
+     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench (`signoff sim signoff/cindel.toml pfdcp --corner tt` on commit 92d4a68)
+     - −58.9 to 63.9 ps as mean ± 3σ (mean 2.5 ps, σ 20.5 ps)
      - 150 ps
    * - whole PLL
-     - supply power at 1.12 GHz into 250 fF, power bench
-     - 9.65 mW
+     - supply power at 1.12 GHz into 250 fF, power bench (`signoff sim signoff/cindel.toml power --corner tt` on commit 92d4a68)
+     - 8.93 mW
      - 8.9 mW, limit 15 mW
    * - control logic
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
@@ -375,12 +375,14 @@ The loop's dynamics come from the model bench in the same CI run, which fits the
      - 901
      - 600 by the plan
 
+The class-AB dummy driver came after that CI run. The model bench at ss on commit 92d4a68 (`signoff sim signoff/cindel.toml model --corner ss`) gave a crossover of 1.351 to 1.868 MHz, a phase margin of 57.31°, relock in 1.476 µs, cold start in 9.571 µs and a reference spur of −100.8 dBc, with the pump's load on vcp at 186.5 fF. The bench was not run at tt and ff on that commit.
+
 The model's filter is the kit's lpf cell with the pump's output and the V-to-I's input beside it, each measured by an AC run at the corner (187.8 fF on vcp and 108.5 fF on vtune at ss), so the model sees the same C2 and C3 as the transistor loop.
 
 Jitter
 ------
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit 85a63e7.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit 85a63e7. The same bench at ss on commit 92d4a68, with the class-AB dummy driver, gave 10.707 ps in all, the pump's 1.424 ps and the ring's 4.551 ps, and every other share as in the table.
 
 .. list-table::
    :header-rows: 1

@@ -165,8 +165,8 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
    * - 17
      - With up held on at ss, 125 °C, code 22, the pump's dummy driver carried only 32 of 35 µA and the dummy node fell to 0.17 V, so long pulses in search and relock dump charge at each switch-over.
      - Costs margin on relock and cold start.
-     - The dummy driver is a folded cascode with a 240 µA tail and a 16-unit input pair, good for about 230 µA, three times the pump current at code 31, and the dummy capacitor is 4 pF. Its transconductance at code 22, not its current, set the size.
-     - pfdcp bench, own row dummy_follow at tt, ss and ff. 36.9, 32.9 and 42.3 mV at tt, ss and ff in the CI run of commit e2c205c.
+     - The dummy driver is a folded cascode with a 240 µA tail and a 16-unit input pair, good for about 230 µA, three times the pump current at code 31, and the dummy capacitor is 4 pF. Its transconductance at code 22, not its current, set the size. From commit 92d4a68 the driver is a class-AB stage, a folded-cascode first stage with a 10 µA tail driving eight-unit outputs that rest at about 33 µA at tt, and the dummy capacitor is 8.5 pF (Design failures, section Pump power attempts).
+     - pfdcp bench, own row dummy_follow at tt, ss and ff. 36.9, 32.9 and 42.3 mV at tt, ss and ff in the CI run of commit e2c205c, and 36.8, 34.1 and 40.0 mV with the class-AB driver (`signoff sim signoff/cindel.toml pfdcp` at each corner on commit 92d4a68).
    * - 18
      - A legal ratio write during SEARCH could take the count in flight, made at the old ratio, as the first band's result. Of the writes of N = 14 at each cycle of an N = 28 search, 5 ended in CAL_FAIL or in ACQUIRE on a wrong band with a wrong pump code.
      - Blocks cold start after a write.

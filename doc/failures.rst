@@ -1293,6 +1293,55 @@ Attempt 2 not kept
 
 The noise bench at ss on the merged circuits of attempt 2 (`signoff sim signoff/cindel.toml noise --corner ss`, commit f9c3edf with the resized clock buffer, schematic, an estimate from sensitivities and device noise) gave 11.31 ps of jitter against 10.71 ps in the CI run of 85a63e7, with the pump's share at 3.91 ps against 1.42 ps and the V-to-I's and the ring's as before (9.42 and 4.55 ps). The plan gives pump and detector 2 ps of jitter. The reference of half the current with twice the mirror ratio, and the replica amplifier and bias lines at a half and a quarter of their current, are the likely sources, since the dummy driver carries no current into vcp while a pulse is on. That split was not run. The attempt met a budget of the plan by spending 0.6 ps of the jitter row's margin and missing the plan's jitter budget for the pump, so it was taken out again, and the pump and bias are as they were in the CI run of 85a63e7. The item pump-power stays on the pending list with two recorded attempts.
 
+Attempt 3, the class-AB driver alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 brought only the dummy driver of attempt 2 into the pump, and left the rest of the pump and the bias as in the CI run of 85a63e7. The reference is still 20 µA with the DAC's mirror ratio of that run, the replica is still a copy of the whole array, and the replica amplifier and the amplifiers' folding and cascode lines still carry 10 µA each. The driver is the folded-cascode first stage with its 10 µA tail, the floating pair with its two bias stacks, the eight-unit outputs, the Miller capacitors with their zero resistors and the 8.5 pF dummy capacitor, with the folding sources and mirror loads of commit e8374f0. Its folding sources, cascodes and the nfet stack's source take their gates from the amplifiers' present lines. Each of those diodes carries four times the current of attempt 2's at four times the aspect ratio, so the gate voltages, and with them the copies' currents, are as in attempt 2 (about 10 µA in each folding source and 2.5 µA in each stack). The old driver's own folding and cascode references went with it.
+
+A scratch deck of bias and pump at tt, code 22 and vcp = 0.898 V held by a source, with both pump sources steered to the dummy node, drew 290.0 µA at rest 4 µs after en against 680.0 µA with the pump of 85a63e7 in its place. The driver thus draws about 59 µA in place of 449 µA, and in the same deck its outputs rest at 32.9, 36.5 and 32.0 µA at tt, ss and ff. With the detector's 46 µA, pump, detector and bias draw about 336 µA, or 0.60 mW. That is still over the plan's 0.5 mW, as expected, since the reference, the full replica and the amplifier lines that attempt 2 cut carry the rest. Operating points of the same deck at code 20 gave the same up and down currents as the pump of 85a63e7 to every printed digit (39.69, 39.39 and 39.00 µA at vcp of 0.45, 0.9 and 1.35 V at tt, up and down within 0.0003 %).
+
+Each run below is `signoff sim signoff/cindel.toml BENCH --corner C` on commit 92d4a68, schematic with the extracted prescaler and retimer, with -j 2 for pfdcp at ss and tt and for the model, -j 1 for pfdcp at ff, noise and power, and -j 3 for the loop. The noise, power and pfdcp ff runs went through copies of the configuration so that they could run beside another bench. Before is the CI run of 85a63e7, and CPU is the user and system time of each run from /usr/bin/time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss
+     - tt
+     - ff
+   * - static_phase_error, mean ± 3σ of 20 samples (ps), before
+     - −53.1 to 70.0
+     - −48.3 to 66.8
+     - −51.2 to 52.9
+   * - static_phase_error, attempt 3
+     - −60.5 to 57.0 (σ 19.6)
+     - −58.9 to 63.9 (σ 20.5)
+     - −55.9 to 45.9 (σ 17.0)
+   * - dummy_follow, worst sample (mV), before
+     - 34.4
+     - 38.6
+     - 44.3
+   * - dummy_follow, attempt 3
+     - 34.1
+     - 36.8
+     - 40.0
+   * - pfdcp bench CPU (s)
+     - 661
+     - 703
+     - 830
+
+The spread of the static phase error is as before, but its mean moved down, from +8.5 to −1.7 ps at ss, from +9.2 to +2.5 ps at tt and from +0.9 to −5.0 ps at ff, so the low end lies 4.7 to 10.6 ps further out and the high end 2.9 to 13.0 ps further in. The row's figure, the end farthest from zero, moved towards zero at ss (70.0 to 60.5 ps) and tt (66.8 to 63.9 ps) and 3.0 ps away from it at ff (52.9 to 55.9 ps), still 94 ps inside the limit. The cause of the shift was not measured.
+
+The noise bench at ss (an estimate from sensitivities and device noise, 442 CPU-s) gave 10.707 ps of jitter against 10.710 ps, with the pump's share at 1.424 ps as before, the V-to-I's at 9.416 ps as before and the ring's at 4.551 ps against 4.555 ps. The power bench at tt gave 8.929 mW for the whole PLL against 9.645 mW, 0.716 mW less, which puts pump, detector and bias at about 0.60 mW (281 CPU-s).
+
+The model bench at ss (651 CPU-s) gave bandwidth 1.351 to 1.868 MHz against 1.349 to 1.867 MHz, phase margin 57.31° against 57.30°, relock 1.476 µs as before and cold start 9.571 µs against 9.546 µs (N = 21, whose start moved by 25 ns). The pump's load on vcp is 186.5 fF against 187.8 fF. The pump's ripple at code 23 and vmid fell from 1.2 to 0.5 nA at its fundamental, at an offset of 4.8 ps against 7.0 ps, so the reference spur fell from −93.3 to −100.8 dBc. relock_fast stays missed at ss as before.
+
+The loop bench at ss (`signoff sim signoff/cindel.toml loop --corner ss -j 3`, 851 CPU-s) still locked, and gave model_agreement of 10.1 % against 5.3 %, under the 20 % limit. The change comes from the bench's start. The bench's .ic holds the dummy node at vcp while it finds the operating point, and the class-AB driver's inner nodes do not start at rest there. A scratch copy of the bench's probe deck showed the dummy node running from 0.868 to 0.931 V in the first 20 ns, and vcp and vtune rising with it by up to 5 and 4 mV, through a path that was not traced (the driver's input device on vcp is one candidate). So the ring's anchor before the loop closes is 1119.75 MHz against 1117.89 MHz, and the transistor loop's vtune moves 17.37 mV over the first cycle against 18.81 mV. In the chip the driver has settled within the 2 µs bias wait before any pump current flows (below). To restore the margin, the bench would need to start the driver at rest, by .ic on its output gates or a settled start, and that was not tried.
+
+After en rises, the dummy node comes within 2 mV of vcp in 1.61 µs at ss, 1.24 µs at tt and 1.11 µs at ff (scratch transient from en rising, no mismatch, code 23, vcp held at 0.9 V, 1.3 pF on vmid, 7 CPU-s each), inside the sequencer's 2 µs bias wait. Attempt 2 took 1.7 µs at ss, with a quarter of the current in its amplifier lines. The planted fault tests/faults/pump_bit_order.patch still applies (patch -p1 --dry-run) without a change to its context.
+
+Every row that these blocks carry held in the runs above, and the jitter did not rise, so the driver was kept. The item pump-power stays on the pending list, with pump, detector and bias at about 0.60 mW against the plan's 0.5 mW. The V-to-I's lock voltage at ss moved from 0.8670 to 0.8676 V in the noise and loop benches, for a reason that was not traced. The leakage into vcp, the bias settling and the pump's mismatch over 20 samples were not measured on this circuit, the loop bench ran only at ss, and no bench ran at the four crossings. The commit that records these runs changes only a comment of the pump and the documents.
+
 Ring and V-to-I power attempts
 ------------------------------
 
