@@ -1320,7 +1320,7 @@ The budget is in reach, but with 3 % to spare. Of the 0.485 mW, the bias takes 0
 Attempt 2 not kept
 ~~~~~~~~~~~~~~~~~~
 
-The noise bench at ss on the merged circuits of attempt 2 (`signoff sim signoff/cindel.toml noise --corner ss`, commit f9c3edf with the resized clock buffer, schematic, an estimate from sensitivities and device noise) gave 11.31 ps of jitter against 10.71 ps in the CI run of 85a63e7, with the pump's share at 3.91 ps against 1.42 ps and the V-to-I's and the ring's as before (9.42 and 4.55 ps). The plan gives pump and detector 2 ps of jitter. The reference of half the current with twice the mirror ratio, and the replica amplifier and bias lines at a half and a quarter of their current, are the likely sources, since the dummy driver carries no current into vcp while a pulse is on. That split was not run. The attempt met a budget of the plan by spending 0.6 ps of the jitter row's margin and missing the plan's jitter budget for the pump, so it was taken out again, and the pump and bias are as they were in the CI run of 85a63e7. The item pump-power stays on the pending list with two recorded attempts.
+The noise bench at ss on the merged circuits of attempt 2 (`signoff sim signoff/cindel.toml noise --corner ss`, commit f9c3edf with the resized clock buffer, schematic, an estimate from sensitivities and device noise) gave 11.31 ps of jitter against 10.71 ps in the CI run of 85a63e7, with the pump's share at 3.91 ps against 1.42 ps and the V-to-I's and the ring's as before (9.42 and 4.55 ps). The plan gives pump and detector 2 ps of jitter. The reference of half the current with twice the mirror ratio, and the replica amplifier and bias lines at a half and a quarter of their current, are the likely sources, since the dummy driver carries no current into vcp while a pulse is on. That split was not run. The attempt met a budget of the plan by spending 0.6 ps of the jitter row's margin and missing the plan's jitter budget for the pump, so it was taken out again, and the pump and bias are as they were in the CI run of 85a63e7. The item pump-power stays on the pending list, and attempt 3 below took up the driver alone.
 
 Attempt 3, the class-AB driver alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
