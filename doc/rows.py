@@ -15,7 +15,9 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 UNITS = {"us": "µs", "deg": "°"}
 
 # Netlists that values.csv names, in the words of the docs
-NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
+# A command bench that simulates no cell, such as the flow, is recorded as configured
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model",
+            "configured": "configured"}
 
 # What a bench's figures are beyond the netlist that values.csv names, by bench or by BENCH.FIGURE.
 # A kind models run records every row as schematic, so the model and loop benches' dynamics would
@@ -27,6 +29,7 @@ NATURE = {
     "logic": "model with the logic in d_cosim",
     "logic.unknown_outputs": "RTL in Icarus",
     "noise": "estimate from sensitivities and device noise on the {netlist}",
+    "flow": "routed logic of the stock flow with its own parasitics",
 }
 
 STATISTICS = {"3sigma": "mean ± 3σ", "sigma": "σ", "mean": "mean", "sigma/mean": "σ/mean"}

@@ -117,6 +117,22 @@ def test_corner_without_value_is_not_met(run):
         judged(run)
 
 
+def test_configured_netlist_is_named(run):
+    print("reading a row that a command bench recorded as configured")
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,tt,45.2,dB,schematic", "gain,tt,45.2,dB,configured"))
+    line = judged(run)["gain"]
+    assert line["source"] == "configured and schematic with the latch extracted, sweep"
+
+
+def test_unknown_netlist_fails(run):
+    print("refusing a netlist that the table does not know")
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,tt,45.2,dB,schematic", "gain,tt,45.2,dB,nokit"))
+    with pytest.raises(rows.RowError, match="does not know"):
+        judged(run)
+
+
 # Missing and garbled inputs
 
 @pytest.mark.parametrize("case, words", [

@@ -26,63 +26,61 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| range_low, lowest band at vtune 0.45 V (MHz) | at most 560 | 334.9 | 258.9 | 446.7 | schematic, vco |
-| range_high, highest band at vdd − 0.45 V (MHz) | at least 1120 | 1626.0 | 1268.5 | 2187.8 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 1 | 28.88 | 22.22 | 36.37 | schematic, vco |
-| divider, wrong output periods | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
-| divider_periods, periods judged | at least 60 | 66 | 66 | 66 | extracted prescaler and retimer, divider |
-| divider_extracted, wrong output periods, in the prescaler's configuration | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf and counters, divider |
-| static_phase_error, mean ± 3σ of 20 mismatch samples, worst of six conditions (ps) | −150 to 150 | −48.3 to 66.8 | −53.1 to 70.0 | −51.2 to 52.9 | schematic, pfdcp |
-| bandwidth_low, least crossover over every (N, band) in the window (MHz) | at least 1 | 1.668 | 1.349 | 1.919 | model, model; the least at any crossing is 1.042 at slow_low_rc (crossing run of commit 0418e30) |
-| bandwidth_high, greatest crossover (MHz) | at most 3 | 2.006 | 1.867 | 2.279 | model, model |
-| phase_margin, least margin with the sampling delay (°) | at least 50 | 56.90 | 57.30 | 55.07 | model, model |
-| relock, worst in-band ±1 step (µs) | at most 2 | 1.051 | 1.476 | 0.751 | model, model |
-| cold_start, worst of N = 14, 21, 28 from reset release to lock (µs) | at most 12 | 9.721 | 9.546 | 9.746 | model, model |
-| lock_typical and lock_corners, locked from preset codes and a 2 ns error | at least 1 | 1 | 1 | 1 | model settling run, and ten transistor cycles with the drawn cells extracted, loop |
-| model_agreement, largest difference of the phase-error responses over the ten transistor cycles (%) | at most 20 | 5.4 | 5.3 | 5.8 | model against transistors, loop |
-| jitter, 10 kHz to 20 MHz at 1.12 GHz (ps) | at most 15 | 9.26 (design run) | 10.71 | 7.76 (design run) | estimate from the ISF and device noise on the schematic, noise |
-| power, whole PLL at 1.12 GHz into 250 fF (mW) | at most 15 | 9.65 | | | schematic with the drawn cells extracted, power |
-| logic_bench, failed checks of 58 | at most 0 | 0 | | | model with the logic in d_cosim, logic |
-| logic_cases, cases run | at least 6 | 11 | | | model with the logic in d_cosim, logic |
-| logic_reset, unknown outputs after reset | at most 0 | 0 | | | RTL in Icarus, logic |
-| logic_slack, logic_routing | | not built | | | |
-| reference_spur, stretch, at the highest pump code (dBc) | at most −40 | −78.4 | −93.3 | −72.1 | model, model |
-| relock_fast, stretch (µs) | at most 1 | 1.051, missed | 1.476, missed | 0.751 | model, model |
+| range_low, lowest band at the low end of the control range (MHz) | at most 560 | 334.89 | 258.92 | 446.68 | schematic, vco |
+| range_high, highest band at the high end of the control range (MHz) | at least 1120 | 1625.7 | 1268.2 | 2187.3 | schematic, vco |
+| band_overlap, least overlap of adjacent bands over the control range, as a share of frequency (%) | at least 1 | 28.88 | 22.23 | 36.37 | schematic, vco |
+| divider, output periods that are not N input periods, N = 14 to 28 and every step between them, up to 1.35 GHz | at most 0 | 0 | 0 | 0 | schematic with the prescaler and retimer extracted, divider |
+| divider_periods, output periods judged by the divider bench | at least 60 | 66 | 66 | 66 | schematic with the prescaler and retimer extracted, divider |
+| static_phase_error, static phase error with mismatch, before trim, worst over the control range and pump codes (ps), mean ± 3σ of 20 mismatch samples | −150 to 150 | −58.929 to 63.944 | −60.463 to 56.992 | −55.886 to 45.934 | schematic, pfdcp |
+| bandwidth_low, least unity-gain frequency of the open loop over every ratio and band (MHz) | at least 1 | 1.667 | 1.351 | 1.92 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| bandwidth_high, greatest unity-gain frequency of the open loop over every ratio and band (MHz) | at most 3 | 2.005 | 1.868 | 2.278 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| phase_margin, least phase margin over every ratio and band, with the sampling delay (°) | at least 50 | 56.95 | 57.31 | 55.12 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| relock, relock after a ratio step of +1 or -1 within the band, worst over every ratio (µs) | at most 2 | 1.051 | 1.476 | 0.751 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| relock_fast, stretch, relock after an in-band ratio step, stretch (µs) | at most 1 | 1.051, missed | 1.476, missed | 0.751 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| cold_start, reset release to lock, band search included (µs) | at most 12 | 9.721 | 9.571 | 9.746 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| reference_spur, stretch, reference spur from the pump's measured ripple charge and the oscillator gain (dBc) | at most −40 | −82.27 | −100.76 | −70.72 | model on block fits to the schematic with the prescaler and retimer extracted, model |
+| lock_typical, transistor PLL reaches and holds lock from preset codes | at least 1 | 1 |  |  | model settling run and ten transistor cycles on the schematic with the prescaler and retimer extracted, loop |
+| lock_corners, transistor PLL reaches and holds lock from preset codes | at least 1 | 1 | 1 | 1 | model settling run and ten transistor cycles on the schematic with the prescaler and retimer extracted, loop |
+| model_agreement, model against transistors on the response to a reference phase step (%) | at most 20 | 7.4 | 10.1 | 7.6 | model against ten transistor cycles on the schematic with the prescaler and retimer extracted, loop |
+| jitter, integrated jitter 10 kHz to 20 MHz at 1.12 GHz, estimated from simulated sensitivities and device noise (ps) | at most 15 |  | 10.707 |  | estimate from sensitivities and device noise on the schematic, noise |
+| power, supply power of every transistor block at 1.12 GHz (mW) | at most 15 | 8.929 |  |  | schematic with the prescaler and retimer extracted, power |
+| logic_bench, failed checks of the self-checking bench around the loop model | at most 0 | 0 |  |  | model with the logic in d_cosim, logic |
+| logic_cases, cases run by the logic bench, among them a calibration that cannot succeed | at least 6 | 12 |  |  | model with the logic in d_cosim, logic |
+| logic_reset, outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus, logic |
+| logic_slack, worst setup and hold slack of the routed logic at the slow and fast corners with a 5 % derate (ns) | at least 0 | 0.1503 |  |  | routed logic of the stock flow with its own parasitics, flow |
+| logic_routing, violations left after detailed routing | at most 0 | 0 |  |  | routed logic of the stock flow with its own parasitics, flow |
+| divider_extracted, extracted prescaler and retiming flop driving the schematic counters: output periods that are not N input periods, every modulus sequence up to 1.35 GHz | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, divider |
 
 | Row of the project | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| window_margin, least margin of any ratio inside some band's window, on the logic's integer test with the count rounded down and up (%) | at least 0 | 4.58 | 2.69 | 1.75 | schematic, vco |
-| ring_drift, ring's frequency change at vmid from 20–40 ns to 250–300 ns after the operating point (%) | at most 0.05 | 0.000 | 0.000 | 0.000 | schematic, vco |
-| dummy_follow, pump's dummy node from vcp through 100 ns up and down pulses at code 23, worst of 20 mismatch samples (mV) | at most 50 | 38.6 | 34.4 | 44.3 | schematic, pfdcp |
-| clkgate_pulse, shortest clk_out pulse across enable changes and power-up (share of a ring period) | at least 0.45 | 0.480 | 0.467 | 0.475 | schematic, clkgate |
-| clkgate_gated, clk_out pulses while gated | at most 0 | 0 | 0 | 0 | schematic, clkgate |
-| prescaler_modulus, prescaler periods off the modulus that mc selects, of 84 at the top of the divider's ramp | at most 0 | 0 | 0 | 0 | extracted prescaler and retimer, schematic divbuf, modulus |
+| clkgate_pulse, shortest clk_out pulse across enable changes and power-up, as a share of the ring period | at least 0.45 | 0.4888 | 0.4793 | 0.4851 | schematic, clkgate |
+| clkgate_gated, clk_out pulses while the gate must hold it low | at most 0 | 0 | 0 | 0 | schematic, clkgate |
+| window_margin, least margin, N = 14 to 28, by which 32 N lies inside some band's window of 0.85 M to 1.06 M on the logic's integer test, M = count N with the count of fb edges over 32 reference cycles at vmid rounded down and up (%) | at least 0 | 4.58 | 2.69 | 1.75 | schematic, vco |
+| ring_drift, magnitude of the ring's frequency change at vtune = vmid from 20-40 ns to 250-300 ns after the operating point, as a share of the first, the worse of band 0 and the band nearest 1.12 GHz (%) | at most 0.05 | 0 | 0 | 0 | schematic, vco |
+| prescaler_modulus, prescaler output periods that are not the modulus that mc selects, over the 4/5 sequences that the counters ask for at N = 14 to 28 and a run of eight fives, clocked at 1.35 GHz at ss and 2 GHz at tt and ff | at most 0 | 0 | 0 | 0 | schematic with the prescaler and retimer extracted, modulus |
+| dummy_follow, largest distance of the pump's dummy node from vcp through a 100 ns up pulse and a 100 ns down pulse at code 23, the largest that the logic picks, vcp held at 0.45 V and at vdd - 0.45 V, in every mismatch sample (mV), the least and the greatest of 20 mismatch samples, each judged | at most 50 | 27.94 to 36.78 | 25.43 to 34.08 | 30.75 to 39.99 | schematic, pfdcp |
 
 | Further figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band 0 and band 15 centres at vmid, each level from rest (MHz) | 1397.9, 451.4 | 1113.6, 335.9 | 1843.1, 632.4 | schematic, vco |
-| ring and V-to-I power near 1.12 GHz (mW) | 6.31 | 4.80 | 8.43 | schematic, vco |
-| clkbuf power into 250 fF (mW) | 1.501 | 1.372 | 1.646 | schematic, vco |
-| clk_out duty cycle (%) | 51.9 | 53.3 | 51.2 | schematic, vco |
-| clk_out rise and fall, 20 to 80 % (ps) | 86.6, 73.4 | 101.1, 94.5 | 72.5, 54.7 | schematic, vco |
+| ring and V-to-I power near 1.12 GHz (mW) | 6.31 | 4.80 | 8.44 | schematic, vco |
+| clkbuf power into 250 fF (mW) | 1.496 | 1.369 | 1.638 | schematic, vco |
+| clk_out duty cycle (%) | 51.1 | 52.0 | 49.8 | schematic, vco |
+| clk_out rise and fall, 20 to 80 % (ps) | 79.8, 74.5 | 94.0, 95.8 | 67.1, 55.7 | schematic, vco |
 | divider fmax on the ramp (MHz, the ramp's top where nothing failed) | 2000 | 1350 | 2000 | extracted prescaler and retimer, divider |
 | retimer setup slack (ps) | 541 | 421 | 436 | extracted prescaler and retimer, divider |
-| prescaler and retimer, area and wiring capacitance | 218 µm², 51.1 fF and 85.4 µm², 24.1 fF | | | extraction, prescaler configuration |
-| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 9.42, 4.56, 1.80, 1.42 | | estimate on the schematic, noise |
+| jitter by source at ss: V-to-I and bias, ring, filter resistors, pump (ps) | | 9.42, 4.55, 1.80, 1.42 | | estimate on the schematic, noise |
 | free-running phase noise at 1 and 10 MHz, ring with V-to-I (dBc/Hz) | | −87.7, −109.0 | | estimate on the schematic, noise |
-| static phase error, mean and σ of 20 mismatch samples (ps) | 9.2, 19.2 | 8.5, 20.5 | 0.8, 17.3 | schematic, pfdcp |
-| model settle time to ±250 ps from the 2 ns start (µs) | 0.176 | 0.227 | 0.426 | model, loop |
-| anchor of the model's curve against the tuning curve (mV, %) | 2.92, −0.140 | 4.87, −0.189 | 1.50, −0.075 | transistors with the drawn cells extracted, loop |
-| transistor ring's frequency change over the ten cycles with vtune held at the preset (%) | −0.002 | 0.002 | 0.003 | oscillator path of the transistor PLL, held, loop |
-| transistor phase error, first and tenth cycle (ps) | 1997, −154 | 1997, 84 | 1997, −324 | transistors with the drawn cells extracted, loop |
-| band, pump code and lock voltage of the loop bench | 2, 22, 0.896 V | 0, 22, 0.867 V | 5, 22, 0.951 V | schematic tuning, loop |
-| logic cells after synthesis (sky130_fd_sc_hd, Yosys) | 2053 | | | `make synth`, while designing |
+| relock with CTRL.RELOCK_ASSIST set, worst in-band ±1 step (µs) | 1.151 | 1.551 | 0.876 | model, model |
+| model settle time to ±250 ps from the 2 ns start (µs) | 0.501 | 0.551 | 0.451 | model, loop |
+| transistor phase error, first and tenth cycle (ps) | 1997, −187 | 1997, 31 | 1996, −340 | transistors with the drawn cells extracted, loop |
+| band, pump code and lock voltage of the loop bench | 2, 22, 0.897 V | 0, 22, 0.868 V | 5, 22, 0.951 V | schematic tuning, loop |
+| routed control logic: cells, worst setup slack at the slow corner, worst hold slack at the fast corner | 2418 cells, 0.529 ns, 0.150 ns | | | stock flow on the routed layout, flow |
 
-The figures come from the CI run of this release on a clean clone of commit 85a63e7, `signoff run signoff/cindel.toml` and `signoff run signoff/prescaler.toml` as `make test` runs them, except the jitter at tt and ff, which comes from `signoff sim signoff/cindel.toml noise` at those corners on the same commit, since the row is set at ss. For the whole PLL, the lock check passed, the spec check was OPEN with 25 of 27 items passed and the two that failed (logic_slack and logic_routing, whose flow is not built) on the pending list, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout, now on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse, and the band search's direction). The run ended SIGNOFF OPEN. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss. The relock assist, CTRL.RELOCK_ASSIST (bit 4), came after this run. It is off after reset, is measured on the model only since the transistor pump has no force input for it, and makes relock slower there (the datasheet, section Relock assist). Every row met in the run of e2c205c is still met. The pump code's constant is now 704 in place of 640, which raised the bandwidth rows by about 9 % and moved the phase margin, relock, cold start, spur and jitter figures with them (the Design failures page, section Pump code). The commits after 85a63e7 change only the documents, the plots and the pending list, except c0af73f, which makes the crossing script outside CI time its runs through spice.run_child and was checked with the unit tests only.
+The figures come from the release run of commit 1d6bcae on the design machine, `signoff run signoff/cindel.toml --release` with `signoff run -j 2 signoff/prescaler.toml --release` beside it, as `make signoff` runs the two. The page Rows at every corner (doc/rows.rst, written by doc/rows.py from the same run) gives every row with its least, typical and greatest figure. For the whole PLL, the lock check passed, the spec check passed all 27 items, with logic_slack at 0.150 ns and logic_routing at 0 from the stock flow, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse on the model's rows, and the band search's direction on the logic bench). The run ended SIGNOFF PASS. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist, CTRL.RELOCK_ASSIST (bit 4), off after reset and measured on the model only, makes relock slower (the datasheet, section Relock assist). The jitter row is set at ss. Design runs of the noise bench on commit 85a63e7, before the clock buffer's resize and the pump's class-AB dummy driver, gave 9.26 ps at tt and 7.76 ps at ff. Since the CI run of 85a63e7, the clock buffer's edge at ss fell from 101.1 to 94.0 ps, the whole PLL's power from 9.65 to 8.93 mW with the dummy driver, and model_agreement rose from 5.3 to 10.1 % at ss, because the loop bench starts the new driver away from rest (the Design failures page, section Pump power attempts).
 
 Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
-The plots below come from the same CI run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt, with the model on block fits as a line and the ten transistor cycles of the same loop bench run as markers (the whole PLL on the schematic with the drawn prescaler and retimer extracted), and the ring's tuning curves at tt, as the model bench's nine-point curves of the bands a window can use and the vco bench's points of every band, its ends and centre and the two levels around 1.12 GHz where a band reaches it (schematic). The phase noise by source at ss comes from the noise bench of the same run (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
+The plots below come from the same release run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt, with the model on block fits as a line and the ten transistor cycles of the same loop bench run as markers (the whole PLL on the schematic with the drawn prescaler and retimer extracted), and the ring's tuning curves at tt, as the model bench's nine-point curves of the bands a window can use and the vco bench's points of every band, its ends and centre and the two levels around 1.12 GHz where a band reaches it (schematic). The phase noise by source at ss comes from the noise bench of the same run (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
 
 ![Cold start of the model at tt, N = 28](doc/img/coldstart_tt.png)
 
@@ -96,11 +94,11 @@ The plots below come from the same CI run: a cold start of the model with the lo
 
 ![Drawn retimer](doc/img/retimer_layout.png)
 
-The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider, divider_periods, divider_extracted). The power, jitter, loop, logic and prescaler_modulus rows were not run at the crossings. The drawn cells are simulated from their extraction in every crossing run. Every row that was run was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen anywhere is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600, on the same circuits. `make crossings` runs them all again.
+The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider, divider_periods, divider_extracted). The power, jitter, loop, logic and prescaler_modulus rows were not run at the crossings. The drawn cells are simulated from their extraction in every crossing run. Every row that was run was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen anywhere is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600, on the same circuits. Those runs came before the clock buffer's resize and the pump's class-AB dummy driver, and were not repeated on them. `make crossings` runs them all again.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. On commit 1d6bcae both configurations ended SIGNOFF PASS under --release. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of three benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts.
 
 There are two configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, and the divider bench on the extracted cells with the schematic divbuf and counters. `make test` runs the second in the background with two cores while the first runs, and the unit tests beside both, and prints their logs at the end.
 
@@ -139,6 +137,7 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 | tests/ | unit tests of the measurements, the logic's testbenches, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations (the whole PLL, and the drawn cells), their locked limits and the pending list |
 | crossings/ | the configurations and scripts of the crossing runs, and the figures of the last one |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the control logic, and the script that runs it and times the routed block |
 | doc/ | datasheet, design review, failure notes, plots and the generated table of every row at every corner |
 
 ## CI
