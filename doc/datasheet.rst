@@ -458,4 +458,5 @@ Limitations
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL ignores assist_up and assist_down.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings.
+* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings. The crossing runs came before the clock buffer's resize and the pump's class-AB dummy driver, and were not repeated on them.
+* The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs. No bench checks the pump's start after en.
