@@ -142,27 +142,28 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, runs `make test` and prints signoff/pending. The clean-clone run of commit 85a63e7 on an 8-core machine, with an empty HOME, took 2569 s (43 minutes) of wall time and 15,093 CPU-s (252 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run`). That misses the aims of 30 minutes and 200 CPU-minutes, so the item ci-cost stands on signoff/pending, and 252 CPU-minutes would need at least 126 minutes on a 2-core machine. The run of e2c205c before it took 3877 s and 19,279 CPU-s.
+.ci/run installs what the image lacks, checks the tools, the kit and the stock flow, runs `make test` and prints signoff/pending. The clean-clone run of commit 79d02d5 on an 8-core machine, with an empty HOME, took 3082 s (51 minutes) of wall time and 17,311 CPU-s (289 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run`), and exited 0. Both configurations ended SIGNOFF PASS, and the 626 unit tests passed. The wall time is under the 60 minutes that a release allows but misses the specification's aim of 30 minutes, and 289 CPU-minutes would need at least 145 minutes on a 2-core machine, so the item ci-cost stands on signoff/pending. The run of 85a63e7 before it took 2569 s and 15,093 CPU-s, without the flow bench and the assisted relock runs. The commits after 79d02d5 change only the documents and the pending list.
 
-The spec check took 1667 s and the faults check 871 s. The drawn cells' configuration ran beside the main one on two cores and took 1147 s for its spec check, and the unit tests ran beside both. In the spec check the vco, divider and pfdcp runs started first, and the model and loop benches only about 12 minutes in, so these two set its end. The faults check lasts about as long as two model runs one after the other, because the pump fault reruns the model bench at three corners, two at a time.
+The spec check took 2090 s and the faults check 963 s. The drawn cells' configuration ran beside the main one on two cores and took 1139 s for its spec check, and the unit tests ran beside both. The faults check lasts about as long as two model runs one after the other, because the pump fault reruns the model bench at three corners.
 
-The table gives the CPU of each bench's simulations in that run, as the benches print it (the loop's total_cpu_s, the model's, vco's and noise bench's cpu_s, the others' "simulations took" lines), summed over the corners and samples.
+The table gives the CPU of each bench's simulations in that run, as the benches print it (the loop's total_cpu_s, the model's, vco's and noise bench's cpu_s, the flow's and the others' "took" lines), summed over the corners and samples.
 
-| Bench | tt | ss | ff | All corners (CPU-s) | Before, run of e2c205c |
+| Bench | tt | ss | ff | All corners (CPU-s) | Before, run of 85a63e7 |
 |---|---|---|---|---|---|
-| loop | 903 | 854 | 965 | 2722 | 4075, with the whole PLL held in a second run |
-| model | 756 | 644 | 901 | 2301 | 2168 |
-| pfdcp, 20 samples a corner | 682 | 516 | 670 | 1869 | 2004 |
-| vco | 504 | 374 | 591 | 1469 | 2402 |
-| divider | 414 | 360 | 474 | 1248 | 1541 |
-| clkgate | 165 | 155 | 176 | 496 | 763 |
-| noise | | 461 | | 461 | 421 |
-| logic | 408 | | | 408 | 414 |
-| power | 301 | | | 301 | 293 |
-| modulus | 15 | 13 | 24 | 52 | |
-| faults: pump fault on the model | 687 | 556 | 740 | 1982 | 2024 |
-| faults: swallow fault, on the modulus bench since this release | 14 | 13 | 22 | 49 | 1202 on the divider |
-| faults: band search fault on the logic | 246 | | | 246 | 180 |
-| drawn cells' configuration: divider | 413 | 361 | 458 | 1232 | 1543 |
+| model, with the assisted relock runs | 835 | 717 | 985 | 2537 | 2301 |
+| loop | 840 | 770 | 898 | 2508 | 2722 |
+| pfdcp, 20 samples a corner | 762 | 728 | 930 | 2420 | 1869 |
+| vco | 505 | 353 | 622 | 1481 | 1469 |
+| divider | 394 | 347 | 486 | 1227 | 1248 |
+| flow, the stock OpenROAD flow on two cores | 1121 | | | 1121 | |
+| clkgate | 154 | 146 | 175 | 475 | 496 |
+| logic | 486 | | | 486 | 408 |
+| noise | | 407 | | 407 | 461 |
+| power | 262 | | | 262 | 301 |
+| modulus | 15 | 15 | 23 | 53 | 52 |
+| faults: pump fault on the model | 859 | 691 | 911 | 2461 | 1982 |
+| faults: swallow fault on the modulus bench | 16 | 15 | 28 | 59 | 49 |
+| faults: band search fault on the logic | 312 | | | 312 | 246 |
+| drawn cells' configuration: divider | 401 | 347 | 474 | 1222 | 1232 |
 
-The loop bench now holds only the oscillator path at the preset for its ring-change figure, the vco bench measures three levels a band from rest and the two levels around 1.12 GHz, the model and loop benches run independent simulations three at a time, the clock gate's toggles are placed from a pause in its main deck, and the divider's ramp steps by corner with device bypass. The Design failures page gives each cut with the figures before and after, and the cuts that were dropped because they moved a figure.
+The Design failures page, section Cost budgets, gives the attempts on the cost of CI and of the vco, model and divider benches.
