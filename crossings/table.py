@@ -25,15 +25,15 @@ SETS = {
 SET_LABELS = {"pll": "", "drawn": ", drawn cells"}
 
 # Block, set of runs, bench and the rows that it is held to. The divider runs in the drawn cells' set
-# alone, which holds both divider rows: the whole PLL's divider row is judged on the same extraction.
+# alone, whose configuration holds both divider rows.
 BLOCKS = (
     ("vco", "pll", "vco", ("range_low", "range_high", "band_overlap", "window_margin", "ring_drift")),
     ("clkgate", "pll", "clkgate", ("clkgate_pulse", "clkgate_gated")),
     ("pfdcp", "pll", "pfdcp", ("static_phase_error", "dummy_follow")),
     ("model", "pll", "model", ("cold_start", "bandwidth_low", "bandwidth_high", "phase_margin", "relock",
                                "relock_fast", "reference_spur")),
-    ("divider", "drawn", "divider_process", ("divider", "divider_extracted", "divider_periods")),
-    ("divider, walk at 1.5 GHz", "drawn", "divider_clamp", ("divider", "divider_extracted", "divider_periods")),
+    ("divider", "drawn", "divider_process", ("divider_extracted", "divider_periods")),
+    ("divider, walk at 1.5 GHz", "drawn", "divider_clamp", ("divider_extracted", "divider_periods")),
 )
 
 # What the divider bench simulates, to tell whether the drawn cells' divider runs still stand

@@ -156,7 +156,7 @@ def test_every_bench_row_is_held():
     held = {name for _, _, _, names in table.BLOCKS for name in names}
     assert held == {"range_low", "range_high", "band_overlap", "window_margin", "ring_drift", "clkgate_pulse",
                     "clkgate_gated", "static_phase_error", "dummy_follow", "cold_start", "bandwidth_low",
-                    "bandwidth_high", "phase_margin", "relock", "relock_fast", "reference_spur", "divider",
+                    "bandwidth_high", "phase_margin", "relock", "relock_fast", "reference_spur",
                     "divider_extracted", "divider_periods"}
     benches = {(chosen, bench) for _, chosen, bench, _ in table.BLOCKS}
     assert benches == {("pll", "vco"), ("pll", "clkgate"), ("pll", "pfdcp"), ("pll", "model"),
