@@ -17,7 +17,7 @@ MODEL_DIR := build/signoff/cindel.sim.model/spec/model/tt
 .PHONY: all setup loop plots test unit signoff clean
 
 # Run the loop at tt and plot its lock transient with its transistor cycles
-all: loop doc/img/lock_tt.png
+all: loop
 
 setup: build/setup.stamp
 
@@ -26,17 +26,32 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-loop: setup model logic-model
-	$(SIGNOFF) sim signoff/cindel.toml loop --corner tt
+# Run one bench at one corner of the main configuration and show its progress as it runs.
+# signoff sim keeps a bench's own lines in the run's command.log and prints only the figures
+# when the bench ends, so the log is followed until signoff exits.
+# Arguments: bench, corner
+define run_bench
+	@rm -rf build/signoff/cindel.sim.$(1)
+	@mkdir -p build
+	@echo "signoff sim $(MAIN_CONFIG) $(1) --corner $(2) -j 1, bench log build/signoff/cindel.sim.$(1)/spec/$(1)/$(2)/command.log"
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(MAIN_CONFIG) $(1) --corner $(2) -j 1 > build/$(1)_$(2).sim.log 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim build/signoff/cindel.sim.$(1)/spec/$(1)/$(2)/command.log 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	echo "signoff sim $(1) at $(2) ended after $$(( $$(date +%s) - start )) s with exit $$status:"; \
+	cat build/$(1)_$(2).sim.log; \
+	exit $$status
+endef
 
-doc/img/lock_tt.png: $(LOOP_DIR)/lock.csv $(LOOP_DIR)/agreement.csv
-	$(PYTHON) doc/plots.py lock $^ $@
+loop: setup model logic-model layout
+	$(call run_bench,loop,tt)
+	$(PYTHON) doc/plots.py lock $(LOOP_DIR)/lock.csv $(LOOP_DIR)/agreement.csv doc/img/lock_tt.png
 
 # Plot the tuning from the vco bench's points and the model bench's curves, and a cold start
 # from the model bench, at tt
-plots: setup model logic-model
-	$(SIGNOFF) sim signoff/cindel.toml vco --corner tt
-	$(SIGNOFF) sim signoff/cindel.toml model --corner tt
+plots: setup model logic-model layout
+	$(call run_bench,vco,tt)
+	$(call run_bench,model,tt)
 	$(PYTHON) doc/plots.py tuning $(VCO_DIR)/tuning.csv $(MODEL_DIR)/fits_tuning.csv doc/img/tuning_tt.png
 	$(PYTHON) doc/plots.py coldstart $(MODEL_DIR)/coldstart_28.txt doc/img/coldstart_tt.png
 
@@ -51,7 +66,7 @@ test: setup model logic-model layout
 	echo; echo "python3 -m pytest -q tests"; cat build/unit.log; \
 	exit $$status
 
-unit: setup model logic-model
+unit: setup model logic-model layout
 	$(PYTHON) -m pytest -q tests
 
 # Run the smaller configurations in the background while the main one runs,
@@ -108,8 +123,8 @@ crossings: setup model logic-model layout
 # Run the noise bench at ss and plot its phase noise by source
 NOISE_DIR := build/signoff/cindel.sim.noise/spec/noise/ss
 .PHONY: noise-plot
-noise-plot: setup model logic-model
-	$(SIGNOFF) sim signoff/cindel.toml noise --corner ss
+noise-plot: setup model logic-model layout
+	$(call run_bench,noise,ss)
 	$(PYTHON) doc/plots.py noise $(NOISE_DIR)/phase_noise.csv doc/img/phase_noise_ss.png
 
 # Write doc/rows.rst, every row at every corner, from the sign-off run in build/signoff/, and the

@@ -108,7 +108,7 @@ def probe_text(text, vdd):
     transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     if text.count(option) != 1 or len(transients) != 1:
         raise ValueError("the probe deck needs one trap option line and one transient")
-    lines.insert(transients[0], f"stop when time gt {PROBE_GUARD_S:g} when v(xpll.fb) gt {0.5 * vdd:.6f}")
+    lines.insert(transients[0], f"stop when time gt {PROBE_GUARD_S:g} when v(fb) gt {0.5 * vdd:.6f}")
     return "\n".join(lines).replace(option, option + SOLVER, 1)
 
 
@@ -126,7 +126,7 @@ def divider_first_edge(folder, setting):
         handle.write(probe_text(text, setting["vdd"]))
     spice.run(path, pauses=1)
     waves = measure.load_table(table)
-    edges = measure.crossings(waves["time"], waves["v(xpll.fb)"], 0.5 * setting["vdd"], "rise")
+    edges = measure.crossings(waves["time"], waves["v(fb)"], 0.5 * setting["vdd"], "rise")
     if edges.size == 0:
         raise RuntimeError("the divider gave no edge in the probe run")
     return float(edges[0])

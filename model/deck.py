@@ -182,9 +182,9 @@ def assembly_netlist(setting, reference_lines):
     lines += [
         "",
         "* phase-locked loop",
-        "* the clock gate is held open by the bias enable",
+        "* the clock gate is held open by the bias enable, and the assist is held off",
         "xpll vdd 0 ref preset en en band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-        "n4 n3 n2 n1 n0 clk_out cindel",
+        "n4 n3 n2 n1 n0 clk_out fb near 0 0 cindel",
         f"cclock_tree clk_out 0 {CLOCK_TREE_F:g}",
     ]
     return lines
@@ -325,7 +325,7 @@ def loop_deck(path, setting, swaps, first_edge_s, stop_s, max_step_s, probe=Fals
     if assembly:
         lines += [f".include {netlist}", f".include {ASSEMBLY}"]
         body = assembly_netlist(setting, reference)
-        probes = "v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.out_p)"
+        probes = "v(ref) v(fb) v(xpll.vtune) v(xpll.out_p)"
     else:
         if netlist:
             lines += [f".include {netlist}"]

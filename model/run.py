@@ -17,7 +17,7 @@ from cindel import measure, spice
 from model import deck, lock, parameters
 
 LOOP_NAMES = ("v(ref)", "v(fb)", "v(vtune)", "v(out_p)")
-ASSEMBLY_NAMES = ("v(ref)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.out_p)")
+ASSEMBLY_NAMES = ("v(ref)", "v(fb)", "v(xpll.vtune)", "v(xpll.out_p)")
 OSCILLATOR_NAMES = ("v(ref)", "v(xpll.vtune)", "v(xpll.out_p)")
 
 # Ring periods of the probe run that give the free-running frequency at the preset

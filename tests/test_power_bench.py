@@ -73,9 +73,9 @@ def test_window_is_whole_reference_periods_after_the_first_edge():
 PROBE = """* Cindel probe
 .option method=trap
 .control
-save v(ref) v(xpll.fb)
+save v(ref) v(fb)
 tran 1.8e-11 3.75e-08 0 1.8e-11
-wrdata probe.txt v(ref) v(xpll.fb)
+wrdata probe.txt v(ref) v(fb)
 rusage accept
 .endc
 .end
@@ -85,13 +85,13 @@ rusage accept
 def test_probe_stops_at_the_first_divider_edge():
     lines = power.probe_text(PROBE, 1.8).split("\n")
     assert lines[1] == ".option method=trap" + power.SOLVER
-    stop = lines.index("stop when time gt 1e-08 when v(xpll.fb) gt 0.900000")
+    stop = lines.index("stop when time gt 1e-08 when v(fb) gt 0.900000")
     assert lines[stop + 1].startswith("tran ")
-    assert lines.index("save v(ref) v(xpll.fb)") < stop
+    assert lines.index("save v(ref) v(fb)") < stop
 
 
 def test_probe_stop_follows_the_supply():
-    assert "when v(xpll.fb) gt 0.855000" in power.probe_text(PROBE, 1.71)
+    assert "when v(fb) gt 0.855000" in power.probe_text(PROBE, 1.71)
 
 
 def test_probe_without_a_transient_or_option_fails():

@@ -1,5 +1,7 @@
 * Cindel phase-locked loop
-.subckt cindel vdd vss ref preset en clk_enable band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 clk_out
+.subckt cindel vdd vss ref preset en clk_enable band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n4 n3 n2 n1 n0 clk_out fb near assist_up assist_down
+* Bring out every signal of cindel_control, so the logic wires to the cell as delivered.
+* assist_up and assist_down end at their wire loads until the assist DAC is built.
 
 * bias and references
 xbias vdd vss en vmid ibias_n ibias_p iref_cp bias
@@ -82,5 +84,7 @@ Cw_n3 n3 vss 5f
 Cw_n2 n2 vss 5f
 Cw_n1 n1 vss 5f
 Cw_n0 n0 vss 5f
+Cw_assist_up assist_up vss 5f
+Cw_assist_down assist_down vss 5f
 
 .ends cindel
