@@ -25,20 +25,34 @@ SETS = {
 SET_LABELS = {"pll": "", "drawn": ", drawn cells"}
 
 # Block, set of runs, bench and the rows that it is held to. The divider runs in the drawn cells' set
-# alone, which holds both divider rows: the whole PLL's divider row is judged on the same extraction.
+# alone, whose configuration holds the divider's rows.
 BLOCKS = (
     ("vco", "pll", "vco", ("range_low", "range_high", "band_overlap", "window_margin", "ring_drift")),
     ("clkgate", "pll", "clkgate", ("clkgate_pulse", "clkgate_gated")),
     ("pfdcp", "pll", "pfdcp", ("static_phase_error", "dummy_follow")),
     ("model", "pll", "model", ("cold_start", "bandwidth_low", "bandwidth_high", "phase_margin", "relock",
                                "relock_fast", "reference_spur")),
-    ("divider", "drawn", "divider_process", ("divider", "divider_extracted", "divider_periods")),
-    ("divider, walk at 1.5 GHz", "drawn", "divider_clamp", ("divider", "divider_extracted", "divider_periods")),
+    ("divider", "drawn", "divider_process", ("divider_extracted", "divider_periods")),
+    ("divider, walk at 1.5 GHz", "drawn", "divider_clamp", ("divider_extracted", "divider_periods")),
 )
 
 # What the divider bench simulates, to tell whether the drawn cells' divider runs still stand
 DIVIDER_PATHS = ("circuits/divbuf.spice", "circuits/prescaler.spice", "circuits/counters.spice",
                  "circuits/retimer.spice", "layout/", "benches/divider.py", "circuits/top/")
+
+# Configuration of each set, for the cells that each bench simulates
+SET_CONFIGS = {"pll": "crossings/cindel.toml", "drawn": "crossings/prescaler.toml"}
+
+# Files that a bench simulates beyond its cells: the assembly that it takes its wire loads or
+# counters from, and for the model bench the behavioural blocks and the logic in d_cosim
+BENCH_FILES = {
+    "vco": ("circuits/top/cindel.spice",),
+    "clkgate": ("circuits/top/cindel.spice",),
+    "pfdcp": ("circuits/top/cindel.spice",),
+    "model": ("circuits/top/cindel.spice", "model/blocks.spice", "model/oscillator.va", "model/cosim.sv", "rtl/"),
+    "divider_process": ("circuits/top/divider.spice",),
+    "divider_clamp": ("circuits/top/divider.spice",),
+}
 
 # Figures without a limit that bear on the crossings
 FURTHER = (
@@ -216,11 +230,13 @@ def judged_rows(rows, sets):
     return found
 
 
-def worst_rows(rows, judged):
+def worst_rows(rows, judged, stale=()):
     """(row name, worst figure, where, limit, result) of each row, the worst over its crossings and benches.
 
-    A run that failed is the worst. Where names the crossing, and the bench when the row has two.
+    A run that failed is the worst. Where names the crossing, and the bench when the row has two. The
+    result counts the row's runs that stale holds, as stale_runs gives them.
     """
+    old = {(entry["set"], entry["bench"], crossing) for entry in stale for crossing in entry["crossings"]}
     by_name = {}
     for found in judged:
         by_name.setdefault(found["name"], []).append(found)
@@ -233,6 +249,9 @@ def worst_rows(rows, judged):
         missed = [entry["crossing"] + (f" ({entry['bench']})" if len({e['bench'] for e in found}) > 1 else "")
                   for entry in found if not entry["met"]]
         result = f"missed at {joined(missed)}" if missed else f"met in all {len(found)} runs"
+        stale_count = sum((entry["set"], entry["bench"], entry["crossing"]) in old for entry in found)
+        if stale_count:
+            result += f", {stale_count} of {len(found)} runs stale"
         lines.append((row_name(rows[name]), worst["figure"], where, worst["limit"], result))
     return lines
 
@@ -338,6 +357,90 @@ def divider_note(sets, log=git_log, older=is_older):
             f"since the drawn cells' set ran it. Run ``python3 crossings/run.py --set drawn`` again.")
 
 
+def bench_cells(config_path):
+    """{bench: (cells, drawn cells, files that every bench includes)} of a configuration and the one it includes."""
+    config = read_toml(config_path)
+    chain = [config]
+    for include in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
+        included = read_toml(include)
+        if included.get("kind") is None and not str(include).endswith(".limits.toml"):
+            chain.append(included)
+    benches, drawn, common = {}, set(), []
+    for part in chain:
+        for bench in part.get("bench", []):
+            benches.setdefault(bench["name"], list(bench.get("cell", [])))
+        drawn |= {cell["name"] for cell in part.get("cell", []) if cell.get("layout")}
+        library = part.get("library", {})
+        if library.get("layout"):
+            drawn |= set(library.get("cells", []))
+        common += part.get("spice", {}).get("include", [])
+    return {name: (cells, drawn, common) for name, cells in benches.items()}
+
+
+def simulated_files(chosen, bench, configs=None):
+    """Files that a bench of a set simulates: its cells' schematics, the drawn ones' layout scripts,
+    the configuration's included circuits and the bench's own assemblies. An unknown bench raises."""
+    configs = bench_cells(SET_CONFIGS[chosen]) if configs is None else configs
+    if bench not in configs or bench not in BENCH_FILES:
+        raise CrossingError(f"bench {bench} of set {chosen} has no list of the files that it simulates")
+    cells, drawn, common = configs[bench]
+    files = [f"circuits/{cell}.spice" for cell in cells]
+    files += [f"layout/{cell}.tcl" for cell in cells if cell in drawn]
+    files += [path for path in common if path.startswith(("circuits/", "layout/"))]
+    return sorted(dict.fromkeys(files + list(BENCH_FILES[bench])))
+
+
+def git_changes(start, paths):
+    """[(commit, subject, [files])] of the commits after start, up to HEAD, that change any of paths."""
+    result = subprocess.run(["git", "log", "--no-merges", "--name-only", "--format=%x00%h %s", f"{start}..HEAD",
+                             "--", *paths], cwd=ROOT, capture_output=True, text=True, check=True)
+    changes = []
+    for block in result.stdout.split("\0")[1:]:
+        head, *files = [line for line in block.splitlines() if line.strip()]
+        commit, _, subject = head.partition(" ")
+        changes.append((commit, subject, files))
+    return changes
+
+
+def stale_runs(sets, changes=git_changes, configs=None):
+    """Runs whose simulated files a later commit changed, grouped by set, bench and commit.
+
+    Each entry gives the crossings of the group and the later commits with the files that each
+    changed. A run that nothing has changed since its commit is left out.
+    """
+    configs = configs or {}
+    groups = {}
+    for chosen, runs in sets.items():
+        for (bench, crossing), run in runs.items():
+            groups.setdefault((chosen, bench, run["commit"]), []).append(crossing)
+    stale = []
+    for (chosen, bench, commit), crossings in groups.items():
+        files = simulated_files(chosen, bench, configs.get(chosen))
+        found = changes(commit, files)
+        if found:
+            stale.append({"set": chosen, "bench": bench, "commit": commit,
+                          "crossings": [crossing for crossing in CROSSINGS if crossing in crossings],
+                          "changes": found})
+    return stale
+
+
+def stale_text(stale):
+    """A paragraph and a table of the stale runs, or a sentence that none is stale."""
+    if not stale:
+        return ["No commit after any run changed a file that its bench simulates, so every run stands on the "
+                "present circuits.", ""]
+    benches = joined(dict.fromkeys(entry["bench"] + SET_LABELS[entry["set"]] for entry in stale))
+    text = [f"The runs of {benches} are stale. A later commit changed a file that the bench simulates, so their "
+            "figures below are those of the earlier circuits and do not show the present design. The rows that "
+            "they hold are marked stale. ``make crossings`` runs them again.", ""]
+    lines = [(entry["bench"] + SET_LABELS[entry["set"]], ", ".join(entry["crossings"]), entry["commit"],
+              ", ".join(commit for commit, _, _ in entry["changes"]),
+              ", ".join(sorted({path for _, _, files in entry["changes"] for path in files})))
+             for entry in stale]
+    return text + list_table(("Bench", "Crossings", "Run's commit", "Later commits", "Files changed"), lines,
+                             (16, 30, 12, 22, 24))
+
+
 def further_rows(sets):
     """(figure, {crossing: value}) of the figures without a limit."""
     found = []
@@ -421,11 +524,15 @@ def clamp_text(sets):
             f"tt. ")
 
 
-def document(rows, sets, corners, drawn_note, judged=None):
-    """The text of doc/crossings.rst. judged holds the rows judged by judged_rows, from which rows are drawn."""
+def document(rows, sets, corners, drawn_note, judged=None, stale=()):
+    """The text of doc/crossings.rst. judged holds the rows judged by judged_rows, from which rows are drawn,
+    and stale the runs that stale_runs found."""
     judged = judged_rows(rows, sets) if judged is None else judged
+    old = {(entry["set"], entry["bench"], crossing) for entry in stale for crossing in entry["crossings"]}
     found = [(entry["block"], entry["crossing"], row_name(rows[entry["name"]]), entry["figure"], entry["limit"],
-              "met" if entry["met"] else "missed") for entry in judged]
+              ("met" if entry["met"] else "missed")
+              + (", stale" if (entry["set"], entry["bench"], entry["crossing"]) in old else ""))
+             for entry in judged]
     text = [
         ".. Generated by crossings/table.py from the runs kept in crossings/runs. Edit the script, not this file.",
         "",
@@ -454,12 +561,12 @@ def document(rows, sets, corners, drawn_note, judged=None):
         "",
         *run_text(sets),
         "",
+        *stale_text(stale),
         "The divider bench picks its walk and ramp frequencies by corner name, so at a crossing it runs as bench "
         "divider_process with the frequencies of the crossing's process: a walk and ramp top at 1.35 GHz for ss, "
-        f"and a walk at 1.9 GHz and a ramp to 2 GHz for ff. {clamp_text(sets)}The divider row of the whole PLL "
-        "and the divider_extracted row of "
-        "the drawn cells are both held to these runs, since both are now judged on the extracted prescaler and "
-        "retimer.",
+        f"and a walk at 1.9 GHz and a ramp to 2 GHz for ff. {clamp_text(sets)}The drawn cells' rows "
+        "divider_extracted and divider_periods are held to these runs. The whole PLL's configuration has no "
+        "divider row of its own, since its bench would simulate the same extracted netlists.",
         "",
         "The model bench fits the blocks at each crossing, sweeps the linear loop over every ratio and band in the "
         "window for the bandwidth and phase margin rows, relocks after every in-band ratio step of +1 or -1, and "
@@ -480,7 +587,7 @@ def document(rows, sets, corners, drawn_note, judged=None):
         text += ["Worst over the crossings", "------------------------", "",
                  "Each row's worst figure over the crossings, the one nearest its limit or furthest beyond it, and "
                  "where it was seen.", ""]
-        text += list_table(("Row", "Worst figure", "Crossing", "Limit", "Result"), worst_rows(rows, judged),
+        text += list_table(("Row", "Worst figure", "Crossing", "Limit", "Result"), worst_rows(rows, judged, stale),
                            (18, 22, 20, 16, 24))
         bandwidth = least_bandwidth(rows, judged)
         if bandwidth:
@@ -528,19 +635,27 @@ def main():
     note = f"The divider on the drawn prescaler and retimer is not in the table: {args.no_drawn}" \
         if args.no_drawn else divider_note(sets)
 
+    # Find the runs that later commits made stale
+    stale = stale_runs(sets)
+    for entry in stale:
+        progress(f"stale: {entry['bench']} at {', '.join(entry['crossings'])} on {entry['commit']}, changed by "
+                 f"{', '.join(commit for commit, _, _ in entry['changes'])}")
+    if not stale:
+        progress("no run is stale")
+
     # Judge each row and write the page
     judged = judged_rows(rows, sets)
     for entry in judged:
         progress(f"{entry['block']} at {entry['crossing']}: {entry['name']} {entry['figure']} ({entry['limit']}) "
                  f"{'met' if entry['met'] else 'missed'}")
-    for line in worst_rows(rows, judged):
+    for line in worst_rows(rows, judged, stale):
         progress(f"worst of {line[0]}: {line[1]} at {line[2]} ({line[3]}), {line[4]}")
     with open(args.output, "w") as handle:
-        handle.write(document(rows, sets, corners, note, judged))
+        handle.write(document(rows, sets, corners, note, judged, stale))
     missed = sum(not entry["met"] and not rows[entry["name"]].get("stretch") for entry in judged)
     stretch = sum(not entry["met"] and bool(rows[entry["name"]].get("stretch")) for entry in judged)
     progress(f"wrote {os.path.relpath(args.output, ROOT)}: {len(judged)} rows, {missed} missed, "
-             f"{stretch} stretch rows missed")
+             f"{stretch} stretch rows missed, {sum(len(entry['crossings']) for entry in stale)} runs stale")
     return 0
 
 

@@ -156,7 +156,7 @@ def test_every_bench_row_is_held():
     held = {name for _, _, _, names in table.BLOCKS for name in names}
     assert held == {"range_low", "range_high", "band_overlap", "window_margin", "ring_drift", "clkgate_pulse",
                     "clkgate_gated", "static_phase_error", "dummy_follow", "cold_start", "bandwidth_low",
-                    "bandwidth_high", "phase_margin", "relock", "relock_fast", "reference_spur", "divider",
+                    "bandwidth_high", "phase_margin", "relock", "relock_fast", "reference_spur",
                     "divider_extracted", "divider_periods"}
     benches = {(chosen, bench) for _, chosen, bench, _ in table.BLOCKS}
     assert benches == {("pll", "vco"), ("pll", "clkgate"), ("pll", "pfdcp"), ("pll", "model"),
@@ -327,3 +327,103 @@ def test_clamp_runs_are_named():
     assert table.clamp_text(reach_sets({}, tops)).startswith(
         "At slow_cold and slow_low_rc band 0 with vtune at the supply runs above 1.35 GHz")
     assert table.clamp_text({"drawn": {}}) == ""
+
+
+# Runs that later commits made stale
+
+def stale_sets():
+    """Runs of the vco at two crossings on one commit, of pfdcp on another, and of the divider."""
+    return {"pll": {("vco", "fast_hot_low"): {"commit": "aaaaaaa"}, ("vco", "slow_cold"): {"commit": "aaaaaaa"},
+                    ("pfdcp", "slow_cold"): {"commit": "bbbbbbb"}},
+            "drawn": {("divider_process", "slow_cold"): {"commit": "ccccccc"}}}
+
+
+def changed_files(changed):
+    """A stand-in for git_changes: commit ddddddd after every run changed the files in changed."""
+    asked = []
+
+    def changes(start, paths):
+        asked.append((start, tuple(paths)))
+        hit = sorted(set(paths) & set(changed))
+        return [("ddddddd", "Resize a block", hit)] if hit else []
+    return changes, asked
+
+
+def test_simulated_files_of_each_set():
+    print("naming the schematics, layout scripts and assemblies that each crossing bench simulates")
+    vco = table.simulated_files("pll", "vco")
+    assert vco == ["circuits/bias.spice", "circuits/clkbuf.spice", "circuits/divbuf.spice", "circuits/ring.spice",
+                   "circuits/top/cindel.spice", "circuits/vtoi.spice"]
+    assert "circuits/cp.spice" in table.simulated_files("pll", "pfdcp")
+    assert "rtl/" in table.simulated_files("pll", "model")
+    divider = table.simulated_files("drawn", "divider_process")
+    assert divider == ["circuits/counters.spice", "circuits/divbuf.spice", "circuits/prescaler.spice",
+                       "circuits/retimer.spice", "circuits/top/divider.spice", "layout/prescaler.tcl",
+                       "layout/retimer.tcl"]
+    for chosen, bench in (("pll", "vco"), ("pll", "clkgate"), ("pll", "pfdcp"), ("pll", "model"),
+                          ("drawn", "divider_process"), ("drawn", "divider_clamp")):
+        for path in table.simulated_files(chosen, bench):
+            assert os.path.exists(os.path.join(table.ROOT, path)), path
+    with pytest.raises(table.CrossingError):
+        table.simulated_files("pll", "nobench")
+
+
+def test_every_crossing_bench_has_its_files():
+    print("listing the simulated files of every bench that the crossing table holds")
+    for _, chosen, bench, _ in table.BLOCKS:
+        assert table.simulated_files(chosen, bench)
+
+
+def test_runs_are_stale_after_a_change_they_simulate():
+    print("calling stale every run whose simulated files a later commit changed, grouped by commit")
+    changes, asked = changed_files(["circuits/clkbuf.spice"])
+    stale = table.stale_runs(stale_sets(), changes)
+    assert [(entry["set"], entry["bench"], entry["commit"], entry["crossings"]) for entry in stale] == [
+        ("pll", "vco", "aaaaaaa", ["slow_cold", "fast_hot_low"])]
+    assert stale[0]["changes"] == [("ddddddd", "Resize a block", ["circuits/clkbuf.spice"])]
+    assert sorted(start for start, _ in asked) == ["aaaaaaa", "bbbbbbb", "ccccccc"]
+
+    # A change to the pump makes pfdcp stale and leaves the vco and divider alone
+    changes, _ = changed_files(["circuits/cp.spice"])
+    assert [entry["bench"] for entry in table.stale_runs(stale_sets(), changes)] == ["pfdcp"]
+
+    # A change to the prescaler's layout makes the divider stale, not the whole PLL's runs
+    changes, _ = changed_files(["layout/prescaler.tcl"])
+    assert [entry["bench"] for entry in table.stale_runs(stale_sets(), changes)] == ["divider_process"]
+
+    # Nothing changed, nothing stale
+    changes, _ = changed_files([])
+    assert table.stale_runs(stale_sets(), changes) == []
+
+
+def test_stale_runs_are_marked_in_the_page():
+    print("marking the rows of stale runs in the page and counting them in the worst figures")
+    sets = {"pll": {("model", crossing): model_run(crossing, 1.2) | {
+        "command": f"signoff sim crossings/cindel.toml model --corner {crossing} -j 1", "cpu_s": 600.0}
+        for crossing in table.CROSSINGS}}
+    stale = [{"set": "pll", "bench": "model", "commit": "0000000", "crossings": ["slow_cold", "slow_low_rc"],
+              "changes": [("ddddddd", "Resize a block", ["circuits/cp.spice"])]}]
+    judged = table.judged_rows(ROWS, sets)
+    worst = {line[0]: line for line in table.worst_rows(ROWS, judged, stale)}
+    assert worst["relock"][-1] == "met in all 4 runs, 2 of 4 runs stale"
+    corners = table.read_toml(table.CORNER_FILE)["corner"]
+    text = table.document(ROWS, sets, corners, "", judged, stale)
+    assert "The runs of model are stale." in text
+    assert "     - ddddddd" in text and "     - circuits/cp.spice" in text
+    # Six rows met and the stretch row relock_fast missed in each model run
+    assert text.count("     - met, stale\n") == 2 * 6 and text.count("     - missed, stale\n") == 2
+    assert text.count("     - met\n") == 2 * 6 and text.count("     - missed\n") == 2
+    clean = table.document(ROWS, sets, corners, "", judged)
+    assert "every run stands on the present circuits" in clean and ", stale" not in clean
+
+
+def test_git_changes_reads_the_history():
+    print("reading the commits that change a file from the project's own history")
+    first = table.subprocess.run(["git", "rev-list", "--max-parents=0", "HEAD"], cwd=table.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.split()[0]
+    changes = table.git_changes(first, ["circuits/clkbuf.spice"])
+    assert changes
+    for commit, subject, files in changes:
+        assert len(commit) >= 7 and subject and files == ["circuits/clkbuf.spice"]
+    with pytest.raises(table.subprocess.CalledProcessError):
+        table.git_changes("nocommit", ["circuits/clkbuf.spice"])
