@@ -127,14 +127,15 @@ noise-plot: setup model logic-model layout
 	$(call run_bench,noise,ss)
 	$(PYTHON) doc/plots.py noise $(NOISE_DIR)/phase_noise.csv doc/img/phase_noise_ss.png
 
-# Write doc/rows.rst, every row at every corner, from the sign-off run in build/signoff/, and the
-# README's results tables to build/results.md. ROWS_LABEL names the run, since nothing in
-# build/signoff/ says which commit made it.
+# Write doc/rows.rst, every row at every corner, and the datasheet's tables of figures from the
+# sign-off run in build/signoff/, and the README's results tables to build/results.md. ROWS_LABEL
+# names the run, since nothing in build/signoff/ says which commit made it.
 RUNS := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 .PHONY: rows
 rows:
 	@test -n "$(ROWS_LABEL)" || { echo 'give the run that made build/signoff/, as make rows ROWS_LABEL="CI run of commit 85a63e7"'; exit 1; }
-	$(PYTHON) doc/rows.py $(RUNS) --label "$(ROWS_LABEL)" --output doc/rows.rst --markdown build/results.md
+	$(PYTHON) doc/rows.py $(RUNS) --label "$(ROWS_LABEL)" --output doc/rows.rst --markdown build/results.md \
+		--datasheet doc/datasheet.rst
 
 # Plot the drawn cells
 .PHONY: layout-plots

@@ -58,6 +58,75 @@ The whole PLL is the subcircuit cindel in circuits/top/cindel.spice.
    * - clk_out
      - output
      - tile clock into up to 250 fF
+   * - fb
+     - output
+     - divided clock from the retimer, to the control logic
+   * - near
+     - output
+     - the detector's window flag, high while the reference and fb edges lie within about 1 ns, to the control logic
+   * - assist_up, assist_down
+     - input
+     - relock assist from the control logic, which ends at the pins' wire loads until the assist DAC is built
+
+Every signal that the control logic reads or drives is a port of the cell, so you wire cindel_control (rtl/) to cindel as the table below gives. The reference goes to both, ref of the cell and clk_ref of the logic. The logic's reset, register ports and status go to the tile, and clk_out goes to the tile's clock tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of cindel_control
+     - Direction at the logic
+     - Port of cindel
+     - Direction at the cell
+   * - clk_ref
+     - input
+     - ref
+     - input
+   * - fb
+     - input
+     - fb
+     - output
+   * - near
+     - input
+     - near
+     - output
+   * - band[3:0]
+     - output
+     - band3 to band0
+     - input
+   * - icp[4:0]
+     - output
+     - icp4 to icp0
+     - input
+   * - ratio[4:0]
+     - output
+     - n4 to n0
+     - input
+   * - preset
+     - output
+     - preset
+     - input
+   * - bias_en
+     - output
+     - en
+     - input
+   * - clk_enable
+     - output
+     - clk_enable
+     - input
+   * - assist_up, assist_down
+     - output
+     - assist_up, assist_down
+     - input
+   * - rst_n, reg_write, reg_address, reg_write_data, reg_read_data, lock, lol, cal_fail, ratio_err
+     - to and from the tile
+     - none
+     -
+   * - none
+     -
+     - clk_out, vdd, vss
+     - to the tile
+
+The loop and power benches probe fb at the cell's pin. No deck yet runs the logic around the transistor PLL through its pins. That deck comes with the integration views of the plan, section Second stage.
 
 Normal operation
 ----------------
@@ -71,33 +140,15 @@ Relock assist
 
 CTRL.RELOCK_ASSIST (bit 4) is clear after reset, and every other figure in this datasheet is with it clear. While you set it, each walk step of one also drives the logic's output assist_up (a step up, to N + 1) or assist_down (a step down) for a charge packet that should move vtune by one ratio step, C·fref/(Kvco·Icp) with C = 29.0 pF, the filter with its pins. The pump code holds Icp·Kvco/N constant, so the packet is about 1.19 µs/N, which the logic rounds to whole reference cycles, 3 cycles for a new ratio of 14 to 18 and 2 cycles for 19 to 28. The packet starts on the first rising reference edge after the counters load the new ratio, 12.5 ns after the ratio and pump code change. A search, a BAND write and an out-of-band write give no packet.
 
-The mode is measured on the model only, where the packet closes the pump's up or down switch with the pump's measured current. The transistor pump has no force input yet, and the transistor PLL (circuits/top/cindel.spice) has no pin for assist_up and assist_down, so they drive nothing there. On the model the assist makes relock slower, not faster:
+The mode is measured on the model only, where the packet closes the pump's up or down switch with the pump's measured current. The transistor pump has no force input yet, and the transistor PLL (circuits/top/cindel.spice) brings assist_up and assist_down out to pins that end at their wire loads, so they drive nothing there. On the model the assist makes relock slower, not faster.
 
-.. list-table::
-   :header-rows: 1
+.. begin table assist
 
-   * - Model figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - worst relock after an in-band ±1 step, RELOCK_ASSIST clear (µs)
-     - 1.051
-     - 1.476
-     - 0.751
-     - at most 2, and at most 1 as a stretch
-   * - the same with RELOCK_ASSIST set (µs)
-     - 1.151
-     - 1.551
-     - 0.876
-     -
-   * - step of the worst assisted relock
-     - 15 to 14, band 10
-     - 15 to 14, band 6
-     - 18 to 17, band 12
-     -
+The release run of commit 1d6bcae came before doc/rows.py wrote this table, so its relock figures stand on the page Rows at every corner (row relock) and in the README's further figures (the relock with CTRL.RELOCK_ASSIST set). ``make rows`` writes the table here from the next release run.
 
-The figures come from the model bench on commit 0e881da (`signoff sim signoff/cindel.toml model --corner C -j 2` at tt, ss and ff), outside CI. It runs each of its 30, 28 and 39 relock cases twice, without the packet and with the packet that the walker's rule places, and prints the worst as relock_us and relock_assist_us. The rows relock and relock_fast read relock_us. The assist is 0.100, 0.075 and 0.125 µs slower at tt, ss and ff, and misses the stretch of 1 µs by 0.151 µs at tt and 0.551 µs at ss. The logic bench's case relock_assist (`signoff sim signoff/cindel.toml logic --corner tt -j 2` on the same commit) walks N = 25 to 23 and back in band 3 with RELOCK_ASSIST set and finds one packet of 50 ns a step, of the step's sign, relock after each walk, and no packet for the search after an out-of-band write.
+.. end table assist
+
+The model bench runs each in-band relock case twice, without the packet and with the packet that the walker's rule places, and prints the worst as relock_us and relock_assist_us. The rows relock and relock_fast read relock_us. The logic bench's case relock_assist walks N = 25 to 23 and back in band 3 with RELOCK_ASSIST set and finds one packet of 50 ns a step, of the step's sign, relock after each walk, and no packet for the search after an out-of-band write. The design runs of the assist are on the Design failures page, section Figures of earlier runs.
 
 The packet's current passes through R1, so while it flows the ring runs faster than the new ratio needs by Kvco·Icp·R1, and the ring gains R1·C·fref ≈ 15 of its periods, half to a whole reference period at the divider. In design runs the loop answered that advance with a phase error of 5 to 12 ns where an unassisted step peaked near 3 ns, and the filter's zero then took longer to bring it inside the 250 ps window. The Design failures page (section Relock assist) lists what was tried. Leave RELOCK_ASSIST clear.
 
@@ -302,9 +353,17 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 Per-block figures
 -----------------
 
-The page `Rows at every corner <rows.rst>`_ gives every row of the specification and of the project at tt, ss and ff, with its limit, its least, typical and greatest figure, whether it was met, and the netlist and bench that it came from. doc/rows.py generates it from the values and the report that a sign-off run leaves, and the page in this release comes from the CI run of commit 85a63e7. ``make rows ROWS_LABEL="..."`` writes it again from the run in build/signoff/.
+The page `Rows at every corner <rows.rst>`_ gives every row of the specification and of the project at tt, ss and ff, with its limit, its least, typical and greatest figure, whether it was met, and the netlist and bench that it came from. doc/rows.py generates it from the values and the report that a sign-off run leaves, and the page in this release comes from the release run of commit 1d6bcae. The same script writes the tables of this section, of the relock assist and of the jitter from the same run, between their markers in this file, so their figures change only with a run. ``make rows ROWS_LABEL="..."`` writes them all again from the run in build/signoff/.
 
-The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (`signoff run signoff/cindel.toml` on a clean clone), except where a row names another run. They come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them.
+The transistor figures come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them.
+
+.. begin table blocks
+
+The release run of commit 1d6bcae came before doc/rows.py wrote this table, so its figures stand on the page Rows at every corner and in the README's results. ``make rows`` writes the table here from the next release run.
+
+.. end table blocks
+
+Some figures come from the measurement scripts while designing, outside any sign-off run, at tt without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -313,136 +372,45 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - Figure
      - Value
      - Budget of the plan
-   * - vtoi and ring
-     - supply power near 1.12 GHz (band 2), vco bench
-     - 6.31 mW
-     - 5.6 mW
-   * - clkbuf with its gate
-     - supply power into 250 fF, duty cycle, rise and fall, vco bench (`signoff sim signoff/cindel.toml vco --corner tt` on commit b5f84b1)
-     - 1.496 mW, 51.1 %, 79.8 ps, 74.5 ps
-     - 1.5 mW, 50 ± 5 %, under 100 ps
-   * - clkbuf with its gate
-     - duty cycle, rise and fall at ss, vco bench (`signoff sim signoff/cindel.toml vco --corner ss` on commit b5f84b1)
-     - 52.0 %, 94.0 ps, 95.8 ps
-     - 50 ± 5 %, under 100 ps
-   * - clkbuf with its gate
-     - shortest clk_out pulse across enable changes and power-up, clkgate bench (`signoff sim signoff/cindel.toml clkgate --corner tt` on commit b5f84b1)
-     - 0.489 of a ring period
-     - 0.45
-   * - divbuf, prescaler, counters, retimer
-     - supply power at N = 28, 1.12 GHz, divider bench
-     - 0.248, 0.165, 0.089, 0.018 mW
-     - 1.3 mW together
-   * - divider
-     - retimer setup slack, margin from a load to a change of the ratio word, divider bench
-     - 541 ps, 3.43 ns
-     -
    * - cp
-     - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
+     - pump current at code 20 over vcp from 0.45 to 1.35 V (cindel/pump.py)
      - 39.00 to 39.69 µA
      - 40 µA
    * - cp
-     - up and down mismatch at codes 17 to 22 over the control range, without mismatch (cindel/pump.py while designing)
+     - up and down mismatch at codes 17 to 22 over the control range (cindel/pump.py)
      - below 0.001 %
      - under 2 %
    * - pfd
-     - ref to up and fb to dn delays, reset pulse, near window (cindel/pump.py while designing)
+     - ref to up and fb to dn delays, reset pulse, near window (cindel/pump.py)
      - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
-   * - pfd and cp
-     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench (`signoff sim signoff/cindel.toml pfdcp --corner tt` on commit 92d4a68)
-     - −58.9 to 63.9 ps as mean ± 3σ (mean 2.5 ps, σ 20.5 ps)
-     - 150 ps
-   * - whole PLL
-     - supply power at 1.12 GHz into 250 fF, power bench (`signoff sim signoff/cindel.toml power --corner tt` on commit 92d4a68)
-     - 8.93 mW
-     - 8.9 mW, limit 15 mW
    * - control logic
-     - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
+     - cells after synthesis to sky130_fd_sc_hd (`make synth`)
      - 2053
      -
 
-The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop, with the pump code ICP = round(704·N/M). The least crossover at any of the four crossings of the Crossing runs page is 1.042 MHz, at slow_low_rc (crossing run of commit 0418e30).
+The loop's dynamics come from the model bench, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop, with the pump code ICP = round(704·N/M).
 
-.. list-table::
-   :header-rows: 1
+.. begin table model
 
-   * - Model figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - least crossover over the window (MHz)
-     - 1.668
-     - 1.349
-     - 1.919
-     - 1 to 3
-   * - greatest crossover (MHz)
-     - 2.006
-     - 1.867
-     - 2.279
-     - 1 to 3
-   * - least phase margin, with half a reference period of delay (°)
-     - 56.90
-     - 57.30
-     - 55.07
-     - at least 50
-   * - (N, band) pairs inside the window
-     - 38
-     - 29
-     - 50
-     -
-   * - worst relock after an in-band ±1 step (µs)
-     - 1.051
-     - 1.476
-     - 0.751
-     - at most 2
-   * - worst cold start of N = 14, 21, 28 (µs)
-     - 9.721
-     - 9.546
-     - 9.746
-     - at most 12
-   * - reference spur from the pump's ripple at code 23 (dBc)
-     - −78.4
-     - −93.3
-     - −72.1
-     - at most −40, stretch
-   * - model bench CPU, fits included (s)
-     - 756
-     - 644
-     - 901
-     - 600 by the plan
+The release run of commit 1d6bcae came before doc/rows.py wrote this table, so its model figures stand on the page Rows at every corner and in the README's results. ``make rows`` writes the table here from the next release run.
 
-The class-AB dummy driver came after that CI run. The model bench at ss on commit 92d4a68 (`signoff sim signoff/cindel.toml model --corner ss`) gave a crossover of 1.351 to 1.868 MHz, a phase margin of 57.31°, relock in 1.476 µs, cold start in 9.571 µs and a reference spur of −100.8 dBc, with the pump's load on vcp at 186.5 fF. The bench was not run at tt and ff on that commit.
+.. end table model
 
-The model's filter is the kit's lpf cell with the pump's output and the V-to-I's input beside it, each measured by an AC run at the corner (187.8 fF on vcp and 108.5 fF on vtune at ss), so the model sees the same C2 and C3 as the transistor loop.
+The model's filter is the kit's lpf cell with the pump's output and the V-to-I's input beside it, each measured by an AC run at the corner, so the model sees the same C2 and C3 as the transistor loop.
+
+The crossing runs of the model (Crossing runs page) came before the pump's class-AB dummy driver, so they are stale. In them the least crossover at any crossing was 1.042 MHz, at slow_low_rc (crossing run of commit 0418e30).
 
 Jitter
 ------
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum. The table gives the noise bench at ss in the CI run of commit 85a63e7. The same bench at ss on commit 92d4a68, with the class-AB dummy driver, gave 10.707 ps in all, the pump's 1.424 ps and the ring's 4.551 ps, and every other share as in the table.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs at ss, at the band and vtune that give 1.12 GHz at N = 28. It takes the ring's impulse sensitivity from 50 small charge kicks in one transient of the loaded transistor ring (an inner node and an output node, mapped onto the others by symmetry), and the ring's device noise from .noise at 24 bias points of the cycle, flicker included. The V-to-I and bias noise is referred to vtune by .noise and multiplied by the measured oscillator gain. The pump's noise is weighted by its measured on-time at lock, and the filter resistors' thermal noise passes through the filter's transfer function. model/noise.py shapes each source with the loop's gain from model/loop.py at that corner and integrates from 10 kHz to 20 MHz. The detector's timing noise, the divider, the retimer and the reference are not in the sum.
 
-.. list-table::
-   :header-rows: 1
+.. begin table jitter
 
-   * - Source at ss
-     - Jitter (ps rms)
-     - Budget of the plan (ps)
-   * - V-to-I and bias
-     - 9.42
-     - 10
-   * - ring
-     - 4.56
-     - 5
-   * - pump
-     - 1.42
-     - 2 with the detector
-   * - filter resistors
-     - 1.80
-     - 2
-   * - total, limit 15
-     - 10.71
-     - 11.6
+The release run of commit 1d6bcae came before doc/rows.py wrote this table, so its jitter by source stands in the README's further figures. ``make rows`` writes the table here from the next release run.
+
+.. end table jitter
 
 The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, bring the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps. The same bench gives 9.26 ps at tt and 7.76 ps at ff on commit 85a63e7 (`signoff sim signoff/cindel.toml noise --corner tt` and ff, design runs outside CI, since the row is set at ss). Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.7 dBc/Hz at 1 MHz and −109.0 dBc/Hz at 10 MHz.
 
@@ -452,11 +420,11 @@ Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
-* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the CI run of commit 85a63e7. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
+* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the release run of commit 1d6bcae. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
-* CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL ignores assist_up and assist_down.
+* CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings. The crossing runs came before the clock buffer's resize and the pump's class-AB dummy driver, and were not repeated on them.
+* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Those runs came before the clock buffer's resize and the pump's class-AB dummy driver, so the page lists them as stale. The present circuits do not meet every row at the crossings. At slow_cold (ss transistors, 1.71 V, −40 °C, high R and C), dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps, in the pfdcp and vco benches on commit 1e832e7 (the design review, findings 27 and 32). The same runs at the crossings gave a jitter estimate of 8.9 to 11.2 ps and a whole PLL power of up to 11.4 mW at ff, and the loop locked at slow_cold with a model agreement of 7.1 %. The least loop bandwidth seen at a crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, before the class-AB dummy driver.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs. No bench checks the pump's start after en.

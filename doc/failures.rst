@@ -1615,3 +1615,174 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+Figures of earlier runs
+-----------------------
+
+Datasheet tables behind the release run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet's tables of figures were copied by hand from the runs of their day, and fell behind the release run of commit 1d6bcae. Its model table gave a least crossover of 1.349 MHz at ss where the release run gave 1.351 MHz, and a reference spur of −93.3 dBc at ss where the release run gave −100.76 dBc (the design review, finding 31). doc/rows.py now writes those tables between markers in the datasheet from the run that writes the rows page. The tables as they stood are kept below, each with the run that made it.
+
+Per-block figures at tt, CI run of commit 85a63e7 (`signoff run signoff/cindel.toml` on a clean clone), except where a line names another run. The transistor figures come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench used them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Value
+     - Budget of the plan
+   * - vtoi and ring
+     - supply power near 1.12 GHz (band 2), vco bench
+     - 6.31 mW
+     - 5.6 mW
+   * - clkbuf with its gate
+     - supply power into 250 fF, duty cycle, rise and fall, vco bench (`signoff sim signoff/cindel.toml vco --corner tt` on commit b5f84b1)
+     - 1.496 mW, 51.1 %, 79.8 ps, 74.5 ps
+     - 1.5 mW, 50 ± 5 %, under 100 ps
+   * - clkbuf with its gate
+     - duty cycle, rise and fall at ss, vco bench (`signoff sim signoff/cindel.toml vco --corner ss` on commit b5f84b1)
+     - 52.0 %, 94.0 ps, 95.8 ps
+     - 50 ± 5 %, under 100 ps
+   * - clkbuf with its gate
+     - shortest clk_out pulse across enable changes and power-up, clkgate bench (`signoff sim signoff/cindel.toml clkgate --corner tt` on commit b5f84b1)
+     - 0.489 of a ring period
+     - 0.45
+   * - divbuf, prescaler, counters, retimer
+     - supply power at N = 28, 1.12 GHz, divider bench
+     - 0.248, 0.165, 0.089, 0.018 mW
+     - 1.3 mW together
+   * - divider
+     - retimer setup slack, margin from a load to a change of the ratio word, divider bench
+     - 541 ps, 3.43 ns
+     -
+   * - cp
+     - pump current at code 20 over vcp from 0.45 to 1.35 V, without mismatch (cindel/pump.py while designing)
+     - 39.00 to 39.69 µA
+     - 40 µA
+   * - cp
+     - up and down mismatch at codes 17 to 22 over the control range, without mismatch (cindel/pump.py while designing)
+     - below 0.001 %
+     - under 2 %
+   * - pfd
+     - ref to up and fb to dn delays, reset pulse, near window (cindel/pump.py while designing)
+     - 173 ps, 172 ps, 321 ps, 920 ps
+     - 250 ps reset, about 1 ns window
+   * - pfd and cp
+     - static phase error, mean ± 3σ of 20 mismatch samples, worst of six conditions at codes 19 and 23, pfdcp bench (`signoff sim signoff/cindel.toml pfdcp --corner tt` on commit 92d4a68)
+     - −58.9 to 63.9 ps as mean ± 3σ (mean 2.5 ps, σ 20.5 ps)
+     - 150 ps
+   * - whole PLL
+     - supply power at 1.12 GHz into 250 fF, power bench (`signoff sim signoff/cindel.toml power --corner tt` on commit 92d4a68)
+     - 8.93 mW
+     - 8.9 mW, limit 15 mW
+   * - control logic
+     - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
+     - 2053
+     -
+
+Model figures in the CI run of commit 85a63e7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - least crossover over the window (MHz)
+     - 1.668
+     - 1.349
+     - 1.919
+     - 1 to 3
+   * - greatest crossover (MHz)
+     - 2.006
+     - 1.867
+     - 2.279
+     - 1 to 3
+   * - least phase margin, with half a reference period of delay (°)
+     - 56.90
+     - 57.30
+     - 55.07
+     - at least 50
+   * - (N, band) pairs inside the window
+     - 38
+     - 29
+     - 50
+     -
+   * - worst relock after an in-band ±1 step (µs)
+     - 1.051
+     - 1.476
+     - 0.751
+     - at most 2
+   * - worst cold start of N = 14, 21, 28 (µs)
+     - 9.721
+     - 9.546
+     - 9.746
+     - at most 12
+   * - reference spur from the pump's ripple at code 23 (dBc)
+     - −78.4
+     - −93.3
+     - −72.1
+     - at most −40, stretch
+   * - model bench CPU, fits included (s)
+     - 756
+     - 644
+     - 901
+     - 600 by the plan
+
+The class-AB dummy driver came after that CI run. The model bench at ss on commit 92d4a68 (`signoff sim signoff/cindel.toml model --corner ss`) gave a crossover of 1.351 to 1.868 MHz, a phase margin of 57.31°, relock in 1.476 µs, cold start in 9.571 µs and a reference spur of −100.8 dBc, with the pump's load on vcp at 186.5 fF. The bench was not run at tt and ff on that commit. The filter loads measured by the model's AC runs at ss were 187.8 fF on vcp and 108.5 fF on vtune.
+
+Jitter by source, noise bench at ss in the CI run of commit 85a63e7. The same bench at ss on commit 92d4a68, with the class-AB dummy driver, gave 10.707 ps in all, the pump's 1.424 ps and the ring's 4.551 ps, and every other share as in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at ss
+     - Jitter (ps rms)
+     - Budget of the plan (ps)
+   * - V-to-I and bias
+     - 9.42
+     - 10
+   * - ring
+     - 4.56
+     - 5
+   * - pump
+     - 1.42
+     - 2 with the detector
+   * - filter resistors
+     - 1.80
+     - 2
+   * - total, limit 15
+     - 10.71
+     - 11.6
+
+Relock with and without the assist, model bench on commit 0e881da (`signoff sim signoff/cindel.toml model --corner C -j 2` at tt, ss and ff), outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - worst relock after an in-band ±1 step, RELOCK_ASSIST clear (µs)
+     - 1.051
+     - 1.476
+     - 0.751
+     - at most 2, and at most 1 as a stretch
+   * - the same with RELOCK_ASSIST set (µs)
+     - 1.151
+     - 1.551
+     - 0.876
+     -
+   * - step of the worst assisted relock
+     - 15 to 14, band 10
+     - 15 to 14, band 6
+     - 18 to 17, band 12
+     -
+
+The bench ran each of its 30, 28 and 39 relock cases at tt, ss and ff twice. The assist was 0.100, 0.075 and 0.125 µs slower at tt, ss and ff, and missed the stretch of 1 µs by 0.151 µs at tt and 0.551 µs at ss. The logic bench's case relock_assist ran on the same commit (`signoff sim signoff/cindel.toml logic --corner tt -j 2`).

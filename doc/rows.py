@@ -37,6 +37,69 @@ WHERE = re.compile(r"(?P<corner>[\w-]+)(?:, (?P<statistic>\S+) of (?P<count>\d+)
 STRETCH_NOTE = re.compile(r"stretch row (\S+), (met|missed|not measured)\b")
 
 
+# Tables of the datasheet, each written between its markers in doc/datasheet.rst. A line gives its
+# words, then "row NAME" for a row's figures at each corner or "CONFIG:BENCH.FIGURE" for what a bench
+# printed in the run, then the last column's text (a row's limit where that is left empty).
+DATASHEET = "doc/datasheet.rst"
+DATASHEET_TABLES = {
+    "blocks": {
+        "corners": ("tt", "ss", "ff"),
+        "header": ("Figure", "tt", "ss", "ff", "Limit or budget of the plan"),
+        "lines": (
+            ("ring and V-to-I supply power near 1.12 GHz, vco bench (mW)", "cindel:vco.osc_power_mw", "5.6"),
+            ("clkbuf supply power into 250 fF, vco bench (mW)", "cindel:vco.clock_power_mw", "1.5"),
+            ("clk_out duty cycle, vco bench (%)", "cindel:vco.clock_duty_pct", "50 ± 5"),
+            ("clk_out rise, 20 to 80 %, vco bench (ps)", "cindel:vco.clock_rise_ps", "under 100"),
+            ("clk_out fall, 20 to 80 %, vco bench (ps)", "cindel:vco.clock_fall_ps", "under 100"),
+            ("shortest clk_out pulse across enable changes and power-up, clkgate bench (ring periods)",
+             "row clkgate_pulse", ""),
+            ("static phase error, mean ± 3σ of 20 mismatch samples, pfdcp bench (ps)", "row static_phase_error", ""),
+            ("dummy node's distance from vcp in 20 mismatch samples, pfdcp bench (mV)", "row dummy_follow", ""),
+            ("whole PLL supply power at 1.12 GHz into 250 fF, power bench (mW)", "row power", ""),
+            ("divider fmax, the ramp's top where nothing failed, divider bench (MHz)", "prescaler:divider.fmax_mhz",
+             "the corner's top band"),
+            ("retimer setup slack, divider bench (ps)", "prescaler:divider.retime_slack_ps", "above 0"),
+        ),
+    },
+    "model": {
+        "corners": ("tt", "ss", "ff"),
+        "header": ("Model figure", "tt", "ss", "ff", "Limit"),
+        "lines": (
+            ("least crossover over the window (MHz)", "row bandwidth_low", ""),
+            ("greatest crossover over the window (MHz)", "row bandwidth_high", ""),
+            ("least phase margin, with half a reference period of delay (°)", "row phase_margin", ""),
+            ("(N, band) pairs inside the window", "cindel:model.pairs", ""),
+            ("worst relock after an in-band ±1 step (µs)", "row relock", ""),
+            ("worst cold start of N = 14, 21, 28 (µs)", "row cold_start", ""),
+            ("reference spur from the pump's ripple (dBc)", "row reference_spur", ""),
+            ("model bench CPU, fits included (s)", "cindel:model.cpu_s", "600 by the plan"),
+        ),
+    },
+    "assist": {
+        "corners": ("tt", "ss", "ff"),
+        "header": ("Model figure", "tt", "ss", "ff", "Limit"),
+        "lines": (
+            ("worst relock after an in-band ±1 step, RELOCK_ASSIST clear (µs)", "row relock", ""),
+            ("the same with RELOCK_ASSIST set (µs)", "cindel:model.relock_assist_us", "at most 1, stretch"),
+        ),
+    },
+    "jitter": {
+        "corners": ("ss",),
+        "header": ("Source", "Jitter at ss (ps rms)", "Budget of the plan (ps)"),
+        "lines": (
+            ("V-to-I and bias", "cindel:noise.jitter_vtoi_ps", "10"),
+            ("ring", "cindel:noise.jitter_ring_ps", "5"),
+            ("pump", "cindel:noise.jitter_pump_ps", "2 with the detector"),
+            ("filter resistors", "cindel:noise.jitter_filter_ps", "2"),
+            ("total, limit 15", "row jitter", "11.6"),
+        ),
+    },
+}
+BEGIN = ".. begin table {name}"
+END = ".. end table {name}"
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+
+
 class RowError(Exception):
     """A run or a configuration that the table cannot be built from."""
 
@@ -449,6 +512,86 @@ def markdown(runs, label):
     return "\n".join(text).rstrip() + "\n"
 
 
+def bench_figures(folder, bench, corner):
+    """{figure: [values]} that a bench printed at a corner, from its log in a run's folder.
+
+    signoff keeps each bench run's own output in spec/BENCH/CORNER/command.log. A missing log raises.
+    """
+    path = os.path.join(folder, "spec", bench, corner, "command.log")
+    if not os.path.isfile(path):
+        raise RowError(f"{path} is missing, so the run left no figures of bench {bench} at {corner}")
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for name, value in FIGURE_LINE.findall(text):
+        number_value = float(value)
+        if not math.isfinite(number_value):
+            raise RowError(f"{path} gives {name} = {value}")
+        found.setdefault(name, []).append(number_value)
+    return found
+
+
+def table_cells(source, runs, folders, corners):
+    """The cells of one datasheet line at each corner, and a row's limit where the source is a row."""
+    if source.startswith("row "):
+        name = source[4:]
+        line = next((line for run in runs for line in run["lines"] if line["row"]["name"] == name), None)
+        if line is None:
+            raise RowError(f"the datasheet asks for row {name}, which no configuration of the run holds")
+        return [line["corners"].get(corner, "") for corner in corners], limit_text(line["row"])
+
+    # Read a bench's figure at each corner where the bench ran
+    config, _, figure = source.partition(":")
+    bench, _, quantity = figure.partition(".")
+    if config not in folders or not bench or not quantity:
+        raise RowError(f"the datasheet asks for {source}, and the run has no configuration {config}")
+    run = next(run for run in runs if run["name"] == config)
+    ran = [corner for corner in corners if os.path.isdir(os.path.join(folders[config], "spec", bench, corner))]
+    if bench not in run["config"]["benches"] or not ran:
+        raise RowError(f"the datasheet asks for {source}, and the run of {config} has no {bench} bench at "
+                       f"{joined(corners)}")
+    cells = []
+    for corner in corners:
+        if corner not in ran:
+            cells.append("")
+            continue
+        values = bench_figures(folders[config], bench, corner).get(quantity)
+        if not values:
+            raise RowError(f"bench {bench} printed no {quantity} at {corner} in the run of {config}")
+        cells.append(spread(values))
+    return cells, ""
+
+
+def datasheet_table(name, runs, folders, label):
+    """The text of one datasheet table between its markers, from the judged runs and their folders."""
+    table = DATASHEET_TABLES[name]
+    lines = []
+    for words, source, last in table["lines"]:
+        cells, limit = table_cells(source, runs, folders, table["corners"])
+        lines.append((words, *cells, last or limit))
+    widths = (40, *(12 for _ in table["corners"]), 20)
+    return [BEGIN.format(name=name), "",
+            f".. Generated by doc/rows.py from the {label}. Edit the script, not this table.", "",
+            *list_table(table["header"], lines, widths), END.format(name=name)]
+
+
+def write_tables(text, runs, folders, label):
+    """The datasheet's text with every generated table written again between its markers.
+
+    Each table's markers must stand once, in order. The text outside them is kept as it is.
+    """
+    for name in DATASHEET_TABLES:
+        begin, end = BEGIN.format(name=name), END.format(name=name)
+        lines = text.split("\n")
+        starts = [index for index, line in enumerate(lines) if line.strip() == begin]
+        ends = [index for index, line in enumerate(lines) if line.strip() == end]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise RowError(f"the datasheet needs the markers '{begin}' and '{end}' once each, in order")
+        lines[starts[0]:ends[0] + 1] = datasheet_table(name, runs, folders, label)
+        text = "\n".join(lines)
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write doc/rows.rst from the run folders of a sign-off run")
     parser.add_argument("runs", nargs="+", metavar="RUN", help="a configuration's run folder, build/signoff/NAME")
@@ -456,13 +599,15 @@ def main():
     parser.add_argument("--output", default=os.path.join(ROOT, OUTPUT))
     parser.add_argument("--markdown", help="also write the README's results tables in Markdown to this file")
     parser.add_argument("--configs", default=os.path.join(ROOT, "signoff"), help="folder of the configurations")
+    parser.add_argument("--datasheet", help="also write the tables of figures between their markers in this file")
     args = parser.parse_args()
 
     # Judge each configuration's rows
-    runs = []
+    runs, folders = [], {}
     for folder in args.runs:
         progress(f"reading the run in {folder}")
         run = configuration_rows(folder, args.configs)
+        folders[run["name"]] = folder
         for line in run["lines"]:
             progress(f"{run['name']}: {line['row']['name']} "
                      f"{' / '.join(cell or '-' for cell in line['corners'].values())}, {line['result']}")
@@ -476,6 +621,14 @@ def main():
         with open(args.markdown, "w") as handle:
             handle.write(markdown(runs, args.label))
         progress(f"wrote {args.markdown}")
+
+    # Write the datasheet's tables in place
+    if args.datasheet:
+        with open(args.datasheet) as handle:
+            text = write_tables(handle.read(), runs, folders, args.label)
+        with open(args.datasheet, "w") as handle:
+            handle.write(text)
+        progress(f"wrote {len(DATASHEET_TABLES)} tables in {args.datasheet}: {', '.join(DATASHEET_TABLES)}")
     return 0
 
 
