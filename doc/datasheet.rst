@@ -363,7 +363,7 @@ The release run of commit 1d6bcae came before doc/rows.py wrote this table, so i
 
 .. end table blocks
 
-Some figures come from the measurement scripts while designing, outside any sign-off run, at tt without mismatch.
+Some figures come from the measurement scripts and make targets while designing, outside any sign-off run, at tt without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +385,8 @@ Some figures come from the measurement scripts while designing, outside any sign
      - 173 ps, 172 ps, 321 ps, 920 ps
      - 250 ps reset, about 1 ns window
    * - control logic
-     - cells after synthesis to sky130_fd_sc_hd (`make synth`)
-     - 2053
+     - cells after synthesis to sky130_fd_sc_hd (`make synth` on the logic of commit e4bdf7d)
+     - 2118
      -
 
 The loop's dynamics come from the model bench, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop, with the pump code ICP = round(704·N/M).

@@ -25,7 +25,7 @@ The plan of Cindel was reviewed before design started, by reviewers who had work
    * - 3
      - The pump code followed the band index, which assumes a band keeps its frequency over the corners. At ss the search picks a faster band, the code falls, and the crossover moves by 1.83:1 between ss and ff.
      - Costs bandwidth and relock margin.
-     - ICP = round(640·N/M) with M the count that the search measured, which is round(20·N·fref/fc). The control logic computes it with a sequential divide.
+     - ICP = round(704·N/M) with M the count that the search measured, which is round(22·N·fref/fc). The control logic computes it with a sequential divide. The constant was 640 until a crossing run showed a least crossover of 0.968 MHz (Design failures, section Pump code).
      - Model bench, rows bandwidth_low, bandwidth_high and phase_margin at tt, ss and ff, over every (N, band) pair inside the window with the measured nine-point curves.
    * - 4
      - The four-step search reached band 0 only after four "too slow" decisions and never counted it. At ss a reachable N = 26 and an unreachable N = 28 gave the same trace, so calibration failure was either false or never raised, and acquisition then waited forever.
@@ -51,7 +51,7 @@ The plan of Cindel was reviewed before design started, by reviewers who had work
      - The transistor loop run needed 4.2 to 6.3 µs of simulated time, and fits, model and loop in one chain took at least 31 CPU-minutes. Faults and the extracted configuration were missing from the CPU budget.
      - Costs margin on CI time.
      - The loop bench runs the specification's two-run form. The model settles from the preset with a 2 ns error, and the transistors run ten reference cycles from the same start.
-     - Loop bench, rows lock_typical, lock_corners and model_agreement, with its count of transistor time steps. CI wall time recorded in the README.
+     - Loop bench, rows lock_typical, lock_corners and model_agreement, with its count of transistor time steps. CI time in the README, section CI. The clean-clone CI run of commit 79d02d5 took 3082 s of wall time and 17,311 CPU-s.
    * - 9
      - A divider that drops pulses above its highest frequency reads as too slow. At ff the search probes bands near 1.75 GHz, so a slow divider would steer the search further up and end in band 0.
      - Blocks cold start at ff.
@@ -126,7 +126,7 @@ After the first loop, the plan gained a clock gate in clkbuf, a pump code from t
      - The CPU table left out the block fits that each loop and model run repeats.
      - Costs margin on CI time.
      - CPU repriced with the fits.
-     - CI wall time in the README, 2362 s in the clean-clone CI run of commit be2ef7f. The vco, model and divider benches miss their CPU budgets of the plan (signoff/pending, vco-cost, model-cost and divider-cost).
+     - CI time in the README, section CI. The clean-clone CI run of commit 79d02d5 took 3082 s of wall time and 17,311 CPU-s (289 CPU-minutes), which misses the specification's aim of 30 minutes and the plan's 200 CPU-minutes (signoff/pending, ci-cost). The vco, model and divider benches miss their CPU budgets of the plan (signoff/pending, vco-cost, model-cost and divider-cost).
    * - 13
      - The clock gate's flip-flops and latch are clocked by the ring, which stops when the bias is off, so at power-up they can wake open, and a reset that turns the bias off with the gate can freeze clk_out high.
      - Costs margin on the glitch-free clock.
@@ -191,7 +191,7 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - The crossing runs simulated the drawn cells' schematics, which lost their wire loads when drawn, and ran the model bench at one crossing only.
      - Costs margin on the crossing claims.
      - The crossings simulate the extraction of the drawn cells, and the model bench runs at all four crossings.
-     - The crossing runs on the Crossing runs page: vco and clkgate at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc on commit 539c3e4, and model and pfdcp at the same crossings on commit 0418e30, after the pump code's constant moved to 704, in the whole PLL's configuration, crossings/cindel.toml, which extracts the prescaler and retimer from their layouts as signoff/cindel.toml does. The divider ran in the drawn cells' configuration, crossings/prescaler.toml, at all four crossings and with its walk at 1.5 GHz and ramp to 2 GHz at slow_cold and slow_low_rc, on commit 074d600, since band 0 with vtune at the supply runs above 1.35 GHz at both. Every row was met at every crossing. The least crossover, 1.042 MHz at slow_low_rc, is the one that the constant of 704 raised from 0.968 MHz (Design failures, section Pump code).
+     - The crossing runs on the Crossing runs page: vco and clkgate at slow_cold, fast_hot_low, slow_low_rc and fast_high_rc on commit 539c3e4, and model and pfdcp at the same crossings on commit 0418e30, after the pump code's constant moved to 704, in the whole PLL's configuration, crossings/cindel.toml, which extracts the prescaler and retimer from their layouts as signoff/cindel.toml does. The divider ran in the drawn cells' configuration, crossings/prescaler.toml, at all four crossings and with its walk at 1.5 GHz and ramp to 2 GHz at slow_cold and slow_low_rc, on commit 074d600, since band 0 with vtune at the supply runs above 1.35 GHz at both. Every row run there was met at every crossing on those commits. The vco, clkgate, pfdcp and model runs came before the clock buffer's resize and the pump's class-AB dummy driver, and the Crossing runs page lists them as stale (finding 32). The least crossover, 1.042 MHz at slow_low_rc, is the one that the constant of 704 raised from 0.968 MHz (Design failures, section Pump code).
    * - 23
      - The count reads 30 or 31 at N = 28 with band 0 at 1065.9 MHz at ss, and a count of 30 fails the window test, so half of all start phases of a cold start at N = 28 ended in CAL_FAIL. The window margin of 0.88 % left out the count's 3.6 % step.
      - Blocks cold start and calibration at ss.
@@ -212,3 +212,83 @@ After the prescaler and the retimer were drawn and the noise bench was built, th
      - Costs margin on cold start.
      - Stated in the datasheet as a rule for software. Counts that do not depend on the target would be needed to keep them across a restart.
      - Logic unit testbench case back_to_back_search_writes.
+
+Review of the release, and of the second stage
+----------------------------------------------
+
+The release candidate of commit 1d6bcae was read as a whole by a review that had no part in it: the circuits with their operating points at the corners and crossings, the logic in its own Icarus sequences and phase-swept cold starts, the model against a phase-domain model of the review's own, the documents and tests, and the README's commands in a clean clone. It ran at the crossings the rows that had never run there. The plan's second stage was then read by a further review, which worked cases by hand and in a small phase-domain model. Each finding below comes from a run unless it says otherwise. A finding whose part comes later stands on the pending list under the key in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The class-AB dummy driver biases its floating pair from a pfet diode over a low-threshold pfet diode over an nfet sink. At ss, −40 °C and 1.71 V the diodes take 0.975 and 0.727 V and leave the sink 8 mV, so each output device rests at 6 µA against 37 µA. dummy_follow reached 93.4 mV without mismatch and 77.8 to 119.2 mV in all 20 samples at slow_cold, against 50 mV, and the node took 2.15 µs to settle after en. No corner of the three meets cold with low supply.
+     - Misses a project row inside the specified range.
+     - Every bias stack keeps 150 mV across its current source at ss, −40 °C and 1.71 V. A case found at a crossing stays as a row through the row's at key.
+     - pfdcp bench, the project's dummy_follow row at ss with temp −40 and vdd 1.71 through the at key, with its 20 mismatch samples. The crossing runs on the circuits of a release (pending key crossings-rerun).
+   * - 28
+     - The README's first command, make, stopped after 26 s in a clean clone with no file build/layout/prescaler.gds, because the loop target did not build the layout, and then printed nothing for 11 minutes while the loop bench ran.
+     - Blocks a new user.
+     - Every make target that runs a bench builds the layout and the models first. signoff sim keeps a bench's own output in the run's command.log, so the Makefile follows that log on the terminal while the bench runs and prints signoff's figures when it ends. The README gives each long target's run time and cores.
+     - make in a clean clone (README, section Use).
+   * - 29
+     - The whole PLL's cell had no pins for fb and near, which the control logic takes as inputs, so the delivered cell and the delivered logic could not be wired together. The benches reached them by hierarchical names.
+     - Blocks integration.
+     - The cell brings out fb, near, assist_up and assist_down beside the ports it had, so every signal that cindel_control reads or drives is a port. The loop and power decks probe fb at the pin.
+     - The datasheet's table of the cell's ports against the logic's (section Ports). The deck that runs the logic around the transistor PLL through one ±1 step comes with the integration views (pending key integration-deck).
+   * - 30
+     - pytest.approx keeps an absolute tolerance of 1e-12 beside rel, which is larger than jitters in seconds and charges in coulombs. Doubling the jitter passed all 24 noise tests, and a 100 times larger pump charge passed all 44 pump tests. No test reached the code that turns the ISF and device noise into phase noise.
+     - Leaves the jitter row without a working known-answer test.
+     - Comparisons of small physical values take abs=0 or compare in ps, fF and fC, and a closed-form test of a sine ISF with white current noise reaches the phase-noise path.
+     - Unit tests of the noise and pump paths, with each function's doubled result shown to fail a test.
+   * - 31
+     - The datasheet's model table gave figures of an earlier run (least crossover 1.349 against 1.351 MHz at ss, spur −93.3 against −100.76 dBc), and this page still gave the pump constant as 640 and an old CI time.
+     - Costs trust in the documents.
+     - doc/rows.py writes the datasheet's tables of figures between their markers from the run that writes the rows page, with each bench's figures read from its log. The hand-copied tables moved to the Design failures page, section Figures of earlier runs.
+     - tests/test_rows.py (tables between their markers, rows and bench figures, and a missing or garbled input that fails). The tables fill from the next release run.
+   * - 32
+     - The release's crossing runs came before the clock buffer's resize and the class-AB driver, so finding 27 went unseen. Run at the crossings on commit 1e832e7, the jitter estimate came to 8.9 to 11.2 ps, the power to up to 11.4 mW at ff, the loop locked at slow_cold with 7.1 % agreement, and clk_out rose in 101.7 ps there against the plan's 100 ps.
+     - Costs margin on every crossing claim.
+     - crossings/table.py reports every run whose bench simulates a file that a later commit changed, and marks its rows stale. The crossing runs are repeated on the circuits of a release.
+     - tests/test_crossings.py, and the stale runs on the Crossing runs page. The rerun comes with a release (pending key crossings-rerun).
+   * - 33
+     - An out-of-band write on the cycle that lock is declared lets clk_out run for one reference cycle before it is gated. A walk that the band cannot finish keeps clk_out running for 164 reference cycles before loss of lock, seen only with a band's reach narrowed to 0.85 to 1.10.
+     - Costs margin on the glitch-free clock.
+     - Test a pending write before entering LOCKED, and gate clk_out when the walker gives up.
+     - Logic unit testbench cases, not built yet (pending key logic-finding-33).
+   * - 34
+     - The pump code assumes that Kvco is a fixed share of fc, but the share runs from 0.398 to 0.519 over the bands at ss. A phase-domain model with a fixed share gave a least crossover of 1.86 MHz at ss where the project's fits give 1.35 MHz, and slow_low_rc gives 1.042 MHz against the limit of 1 MHz.
+     - Costs margin on bandwidth.
+     - The code follows each band's measured gain and the ratio's place in its window.
+     - Model rows at every corner and crossing, with the code by band (pending key code-by-band).
+   * - 35
+     - An assist packet started at the divider's load leaves about 1.1 ring periods of phase, because vtune lags the DAC by about 16 ns. Started after the logic's two-flop crossing, it relocks N = 14 to 15 in up to 1.1 µs, against 175 to 200 ns when it starts at the falling edge that presents the word (phase-domain model, no circuit run).
+     - Costs the relock_fast row.
+     - The DAC into C1 turns on at the falling reference edge that presents the word, for one reference period.
+     - Model relock with the assist at every ratio, and one assisted step on transistors (pending key assist-c1).
+   * - 36
+     - A DAC unit of vmid/R makes the step on C1 follow 1/(R·C), 0.74 to 1.32 over the spreads, and with a 15 % gain error the packet lands at 0.64 to 1.52 of its target. Relock with the assist then took up to 1.05 µs at an ss-like setting (phase-domain model, no circuit run).
+     - Costs the relock_fast row.
+     - The unit current comes from vmid across a switched-capacitor resistor clocked by the reference, so the step on C1 is a ratio of capacitors.
+     - Packet bench against C_total·fref/Kvco at every corner (pending key assist-c1).
+   * - 37
+     - One constant per band cannot hold the crossover, because within a band the gain moves ±8.6 % over the window, the count adds ±3.1 % and rounding ±2.6 %. Lifting the slow crossing's 1.042 MHz to the nominal would need code 37 of 31 (worked by hand and in a phase-domain model).
+     - Costs margin on bandwidth.
+     - The code takes the ratio's place in the window as well as the band, with the crossover aimed at 1.25 to 2.6 MHz everywhere. A gain measured by a second count is the fallback.
+     - Model rows at every corner and crossing (pending key code-by-band).
+   * - 38
+     - The window's factors multiply. A ratio at the top edge with a count one high, in a tile that heats from −40 to 125 °C, needs +19.5 % of reach, and the bottom edge −24.2 %, where the schematic reaches +18.7 % and −23.8 % at ss. A slower drawn ring with more fixed capacitance has less (worked by hand).
+     - Costs margin on relock after drift.
+     - The vco bench prints each window band's reach, a project row holds it, and a ring that falls short gets more reach rather than a wider window.
+     - vco bench, the project's reach row at tt, ss and ff.
+   * - 39
+     - The CPU table priced the faults at 1800 CPU-s, while the pump fault alone reruns the model at three corners (2461 CPU-s in the CI run of commit 79d02d5), and it left out the new benches, so the total came to at least 13,000 CPU-s against 12,000. The swallow fault reruns the modulus bench (59 CPU-s), not the divider.
+     - Costs margin on CI time.
+     - Faults priced as the bench they rerun at their corners, tighter bench targets, and a reserve of 1000 CPU-s within 12,000.
+     - CI CPU from /usr/bin/time on a clean clone, by bench in the README, section CI (pending key ci-cost).

@@ -78,7 +78,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 The figures come from the release run of commit 1d6bcae on the design machine, `signoff run signoff/cindel.toml --release` with `signoff run -j 2 signoff/prescaler.toml --release` beside it, as `make signoff` runs the two. The page Rows at every corner (doc/rows.rst, written by doc/rows.py from the same run) gives every row with its least, typical and greatest figure. For the whole PLL, the lock check passed, the spec check passed all 27 items, with logic_slack at 0.150 ns and logic_routing at 0 from the stock flow, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse on the model's rows, and the band search's direction on the logic bench). The run ended SIGNOFF PASS. For the drawn cells, DRC, LVS, extraction, the divider_extracted row at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the relock assist, CTRL.RELOCK_ASSIST (bit 4), off after reset and measured on the model only, makes relock slower (the datasheet, section Relock assist). The jitter row is set at ss. Design runs of the noise bench on commit 85a63e7, before the clock buffer's resize and the pump's class-AB dummy driver, gave 9.26 ps at tt and 7.76 ps at ff. Since the CI run of 85a63e7, the clock buffer's edge at ss fell from 101.1 to 94.0 ps, the whole PLL's power from 9.65 to 8.93 mW with the dummy driver, and model_agreement rose from 5.3 to 10.1 % at ss, because the loop bench starts the new driver away from rest (the Design failures page, section Pump power attempts).
 
-Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, registers, modes and per-block figures, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
+Rows of the specification that are not built or not met stand in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the ports, with the whole PLL's cell against the control logic's, the registers, the modes and the per-block figures, whose tables doc/rows.py writes from a sign-off run as it writes the rows page, doc/design_review.rst the findings of the design reviews with the run that covers each, and doc/failures.rst each design failure met on the way.
 
 The plots below come from the same release run: a cold start of the model with the logic in d_cosim at tt (model bench), the loop's settling from the 2 ns start at tt, with the model on block fits as a line and the ten transistor cycles of the same loop bench run as markers (the whole PLL on the schematic with the drawn prescaler and retimer extracted), and the ring's tuning curves at tt, as the model bench's nine-point curves of the bands a window can use and the vco bench's points of every band, its ends and centre and the two levels around 1.12 GHz where a band reaches it (schematic). The phase noise by source at ss comes from the noise bench of the same run (an estimate from the ISF and device noise on the schematic). The layout plots are drawn from the GDS that `make layout` builds.
 
@@ -94,11 +94,13 @@ The plots below come from the same release run: a cold start of the model with t
 
 ![Drawn retimer](doc/img/retimer_layout.png)
 
-The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider, divider_periods, divider_extracted). The power, jitter, loop, logic and prescaler_modulus rows were not run at the crossings. The drawn cells are simulated from their extraction in every crossing run. Every row that was run was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen anywhere is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600, on the same circuits. Those runs came before the clock buffer's resize and the pump's class-AB dummy driver, and were not repeated on them. `make crossings` runs them all again.
+The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider_extracted and divider_periods, which now hold the divider in the drawn cells' configuration). The power, jitter, loop, logic and prescaler_modulus rows are not among the kept runs. The drawn cells are simulated from their extraction in every crossing run. In those runs every row was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen in them is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600.
+
+Those runs no longer show the present circuits. The vco, clkgate, pfdcp and model runs came before the clock buffer's resize and the pump's class-AB dummy driver, and the Crossing runs page lists them as stale with the commits that changed what each bench simulates. Run at the crossings on commit 1e832e7, the present circuits miss two figures at slow_cold (ss transistors, 1.71 V, −40 °C). dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps (the design review, findings 27 and 32). The same runs gave a jitter estimate of 8.9 to 11.2 ps at the crossings and a power of up to 11.4 mW at ff, and the loop locked at slow_cold with 7.1 % model agreement. `make crossings` runs them all again, and the rerun on the circuits of a release stands on signoff/pending as crossings-rerun.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. On commit 1d6bcae both configurations ended SIGNOFF PASS under --release. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of three benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. On commit 1d6bcae both configurations ended SIGNOFF PASS under --release. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of three benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1).
 
 There are two configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, and the divider bench on the extracted cells with the schematic divbuf and counters. `make test` runs the second in the background with two cores while the first runs, and the unit tests beside both, and prints their logs at the end.
 
@@ -106,23 +108,27 @@ There are two configurations. signoff/cindel.toml judges the whole PLL, with the
 
 You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, signoff, Python 3.11 and GNU make.
 
-| Command | What it does |
-|---|---|
-| `make` | installs the Python packages, builds the models, runs the loop bench at tt and writes its model settling and transistor cycles to doc/img/lock_tt.png |
-| `make test` | builds the oscillator model and the logic's shared object, runs the unit tests and `signoff run` on every configuration in signoff/ |
-| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png |
-| `make model` | compiles the Verilog-A oscillator to build/model/oscillator.osdi |
-| `make logic-model` | builds the control logic for d_cosim, build/logic/cindel_cosim.so |
-| `make lint` | lints the control logic with Verilator (-Wall) |
-| `make synth` | synthesises the control logic to sky130_fd_sc_hd with Yosys and prints its cell count |
-| `make reset-test` | runs the Icarus reset test of the control logic |
-| `make layout` | builds the GDS of the drawn prescaler and retimer in build/layout/ from their Magic scripts |
-| `make layout-plots` | writes doc/img/prescaler_layout.png and doc/img/retimer_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) |
-| `make noise-plot` | runs the noise bench at ss and writes doc/img/phase_noise_ss.png |
-| `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst |
-| `make rows ROWS_LABEL="CI run of commit …"` | writes doc/rows.rst, every row at every corner, and the results tables in Markdown to build/results.md, from the sign-off run in build/signoff/ |
+| Command | What it does | Run time and cores |
+|---|---|---|
+| `make` | installs the Python packages, builds the models and the layout, runs the loop bench at tt with its progress on the terminal, and writes its model settling and transistor cycles to doc/img/lock_tt.png | 291 s on one core in a clean clone, of which the loop bench took 279 s and 275 CPU-s |
+| `make test` | builds the oscillator model, the logic's shared object and the layout, runs the unit tests and `signoff run` on every configuration in signoff/ | 3082 s on 8 cores and 17,311 CPU-s, in the clean-clone CI run of commit 79d02d5, which runs it |
+| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png | 505 and 835 CPU-s at tt in that CI run, the model bench up to three simulations at once |
+| `make model` | compiles the Verilog-A oscillator to build/model/oscillator.osdi | under a second |
+| `make logic-model` | builds the control logic for d_cosim, build/logic/cindel_cosim.so | 8 s on one core |
+| `make lint` | lints the control logic with Verilator (-Wall) | under a second |
+| `make synth` | synthesises the control logic to sky130_fd_sc_hd with Yosys and prints its cell count | 2 s on one core |
+| `make reset-test` | runs the Icarus reset test of the control logic | under a second |
+| `make unit` | runs the unit tests alone | 25 s on one core, 645 tests |
+| `make layout` | builds the GDS of the drawn prescaler and retimer in build/layout/ from their Magic scripts | 2 s on one core |
+| `make layout-plots` | writes doc/img/prescaler_layout.png and doc/img/retimer_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) | |
+| `make noise-plot` | runs the noise bench at ss with its progress on the terminal and writes doc/img/phase_noise_ss.png | 407 CPU-s at ss in that CI run, one simulation at a time |
+| `make flow` | takes the control logic through the stock OpenROAD flow in build/flow and times the routed block | 745 s on 2 cores and 1279 CPU-s in the flow bench's run on commit 0e881da |
+| `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst | about 200 CPU-minutes in the kept runs, three benches at a time |
+| `make rows ROWS_LABEL="CI run of commit …"` | writes doc/rows.rst, every row at every corner, the datasheet's tables of figures between their markers, and the results tables in Markdown to build/results.md, from the sign-off run in build/signoff/ | seconds |
 
-To work on one block, run its bench at one corner, for example `signoff sim signoff/cindel.toml divider --corner ss`. The run folder is build/signoff/cindel.sim.divider/spec/divider/ss.
+`make` and the short targets ran in a clean clone of commit e4bdf7d held to one core with taskset, and `make unit` on commit 838ac38. The other times come from the runs they name. The loop and model benches run up to three simulations at once, so on a machine with three free cores they take less wall time than their CPU time.
+
+To work on one block, run its bench at one corner, for example `signoff sim signoff/prescaler.toml divider --corner ss -j 1`. The run folder is build/signoff/prescaler.sim.divider/spec/divider/ss. signoff sim prints the bench's figures when it ends, and the bench's own progress goes to command.log in the run folder, which you can follow with `tail -F`. The make targets that run a bench follow that log for you.
 
 ## Layout of the project
 
