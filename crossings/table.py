@@ -43,8 +43,8 @@ DIVIDER_PATHS = ("circuits/divbuf.spice", "circuits/prescaler.spice", "circuits/
 # Configuration of each set, for the cells that each bench simulates
 SET_CONFIGS = {"pll": "crossings/cindel.toml", "drawn": "crossings/prescaler.toml"}
 
-# Files that a bench simulates beyond its cells: the assembly that it takes its wire loads or
-# counters from, and for the model bench the behavioural blocks and the logic in d_cosim
+# Files that a bench simulates beyond its cells, the assembly that gives its wire loads or counters,
+# and for the model bench the behavioural blocks and the logic in d_cosim
 BENCH_FILES = {
     "vco": ("circuits/top/cindel.spice",),
     "clkgate": ("circuits/top/cindel.spice",),

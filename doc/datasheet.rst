@@ -8,7 +8,7 @@ The prescaler and the retimer are drawn, and every bench that uses them simulate
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 33 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 33 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp at tt, ss and ff, though not at the slow, cold crossing (Limitations). A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
 The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 

@@ -236,7 +236,7 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - The README's first command, make, stopped after 26 s in a clean clone with no file build/layout/prescaler.gds, because the loop target did not build the layout, and then printed nothing for 11 minutes while the loop bench ran.
      - Blocks a new user.
      - Every make target that runs a bench builds the layout and the models first. signoff sim keeps a bench's own output in the run's command.log, so the Makefile follows that log on the terminal while the bench runs and prints signoff's figures when it ends. The README gives each long target's run time and cores.
-     - make in a clean clone (README, section Use).
+     - make in a clean clone (README, section Use). In a clean clone of commit e4bdf7d held to one core, make built the models and the layout, showed the loop bench's progress as it ran, and ended with exit 0 after 291 s, with lock at tt and a model agreement of 7.4 %.
    * - 29
      - The whole PLL's cell had no pins for fb and near, which the control logic takes as inputs, so the delivered cell and the delivered logic could not be wired together. The benches reached them by hierarchical names.
      - Blocks integration.

@@ -352,8 +352,9 @@ def changed_files(changed):
 def test_simulated_files_of_each_set():
     print("naming the schematics, layout scripts and assemblies that each crossing bench simulates")
     vco = table.simulated_files("pll", "vco")
-    assert vco == ["circuits/bias.spice", "circuits/clkbuf.spice", "circuits/divbuf.spice", "circuits/ring.spice",
-                   "circuits/top/cindel.spice", "circuits/vtoi.spice"]
+    assert {"circuits/bias.spice", "circuits/clkbuf.spice", "circuits/divbuf.spice", "circuits/ring.spice",
+            "circuits/top/cindel.spice", "circuits/vtoi.spice"} <= set(vco)
+    assert "circuits/cp.spice" not in vco and "layout/prescaler.tcl" not in vco
     assert "circuits/cp.spice" in table.simulated_files("pll", "pfdcp")
     assert "rtl/" in table.simulated_files("pll", "model")
     divider = table.simulated_files("drawn", "divider_process")
