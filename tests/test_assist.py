@@ -17,8 +17,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 def test_packet_seconds_known_answer():
     print("a step's charge in the pump's time, 85 ns at N = 14 and 42 ns at N = 28")
-    assert assist.packet_seconds(14) == pytest.approx(84.7e-9, rel=0.01)
-    assert assist.packet_seconds(28) == pytest.approx(42.3e-9, rel=0.01)
+    assert assist.packet_seconds(14) == pytest.approx(84.7e-9, rel=0.01, abs=0)
+    assert assist.packet_seconds(28) == pytest.approx(42.3e-9, rel=0.01, abs=0)
     with pytest.raises(ValueError):
         assist.packet_seconds(0)
 
@@ -62,10 +62,10 @@ def test_packet_sign_and_timing():
     assert sign == 1
     assert start == pytest.approx(change - 0.5 * PERIOD + parameters.ASSIST_DELAY_CYCLES * PERIOD)
     assert start > change
-    assert stop - start == pytest.approx(assist.packet_half_cycles(15) * 0.5 * PERIOD)
+    assert stop - start == pytest.approx(assist.packet_half_cycles(15) * 0.5 * PERIOD, rel=1e-6, abs=0)
     start, stop, sign = assist.packet(change, 15, 14)
     assert sign == -1
-    assert stop - start == pytest.approx(assist.packet_half_cycles(14) * 0.5 * PERIOD)
+    assert stop - start == pytest.approx(assist.packet_half_cycles(14) * 0.5 * PERIOD, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         assist.packet(change, 14, 16)
 

@@ -199,7 +199,7 @@ def ring_before_pause(period, points=60001):
 def test_period_before_the_pause_of_a_known_ring():
     time, signal = ring_before_pause(0.893e-9)
     rises = clkgate.rises_before(time, signal, VDD, clkgate.pause_time())
-    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3)
+    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3, abs=0)
     assert rises[-1] <= clkgate.pause_time() < rises[-1] + 0.893e-9
 
 
@@ -211,7 +211,7 @@ def test_period_before_the_pause_reads_only_its_window():
     signal[early] = numpy.interp(time[early], slow_time, slow_signal)
     rises = clkgate.rises_before(time, signal, VDD, clkgate.pause_time())
     assert rises[0] >= clkgate.pause_time() - clkgate.PERIOD_WINDOW_S
-    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3)
+    assert numpy.median(numpy.diff(rises)) == pytest.approx(0.893e-9, rel=1e-3, abs=0)
 
 
 def test_period_before_the_pause_fails_without_a_ring():
@@ -243,8 +243,8 @@ def test_toggle_script_sets_the_schedule_of_its_period():
     assert lines[0] == "*ng_script"
     assert lines[-1] == "resume"
     plan = clkgate.schedule(period, BEGIN)
-    assert clkgate.script_schedule(text)["period"] == pytest.approx(period, rel=1e-8)
-    assert clkgate.script_schedule(text)["falls"] == pytest.approx(plan["falls"], rel=1e-8)
+    assert clkgate.script_schedule(text)["period"] == pytest.approx(period, rel=1e-8, abs=0)
+    assert clkgate.script_schedule(text)["falls"] == pytest.approx(plan["falls"], rel=1e-8, abs=0)
     link = clkgate.link_time()
     assert f"alter @venable[pwl] = [ {clkgate.pwl(plan['enable'], VDD, link)} ]" in lines
     assert f"alter @ven[pwl] = [ {clkgate.pwl(plan['en'], VDD, link)} ]" in lines
@@ -346,7 +346,7 @@ def test_toggle_script_fails_past_the_stop_bound():
 def test_script_without_a_period_or_first_toggle_fails():
     period = f"* {clkgate.PERIOD_NOTE} 8.93e-10"
     begin = f"* {clkgate.BEGIN_NOTE} 2.2e-07"
-    assert clkgate.script_schedule("\n".join(["*ng_script", period, begin]))["toggles"][0] == pytest.approx(2.2e-7)
+    assert clkgate.script_schedule("\n".join(["*ng_script", period, begin]))["toggles"][0] == pytest.approx(2.2e-7, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match=clkgate.PERIOD_NOTE):
         clkgate.script_schedule("\n".join(["*ng_script", begin, "resume"]))
     with pytest.raises(ValueError, match=clkgate.BEGIN_NOTE):
@@ -390,7 +390,7 @@ def test_place_toggles_writes_the_script(tmp_path):
     script = tmp_path / "toggles.ngs"
     assert clkgate.place_toggles_command([str(table), "1.8", f"{clkgate.stop_bound():.6e}", str(script)]) == 0
     plan = clkgate.script_schedule(script.read_text())
-    assert plan["period"] == pytest.approx(0.893e-9, rel=1e-3)
+    assert plan["period"] == pytest.approx(0.893e-9, rel=1e-3, abs=0)
     assert plan["toggles"][0] >= clkgate.START_S + clkgate.SETTLE_S
 
 

@@ -54,7 +54,7 @@ def test_profile_frequency_ramps_then_holds():
 
 def test_fixed_profile_counts_cycles():
     profile = divider.Profile(1.5e9, 1.5e9, 0)
-    assert profile.time_of(15) == pytest.approx(10e-9)
+    assert profile.time_of(15) == pytest.approx(10e-9, rel=1e-6, abs=0)
     assert profile.cycles(10e-9) == pytest.approx(15)
 
 

@@ -175,8 +175,8 @@ def test_loaded_words_are_taken_at_each_load():
 
 
 def test_nearest_change_to_a_load():
-    assert logic.nearest_change([1e-6, 2e-6], [1.5e-6, 2.002e-6]) == pytest.approx(2e-9)
-    assert logic.nearest_change([2.002e-6, 1e-6], [2e-6]) == pytest.approx(2e-9)
+    assert logic.nearest_change([1e-6, 2e-6], [1.5e-6, 2.002e-6]) == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert logic.nearest_change([2.002e-6, 1e-6], [2e-6]) == pytest.approx(2e-9, rel=1e-6, abs=0)
     assert logic.nearest_change([], [1e-6]) == math.inf
     with pytest.raises(ValueError):
         logic.nearest_change([math.nan], [1e-6])

@@ -183,15 +183,15 @@ def test_ring_windows_for_one_microsecond():
     progress("design run: 12 windows over 1 us, the first ending near the first reference edge")
     windows = lock.ring_windows(1e-6)
     assert len(windows) == 12
-    assert windows[0] == pytest.approx((5e-9, 25e-9))
-    assert windows[3] == pytest.approx((100e-9, 200e-9))
-    assert windows[-1] == pytest.approx((900e-9, 1e-6))
+    assert windows[0] == pytest.approx((5e-9, 25e-9), rel=1e-6, abs=0)
+    assert windows[3] == pytest.approx((100e-9, 200e-9), rel=1e-6, abs=0)
+    assert windows[-1] == pytest.approx((900e-9, 1e-6), rel=1e-6, abs=0)
     assert all(first[1] == second[0] for first, second in zip(windows[:-1], windows[1:]))
 
 
 def test_ring_windows_end_at_a_short_stop_and_refuse_a_tiny_run():
     progress("design run: a 280 ns run ends its last window at 280 ns, a 8 ns run fails")
-    assert lock.ring_windows(280e-9)[-1] == pytest.approx((200e-9, 280e-9))
+    assert lock.ring_windows(280e-9)[-1] == pytest.approx((200e-9, 280e-9), rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         lock.ring_windows(8e-9)
 
@@ -294,7 +294,7 @@ def test_run_oscillator_reads_ring_and_reference_and_fails_without_them(tmp_path
     held = run.run_oscillator(str(tmp_path), setting, 12.5e-9, 100e-9, 17.9e-12, "header.spice", "cells.spice")
     assert held["steps"] == 15904
     assert held["ref"] == pytest.approx([12.5e-9, 37.5e-9, 62.5e-9, 87.5e-9], abs=1e-11)
-    assert numpy.diff(held["ring"]) == pytest.approx(numpy.full(held["ring"].size - 1, 1 / 1.12e9), rel=1e-3)
+    assert numpy.diff(held["ring"]) == pytest.approx(numpy.full(held["ring"].size - 1, 1 / 1.12e9), rel=1e-3, abs=0)
     assert held["vtune_span_v"] == pytest.approx(0.0)
 
     # Fail on a table without the ring

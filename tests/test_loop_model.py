@@ -94,7 +94,7 @@ def test_reference_lags_an_early_divider_edge(tmp_path):
     path = tmp_path / "early.txt"
     write_table(path, 1e-9)
     reference, divider = run.first_reference_edge(str(path), 1.8, NAMES)
-    assert reference - divider == pytest.approx(2e-9)
+    assert reference - divider == pytest.approx(2e-9, rel=1e-6, abs=0)
 
 
 def test_missing_divider_edge_fails(tmp_path):
@@ -178,7 +178,7 @@ def test_probe_and_loop_stop_where_the_cycles_end(tmp_path, monkeypatch):
     with pytest.raises(Stopped):
         run.run_loop(str(tmp_path), setting, list(run.deck.SWAPS), None, 17.9e-12, "header.spice",
                      netlist="cells.spice", assembly=True, tag="loop_transistors", cycles=10)
-    assert tran_stop(decks[0]) == pytest.approx(35 / 1.12e9, rel=1e-4)
+    assert tran_stop(decks[0]) == pytest.approx(35 / 1.12e9, rel=1e-4, abs=0)
     assert tran_stop(decks[1]) == pytest.approx(25.4e-9 + 10.25 * 25e-9, abs=20e-12)
 
 
@@ -200,7 +200,7 @@ def test_probe_without_a_divider_edge_fails(tmp_path, monkeypatch):
 
 def test_loop_stop_known_answer():
     progress("loop stop: ten cycles and a quarter period after a reference edge at 25 ns")
-    assert run.loop_stop(25e-9, 10) == pytest.approx(25e-9 + 10.25 / parameters.REFERENCE_HZ)
+    assert run.loop_stop(25e-9, 10) == pytest.approx(25e-9 + 10.25 / parameters.REFERENCE_HZ, rel=1e-6, abs=0)
     assert run.loop_stop(25e-9, 10) > run.loop_stop(25e-9, 9)
 
 

@@ -62,7 +62,7 @@ def test_crossings_reject_bad_input():
 
 def test_periods_of_known_clock():
     time, signal = square_clock(2e-9, 6)
-    assert measure.periods(measure.crossings(time, signal, 0.0)) == pytest.approx(2e-9, rel=1e-4)
+    assert measure.periods(measure.crossings(time, signal, 0.0)) == pytest.approx(2e-9, rel=1e-4, abs=0)
     with pytest.raises(ValueError):
         measure.periods([1e-9])
 
@@ -112,7 +112,7 @@ def test_phase_error_rejects_missing_feedback():
 def test_settle_time_after_last_excursion():
     times = numpy.arange(6) * TREF
     errors = numpy.array([2e-9, -1e-9, 300e-12, 100e-12, -50e-12, 10e-12])
-    assert measure.settle_time(times, errors, 250e-12) == pytest.approx(3 * TREF)
+    assert measure.settle_time(times, errors, 250e-12) == pytest.approx(3 * TREF, rel=1e-6, abs=0)
     assert math.isnan(measure.settle_time(times, errors[::-1], 250e-12))
 
 
@@ -260,7 +260,7 @@ def test_pause_at_an_unconverged_step_counts_only_after_its_stop():
 
 
 def test_measured_value_must_exist():
-    assert spice.measured("tp                  =  6.640295e-11 targ= 2e-09\n", "tp") == pytest.approx(6.640295e-11)
+    assert spice.measured("tp                  =  6.640295e-11 targ= 2e-09\n", "tp") == pytest.approx(6.640295e-11, rel=1e-6, abs=0)
     with pytest.raises(RuntimeError):
         spice.measured("tq = 1\n", "tp")
 

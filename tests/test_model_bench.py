@@ -35,8 +35,8 @@ def test_relock_known_answer():
     errors = [0, 0, 0, 900, 600, 400, 300, 240, 200, -100, 50, 20]
     ref, fb, loads = relock_edges(errors, [53e-9, 103e-9, 128e-9])
     relock, load = bench.relock_time(ref, fb, loads, change_s=90e-9)
-    assert load == pytest.approx(103e-9)
-    assert relock == pytest.approx(ref[7] - 103e-9)
+    assert load == pytest.approx(103e-9, rel=1e-6, abs=0)
+    assert relock == pytest.approx(ref[7] - 103e-9, rel=1e-6, abs=0)
 
 
 def test_relock_takes_negative_errors_as_outside():
@@ -44,7 +44,7 @@ def test_relock_takes_negative_errors_as_outside():
     errors = [0, 0, 0, 900, 100, 100, -300, 100, 50, 20]
     ref, fb, loads = relock_edges(errors, [103e-9])
     relock, _ = bench.relock_time(ref, fb, loads, change_s=90e-9)
-    assert relock == pytest.approx(ref[7] - 103e-9)
+    assert relock == pytest.approx(ref[7] - 103e-9, rel=1e-6, abs=0)
 
 
 def test_relock_unsettled_is_nan_and_no_load_fails():
@@ -256,8 +256,8 @@ def test_extended_curve_clamps_the_top():
 def test_reference_edges_and_phase_step():
     print("reference edges every 25 ns, a step moves the later ones")
     edges = behavioural.reference_edges(30e-9, 130e-9, steps=[(80e-9, 1e-9)])
-    assert edges[:3] == pytest.approx([30e-9, 55e-9, 80e-9 + 1e-9])
-    assert numpy.diff(edges)[0] == pytest.approx(25e-9)
+    assert edges[:3] == pytest.approx([30e-9, 55e-9, 80e-9 + 1e-9], rel=1e-6, abs=0)
+    assert numpy.diff(edges)[0] == pytest.approx(25e-9, rel=1e-6, abs=0)
 
 
 def test_deck_holds_every_block(tmp_path):

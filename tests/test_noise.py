@@ -148,7 +148,7 @@ def test_flat_phase_noise_integrates_to_the_known_jitter():
     offsets = budget.offsets()
     level = 1e-12
     expected = math.sqrt(2 * level * (budget.HIGH_HZ - budget.LOW_HZ)) / (2 * math.pi * 1.12e9)
-    assert budget.integrated_jitter(offsets, numpy.full(offsets.size, level), 1.12e9) == pytest.approx(expected, rel=1e-4)
+    assert budget.integrated_jitter(offsets, numpy.full(offsets.size, level), 1.12e9) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_falling_phase_noise_integrates_to_the_known_jitter():
@@ -156,7 +156,7 @@ def test_falling_phase_noise_integrates_to_the_known_jitter():
     offsets = budget.offsets()
     constant = 1e-2
     expected = math.sqrt(2 * constant * (1 / budget.LOW_HZ - 1 / budget.HIGH_HZ)) / (2 * math.pi * 1e9)
-    assert budget.integrated_jitter(offsets, constant / offsets ** 2, 1e9) == pytest.approx(expected, rel=1e-4)
+    assert budget.integrated_jitter(offsets, constant / offsets ** 2, 1e9) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_budget_adds_sources_in_power():
@@ -164,8 +164,8 @@ def test_budget_adds_sources_in_power():
     offsets = budget.offsets()
     total, jitter, shares = budget.budget(offsets, {"a": numpy.full(offsets.size, 3e-12),
                                                     "b": numpy.full(offsets.size, 1e-12)}, 1e9)
-    assert jitter == pytest.approx(math.hypot(shares["a"], shares["b"]), rel=1e-6)
-    assert shares["a"] == pytest.approx(math.sqrt(3) * shares["b"], rel=1e-6)
+    assert jitter == pytest.approx(math.hypot(shares["a"], shares["b"]), rel=1e-6, abs=0)
+    assert shares["a"] == pytest.approx(math.sqrt(3) * shares["b"], rel=1e-6, abs=0)
 
 
 def test_garbled_or_short_phase_noise_fails():
@@ -198,7 +198,7 @@ def test_pump_noise_follows_the_detector_transfer():
     _, reference_weight = budget.shaping(budget.open_loop_gain(f, icp, values, kvco, ratio, period))
     expected = 0.5 * share * density * (2 * math.pi * ratio / icp) ** 2 * reference_weight
     measured = budget.pump_phase_noise(f, numpy.full(f.size, density), share, icp, values, kvco, ratio, period)
-    assert measured == pytest.approx(expected, rel=1e-9)
+    assert measured == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_filter_transfers_at_low_frequency():
@@ -230,7 +230,7 @@ def test_ring_node_density_uses_rms_for_white_and_mean_for_flicker():
     gated = numpy.zeros((1, 24, 2))
     gated[0, :12] = 9e-22
     expected = (2e3 / math.pi) ** 2 * 9e-22
-    assert budget.ring_node_density(isf_phases, sine, phases, 0 * white, gated)[0] == pytest.approx(expected, rel=0.05)
+    assert budget.ring_node_density(isf_phases, sine, phases, 0 * white, gated)[0] == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_independent_devices_on_opposite_lobes_add():
@@ -244,7 +244,7 @@ def test_independent_devices_on_opposite_lobes_add():
     pull_down[12:] = 9e-22
     one = budget.ring_node_density(isf_phases, sine, phases, numpy.zeros(24), numpy.array([pull_up]))[0]
     both = budget.ring_node_density(isf_phases, sine, phases, numpy.zeros(24), numpy.array([pull_up, pull_down]))[0]
-    assert both == pytest.approx(2 * one, rel=0.02)
+    assert both == pytest.approx(2 * one, rel=0.02, abs=0)
 
 
 def test_device_nodes_follow_the_stack():
@@ -277,7 +277,7 @@ def test_flicker_shares_split_each_node():
 def test_timing_and_frequency_noise_to_phase_noise():
     print("L(f) from timing and frequency densities")
     assert budget.timing_to_phase_noise(1e-20, 1e9, 1e6) == pytest.approx(5e-15, rel=1e-9, abs=0)
-    assert budget.frequency_to_phase_noise(2e4, 1e6) == pytest.approx(1e-8)
+    assert budget.frequency_to_phase_noise(2e4, 1e6) == pytest.approx(1e-8, rel=1e-6, abs=0)
 
 
 def test_isf_figures_of_a_known_isf():

@@ -64,8 +64,8 @@ def test_search_stops_at_the_candidate_edge():
 
 def test_window_is_whole_reference_periods_after_the_first_edge():
     start, end = power.power_window(27e-9)
-    assert start == pytest.approx(27e-9 + power.SETTLE_PERIODS * 25e-9)
-    assert end - start == pytest.approx(power.WINDOW_PERIODS * 25e-9)
+    assert start == pytest.approx(27e-9 + power.SETTLE_PERIODS * 25e-9, rel=1e-6, abs=0)
+    assert end - start == pytest.approx(power.WINDOW_PERIODS * 25e-9, rel=1e-6, abs=0)
 
 
 # Probe deck

@@ -88,7 +88,7 @@ def test_fundamental_of_a_short_pulse():
     time = numpy.linspace(0, PERIOD, 250001)
     current = pulse(time, 5e-9, 100e-12, 40e-6)
     expected = 2 * 40e-6 * 100e-12 / PERIOD
-    assert pump.fundamental(time, current, 0, PERIOD) == pytest.approx(expected, rel=1e-2)
+    assert pump.fundamental(time, current, 0, PERIOD) == pytest.approx(expected, rel=1e-2, abs=0)
 
 
 # Zero crossing
@@ -213,7 +213,7 @@ def test_measured_cycles_give_pin_offset_and_charge():
     waves = cycle_waves(offsets, charges=charges)
     points = pump.measured_cycles(waves, VDD, range(3))
     assert [point[0] for point in points] == pytest.approx(offsets, abs=0.2e-12)
-    assert [point[1] for point in points] == pytest.approx(charges, rel=1e-3)
+    assert [point[1] for point in points] == pytest.approx(charges, rel=1e-3, abs=0)
 
 
 def test_measured_cycles_fail_without_feedback():
@@ -341,7 +341,7 @@ def test_clock_edges_cross_mid_swing():
     values = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     rises = times[1:][(levels[:-1] == 0) & (levels[1:] == VDD)]
-    assert list(rises) == pytest.approx([10.015e-9, 35.015e-9])
+    assert list(rises) == pytest.approx([10.015e-9, 35.015e-9], rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         pump.clock_lines("ref", [10e-9, 15e-9], VDD)
 

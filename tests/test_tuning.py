@@ -152,9 +152,9 @@ def test_staircase_holds_each_level_for_its_guess():
     points, windows = tuning.staircase(voltages, guesses)
     assert len(windows) == 3
     spans = [stop - start for start, stop in windows]
-    assert spans[0] == pytest.approx(2 * spans[1], rel=1e-6)
-    assert spans[1] == pytest.approx(2 * spans[2], rel=1e-6)
-    assert windows[0][0] == pytest.approx(tuning.START_S)
+    assert spans[0] == pytest.approx(2 * spans[1], rel=1e-6, abs=0)
+    assert spans[1] == pytest.approx(2 * spans[2], rel=1e-6, abs=0)
+    assert windows[0][0] == pytest.approx(tuning.START_S, rel=1e-6, abs=0)
     times = [time for time, _ in points]
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
     assert points[-1][1] == pytest.approx(1.35)
@@ -165,7 +165,7 @@ def test_staircase_holds_scale_with_the_periods():
     guesses = numpy.array([0.5e9, 1.0e9])
     _, ten = tuning.staircase([0.45, 0.9], guesses, periods=10)
     _, twenty = tuning.staircase([0.45, 0.9], guesses, periods=20)
-    assert twenty[1][1] - twenty[1][0] == pytest.approx(2 * (ten[1][1] - ten[1][0]), rel=1e-9)
+    assert twenty[1][1] - twenty[1][0] == pytest.approx(2 * (ten[1][1] - ten[1][0]), rel=1e-9, abs=0)
 
 
 def test_an_unmeasured_band_holds_longer(monkeypatch):
@@ -219,7 +219,7 @@ def test_centre_sizing_refuses_a_garbled_centre():
         tuning.centre_guesses(1e9, [0.45, 0.9])
 
 
-def test_coarser_step_checks_its_own_floor(monkeypatch):
+def test_coarser_step_checks_its_own_floor(tmp_path, monkeypatch):
     print("a coarser step is not stepped finer at once")
     runs = []
 
@@ -231,9 +231,9 @@ def test_coarser_step_checks_its_own_floor(monkeypatch):
     monkeypatch.setattr(tuning.spice, "run", lambda path: "")
     monkeypatch.setattr(tuning.measure, "load_table", lambda table: {"time": numpy.zeros(10)})
     monkeypatch.setattr(tuning, "level_frequencies", lambda waves, supply, windows: numpy.array([1.0e9]))
-    tuning.run_staircase("folder", "coarse", "header", None, 0, [0.9], 1.8, [1.0e9], 1.0, steps_per_period=36)
+    tuning.run_staircase(str(tmp_path), "coarse", "header", None, 0, [0.9], 1.8, [1.0e9], 1.0, steps_per_period=36)
     assert len(runs) == 1
-    assert runs[0] == pytest.approx(1 / 36e9)
+    assert runs[0] == pytest.approx(1 / 36e9, rel=1e-6, abs=0)
 
 
 def test_levels_from_rest_run_one_transient_each(tmp_path, monkeypatch):
@@ -256,10 +256,10 @@ def test_levels_from_rest_run_one_transient_each(tmp_path, monkeypatch):
     assert tuning.STEP_COUNTS["rest"] == 3 * 10000
 
 
-def test_levels_from_rest_refuse_mismatched_guesses():
+def test_levels_from_rest_refuse_mismatched_guesses(tmp_path):
     print("a guess short of the levels fails")
     with pytest.raises(ValueError):
-        tuning.run_rests("folder", "rest", "header", None, 4, [0.45, 0.9], 1.8, [0.6e9], 1.15)
+        tuning.run_rests(str(tmp_path), "rest", "header", None, 4, [0.45, 0.9], 1.8, [0.6e9], 1.15)
 
 
 def test_levels_between_are_guessed_on_the_chords(monkeypatch):
@@ -441,7 +441,7 @@ def test_outer_band_lies_on_the_target_side():
     assert band_choice.outer_band({15: curves[6]}, 500e6) is None
 
 
-def test_choose_band_measures_the_next_band_on_a_miss(monkeypatch):
+def test_choose_band_measures_the_next_band_on_a_miss(tmp_path, monkeypatch):
     print("band choice widened by one band where the predicted one misses")
     voltages = numpy.linspace(0.45, 1.35, 9)
     measured = []
@@ -456,7 +456,7 @@ def test_choose_band_measures_the_next_band_on_a_miss(monkeypatch):
     monkeypatch.setattr(band_choice, "measure_points", ends)
     monkeypatch.setattr(band_choice.tuning, "measure_curves", curves)
     monkeypatch.setattr(band_choice, "predict_band", lambda first, last, target: 3)
-    setting = band_choice.choose_band("folder", "header", 1.8, 28, candidates=1)
+    setting = band_choice.choose_band(str(tmp_path), "header", 1.8, 28, candidates=1)
     assert measured == [3, 2]
     assert setting["band"] == 2
     assert 0.45 < setting["vlock"] < 1.35
