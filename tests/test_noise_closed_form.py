@@ -539,6 +539,36 @@ class BenchStandIn:
         raise AssertionError(f"the noise bench ran a deck that the stand-in does not know: {title}")
 
 
+def bench_sources(offsets):
+    """Free-running ring and V-to-I, and each closed-loop source of the bench run, in closed form."""
+    icp = 0.5 * (BENCH_UP_A + BENCH_DOWN_A)
+    s = 2j * math.pi * offsets
+    impedance = loop.filter_impedance(s, **FILTER)
+    vco_weight = 1 / numpy.abs(1 + icp * impedance * KVCO_HZ_PER_V * numpy.exp(-s * PERIOD_S / 2) / (RATIO * s)) ** 2
+
+    # Ring and V-to-I inside the loop
+    ring_free = expected_ring((math.sqrt(0.0625 + 0.5), 0.25), (math.sqrt(0.0625 + 0.125), 0.25), offsets, True)
+    sink_weight = 0.5 * SINK_GM_S / SINK_ID_A
+    source_weight = -0.5 * SOURCE_GM_S / SOURCE_ID_A
+    gain = sink_weight * SINK_GATE_PER_V - source_weight * SOURCE_GATE_PER_V
+    relative = (sink_weight ** 2 * BENCH_SINK_FLICKER + source_weight ** 2 * BENCH_SOURCE_FLICKER) / offsets
+    vtoi_free = 0.5 * (KVCO_HZ_PER_V / gain) ** 2 * relative / offsets ** 2
+
+    # Pump and resistors through the filter
+    pump = 0.5 * (BENCH_ON_S / PERIOD_S) * PUMP_WHITE * numpy.abs(KVCO_HZ_PER_V * impedance / (1j * offsets)) ** 2
+    transfers = budget.filter_transfers(offsets, **FILTER)
+    resistors = sum(2 * BOLTZMANN * 398.15 * FILTER[name] * numpy.abs(transfers[name]) ** 2 for name in ("r1", "r3"))
+    resistors = resistors * (KVCO_HZ_PER_V / offsets) ** 2
+    sources = {"ring": ring_free * vco_weight, "vtoi": vtoi_free * vco_weight, "pump": pump * vco_weight,
+               "filter": resistors * vco_weight}
+    return ring_free, vtoi_free, sources
+
+
+def jitter_of(grid, density):
+    """rms jitter in seconds of L(f) on a fine log grid, sqrt(2 integral of L df) / (2 pi f0)."""
+    return math.sqrt(2 * numpy.trapezoid(density * grid, numpy.log(grid))) / (2 * math.pi * FREQUENCY_HZ)
+
+
 def bench_figures(text):
     """Figures that the noise bench prints, name to value."""
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, flags=re.MULTILINE)}
@@ -569,29 +599,12 @@ def test_noise_bench_prints_the_closed_form_jitter(tmp_path, monkeypatch, capsys
     assert bench.main() == 0
     figures = bench_figures(capsys.readouterr().out)
 
-    # Build each source's closed form
-    offsets = budget.offsets()
-    icp = 0.5 * (BENCH_UP_A + BENCH_DOWN_A)
-    s = 2j * math.pi * offsets
-    open_loop = icp * loop.filter_impedance(s, **FILTER) * KVCO_HZ_PER_V * numpy.exp(-s * PERIOD_S / 2) / (RATIO * s)
-    vco_weight = 1 / numpy.abs(1 + open_loop) ** 2
-    ring_free = expected_ring((math.sqrt(0.0625 + 0.5), 0.25), (math.sqrt(0.0625 + 0.125), 0.25), offsets, True)
-    sink_weight = 0.5 * SINK_GM_S / SINK_ID_A
-    source_weight = -0.5 * SOURCE_GM_S / SOURCE_ID_A
-    gain = sink_weight * SINK_GATE_PER_V - source_weight * SOURCE_GATE_PER_V
-    relative = (sink_weight ** 2 * BENCH_SINK_FLICKER + source_weight ** 2 * BENCH_SOURCE_FLICKER) / offsets
-    vtoi_free = 0.5 * (KVCO_HZ_PER_V / gain) ** 2 * relative / offsets ** 2
-    on_share = BENCH_ON_S / PERIOD_S
-    oscillator = numpy.abs(KVCO_HZ_PER_V * loop.filter_impedance(s, **FILTER) / (1j * offsets)) ** 2
-    resistors = budget.resistor_phase_noise(offsets, 398.15, FILTER, KVCO_HZ_PER_V, open_loop)
-    sources = {"ring": ring_free * vco_weight, "vtoi": vtoi_free * vco_weight,
-               "pump": 0.5 * on_share * PUMP_WHITE * oscillator * vco_weight,
-               "filter": resistors["r1"] + resistors["r3"]}
-
     # Compare the table in dB
     with open(tmp_path / "phase_noise.csv") as handle:
         rows = [line.strip().split(",") for line in handle]
     columns = {name: numpy.array([float(row[index]) for row in rows[1:]]) for index, name in enumerate(rows[0])}
+    offsets = budget.offsets()
+    ring_free, vtoi_free, sources = bench_sources(offsets)
     assert columns["offset_hz"] == pytest.approx(offsets, rel=1e-6, abs=0)
     assert columns["ring_free_dbc"] == pytest.approx(budget.decibels(ring_free), abs=0.01)
     assert columns["vtoi_free_dbc"] == pytest.approx(budget.decibels(vtoi_free), abs=0.01)
@@ -599,8 +612,10 @@ def test_noise_bench_prints_the_closed_form_jitter(tmp_path, monkeypatch, capsys
         assert columns[f"{name}_dbc"] == pytest.approx(budget.decibels(density), abs=0.01), name
 
     # Compare printed jitter in ps
-    shares = {name: budget.integrated_jitter(offsets, density, FREQUENCY_HZ) for name, density in sources.items()}
-    total = budget.integrated_jitter(offsets, sum(sources.values()), FREQUENCY_HZ)
+    grid = numpy.logspace(math.log10(budget.LOW_HZ), math.log10(budget.HIGH_HZ), 20001)
+    _, _, fine = bench_sources(grid)
+    shares = {name: jitter_of(grid, density) for name, density in fine.items()}
+    total = jitter_of(grid, sum(fine.values()))
     print("jitter in ps, bench against closed form: " + ", ".join(
         f"{name} {figures[f'jitter_{name}_ps']:.3f} {1e12 * value:.3f}" for name, value in shares.items()))
     for name, value in shares.items():
