@@ -54,13 +54,17 @@ SLOW_FILTER = {"r1": 10e3, "c1": 10e-9, "c2": 0.1e-15, "r3": 2.5e3, "c3": 0.1e-1
 def hajimiri_lee(gamma_rms, gamma_mean, white, flicker, charge_swing, offset):
     """L(f) of one node from its dimensionless ISF and a current noise of white plus flicker density.
 
-    Hajimiri and Lee give L = Gamma_rms^2 (i^2/df) / (2 q_max^2 w^2) for white noise at
-    offset w = 2 pi f, and Gamma_dc^2 in place of Gamma_rms^2 for flicker, which only
-    baseband noise reaches. The noise bench's convention gives the same. It takes h = dt/dq
-    in s/C, so Gamma = h q_max 2 pi f0. Its timing rate y = dt/dt of the ring has the density
-    S_y = mean(h^2) B + mean(h)^2 F, the timing error tau = integral of y has S_y / (2 pi f)^2,
-    the phase 2 pi f0 tau has f0^2 S_y / f^2, and L is half of that, as ring_phase_noise
-    returns. Substituting h gives the expression above, with B and F one-sided in A^2/Hz.
+    Hajimiri and Lee, in A general theory of phase noise in electrical oscillators, give
+    L = Gamma_rms^2 (i^2/df) / (2 q_max^2 w^2) for white noise at offset w = 2 pi f, and
+    Gamma_dc^2 in place of Gamma_rms^2 for flicker, which only baseband noise reaches, so
+    the 1/f^3 corner is the flicker corner times (Gamma_dc / Gamma_rms)^2.
+
+    The noise bench's convention gives the same. It takes h = d tau / dq in s/C, so
+    Gamma = h q_max 2 pi f0. The ring's timing rate y = d tau / dt has the density
+    S_y = mean(h^2) B + mean(h)^2 F, the timing error tau has S_y / (2 pi f)^2, the phase
+    2 pi f0 tau has f0^2 S_y / f^2, and L is half of that, as ring_phase_noise returns.
+    Putting h in terms of Gamma gives the expression above, with B and F one-sided in A^2/Hz.
+    A unit sine has Gamma_rms^2 = 1/2 and Gamma_dc = 0.
     """
     omega = 2 * math.pi * numpy.asarray(offset, dtype=float)
     return (gamma_rms ** 2 * white + gamma_mean ** 2 * flicker) / (2 * charge_swing ** 2 * omega ** 2)
