@@ -346,7 +346,8 @@ def test_toggle_script_fails_past_the_stop_bound():
 def test_script_without_a_period_or_first_toggle_fails():
     period = f"* {clkgate.PERIOD_NOTE} 8.93e-10"
     begin = f"* {clkgate.BEGIN_NOTE} 2.2e-07"
-    assert clkgate.script_schedule("\n".join(["*ng_script", period, begin]))["toggles"][0] == pytest.approx(2.2e-7, rel=1e-6, abs=0)
+    toggles = clkgate.script_schedule("\n".join(["*ng_script", period, begin]))["toggles"]
+    assert toggles[0] == pytest.approx(2.2e-7, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match=clkgate.PERIOD_NOTE):
         clkgate.script_schedule("\n".join(["*ng_script", begin, "resume"]))
     with pytest.raises(ValueError, match=clkgate.BEGIN_NOTE):

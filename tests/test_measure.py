@@ -260,7 +260,8 @@ def test_pause_at_an_unconverged_step_counts_only_after_its_stop():
 
 
 def test_measured_value_must_exist():
-    assert spice.measured("tp                  =  6.640295e-11 targ= 2e-09\n", "tp") == pytest.approx(6.640295e-11, rel=1e-6, abs=0)
+    found = spice.measured("tp                  =  6.640295e-11 targ= 2e-09\n", "tp")
+    assert found == pytest.approx(6.640295e-11, rel=1e-6, abs=0)
     with pytest.raises(RuntimeError):
         spice.measured("tq = 1\n", "tp")
 

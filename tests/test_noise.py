@@ -148,7 +148,8 @@ def test_flat_phase_noise_integrates_to_the_known_jitter():
     offsets = budget.offsets()
     level = 1e-12
     expected = math.sqrt(2 * level * (budget.HIGH_HZ - budget.LOW_HZ)) / (2 * math.pi * 1.12e9)
-    assert budget.integrated_jitter(offsets, numpy.full(offsets.size, level), 1.12e9) == pytest.approx(expected, rel=1e-4, abs=0)
+    found = budget.integrated_jitter(offsets, numpy.full(offsets.size, level), 1.12e9)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_falling_phase_noise_integrates_to_the_known_jitter():
@@ -230,7 +231,8 @@ def test_ring_node_density_uses_rms_for_white_and_mean_for_flicker():
     gated = numpy.zeros((1, 24, 2))
     gated[0, :12] = 9e-22
     expected = (2e3 / math.pi) ** 2 * 9e-22
-    assert budget.ring_node_density(isf_phases, sine, phases, 0 * white, gated)[0] == pytest.approx(expected, rel=0.05, abs=0)
+    found = budget.ring_node_density(isf_phases, sine, phases, 0 * white, gated)[0]
+    assert found == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_independent_devices_on_opposite_lobes_add():
