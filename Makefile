@@ -87,7 +87,7 @@ build/model/oscillator.osdi: model/oscillator.va
 	mv $@.staging $@
 
 # Drawn cells. Magic runs in the build folder, so its .mag and .ext files stay there.
-LAYOUT_CELLS := prescaler retimer
+LAYOUT_CELLS := prescaler retimer ring
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout

@@ -120,60 +120,4 @@ Xcap3_n3 out_n switch3_n3 sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34 $ 8 units of 
 Xswitch3_n3 switch3_n3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin switch, width follows its capacitor
 Xtie3_n3 switch3_n3 band3 out_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest pfet, on while its bit is off, shorts the off capacitor so that its node never floats, off while the bit is on
 
-* wire loads from a floorplan sketch
-* Six half-stage columns p1 n1 p2 n2 p3 n3 at 13 um pitch form one row 78 um long and 21 um tall.
-* Each column holds its starving pfet row (16 fingers of 5 um, 12 um wide), the drive and latch
-* devices, and its starving nfet row, with its band bank of cap_mim_m3_1 above it, the top plates on the ring nodes.
-* Capacitance per um is area plus both fringes to substrate from the Magic tech file of sky130A
-* (li1 0.09 fF/um, met1 0.09 fF/um, met2 0.08 fF/um at 0.2 um width), and 0.035 fF/um for each
-* parallel neighbour 1 um away.
-Cw_ring_p1 ring_p1 vss 5f $ 12 um met1 strap at 0.09 fF/um, 26 um met2 to stage 2 at 0.08, two neighbours at 0.035
-Cw_top_p1 top_p1 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_p1 bottom_p1 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_p1 switch0_p1 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_p1 switch1_p1 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_p1 switch2_p1 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_p1 switch3_p1 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_ring_n1 ring_n1 vss 7f $ 12 um met1 strap at 0.09 fF/um, 39 um met2 to stage 2 at 0.08, two neighbours at 0.035
-Cw_top_n1 top_n1 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_n1 bottom_n1 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_n1 switch0_n1 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_n1 switch1_n1 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_n1 switch2_n1 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_n1 switch3_n1 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_ring_p2 ring_p2 vss 5f $ 12 um met1 strap at 0.09 fF/um, 26 um met2 to stage 3 at 0.08, two neighbours at 0.035
-Cw_top_p2 top_p2 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_p2 bottom_p2 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_p2 switch0_p2 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_p2 switch1_p2 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_p2 switch2_p2 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_p2 switch3_p2 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_ring_n2 ring_n2 vss 7f $ 12 um met1 strap at 0.09 fF/um, 39 um met2 to stage 3 at 0.08, two neighbours at 0.035
-Cw_top_n2 top_n2 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_n2 bottom_n2 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_n2 switch0_n2 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_n2 switch1_n2 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_n2 switch2_n2 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_n2 switch3_n2 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_out_p out_p vss 11f $ 12 um met1 strap at 0.09 fF/um, 65 um met2 back to stage 1 at 0.08, two neighbours at 0.035
-Cw_top_p3 top_p3 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_p3 bottom_p3 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_p3 switch0_p3 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_p3 switch1_p3 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_p3 switch2_p3 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_p3 switch3_p3 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_out_n out_n vss 9f $ 12 um met1 strap at 0.09 fF/um, 52 um met2 back to stage 1 at 0.08, two neighbours at 0.035
-Cw_top_n3 top_n3 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_bottom_n3 bottom_n3 vss 1.5f $ 17 um li1 and met1 from the starving drains to the drive sources
-Cw_switch0_n3 switch0_n3 vss 0.4f $ 3 um li1 from the gate capacitor's diffusion to the switch
-Cw_switch1_n3 switch1_n3 vss 0.8f $ 2.6 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch2_n3 switch2_n3 vss 1f $ 3.7 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_switch3_n3 switch3_n3 vss 1.4f $ 5.3 um square met3 bottom plate at 0.012 fF/um2 and 0.041 fF/um of edge, and 3 um li1
-Cw_vbp vbp vss 14f $ 72 um li1 gate straps and 78 um met1 along the row at 0.09 fF/um
-Cw_vbn vbn vss 14f $ 72 um li1 gate straps and 78 um met1 along the row at 0.09 fF/um
-Cw_band0 band0 vss 8f $ 78 um met2 at 0.08 fF/um and six 4 um met1 drops
-Cw_band1 band1 vss 8f $ 78 um met2 at 0.08 fF/um and six 4 um met1 drops
-Cw_band2 band2 vss 8f $ 78 um met2 at 0.08 fF/um and six 4 um met1 drops
-Cw_band3 band3 vss 8f $ 78 um met2 at 0.08 fF/um and six 4 um met1 drops
-Cw_vdd vdd vss 10f $ 78 um of 2 um met1 rail at 0.13 fF/um
 .ends ring
