@@ -167,72 +167,58 @@ proc tap_rail {kind left right y} {
 puts "ring: drawing the half stage"
 load ring_half -force
 
-# Sizes of the MIM cells: the generator adds 0.2 um of metal3 round the
-# top plate and a 1.66 um strip for the bottom plate's metal4 on the right
-set mim_cells {}
-foreach side $mim_sides {
-    lappend mim_cells [list [expr {$side + 1.86}] [expr {$side + 0.4}]]
-}
-lassign $mim_cells mim1 mim2 mim3
+# Column width from the widest of the starving rows, the bank and the MIMs,
+# with the ring spine 2.9 um inside the centre line
+set array_half [expr {max($starve_p_units * ($starve_p_length + 0.29), \
+    $starve_n_units * ($starve_n_length + 0.29)) / 2.0 + 0.35}]
+set bank_pitch 1.6
+set bank_left 0.9
+set cap_offset [expr {1.3 + $gate_cap_length / 2.0}]
+set bank_right [expr {$bank_left + 3 * $bank_pitch + $cap_offset + $gate_cap_length / 2.0 + 0.5}]
+set mim_right [expr {0.9 + [lindex $mim_sides end] + 1.6}]
+set width [on_grid [expr {max(2 * $array_half + 2.2, $bank_right + 0.4 + 2.9, $mim_right + 2.9)}]]
+set spine_x [expr {$width - 2.9}]
 
-# Column width from the widest row
-set array_width [expr {max($starve_p_units * ($starve_p_length + 0.29), \
-    $starve_n_units * ($starve_n_length + 0.29)) + 1.0}]
-set mim_row_width [expr {0.7 + [lindex $mim2 0] + 1.4 + [lindex $mim1 0] + 1.3}]
-set bank_width [expr {max(0.9 + 2 * 1.6, 0.7 + [lindex $mim2 0] + 1.9) + 1.6 + 1.9 + 1.8}]
-set width [on_grid [expr {max($array_width + 2.6, $mim_row_width, $bank_width)}]]
-set lane_x [expr {$width - 0.55}]
-
-# Build upwards from the MIM rows
+# Place the MIMs in one column at the outer edge, bit 3 lowest, each with
+# its top plate strap in the gap above it. Keep the bottom plates 1.4 um
+# apart and the lane on the spine, since the kit asks 1.2 um between bottom
+# plates and 1.34 um from a top plate to any other metal3, also across the
+# half's edge. The p and n lanes then stand 5.8 um apart.
 puts "ring: placing the band bank"
-set mim_bottom 0.4
-set row_b_top [expr {$mim_bottom + [lindex $mim3 1]}]
-set strap_b_y [expr {$row_b_top + 0.55}]
-set row_a_bottom [expr {$row_b_top + 1.4}]
-set row_a_top [expr {$row_a_bottom + max([lindex $mim1 1], [lindex $mim2 1])}]
-set strap_a_y [expr {$row_a_top + 0.55}]
-
-# Place the MIMs: bit 3 alone below, bits 2 and 1 side by side above.
-# Keep bottom plates 1.4 um apart, since the kit asks 1.2 um between them
-# and 1.34 um from a top plate to any other metal3, also across the edge.
-set mim_places [list \
-    3 0.7 $mim_bottom $strap_b_y \
-    2 0.7 $row_a_bottom $strap_a_y \
-    1 [expr {0.7 + [lindex $mim2 0] + 1.4}] $row_a_bottom $strap_a_y]
+set mim_left 0.7
+set bottom 0.4
 array set mim_span {}
-foreach {bit left bottom strap_y} $mim_places {
+foreach bit {3 2 1} {
     set side [lindex $mim_sides [expr {$bit - 1}]]
-    box [on_grid $left]um [on_grid $bottom]um [on_grid $left]um [on_grid $bottom]um
+    box [on_grid $mim_left]um [on_grid $bottom]um [on_grid $mim_left]um [on_grid $bottom]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcap$bit w $side l $side
+    set top [expr {$bottom + $side + 0.4}]
+    set strap_y [expr {$top + 0.7}]
 
-    # Bring the top plate up to its strap on metal4
-    set plate_x [expr {$left + 0.2 + $side / 2.0}]
-    rect metal4 [expr {$plate_x - 0.3}] [expr {$bottom + $side / 2.0}] [expr {$plate_x + 0.3}] [expr {$strap_y + 0.2}]
-    set mim_span($bit) [list $left [expr {$left + $side + 1.86}] [expr {$bottom + $side + 0.4}]]
+    # Bring the top plate up to its strap on metal4 and over to the spine
+    set plate_x [expr {$mim_left + 0.2 + $side / 2.0}]
+    rect metal4 [expr {$plate_x - 0.15}] [expr {$bottom + 0.2 + $side / 2.0}] [expr {$plate_x + 0.15}] [expr {$strap_y + 0.15}]
+    rect metal4 [expr {$plate_x - 0.15}] [expr {$strap_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$strap_y + 0.15}]
+    contact_via3 $spine_x $strap_y
+    set mim_span($bit) [list $mim_left [expr {$mim_left + $side + 1.86}] $top]
+    set bottom [expr {$top + 1.4}]
+    if {$bit == 3} {
+        set lowest_strap_y $strap_y
+    }
 }
-
-# Run the top plate straps to the ring lane
-rect metal4 0.7 [expr {$strap_b_y - 0.2}] [expr {$lane_x + 0.2}] [expr {$strap_b_y + 0.2}]
-rect metal4 0.7 [expr {$strap_a_y - 0.2}] [expr {$lane_x + 0.2}] [expr {$strap_a_y + 0.2}]
-contact_via3 $lane_x $strap_b_y
-contact_via3 $lane_x $strap_a_y
+set strap_a_y $strap_y
 
 # Tap the ties' well to the bank's vdd rail
 set vdd_bank_y [expr {$strap_a_y + 0.9}]
-set ring_bus_y [expr {$vdd_bank_y + 0.75}]
+set ring_bus_y [expr {$vdd_bank_y + 1.0}]
 set tie_y [expr {$ring_bus_y + 0.75 + $tie_width / 2.0}]
 tap_rail n 0 $width $vdd_bank_y
 
 # Place the ties, drains right and sources left, with their gates taken
 # out to the right of the drain
-# Each bit's column stands over its own MIM, so that its switched node
-# drops straight onto a tab of the bottom plate
-set bank_pitch 1.6
-set bank_left 0.9
-set column_x(3) $bank_left
-set column_x(2) [expr {$bank_left + $bank_pitch}]
-set column_x(1) [expr {max($column_x(2) + $bank_pitch, [lindex $mim_span(1) 0] + 0.5)}]
-set column_x(0) [expr {$column_x(1) + $bank_pitch}]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set column_x($bit) [expr {$bank_left + (3 - $bit) * $bank_pitch}]
+}
 set ties {}
 for {set bit 0} {$bit < 4} {incr bit} {
     set x $column_x($bit)
@@ -242,12 +228,12 @@ set tie_top [expr {$tie_y + $tie_width / 2.0}]
 rect nwell 0 [expr {$vdd_bank_y - 0.5}] $width [expr {$tie_top + 0.7}]
 
 # Ring bus under the ties' sources
-rect metal1 [expr {$bank_left - 0.5}] [expr {$ring_bus_y - 0.13}] [expr {$lane_x + 0.16}] [expr {$ring_bus_y + 0.13}]
+rect metal1 [expr {$bank_left - 0.5}] [expr {$ring_bus_y - 0.13}] [expr {$spine_x + 0.16}] [expr {$ring_bus_y + 0.13}]
 foreach tie $ties {
     strip_to $tie 0 $ring_bus_y
 }
-contact_via1 $lane_x $ring_bus_y
-contact_via2 $lane_x $ring_bus_y
+contact_via1 $spine_x $ring_bus_y
+contact_via2 $spine_x $ring_bus_y
 
 # Band lines on metal2, bit 0 lowest
 set band_base [expr {$tie_top + 1.2}]
@@ -300,7 +286,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 
 # Gate capacitor of bit 0, right of switch 0, gate on the ring lane
 set switch0 [lindex $switches 0]
-set cap_x [expr {$column_x(0) + 1.9}]
+set cap_x [expr {$column_x(0) + $cap_offset}]
 set gate_cap [transistor xcap0 sky130_fd_pr__nfet_01v8 $gate_cap_width $gate_cap_length 1 \
     $cap_x [expr {$switch_top - $gate_cap_width / 2.0}]]
 set bar_y [expr {$switch_top + 0.3}]
@@ -309,15 +295,15 @@ strip_to $gate_cap 1 $bar_y
 strip_to $switch0 1 $bar_y
 rect metal1 [lindex [dict get $switch0 strips] 1] [expr {$bar_y - 0.13}] \
     [lindex [dict get $gate_cap strips] 1] [expr {$bar_y + 0.13}]
-set cap_gate_y [gate_bar $gate_cap bottom $lane_x]
-stack_li_to_metal3 $lane_x $cap_gate_y
+set cap_gate_y [gate_bar $gate_cap bottom $spine_x]
+stack_li_to_metal3 $spine_x $cap_gate_y
 
 # Draw the vss rail over its substrate taps
 tap_rail p 0 $width $vss_y
 
 # Place the starving sink row above the vss rail
 puts "ring: placing the starving pair and the inverter"
-set array_x [expr {$width / 2.0 - 0.4}]
+set array_x [expr {$array_half + 1.0}]
 set starve_n_y [expr {$vss_y + 0.9 + $starve_n_width / 2.0}]
 set starve_n [transistor xstarve_n sky130_fd_pr__nfet_01v8_lvt $starve_n_width $starve_n_length \
     $starve_n_units $array_x $starve_n_y]
@@ -339,11 +325,10 @@ contact_via1 $vb_x $vbn_y
 rect metal2 0 [expr {$vbn_y - 0.15}] $width [expr {$vbn_y + 0.15}]
 
 # Place the inverter's nfets on the bottom bus
-set drive_x [expr {$width - 3.6}]
+set drive_x [expr {$spine_x - 0.7}]
 set weak_x [expr {$drive_x + 1.4}]
 set in_x [expr {$drive_x - 1.0}]
 set cross_x [expr {$weak_x + 1.0}]
-set spine_x [expr {$drive_x + 0.7}]
 set n_bottom [expr {$bottom_bus_y + 0.8}]
 set n_top [expr {$n_bottom + max($drive_n_width, $weak_n_width)}]
 set drive_n [transistor xdrive_n sky130_fd_pr__nfet_01v8 $drive_n_width $inverter_length 1 \
@@ -379,14 +364,13 @@ strip_to $weak_p 1 $top_bus_y
 rect metal1 [expr {[lindex $strips 0] - 0.115}] [expr {$bottom_bus_y - 0.13}] \
     [expr {max([lindex $strips end], [lindex [dict get $weak_n strips] 1]) + 0.115}] [expr {$bottom_bus_y + 0.13}]
 
-# Join each pair's gates across the channel and take them out to the pins
+# Join each pair's gates at its pin, 1 um outside the pair. A gate bar
+# run beside the drains down the channel coupled the stage's input and
+# output, and the latch's two nodes, by a few fF.
 foreach {upper lower pin_x} [list $drive_p $drive_n $in_x $weak_p $weak_n $cross_x] {
-    set gate_x [lindex [dict get $upper gates] 0]
-    set top_y [gate_bar $upper bottom $gate_x]
-    set bottom_y [gate_bar $lower top $gate_x]
-    rect locali [expr {$gate_x - 0.085}] $bottom_y [expr {$gate_x + 0.085}] $top_y
-    rect locali [expr {min($gate_x, $pin_x) - 0.085}] [expr {$channel_y - 0.085}] \
-        [expr {max($gate_x, $pin_x) + 0.085}] [expr {$channel_y + 0.085}]
+    set top_y [gate_bar $upper bottom $pin_x]
+    set bottom_y [gate_bar $lower top $pin_x]
+    rect locali [expr {$pin_x - 0.085}] $bottom_y [expr {$pin_x + 0.085}] $top_y
     stack_li_to_metal3 $pin_x $channel_y
 }
 
@@ -426,12 +410,8 @@ rect mcon [expr {$column_left + 0.085}] [expr {$p_bottom + 0.2}] [expr {$column_
 rect metal1 $column_left $p_bottom $width $vdd_y
 rect nwell 0 [expr {$channel_y + 0.4}] $width [expr {$vdd_y + 0.6}]
 
-# Take the ring spine down to the bank on metal3, jogging to the lane
-# beside the MIMs under the switch row
-set jog_y [expr {$switch_top - 0.6}]
-rect metal3 [expr {$spine_x - 0.2}] [expr {$jog_y - 0.2}] [expr {$spine_x + 0.2}] [expr {$channel_y + 0.2}]
-rect metal3 [expr {$spine_x - 0.2}] [expr {$jog_y - 0.2}] [expr {$lane_x + 0.2}] [expr {$jog_y + 0.2}]
-rect metal3 [expr {$lane_x - 0.2}] [expr {$strap_b_y - 0.2}] [expr {$lane_x + 0.2}] [expr {$jog_y + 0.2}]
+# Take the ring spine down to the lowest MIM strap on metal3
+rect metal3 [expr {$spine_x - 0.15}] [expr {$lowest_strap_y - 0.2}] [expr {$spine_x + 0.15}] [expr {$channel_y + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Top cell: three stages in the folded order 1, 3, 2, each a half and its
@@ -468,12 +448,14 @@ proc pin_x {stage half offset} {
     return [expr {$stage_place($stage) + $width - $offset}]
 }
 
-# Run each ring node on its own metal4 track over the nfet rows, 1 um from
-# the next, from its spine to the inverter it drives and the latch half
-# across the centre line
+# Run each ring node on its own metal4 track over the nfet rows, from its
+# spine to the inverter it drives and the latch half across the centre
+# line. The tracks follow the nodes' phases, 60 degrees apart, because two
+# neighbours in antiphase would see twice their coupling.
 puts "ring: drawing the ring tracks"
-set nodes {ring_p1 1 p ring_n1 1 n ring_p2 2 p ring_n2 2 n out_p 3 p out_n 3 n}
+set nodes {out_p 3 p ring_n2 2 n ring_p1 1 p out_n 3 n ring_p2 2 p ring_n1 1 n}
 array set next_stage {1 2 2 3 3 1}
+set track_pitch 1.4
 set track_y [expr {$channel_y - 0.9}]
 array set track_of {}
 foreach {net stage half} $nodes {
@@ -488,12 +470,12 @@ foreach {net stage half} $nodes {
 
     # Drop a metal3 stub from each driven pin to the track
     foreach pin [list $drive_pin $latch_pin] {
-        rect metal3 [expr {$pin - 0.2}] [expr {$track_y - 0.2}] [expr {$pin + 0.2}] [expr {$channel_y + 0.2}]
+        rect metal3 [expr {$pin - 0.15}] [expr {$track_y - 0.2}] [expr {$pin + 0.15}] [expr {$channel_y + 0.2}]
         contact_via3 $pin $track_y
     }
     set track_of($net) $track_y
     set label_x($net) [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
-    set track_y [expr {$track_y - 1.0}]
+    set track_y [expr {$track_y - $track_pitch}]
 }
 
 # Join the two vdd rails at the row's left end
