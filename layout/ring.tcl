@@ -279,7 +279,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
         set node_y [expr {[dict get $tie bottom] + 0.1}]
         contact_via1 $drain_x $node_y
         rect metal2 [expr {$drain_x - 0.15}] [expr {$plate_y - 0.15}] [expr {$drain_x + 0.15}] $node_y
-        rect metal2 [expr {$drain_x - 0.15}] [expr {$plate_y - 0.15}] [expr {$plate_x + 0.15}] [expr {$plate_y + 0.15}]
+        rect metal2 [expr {min($drain_x, $plate_x) - 0.2}] [expr {$plate_y - 0.2}] \
+            [expr {max($drain_x, $plate_x) + 0.2}] [expr {$plate_y + 0.2}]
         contact_via2 $plate_x $plate_y
     }
 }
@@ -318,7 +319,8 @@ for {set index 0} {$index < [llength $strips]} {incr index} {
 }
 
 # Run vbn along the row past the sink's gates
-set vb_x [expr {[lindex $strips 0] - 0.75}]
+# Keep the bias contacts left of the wider of the two starving rows
+set vb_x [expr {$array_x - $array_half - 0.4}]
 set vbn_y [gate_bar $starve_n top $vb_x]
 contact_mcon $vb_x $vbn_y
 contact_via1 $vb_x $vbn_y
