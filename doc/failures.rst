@@ -1615,3 +1615,79 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+Drawn ring
+----------
+
+These notes come from drawing the ring with layout/ring.tcl. Each layout was checked with `signoff run -j 1 signoff/ring.toml` (DRC in Magic and KLayout, LVS in Netgen, extraction), and its speed measured with the range bench, band 0 at vtune = vdd − 0.45 V on the extracted ring loaded by the schematic buffers and driven by the schematic V-to-I and bias.
+
+MIMs too close across a half's edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing placed each half's MIMs 0.3 um from its outer edge and 0.5 um apart, so the bottom plates of two neighbouring halves stood 0.6 um apart. KLayout asks 1.2 um between bottom plates (capm.2b), and Magic 1.34 um from a top plate to any metal3 of another net (capm.11), which also caught the metal3 tabs first drawn on the bottom plates for the switched nodes' via2. The MIMs now stand 0.7 um inside the edge and 1.4 um apart, and each switched node reaches its bottom plate by a via2 on the plate's own margin right of the top plate, at least 0.1 um from it (capm.8).
+
+Taps and well contacts across a half's edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap rails stopped 0.1 um short of each half's edge, so two mirrored halves left 0.2 um between their tap diffusions (difftap.3 asks 0.27 um). The tap diffusion now runs edge to edge and merges with the neighbour's, and only the contacts stay 0.3 um inside. The inverter's 10 um pfet lay more than 15 um from the vdd rail's taps (LU.3), so each half has a well tap column on the stage's centre line beside the inverter. Its contacts first sat 0.065 um from the edge and came 0.13 um from the mirror image's (licon.2 and ct.2), and now sit 0.43 um from it.
+
+Switched nodes shorted on metal2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first drawing the switched nodes of bits 1 and 2 ran down to their MIMs on metal2 and crossed, so Netgen found 12 MIMs against 18 in the schematic. Each switched node now runs straight down from its tie to its own MIM's centre and then over to the plate's via2, and no metal2 route crosses another.
+
+Ring slower than its estimated wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean drawing (commit 9cb32b6) ran band 0 at 1107.9 MHz at tt (`signoff sim signoff/ring.toml range --corner tt`), against 2007.9 MHz for the bare schematic and 1625.7 MHz for the schematic with the floorplan sketch's wire loads (range_high of the vco bench, release run of 1d6bcae). Two causes were found in the extracted netlist. The six ring tracks ran in the order p1, n1, p2, n2, p3, n3 at 1 um, so each node ran beside its own complement and coupled to it by 4.3 to 6.0 fF, which the antiphase swing doubles. And the MIM lanes of a stage's two halves ran 1.1 um apart on either side of the centre line.
+
+The tracks now follow the nodes' phases (out_p, ring_n2, ring_p1, out_n, ring_p2, ring_n1), so neighbours are 60 degrees apart, at a pitch of 1.4 um. The MIMs stand in one column at the half's outer edge, and the ring reaches their straps on its spine, 5.8 um from the other half's. Each gate pair is joined at its pin and not beside the drains. Band 0 then ran at 1207.6 MHz at tt (commit 9c9140e, `signoff run -j 1 signoff/ring.toml`). A scratch drawing with a taller channel, which kept the tracks off the bottom bus and the vbn line, gave 1206.1 MHz at tt and was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted ring (MHz)
+     - Bare schematic (MHz)
+     - Share
+   * - tt
+     - 1207.5
+     - 2007.9
+     - 0.60
+   * - ss
+     - 945.0
+     - 1555.1
+     - 0.61
+   * - ff
+     - 1613.2
+     - 2717.6
+     - 0.59
+
+The extracted column is the range bench in `signoff run -j 1 signoff/ring.toml` on commit 3191b31. The schematic column is the same bench with --schematic, which simulates circuits/ring.spice without wire loads, on the corner headers of the same run.
+
+To see where the speed goes, scratch copies of the extracted netlist of commit 9c9140e at tt had some of their wiring capacitors removed and were run through the range bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors removed
+     - Band 0 at tt (MHz)
+   * - none
+     - 1207.6
+   * - the ring nodes' coupling to the switched nodes
+     - 1214.0
+   * - the starved rails' (top and bottom)
+     - 1231.2
+   * - the switched nodes', other than to the ring nodes
+     - 1361.6
+   * - every capacitor on the ring nodes
+     - 1698.1
+   * - every wiring capacitor
+     - 1939.0
+
+So the devices as drawn cost 3.4 % against the bare schematic, the ring nodes' own wiring about 29 %, and the switched nodes' wiring about 11 %. In band 0 every tie pfet is on and hangs its switched node, with the MIM's bottom plate and its route, on the ring node. The bottom plates' capacitance to the substrate (4.1 fF on bit 3's node, 9.6 fF in all on it) therefore slows band 0, though the switch grounds it in every band that uses the bit. On commit 3191b31 the extraction puts 24.3 to 29.3 fF on each ring node in all, of which 7.4 to 7.6 fF couples to its own switched nodes and follows the node in band 0. The rest is 16.9 to 21.7 fF, against 5 to 11 fF in the floorplan sketch, and 3.7 to 6.8 fF of that couples the node to the other ring nodes. ring_range_high stays on the pending list with the figures above, for the ring's sizing to make up.
+
+Bias contact shorted on a resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vbp and vbn contacts both stood 0.75 um left of the starving sink row's first strip. A scratch resize to 20 source units and 16 sink units made the source row the wider, and the vbp contact landed on a drain strip of the source row, which shorted vbp to the starved rail in every half. Both contacts now stand left of the wider row. The same scratch resizes found a 5 nm notch where a switched node's metal2 met its via2 pad at other switch lengths, and the route is now as wide as the pad. Resizes to 12, 20 and 24 source units with other widths, lengths and MIM sides (2.2 to 7.2 um) then built DRC and LVS clean against schematics resized to match.

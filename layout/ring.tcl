@@ -1,8 +1,8 @@
 # Ring oscillator layout
 
 # ---------------------------------------------------------------------------
-# Device sizes, in um. These follow circuits/ring.spice. A resize is a change
-# here alone: the floorplan below grows and shrinks around the devices.
+# Device sizes in um, as in circuits/ring.spice. A resize changes only this
+# block, and the floorplan below grows and shrinks around the devices.
 # ---------------------------------------------------------------------------
 
 # Starving source and sink, drawn as one finger for each unit
@@ -20,7 +20,7 @@ set weak_p_width 2.5
 set weak_n_width 1
 set inverter_length 0.15
 
-# Band bank: switch widths by bit, the tie pfet and the bit 0 gate capacitor
+# Band switches by bit, the tie pfet and the bit 0 gate capacitor
 set switch_widths {1 1 2 4}
 set switch_length 0.15
 set tie_width 0.42
@@ -144,7 +144,7 @@ proc gate_bar {device side x_end} {
     return $y
 }
 
-# Paint a tap row with its rail: kind n over nwell or p on substrate
+# Paint a tap row and its rail, n taps over nwell or p taps on substrate
 # The diffusion runs edge to edge, so that neighbouring halves merge into
 # one tap, while the contacts stay 0.3 um inside each edge.
 proc tap_rail {kind left right y} {
@@ -167,8 +167,8 @@ proc tap_rail {kind left right y} {
 puts "ring: drawing the half stage"
 load ring_half -force
 
-# Column width from the widest of the starving rows, the bank and the MIMs,
-# with the ring spine 2.9 um inside the centre line
+# Size the column for the widest of the starving rows, the bank and the
+# MIMs, with the ring spine 2.9 um inside the centre line
 set array_half [expr {max($starve_p_units * ($starve_p_length + 0.29), \
     $starve_n_units * ($starve_n_length + 0.29)) / 2.0 + 0.35}]
 set bank_pitch 1.6
@@ -227,7 +227,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 set tie_top [expr {$tie_y + $tie_width / 2.0}]
 rect nwell 0 [expr {$vdd_bank_y - 0.5}] $width [expr {$tie_top + 0.7}]
 
-# Ring bus under the ties' sources
+# Run the ring bus under the ties' sources
 rect metal1 [expr {$bank_left - 0.5}] [expr {$ring_bus_y - 0.13}] [expr {$spine_x + 0.16}] [expr {$ring_bus_y + 0.13}]
 foreach tie $ties {
     strip_to $tie 0 $ring_bus_y
@@ -235,7 +235,7 @@ foreach tie $ties {
 contact_via1 $spine_x $ring_bus_y
 contact_via2 $spine_x $ring_bus_y
 
-# Band lines on metal2, bit 0 lowest
+# Run the band lines on metal2, bit 0 lowest
 set band_base [expr {$tie_top + 1.2}]
 set band_pitch 0.7
 for {set bit 0} {$bit < 4} {incr bit} {
@@ -285,7 +285,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     }
 }
 
-# Gate capacitor of bit 0, right of switch 0, gate on the ring lane
+# Place bit 0's gate capacitor right of switch 0, its gate on the spine
 set switch0 [lindex $switches 0]
 set cap_x [expr {$column_x(0) + $cap_offset}]
 set gate_cap [transistor xcap0 sky130_fd_pr__nfet_01v8 $gate_cap_width $gate_cap_length 1 \
@@ -318,9 +318,10 @@ for {set index 0} {$index < [llength $strips]} {incr index} {
     }
 }
 
-# Run vbn along the row past the sink's gates
 # Keep the bias contacts left of the wider of the two starving rows
 set vb_x [expr {$array_x - $array_half - 0.4}]
+
+# Run vbn along the row past the sink's gates
 set vbn_y [gate_bar $starve_n top $vb_x]
 contact_mcon $vb_x $vbn_y
 contact_via1 $vb_x $vbn_y
@@ -358,7 +359,7 @@ rect metal1 [lindex [dict get $drive_n strips] 1] [expr {$channel_y - 0.13}] \
 contact_via1 $spine_x $channel_y
 contact_via2 $spine_x $channel_y
 
-# Sources to the buses
+# Tie the sources to the buses
 strip_to $drive_n 0 $bottom_bus_y
 strip_to $weak_n 1 $bottom_bus_y
 strip_to $drive_p 0 $top_bus_y
@@ -366,9 +367,8 @@ strip_to $weak_p 1 $top_bus_y
 rect metal1 [expr {[lindex $strips 0] - 0.115}] [expr {$bottom_bus_y - 0.13}] \
     [expr {max([lindex $strips end], [lindex [dict get $weak_n strips] 1]) + 0.115}] [expr {$bottom_bus_y + 0.13}]
 
-# Join each pair's gates at its pin, 1 um outside the pair. A gate bar
-# run beside the drains down the channel coupled the stage's input and
-# output, and the latch's two nodes, by a few fF.
+# Join each pair's gates at its pin, 1 um outside the pair, since a gate
+# bar beside the drains couples the stage's input to its output by a few fF
 foreach {upper lower pin_x} [list $drive_p $drive_n $in_x $weak_p $weak_n $cross_x] {
     set top_y [gate_bar $upper bottom $pin_x]
     set bottom_y [gate_bar $lower top $pin_x]
@@ -441,7 +441,7 @@ foreach {bottom top} [list [expr {$channel_y + 0.4}] [expr {$vdd_y + 0.6}] \
     rect nwell $row_width $bottom [expr {$row_width + 0.4}] $top
 }
 
-# Pin places of a half: p halves left of the centre line, n halves mirrored
+# Find a pin's x, p halves left of the centre line and n halves mirrored
 proc pin_x {stage half offset} {
     global stage_place width
     if {$half eq "p"} {
