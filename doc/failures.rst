@@ -1619,7 +1619,7 @@ The rows themselves need most of that CPU. The loop bench's ten transistor cycle
 Drawn ring
 ----------
 
-These notes come from drawing the ring with layout/ring.tcl. Each layout was checked with `signoff run -j 1 signoff/ring.toml` (DRC in Magic and KLayout, LVS in Netgen, extraction), and its speed measured with the range bench, band 0 at vtune = vdd − 0.45 V on the extracted ring loaded by the schematic buffers and driven by the schematic V-to-I and bias.
+These notes come from drawing the ring with layout/ring.tcl. Each layout was checked through signoff/ring.toml (DRC in Magic and KLayout, LVS in Netgen, extraction), and its speed measured with the range bench, band 0 at vtune = vdd − 0.45 V on the extracted ring loaded by the schematic buffers and driven by the schematic V-to-I and bias.
 
 MIMs too close across a half's edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1629,7 +1629,7 @@ The first drawing placed each half's MIMs 0.3 um from its outer edge and 0.5 um 
 Taps and well contacts across a half's edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tap rails stopped 0.1 um short of each half's edge, so two mirrored halves left 0.2 um between their tap diffusions (difftap.3 asks 0.27 um). The tap diffusion now runs edge to edge and merges with the neighbour's, and only the contacts stay 0.3 um inside. The inverter's 10 um pfet lay more than 15 um from the vdd rail's taps (LU.3), so each half has a well tap column on the stage's centre line beside the inverter. Its contacts first sat 0.065 um from the edge and came 0.13 um from the mirror image's (licon.2 and ct.2), and now sit 0.43 um from it.
+The tap rails stopped 0.1 um short of each half's edge, so two mirrored halves left 0.2 um between their tap diffusions (difftap.3 asks 0.27 um). The tap diffusion now runs edge to edge and merges with the neighbour's, and only the contacts stay 0.3 um inside. The inverter's 10 um pfet lay more than 15 um from the vdd rail's taps (LU.3), so each half has a well tap column on the stage's centre line beside the inverter. Its contacts first sat 0.065 um from the edge and came 0.13 um from the mirror image's (licon.2 and ct.2). Their centres now sit 0.43 um from it.
 
 Switched nodes shorted on metal2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

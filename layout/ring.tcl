@@ -403,7 +403,7 @@ tap_rail n 0 $width $vdd_y
 
 # Tap the well again on the centre line beside the inverter's pfets, which
 # lie more than 15 um from the vdd rail's taps
-# Keep its contacts 0.43 um from the edge, clear of the mirror image's.
+# Centre its contacts 0.43 um from the edge, clear of the mirror image's.
 set column_left [expr {$width - 0.6}]
 rect nsd $column_left $p_bottom $width $vdd_y
 rect locali $column_left $p_bottom $width $vdd_y
