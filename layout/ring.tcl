@@ -179,11 +179,11 @@ set mim_right [expr {0.9 + [lindex $mim_sides end] + 1.6}]
 set width [on_grid [expr {max(2 * $array_half + 2.2, $bank_right + 0.4 + 2.9, $mim_right + 2.9)}]]
 set spine_x [expr {$width - 2.9}]
 
-# Place the MIMs in one column at the outer edge, bit 3 lowest, each with
-# its top plate strap in the gap above it. Keep the bottom plates 1.4 um
-# apart and the lane on the spine, since the kit asks 1.2 um between bottom
-# plates and 1.34 um from a top plate to any other metal3, also across the
-# half's edge. The p and n lanes then stand 5.8 um apart.
+# Place the MIMs in one column at the outer edge, bit 3 lowest. Keep the
+# bottom plates 1.4 um apart and the spine clear of them, since the kit asks
+# 1.2 um between bottom plates and 1.34 um from a top plate to any other
+# metal3, also across the half's edge. The p and n spines then stand 5.8 um
+# apart.
 puts "ring: placing the band bank"
 set mim_left 0.7
 set bottom 0.4
@@ -193,20 +193,19 @@ foreach bit {3 2 1} {
     box [on_grid $mim_left]um [on_grid $bottom]um [on_grid $mim_left]um [on_grid $bottom]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcap$bit w $side l $side
     set top [expr {$bottom + $side + 0.4}]
-    set strap_y [expr {$top + 0.7}]
-
-    # Bring the top plate up to its strap on metal4 and over to the spine
-    set plate_x [expr {$mim_left + 0.2 + $side / 2.0}]
-    rect metal4 [expr {$plate_x - 0.15}] [expr {$bottom + 0.2 + $side / 2.0}] [expr {$plate_x + 0.15}] [expr {$strap_y + 0.15}]
-    rect metal4 [expr {$plate_x - 0.15}] [expr {$strap_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$strap_y + 0.15}]
-    contact_via3 $spine_x $strap_y
     set mim_span($bit) [list $mim_left [expr {$mim_left + $side + 1.86}] $top]
-    set bottom [expr {$top + 1.4}]
     if {$bit == 3} {
-        set lowest_strap_y $strap_y
+        set lowest_plate_y [expr {$bottom + 0.2 + $side / 2.0}]
     }
+    set bottom [expr {$top + 1.4}]
 }
-set strap_a_y $strap_y
+
+# Join the top plates on one metal4 line through their contact pads, which
+# all cover the smallest plate's centre line, and take it to the spine
+set plate_x [expr {$mim_left + 0.2 + [lindex $mim_sides 0] / 2.0}]
+set strap_a_y [expr {$top + 0.7}]
+rect metal4 [expr {$plate_x - 0.15}] $lowest_plate_y [expr {$plate_x + 0.15}] [expr {$strap_a_y + 0.15}]
+rect metal4 [expr {$plate_x - 0.15}] [expr {$strap_a_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$strap_a_y + 0.15}]
 
 # Tap the ties' well to the bank's vdd rail
 set vdd_bank_y [expr {$strap_a_y + 0.9}]
@@ -234,6 +233,8 @@ foreach tie $ties {
 }
 contact_via1 $spine_x $ring_bus_y
 contact_via2 $spine_x $ring_bus_y
+contact_via3 $spine_x $ring_bus_y
+centred metal3 $spine_x $ring_bus_y 0.2 0.31
 
 # Run the band lines on metal2, bit 0 lowest
 set band_base [expr {$tie_top + 1.2}]
@@ -298,6 +299,8 @@ rect metal1 [lindex [dict get $switch0 strips] 1] [expr {$bar_y - 0.13}] \
     [lindex [dict get $gate_cap strips] 1] [expr {$bar_y + 0.13}]
 set cap_gate_y [gate_bar $gate_cap bottom $spine_x]
 stack_li_to_metal3 $spine_x $cap_gate_y
+contact_via3 $spine_x $cap_gate_y
+centred metal3 $spine_x $cap_gate_y 0.2 0.31
 
 # Draw the vss rail over its substrate taps
 tap_rail p 0 $width $vss_y
@@ -412,8 +415,12 @@ rect mcon [expr {$column_left + 0.085}] [expr {$p_bottom + 0.2}] [expr {$column_
 rect metal1 $column_left $p_bottom $width $vdd_y
 rect nwell 0 [expr {$channel_y + 0.4}] $width [expr {$vdd_y + 0.6}]
 
-# Take the ring spine down to the lowest MIM strap on metal3
-rect metal3 [expr {$spine_x - 0.15}] [expr {$lowest_strap_y - 0.2}] [expr {$spine_x + 0.15}] [expr {$channel_y + 0.2}]
+# Take the ring spine down past the vss rail on metal3 and on through the
+# bank on metal4, which lies farther above the band lines and the substrate
+set lane_top [expr {$switch_top + 0.3}]
+rect metal3 [expr {$spine_x - 0.15}] [expr {$lane_top - 0.2}] [expr {$spine_x + 0.15}] [expr {$channel_y + 0.2}]
+contact_via3 $spine_x $lane_top
+rect metal4 [expr {$spine_x - 0.15}] [expr {$strap_a_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$lane_top + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Top cell: three stages in the folded order 1, 3, 2, each a half and its
