@@ -457,34 +457,42 @@ proc pin_x {stage half offset} {
     return [expr {$stage_place($stage) + $width - $offset}]
 }
 
-# Run each ring node on its own metal4 track over the nfet rows, from its
-# spine to the inverter it drives and the latch half across the centre
-# line. The tracks follow the nodes' phases, 60 degrees apart, because two
-# neighbours in antiphase would see twice their coupling.
+# Run each ring node on its own metal4 track, three over the inverter's
+# pfets and three over its nfets, from its spine to the inverter it drives
+# and the latch half across the centre line. The tracks follow the nodes'
+# phases outward from the channel, 60 degrees apart, because two neighbours
+# in antiphase would see twice their coupling, and the split keeps the
+# metal3 stubs to the tracks short.
 puts "ring: drawing the ring tracks"
-set nodes {out_p 3 p ring_n2 2 n ring_p1 1 p out_n 3 n ring_p2 2 p ring_n1 1 n}
+set nodes {out_p 3 p 1 ring_n2 2 n 2 ring_p1 1 p 3 ring_n1 1 n -1 ring_p2 2 p -2 out_n 3 n -3}
 array set next_stage {1 2 2 3 3 1}
-set track_pitch 1.4
-set track_y [expr {$channel_y - 0.9}]
+set track_pitch 1.6
 array set track_of {}
-foreach {net stage half} $nodes {
+foreach {net stage half place} $nodes {
     set other [expr {$half eq "p" ? "n" : "p"}]
     set source_x [pin_x $stage $half $spine_x]
     set drive_pin [pin_x $next_stage($stage) $half $in_x]
     set latch_pin [pin_x $stage $other $cross_x]
+    set step [expr {$place > 0 ? 1 : -1}]
+    set track_y [expr {$channel_y + $step * 0.9 + ($place - $step) * $track_pitch}]
     set xs [lsort -real [list $source_x $drive_pin $latch_pin]]
     rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$track_y - 0.15}] \
         [expr {[lindex $xs end] + 0.2}] [expr {$track_y + 0.15}]
-    contact_via3 $source_x $track_y
 
-    # Drop a metal3 stub from each driven pin to the track
-    foreach pin [list $drive_pin $latch_pin] {
-        rect metal3 [expr {$pin - 0.15}] [expr {$track_y - 0.2}] [expr {$pin + 0.15}] [expr {$channel_y + 0.2}]
+    # Run a metal3 stub from each pin to the track, the spine's upward too
+    set pins [list $drive_pin $latch_pin]
+    if {$place > 0} {
+        lappend pins $source_x
+    }
+    foreach pin $pins {
+        rect metal3 [expr {$pin - 0.15}] [expr {min($track_y, $channel_y) - 0.2}] \
+            [expr {$pin + 0.15}] [expr {max($track_y, $channel_y) + 0.2}]
+    }
+    foreach pin [list $source_x $drive_pin $latch_pin] {
         contact_via3 $pin $track_y
     }
     set track_of($net) $track_y
     set label_x($net) [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
-    set track_y [expr {$track_y - $track_pitch}]
 }
 
 # Join the two vdd rails at the row's left end
