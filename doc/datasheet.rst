@@ -299,7 +299,7 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 
 .. image:: img/retimer_layout.png
 
-The ring is drawn by layout/ring.tcl from the same generators. Its three stages sit in a row in the order 1, 3, 2, so that the feedback from stage 3 to stage 1 is a neighbour's wire. Each stage is one half drawn once and placed twice, mirrored about the stage's centre line, so the six ring nodes see equal wire. A half holds, from the top, the vdd rail, the starving pfet row of 16 units, the inverter and latch pfets, a channel where the drains meet, the inverter and latch nfets, the starving nfet row and the vss rail, and under them the band bank with its switches, ties and MIMs, the MIMs' top plates on the ring node. vbp, vbn and the band lines run once along the row, and each ring node runs on its own metal4 track, the tracks ordered by phase. Every device size sits in one block at the top of the script, and the floorplan follows it. signoff/ring.toml checks the cell as signoff/prescaler.toml does and holds the row ring_range_high on the range bench, and every bench of the whole PLL simulates the ring's extraction.
+The ring is drawn by layout/ring.tcl from the same generators. Its three stages sit in a row in the order 1, 3, 2, so that the feedback from stage 3 to stage 1 is a neighbour's wire. Each stage is one half drawn once and placed twice, mirrored about the stage's centre line, so the six ring nodes see equal wire. A half holds, from the top, the vdd rail, the starving pfet row of 16 units, the inverter and latch pfets, a channel where the drains meet, the inverter and latch nfets, the starving nfet row and the vss rail, and under them the band bank with its switches, ties and MIMs, the MIMs' top plates on the ring node. vbp, vbn and the band lines run once along the row, and each ring node runs on its own metal4 track, three over the inverters' pfets and three over their nfets, ordered by phase. Every device size sits in one block at the top of the script, and the floorplan follows it. signoff/ring.toml checks the cell as signoff/prescaler.toml does and holds the row ring_range_high on the range bench, and every bench of the whole PLL simulates the ring's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ The ring is drawn by layout/ring.tcl from the same generators. Its three stages 
      - metal4
      - the ring tracks of stage 3 in the middle of the row
 
-The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 685.8 fF of wiring capacitance, and runs at about 0.6 of its bare schematic. Each ring node carries 16.9 to 21.7 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
+The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 676.5 fF of wiring capacitance, and runs at about 0.62 of its bare schematic. Each ring node carries 16.0 to 19.1 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
 
 .. list-table::
    :header-rows: 1
@@ -327,15 +327,15 @@ The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 685.8 fF of wiring capacita
      - ss
      - ff
    * - extracted ring
-     - 1207.5
-     - 945.0
-     - 1613.2
+     - 1247.5
+     - 975.4
+     - 1669.1
    * - bare schematic
      - 2007.9
      - 1555.1
      - 2717.6
 
-The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 3191b31, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
+The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 4fb80d8, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
 
 .. image:: img/ring_layout.png
 
