@@ -200,15 +200,8 @@ foreach bit {3 2 1} {
     set bottom [expr {$top + 1.4}]
 }
 
-# Join the top plates on one metal4 line through their contact pads, which
-# all cover the smallest plate's centre line, and take it to the spine
-set plate_x [expr {$mim_left + 0.2 + [lindex $mim_sides 0] / 2.0}]
-set plate_strap_y [expr {$top + 0.7}]
-rect metal4 [expr {$plate_x - 0.15}] $lowest_plate_y [expr {$plate_x + 0.15}] [expr {$plate_strap_y + 0.15}]
-rect metal4 [expr {$plate_x - 0.15}] [expr {$plate_strap_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$plate_strap_y + 0.15}]
-
 # Tap the ties' well to the bank's vdd rail
-set vdd_bank_y [expr {$plate_strap_y + 0.9}]
+set vdd_bank_y [expr {$top + 1.6}]
 set ring_bus_y [expr {$vdd_bank_y + 1.0}]
 set tie_y [expr {$ring_bus_y + 0.75 + $tie_width / 2.0}]
 tap_rail n 0 $width $vdd_bank_y
@@ -235,6 +228,15 @@ contact_via1 $spine_x $ring_bus_y
 contact_via2 $spine_x $ring_bus_y
 contact_via3 $spine_x $ring_bus_y
 centred metal3 $spine_x $ring_bus_y 0.2 0.31
+
+# Join the top plates on one metal4 line through their contact pads, which
+# all cover the smallest plate's centre line, and bring it up to the ring bus
+set plate_x [expr {$mim_left + 0.2 + [lindex $mim_sides 0] / 2.0}]
+rect metal4 [expr {$plate_x - 0.15}] $lowest_plate_y [expr {$plate_x + 0.15}] [expr {$ring_bus_y + 0.2}]
+contact_via1 $plate_x $ring_bus_y
+contact_via2 $plate_x $ring_bus_y
+contact_via3 $plate_x $ring_bus_y
+centred metal3 $plate_x $ring_bus_y 0.2 0.31
 
 # Run the band lines on metal2, bit 0 lowest
 set band_base [expr {$tie_top + 1.2}]
@@ -420,7 +422,7 @@ rect nwell 0 [expr {$channel_y + 0.4}] $width [expr {$vdd_y + 0.6}]
 set lane_top [expr {$switch_top + 0.3}]
 rect metal3 [expr {$spine_x - 0.15}] [expr {$lane_top - 0.2}] [expr {$spine_x + 0.15}] [expr {$channel_y + 0.2}]
 contact_via3 $spine_x $lane_top
-rect metal4 [expr {$spine_x - 0.15}] [expr {$plate_strap_y - 0.15}] [expr {$spine_x + 0.15}] [expr {$lane_top + 0.2}]
+rect metal4 [expr {$spine_x - 0.15}] [expr {$ring_bus_y - 0.2}] [expr {$spine_x + 0.15}] [expr {$lane_top + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Top cell: three stages in the folded order 1, 3, 2, each a half and its
