@@ -317,7 +317,7 @@ The ring is drawn by layout/ring.tcl from the same generators. Its three stages 
      - metal4
      - the ring tracks of stage 3 in the middle of the row
 
-The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 676.5 fF of wiring capacitance, and runs at about 0.62 of its bare schematic. Each ring node carries 16.0 to 19.1 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
+The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 674.5 fF of wiring capacitance, and runs at about 0.62 of its bare schematic. Each ring node carries 15.7 to 18.9 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
 
 .. list-table::
    :header-rows: 1
@@ -327,15 +327,15 @@ The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 676.5 fF of wiring capacita
      - ss
      - ff
    * - extracted ring
-     - 1247.5
-     - 975.4
-     - 1669.1
+     - 1253.7
+     - 980.1
+     - 1677.6
    * - bare schematic
      - 2007.9
      - 1555.1
      - 2717.6
 
-The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 4fb80d8, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
+The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 55b161e, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
 
 .. image:: img/ring_layout.png
 
