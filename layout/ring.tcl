@@ -230,13 +230,18 @@ contact_via3 $spine_x $ring_bus_y
 centred metal3 $spine_x $ring_bus_y 0.2 0.31
 
 # Join the top plates on one metal4 line through their contact pads, which
-# all cover the smallest plate's centre line, and bring it up to the ring bus
+# all cover the smallest plate's centre line, and bring it up to the ring bus.
+# Drop it onto the bus between the bit 3 and bit 2 columns, clear of their
+# switched nodes' metal2.
 set plate_x [expr {$mim_left + 0.2 + [lindex $mim_sides 0] / 2.0}]
-rect metal4 [expr {$plate_x - 0.15}] $lowest_plate_y [expr {$plate_x + 0.15}] [expr {$ring_bus_y + 0.2}]
-contact_via1 $plate_x $ring_bus_y
-contact_via2 $plate_x $ring_bus_y
-contact_via3 $plate_x $ring_bus_y
-centred metal3 $plate_x $ring_bus_y 0.2 0.31
+set junction_x [expr {$column_x(2) - 0.78}]
+rect metal4 [expr {$plate_x - 0.15}] $lowest_plate_y [expr {$plate_x + 0.15}] [expr {$ring_bus_y + 0.15}]
+rect metal4 [expr {min($plate_x, $junction_x) - 0.2}] [expr {$ring_bus_y - 0.2}] \
+    [expr {max($plate_x, $junction_x) + 0.2}] [expr {$ring_bus_y + 0.2}]
+contact_via1 $junction_x $ring_bus_y
+contact_via2 $junction_x $ring_bus_y
+contact_via3 $junction_x $ring_bus_y
+centred metal3 $junction_x $ring_bus_y 0.2 0.31
 
 # Run the band lines on metal2, bit 0 lowest
 set band_base [expr {$tie_top + 1.2}]
