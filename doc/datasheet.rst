@@ -317,7 +317,7 @@ The ring is drawn by layout/ring.tcl from the same generators. Its three stages 
      - metal4
      - the ring tracks of stage 3 in the middle of the row
 
-The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 674.5 fF of wiring capacitance, and runs at about 0.62 of its bare schematic. Each ring node carries 15.7 to 18.9 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
+The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 674.6 fF of wiring capacitance, and runs at about 0.62 of its bare schematic. Each ring node carries 15.7 to 18.9 fF of wiring besides its coupling to its switched nodes (the Design failures page, section Drawn ring).
 
 .. list-table::
    :header-rows: 1
@@ -327,15 +327,15 @@ The drawn ring is 76.4 × 57.3 µm (4381 µm²) with 674.5 fF of wiring capacita
      - ss
      - ff
    * - extracted ring
-     - 1253.7
-     - 980.1
-     - 1677.6
+     - 1253.2
+     - 979.7
+     - 1677.1
    * - bare schematic
      - 2007.9
      - 1555.1
      - 2717.6
 
-The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 55b161e, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
+The extracted figures come from the range bench in `signoff run -j 1 signoff/ring.toml` on commit 36a80ed, and the schematic figures from the same bench with --schematic. ring_range_high asks at least 1120 MHz and is missed at ss until the ring is resized.
 
 .. image:: img/ring_layout.png
 

@@ -1643,7 +1643,7 @@ The first clean drawing (commit 9cb32b6) ran band 0 at 1107.9 MHz at tt (`signof
 
 The tracks then followed the nodes' phases (out_p, ring_n2, ring_p1, out_n, ring_p2, ring_n1), so neighbours are 60 degrees apart, at a pitch of 1.4 um. The MIMs went into one column at the half's outer edge, and the ring reached their straps on its spine, 5.8 um from the other half's. Each gate pair is joined at its pin and not beside the drains. Band 0 then ran at 1207.6 MHz at tt (commit 9c9140e, `signoff run -j 1 signoff/ring.toml`). A scratch drawing with a taller channel, which kept the tracks off the bottom bus and the vbn line, gave 1206.1 MHz at tt and was dropped.
 
-Three more changes followed. The three MIM top plates are now joined by one metal4 line through their contact pads, with one strap to the spine, which runs through the bank on metal4 (1222.4 MHz at tt on commit 8b652ab). The tracks are now split, out_p, ring_n2 and ring_p1 over the inverter's pfets and ring_n1, ring_p2 and out_n over its nfets, in that order outward from the channel at 1.6 um, so that no metal3 stub reaches more than three tracks (1247.5 MHz at tt on commit 4fb80d8). A pitch of 2.0 um gave 1247.9 MHz in a scratch drawing, and 1.6 um, with its shorter stubs, was kept. Last, the plate line rises to the ring bus under the ties in place of its strap across the bank, and the spine stops at the ring bus (1253.7 MHz at tt on commit 55b161e).
+Three more changes followed. The three MIM top plates are now joined by one metal4 line through their contact pads, with one strap to the spine, which runs through the bank on metal4 (1222.4 MHz at tt on commit 8b652ab). The tracks are now split, out_p, ring_n2 and ring_p1 over the inverter's pfets and ring_n1, ring_p2 and out_n over its nfets, in that order outward from the channel at 1.6 um, so that no metal3 stub reaches more than three tracks (1247.5 MHz at tt on commit 4fb80d8). A pitch of 2.0 um gave 1247.9 MHz in a scratch drawing, and 1.6 um, with its shorter stubs, was kept. Last, the plate line rises to the ring bus under the ties in place of its strap across the bank, and the spine stops at the ring bus (1253.7 MHz at tt on commit 55b161e, and 1253.2 MHz on commit 36a80ed, where the line meets the bus between the bit 3 and bit 2 columns).
 
 .. list-table::
    :header-rows: 1
@@ -1653,19 +1653,19 @@ Three more changes followed. The three MIM top plates are now joined by one meta
      - Bare schematic (MHz)
      - Share
    * - tt
-     - 1253.7
+     - 1253.2
      - 2007.9
      - 0.62
    * - ss
-     - 980.1
+     - 979.7
      - 1555.1
      - 0.63
    * - ff
-     - 1677.6
+     - 1677.1
      - 2717.6
      - 0.62
 
-The extracted column is the range bench in `signoff run -j 1 signoff/ring.toml` on commit 55b161e. The schematic column is the same bench with --schematic, which simulates circuits/ring.spice without wire loads, on the corner headers of the run of 3191b31.
+The extracted column is the range bench in `signoff run -j 1 signoff/ring.toml` on commit 36a80ed. The schematic column is the same bench with --schematic, which simulates circuits/ring.spice without wire loads, on the corner headers of the run of 3191b31.
 
 To see where the speed goes, scratch copies of the extracted netlist of commit 9c9140e at tt had some of their wiring capacitors removed and were run through the range bench.
 
@@ -1687,9 +1687,9 @@ To see where the speed goes, scratch copies of the extracted netlist of commit 9
    * - every wiring capacitor
      - 1939.0
 
-On that netlist the devices as drawn cost 3.4 % against the bare schematic, the ring nodes' own wiring about 29 %, and the switched nodes' wiring about 11 %. In band 0 every tie pfet is on and hangs its switched node, with the MIM's bottom plate and its route, on the ring node. The bottom plates' capacitance to the substrate (4.1 fF on bit 3's node, 9.5 fF in all on it) therefore slows band 0, though the switch grounds it in every band that uses the bit. On commit 55b161e the extraction puts 22.6 to 25.9 fF on each ring node in all, of which 7.0 fF couples to its own switched nodes and follows the node in band 0. The rest is 15.7 to 18.9 fF, against 5 to 11 fF in the floorplan sketch, and 3.4 to 7.0 fF of that couples the node to the other ring nodes. ring_range_high stays on the pending list with the figures above, for the ring's sizing to make up.
+On that netlist the devices as drawn cost 3.4 % against the bare schematic, the ring nodes' own wiring about 29 %, and the switched nodes' wiring about 11 %. In band 0 every tie pfet is on and hangs its switched node, with the MIM's bottom plate and its route, on the ring node. The bottom plates' capacitance to the substrate (4.1 fF on bit 3's node, 9.5 fF in all on it) therefore slows band 0, though the switch grounds it in every band that uses the bit. On commit 36a80ed the extraction puts 22.7 to 25.9 fF on each ring node in all, of which 7.0 fF couples to its own switched nodes and follows the node in band 0. The rest is 15.7 to 18.9 fF, against 5 to 11 fF in the floorplan sketch, and 3.4 to 7.0 fF of that couples the node to the other ring nodes. ring_range_high stays on the pending list with the figures above, for the ring's sizing to make up.
 
 Bias contact shorted on a resize
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The vbp and vbn contacts both stood 0.75 um left of the starving sink row's first strip. A scratch resize to 20 source units and 16 sink units made the source row the wider, and the vbp contact landed on a drain strip of the source row, which shorted vbp to the starved rail in every half. Both contacts now stand left of the wider row. The same scratch resizes found a 5 nm notch where a switched node's metal2 met its via2 pad at other switch lengths, and the route is now as wide as the pad. Resizes to 12, 20 and 24 source units with other widths, lengths and MIM sides (2.2 to 7.2 um) then built DRC and LVS clean against schematics resized to match.
+The vbp and vbn contacts both stood 0.75 um left of the starving sink row's first strip. A scratch resize to 20 source units and 16 sink units made the source row the wider, and the vbp contact landed on a drain strip of the source row, which shorted vbp to the starved rail in every half. Both contacts now stand left of the wider row. The same scratch resizes found a 5 nm notch where a switched node's metal2 met its via2 pad at other switch lengths, and the route is now as wide as the pad. Later, the via stack that joins the MIM plate line to the ring bus stood on the smallest plate's centre line, which other MIM sides moved onto bit 2's switched node or within 5 nm of a tie's source, and it now stands between the bit 3 and bit 2 columns. Resizes to 12, 20 and 24 source units with other widths, lengths and MIM sides (2.2 to 7.2 um) then built DRC and LVS clean against schematics resized to match.
