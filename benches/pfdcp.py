@@ -53,7 +53,18 @@ def main():
     levels = (RANGE_EDGE_V, vdd - RANGE_EDGE_V)
     distances = pump.dummy_follow(folder, env["header"], env["netlist"], vdd, FOLLOW_CODE, levels)
     print(f"dummy_follow_mv = {max(distances.values()) * 1e3:.2f}")
-    progress(f"dummy node run took {spice.children_cpu() - search_cpu:.1f} CPU-s")
+    follow_cpu = spice.children_cpu()
+    progress(f"dummy node run took {follow_cpu - search_cpu:.1f} CPU-s")
+
+    # Start the bias and pump from off, and time the dummy node into its band about vcp
+    settles = pump.dummy_start(folder, env["header"], env["netlist"], vdd, FOLLOW_CODE, levels)
+    print(f"dummy_settle_us = {max(settles.values()) * 1e6:.3f}")
+    progress(f"bias wait {pump.bias_wait() * 1e6:.2f} us, start run took {spice.children_cpu() - follow_cpu:.1f} CPU-s")
+
+    # Report the headroom of every bias stack at rest
+    headroom = pump.bias_headroom(folder, env["header"], env["netlist"], vdd, FOLLOW_CODE, levels)
+    device = min(headroom, key=headroom.get)
+    progress(f"least bias stack headroom {headroom[device] * 1e3:.1f} mV at {device}")
 
     # Report the CPU time of the simulations
     progress(f"simulations took {spice.children_cpu():.1f} CPU-s")

@@ -481,6 +481,193 @@ def dummy_follow(folder, header, netlist, vdd, code, levels):
     return result
 
 
+# Dummy node start after en
+
+# Sequencer's bias wait, 80 reference cycles from en, before the pump runs
+BIAS_WAIT_CYCLES = 80
+
+# Start of en, after the operating point with everything off
+START_EN_S = 20e-9
+
+# Band about vcp that counts as settled, a tenth of the dummy_follow row
+START_BAND_V = 5e-3
+
+# Run well past the wait, so that a late settle is measured rather than cut off
+START_RUN_S = 3.2e-6
+START_HOLD_S = 200e-9
+START_MAX_STEP_S = 2e-9
+
+
+def bias_wait():
+    """The sequencer's wait from en to the first pump code, in seconds."""
+    return BIAS_WAIT_CYCLES * parameters.reference_period()
+
+
+def start_deck(path, header, netlist, vdd, code, levels):
+    """Bias and pump off at the operating point, en rising, switches idle, one transient at each held vcp."""
+    stop = START_EN_S + START_RUN_S
+    lines = ["* Cindel dummy node start"] + include_lines(header, netlist) + [""]
+    lines += static_lines(code) + [""] + block_lines("driven") + [""] + wire_lines("static")
+
+    # Hold the switches idle, both currents steered to the dummy node
+    lines += ["", "* switches idle"]
+    for name, level in (("up", 0), ("upb", "{vdd}"), ("dn", 0), ("dnb", "{vdd}")):
+        lines += deck.static_input(name, level)
+
+    # Replace the static enable with a rising edge
+    lines = [line for line in lines if not line.startswith(("ven ", "ren "))]
+    lines += ["", "* en rises once", f"ven en_source 0 pwl({pulse_pwl(START_EN_S, 1.0, 0.0, vdd)})",
+              f"ren en_source en {parameters.SOURCE_OHM:g}"]
+    lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
+
+    # Run each held level in turn
+    probes = "v(en) v(vcp) v(xcp.dummy)"
+    tables, runs = [], []
+    for index, level in enumerate(levels):
+        table = f"{os.path.splitext(path)[0]}_{index}.txt"
+        tables.append(table)
+        runs += [f"* vcp held at {level:.4f} V", f"alter vhold dc = {level:.6f}",
+                 f"tran {STEP_S:g} {stop:.6e} 0 {START_MAX_STEP_S:g}", f"wrdata {table} {probes}", "destroy all"]
+    lines += spice.transient_control(probes, STEP_S, stop, None, f" reltol={RELTOL:g} noopiter", runs)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return tables
+
+
+def settle_time(waves, vdd, band=START_BAND_V):
+    """Time from en's rise to the dummy node's last entry into a band about vcp, in seconds.
+
+    The node must then stay in the band to the end of the run, for at least START_HOLD_S,
+    so that a run that ends while the node still moves cannot read as settled.
+    """
+    for name in ("time", "v(en)", "v(vcp)", "v(xcp.dummy)"):
+        if name not in waves:
+            raise ValueError(f"the start run has no {name}")
+    time = numpy.asarray(waves["time"], dtype=float)
+    enable = numpy.asarray(waves["v(en)"], dtype=float)
+    distance = numpy.abs(numpy.asarray(waves["v(xcp.dummy)"], dtype=float) - numpy.asarray(waves["v(vcp)"], dtype=float))
+    if time.ndim != 1 or time.size < 2 or time.shape != distance.shape or time.shape != enable.shape:
+        raise ValueError("the start run needs node voltages on one time vector")
+    if not numpy.all(numpy.isfinite(distance)) or not numpy.all(numpy.isfinite(enable)):
+        raise ValueError("the start run needs finite node voltages")
+    if not band > 0:
+        raise ValueError("the settle band must be positive")
+
+    # Find the one rise of en
+    rises = measure.crossings(time, enable, 0.5 * vdd, "rise")
+    if rises.size != 1 or measure.crossings(time, enable, 0.5 * vdd, "fall").size:
+        raise ValueError(f"en must rise once and stay high, not rise {rises.size} times")
+    start = float(rises[0])
+
+    # Find the last sample outside the band after en
+    after = time >= start
+    outside = after & (distance > band)
+    if outside[-1]:
+        raise RuntimeError(f"the dummy node is still {distance[-1] * 1e3:.1f} mV from vcp at the end of the run")
+    if not numpy.any(outside):
+        return 0.0
+    last = int(numpy.nonzero(outside)[0][-1])
+
+    # Interpolate the entry into the band
+    t0, t1 = time[last], time[last + 1]
+    d0, d1 = distance[last], distance[last + 1]
+    entry = t1 if d0 == d1 else t0 + (d0 - band) * (t1 - t0) / (d0 - d1)
+    if time[-1] - entry < START_HOLD_S:
+        raise RuntimeError(f"the dummy node entered the band only {(time[-1] - entry) * 1e9:.0f} ns before the end of the run")
+    return float(entry - start)
+
+
+def dummy_start(folder, header, netlist, vdd, code, levels):
+    """Settle time of the dummy node after en at each held vcp, {vcp: seconds}."""
+    levels = [float(level) for level in levels]
+    if not levels:
+        raise ValueError("the start run needs at least one vcp level")
+    code_bits(code)
+    path = os.path.join(folder, "start.spice")
+    tables = start_deck(path, header, netlist, vdd, code, levels)
+    spice.run(path)
+    result = {}
+    for level, table in zip(levels, tables):
+        waves = measure.load_table(table)
+        if abs(float(numpy.median(waves["v(vcp)"])) - level) > 1e-3:
+            raise RuntimeError(f"the start run at {level:.3f} V held vcp at {float(numpy.median(waves['v(vcp)'])):.3f} V")
+        result[level] = settle_time(waves, vdd)
+        progress(f"dummy node at code {code}, vcp {level:.3f} V: within {START_BAND_V * 1e3:g} mV of vcp "
+                 f"{result[level] * 1e6:.3f} us after en")
+    return result
+
+
+# Bias stack headroom
+
+# Current source of each bias stack in the bias block and the pump, with its kit device
+BIAS_STACKS = (
+    ("bias core, pfet source over the nfet diode", "xbias.xcore_p1", "pfet_01v8"),
+    ("bias core, nfet source under the pfet diode", "xbias.xcore_n2", "nfet_01v8"),
+    ("vmid amplifier tail", "xbias.xamp_tail", "nfet_01v8"),
+    ("vmid reference, pfet into the resistor", "xbias.xref_p", "pfet_01v8"),
+    ("pump reference, pfet into the pump's diode", "xbias.xref_out", "pfet_01v8"),
+    ("pump up bias, sink under the pfet diode", "xcp.xref_mirror", "nfet_01v8"),
+    ("amplifier folding bias, sink under the pfet diode", "xcp.xamp_fold_ref", "nfet_01v8"),
+    ("amplifier cascode bias, sink under the pfet diode", "xcp.xamp_cascode_ref", "nfet_01v8"),
+    ("dummy driver, source over the floating nfet stack", "xcp.xdummy_nbias_source", "pfet_01v8"),
+    ("dummy driver, sink under the floating pfet stack", "xcp.xdummy_pbias_sink", "nfet_01v8"),
+    ("dummy driver tail", "xcp.xdummy_tail", "nfet_01v8"),
+    ("dummy driver folding source", "xcp.xdummy_fold2", "pfet_01v8"),
+    ("replica amplifier tail", "xcp.xreplica_tail", "nfet_01v8"),
+    ("replica amplifier folding source", "xcp.xreplica_fold2", "pfet_01v8"),
+)
+
+
+def headroom_deck(path, header, netlist, vdd, code, levels):
+    """Bias and pump at rest with the switches idle, an operating point at each held vcp."""
+    lines = ["* Cindel bias stack headroom"] + include_lines(header, netlist) + [""]
+    lines += static_lines(code) + [""] + block_lines("driven") + [""] + wire_lines("static")
+
+    # Hold the switches idle, both currents steered to the dummy node
+    lines += ["", "* switches idle"]
+    for name, level in (("up", 0), ("upb", "{vdd}"), ("dn", 0), ("dnb", "{vdd}")):
+        lines += deck.static_input(name, level)
+    lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
+
+    # Print each source's drain-source voltage at each level
+    lines += [".option noopiter", ".control", "set num_threads=1", "option numdgt=9"]
+    for index, level in enumerate(levels):
+        lines += [f"alter vhold dc = {level:.6f}", "op"]
+        for _, device, kind in BIAS_STACKS:
+            name = f"vds_{index}_{device.replace('.', '_')}"
+            lines += [f"let {name} = abs(@m.{device}.msky130_fd_pr__{kind}[vds])", f"print {name}"]
+    lines += [".endc", ".end"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def stack_headroom(text, count):
+    """Least drain-source voltage of each stack's current source over count operating points, {device: volts}."""
+    if count < 1:
+        raise ValueError("the headroom needs at least one operating point")
+    result = {}
+    for _, device, _ in BIAS_STACKS:
+        values = [spice.measured(text, f"vds_{index}_{device.replace('.', '_')}") for index in range(count)]
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise RuntimeError(f"the headroom of {device} is not a voltage: {values}")
+        result[device] = min(values)
+    return result
+
+
+def bias_headroom(folder, header, netlist, vdd, code, levels):
+    """Least voltage across each bias stack's current source over the held vcp levels, {device: volts}."""
+    levels = [float(level) for level in levels]
+    if not levels:
+        raise ValueError("the headroom needs at least one vcp level")
+    code_bits(code)
+    path = os.path.join(folder, "headroom.spice")
+    headroom_deck(path, header, netlist, vdd, code, levels)
+    result = stack_headroom(spice.run(path), len(levels))
+    for label, device, _ in BIAS_STACKS:
+        progress(f"headroom {result[device] * 1e3:6.1f} mV, {label} ({device})")
+    return result
+
+
 # Net charge per cycle
 
 def cycle_window(cycle):

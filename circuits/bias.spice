@@ -30,8 +30,8 @@ Xdiv_n bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * hold vmid across a resistor
 Xamp_tail tail ibias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
-Xamp_in1 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the tail headroom at vmid of ss
-Xamp_in2 gate vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the other input
+Xamp_in1 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold and four times the width keep the tail out of triode at ss and 125 C
+Xamp_in2 gate vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other input
 Xamp_p1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Lmin load for offset
 Xamp_p2 gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the other load
 Xamp_cc gate zero sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Miller cap splits the two poles
@@ -39,9 +39,9 @@ Xamp_rz zero sense vss sky130_fd_pr__res_high_po w=0.69 l=20 $ cancels the right
 Xamp_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, turns the reference off
 
 * set 10 uA as vmid over R
-Xref_p sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x Lmin and more for mirror accuracy
+Xref_p sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units lift the gate, so the amplifier's input keeps its drain headroom at -40 C
 Xref_r sense vss vss sky130_fd_pr__res_high_po w=0.69 l=190 $ 90 kOhm, ratioed to the filter's R1
-Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give 20 uA
+Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the reference's units give 20 uA
 
 * wire
 Cw_en en vss 2f
