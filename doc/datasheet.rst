@@ -8,7 +8,9 @@ The prescaler and the retimer are drawn, and every bench that uses them simulate
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 33 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 60 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+
+The driver's bias fits cold with low supply. Its output pfet is a low-threshold device and its floating pfet sits in its own well at its source, so the two output gates and both bias stacks of the floating pair fit under 1.71 V at −40 °C, and every bias stack in the bias block and the pump keeps at least 150 mV across its current source at ss with −40 °C and 1.71 V (189.8 mV at the least, pfdcp bench without mismatch on commit bd43191). While the bias is off, a flag on the bias's unit line holds both output devices off and ties the dummy node to vcp, so after en the node comes within 5 mV of vcp in at most 1.18 µs over 20 mismatch samples at that crossing, inside the sequencer's 2 µs bias wait. The rows dummy_follow_cold and dummy_settle_cold hold both there (Design failures, section Cold and low supply).
 
 The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 
@@ -459,4 +461,4 @@ Limitations
 * Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
 * Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Every row run there was met. The least loop bandwidth seen at any corner or crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, and the least phase margin is 51.7° at fast_high_rc in the same runs. The power, jitter, loop and logic rows were not run at the crossings. The crossing runs came before the clock buffer's resize and the pump's class-AB dummy driver, and were not repeated on them.
-* The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs. No bench checks the pump's start after en.
+* The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

@@ -1615,3 +1615,86 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+Cold and low supply
+-------------------
+
+The three corners pair hot with low supply (ss) and cold with high supply (ff), so none of them meets cold with low supply, where a stack of two thresholds runs out of headroom (the design review, finding 27). The pfdcp bench now prints the headroom of every bias stack in the bias block and the pump, and two project rows run it at the slow, cold crossing through the row's at key: dummy_follow_cold holds dummy_follow and dummy_settle_cold holds the dummy node's start after en, both at ss with −40 °C and 1.71 V in each of the 20 mismatch samples. The detector is static logic and has no bias stack.
+
+Dummy driver out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The class-AB dummy driver biased its floating pair from a pfet diode over a low-threshold pfet diode over an nfet sink. At ss, −40 °C and 1.71 V the two diodes took 0.975 and 0.727 V and left the sink 8 mV. The output pair's own gates took 1.035 and 0.643 V of the 1.71 V, so the floating pair between them had 32 mV, could no longer set the rest current, and each output device rested at 6 µA. The pfdcp bench there gave 93.44 mV of dummy_follow without mismatch against the row's 50 mV.
+
+The fix moves both output gates and both stacks under 1.71 V.
+
+* The output pfet and its copy in the stack are low-threshold. They are units of W = 2 µm and L = 1 µm, because a wide low-threshold pfet rests only 0.27 V below vdd at ss and 125 °C, where the first stage's folding source and cascode need about 0.5 V. With W = 8 µm and L = 0.35 µm the cascode fell into triode and the dummy node sat 1.5 mV above vcp at tt and 9.9 mV at ss.
+* The floating pfet and its copy sit in their own well, tied to their source, which takes the body effect of about 1 V of well bias off their threshold.
+* The floating nfet and its copy are low-threshold.
+* Each copy of the floating pair is twice the width of the device it copies, since the two floating devices share one branch current and each copy carries a whole stack current. The floating devices have four times their first area, for the spread of the rest current.
+* The output devices are 20 units, so they rest at about 60 µA at tt and 40 µA at ss with −40 °C.
+* The amplifiers' cascode bias diode is 1.25 µm long, which lifts the folding sources from 172.5 to 206.1 mV at ss with −40 °C. The cascode bias sink gives up 45 mV for it.
+
+Attempts on the output devices, each a pfdcp run without mismatch unless the table says otherwise:
+
+==========================================================  =======  ==========================  ==========================
+Output pfet                                                 tt (mV)  ss, −40 °C, 1.71 V (mV)     Why not kept
+==========================================================  =======  ==========================  ==========================
+first design, regular pfet, W = 8 µm, L = 0.35 µm, 8 units  32.23    93.44                       the stacks had no headroom
+low threshold, W = 8 µm, L = 0.35 µm, 8 units               32.48    35.73                       cascode in triode at ss
+low threshold, W = 2 µm, L = 1 µm, 8 units                  63.67    63.80                       over the row
+low threshold, W = 2 µm, L = 1 µm, 12 units                 45.4     46.7                        too close to the row
+low threshold, W = 2 µm, L = 1 µm, 16 units                 36.0     37.6, 48.46 in 20 samples   1.5 mV left in one sample
+low threshold, W = 2 µm, L = 1 µm, 20 units, kept           30.93    30.17, 38.62 in 20 samples
+==========================================================  =======  ==========================  ==========================
+
+The rows above the kept one had the first floating devices and cascode bias diode. The 12 and 16 unit figures without mismatch come from the bench's follow deck run alone through cindel.pump.dummy_follow with the corner's models. The others are `signoff sim signoff/cindel.toml pfdcp --samples 0` on scratch copies of the circuits, and the samples are the bench's 20 mismatch samples. The kept row is commit bd43191.
+
+Headroom of each stack
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the least voltage across each stack's current source with vcp held at 0.45 V and at vdd − 0.45 V, the switches idle at code 23 and no mismatch. It comes from the pfdcp bench's headroom lines (`signoff sim signoff/cindel.toml pfdcp --corner C --samples 0`, with `--at temp=-40 --at vdd=1.71` for the crossing), on the schematic. The first column is the bench of commit bd43191 run on the circuits of commit 58e6869, and the others are commit bd43191.
+
+=====================================================  ===============  ==================  ======  ======  ======
+Current source (device)                                Before, ss cold  ss, −40 °C, 1.71 V  tt      ss      ff
+=====================================================  ===============  ==================  ======  ======  ======
+bias core, pfet over the nfet diode (core_p1)          919.2            919.2               1019.4  931.3   1108.3
+bias core, nfet under the pfet diode (core_n2)         341.9            341.9               459.6   451.2   501.1
+vmid amplifier tail (amp_tail)                         157.9            243.8               315.8   298.7   340.2
+vmid reference, pfet into the resistor (ref_p)         867.6            857.4               901.1   854.6   947.4
+pump reference, pfet into the pump's diode (ref_out)   978.6            978.6               1115.2  1071.6  1173.0
+pump up bias, sink under the pfet diode (ref_mirror)   439.8            438.7               618.3   676.1   611.3
+folding bias, sink under the pfet diode (fold_ref)     382.3            382.3               517.1   530.8   542.3
+cascode bias, sink under the pfet diode (cascode_ref)  266.3            221.3               279.4   241.6   347.9
+dummy driver, source over the nfet stack               179.6            376.4               577.7   574.5   609.0
+dummy driver, sink under the pfet stack                8.2              189.8               610.4   654.2   650.2
+dummy driver tail                                      420.3            419.7               504.1   573.3   461.8
+dummy driver folding source                            183.9            218.1               303.5   355.7   258.8
+replica amplifier tail                                 350.7            349.9               417.8   465.0   389.8
+replica amplifier folding source                       172.5            206.1               286.8   336.1   245.1
+=====================================================  ===============  ==================  ======  ======  ======
+
+All figures are in mV. Before the fix the sink under the pfet stack also had only 148.5 mV at ff. In the 20 mismatch samples at ss with −40 °C and 1.71 V the least headroom was 168.5 mV, at the same sink, and over every sample of the runs below it was 158.0 mV, at the cascode bias sink in one sample of ff transistors with −40 °C and 1.71 V.
+
+Dummy node slow after en
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the bias is off, nothing holds the output pfet's gate, which discharges to about 0.14 V, so the pfet pulls the dummy node to vdd. After en the driver then slewed the node down at about 1.1 V/µs, the folding current into the two Miller capacitors, and it entered 5 mV of vcp 2.21 µs after en at ss with −40 °C and vcp = 0.45 V, past the sequencer's 2 µs bias wait. A long weak pull-up against one unit sink on ibias_n now flags the bias as off. The flag holds both output gates off and ties the dummy node to vcp through a transmission gate, and releases them once the bias runs. The node now starts at vcp and settles in 0.94 µs there without mismatch and in at most 1.18 µs over the 20 samples. The flag costs about 1 µA.
+
+vmid amplifier out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier that holds vmid across the reference resistor had its tail in triode at ss and 125 °C (189 mV across it against a saturation voltage of 230 mV) and its output-side input device in triode at ss with −40 °C (105 mV against 120 mV), because the reference pfet's gate sat only 0.26 V above ground there. The input pair is now four times as wide, which lifts the tail to 299 mV at ss, and the reference pfet and its copy to the pump are four times as many units, which lifts the gate and gives the input 182 mV at ss with −40 °C. The amplifier's offset fell with it, so iref_cp rose by 0.75 % at tt, 0.65 % at ss and 0.70 % at ff, to 20.035, 16.038 and 24.962 µA, and by 1.3 % at ss with −40 °C. vmid, ibias_n and ibias_p did not move. These figures come from an operating point of bias and pump with the corner's models in a scratch deck.
+
+Rows after the fix
+~~~~~~~~~~~~~~~~~~
+
+================================================  ===============  ===============  ===============  ==================
+Row or figure                                     tt               ss               ff               ss, −40 °C, 1.71 V
+================================================  ===============  ===============  ===============  ==================
+static_phase_error, mean ± 3σ of 20 samples (ps)  −62.65 to 62.42  −64.14 to 54.08  −58.60 to 46.00
+dummy_follow, least to greatest sample (mV)       28.65 to 37.51   25.78 to 33.10   29.79 to 44.72   25.69 to 38.62
+dummy_settle, least to greatest sample (µs)       0.591 to 0.872   0.708 to 0.973   0.524 to 0.836   0.699 to 1.180
+================================================  ===============  ===============  ===============  ==================
+
+The pfdcp runs are `signoff sim signoff/cindel.toml pfdcp --corner C -j 2` on commit bd43191, which also ran the crossing's rows at each corner's process. At tt with −40 °C and 1.71 V, where the review found 58.8 mV, dummy_follow came to 27.75 to 38.36 mV. The worst dummy_follow sample at ff has 5.3 mV left, against 10.0 mV before the fix. The noise bench at ss on the same commit (an estimate from sensitivities and device noise) gave 10.676 ps of jitter with the pump's share at 1.423 ps, and the power bench at tt gave 8.99 mW for the whole PLL against 8.929 mW, so pump, detector and bias draw about 0.66 mW against the plan's 0.5 mW. The start and headroom runs add about 3 CPU-s to each pfdcp run, and the two cold rows add 20 runs of the bench at ss to CI, about 430 CPU-s here. The model, loop and logic benches and the crossing runs were not repeated on these circuits.
