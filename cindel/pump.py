@@ -516,8 +516,9 @@ def start_deck(path, header, netlist, vdd, code, levels):
 
     # Replace the static enable with a rising edge
     lines = [line for line in lines if not line.startswith(("ven ", "ren "))]
-    lines += ["", "* en rises once", f"ven en_source 0 pwl({pulse_pwl(START_EN_S, 1.0, 0.0, vdd)})",
-              f"ren en_source en {parameters.SOURCE_OHM:g}"]
+    edge = parameters.EDGE_S
+    rise = f"0 0 {START_EN_S - 0.5 * edge:.6e} 0 {START_EN_S + 0.5 * edge:.6e} {vdd:g}"
+    lines += ["", "* en rises once", f"ven en_source 0 pwl({rise})", f"ren en_source en {parameters.SOURCE_OHM:g}"]
     lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
 
     # Run each held level in turn
