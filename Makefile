@@ -42,7 +42,7 @@ plots: setup model logic-model
 
 # Run the unit tests in the background while every configuration is signed off, and print
 # their log at the end, since they need one core for about a minute
-test: setup model logic-model layout
+test: setup model logic-model layout lef
 	@status=0; mkdir -p build; \
 	echo "python3 -m pytest -q tests in the background, log in build/unit.log"; \
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
@@ -57,7 +57,7 @@ unit: setup model logic-model
 # Run the smaller configurations in the background while the main one runs,
 # because the main one leaves cores idle in its fault runs. Their logs are
 # printed when all have ended.
-signoff: setup model logic-model layout
+signoff: setup model logic-model layout lef
 	@status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
@@ -96,6 +96,17 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 </dev/null
+	test -s $@
+
+# Write each drawn cell's LEF abstract with Magic's own writer, from the built GDS
+.PHONY: lef
+lef: $(LAYOUT_CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds circuits/%.spice layout/lef.tcl
+	mkdir -p build/lef
+	@echo "magic layout/lef.tcl for $*, log in build/lef/$*.log"
+	rm -f $@
+	cd build/lef && LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl > $*.log 2>&1 </dev/null
 	test -s $@
 
 # Run each block's shortest bench at the crossings and write doc/crossings.rst
