@@ -109,12 +109,15 @@ Xlatch_hold_n open clock latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 Xlatch_hold_p open clock_bar latch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 
 * gate the clock, three inversions from in_n
-Xsecond_p second first_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ fanout 4, wider than the 3.5 um clock nfet to centre the duty cycle
+* The wide devices are folded, so each shares its drains and clk_out and second carry about
+* half the junction. nf also makes the kit pick its model bin by the finger's width, as a
+* drawn finger would.
+Xsecond_p second first_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ fanout 4, twice the clock nfet so the duty cycle stays centred with the wider last stage
 Xsecond_n second first_n second_foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ clock input next to the output, narrow so that first_n carries less, which pays for the wider last pfet
-Xgate_n second_foot open vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, since open is static while the clock runs, so its gate costs no clock power and it speeds second's fall
-Xgate_p second open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds second high while gated, switches no clock edge
-Xlast_n clk_out second vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ drives 250 fF of clock tree within 100 ps
-Xlast_p clk_out second vdd vdd sky130_fd_pr__pfet_01v8 w=30.5 l=0.15 ad=8.845 as=8.845 pd=61.58 ps=61.58 $ rises through 250 fF of clock tree in 94 ps at ss
+Xgate_n second_foot open vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide, since open is static while the clock runs, so its gate costs no clock power and it speeds second's fall
+Xgate_p second open vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds second high while gated and switches no clock edge
+Xlast_n clk_out second vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=2 ad=1.667 as=3.335 pd=12.08 ps=24.16 $ falls through 250 fF of clock tree in about 92 ps at ss
+Xlast_p clk_out second vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.15 nf=4 ad=4.785 as=7.177 pd=34.16 ps=51.24 $ rises through 250 fF of clock tree in about 93 ps at ss, -40 C and 1.71 V, the pfet's slowest
 
 * wire loads
 Cw_in_p in_p vss 3f $ wire
