@@ -339,6 +339,33 @@ The extracted figures come from the range bench in `signoff run -j 1 signoff/rin
 
 .. image:: img/ring_layout.png
 
+LEF views of the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make lef` writes a LEF abstract of each drawn cell to build/lef/, with Magic's own writer run by layout/lef.tcl on the GDS that `make layout` builds. The script takes the port order from the cell's subcircuit in circuits/, marks vdd and vss as power and ground and the cell's outputs as outputs, and writes the cell as a block with no site. Each pin carries every shape of its net on every layer, and every other shape lies under an obstruction on its own layer. The lef check of signoff/prescaler.toml and signoff/ring.toml judges each abstract against its layout, and passed for all three cells (`signoff run -j 1 signoff/prescaler.toml --only lef` and the same for signoff/ring.toml, on commit d98e510). The views are built, not committed, and `make test` builds them before the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size in the LEF (µm)
+     - Pins, in order
+     - Outputs
+   * - prescaler
+     - 22.90 × 9.53
+     - vdd, vss, ck, mc, pout, ph
+     - pout, ph
+   * - retimer
+     - 10.30 × 8.30
+     - vdd, vss, ck, ph, tc, fb
+     - fb
+   * - ring
+     - 76.44 × 57.31
+     - vdd, vss, vbp, vbn, band3, band2, band1, band0, out_p, out_n
+     - out_p, out_n
+
+The size is the box of every layer, n-well included, so it can exceed the drawn metal by the well's overhang.
+
 Per-block figures
 -----------------
 
@@ -358,16 +385,20 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - 6.31 mW
      - 5.6 mW
    * - clkbuf with its gate
-     - supply power into 250 fF, duty cycle, rise and fall, vco bench (`signoff sim signoff/cindel.toml vco --corner tt` on commit b5f84b1)
-     - 1.496 mW, 51.1 %, 79.8 ps, 74.5 ps
+     - supply power into 250 fF, duty cycle, rise and fall, vco bench on the schematic ring (`signoff sim signoff/cindel.toml vco --corner tt` on commit c676b3f)
+     - 1.490 mW, 50.9 %, 73.6 ps, 70.9 ps
      - 1.5 mW, 50 ± 5 %, under 100 ps
    * - clkbuf with its gate
-     - duty cycle, rise and fall at ss, vco bench (`signoff sim signoff/cindel.toml vco --corner ss` on commit b5f84b1)
-     - 52.0 %, 94.0 ps, 95.8 ps
+     - duty cycle, rise and fall at ss, vco bench on the schematic ring (`signoff sim signoff/cindel.toml vco --corner ss` on commit c676b3f)
+     - 51.8 %, 87.2 ps, 91.3 ps
      - 50 ± 5 %, under 100 ps
    * - clkbuf with its gate
-     - shortest clk_out pulse across enable changes and power-up, clkgate bench (`signoff sim signoff/cindel.toml clkgate --corner tt` on commit b5f84b1)
-     - 0.489 of a ring period
+     - duty cycle, rise and fall at slow_cold (ss, 1.71 V, −40 °C), vco bench on the schematic ring (`signoff sim crossings/cindel.toml vco --corner slow_cold` on commit c676b3f)
+     - 50.7 %, 92.7 ps, 76.1 ps
+     - 50 ± 5 %, under 100 ps
+   * - clkbuf with its gate
+     - shortest clk_out pulse across enable changes and power-up, clkgate bench on the schematic ring (`signoff sim signoff/cindel.toml clkgate --corner tt` on commit c676b3f)
+     - 0.491 of a ring period
      - 0.45
    * - divbuf, prescaler, counters, retimer
      - supply power at N = 28, 1.12 GHz, divider bench
@@ -401,6 +432,8 @@ The figures below are at tt, 1.8 V and 27 °C, in the CI run of commit 85a63e7 (
      - cells after synthesis to sky130_fd_sc_hd (`make synth` while designing)
      - 2053
      -
+
+The clock buffer's last stage is a 33 µm pfet in four fingers and an 11.5 µm nfet in two, and the NAND before it has folded devices too, so clk_out and second carry about half the junction of single fingers. Its slowest edge is the rise at slow_cold, where the pfet is weakest, and the fall at ss, where the nfet is. On the schematic ring both stay under 93 ps in the vco bench at tt, ss and the four crossings, and in a scratch copy of its deck at ff. With the extracted ring the vco bench gave at most 93.1 ps, at slow_cold, where the ring runs at 843 MHz, and 1.490 mW at tt (commit d98e510, the Design failures page, section Clock buffer edge at the slow, cold crossing).
 
 The loop's dynamics come from the model bench in the same CI run, which fits the blocks at each corner and then sweeps model/loop.py's open-loop gain over every (N, band) pair inside the window and runs the behavioural loop, with the pump code ICP = round(704·N/M). The least crossover at any of the four crossings of the Crossing runs page is 1.042 MHz, at slow_low_rc (crossing run of commit 0418e30).
 

@@ -1691,3 +1691,73 @@ Bias contact shorted on a resize
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The vbp and vbn contacts both stood 0.75 um left of the starving sink row's first strip. A scratch resize to 20 source units and 16 sink units made the source row the wider, and the vbp contact landed on a drain strip of the source row, which shorted vbp to the starved rail in every half. Both contacts now stand left of the wider row. The same scratch resizes found a 5 nm notch where a switched node's metal2 met its via2 pad at other switch lengths, and the route is now as wide as the pad. Resizes to 12, 20 and 24 source units with other widths, lengths and MIM sides (2.2 to 7.2 um) then built DRC and LVS clean against schematics resized to match.
+
+Clock buffer edge at the slow, cold crossing
+--------------------------------------------
+
+In the crossing runs of commit 1e832e7, clk_out rose in 101.7 ps at slow_cold (ss transistors, 1.71 V, −40 °C, high R and C) against under 100 ps. The resize in the section Clock buffer edge had been judged at ss alone, where clk_out rose in 94.0 ps. The two edges are slowest at different ends of the temperature range. clk_out rose in 101.7 ps cold and 94.0 ps hot, and fell in 80.0 ps cold and 95.8 ps hot, so the pfet is weakest at slow_cold and the nfet at ss. At slow_cold second fell in 62 ps while clk_out rose in 102 ps, so the last pfet's own drive into the tree set the rise, not its input.
+
+The scratch runs below are copies of the vco bench's supply deck with the buffer swapped and nothing else changed, at the band and vtune that the bench picked at each crossing and at a level within 0.2 % of 1.12 GHz at tt, ss and ff. With the old buffer they gave 101.9 ps at slow_cold and 1.500 mW at tt, against 101.7 ps and 1.496 mW from the bench.
+
+Low-threshold clock nfets
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+nfet_01v8_lvt in the NAND's series pair, with the last stage folded as below, gave a rise of 98.5 ps at slow_cold against 99.2 ps with the kit's standard nfet, and moved the duty cycle at ss from 52.1 to 53.9 %. The pair then pulls second down early on each rising first_n, which lengthens the high part of clk_out. This was dropped.
+
+Split drive of the last stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two NANDs, one for each device of the last stage, were skewed so that each device turns off before the other turns on. At tt the last nfet of a 33 um and 12 um stage carried 541 fC a cycle against 468 fC for the 260 fF of tree and wire alone, and by a hand estimate the stage's own junctions and gate-drain overlap take most of the difference, so there was little crossover current to save. Four sizings drew 1.484 to 1.492 mW at tt against 1.475 mW for the single NAND with the same last stage, and their fall at ss took 97.8 to 109.7 ps. This was dropped.
+
+Folded devices
+~~~~~~~~~~~~~~
+
+The last pfet and nfet were drawn in the schematic as single fingers of 30.5 um and 11 um, whose drains put about twice the junction of a folded device on clk_out. Four and two fingers with shared drains, at the old widths, brought the rise at slow_cold from 101.9 to 99.2 ps and the buffer's power at tt from 1.500 to 1.475 mW. The same junction areas without nf gave 99.6 ps, so the junction is most of the gain. Two fingers on the 3.5 um clock nfet moved the duty cycle at fast_hot_low to 45.8 %. The same junction areas without nf left it near 50 %, so the kit's model of a 1.75 um finger moves it, and that device stays one finger.
+
+Kept circuit
+~~~~~~~~~~~~
+
+The saved power pays for a wider last stage. The last pfet is 33 um in four fingers and the last nfet 11.5 um in two, the NAND's pfet 7 um in two fingers to hold the duty cycle, its gate nfet 12 um in two fingers, and the hold pfet on second is minimum. The table gives the vco bench (`signoff sim signoff/cindel.toml vco --corner C`, and crossings/cindel.toml at the crossings) and the clkgate bench on commit c676b3f, on the schematic ring, against the runs of the old buffer: commit b5f84b1 at tt and ss, and commit e9a36e5 at slow_cold, which has the buffer of 1e832e7. The other figures of the old buffer come from the scratch decks and are marked so. The vco bench at ff was not run on the kept buffer, and its scratch deck gave a rise of 62.5 ps, a fall of 54.2 ps and a duty cycle of 49.90 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise, before and now (ps)
+     - Fall, before and now (ps)
+     - Duty cycle, before and now (%)
+     - clkbuf power, before and now (mW)
+   * - tt
+     - 79.8, 73.6
+     - 74.5, 70.9
+     - 51.07, 50.86
+     - 1.496, 1.490
+   * - ss
+     - 94.0, 87.2
+     - 95.8, 91.3
+     - 52.00, 51.76
+     - 1.369, 1.360
+   * - slow_cold
+     - 101.7, 92.7
+     - 80.0, 76.1
+     - 50.83, 50.70
+     - 1.338, 1.329
+   * - slow_low_rc
+     - 94.2 (scratch), 87.3
+     - 96.0 (scratch), 91.2
+     - 52.35 (scratch), 52.14
+     - 1.366 (scratch), 1.362
+   * - fast_hot_low
+     - 81.2 (scratch), 75.1
+     - 83.9 (scratch), 82.4
+     - 51.26 (scratch), 50.96
+     - 1.401 (scratch), 1.397
+   * - fast_high_rc
+     - 67.9 (scratch), 61.8
+     - 56.1 (scratch), 54.2
+     - 49.65 (scratch), 49.57
+     - 1.640 (scratch), 1.636
+
+The slowest edge is now the rise at slow_cold, 92.7 ps, with 7 % in hand. The clkgate bench gave a shortest pulse of 0.4905, 0.4816 and 0.4840 of a ring period at tt, ss and ff, against 0.4888, 0.4793 and 0.4851 on commit b5f84b1, with no pulse while gated and none missing. The receivers that face the ring are unchanged, and the vco bench's band 0 centre moved by less than 0.01 % at tt and ss.
+
+The same benches ran again with the drawn ring's extraction in every bench (commit d98e510). The extracted ring no longer reaches 1.12 GHz at ss and slow_cold, so the vco bench's supply deck ran at 816 MHz at ss and 843 MHz at slow_cold. clk_out rose in 88.2 ps and fell in 92.0 ps at ss, rose in 93.1 ps and fell in 77.0 ps at slow_cold, and at tt, at 1120.3 MHz, rose in 73.6 ps and fell in 70.9 ps with a duty cycle of 50.63 % and 1.490 mW. The clkgate bench gave a shortest pulse of 0.4934, 0.4838 and 0.4821 of a ring period at tt, ss and ff, with no pulse while gated and none missing.
