@@ -140,6 +140,16 @@ def main():
     worst = list(RATIOS)[int(numpy.argmin(margins))]
     progress(f"least window margin {100 * margins.min():.2f} % at N = {worst}")
 
+    # Judge the reach of every band that the window can take
+    above, below = vco_figures.band_reaches(ends, curves, middle)
+    used = vco_figures.window_bands(centres, RATIOS, REFERENCE_HZ)
+    reach_up, reach_up_band = vco_figures.least_reach(above, used)
+    reach_down, reach_down_band = vco_figures.least_reach(below, used)
+    for band in used:
+        progress(f"band {band} reaches {100 * above[band]:+.2f} % and {-100 * below[band]:+.2f} % from its centre")
+    progress(f"least reach {100 * reach_up:.2f} % above (band {reach_up_band}) and {100 * reach_down:.2f} % below "
+             f"(band {reach_down_band}) over bands {' '.join(str(band) for band in used)}")
+
     # Hold band 0 and the band nearest the target at vmid = vdd / 2, where the centres are
     # measured, and keep the worst drift's magnitude
     started = spice.children_cpu()
@@ -192,6 +202,13 @@ def main():
     print(f"overlap_min_pct = {100 * overlaps.min():.2f}")
     print(f"window_margin_pct = {100 * margins.min():.2f}")
     print(f"window_worst_ratio = {worst}")
+    print(f"reach_up_pct = {100 * reach_up:.2f}")
+    print(f"reach_up_band = {reach_up_band}")
+    print(f"reach_down_pct = {100 * reach_down:.2f}")
+    print(f"reach_down_band = {reach_down_band}")
+    for band in used:
+        print(f"reach_b{band}_up_pct = {100 * above[band]:.2f}")
+        print(f"reach_b{band}_down_pct = {100 * below[band]:.2f}")
     print(f"drift_pct = {100 * drift:.3f}")
     for band, value in drifts.items():
         print(f"drift_b{band}_pct = {100 * value:.3f}")

@@ -279,3 +279,56 @@ def window_margins(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=pa
                   for centre in centres]
         result.append(max(scores))
     return numpy.array(result)
+
+
+def window_bands(centres, ratios, reference_hz=parameters.REFERENCE_HZ, low=parameters.WINDOW_LOW,
+                 high=parameters.WINDOW_HIGH, cycles=COUNT_CYCLES):
+    """Bands whose window the logic can take for some ratio, in rising code.
+
+    A band counts where either rounding of its count at the centre passes the logic's integer
+    test for at least one ratio, since the search may then lock the ratio in that band.
+    """
+    centres = numpy.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size < 1:
+        raise ValueError("window bands need at least one band centre")
+    if not numpy.all(numpy.isfinite(centres)) or numpy.any(centres <= 0):
+        raise ValueError("band centres hold a missing or non-positive frequency")
+    if len(ratios) < 1:
+        raise ValueError("window bands need at least one ratio")
+
+    # Keep a band that some ratio and rounding accept
+    result = []
+    for band, centre in enumerate(centres):
+        if any(count_window_margin(count, ratio, low, high, cycles) >= 0
+               for ratio in ratios for count in window_counts(centre, ratio, reference_hz, cycles)):
+            result.append(band)
+    return result
+
+
+def band_reaches(voltages, curves, middle):
+    """Reach of each band above and below its centre, (above, below) as positive shares.
+
+    Column middle of curves is the centre at vmid. Above is the top of the control range over
+    the centre, less 1, and below is 1 less the bottom of the range over the centre.
+    """
+    voltages, curves = check_curves(voltages, curves)
+    if int(middle) != middle or not 0 < middle < voltages.size - 1:
+        raise ValueError(f"centre column {middle} does not lie inside the control range")
+    if numpy.any(numpy.diff(curves, axis=1) <= 0):
+        raise ValueError("a band does not tune upward")
+    centre = curves[:, int(middle)]
+    return curves[:, -1] / centre - 1, 1 - curves[:, 0] / centre
+
+
+def least_reach(reaches, bands):
+    """Least of reaches over bands, and the band that gives it, (share, band)."""
+    reaches = numpy.asarray(reaches, dtype=float)
+    bands = [int(band) for band in bands]
+    if not bands:
+        raise ValueError("no window band to judge the reach of")
+    if reaches.ndim != 1 or any(not 0 <= band < reaches.size for band in bands):
+        raise ValueError("a window band has no measured reach")
+    if not numpy.all(numpy.isfinite(reaches[bands])):
+        raise ValueError("a window band's reach is missing")
+    worst = min(bands, key=lambda band: reaches[band])
+    return float(reaches[worst]), worst

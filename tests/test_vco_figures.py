@@ -426,3 +426,74 @@ def test_worst_drift_of_nothing_or_a_missing_band_fails():
         vco_figures.worst_drift({})
     with pytest.raises(ValueError):
         vco_figures.worst_drift({0: 0.001, 1: numpy.nan})
+
+
+# Reach of the window bands
+
+REACH_VOLTAGES = numpy.array([0.45, 0.855, 1.26])
+
+
+def test_reach_of_band_0_at_ss_from_the_plan():
+    print("740, 972 and 1153 MHz reach +18.62 % above and 23.87 % below the centre")
+    curves = numpy.array([[740e6, 972e6, 1153e6]])
+    above, below = vco_figures.band_reaches(REACH_VOLTAGES, curves, 1)
+    assert above[0] == pytest.approx(181 / 972, rel=1e-9)
+    assert below[0] == pytest.approx(232 / 972, rel=1e-9)
+    assert above[0] == pytest.approx(0.18621, abs=1e-5)
+    assert below[0] == pytest.approx(0.23868, abs=1e-5)
+
+
+def test_reach_keeps_above_and_below_apart():
+    print("a band bent towards its top reaches less above than below, and the two do not swap")
+    curves = numpy.array([[700e6, 1000e6, 1100e6], [500e6, 1000e6, 1400e6]])
+    above, below = vco_figures.band_reaches(REACH_VOLTAGES, curves, 1)
+    assert above == pytest.approx([0.1, 0.4], rel=1e-9)
+    assert below == pytest.approx([0.3, 0.5], rel=1e-9)
+
+
+def test_least_reach_in_either_order():
+    print("least reach of unequal bands in either order, over the chosen bands alone")
+    assert vco_figures.least_reach([0.21, 0.18, 0.25], [0, 1, 2]) == (pytest.approx(0.18), 1)
+    assert vco_figures.least_reach([0.18, 0.21, 0.25], [0, 1, 2]) == (pytest.approx(0.18), 0)
+    assert vco_figures.least_reach([0.25, 0.21, 0.18], [2, 1, 0]) == (pytest.approx(0.18), 2)
+    assert vco_figures.least_reach([0.10, 0.21, 0.25], [1, 2]) == (pytest.approx(0.21), 1)
+
+
+def test_window_bands_of_known_centres():
+    print("1090 and 700 MHz hold some N = 14 to 28, 1500 and 300 MHz none")
+    centres = [1500e6, 1090e6, 700e6, 300e6]
+    assert vco_figures.window_bands(centres, range(14, 29), 40e6) == [1, 2]
+    assert vco_figures.window_bands(centres[::-1], range(14, 29), 40e6) == [1, 2]
+
+
+def test_window_band_taken_on_either_rounding():
+    print("1065.9 MHz at N = 28 fails on a count of 30 and passes on 31, so the band is used")
+    assert vco_figures.window_bands([1065.9e6], [28], 40e6) == [0]
+    assert vco_figures.window_bands([1500e6], [28], 40e6) == []
+
+
+def test_reach_with_missing_or_garbled_input_fails():
+    print("missing and garbled reach input")
+    good = numpy.array([[740e6, 972e6, 1153e6]])
+    with pytest.raises(ValueError):
+        vco_figures.band_reaches(REACH_VOLTAGES, good[:, ::-1], 1)
+    with pytest.raises(ValueError):
+        vco_figures.band_reaches(REACH_VOLTAGES, numpy.array([[740e6, numpy.nan, 1153e6]]), 1)
+    with pytest.raises(ValueError):
+        vco_figures.band_reaches(REACH_VOLTAGES, good, 0)
+    with pytest.raises(ValueError):
+        vco_figures.band_reaches(REACH_VOLTAGES, good, 2)
+    with pytest.raises(ValueError):
+        vco_figures.band_reaches(REACH_VOLTAGES[:2], good, 1)
+    with pytest.raises(ValueError):
+        vco_figures.least_reach([0.2, 0.19], [])
+    with pytest.raises(ValueError):
+        vco_figures.least_reach([0.2, numpy.nan], [0, 1])
+    with pytest.raises(ValueError):
+        vco_figures.least_reach([0.2, 0.19], [0, 2])
+    with pytest.raises(ValueError):
+        vco_figures.window_bands([1000e6, numpy.nan], [20], 40e6)
+    with pytest.raises(ValueError):
+        vco_figures.window_bands([], [20], 40e6)
+    with pytest.raises(ValueError):
+        vco_figures.window_bands([1000e6], [], 40e6)
