@@ -6,30 +6,30 @@
 # ---------------------------------------------------------------------------
 
 # Starving source and sink, drawn as one finger for each unit
-set starve_p_width 5
+set starve_p_width 13.5
 set starve_p_length 0.3
 set starve_p_units 16
-set starve_n_width 2
+set starve_n_width 5.4
 set starve_n_length 0.3
 set starve_n_units 16
 
 # Inverter and weak latch, one finger each
-set drive_p_width 10
-set drive_n_width 4
-set weak_p_width 2.5
-set weak_n_width 1
+set drive_p_width 30
+set drive_n_width 12
+set weak_p_width 7.5
+set weak_n_width 3
 set inverter_length 0.15
 
 # Band bank: switch widths by bit, the tie pfet and the bit 0 gate capacitor
-set switch_widths {1 1 2 4}
+set switch_widths {2.85 2.85 5.7 11.4}
 set switch_length 0.15
 set tie_width 0.42
 set tie_length 0.15
-set gate_cap_width 2.49
+set gate_cap_width 7.1
 set gate_cap_length 0.8
 
 # MIM sides of bits 1, 2 and 3 (square)
-set mim_sides {2.58 3.72 5.34}
+set mim_sides {4.36 6.28 9.01}
 
 # ---------------------------------------------------------------------------
 
@@ -409,6 +409,14 @@ rect nsc [expr {$column_left + 0.085}] [expr {$p_bottom + 0.2}] [expr {$column_l
 rect mcon [expr {$column_left + 0.085}] [expr {$p_bottom + 0.2}] [expr {$column_left + 0.255}] [expr {$vdd_y - 0.3}]
 rect metal1 $column_left $p_bottom $width $vdd_y
 rect nwell 0 [expr {$channel_y + 0.4}] $width [expr {$vdd_y + 0.6}]
+
+# Tap the substrate on the centre line beside the inverter's nfets too, from
+# the vss rail up, since wide drive devices reach more than 15 um from it
+rect psd $column_left $vss_y $width $n_top
+rect locali $column_left $vss_y $width $n_top
+rect psc [expr {$column_left + 0.085}] [expr {$vss_y + 0.3}] [expr {$column_left + 0.255}] [expr {$n_top - 0.2}]
+rect mcon [expr {$column_left + 0.085}] [expr {$vss_y + 0.3}] [expr {$column_left + 0.255}] [expr {$n_top - 0.2}]
+rect metal1 $column_left $vss_y $width $n_top
 
 # Take the ring spine down to the lowest MIM strap on metal3
 rect metal3 [expr {$spine_x - 0.15}] [expr {$lowest_strap_y - 0.2}] [expr {$spine_x + 0.15}] [expr {$channel_y + 0.2}]
