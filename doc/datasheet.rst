@@ -299,6 +299,237 @@ The drawn prescaler is slower than its schematic, because its wiring carries abo
 
 .. image:: img/retimer_layout.png
 
+Oscillator
+----------
+
+The oscillator is the V-to-I (circuits/vtoi.spice) and the drawn ring (circuits/ring.spice, drawn by layout/ring.tcl). Every bench simulates Magic's extraction of the ring, with the schematic V-to-I, bias and buffers around it, and the ring's sizes were chosen on that extraction. The drawing puts 17 to 22 fF of wiring on each ring node, and in band 0 the ties hang each MIM's bottom plate on its ring node, so the ring carries about 2.7 times the current of its first design and its band bank is 2.85 times as large. The V-to-I's law is wider than the plan's, so that each band the window can take reaches 1.195 and 0.758 of its centre at the ends of the control range.
+
+Sizes for the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the six half-stages holds the devices below. To resize the ring, change circuits/ring.spice and the size block at the top of layout/ring.tcl together, then run ``make layout`` and ``signoff run -j 1 signoff/ring.toml``, which checks DRC, LVS and the row ring_range_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (µm)
+     - Reason
+   * - starving source, pfet
+     - 16 units of W 13.5, L 0.3
+     - each unit 2.7 times the V-to-I's vbp diode unit, for the current that the wiring needs
+   * - starving sink, low-threshold nfet
+     - 16 units of W 5.4, L 0.3
+     - each unit 2.7 times the V-to-I's vbn diode unit
+   * - inverter pfet and nfet
+     - W 30 and 12, L 0.15
+     - three times the first sizes, so that band 0 still follows its current at the top of the control range
+   * - weak latch pfet and nfet
+     - W 7.5 and 3, L 0.15
+     - a quarter of the inverter
+   * - band bank, bit 0
+     - gate capacitor W 7.1, L 0.8, switch W 2.85
+     - half of bit 1
+   * - band bank, bits 1 to 3
+     - MIM sides 4.36, 6.28 and 9.01, switches W 2.85, 5.7 and 11.4
+     - 2.85 times the first bank, so that band 15 at ff stays under 647.5 MHz
+   * - V-to-I tune resistor Rt
+     - res_high_po W 0.5, L 16, twelve copies
+     - Rref/Rt of 3.2, a law of about ±40 % of the centre current at ss
+   * - V-to-I pair tails
+     - tail_source W 9, sum_source W 21
+     - tails at three quarters of the centre current keep the pair linear over the wider law
+   * - V-to-I clamp
+     - limit_source W 17
+     - caps the ring's current near 1.5 times the centre, just beyond the control range
+
+Tuning on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench on commit 775bf5c (``signoff sim signoff/cindel.toml vco --corner C -j 1`` at tt, ss and ff) gives the figures below, all on the extracted ring. The rows reach_above and reach_below take every band that the window can take for some N = 14 to 28 on either rounding of its count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - range_low, lowest band at 0.45 V (MHz)
+     - at most 560
+     - 229.8
+     - 204.5
+     - 256.4
+   * - range_high, highest band at vdd − 0.45 V (MHz)
+     - at least 1120
+     - 1740.8
+     - 1350.9
+     - 2367.2
+   * - band_overlap, least overlap of adjacent bands (%)
+     - at least 1
+     - 86.16
+     - 58.27
+     - 131.07
+   * - window_margin, least margin on the rounded counts (%)
+     - at least 0
+     - 4.58 at N = 25
+     - 2.69 at N = 28
+     - 4.58 at N = 14
+   * - reach_above, least reach of a window band above its centre (%)
+     - at least 19.5
+     - 26.91 in band 1
+     - 21.28 in band 0
+     - 33.36 in band 3
+   * - reach_below, least reach of a window band below its centre (%)
+     - at least 24.2
+     - 43.25 in band 1
+     - 32.83 in band 0
+     - 55.91 in band 3
+   * - ring_drift (%)
+     - at most 0.05
+     - 0.001
+     - 0.001
+     - 0.000
+   * - band 0 centre at vmid (MHz)
+     - at least 1085 at ss
+     - 1393.0
+     - 1113.8
+     - 1842.2
+   * - band 15 centre at vmid (MHz)
+     - at most 647.5 at ff
+     - 450.5
+     - 342.5
+     - 620.4
+   * - band 0 with vtune at vdd, on the V-to-I's clamp (MHz)
+     - 
+     - 1758.6
+     - 1377.6
+     - 2379.2
+   * - ring and V-to-I power near 1.12 GHz (mW)
+     - 5.6 at tt, the plan's budget
+     - 11.24 in band 2
+     - 8.51 in band 0
+     - 15.28 in band 5
+
+On the same commit, the noise bench at ss estimates 8.30 ps of jitter from sensitivities and device noise (V-to-I and bias 7.39 ps, ring 2.15 ps, filter resistors 2.49 ps, pump 1.83 ps), and the power bench gives the whole PLL 13.85 mW at tt. The clock gate bench at ss gives a shortest clk_out pulse of 0.4598 of a ring period. The sections Per-block figures and Jitter give figures of the ring before it was drawn.
+
+Extracted ring against its schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each frequency of the extracted ring as a share of the bare schematic of the same sizes, with no wire loads. Both come from the vco bench on commit 775bf5c at each corner, the schematic with ``--schematic``. The extracted ring runs at 0.59 to 0.71 of its schematic in band 0 and at 0.88 to 0.90 in band 15, because the wiring is a larger part of band 0's capacitance. The share grows towards the top of the control range, where the inverters' own delay, which the wiring does not change, is a larger part of the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band and vtune
+     - tt (MHz)
+     - ss (MHz)
+     - ff (MHz)
+   * - band 0 at 0.45 V
+     - 817.4 of 1314.3, 0.622
+     - 748.2 of 1183.2, 0.632
+     - 894.1 of 1507.0, 0.593
+   * - band 0 at vmid
+     - 1393.1 of 2046.6, 0.681
+     - 1113.8 of 1629.2, 0.684
+     - 1842.2 of 2740.6, 0.672
+   * - band 0 at vdd − 0.45 V
+     - 1740.7 of 2469.0, 0.705
+     - 1350.9 of 1906.9, 0.708
+     - 2367.2 of 3396.8, 0.697
+   * - band 15 at 0.45 V
+     - 229.8 of 257.3, 0.893
+     - 204.5 of 227.3, 0.900
+     - 256.4 of 288.7, 0.888
+   * - band 15 at vmid
+     - 450.5 of 504.2, 0.893
+     - 342.5 of 379.9, 0.901
+     - 620.4 of 701.7, 0.884
+   * - band 15 at vdd − 0.45 V
+     - 608.9 of 680.3, 0.895
+     - 447.0 of 494.9, 0.903
+     - 867.9 of 980.5, 0.885
+
+Oscillator gain by band
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain falls across each band. The table gives each band's centre fc at vmid (MHz) and its gain (MHz/V) as the slope from 0.45 V to vmid and from vmid to vdd − 0.45 V, from the same three points of the vco bench on commit 775bf5c. Below vmid the gain is 0.81 to 1.00·fc per volt at ss and 0.92 to 1.09 at tt, and above vmid 0.53 to 0.75·fc at ss and 0.55 to 0.78 at tt, against the plan's 0.556·fc. The model bench measures nine points of each band it needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt: fc, gain below and above vmid
+     - ss
+     - ff
+   * - 0
+     - 1393.1, 1279 and 773
+     - 1113.8, 903 and 585
+     - 1842.2, 1915 and 1061
+   * - 1
+     - 1199.0, 1152 and 717
+     - 962.7, 823 and 547
+     - 1579.2, 1714 and 983
+   * - 2
+     - 1111.8, 1099 and 691
+     - 875.0, 779 and 525
+     - 1497.4, 1653 and 957
+   * - 3
+     - 978.2, 990 and 639
+     - 773.0, 705 and 486
+     - 1309.8, 1479 and 883
+   * - 4
+     - 905.1, 932 and 609
+     - 703.8, 657 and 459
+     - 1226.3, 1398 and 845
+   * - 5
+     - 812.0, 846 and 564
+     - 634.7, 599 and 426
+     - 1093.4, 1262 and 781
+   * - 6
+     - 775.1, 816 and 547
+     - 596.4, 571 and 409
+     - 1061.5, 1230 and 767
+   * - 7
+     - 705.2, 747 and 509
+     - 545.6, 525 and 381
+     - 959.1, 1119 and 712
+   * - 8
+     - 663.0, 708 and 486
+     - 509.2, 495 and 362
+     - 905.7, 1060 and 681
+   * - 9
+     - 610.8, 654 and 454
+     - 471.7, 460 and 339
+     - 829.1, 974 and 635
+   * - 10
+     - 587.2, 633 and 442
+     - 448.0, 441 and 326
+     - 807.6, 951 and 624
+   * - 11
+     - 546.0, 589 and 415
+     - 418.8, 412 and 307
+     - 746.2, 880 and 584
+   * - 12
+     - 524.6, 569 and 402
+     - 398.7, 395 and 295
+     - 723.2, 854 and 570
+   * - 13
+     - 491.4, 533 and 379
+     - 375.5, 372 and 280
+     - 673.2, 797 and 536
+   * - 14
+     - 478.1, 520 and 372
+     - 361.5, 360 and 272
+     - 662.4, 784 and 530
+   * - 15
+     - 450.5, 490 and 352
+     - 342.5, 341 and 258
+     - 620.4, 735 and 500
+
+The top of band 0 at ss runs at 1350.9 MHz at vdd − 0.45 V and at 1377.6 MHz with vtune at the supply, on the V-to-I's clamp. The divider bench checks the divider up to 1.35 GHz at ss.
+
 Per-block figures
 -----------------
 

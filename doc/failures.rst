@@ -1615,3 +1615,53 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+Ring sized for its extraction
+-----------------------------
+
+These notes cover the resize of the ring and the V-to-I for the drawn ring's wiring. The screens named below are scratch decks, built as the vco bench builds its tuning decks (one loaded oscillator, one band at 0.45 V, vmid and vdd − 0.45 V, each level from rest), on Magic's extraction of a scratch build of layout/ring.tcl with the sizes tried. They were run outside the project's benches and are not committed.
+
+Reach short of the window on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows reach_above and reach_below hold every band that the window can take to 1.195 and 0.758 of its centre at the ends of the control range (the plan, section Bandwidth held by band). On the schematic before the resize they failed at tt and ss. The vco bench gave 17.41 and 22.43 % at tt (band 1) and 13.91 and 18.35 % at ss (band 0), and 21.36 and 27.02 % at ff (band 3), on the circuits of 58e6869. The plan's +18.7 and −23.8 % at ss came from an earlier ring with a smaller bank and less current. A DC sweep of the V-to-I at ss gave 0.746 and 1.258 of the centre current at 0.45 and 1.26 V, and band 0's frequency followed about the 0.6th power of its current near the top of the range, because there the inverters and not the starving devices set the edges. The fix is a wider current law and more drive, below.
+
+Extracted ring at 0.73 of its schematic in band 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first drawing and the schematic's sizes, band 0 at ss ran at 652, 817 and 945 MHz at 0.45 V, vmid and 1.26 V, against 909, 1113 and 1268 MHz on the schematic with its estimated wire loads, and band 15 at 301 against 336 MHz at vmid (vco bench at ss on 00338f6, the extraction against the run of 58e6869). window_margin fell to −23.81 % and the reach to 15.72 and 20.19 %. Before the drawing, a stand-in of 12 fF on each ring node in a scratch copy of the schematic had moved band 0 at ss only to 893 MHz. The drawing puts 17 to 22 fF of wiring on each ring node, and in band 0 the ties hang each MIM's bottom plate on its ring node, so the stand-in was too small.
+
+More current costs reach
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A faster band 0 needs more current, and more current leaves the inverters less time to follow the starving devices, so the reach falls. In the screens at ss, with the drive at twice its first width and the law of Rt = 26 um, band 0 reached +20.09 % at a centre of 964 MHz. With the drive at 2.5 times and 2.3 times the current, it reached +18.84 % at 1126 MHz even with Rt = 22 um. The resize therefore takes all three levers at once: the drive at three times its width, Rt at 16 um, and the pair's tails raised from half to three quarters of the centre current, since at Rt = 18 um with the old tails the law spanned only +38 and −39 % at ss against the ±55 % that the resistors ask.
+
+Latch strength moved the reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The weak latch fights every edge, so it slows the ring most where the current is least, which widens the reach. A screen with the latch at a fifth of the inverter ran band 0 at ss at 1216 MHz but reached only +16.17 %, and one with the latch at 0.35 of the inverter ran at 1028 MHz and reached +20.07 %, each against its own current and bank. The latch stays at a quarter of the inverter, and the current makes up the speed.
+
+Bank ratio shrunk by the fixed capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Band 0 at ss must stay at 1085 MHz or more and band 15 at ff at 647.5 MHz or less, so the bank must span about 3.1 between band 0 and band 15 at ss. Wiring and wider drive devices add capacitance that every band carries alike, and the span fell. With the bank at 2.1 times its schematic size, a screen gave band 0 at 1103 MHz and band 15 at 393 MHz at ss, a span of 2.81, and band 15 would have run near 720 MHz at ff. At 2.6 times it gave 1090 MHz at ss and 632 MHz at ff, and at 2.75 times with the final law 1122 and 638 MHz. The bank is 2.85 times its schematic size.
+
+Screens without junction areas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first screens rewrote the resized devices without their drain and source areas, so the simulator gave them no junction capacitance. They read band 0 at ss about 15 % fast against a screen with the areas and 4 % less current, and were run again with areas of 0.29 um times the width.
+
+Unit count against unit width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The starving rows set each half-stage's width, and every ring node runs on a metal4 track across the stages. More units would have widened each half-stage and lengthened every track, so the current comes from 2.7 times the unit's width in the same 16 units, which grows the rows upward and leaves the tracks as they were. The units then mirror the V-to-I's diode units at 2.7 times their width.
+
+Latch-up rule on the taller stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nfet inverter devices at 12 um, the top of each inverter nfet lay about 20 um from the vss rail's taps, and Magic's deck found 24 errors of LU.2 (N-diffusion within 15 um of a P-tap). The script now paints a substrate tap column on each stage's centre line from the vss rail to the top of the inverter nfets, as it already taps the well beside the inverter pfets. DRC and LVS then pass (`signoff run -j 1 signoff/ring.toml`).
+
+Power of the resized oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resize meets its rows at tt, ss and ff, but the ring and the V-to-I now draw 11.24 mW at tt near 1.12 GHz against 6.31 mW before the drawing and the plan's 5.6 mW, and the whole PLL 13.85 mW against the specification's 15 mW (vco and power benches at tt on commit 775bf5c). The ring's current is 2.7 times its first design's, which band 0 at ss needs on the extraction, and the pair's tails are half as large again for the wider law. The item vtoi-power stays on the pending list with these figures. The datasheet, section Oscillator, gives the resized ring's other figures.
