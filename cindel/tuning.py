@@ -55,10 +55,13 @@ GUESS_GAIN_PER_V = 0.6
 GUESS_FAST_FACTOR = 2.4
 
 # Least and greatest share of a band's centre at each of the nine levels, over the 16 bands at
-# tt, ss and ff (vco bench, schematic, CI run of 3e7aa9a), rounded outward. A band sized from
-# its centre holds each level for the least share and steps for the greatest.
-CENTRE_SHAPE_LOW = (0.67, 0.75, 0.83, 0.91, 1.0, 1.04, 1.08, 1.11, 1.15)
-CENTRE_SHAPE_HIGH = 1.30
+# tt, ss and ff, rounded outward. A band sized from its centre holds each level for the least share
+# and steps for the greatest. The shares come from the vco bench's three points of each band on
+# the extracted ring (commit 775bf5c), on the chords between them, which lie under a band's
+# falling gain. The drawn ring's wider law put the bottom level at 0.41 of the centre, where the
+# schematic's shares of 0.67 would have held it too short and run each band's deck twice.
+CENTRE_SHAPE_LOW = (0.41, 0.55, 0.70, 0.85, 1.0, 1.05, 1.10, 1.15, 1.21)
+CENTRE_SHAPE_HIGH = 1.41
 
 # Solve with KLU, which gives the same waveforms as Sparse in less time
 SOLVER_OPTIONS = " klu"

@@ -199,8 +199,8 @@ def test_first_band_sized_from_its_centre(monkeypatch):
     # Check the centre sizes band 3 with the low shape and steps for the high one
     guesses, factor, periods, steps = held["fit_b3"]
     assert guesses[4] == pytest.approx(1.0e9)
-    assert guesses[0] == pytest.approx(0.67e9)
-    assert guesses[-1] * factor == pytest.approx(1.30e9)
+    assert guesses[0] == pytest.approx(0.41e9)
+    assert guesses[-1] * factor == pytest.approx(1.41e9)
     assert (periods, steps) == (9, 36)
 
     # Check band 4 is sized from band 3's measured curve, not its centre
