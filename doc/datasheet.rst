@@ -307,7 +307,7 @@ The oscillator is the V-to-I (circuits/vtoi.spice) and the drawn ring (circuits/
 Sizes for the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each of the six half-stages holds the devices below. To resize the ring, change circuits/ring.spice and the size block at the top of layout/ring.tcl together, then run ``make layout`` and ``signoff run -j 1 signoff/ring.toml``, which checks DRC, LVS and the row ring_range_high.
+Each of the six half-stages holds the devices below. To resize the ring, change circuits/ring.spice and the size block at the top of layout/ring.tcl together, then run ``make layout`` and ``signoff run -j 1 signoff/ring.toml``, which checks DRC, LVS and the row ring_range_high. On commit 8614505 that run ended SIGNOFF PASS, with ring_range_high at 1350.9 MHz at ss and a cell area of 10,007 µm².
 
 .. list-table::
    :header-rows: 1

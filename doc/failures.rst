@@ -1661,6 +1661,11 @@ Latch-up rule on the taller stage
 
 With the nfet inverter devices at 12 um, the top of each inverter nfet lay about 20 um from the vss rail's taps, and Magic's deck found 24 errors of LU.2 (N-diffusion within 15 um of a P-tap). The script now paints a substrate tap column on each stage's centre line from the vss rail to the top of the inverter nfets, as it already taps the well beside the inverter pfets. DRC and LVS then pass (`signoff run -j 1 signoff/ring.toml`).
 
+Nine-level decks held too short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench sizes each band's nine-level deck from its centre, with the least share of the centre that each level has shown. The wider law puts the bottom level at 0.41 of the centre at ff, against the 0.67 that the schematic gave, so the bottom level held too few periods. Scratch runs of cindel.tuning.measure_curves on the vco bench's netlists of commit 775bf5c at ff, as the model bench calls it, held bands 3 and 15 too short ("7 edges in a level, 10 needed") and ran each deck again with twice the hold. The shares now come from the extracted ring's three points a band (0.41 to 1.21 of the centre, steps sized for 1.41). Band 15 then ran once. Band 3 still ran twice, because its top level, near the V-to-I's clamp, did not settle geometrically within its hold.
+
 Power of the resized oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
