@@ -2017,3 +2017,58 @@ The saved power pays for a wider last stage. The last pfet is 33 um in four fing
 The slowest edge is now the rise at slow_cold, 92.7 ps, with 7 % in hand. The clkgate bench gave a shortest pulse of 0.4905, 0.4816 and 0.4840 of a ring period at tt, ss and ff, against 0.4888, 0.4793 and 0.4851 on commit b5f84b1, with no pulse while gated and none missing. The receivers that face the ring are unchanged, and the vco bench's band 0 centre moved by less than 0.01 % at tt and ss.
 
 The same benches ran again with the drawn ring's extraction in every bench (commit d98e510). The extracted ring no longer reaches 1.12 GHz at ss and slow_cold, so the vco bench's supply deck ran at 816 MHz at ss and 843 MHz at slow_cold. clk_out rose in 88.2 ps and fell in 92.0 ps at ss, rose in 93.1 ps and fell in 77.0 ps at slow_cold, and at tt, at 1120.3 MHz, rose in 73.6 ps and fell in 70.9 ps with a duty cycle of 50.63 % and 1.490 mW. The clkgate bench gave a shortest pulse of 0.4934, 0.4838 and 0.4821 of a ring period at tt, ss and ff, with no pulse while gated and none missing.
+
+Ring sized for its extraction
+-----------------------------
+
+These notes cover the resize of the ring and the V-to-I for the drawn ring's wiring. The screens named below are scratch decks, built as the vco bench builds its tuning decks (one loaded oscillator, one band at 0.45 V, vmid and vdd − 0.45 V, each level from rest), on Magic's extraction of a scratch build of layout/ring.tcl with the sizes tried. They were run outside the project's benches and are not committed.
+
+Reach short of the window on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows reach_above and reach_below hold every band that the window can take to 1.195 and 0.758 of its centre at the ends of the control range (the plan, section Bandwidth held by band). On the schematic before the resize they failed at tt and ss. The vco bench gave 17.41 and 22.43 % at tt (band 1) and 13.91 and 18.35 % at ss (band 0), and 21.36 and 27.02 % at ff (band 3), on the circuits of 58e6869. The plan's +18.7 and −23.8 % at ss came from an earlier ring with a smaller bank and less current. A DC sweep of the V-to-I at ss gave 0.746 and 1.258 of the centre current at 0.45 and 1.26 V, and band 0's frequency followed about the 0.6th power of its current near the top of the range, because there the inverters and not the starving devices set the edges. The fix is a wider current law and more drive, below.
+
+Extracted ring at 0.73 of its schematic in band 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first drawing and the schematic's sizes, band 0 at ss ran at 652, 817 and 945 MHz at 0.45 V, vmid and 1.26 V, against 909, 1113 and 1268 MHz on the schematic with its estimated wire loads, and band 15 at 301 against 336 MHz at vmid (vco bench at ss on 00338f6, the extraction against the run of 58e6869). window_margin fell to −23.81 % and the reach to 15.72 and 20.19 %. Before the drawing, a stand-in of 12 fF on each ring node in a scratch copy of the schematic had moved band 0 at ss only to 893 MHz. The drawing puts 17 to 22 fF of wiring on each ring node, and in band 0 the ties hang each MIM's bottom plate on its ring node, so the stand-in was too small.
+
+More current costs reach
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A faster band 0 needs more current, and more current leaves the inverters less time to follow the starving devices, so the reach falls. In the screens at ss, with the drive at twice its first width and the law of Rt = 26 um, band 0 reached +20.09 % at a centre of 964 MHz. With the drive at 2.5 times and 2.3 times the current, it reached +18.84 % at 1126 MHz even with Rt = 22 um. The resize therefore takes all three levers at once: the drive at three times its width, Rt at 16 um, and the pair's tails raised from half to three quarters of the centre current, since at Rt = 18 um with the old tails the law spanned only +38 and −39 % at ss against the ±55 % that the resistors ask.
+
+Latch strength moved the reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The weak latch fights every edge, so it slows the ring most where the current is least, which widens the reach. A screen with the latch at a fifth of the inverter ran band 0 at ss at 1216 MHz but reached only +16.17 %, and one with the latch at 0.35 of the inverter ran at 1028 MHz and reached +20.07 %, each against its own current and bank. The latch stays at a quarter of the inverter, and the current makes up the speed.
+
+Bank ratio shrunk by the fixed capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Band 0 at ss must stay at 1085 MHz or more and band 15 at ff at 647.5 MHz or less, so the bank must span about 3.1 between band 0 and band 15 at ss. Wiring and wider drive devices add capacitance that every band carries alike, and the span fell. With the bank at 2.1 times its schematic size, a screen gave band 0 at 1103 MHz and band 15 at 393 MHz at ss, a span of 2.81, and band 15 would have run near 720 MHz at ff. At 2.6 times it gave 1090 MHz at ss and 632 MHz at ff, and at 2.75 times with the final law 1122 and 638 MHz. The bank is 2.85 times its schematic size.
+
+Screens without junction areas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first screens rewrote the resized devices without their drain and source areas, so the simulator gave them no junction capacitance. They read band 0 at ss about 15 % fast against a screen with the areas and 4 % less current, and were run again with areas of 0.29 um times the width.
+
+Unit count against unit width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The starving rows set each half-stage's width, and every ring node runs on a metal4 track across the stages. More units would have widened each half-stage and lengthened every track, so the current comes from 2.7 times the unit's width in the same 16 units, which grows the rows upward and leaves the tracks as they were. The units then mirror the V-to-I's diode units at 2.7 times their width.
+
+Latch-up rule on the taller stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nfet inverter devices at 12 um, the top of each inverter nfet lay about 20 um from the vss rail's taps, and Magic's deck found 24 errors of LU.2 (N-diffusion within 15 um of a P-tap). The script now paints a substrate tap column on each stage's centre line from the vss rail to the top of the inverter nfets, as it already taps the well beside the inverter pfets. DRC and LVS then pass (`signoff run -j 1 signoff/ring.toml`).
+
+Nine-level decks held too short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench sizes each band's nine-level deck from its centre, with the least share of the centre that each level has shown. The wider law puts the bottom level at 0.41 of the centre at ff, against the 0.67 that the schematic gave, so the bottom level held too few periods. Scratch runs of cindel.tuning.measure_curves on the vco bench's netlists of commit 775bf5c at ff, as the model bench calls it, held bands 3 and 15 too short ("7 edges in a level, 10 needed") and ran each deck again with twice the hold. The shares now come from the extracted ring's three points a band (0.41 to 1.21 of the centre, steps sized for 1.41). Band 15 then ran once. Band 3 still ran twice, because its top level, near the V-to-I's clamp, did not settle geometrically within its hold.
+
+Power of the resized oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resize meets its rows at tt, ss and ff, but the ring and the V-to-I now draw 11.24 mW at tt near 1.12 GHz against 6.31 mW before the drawing and the plan's 5.6 mW, and the whole PLL 13.85 mW against the specification's 15 mW (vco and power benches at tt on commit 775bf5c). The ring's current is 2.7 times its first design's, which band 0 at ss needs on the extraction, and the pair's tails are half as large again for the wider law. The item vtoi-power stays on the pending list with these figures. The datasheet, section Oscillator, gives the resized ring's other figures.
