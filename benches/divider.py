@@ -12,7 +12,9 @@ from cindel import measure, spice  # noqa: E402
 
 WALK_HZ = {"ss": 1.35e9, "tt": 1.5e9, "ff": 1.9e9}
 RAMP_START_HZ = 400e6
-RAMP_TOP_HZ = {"ss": 1.35e9, "tt": 2.0e9, "ff": 2.0e9}
+# Ramp ss to 1.45 GHz, 5 % above band 0 at ss on the V-to-I's clamp (1377.6 MHz with vtune at the
+# supply), as margin for the clamp's spread. A search or acquisition can drive vtune to that rail.
+RAMP_TOP_HZ = {"ss": 1.45e9, "tt": 2.0e9, "ff": 2.0e9}
 WORDS = list(range(14, 29)) + list(range(27, 13, -1)) + list(range(15, 19))
 MIN_PERIODS = 60
 

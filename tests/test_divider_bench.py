@@ -211,6 +211,20 @@ def test_ramp_step_stays_under_each_corners_limit():
     assert divider.RAMP_STEP["tt"] <= 40e-12
 
 
+def test_ramp_steps_each_top_period_at_least_twelve_times():
+    for corner, top in divider.RAMP_TOP_HZ.items():
+        print(f"{corner}: {1 / (divider.RAMP_STEP[corner] * top):.2f} steps a period at the ramp's top")
+        assert 1 / (divider.RAMP_STEP[corner] * top) >= 12
+
+
+# Frequencies
+
+def test_ss_ramp_passes_band_0_on_the_clamp():
+    clamp_hz = 1377.6e6
+    assert divider.RAMP_TOP_HZ["ss"] >= 1.05 * clamp_hz
+    assert divider.WALK_HZ["ss"] == pytest.approx(1.35e9, rel=0, abs=0)
+
+
 # First load
 
 def first_load_from(monkeypatch, tmp_path, edge_times, stop=20e-9):
