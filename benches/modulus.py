@@ -11,7 +11,7 @@ from cindel import measure, spice  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divider  # noqa: E402
 
-# Clock the prescaler at the top of the divider bench's ramp, 1.35 GHz at ss and 2 GHz at tt and ff
+# Clock the prescaler at the top of the divider bench's ramp, 1.45 GHz at ss and 2 GHz at tt and ff
 CLOCK_HZ = divider.RAMP_TOP_HZ
 # Ratios whose modulus sequences the run walks, every swallow count, then a run of eight fives
 WORDS = list(range(14, 29)) + [15, 15, 14]

@@ -630,7 +630,7 @@ The gain falls across each band. The table gives each band's centre fc at vmid (
      - 342.5, 341 and 258
      - 620.4, 735 and 500
 
-The top of band 0 at ss runs at 1350.9 MHz at vdd − 0.45 V and at 1377.6 MHz with vtune at the supply, on the V-to-I's clamp. The divider bench checks the divider up to 1.35 GHz at ss.
+The top of band 0 at ss runs at 1350.9 MHz at vdd − 0.45 V and at 1377.6 MHz with vtune at the supply, on the V-to-I's clamp. The divider bench walks every ratio at 1.35 GHz at ss and ramps up to 1.45 GHz there, above that clamp, and the modulus bench clocks the prescaler at 1.45 GHz at ss.
 
 Per-block figures
 -----------------
