@@ -81,7 +81,12 @@ def main():
     isf_rms, isf_mean = budget.isf_figures(*sensitivity["inner"], swing, frequency)
     progress(f"{sensitivity['kicks']} kicks, doubled charge within {100 * sensitivity['linearity']:.1f} % of the "
              f"peak, crossings spread {sensitivity['spread_s'] * 1e15:.0f} fs, kick "
-             f"{100 * noise.KICK_CHARGE_C / swing:.1f} % of the inner node's {swing * 1e15:.0f} fC swing")
+             f"{100 * noise.KICK_CHARGE_C / swing:.1f} % of the inner node's {swing * 1e15:.0f} fC swing, "
+             f"each within {sensitivity['aim_error']:.4f} cycles of its phase")
+    progress(f"ISF rms {isf_rms:.4f}, mean {isf_mean:.4f}")
+
+    # Stop where the kicks were not small
+    noise.check_linearity(sensitivity["linearity"])
 
     # Read device noise at the cycle's bias points
     frequencies, nodes, _ = noise.ring_device_noise(folder, header, netlist, band, vdd, sensitivity["reference"],
@@ -137,6 +142,8 @@ def main():
     print(f"isf_mean = {isf_mean:.4f}")
     print(f"kicks = {sensitivity['kicks']}")
     print(f"kick_linearity_pct = {100 * sensitivity['linearity']:.2f}")
+    print(f"kick_aim_error_cycles = {sensitivity['aim_error']:.4f}")
+    print(f"kick_drift_ps = {sensitivity['drift_s'] * 1e12:.2f}")
     print(f"bias_points = {noise.BIAS_PHASES}")
     print(f"bandwidth_mhz = {unity / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.1f}")
@@ -150,4 +157,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

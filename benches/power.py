@@ -12,14 +12,17 @@ from cindel import measure, spice  # noqa: E402
 from model import deck, parameters, tuning  # noqa: E402
 
 TARGET_HZ = parameters.RATIO * parameters.REFERENCE_HZ
-CANDIDATE_BANDS = (0, 1, 2, 3)
-# Measure these bands first, the pair around N fref at vmid in the typical corner
-FIRST_BANDS = (1, 2)
+
 # Reference periods from the first reference edge to the power window, and in the window
 SETTLE_PERIODS = 1
 WINDOW_PERIODS = 2
 STEPS_PER_RING_PERIOD = 50
 FREQUENCY_TOLERANCE = 0.03
+
+# Refine the lock voltage twice, and stop where a point lands within 10 ppm of N fref
+REFINE_STEPS = 2
+REFINE_TOLERANCE = 1e-5
+
 # Solve the probe and the power deck with KLU, about a fifth faster than the default solver
 SOLVER = " klu"
 # Stop the probe at the divider's first rise only after 10 ns, since fb starts high and
@@ -32,66 +35,33 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def next_bands(curves, target, candidates=CANDIDATE_BANDS):
-    """Band to measure next, until the measured bands hold one above and one below target at vmid.
-
-    curves maps a band to its (vtune, frequency) points in rising vtune, the middle one at vmid.
-    A band is slower than the band before it at every vtune, so the lock voltage that sits
-    deepest in the range belongs to one of the two bands around target at vmid.
-    """
-    measured = sorted(curves)
-    centres = {band: float(curves[band][1][len(curves[band][1]) // 2]) for band in measured}
-    if not any(centres[band] >= target for band in measured) and measured[0] > min(candidates):
-        return [measured[0] - 1]
-    if not any(centres[band] < target for band in measured) and measured[-1] < max(candidates):
-        return [measured[-1] + 1]
-    return []
-
-
-def neighbour(curves, band):
-    """Measured band nearest to band as (band, voltages, frequencies), to size its deck, or None."""
-    if not curves:
-        return None
-    nearest = min(curves, key=lambda measured: (abs(measured - band), measured))
-    voltages, values = curves[nearest]
-    return nearest, list(voltages), list(values)
-
-
 def lock_point(folder, header, netlist, vdd):
-    """Band and vtune that put the loaded ring at N fref, by coarse curves then two secant steps."""
-    vmid = 0.5 * vdd
-    voltages = [tuning.RANGE_EDGE_V, vmid - 0.2, vmid, vmid + 0.2, vdd - tuning.RANGE_EDGE_V]
+    """Band that the logic's search settles on for N, its centre, and the vtune that puts the loaded ring at N fref.
 
-    # Measure coarse curves until two bands straddle the target at vmid
-    # Size a band measured later from its nearest measured neighbour, as the second band is
-    # sized from the first. Its curve serves the band choice alone.
-    curves = {}
-    bands = list(FIRST_BANDS)
-    while bands:
-        points = [(band, vtune) for band in bands for vtune in voltages]
-        frequencies = tuning.measure_points(folder, "power_curves", header, [netlist], points, vdd,
-                                            neighbour(curves, bands[0]))
-        for band in bands:
-            values = [frequencies[points.index((band, vtune))] for vtune in voltages]
-            curves[band] = (numpy.array(voltages), numpy.array(values))
-            progress(f"band {band} at vmid: {values[2] / 1e6:.1f} MHz")
-        bands = next_bands(curves, TARGET_HZ)
-
-    # Pick the band with the lock point deepest in the range
-    band, vtune = tuning.pick_band(curves, TARGET_HZ, vdd)
-    centre = float(curves[band][1][2])
+    The band comes from the choice that the loop and noise benches share, the logic's window
+    test and nearest centre. A step along the band's curve and a step along the chord of the
+    two refined points then refine the voltage.
+    """
+    setting = tuning.choose_band(folder, header, vdd, parameters.RATIO, netlist=netlist, candidates=1)
+    band, centre, vtune = setting["band"], setting["fc_hz"], setting["vlock"]
     progress(f"band {band}, centre {centre / 1e6:.1f} MHz, first guess {vtune:.4f} V")
 
-    # Refine the voltage on the band's own curve
-    known = list(zip(curves[band][0], curves[band][1]))
-    for step in range(2):
+    # Refine the voltage, first along the band's curve and then along the chord of the two refined points
+    voltages, frequencies = (numpy.asarray(values, dtype=float) for values in setting["curves"][band])
+    curve = (band, list(voltages), list(frequencies))
+    slope = float(numpy.interp(vtune, voltages, numpy.gradient(frequencies, voltages)))
+    refined = []
+    for step in range(REFINE_STEPS):
         frequency = float(tuning.measure_points(folder, f"power_refine{step}", header, [netlist],
-                                                [(band, vtune)], vdd)[0])
+                                                [(band, vtune)], vdd, curve)[0])
         progress(f"refine {step}: {vtune:.4f} V gives {frequency / 1e6:.1f} MHz")
-        known.append((vtune, frequency))
-        known.sort(key=lambda point: abs(point[1] - TARGET_HZ))
-        (v0, f0), (v1, f1) = known[0], known[1]
-        vtune = v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
+        if abs(frequency / TARGET_HZ - 1) < REFINE_TOLERANCE:
+            break
+        refined.append((vtune, frequency))
+        if len(refined) > 1:
+            (v0, f0), (v1, f1) = refined[-2:]
+            slope = (f1 - f0) / (v1 - v0)
+        vtune += (TARGET_HZ - frequency) / slope
     return band, centre, vtune
 
 

@@ -21,8 +21,13 @@ RING_NODES = ("out_p", "ring_p1", "ring_p2", "out_n", "ring_n1", "ring_n2")
 KICK_PHASES = 22
 CHECK_PHASES = 3
 KICK_SPACING_CYCLES = 3
-KICK_CHARGE_C = 2e-15
 CHECK_SCALE = 2.0
+
+# Kick 1 fC, about 0.6 % of the inner node's charge swing at fast_high_rc. At the kicked node's own
+# crossing the shift per charge falls as the charge grows, and there the doubled charge departed
+# from the first by 3.3 % of the ISF's peak with 2 fC and by 2.1 % with 1 fC (design runs of the
+# kicks at fast_high_rc, band 1 at 0.834 V).
+KICK_CHARGE_C = 1e-15
 
 # Trapezoid kick of 5 ps edges and a 10 ps top, short against a 900 ps cycle
 KICK_EDGE_S = 5e-12
@@ -31,6 +36,15 @@ KICK_TOP_S = 10e-12
 # Start: settle the V-to-I and ring, then run unkicked cycles as the timing reference
 SETTLE_S = 15e-9
 LEAD_CYCLES = 2
+
+# Refuse an ISF whose doubled-charge kicks depart from the first charge's curve by more than
+# 5 % of its peak, since a figure from kicks that are not small is not an estimate. The first
+# charge then sits about as far from the small-kick limit, and the ring's jitter follows its
+# ISF in proportion.
+LINEARITY_LIMIT = 0.05
+
+# Crossings dropped from twice the pulse's lead before a kick's centre
+KICK_LEAD_S = 2 * (KICK_EDGE_S + 0.5 * KICK_TOP_S)
 
 # Crossings dropped for this many cycles after a kick, while its amplitude disturbance dies
 # away, and the least gap between kicks, which leaves every stretch settled crossings
@@ -138,7 +152,7 @@ def kick_plan(rises):
                 if time - previous >= LEAST_GAP_CYCLES * period:
                     break
                 cycle += 1
-            plan.append({"time_s": float(time), "node": node, "charge_c": charge})
+            plan.append({"time_s": float(time), "node": node, "charge_c": charge, "phase": float(phase)})
             previous = time
     return plan
 
@@ -228,14 +242,14 @@ def crossing_series(waves, supply, names):
     return series
 
 
-def timing_shifts(kicked, reference, kick_times, period_s, skip=SKIP_CYCLES):
-    """Timing shift that each kick adds to the crossings after it, against the unkicked run.
+def kick_offsets(kicked, reference, kick_times, period_s, skip=SKIP_CYCLES):
+    """Offset of the kicked run's crossings from the unkicked run's in each stretch between kicks.
 
     Every crossing of the kicked run is compared with the same crossing of the reference
     run. Crossings within skip cycles after each kick are left out while the kick's
     disturbance dies away, and the rest, up to the next kick, give the offset that
-    the kicks so far have left. A later crossing is positive, so a kick that delays the
-    ring gives a positive shift. Returns the shifts and the spread of the offsets within
+    the kicks so far have left. A later crossing is positive. Returns the mean offset of
+    each stretch, the first one before any kick, and the spread of the offsets within
     each stretch, a measure of the numerical noise.
     """
     kick_times = numpy.asarray(kick_times, dtype=float)
@@ -259,6 +273,11 @@ def timing_shifts(kicked, reference, kick_times, period_s, skip=SKIP_CYCLES):
         settled = numpy.ones(count, dtype=bool)
         later = stretch > 0
         settled[later] = times[:count][later] - kick_times[stretch[later] - 1] > skip * period_s
+
+        # Drop a crossing that the next kick's pulse already reaches, since a kick aimed at a
+        # crossing moves that crossing itself
+        sooner = stretch < kick_times.size
+        settled[sooner] &= kick_times[stretch[sooner]] - times[:count][sooner] > KICK_LEAD_S
         for index in range(kick_times.size + 1):
             chosen = numpy.nonzero((stretch == index) & settled)[0]
             offsets[index] += list(difference[chosen])
@@ -268,7 +287,51 @@ def timing_shifts(kicked, reference, kick_times, period_s, skip=SKIP_CYCLES):
     spread = max(float(numpy.std(values)) for values in offsets)
     if abs(means[0]) > 10 * max(spread, 1e-15):
         raise ValueError("the two runs differ before the first kick, so they are not the same oscillator")
+    return means, spread
+
+
+def timing_shifts(kicked, reference, kick_times, period_s, skip=SKIP_CYCLES):
+    """Timing shift that each kick adds to the crossings after it, against the unkicked run.
+
+    A kick that delays the ring gives a positive shift. Returns the shifts and the spread
+    of the offsets within each stretch (see kick_offsets).
+    """
+    means, spread = kick_offsets(kicked, reference, kick_times, period_s, skip)
     return numpy.diff(means), spread
+
+
+def predicted_offsets(plan, kicked, reference, period_s):
+    """Offset that the kicks before each one will leave once every kick lands on its aimed phase.
+
+    kicked is the crossing series of a first run of plan. Each node's ISF from that run,
+    read around the cycle at each kick's aimed phase, gives the shift that the kick will add
+    there. Returns one offset a stretch, the first zero.
+    """
+    found = node_sensitivities(reference, kicked, plan, period_s)
+    predicted = numpy.full(len(plan), numpy.nan)
+    for label, node in (("inner", INNER_NODE), ("output", OUTPUT_NODE)):
+        chosen = [index for index, kick in enumerate(plan) if kick["node"] == node]
+        aims = numpy.array([plan[index]["phase"] for index in chosen])
+        charges = numpy.array([plan[index]["charge_c"] for index in chosen])
+        predicted[chosen] = numpy.interp(aims, *found[label], period=1.0) * charges
+    return numpy.concatenate(([0.0], numpy.cumsum(predicted)))
+
+
+def aimed_plan(plan, offsets):
+    """The kick plan with each kick moved by the offset that the kicks before it leave.
+
+    A kick is aimed at a phase of the unkicked run's crossings, but the kicks before it
+    have moved the kicked ring by the sum of their shifts. At fast_high_rc those sums
+    reached 42 ps, so the last kicks landed up to 0.037 cycles early. offsets holds one
+    offset a stretch, one more than the kicks (kick_offsets or predicted_offsets).
+    """
+    offsets = numpy.asarray(offsets, dtype=float)
+    if offsets.shape != (len(plan) + 1,) or not numpy.all(numpy.isfinite(offsets)):
+        raise ValueError(f"{offsets.size} stretch offsets do not fit a plan of {len(plan)} kicks")
+    aimed = [dict(kick, time_s=kick["time_s"] + float(offsets[index] - offsets[0])) for index, kick in enumerate(plan)]
+    if numpy.any(numpy.diff([kick["time_s"] for kick in aimed]) <= 0):
+        raise ValueError("the aimed kicks do not follow one another")
+    return aimed
 
 
 def kick_phases(series_rise, kick_times, period_s):
@@ -289,6 +352,42 @@ def sensitivity(phases, shifts, charges):
     values = numpy.asarray(shifts, dtype=float) / numpy.asarray(charges, dtype=float)
     order = numpy.argsort(phases)
     return phases[order], values[order]
+
+
+def doubled_charge_check(phases, shifts, charges, first_charge=KICK_CHARGE_C):
+    """ISF of one node from its first-charge kicks, and how far its doubled-charge kicks depart from it.
+
+    Returns the first charge's (phases, h) and the largest difference of a doubled kick's
+    h from that curve at the same phase, over the curve's peak.
+    """
+    phases = numpy.asarray(phases, dtype=float)
+    shifts = numpy.asarray(shifts, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if not (phases.shape == shifts.shape == charges.shape) or phases.ndim != 1:
+        raise ValueError("each kick needs a phase, a shift and a charge")
+    if not (numpy.all(numpy.isfinite(phases)) and numpy.all(numpy.isfinite(shifts)) and numpy.all(charges > 0)):
+        raise ValueError("a kick's phase, shift or charge is not a number")
+    first = numpy.isclose(charges, first_charge, rtol=1e-6, atol=0)
+    if numpy.count_nonzero(first) < 2 or first.all():
+        raise ValueError("the kicks do not hold both charges")
+    curve = sensitivity(phases[first], shifts[first], charges[first])
+    peak = float(numpy.max(numpy.abs(curve[1])))
+    if not peak > 0:
+        raise ValueError("the first charge's kicks moved no crossing")
+    doubled = sensitivity(phases[~first], shifts[~first], charges[~first])
+    expected = numpy.interp(doubled[0], *curve, period=1.0)
+    return curve, float(numpy.max(numpy.abs(doubled[1] - expected)) / peak)
+
+
+def check_linearity(deviation, limit=LINEARITY_LIMIT):
+    """Refuse a doubled-charge check that is not a number or that exceeds the limit (see LINEARITY_LIMIT)."""
+    if not (isinstance(deviation, (int, float)) and numpy.isfinite(deviation) and deviation >= 0):
+        raise ValueError(f"doubled-charge check {deviation!r} is not a share")
+    if deviation > limit:
+        raise RuntimeError(f"the doubled charge departs from the first charge's ISF by {100 * deviation:.1f} % of "
+                           f"its peak, more than {100 * limit:g} %, so the kicks are not small and the ISF is no "
+                           "estimate")
+    return deviation
 
 
 def node_capacitance(kicked, reference, column, kicks, flat_share=0.1):
@@ -672,12 +771,15 @@ def ring_noise(tables, count):
 # Runs
 
 def ring_sensitivity(folder, header, netlist, band, vtune, supply, frequency_hz):
-    """Impulse sensitivity of the inner and output nodes from an unkicked and a kicked run.
+    """Impulse sensitivity of the inner and output nodes from an unkicked run and two kicked runs.
 
-    Returns {"inner": (phases, h), "output": (phases, h)} with h in s/C, the doubled-charge
-    check as the largest difference from the first charge's curve over its peak, the
-    numerical spread of the crossings, the inner node's capacitance, the unkicked waveforms
-    and the ring's period.
+    The first kicked run places each kick on the unkicked crossings, and the second moves
+    each kick by the offset that the kicks before it leave, so that every kick lands on its
+    phase of the kicked ring. Returns {"inner": (phases, h), "output": (phases, h)} with h
+    in s/C from the second run, the doubled-charge check as the largest difference from the
+    first charge's curve over its peak, the worst miss of a kick's phase, the numerical
+    spread of the crossings, the inner node's capacitance, the predicted drift of the
+    kicked ring, the unkicked waveforms and the ring's period.
     """
     names = probe_names()
     stop = SETTLE_S + kick_cycles() * 1.05 / frequency_hz
@@ -694,11 +796,57 @@ def ring_sensitivity(folder, header, netlist, band, vtune, supply, frequency_hz)
 
     # Kick at phases read from the unkicked crossings
     plan = kick_plan({node: reference[(node, "rise")] for node in (INNER_NODE, OUTPUT_NODE)})
+    first_path = os.path.join(folder, "noise_kicked_first.spice")
+    first_table = kick_deck(first_path, header, netlist, band, vtune, supply, frequency_hz, plan, stop)
+    spice.run(first_path)
+    first = crossing_series(measure.load_table(first_table), supply, names)
+    offsets = predicted_offsets(plan, first, reference, period)
+    progress(f"first kicked run: kicks on their phases will move the ring by {1e12 * offsets[-1]:+.1f} ps in all, "
+             f"{1e12 * numpy.max(numpy.abs(offsets)):.1f} ps at most")
+
+    # Kick again, each kick moved by the offset that the kicks before it will leave
+    plan = aimed_plan(plan, offsets)
     kicked_path = os.path.join(folder, "noise_kicked.spice")
     kicked_table = kick_deck(kicked_path, header, netlist, band, vtune, supply, frequency_hz, plan, stop)
     spice.run(kicked_path)
     result = analyse_kicks(reference_waves, measure.load_table(kicked_table), plan, supply)
-    result.update({"period_s": period, "reference": reference_waves})
+    result.update({"period_s": period, "reference": reference_waves, "drift_s": float(offsets[-1])})
+    return result
+
+
+def node_sensitivities(reference, kicked, plan, period_s):
+    """ISF of each kicked node from the crossing series, its doubled-charge check and the kicks' aim.
+
+    Each kick's phase is read on the ring as it ran just before the kick, the unkicked
+    crossings moved by the offset that the kicks before it left, since a kick that lands on
+    a crossing moves that crossing itself. Returns {"inner": (phases, h), "output": (phases,
+    h)} with h in s/C, the worst doubled-charge check, the worst distance of a kick from
+    the phase it was aimed at, in cycles, the crossings' spread and the count of kicks.
+    """
+    times = numpy.array([kick["time_s"] for kick in plan])
+    means, spread = kick_offsets(kicked, reference, times, period_s)
+    shifts = numpy.diff(means)
+
+    # Sort each node's kicks by phase and charge
+    result = {"spread_s": spread, "kicks": len(plan)}
+    checks, misses = [], []
+    for label, node in (("inner", INNER_NODE), ("output", OUTPUT_NODE)):
+        chosen = [index for index, kick in enumerate(plan) if kick["node"] == node]
+        if not chosen:
+            raise ValueError(f"the plan holds no kick on {node}")
+        phases = kick_phases(reference[(node, "rise")], times[chosen] - means[chosen], period_s)
+        charges = numpy.array([plan[index]["charge_c"] for index in chosen])
+        try:
+            result[label], deviation = doubled_charge_check(phases, shifts[chosen], charges)
+        except ValueError as error:
+            raise ValueError(f"kicks on {node}: {error}") from None
+        checks.append(deviation)
+
+        # Measure how far each kick landed from the phase it was aimed at
+        aims = numpy.array([plan[index].get("phase", numpy.nan) for index in chosen])
+        misses.append(float(numpy.max(numpy.abs((phases - aims + 0.5) % 1.0 - 0.5))))
+    result["linearity"] = max(checks)
+    result["aim_error"] = max(misses)
     return result
 
 
@@ -709,24 +857,7 @@ def analyse_kicks(reference_waves, kicked_waves, plan, supply):
     kicked = crossing_series(kicked_waves, supply, names)
     rises = reference[(INNER_NODE, "rise")]
     period = float(numpy.median(numpy.diff(rises[rises > SETTLE_S])))
-    times = numpy.array([kick["time_s"] for kick in plan])
-    shifts, spread = timing_shifts(kicked, reference, times, period)
-
-    # Sort each node's kicks by phase and charge
-    result = {"spread_s": spread, "kicks": len(plan)}
-    checks = []
-    for label, node in (("inner", INNER_NODE), ("output", OUTPUT_NODE)):
-        chosen = [index for index, kick in enumerate(plan) if kick["node"] == node]
-        phases = kick_phases(kicked[(node, "rise")], times[chosen], period)
-        charges = numpy.array([plan[index]["charge_c"] for index in chosen])
-        first = numpy.isclose(charges, KICK_CHARGE_C, rtol=1e-6, atol=0)
-        if first.all() or not first.any():
-            raise ValueError(f"kicks on {node} do not hold both charges")
-        result[label] = sensitivity(phases[first], shifts[chosen][first], charges[first])
-        doubled = sensitivity(phases[~first], shifts[chosen][~first], charges[~first])
-        expected = numpy.interp(doubled[0], *result[label], period=1.0)
-        checks.append(float(numpy.max(numpy.abs(doubled[1] - expected)) / numpy.max(numpy.abs(result[label][1]))))
-    result["linearity"] = max(checks)
+    result = node_sensitivities(reference, kicked, plan, period)
     result["capacitance_f"] = node_capacitance(kicked_waves, reference_waves, names[INNER_NODE],
                                                [kick for kick in plan if kick["node"] == INNER_NODE])
     return result

@@ -166,12 +166,20 @@ def in_window(ratio, centre_hz):
     return parameters.WINDOW_LOW * count_centre <= 32 * ratio <= parameters.WINDOW_HIGH * count_centre
 
 
-def search_band(fits, ratio):
-    """Band that the search picks for a ratio: of the windows that hold it, the nearest centre."""
-    held = [band for band in sorted(fits["curves"]) if in_window(ratio, band_centre(fits, band))]
+def nearest_band(centres, ratio):
+    """Band that the logic's search settles on among {band: centre}: of the windows that hold the ratio, the nearest centre.
+
+    Returns None where no window holds the ratio.
+    """
+    held = [band for band in sorted(centres) if in_window(ratio, centres[band])]
     if not held:
         return None
-    return min(held, key=lambda band: abs(32 * band_centre(fits, band) / parameters.REFERENCE_HZ - 32 * ratio))
+    return min(held, key=lambda band: abs(32 * centres[band] / parameters.REFERENCE_HZ - 32 * ratio))
+
+
+def search_band(fits, ratio):
+    """Band that the search picks for a ratio among the fitted curves."""
+    return nearest_band({band: band_centre(fits, band) for band in fits["curves"]}, ratio)
 
 
 def measured_codes(fits):

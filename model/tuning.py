@@ -40,26 +40,6 @@ def measure_points(folder, tag, header, includes, points, vdd, known=None):
     return result
 
 
-def pick_band(curves, target, vdd):
-    """Band whose lock voltage for target sits deepest inside the control range, and that voltage.
-
-    curves maps a band to its (vtune, frequency) points in rising vtune.
-    """
-    best = None
-    for band, (voltages, values) in sorted(curves.items()):
-        voltages = numpy.asarray(voltages, dtype=float)
-        values = numpy.asarray(values, dtype=float)
-        if numpy.any(numpy.diff(values) <= 0) or not values[0] <= target <= values[-1]:
-            continue
-        lock = float(numpy.interp(target, values, voltages))
-        margin = min(lock - RANGE_EDGE_V, vdd - RANGE_EDGE_V - lock)
-        if best is None or margin > best[0]:
-            best = (margin, band, lock)
-    if best is None:
-        raise RuntimeError(f"no measured band covers {target / 1e6:.0f} MHz")
-    return best[1], best[2]
-
-
 def predict_band(first_centre, last_centre, target, bands=BANDS):
     """Band whose centre lies nearest target, from the centres of the first and last bands.
 
@@ -72,52 +52,76 @@ def predict_band(first_centre, last_centre, target, bands=BANDS):
     return int(numpy.argmin(numpy.abs(numpy.log(target * inverse))))
 
 
-def outer_band(curves, target, bands=BANDS):
-    """Next band beyond the measured ones on the side of target, where none of them covers it.
+def next_centre(centres, target, bands=BANDS):
+    """Next band whose centre the search needs, until the measured centres straddle target.
 
-    Returns None where a measured band covers target or no band lies beyond. A lower code
-    is a faster band.
+    centres maps each measured band to its frequency at vmid, the bands a run without gaps.
+    A lower code is a faster band, so the nearest centre to target belongs to one of the two
+    bands on either side of it. Returns None once both sides hold a band or the bank ends.
     """
-    values = [numpy.asarray(frequencies, dtype=float) for _, frequencies in curves.values()]
-    if any(each[0] <= target <= each[-1] for each in values):
-        return None
-    if target > max(each[-1] for each in values):
-        band = min(curves) - 1
-    else:
-        band = max(curves) + 1
-    return band if 0 <= band < bands else None
+    measured = sorted(centres)
+    if measured != list(range(measured[0], measured[-1] + 1)):
+        raise ValueError(f"measured bands {measured} leave a gap")
+    if not any(centres[band] >= target for band in measured) and measured[0] > 0:
+        return measured[0] - 1
+    if not any(centres[band] < target for band in measured) and measured[-1] < bands - 1:
+        return measured[-1] + 1
+    return None
 
 
 def choose_band(folder, header, vdd, ratio, netlist=None, candidates=3):
-    """Pick the band whose tuning range covers N fref best, with fc, ICP and the lock voltage.
+    """Pick the band that the logic's search settles on for N, with fc, ICP and the lock voltage.
 
-    Only the first and last band centres and the nine-point curves of the bands around the
-    predicted one are measured.
+    The band is the one whose window holds N with the nearest centre, as rtl/ tests it and
+    as the model's search_band picks it. Only the first and last band centres, the nine-point
+    curves of the bands around the predicted one, and the centres of the bands beyond them
+    that the search needs are measured.
     """
+    from model import behavioural
+
     os.makedirs(folder, exist_ok=True)
     target = ratio * parameters.REFERENCE_HZ
     vmid = 0.5 * vdd
+    includes = [netlist] if netlist else None
 
     # Measure the centres of the ends of the band range
-    ends = measure_points(folder, "tuning_ends", header, [netlist] if netlist else None,
-                          [(0, vmid), (BANDS - 1, vmid)], vdd)
+    ends = measure_points(folder, "tuning_ends", header, includes, [(0, vmid), (BANDS - 1, vmid)], vdd)
     predicted = predict_band(ends[0], ends[1], target)
     progress(f"band 0 at {ends[0] / 1e6:.1f} MHz and band {BANDS - 1} at {ends[1] / 1e6:.1f} MHz at vmid, "
              f"band {predicted} predicted for {target / 1e6:.0f} MHz")
 
     # Measure nine points of the bands around the prediction
     low = min(max(predicted - candidates // 2, 0), BANDS - candidates)
-    nearest = range(low, low + candidates)
-    curves = tuning.measure_curves(folder, header, netlist, vdd, nearest, tag="tuning")
+    curves = tuning.measure_curves(folder, header, netlist, vdd, range(low, low + candidates), tag="tuning")
+    centres = {band: float(values[tuning.POINTS // 2]) for band, (_, values) in curves.items()}
 
-    # Measure the next band on the target's side where no measured band covers it
-    outside = outer_band(curves, target)
-    if outside is not None:
-        progress(f"no band of {min(curves)} to {max(curves)} covers {target / 1e6:.0f} MHz, so band {outside} "
-                 "is measured too")
-        curves.update(tuning.measure_curves(folder, header, netlist, vdd, [outside], tag="tuning"))
-    band, lock = pick_band(curves, target, vdd)
-    centre = float(curves[band][1][tuning.POINTS // 2])
+    # Measure the centres beyond them until two neighbours straddle the target
+    known_ends = {0: float(ends[0]), BANDS - 1: float(ends[1])}
+    while (band := next_centre(centres, target)) is not None:
+        if band in known_ends:
+            centres[band] = known_ends[band]
+        else:
+            nearest = min(curves, key=lambda each: abs(each - band))
+            known = (nearest, list(curves[nearest][0]), list(curves[nearest][1]))
+            centres[band] = float(measure_points(folder, f"tuning_next{band}", header, includes, [(band, vmid)], vdd,
+                                                 known)[0])
+        progress(f"band {band} at {centres[band] / 1e6:.1f} MHz at vmid, measured for the search")
+
+    # Settle on the band as the logic does, and measure its curve where it has none yet
+    band = behavioural.nearest_band(centres, ratio)
+    if band is None:
+        text = " ".join(f"{each}:{value / 1e6:.0f}" for each, value in sorted(centres.items()))
+        raise RuntimeError(f"no band's window holds N = {ratio}, centres (band:MHz) {text}")
+    if band not in curves:
+        progress(f"the search settles on band {band}, beyond the measured curves")
+        curves.update(tuning.measure_curves(folder, header, netlist, vdd, [band], tag="tuning"))
+    voltages, values = curves[band]
+    if numpy.any(numpy.diff(values) <= 0) or not values[0] <= target <= values[-1]:
+        raise RuntimeError(f"band {band}, which the search picks, does not reach {target / 1e6:.0f} MHz "
+                           "within the control range")
+    lock = float(numpy.interp(target, values, voltages))
+    centre = float(values[tuning.POINTS // 2])
+    progress(f"the search settles on band {band}, centre {centre / 1e6:.1f} MHz, lock at {lock:.4f} V")
     return {
         "ratio": ratio,
         "vdd": vdd,

@@ -43,34 +43,6 @@ def test_bits_are_msb_first_and_bounded():
         parameters.bits(-1, 4)
 
 
-# Band choice
-
-def curve(centre, gain=0.6):
-    voltages = numpy.array([0.45, 0.7, 0.9, 1.1, 1.35])
-    return voltages, centre * (1 + gain * (voltages - 0.9))
-
-
-def test_pick_band_prefers_the_central_lock_voltage_in_both_orders():
-    near = curve(1150e6)
-    far = curve(1000e6)
-    for curves in ({1: near, 2: far}, {2: far, 1: near}):
-        band, lock = tuning.pick_band(curves, 1120e6, 1.8)
-        assert band == 1
-        assert lock == pytest.approx(0.9 - 30e6 / (0.6 * 1150e6), abs=1e-3)
-
-
-def test_pick_band_refuses_when_no_band_covers():
-    with pytest.raises(RuntimeError):
-        tuning.pick_band({0: curve(700e6)}, 1120e6, 1.8)
-
-
-def test_pick_band_skips_a_curve_that_does_not_rise():
-    voltages, values = curve(1120e6)
-    bent = (voltages, values[::-1])
-    band, _ = tuning.pick_band({3: bent, 4: curve(1100e6)}, 1120e6, 1.8)
-    assert band == 4
-
-
 # First reference edge
 
 def write_table(path, fb_edge_s):
@@ -112,6 +84,11 @@ def test_garbled_probe_table_fails(tmp_path):
 
 
 # Band choice through the shared search
+
+def curve(centre, gain=0.6):
+    voltages = numpy.array([0.45, 0.7, 0.9, 1.1, 1.35])
+    return voltages, centre * (1 + gain * (voltages - 0.9))
+
 
 def test_choose_setting_measures_one_band_and_keeps_its_curve(monkeypatch):
     progress("setting: one candidate asked of the shared band choice, its curve kept")

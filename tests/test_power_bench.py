@@ -35,31 +35,6 @@ def test_empty_window_fails():
         power.average_power(time, -numpy.ones_like(time), 1.8, 20e-9)
 
 
-# Band search
-
-def curves_of(centres):
-    """Five-point curves with the given vmid frequencies and 200 MHz/V around them."""
-    voltages = numpy.array([0.45, 0.7, 0.9, 1.1, 1.35])
-    return {band: (voltages, centre + 200e6 * (voltages - 0.9)) for band, centre in centres.items()}
-
-
-def test_straddling_pair_needs_no_more_bands():
-    assert power.next_bands(curves_of({1: 1166e6, 2: 1080e6}), 1120e6) == []
-
-
-def test_search_moves_to_a_faster_band():
-    assert power.next_bands(curves_of({1: 1100e6, 2: 1000e6}), 1120e6) == [0]
-
-
-def test_search_moves_to_a_slower_band():
-    assert power.next_bands(curves_of({1: 1300e6, 2: 1200e6}), 1120e6) == [3]
-
-
-def test_search_stops_at_the_candidate_edge():
-    assert power.next_bands(curves_of({0: 1100e6, 1: 1000e6}), 1120e6) == []
-    assert power.next_bands(curves_of({2: 1300e6, 3: 1200e6}), 1120e6) == []
-
-
 # Power window
 
 def test_window_is_whole_reference_periods_after_the_first_edge():
@@ -104,19 +79,6 @@ def test_probe_without_a_transient_or_option_fails():
 
 
 # Sizing from a measured band
-
-def test_neighbour_is_the_nearest_measured_band():
-    curves = curves_of({1: 1208e6, 2: 1123e6})
-    band, voltages, values = power.neighbour(curves, 3)
-    assert band == 2
-    assert values[2] == pytest.approx(1123e6)
-    assert power.neighbour(curves, 0)[0] == 1
-    assert power.neighbour(curves_of({2: 1123e6, 1: 1208e6}), 3)[0] == 2
-
-
-def test_neighbour_of_nothing_measured_is_none():
-    assert power.neighbour({}, 1) is None
-
 
 def test_measure_points_sizes_its_first_band_from_a_known_one(monkeypatch):
     print("a known band's curve, read at the new band's voltages, sizes the first deck")

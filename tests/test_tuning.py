@@ -428,36 +428,3 @@ def test_band_prediction_refuses_rising_centres():
     print("rising centres")
     with pytest.raises(ValueError):
         band_choice.predict_band(400e6, 1000e6, 700e6)
-
-
-def test_outer_band_lies_on_the_target_side():
-    print("next band beyond the measured ones")
-    voltages = numpy.linspace(0.45, 1.35, 9)
-    curves = {5: (voltages, numpy.linspace(600e6, 900e6, 9)), 6: (voltages, numpy.linspace(550e6, 840e6, 9))}
-    assert band_choice.outer_band(curves, 950e6) == 4
-    assert band_choice.outer_band(curves, 500e6) == 7
-    assert band_choice.outer_band(curves, 700e6) is None
-    assert band_choice.outer_band({0: curves[5]}, 950e6) is None
-    assert band_choice.outer_band({15: curves[6]}, 500e6) is None
-
-
-def test_choose_band_measures_the_next_band_on_a_miss(monkeypatch):
-    print("band choice widened by one band where the predicted one misses")
-    voltages = numpy.linspace(0.45, 1.35, 9)
-    measured = []
-
-    def ends(folder, tag, header, includes, points, vdd):
-        return numpy.array([1300e6, 450e6])
-
-    def curves(folder, header, netlist, vdd, bands, tag="tuning"):
-        measured.extend(bands)
-        return {band: (voltages, numpy.linspace(0.75, 1.2, 9) * 1300e6 / (1 + 0.15 * band)) for band in bands}
-
-    monkeypatch.setattr(band_choice, "measure_points", ends)
-    monkeypatch.setattr(band_choice.tuning, "measure_curves", curves)
-    monkeypatch.setattr(band_choice, "predict_band", lambda first, last, target: 3)
-    setting = band_choice.choose_band("folder", "header", 1.8, 28, candidates=1)
-    assert measured == [3, 2]
-    assert setting["band"] == 2
-    assert 0.45 < setting["vlock"] < 1.35
-
