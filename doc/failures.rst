@@ -1615,3 +1615,44 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+Loop, power and noise benches
+-----------------------------
+
+Power bench measured a band the logic does not use
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench looked for the lock voltage deepest inside the control range among bands 0 to 3, so at ff it measured band 3 where the loop bench and the logic use band 5. The loop and noise benches shared a choice that took the band predicted from the centres of bands 0 and 15, which is not the logic's rule either: on the vco bench's centres at ss (tests/cases), N = 14 is predicted in band 6 while the logic settles on band 7. The shared choice now measures the centres beyond the predicted band until two neighbours straddle N·fref, and takes the band whose window holds N with the nearest centre, as the model's search does. Its window test agrees with rtl/cindel_window.sv in Icarus for every count from 300 to 1000 and N = 14 to 28 (unit test). The power bench takes its band from that choice and refines the lock voltage along the band's curve. At tt it settles on band 2 and gives 8.929 mW, as before (`signoff sim signoff/cindel.toml power --corner tt`, commit ab746ac).
+
+Noise bench's kicks drifted off their phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % elsewhere, with an ISF mean of 0.19. The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
+
+A first kicked run now gives the ISF from which the bench predicts the offset that the kicks before each one leave, and the second run moves each kick by it, so every kick lands within 0.0003 cycles of its phase. Crossings from twice the pulse's lead before a kick's centre stay out of the stretch before it, and the kick is 1 fC. The bench fails where the doubled charge departs from the first charge's ISF by more than 5 % of its peak, since a figure from kicks that are not small is not an estimate. The bench's cpu_s at fast_high_rc rose from 171 to 244 with the second kicked run and the band choice's extra centre. The ISF's mean at fast_high_rc stays near 0.16 with the kicks on their phases, so it belongs to the ring there (band 1, locked at 0.834 V) and not to the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise bench
+     - Doubled-charge check (%)
+     - Crossings' spread (fs)
+     - ISF mean
+     - Jitter, ring's part (ps)
+   * - fast_high_rc, kicks on the unkicked crossings, commit 58e6869
+     - 12.41
+     - 313
+     - 0.192
+     - 11.194, 4.005
+   * - fast_high_rc, kicks aimed, commit ab746ac
+     - 1.96
+     - 5
+     - 0.158
+     - 11.218, 4.071
+   * - ss, kicks aimed, commit ab746ac
+     - 1.29
+     - 4
+     - 0.073
+     - 10.707, 4.550
+
+Each row is `signoff sim CONFIG noise --corner C -j 1`, with crossings/cindel.toml for fast_high_rc and signoff/cindel.toml for ss. The jitter is an estimate from the ISF and device noise on the schematic. At ss the figure is the one the release run gave, 10.707 ps.
