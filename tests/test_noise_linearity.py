@@ -252,3 +252,44 @@ def test_crossing_that_the_next_pulse_reaches_is_dropped():
     measured, spread = noise.timing_shifts(kicked, reference, kicks, PERIOD_S)
     assert 1e15 * measured == pytest.approx([-1500.0, 800.0], abs=1e-3)
     assert 1e15 * spread < 1e-3
+
+
+# The bench stops on kicks that are not small
+
+def load_bench():
+    """benches/noise.py as a module, apart from cindel.noise."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("noise_bench", os.path.join(ROOT, "benches", "noise.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("linearity, stops", [(0.124, True), (0.0196, False)])
+def test_bench_stops_before_device_noise_on_large_kicks(tmp_path, monkeypatch, linearity, stops):
+    progress(f"noise bench with a doubled-charge check of {100 * linearity:.2f} %")
+    bench = load_bench()
+    voltages = numpy.linspace(0.45, 1.44, 9)
+    monkeypatch.setattr(bench.spice, "signoff_env", lambda: {
+        "corner": "fast_high_rc", "vdd": 1.89, "temp": -40.0, "header": "header.spice",
+        "netlist": "cells.spice", "dir": str(tmp_path), "process": "ff"})
+    monkeypatch.setattr(bench.tuning, "choose_band", lambda *arguments, **keywords: {
+        "band": 1, "vlock": 0.8343, "icp": 20, "curves": {1: (voltages, 1120e6 * (1 + 0.6 * (voltages - 0.8343)))}})
+    monkeypatch.setattr(bench.pump, "measure_currents", lambda *arguments: {(20, 0.8343): (37e-6, 37e-6)})
+    monkeypatch.setattr(bench.fits, "measure_filter", lambda *arguments: (
+        {"r1": 15e3, "c1": 31.5e-12, "c2": 0.632e-12, "r3": 11.2e3, "c3": 0.452e-12}, None))
+    sensitivity = {"inner": (PHASES, sine_isf(PHASES)), "output": (PHASES, sine_isf(PHASES)), "kicks": 50,
+                   "linearity": linearity, "spread_s": 5e-15, "capacitance_f": 84e-15, "aim_error": 3e-4,
+                   "drift_s": 10.8e-12, "reference": {}, "period_s": 893e-12}
+    monkeypatch.setattr(bench.noise, "ring_sensitivity", lambda *arguments: sensitivity)
+
+    # Mark the first run after the kicks
+    class Reached(Exception):
+        pass
+
+    def device_noise(*arguments):
+        raise Reached()
+
+    monkeypatch.setattr(bench.noise, "ring_device_noise", device_noise)
+    with pytest.raises(RuntimeError if stops else Reached):
+        bench.main()
