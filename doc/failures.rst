@@ -1732,3 +1732,38 @@ A first kicked run now gives the ISF from which the bench predicts the offset th
      - 10.707, 4.550
 
 Each row is `signoff sim CONFIG noise --corner C -j 1`, with crossings/cindel.toml for fast_high_rc and signoff/cindel.toml for ss. The jitter is an estimate from the ISF and device noise on the schematic. At ss the figure is the one the release run gave, 10.707 ps.
+
+Loop on the drawn ring before its resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn ring of commit c08678b (part of merge cf3eb6a) in place of the schematic, the model bench's fits put band 0's centre at 1022 MHz at tt and 817 MHz at ss, so no window holds N = 28 there, and the cold start at N = 28 raised CAL_FAIL. Over the pairs that the windows still hold, the loop moved little, because the ring's gain stayed near the same share of its centre (band 0 at its lock voltage, 428 MHz/V at 1022 MHz at tt and 355 MHz/V at 817 MHz at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench, drawn ring, commit cf3eb6a
+     - tt
+     - ss
+     - ff
+   * - Pairs in the window, highest N reached
+     - 32, 27
+     - 15, 21
+     - 54, 28
+   * - bw_min_mhz, bw_max_mhz
+     - 1.517, 2.000
+     - 1.528, 1.875
+     - 1.899, 2.273
+   * - pm_min_deg
+     - 56.97
+     - 57.26
+     - 55.14
+   * - relock_us
+     - 1.051
+     - 1.476
+     - 0.751
+   * - coldstart_us
+     - no lock at N = 28
+     - no lock at N = 28
+     - 9.746
+
+Each column is `signoff sim signoff/cindel.toml model --corner C -j 1`. The schematic gave 1.667 to 2.005, 1.351 to 1.868 and 1.92 to 2.278 MHz over every ratio in the release run of 1d6bcae.
