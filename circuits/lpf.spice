@@ -2,11 +2,11 @@
 .subckt lpf vcp vtune vmid preset vss
 
 * zero branch
-xr1 vcp vzero vss sky130_fd_pr__res_high_po w=1 l=40.1 $ 13.4 kOhm puts the zero at crossover over 4.5
-xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=16 mult=16 $ 16 squares of 29.45 um give 28 pF
+xr1 vcp vzero vss sky130_fd_pr__res_high_po w=1 l=22.9 $ 7.66 kOhm, 13.4 kOhm over 1.75, since the drawn ring raised the loop gain by 1.62 to 1.88 over the corners
+xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=28 mult=28 $ 28 squares of 29.45 um give 49 pF, 1.75 times, which keeps the zero at crossover over 4.5 with R1
 
 * first pole
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.384 pF, 88 fF less than before because the resized pump puts 0.19 pF on vcp in place of 0.10 pF
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.82 pF, so that with the pump's 0.19 pF on vcp the first pole stays at 12 times crossover under the lower R1
 
 * second pole
 xr3 vcp vtune vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kOhm with C3 puts the pole at 20 times crossover

@@ -18,12 +18,12 @@ RATIOS = range(14, 29)
 def packet_seconds(ratio):
     """Packet that moves vtune by one ratio step, C fref / (Kvco Icp) at the code for ratio.
 
-    The code gives Icp = 2 uA x 22 N fref / fc and Kvco is 0.556 fc per volt, so the
-    band's centre drops out and T = C / (0.556 x 44 uA x N).
+    The code gives Icp = 2 uA x 22 N fref / fc and Kvco is LOOP_KVCO_PER_HZ fc per volt,
+    so the band's centre drops out and T = C / (LOOP_KVCO_PER_HZ x 44 uA x N).
     """
     if ratio <= 0:
         raise ValueError(f"ratio {ratio} is not positive")
-    unit = parameters.KVCO_PER_HZ * parameters.PUMP_UNIT_A * parameters.PUMP_CODE_AT_CENTRE
+    unit = parameters.LOOP_KVCO_PER_HZ * parameters.PUMP_UNIT_A * parameters.PUMP_CODE_AT_CENTRE
     return parameters.FILTER_TOTAL_F / (unit * ratio)
 
 

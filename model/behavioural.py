@@ -53,8 +53,9 @@ NOMINAL_LOADS = {"vcp_f": 0.19e-12, "vtune_f": 0.109e-12}
 # Thevenin resistance of the bias's vmid divider, two 20 kOhm halves
 BIAS_OHM = 10e3
 
-# V-to-I clamp, as a share of the centre frequency
-CLAMP_SHARE = 1.37
+# V-to-I clamp, as a share of the centre frequency. The V-to-I caps the vtune side near 1.5
+# times the centre current since the ring was sized for its extraction.
+CLAMP_SHARE = 1.5
 
 # Probes of one loop, as names inside its subcircuit
 LOOP_PROBES = ("ref", "fb", "load", "near", "vtune", "vcp", "out_p")
@@ -82,7 +83,8 @@ def nominal_centre(band):
 def nominal_fits(vdd):
     """Fits from the plan's laws, for decks written before the block measurements exist.
 
-    Each band follows fc (1 + 0.556 (vtune - vmid)), the pump gives code 2 uA each way,
+    Each band follows fc (1 + k (vtune - vmid)) with the drawn ring's loop gain k
+    (parameters.LOOP_KVCO_PER_HZ), the pump gives code 2 uA each way,
     the detector resets after 250 ps with a 1 ns near window, and the divider adds
     two ring periods at 1.12 GHz and 100 ps, and counts to 2 GHz. The pump and the V-to-I
     load vcp and vtune with the design's 0.19 pF and 109 fF.
@@ -91,7 +93,7 @@ def nominal_fits(vdd):
     curves = {}
     for band in range(BANDS):
         centre = nominal_centre(band)
-        curves[band] = (voltages.copy(), centre * (1 + parameters.KVCO_PER_HZ * (voltages - 0.5 * vdd)))
+        curves[band] = (voltages.copy(), centre * (1 + parameters.LOOP_KVCO_PER_HZ * (voltages - 0.5 * vdd)))
     currents = {}
     for code in range(15, 25):
         for voltage in voltages:
@@ -133,7 +135,7 @@ def extended_curve(fits, band):
     """Measured curve with a linear reach to the rails, bounded by the V-to-I clamp.
 
     Outside the control range the ring follows the V-to-I current until the clamp at
-    37 % above the centre current, so the deck extends each end segment to the rails and
+    50 % above the centre current, so the deck extends each end segment to the rails and
     holds the top at the clamp. A flat last point stops the B-source's pwl extrapolating.
     """
     vdd = fits["vdd"]

@@ -22,9 +22,15 @@ PHASE_STEP_S = 2e-9
 WINDOW_LOW = 0.85
 WINDOW_HIGH = 1.06
 
-# Filter capacitance that a step of vtune charges, C1 28 pF, C2 0.384 pF, C3 0.295 pF,
+# Filter capacitance that a step of vtune charges, C1 49 pF, C2 0.82 pF, C3 0.295 pF,
 # the pump's 0.19 pF and the V-to-I's 109 fF, and about 30 fF of wire
-FILTER_TOTAL_F = 29.0e-12
+FILTER_TOTAL_F = 50.4e-12
+
+# Kvco that the drawn ring gives the loop, the plan's 0.556 fc per volt times 1.74. Its wider
+# current law raised the crossover by 1.62 to 1.88 over the corners (model bench at tt, ss and
+# ff on the ring sized for its extraction), and the filter's R1 fell and its capacitors grew by
+# 1.75 to match, so the assist's packets and the nominal loop keep their length and bandwidth.
+LOOP_KVCO_PER_HZ = 0.556 * FILTER_TOTAL_F / 29.0e-12
 
 # Relock assist, a packet from the first rising reference edge after the counters load
 # the new ratio, rounded to whole reference cycles, which gave a shorter worst relock on
