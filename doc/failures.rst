@@ -1767,3 +1767,66 @@ With the drawn ring of commit c08678b (part of merge cf3eb6a) in place of the sc
      - 9.746
 
 Each column is `signoff sim signoff/cindel.toml model --corner C -j 1`. The schematic gave 1.667 to 2.005, 1.351 to 1.868 and 1.92 to 2.278 MHz over every ratio in the release run of 1d6bcae.
+
+Loop gain of the ring sized for its extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring sized for its extraction (commit 775bf5c, merged as 715c927) takes a wider current law from the V-to-I, Rref/Rt of 3.2 in place of 1.34, so that each band reaches far enough for the window. Its gain at the lock voltage rose with it, to 732 MHz/V at 1115 MHz in band 0 at ss where the schematic gave about 0.40 of the centre per volt. With the pump constant of 704 and the old filter, the model bench gave crossovers of 2.757 to 3.655 MHz at tt, 2.195 to 3.060 MHz at ss and 3.404 to 4.284 MHz at ff, 1.62 to 1.88 times the schematic's, and margins down to 43.3 degrees. So bandwidth_high and phase_margin failed at every corner.
+
+The filter now follows the gain. R1 falls by 1.75 to 7.66 kOhm, and C1 and C2 grow by 1.75 to 49 pF and 0.82 pF, so the zero and the first pole stay where they were against the crossover and R3 with C3 is unchanged. The pump constant stays at 704, since a lower one would have moved the codes from 19 to 23 that the pump, the detector bench and the walker's assist table are built for. The packet that moves vtune by one step scales as C/Kvco, which both grew by about 1.75, so the walker's table still holds. The model's filter total and the loop gain that the assist and the nominal fits use follow by the same factor (model/parameters.py), and the model's V-to-I clamp follows the V-to-I's new limit near 1.5 times the centre current. C1 takes 28 squares of 29.45 um, about 24,300 um² of cap_mim_m3_1 against 13,900 um² before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - bandwidth_low, bandwidth_high (MHz)
+     - at least 1, at most 3
+     - 1.688, 2.259
+     - 1.342, 1.898
+     - 2.089, 2.641
+   * - phase_margin (degrees)
+     - at least 50
+     - 57.25
+     - 58.79
+     - 55.29
+   * - relock (us)
+     - at most 2
+     - 1.076
+     - 1.501
+     - 0.751
+   * - cold_start (us)
+     - at most 12
+     - 9.746
+     - 9.896
+     - 9.771
+   * - reference_spur (dBc)
+     - at most −40
+     - −80.84
+     - −100.60
+     - −68.19
+   * - lock_typical, lock_corners
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - model_agreement (%)
+     - at most 20
+     - 5.0
+     - 7.0
+     - 5.3
+   * - jitter, an estimate from sensitivities and device noise (ps)
+     - at most 15
+     -
+     - 9.988
+     -
+   * - power (mW)
+     - at most 15
+     - 13.857
+     -
+     -
+
+The model rows come from `signoff sim signoff/cindel.toml model --corner C -j 1` on commit 1e75c34, the model fitted to the blocks with the ring extracted from its layout and the rest as schematics. The loop, noise and power rows come from `signoff sim signoff/cindel.toml BENCH --corner C -j 1` on the same commit, with the whole PLL's transistors and the ring, prescaler and retimer extracted. The loop bench settled in band 2, 0 and 5 at tt, ss and ff, at pump codes 22, 22 and 23. At ss the jitter splits into 9.10 ps from the V-to-I and bias, 2.75 ps from the ring, 2.70 ps from the filter resistors and 1.42 ps from the pump, against 9.42, 4.55, 1.80 and 1.42 ps on the schematic. The filter's share grew with the gain, less than it would have with the old R1 and a lower pump current. The highest crossover, 2.641 MHz at ff, keeps 12 % to its limit and the lowest, 1.342 MHz at ss, 34 %. The crossings of the specification's ranges were not run on these circuits.
