@@ -2072,3 +2072,144 @@ Power of the resized oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The resize meets its rows at tt, ss and ff, but the ring and the V-to-I now draw 11.24 mW at tt near 1.12 GHz against 6.31 mW before the drawing and the plan's 5.6 mW, and the whole PLL 13.85 mW against the specification's 15 mW (vco and power benches at tt on commit 775bf5c). The ring's current is 2.7 times its first design's, which band 0 at ss needs on the extraction, and the pair's tails are half as large again for the wider law. The item vtoi-power stays on the pending list with these figures. The datasheet, section Oscillator, gives the resized ring's other figures.
+
+The vbp and vbn contacts both stood 0.75 um left of the starving sink row's first strip. A scratch resize to 20 source units and 16 sink units made the source row the wider, and the vbp contact landed on a drain strip of the source row, which shorted vbp to the starved rail in every half. Both contacts now stand left of the wider row. The same scratch resizes found a 5 nm notch where a switched node's metal2 met its via2 pad at other switch lengths, and the route is now as wide as the pad. Resizes to 12, 20 and 24 source units with other widths, lengths and MIM sides (2.2 to 7.2 um) then built DRC and LVS clean against schematics resized to match.
+
+Loop, power and noise benches
+-----------------------------
+
+Power bench measured a band the logic does not use
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench looked for the lock voltage deepest inside the control range among bands 0 to 3, so at ff it measured band 3 where the loop bench and the logic use band 5. The loop and noise benches shared a choice that took the band predicted from the centres of bands 0 and 15, which is not the logic's rule either: on the vco bench's centres at ss (tests/cases), N = 14 is predicted in band 6 while the logic settles on band 7. The shared choice now measures the centres beyond the predicted band until two neighbours straddle N·fref, and takes the band whose window holds N with the nearest centre, as the model's search does. Its window test agrees with rtl/cindel_window.sv in Icarus for every count from 300 to 1000 and N = 14 to 28 (unit test). The power bench takes its band from that choice and refines the lock voltage along the band's curve. At tt it settles on band 2 and gives 8.929 mW, as before (`signoff sim signoff/cindel.toml power --corner tt`, commit ab746ac).
+
+Noise bench's kicks drifted off their phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % elsewhere, with an ISF mean of 0.19. The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
+
+A first kicked run now gives the ISF from which the bench predicts the offset that the kicks before each one leave, and the second run moves each kick by it, so every kick lands within 0.0003 cycles of its phase. Crossings from twice the pulse's lead before a kick's centre stay out of the stretch before it, and the kick is 1 fC. The bench fails where the doubled charge departs from the first charge's ISF by more than 5 % of its peak, since a figure from kicks that are not small is not an estimate. The bench's cpu_s at fast_high_rc rose from 171 to 244 with the second kicked run and the band choice's extra centre. The ISF's mean at fast_high_rc stays near 0.16 with the kicks on their phases, so it belongs to the ring there (band 1, locked at 0.834 V) and not to the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise bench
+     - Doubled-charge check (%)
+     - Crossings' spread (fs)
+     - ISF mean
+     - Jitter, ring's part (ps)
+   * - fast_high_rc, kicks on the unkicked crossings, commit 58e6869
+     - 12.41
+     - 313
+     - 0.192
+     - 11.194, 4.005
+   * - fast_high_rc, kicks aimed, commit ab746ac
+     - 1.96
+     - 5
+     - 0.158
+     - 11.218, 4.071
+   * - ss, kicks aimed, commit ab746ac
+     - 1.29
+     - 4
+     - 0.073
+     - 10.707, 4.550
+
+Each row is `signoff sim CONFIG noise --corner C -j 1`, with crossings/cindel.toml for fast_high_rc and signoff/cindel.toml for ss. The jitter is an estimate from the ISF and device noise on the schematic. At ss the figure is the one the release run gave, 10.707 ps.
+
+Loop on the drawn ring before its resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn ring of commit c08678b (part of merge cf3eb6a) in place of the schematic, the model bench's fits put band 0's centre at 1022 MHz at tt and 817 MHz at ss, so no window holds N = 28 there, and the cold start at N = 28 raised CAL_FAIL. Over the pairs that the windows still hold, the loop moved little, because the ring's gain stayed near the same share of its centre (band 0 at its lock voltage, 428 MHz/V at 1022 MHz at tt and 355 MHz/V at 817 MHz at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench, drawn ring, commit cf3eb6a
+     - tt
+     - ss
+     - ff
+   * - Pairs in the window, highest N reached
+     - 32, 27
+     - 15, 21
+     - 54, 28
+   * - bw_min_mhz, bw_max_mhz
+     - 1.517, 2.000
+     - 1.528, 1.875
+     - 1.899, 2.273
+   * - pm_min_deg
+     - 56.97
+     - 57.26
+     - 55.14
+   * - relock_us
+     - 1.051
+     - 1.476
+     - 0.751
+   * - coldstart_us
+     - no lock at N = 28
+     - no lock at N = 28
+     - 9.746
+
+Each column is `signoff sim signoff/cindel.toml model --corner C -j 1`. The schematic gave 1.667 to 2.005, 1.351 to 1.868 and 1.92 to 2.278 MHz over every ratio in the release run of 1d6bcae.
+
+Loop gain of the ring sized for its extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring sized for its extraction (commit 775bf5c, merged as 715c927) takes a wider current law from the V-to-I, Rref/Rt of 3.2 in place of 1.34, so that each band reaches far enough for the window. Its gain at the lock voltage rose with it, to 732 MHz/V at 1115 MHz in band 0 at ss where the schematic gave about 0.40 of the centre per volt. With the pump constant of 704 and the old filter, the model bench gave crossovers of 2.757 to 3.655 MHz at tt, 2.195 to 3.060 MHz at ss and 3.404 to 4.284 MHz at ff, 1.62 to 1.88 times the schematic's, and margins down to 43.3 degrees. So bandwidth_high and phase_margin failed at every corner.
+
+The filter now follows the gain. R1 falls by 1.75 to 7.66 kOhm, and C1 and C2 grow by 1.75 to 49 pF and 0.82 pF, so the zero and the first pole stay where they were against the crossover and R3 with C3 is unchanged. The pump constant stays at 704, since a lower one would have moved the codes from 19 to 23 that the pump, the detector bench and the walker's assist table are built for. The packet that moves vtune by one step scales as C/Kvco, which both grew by about 1.75, so the walker's table still holds. The model's filter total and the loop gain that the assist and the nominal fits use follow by the same factor (model/parameters.py), and the model's V-to-I clamp follows the V-to-I's new limit near 1.5 times the centre current. C1 takes 28 squares of 29.45 um, about 24,300 um² of cap_mim_m3_1 against 13,900 um² before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - bandwidth_low, bandwidth_high (MHz)
+     - at least 1, at most 3
+     - 1.688, 2.259
+     - 1.342, 1.898
+     - 2.089, 2.641
+   * - phase_margin (degrees)
+     - at least 50
+     - 57.25
+     - 58.79
+     - 55.29
+   * - relock (us)
+     - at most 2
+     - 1.076
+     - 1.501
+     - 0.751
+   * - cold_start (us)
+     - at most 12
+     - 9.746
+     - 9.896
+     - 9.771
+   * - reference_spur (dBc)
+     - at most −40
+     - −80.84
+     - −100.60
+     - −68.19
+   * - lock_typical, lock_corners
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - model_agreement (%)
+     - at most 20
+     - 5.0
+     - 7.0
+     - 5.3
+   * - jitter, an estimate from sensitivities and device noise (ps)
+     - at most 15
+     -
+     - 9.988
+     -
+   * - power (mW)
+     - at most 15
+     - 13.857
+     -
+     -
+
+The model rows come from `signoff sim signoff/cindel.toml model --corner C -j 1` on commit 1e75c34, the model fitted to the blocks with the ring extracted from its layout and the rest as schematics. The loop, noise and power rows come from `signoff sim signoff/cindel.toml BENCH --corner C -j 1` on the same commit, with the whole PLL's transistors and the ring, prescaler and retimer extracted. The loop bench settled in band 2, 0 and 5 at tt, ss and ff, at pump codes 22, 22 and 23. At ss the jitter splits into 9.10 ps from the V-to-I and bias, 2.75 ps from the ring, 2.70 ps from the filter resistors and 1.42 ps from the pump, against 9.42, 4.55, 1.80 and 1.42 ps on the schematic. The filter's share grew with the gain, less than it would have with the old R1 and a lower pump current. The highest crossover, 2.641 MHz at ff, keeps 12 % to its limit and the lowest, 1.342 MHz at ss, 34 %. The crossings of the specification's ranges were not run on these circuits.

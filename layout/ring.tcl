@@ -20,7 +20,7 @@ set weak_p_width 7.5
 set weak_n_width 3
 set inverter_length 0.15
 
-# Band switches by bit, the tie pfet and the bit 0 gate capacitor
+# Band bank: switch widths by bit, the tie pfet and the bit 0 gate capacitor
 set switch_widths {2.85 2.85 5.7 11.4}
 set switch_length 0.15
 set tie_width 0.42
