@@ -588,7 +588,7 @@ def test_noise_bench_prints_the_closed_form_jitter(tmp_path, monkeypatch, capsys
 
     # Replace the runs before the noise decks
     sensitivity = sensitivity_of(sine(1.0, 0.25), sine(0.5, 0.25))
-    sensitivity.update({"capacitance_f": CHARGE_SWING_C / SUPPLY, "kicks": 50, "linearity": 0.01, "spread_s": 1e-15,
+    sensitivity.update({"capacitance_f": CHARGE_SWING_C / SUPPLY, "kicks": 50, "linearity": 0.01, "aim_error": 0.001, "drift_s": 1e-14, "spread_s": 1e-15,
                         "reference": ring_waves(), "period_s": 1 / FREQUENCY_HZ})
     setting = {"band": 0, "vlock": BENCH_VLOCK, "icp": BENCH_CODE, "curves": {0: None}}
     monkeypatch.setattr(bench.tuning, "choose_band", lambda *arguments, **options: setting)
