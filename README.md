@@ -102,7 +102,7 @@ Those runs no longer show the present circuits. The vco, clkgate, pfdcp and mode
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. On commit 1d6bcae both configurations ended SIGNOFF PASS under --release. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of three benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1).
 
-There are two configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, and the divider bench on the extracted cells with the schematic divbuf and counters. `make test` runs the second in the background with two cores while the first runs, and the unit tests beside both, and prints their logs at the end.
+There are three configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, their LEF abstracts, a planted missing contact, and the divider bench on the extracted cells with the schematic divbuf and counters, which holds both divider rows. signoff/ring.toml judges the drawn ring against signoff/ring.limits.toml in the same way, with a planted missing via, and holds ring_range_high on the range bench, band 0 at vtune = vdd − 0.45 V with the extracted ring between the schematic V-to-I and buffers. `make test` runs the two smaller configurations in the background with two cores each while the first runs, and the unit tests beside them, and prints their logs at the end.
 
 ## Use
 
@@ -119,8 +119,9 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 | `make synth` | synthesises the control logic to sky130_fd_sc_hd with Yosys and prints its cell count | 2 s on one core |
 | `make reset-test` | runs the Icarus reset test of the control logic | under a second |
 | `make unit` | runs the unit tests alone | 25 s on one core, 645 tests |
-| `make layout` | builds the GDS of the drawn prescaler and retimer in build/layout/ from their Magic scripts | 2 s on one core |
-| `make layout-plots` | writes doc/img/prescaler_layout.png and doc/img/retimer_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) | |
+| `make layout` | builds the GDS of the drawn prescaler, retimer and ring in build/layout/ from their Magic scripts | seconds on one core |
+| `make lef` | writes the LEF abstract of each drawn cell to build/lef/ with Magic's own writer | seconds on one core |
+| `make layout-plots` | writes doc/img/prescaler_layout.png, doc/img/retimer_layout.png and doc/img/ring_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) | seconds on one core |
 | `make noise-plot` | runs the noise bench at ss with its progress on the terminal and writes doc/img/phase_noise_ss.png | 407 CPU-s at ss in that CI run, one simulation at a time |
 | `make flow` | takes the control logic through the stock OpenROAD flow in build/flow and times the routed block | 745 s on 2 cores and 1279 CPU-s in the flow bench's run on commit 0e881da |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst | about 200 CPU-minutes in the kept runs, three benches at a time |
@@ -135,13 +136,13 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the assemblies vco, divider and cindel in circuits/top/ |
-| layout/ | the Magic scripts of the drawn prescaler and retimer, and the layout plot script |
+| layout/ | the Magic scripts of the drawn prescaler, retimer and ring, the LEF writer and the layout plot script |
 | rtl/ | the control logic in SystemVerilog, one block a file, top module cindel_control |
 | benches/ | the command benches that signoff runs |
 | model/ | the behavioural loop (Verilog-A oscillator, XSPICE blocks, d_cosim wrapper), its block fits, the open-loop analysis and the transistor loop decks |
 | cindel/ | waveform measurements, the tuning and pump measurements and the ngspice runner |
 | tests/ | unit tests of the measurements, the logic's testbenches, test inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the two sign-off configurations (the whole PLL, and the drawn cells), their locked limits and the pending list |
+| signoff/ | the three sign-off configurations (the whole PLL, the drawn prescaler and retimer, and the drawn ring), their locked limits and the pending list |
 | crossings/ | the configurations and scripts of the crossing runs, and the figures of the last one |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the control logic, and the script that runs it and times the routed block |
 | doc/ | datasheet, design review, failure notes, plots and the generated table of every row at every corner |
