@@ -1703,7 +1703,7 @@ The power bench looked for the lock voltage deepest inside the control range amo
 Noise bench's kicks drifted off their phases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % elsewhere, with an ISF mean of 0.19. The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
+At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % at tt and the other crossings, with an ISF mean of 0.19 (crossing runs on commit 1e832e7). The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
 
 A first kicked run now gives the ISF from which the bench predicts the offset that the kicks before each one leave, and the second run moves each kick by it, so every kick lands within 0.0003 cycles of its phase. Crossings from twice the pulse's lead before a kick's centre stay out of the stretch before it, and the kick is 1 fC. The bench fails where the doubled charge departs from the first charge's ISF by more than 5 % of its peak, since a figure from kicks that are not small is not an estimate. The bench's cpu_s at fast_high_rc rose from 171 to 244 with the second kicked run and the band choice's extra centre. The ISF's mean at fast_high_rc stays near 0.16 with the kicks on their phases, so it belongs to the ring there (band 1, locked at 0.834 V) and not to the bench.
 
