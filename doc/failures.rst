@@ -2086,7 +2086,7 @@ The power bench looked for the lock voltage deepest inside the control range amo
 Noise bench's kicks drifted off their phases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % elsewhere, with an ISF mean of 0.19. The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
+At fast_high_rc the noise bench's doubled-charge check came to 12.4 % against 1.5 to 2.7 % at tt and the other crossings, with an ISF mean of 0.19 (crossing runs on commit 1e832e7). The bench placed every kick on the unkicked ring's crossings, but each kick moves the kicked ring by its own shift. Where the ISF's mean is large these shifts add up, here to 42 ps, so the last kicks of the sweep and the doubled-charge checks landed up to 0.047 cycles early. That left a gap of 0.084 cycles in the ISF's samples at its steepest part, and the check at phase 0 read the interpolation across the gap as non-linearity. Two more faults sat in the extraction. A crossing that a kick's pulse already reaches counted as settled in the stretch before the kick, which raised the crossings' spread to 313 fs and biased the kicks at phase 0. And at the kicked node's own crossing the shift per charge falls as the charge grows, by 3.3 % of the ISF's peak from 2 fC to 4 fC (design runs of the kicks at fast_high_rc, band 1 at 0.834 V).
 
 A first kicked run now gives the ISF from which the bench predicts the offset that the kicks before each one leave, and the second run moves each kick by it, so every kick lands within 0.0003 cycles of its phase. Crossings from twice the pulse's lead before a kick's centre stay out of the stretch before it, and the kick is 1 fC. The bench fails where the doubled charge departs from the first charge's ISF by more than 5 % of its peak, since a figure from kicks that are not small is not an estimate. The bench's cpu_s at fast_high_rc rose from 171 to 244 with the second kicked run and the band choice's extra centre. The ISF's mean at fast_high_rc stays near 0.16 with the kicks on their phases, so it belongs to the ring there (band 1, locked at 0.834 V) and not to the bench.
 
@@ -2212,4 +2212,4 @@ The filter now follows the gain. R1 falls by 1.75 to 7.66 kOhm, and C1 and C2 gr
      -
      -
 
-The model rows come from `signoff sim signoff/cindel.toml model --corner C -j 1` on commit 1e75c34, the model fitted to the blocks with the ring extracted from its layout and the rest as schematics. The loop, noise and power rows come from `signoff sim signoff/cindel.toml BENCH --corner C -j 1` on the same commit, with the whole PLL's transistors and the ring, prescaler and retimer extracted. The loop bench settled in band 2, 0 and 5 at tt, ss and ff, at pump codes 22, 22 and 23. At ss the jitter splits into 9.10 ps from the V-to-I and bias, 2.75 ps from the ring, 2.70 ps from the filter resistors and 1.42 ps from the pump, against 9.42, 4.55, 1.80 and 1.42 ps on the schematic. The filter's share grew with the gain, less than it would have with the old R1 and a lower pump current. The highest crossover, 2.641 MHz at ff, keeps 12 % to its limit and the lowest, 1.342 MHz at ss, 34 %. The crossings of the specification's ranges were not run on these circuits.
+The model rows come from `signoff sim signoff/cindel.toml model --corner C -j 1` on commit 1e75c34, the model fitted to the blocks with the ring extracted from its layout and the rest as schematics. The loop, noise and power rows come from `signoff sim signoff/cindel.toml BENCH --corner C -j 1` on the same commit, with the whole PLL's transistors and the ring, prescaler and retimer extracted. The loop bench settled in band 2, 0 and 5 at tt, ss and ff, at pump codes 22, 22 and 23. At ss the jitter splits into 9.10 ps from the V-to-I and bias, 2.75 ps from the ring, 2.70 ps from the filter resistors and 1.42 ps from the pump, against 9.42, 4.55, 1.80 and 1.42 ps on the schematic. The filter's share grew with the gain, less than it would have with the old R1 and a lower pump current. The highest crossover, 2.641 MHz at ff, keeps 12 % to its limit and the lowest, 1.342 MHz at ss, 34 %. The logic bench, run once on the same commit, failed none of its 68 checks in 12 cases, and the reset test found no unknown output. The planted fault tests/faults/pump_bit_order.patch still applies to circuits/cp.spice, and with it the model bench at ss gave bandwidth_low = 0.481 MHz (N = 25 in band 0 at code 20, which the reversed bits turn into 8 uA), against 1.342 MHz without it (a copy of commit c3ddb8b with the patch applied). The crossings of the specification's ranges were not run on these circuits.
