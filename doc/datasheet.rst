@@ -12,7 +12,7 @@ The reference and the divided clock meet in a tristate phase-frequency detector 
 
 The driver's bias fits cold with low supply. Its output pfet is a low-threshold device and its floating pfet sits in its own well at its source, so the two output gates and both bias stacks of the floating pair fit under 1.71 V at −40 °C, and every bias stack in the bias block and the pump keeps at least 150 mV across its current source at ss with −40 °C and 1.71 V (189.8 mV at the least, pfdcp bench without mismatch on commit bd43191). While the bias is off, a flag on the bias's unit line holds both output devices off and ties the dummy node to vcp, so after en the node comes within 5 mV of vcp in at most 1.18 µs over 20 mismatch samples at that crossing, inside the sequencer's 2 µs bias wait. The rows dummy_follow_cold and dummy_settle_cold hold both there (Design failures, section Cold and low supply).
 
-The filter (lpf) is R1 = 13.4 kΩ in series with C1 = 28 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. C2 is the cell's 0.384 pF with the pump's output of about 0.19 pF beside it, about 0.57 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
+The filter (lpf) is R1 = 7.66 kΩ in series with C1 = 49 pF, in parallel with C2, followed by R3 = 10 kΩ and C3, all of res_high_po and cap_mim_m3_1. R1 and C1 were 13.4 kΩ and 28 pF before the ring was drawn, and follow the drawn ring's higher gain by a factor of 1.75, so the zero and the first pole keep their places against the crossover. C2 is the cell's 0.82 pF with the pump's output of about 0.19 pF beside it, about 1.0 pF in all, and C3 is the cell's 0.295 pF with the V-to-I's input of about 0.11 pF and the wires, about 0.42 pF in all. A preset switch ties the pump output to vmid while the loop is held.
 
 The V-to-I converter (vtoi) forces vmid across a res_high_po and steers (vtune − vmid)/Rt through a native-device pair, so the ring current is Iosc = vmid/Rb + (vtune − vmid)/Rt. At a fixed band the frequency therefore follows 1/(R·C) rather than mobility or supply. A current clamp at +37 % of the centre current limits the top of band 0. The output diode that sets the gate of all 96 starving sinks is the V-to-I's main noise source, so the V-to-I is twelve units in parallel with low-threshold nfet mirrors, and a 1.3 pF capacitor inside it holds vmid against the kicks of its twelve input pairs. The ring is three pseudo-differential current-starved stages with weak cross-coupled pairs and low-threshold starving sinks. Four band bits switch binary-weighted capacitors on all six nodes, MIM for bits 1 to 3 and an NMOS gate capacitor for bit 0, whose unit lies below the MIM's minimum size. While a bit is off, a minimum pfet gated by the bit shorts each of its capacitors, so no capacitor node floats and the ring holds its frequency from its first periods. Band 0 is the fastest.
 
@@ -703,7 +703,7 @@ The V-to-I's flicker still sets the jitter. Its output diode sets the gate volta
 Limitations
 -----------
 
-* The ring's gain falls towards the top of each band, so Kvco is 0.556·fc only near the middle of a band. The model and model/loop.py use the measured nine-point curve of each band.
+* The ring's gain falls towards the top of each band, so no single share of fc gives Kvco across a band. The model and model/loop.py use the measured nine-point curve of each band.
 * The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the release run of commit 1d6bcae. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.

@@ -179,9 +179,10 @@ module cindel_ratio_walker (
     // Charge packet of the relock assist, in whole reference cycles.
     // A step of one moves vtune by fref / Kvco, a charge C fref / Kvco, which
     // the pump delivers in T = C fref / (Kvco Icp). The code holds Icp at
-    // 2 uA x 22 N fref / fc and Kvco is 0.556 fc per volt, so
-    // T = C / (0.556 x 44 uA x N). The filter holds C = 29.0 pF with its pins
-    // and wires, so T = 1.185 us / N, 47.4 / N cycles of 25 ns, rounded here
+    // 2 uA x 22 N fref / fc. The filter holds C = 50.4 pF with its pins and
+    // wires, and the drawn ring's Kvco is about 0.556 x 50.4 / 29.0 fc per
+    // volt, so C / Kvco and T = 1.185 us / N stay as they were with the
+    // schematic ring and its 29.0 pF: 47.4 / N cycles of 25 ns, rounded here
     // for the new ratio, whose code the pump has during the packet. Whole
     // cycles gave a shorter worst relock on the model than half cycles.
     always_comb begin
