@@ -3,7 +3,7 @@ Cindel datasheet
 
 Cindel is an integer-N charge-pump PLL that clocks one tile of a many-tile accelerator. It multiplies a 40 MHz reference by N = 14 to 28, so clk_out runs from 560 MHz to 1.12 GHz, on SKY130 at 1.8 V ± 5 % from −40 to 125 °C. The tile changes its DVFS level by writing a new N while the loop runs. The divider takes the new ratio only at its terminal count, so no divided period is ever short or long.
 
-The prescaler and the retimer are drawn, and every bench that uses them simulates the netlist extracted from their layout (devices and wiring capacitance). Every other transistor figure in this datasheet comes from the schematic (kit devices with junction areas and wire loads estimated from a floorplan sketch). The loop's dynamics come from the model, a behavioural loop in ngspice whose blocks are fitted to transistor runs at the same corner. Each figure names the bench that made it.
+The prescaler, the retimer and the ring are drawn, and every bench that uses them simulates the netlist extracted from their layout (devices and wiring capacitance). Every other transistor figure in this datasheet comes from the schematic (kit devices with junction areas and wire loads estimated from a floorplan sketch). The loop's dynamics come from the model, a behavioural loop in ngspice whose blocks are fitted to transistor runs at the same corner. Each figure names the bench that made it.
 
 Design
 ------
@@ -708,7 +708,7 @@ Limitations
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
-* Only the prescaler and the retimer are drawn. Every other transistor figure is from the schematic with estimated wire loads. An extracted ring is expected to run slower than its schematic.
+* Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
 * Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Those runs came before the clock buffer's resize and the pump's class-AB dummy driver, so the page lists them as stale. The present circuits do not meet every row at the crossings. At slow_cold (ss transistors, 1.71 V, −40 °C, high R and C), dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps, in the pfdcp and vco benches on commit 1e832e7 (the design review, findings 27 and 32). The same runs at the crossings gave a jitter estimate of 8.9 to 11.2 ps and a whole PLL power of up to 11.4 mW at ff, and the loop locked at slow_cold with a model agreement of 7.1 %. The least loop bandwidth seen at a crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, before the class-AB dummy driver.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

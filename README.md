@@ -22,7 +22,7 @@ The control logic in SystemVerilog calibrates the loop. It searches the band by 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. The prescaler and the retimer are drawn, and every bench that uses them (divider, modulus, power, loop, and the divider fit of the model) simulates their extracted netlists, with the rest of the PLL as schematics. Every other transistor figure is from the schematic: kit devices with junction areas and wire loads estimated from a floorplan sketch. The model figures come from the behavioural loop in ngspice, whose oscillator, pump, detector, divider and filter are fitted to transistor runs of the blocks at the same corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. The prescaler, the retimer and the ring are drawn, and every bench that uses them simulates their extracted netlists, with the rest of the PLL as schematics: the ring in the vco, clkgate, noise, power, model and loop benches, and the prescaler and retimer in the divider, modulus, power and loop benches and the divider fit of the model. Every other block is simulated from its schematic: kit devices with junction areas and wire loads estimated from a floorplan sketch. The model figures come from the behavioural loop in ngspice, whose oscillator, pump, detector, divider and filter are fitted to transistor runs of the blocks at the same corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
