@@ -231,7 +231,7 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - The class-AB dummy driver biases its floating pair from a pfet diode over a low-threshold pfet diode over an nfet sink. At ss, −40 °C and 1.71 V the diodes take 0.975 and 0.727 V and leave the sink 8 mV, so each output device rests at 6 µA against 37 µA. dummy_follow reached 93.4 mV without mismatch and 77.8 to 119.2 mV in all 20 samples at slow_cold, against 50 mV, and the node took 2.15 µs to settle after en. No corner of the three meets cold with low supply.
      - Misses a project row inside the specified range.
      - Every bias stack keeps 150 mV across its current source at ss, −40 °C and 1.71 V. A case found at a crossing stays as a row through the row's at key.
-     - pfdcp bench, the project's dummy_follow row at ss with temp −40 and vdd 1.71 through the at key, with its 20 mismatch samples. The crossing runs on the circuits of a release (pending key crossings-rerun).
+     - pfdcp bench, the project's rows dummy_follow_cold and dummy_settle_cold at ss with temp −40 and vdd 1.71 through the at key, each with its 20 mismatch samples, and the bench's log of each bias stack's headroom. The crossing runs on the circuits of a release (pending key crossings-rerun).
    * - 28
      - The README's first command, make, stopped after 26 s in a clean clone with no file build/layout/prescaler.gds, because the loop target did not build the layout, and then printed nothing for 11 minutes while the loop bench ran.
      - Blocks a new user.
@@ -246,7 +246,7 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - pytest.approx keeps an absolute tolerance of 1e-12 beside rel, which is larger than jitters in seconds and charges in coulombs. Doubling the jitter passed all 24 noise tests, and a 100 times larger pump charge passed all 44 pump tests. No test reached the code that turns the ISF and device noise into phase noise.
      - Leaves the jitter row without a working known-answer test.
      - Comparisons of small physical values take abs=0 or compare in ps, fF and fC, and a closed-form test of a sine ISF with white current noise reaches the phase-noise path.
-     - Unit tests of the noise and pump paths, with each function's doubled result shown to fail a test.
+     - tests/test_noise_closed_form.py, tests/test_pump_ripple.py and the tightened noise and pump tests. A scratch copy with each of ring_phase_noise, ring_noise, bias_noise, pump_noise, starving_gains, resistor_phase_noise and the pump's charge, current and ripple functions doubled in turn failed at least one test each time.
    * - 31
      - The datasheet's model table gave figures of an earlier run (least crossover 1.349 against 1.351 MHz at ss, spur −93.3 against −100.76 dBc), and this page still gave the pump constant as 640 and an old CI time.
      - Costs trust in the documents.
@@ -286,7 +286,7 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - The window's factors multiply. A ratio at the top edge with a count one high, in a tile that heats from −40 to 125 °C, needs +19.5 % of reach, and the bottom edge −24.2 %, where the schematic reaches +18.7 % and −23.8 % at ss. A slower drawn ring with more fixed capacitance has less (worked by hand).
      - Costs margin on relock after drift.
      - The vco bench prints each window band's reach, a project row holds it, and a ring that falls short gets more reach rather than a wider window.
-     - vco bench, the project's reach row at tt, ss and ff.
+     - vco bench, the project's rows reach_above (at least 19.5 %) and reach_below (at least 24.2 %) at tt, ss and ff, on the extracted ring.
    * - 39
      - The CPU table priced the faults at 1800 CPU-s, while the pump fault alone reruns the model at three corners (2461 CPU-s in the CI run of commit 79d02d5), and it left out the new benches, so the total came to at least 13,000 CPU-s against 12,000. The swallow fault reruns the modulus bench (59 CPU-s), not the divider.
      - Costs margin on CI time.
