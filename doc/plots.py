@@ -51,7 +51,7 @@ def lock_plot(source, target, cycles_source):
                label="model, block fits at tt")
     upper.plot([value * 1e6 for value in cycle_times], [value * 1e9 for value in cycle_errors], "o",
                markersize=4, markerfacecolor="none", color="tab:red",
-               label="transistors, PLL schematic with the drawn\nprescaler and retimer extracted")
+               label="transistors, PLL schematic with the drawn\nring, prescaler and retimer extracted")
     upper.axhspan(-0.25, 0.25, color="tab:green", alpha=0.2, label="±250 ps")
     upper.set_ylabel("phase error (ns)")
     upper.legend(loc="upper right", fontsize=7)
@@ -102,7 +102,7 @@ def tuning_plot(vco_source, model_source, target):
     axes.axhspan(560, 1120, color="tab:green", alpha=0.1)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning by band at tt, loaded by both buffers (schematic)\n"
+    axes.set_title("Ring tuning by band at tt, extracted ring loaded by both buffers\n"
                    "points: vco bench, each level from rest\n"
                    "lines: model bench's fits, nine levels of each band whose window holds a ratio", fontsize=8)
     axes.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
@@ -172,7 +172,7 @@ def noise_plot(source, target):
 
     axes.set_xlabel("offset from 1.12 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise at ss by source, estimate from ISF and device noise (schematic)", fontsize=9)
+    axes.set_title("Phase noise at ss by source, estimate from ISF and device noise (extracted ring)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
