@@ -1506,7 +1506,7 @@ The cut was taken out again, and the V-to-I is as it was in the CI run of 85a63e
 Cost budgets
 ------------
 
-The plan budgets the CPU of each bench, and the specification aims CI at 30 minutes. Four items stand on the pending list for these: the vco, model and divider benches over their budgets, and CI over its aim. The bench items had three recorded attempts each, which the notes above describe, and CI two. This section gathers them with the figure that each gave, and says why the rest is out of reach with the rows as they stand.
+The plan budgets the CPU of each bench, and the specification aims CI at 30 minutes. Four items stood on the pending list for these: the vco, model and divider benches over their budgets, and CI over its aim. The bench items had three recorded attempts each, which the notes above describe, and CI two. The divider bench met its budget in the clean-clone CI run of commit 1152358 (below), so three stand now. This section gathers them with the figure that each gave, and says why the rest is out of reach with the rows as they stand.
 
 vco bench
 ~~~~~~~~~
@@ -1615,6 +1615,10 @@ The specification aims CI at 30 minutes, and the plan's budgets add up to 259 CP
      - CI run of 85a63e7
 
 The rows themselves need most of that CPU. The loop bench's ten transistor cycles at 50 steps a ring period take about 2,700 CPU-s over three corners, the model bench runs twice (once for its rows and once for the pump fault, which must move a row of the model) at about 2,000 to 2,300 CPU-s each, the pfdcp bench's 20 mismatch samples at three corners about 1,900 CPU-s, the divider runs in both configurations at about 1,250 CPU-s each, and the flow bench now adds about 1,400 CPU-s. That is about 212 CPU-minutes, and with the vco, noise, power, clock gate and logic benches and the other faults about 270, more than the 240 that 8 cores give in 30 minutes (figures of the CI run of 85a63e7 and the flow bench's design run). The best figure is the CI run of 85a63e7.
+
+The clean-clone CI run of commit 1152358 came after the ring was drawn and sized for its extraction, with the drawn ring's configuration, the cold dummy rows with their 20 samples, and the whole PLL's copy of the divider bench removed, since the divider's rows moved to the drawn cells' configuration. It took 2493 s of wall time and 12,534 CPU-s (209 CPU-minutes) on 8 cores, so CI still misses its aim of 30 minutes and the 200 CPU-minutes that a 2-core machine allows. That run was no cut of its own, so the item keeps two recorded attempts.
+
+The divider bench took 145, 124 and 176 CPU-s at tt, ss and ff in that run, under its budget of about 180 CPU-s a corner, so the item divider-cost left the pending list. Nothing in the bench changed since the CI run of 79d02d5, where it took 401, 347 and 474 CPU-s in the drawn cells' configuration, except the ss ramp's top, which rose from 1.35 to 1.45 GHz. The difference therefore lies in the machine or in how the figures of that run were summed, and a slower machine may take the bench over its budget again.
 
 Figures of earlier runs
 -----------------------

@@ -33,7 +33,9 @@ NATURE = {
 }
 
 STATISTICS = {"3sigma": "mean ± 3σ", "sigma": "σ", "mean": "mean", "sigma/mean": "σ/mean"}
-WHERE = re.compile(r"(?P<corner>[\w-]+)(?:, (?P<statistic>\S+) of (?P<count>\d+) samples| sample (?P<sample>\d+))?")
+# A row with the at key adds its conditions after the corner, as "ss temp=-40 vdd=1.71 sample 3"
+WHERE = re.compile(r"(?P<corner>[\w-]+)(?P<conditions>(?: \w+=[-+\w.]+)*)"
+                   r"(?:, (?P<statistic>\S+) of (?P<count>\d+) samples| sample (?P<sample>\d+))?")
 STRETCH_NOTE = re.compile(r"stretch row (\S+), (met|missed|not measured)\b")
 
 

@@ -360,3 +360,24 @@ def test_every_nature_names_a_bench():
     config = rows.read_config(os.path.join(ROOT, "signoff", "cindel.toml"))
     for key in rows.NATURE:
         assert key.partition(".")[0] in config["benches"]
+
+
+# Rows run at extra conditions
+
+def test_row_at_extra_conditions_keeps_its_corner(run):
+    print("reading a row whose values carry the at key's conditions after the corner")
+    values = run / "spec" / "values.csv"
+    text = values.read_text()
+    assert "settle,ss sample 1," in text
+    values.write_text(text.replace("settle,ss sample ", "settle,ss temp=-40 vdd=1.71 sample "))
+    line = judged(run)["settle"]
+    assert line["corners"] == {"tt": "1.25 to 7.5", "ss": "2 to 9.5", "ff": "0.5 to 2.5"}
+    assert (line["least"], line["greatest"]) == ("0.5", "9.5")
+
+
+def test_garbled_conditions_fail(run):
+    print("refusing a condition without its equals sign")
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("settle,ss sample 1,", "settle,ss temp-40 sample 1,"))
+    with pytest.raises(rows.RowError, match="names no corner"):
+        judged(run)
