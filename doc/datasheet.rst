@@ -657,7 +657,7 @@ Per-block figures
 
 The page `Rows at every corner <rows.rst>`_ gives every row of the specification and of the project at tt, ss and ff, with its limit, its least, typical and greatest figure, whether it was met, and the netlist and bench that it came from. doc/rows.py generates it from the values and the report that a sign-off run leaves, and the page in this release comes from the release run of commit 1d6bcae. The same script writes the tables of this section, of the relock assist and of the jitter from the same run, between their markers in this file, so their figures change only with a run. ``make rows ROWS_LABEL="..."`` writes them all again from the run in build/signoff/.
 
-The transistor figures come from the schematic, with the prescaler and retimer from their extracted layout wherever a bench uses them.
+The transistor figures come from the schematic, with the ring, the prescaler and the retimer from their extracted layout wherever a bench uses them.
 
 .. begin table blocks
 
@@ -854,7 +854,7 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
 
 .. end table jitter
 
-The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, bring the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps. The same bench gives 9.26 ps at tt and 7.76 ps at ff on commit 85a63e7 (`signoff sim signoff/cindel.toml noise --corner tt` and ff, design runs outside CI, since the row is set at ss). Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.7 dBc/Hz at 1 MHz and −109.0 dBc/Hz at 10 MHz.
+The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, brought the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps on the schematic ring. On the drawn ring, sized for its extraction with its wider current law and the filter that follows its gain, the estimate is 10.545 ps at ss in the clean-clone CI run of commit 1152358, of which the V-to-I and bias give 9.69 ps. The jitter at tt and ff was not run on these circuits, since the row is set at ss. Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.5 dBc/Hz at 1 MHz and −108.8 dBc/Hz at 10 MHz in the same run.
 
 .. image:: img/phase_noise_ss.png
 
@@ -862,11 +862,11 @@ Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so no single share of fc gives Kvco across a band. The model and model/loop.py use the measured nine-point curve of each band.
-* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at ss (N = 28 in band 0) and 1.75 % at ff (N = 14 in band 15) in the release run of commit 1d6bcae. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
+* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at tt and ss and 4.58 % at ff in the clean-clone CI run of commit 1152358, on the drawn ring. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Those runs came before the clock buffer's resize and the pump's class-AB dummy driver, so the page lists them as stale. The present circuits do not meet every row at the crossings. At slow_cold (ss transistors, 1.71 V, −40 °C, high R and C), dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps, in the pfdcp and vco benches on commit 1e832e7 (the design review, findings 27 and 32). The same runs at the crossings gave a jitter estimate of 8.9 to 11.2 ps and a whole PLL power of up to 11.4 mW at ff, and the loop locked at slow_cold with a model agreement of 7.1 %. The least loop bandwidth seen at a crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, before the class-AB dummy driver.
+* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Those runs came before the drawn ring with its sizes and filter, the pump driver's cold-supply bias, the clock buffer's resize and the pump's class-AB dummy driver, so the page lists them as stale, and nothing is claimed at the crossings for the present circuits until they are run again. At slow_cold (ss transistors, 1.71 V, −40 °C, high R and C), the circuits of commit 1e832e7 missed two figures in the pfdcp and vco benches: dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps (the design review, findings 27 and 32). Both are mended, and the row dummy_follow_cold holds the first in every CI run. The same runs at the crossings gave a jitter estimate of 8.9 to 11.2 ps and a whole PLL power of up to 11.4 mW at ff, and the loop locked at slow_cold with a model agreement of 7.1 %. The least loop bandwidth seen at a crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, before the class-AB dummy driver.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

@@ -251,7 +251,7 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - The datasheet's model table gave figures of an earlier run (least crossover 1.349 against 1.351 MHz at ss, spur −93.3 against −100.76 dBc), and this page still gave the pump constant as 640 and an old CI time.
      - Costs trust in the documents.
      - doc/rows.py writes the datasheet's tables of figures between their markers from the run that writes the rows page, with each bench's figures read from its log. The hand-copied tables moved to the Design failures page, section Figures of earlier runs.
-     - tests/test_rows.py (tables between their markers, rows and bench figures, and a missing or garbled input that fails). The tables fill from the next release run.
+     - tests/test_rows.py (tables between their markers, rows and bench figures, and a missing or garbled input that fails). The tables were first written from the clean-clone CI run of commit 1152358.
    * - 32
      - The release's crossing runs came before the clock buffer's resize and the class-AB driver, so finding 27 went unseen. Run at the crossings on commit 1e832e7, the jitter estimate came to 8.9 to 11.2 ps, the power to up to 11.4 mW at ff, the loop locked at slow_cold with 7.1 % agreement, and clk_out rose in 101.7 ps there against the plan's 100 ps.
      - Costs margin on every crossing claim.
