@@ -108,7 +108,7 @@ Those runs no longer show the present circuits. The vco, clkgate, pfdcp and mode
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 1152358, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of three benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1).
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 1152358, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of the vco and model benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1).
 
 There are three configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, their LEF abstracts, a planted missing contact, and the divider bench on the extracted cells with the schematic divbuf and counters, which holds both divider rows. signoff/ring.toml judges the drawn ring against signoff/ring.limits.toml in the same way, with a planted missing via, and holds ring_range_high on the range bench, band 0 at vtune = vdd − 0.45 V with the extracted ring between the schematic V-to-I and buffers. `make test` runs the two smaller configurations in the background with two cores each while the first runs, and the unit tests beside them, and prints their logs at the end.
 
