@@ -118,7 +118,7 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 
 | Command | What it does | Run time and cores |
 |---|---|---|
-| `make` | installs the Python packages, builds the models and the layout, runs the loop bench at tt with its progress on the terminal, and writes its model settling and transistor cycles to doc/img/lock_tt.png | 291 s on one core in a clean clone, of which the loop bench took 279 s and 275 CPU-s |
+| `make` | installs the Python packages, builds the models and the layout, runs the loop bench at tt with its progress on the terminal, and writes its model settling and transistor cycles to doc/img/lock_tt.png | 349 s of wall time in a clean clone of commit 738108d on an idle 8-core machine, of which the loop bench took 328 s and 435 CPU-s, locked at tt with 12.0 % model agreement |
 | `make test` | builds the oscillator model, the logic's shared object and the layout, runs the unit tests and `signoff run` on every configuration in signoff/ | 2493 s on 8 cores and 12,534 CPU-s, in the clean-clone CI run of commit 1152358, which runs it |
 | `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png | 464 and 675 CPU-s at tt in that CI run, the model bench up to three simulations at once |
 | `make model` | compiles the Verilog-A oscillator to build/model/oscillator.osdi | under a second |
@@ -135,7 +135,7 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst | about 200 CPU-minutes in the kept runs, three benches at a time |
 | `make rows ROWS_LABEL="CI run of commit …"` | writes doc/rows.rst, every row at every corner, the datasheet's tables of figures between their markers, and the results tables in Markdown to build/results.md, from the sign-off run in build/signoff/ | seconds |
 
-`make` and the short targets ran in a clean clone of commit e4bdf7d held to one core with taskset, and `make unit` on commit 838ac38. The other times come from the runs they name. The loop and model benches run up to three simulations at once, so on a machine with three free cores they take less wall time than their CPU time.
+`make` ran in a clean clone of commit 738108d, and the short targets in a clean clone of commit e4bdf7d held to one core with taskset. The other times come from the runs they name. The loop and model benches run up to three simulations at once, so on a machine with three free cores they take less wall time than their CPU time.
 
 To work on one block, run its bench at one corner, for example `signoff sim signoff/prescaler.toml divider --corner ss -j 1`. The run folder is build/signoff/prescaler.sim.divider/spec/divider/ss. signoff sim prints the bench's figures when it ends, and the bench's own progress goes to command.log in the run folder, which you can follow with `tail -F`. The make targets that run a bench follow that log for you.
 
