@@ -402,6 +402,20 @@ def pulse_pwl(start, stop, low, high):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
+def write_held_runs(path, lines, probes, levels, stop, max_step):
+    """Write a deck that runs one transient at each level of vhold, and return its tables in order."""
+    tables, runs = [], []
+    for index, level in enumerate(levels):
+        table = f"{os.path.splitext(path)[0]}_{index}.txt"
+        tables.append(table)
+        runs += [f"* vcp held at {level:.4f} V", f"alter vhold dc = {level:.6f}",
+                 f"tran {STEP_S:g} {stop:.6e} 0 {max_step:g}", f"wrdata {table} {probes}", "destroy all"]
+    lines = lines + spice.transient_control(probes, STEP_S, stop, None, f" reltol={RELTOL:g} noopiter", runs)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return tables
+
+
 def follow_deck(path, header, netlist, vdd, code, levels):
     """Pump with an up pulse and then a down pulse from static switch drives, one transient at each held vcp."""
     windows = follow_windows()
@@ -419,17 +433,7 @@ def follow_deck(path, header, netlist, vdd, code, levels):
     lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
 
     # Run each held level in turn
-    probes = "v(vcp) v(xcp.dummy) v(up) v(dn)"
-    tables, runs = [], []
-    for index, level in enumerate(levels):
-        table = f"{os.path.splitext(path)[0]}_{index}.txt"
-        tables.append(table)
-        runs += [f"* vcp held at {level:.4f} V", f"alter vhold dc = {level:.6f}",
-                 f"tran {STEP_S:g} {stop:.6e} 0 {FOLLOW_MAX_STEP_S:g}", f"wrdata {table} {probes}", "destroy all"]
-    lines += spice.transient_control(probes, STEP_S, stop, None, f" reltol={RELTOL:g} noopiter", runs)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return tables
+    return write_held_runs(path, lines, "v(vcp) v(xcp.dummy) v(up) v(dn)", levels, stop, FOLLOW_MAX_STEP_S)
 
 
 def follow_distance(waves, vdd, windows):
@@ -522,17 +526,7 @@ def start_deck(path, header, netlist, vdd, code, levels):
     lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
 
     # Run each held level in turn
-    probes = "v(en) v(vcp) v(xcp.dummy)"
-    tables, runs = [], []
-    for index, level in enumerate(levels):
-        table = f"{os.path.splitext(path)[0]}_{index}.txt"
-        tables.append(table)
-        runs += [f"* vcp held at {level:.4f} V", f"alter vhold dc = {level:.6f}",
-                 f"tran {STEP_S:g} {stop:.6e} 0 {START_MAX_STEP_S:g}", f"wrdata {table} {probes}", "destroy all"]
-    lines += spice.transient_control(probes, STEP_S, stop, None, f" reltol={RELTOL:g} noopiter", runs)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return tables
+    return write_held_runs(path, lines, "v(en) v(vcp) v(xcp.dummy)", levels, stop, START_MAX_STEP_S)
 
 
 def settle_time(waves, vdd, band=START_BAND_V):
