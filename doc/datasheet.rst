@@ -868,5 +868,5 @@ Limitations
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench ran once at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page), outside CI. Those runs came before the drawn ring with its sizes and filter, the pump driver's cold-supply bias, the clock buffer's resize and the pump's class-AB dummy driver, so the page lists them as stale, and nothing is claimed at the crossings for the present circuits until they are run again. At slow_cold (ss transistors, 1.71 V, −40 °C, high R and C), the circuits of commit 1e832e7 missed two figures in the pfdcp and vco benches: dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps (the design review, findings 27 and 32). Both are mended, and the row dummy_follow_cold holds the first in every CI run. The same runs at the crossings gave a jitter estimate of 8.9 to 11.2 ps and a whole PLL power of up to 11.4 mW at ff, and the loop locked at slow_cold with a model agreement of 7.1 %. The least loop bandwidth seen at a crossing is 1.042 MHz, at N = 25 in band 4 on the model at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), from `python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30, before the class-AB dummy driver.
+* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the drawn ring the model and vco benches ran at all four and the clkgate bench at slow_cold, on commits 586ace8 and ad5cc00. The loop misses the specification there. The least bandwidth is 0.929 MHz at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), and at fast_high_rc (ff transistors, high R and C, 1.89 V, −40 °C) the greatest is 3.077 MHz with a phase margin of 49.96°. The reach rows miss at slow_low_rc (14.18 % and 21.87 %). At fast_hot_low the pfdcp bench's start run left the dummy node 8.7 mV from vcp in every sample. These misses are open on signoff/pending, and the pump code by band is the planned fix for the loop's. The other crossing runs predate the drawn ring.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

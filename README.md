@@ -104,7 +104,7 @@ The plots below come from the same CI run: a cold start of the model with the lo
 
 The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider_extracted and divider_periods, which now hold the divider in the drawn cells' configuration). The power, jitter, loop, logic and prescaler_modulus rows are not among the kept runs. The drawn prescaler and retimer are simulated from their extraction in every crossing run, and the ring from its schematic with estimated wire loads, since the ring was drawn after them. In those runs every row was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen in them is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600.
 
-Those runs no longer show the present circuits. The vco, clkgate, pfdcp and model runs came before the drawn ring, its new sizes and the filter that follows its gain, before the pump driver's cold-supply bias and before the clock buffer's resize and the pump's class-AB dummy driver, and the Crossing runs page lists them as stale with the commits that changed what each bench simulates. Run at the crossings on commit 1e832e7, the circuits of that commit missed two figures at slow_cold (ss transistors, 1.71 V, −40 °C). dummy_follow reached 77.8 to 119.2 mV in all 20 mismatch samples against its limit of 50 mV, and clk_out rose in 101.7 ps against the plan's 100 ps (the design review, findings 27 and 32). Both are mended. The project's row dummy_follow_cold now holds that case at ss with −40 °C and 1.71 V in every CI run (38.6 mV at most over 20 samples), and the resized clock buffer rose in 92.7 ps at slow_cold in a vco run on the schematic ring (commit c676b3f). The same runs gave a jitter estimate of 8.9 to 11.2 ps at the crossings and a power of up to 11.4 mW at ff, and the loop locked at slow_cold with 7.1 % model agreement. `make crossings` runs them all again, and the rerun on the circuits of a release stands on signoff/pending as crossings-rerun.
+On the drawn ring, the model and vco benches were run again at all four crossings, and the clkgate bench at slow_cold (`python3 crossings/run.py --set pll --jobs 3` on commits 586ace8 and ad5cc00, outside CI). They miss three rows of the specification inside its ranges. bandwidth_low is 0.929 MHz at slow_low_rc against at least 1 MHz, and at fast_high_rc bandwidth_high is 3.077 MHz against at most 3 MHz and phase_margin 49.96° against at least 50°. The drawn ring's higher gain widened the crossover's spread, and the pump code by band is the planned fix. The project's reach rows miss at slow_low_rc too, with 14.18 % above and 21.87 % below the centre. The pfdcp bench also ran at slow_cold, where it met its rows, and at fast_hot_low, where its start run ended with the dummy node 8.7 mV from vcp in every sample. Those two pfdcp runs are not on the Crossing runs page, because crossings/table.py cannot yet read the cold rows' extra samples. The remaining runs on that page came before the drawn ring, and it lists them as stale. Each miss stands on signoff/pending (crossings-loop, crossings-reach, crossings-dummy-start and crossings-rerun).
 
 ## Sign-off
 
