@@ -2217,3 +2217,38 @@ The filter now follows the gain. R1 falls by 1.75 to 7.66 kOhm, and C1 and C2 gr
      -
 
 The model rows come from `signoff sim signoff/cindel.toml model --corner C -j 1` on commit 1e75c34, the model fitted to the blocks with the ring extracted from its layout and the rest as schematics. The loop, noise and power rows come from `signoff sim signoff/cindel.toml BENCH --corner C -j 1` on the same commit, with the whole PLL's transistors and the ring, prescaler and retimer extracted. The loop bench settled in band 2, 0 and 5 at tt, ss and ff, at pump codes 22, 22 and 23. At ss the jitter splits into 9.10 ps from the V-to-I and bias, 2.75 ps from the ring, 2.70 ps from the filter resistors and 1.42 ps from the pump, against 9.42, 4.55, 1.80 and 1.42 ps on the schematic. The filter's share grew with the gain, less than it would have with the old R1 and a lower pump current. The highest crossover, 2.641 MHz at ff, keeps 12 % to its limit and the lowest, 1.342 MHz at ss, 34 %. The logic bench, run once on the same commit, failed none of its 68 checks in 12 cases, and the reset test found no unknown output. The planted fault tests/faults/pump_bit_order.patch still applies to circuits/cp.spice, and with it the model bench at ss gave bandwidth_low = 0.481 MHz (N = 25 in band 0 at code 20, which the reversed bits turn into 8 uA), against 1.342 MHz without it (a copy of commit c3ddb8b with the patch applied). The crossings of the specification's ranges were not run on these circuits.
+
+Crossings on the drawn ring
+---------------------------
+
+The model and vco benches ran at the four crossings on the drawn ring, and the clkgate bench at slow_cold (`python3 crossings/run.py --set pll --jobs 3` on commits 586ace8 and ad5cc00). Three rows of the specification missed there, all of them met at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Crossing
+     - Figure
+     - Limit
+   * - bandwidth_low
+     - slow_low_rc
+     - 0.929 MHz
+     - at least 1 MHz
+   * - bandwidth_high
+     - fast_high_rc
+     - 3.077 MHz
+     - at most 3 MHz
+   * - phase_margin
+     - fast_high_rc
+     - 49.96°
+     - at least 50°
+   * - reach_above, reach_below
+     - slow_low_rc
+     - 14.18 %, 21.87 %
+     - at least 19.5 %, 24.2 %
+
+Cause. The drawn ring's gain is 1.62 to 1.88 times the schematic's, and the filter was scaled to put the three corners back inside 1 to 3 MHz, but one pump constant for every band leaves the crossover's spread over bands, corners and crossings wider than the window allows. The reach at slow_low_rc was not analysed.
+
+Fix. The pump code by band and by the ratio's place in its window (the plan, section Bandwidth held by band) is the planned repair of the loop's misses. No attempt is recorded yet. The rows stand on signoff/pending as crossings-loop and crossings-reach.
+
+The pfdcp bench also ran at slow_cold, where every row was met, and at fast_hot_low, where its start run left the dummy node 8.7 mV from vcp at the end of the run in every sample, beyond the 5 mV band that the settle figure needs. That case stands as crossings-dummy-start, with its cause not yet found.
