@@ -507,16 +507,20 @@ def bias_wait():
     return BIAS_WAIT_CYCLES * parameters.reference_period()
 
 
-def start_deck(path, header, netlist, vdd, code, levels):
-    """Bias and pump off at the operating point, en rising, switches idle, one transient at each held vcp."""
-    stop = START_EN_S + START_RUN_S
-    lines = ["* Cindel dummy node start"] + include_lines(header, netlist) + [""]
+def idle_pump_lines(title, header, netlist, code):
+    """Deck lines of the bias and pump from static drives, with the switches idle and both currents on the dummy node."""
+    lines = [title] + include_lines(header, netlist) + [""]
     lines += static_lines(code) + [""] + block_lines("driven") + [""] + wire_lines("static")
-
-    # Hold the switches idle, both currents steered to the dummy node
     lines += ["", "* switches idle"]
     for name, level in (("up", 0), ("upb", "{vdd}"), ("dn", 0), ("dnb", "{vdd}")):
         lines += deck.static_input(name, level)
+    return lines
+
+
+def start_deck(path, header, netlist, vdd, code, levels):
+    """Bias and pump off at the operating point, en rising, switches idle, one transient at each held vcp."""
+    stop = START_EN_S + START_RUN_S
+    lines = idle_pump_lines("* Cindel dummy node start", header, netlist, code)
 
     # Replace the static enable with a rising edge
     lines = [line for line in lines if not line.startswith(("ven ", "ren "))]
@@ -615,13 +619,7 @@ BIAS_STACKS = (
 
 def headroom_deck(path, header, netlist, vdd, code, levels):
     """Bias and pump at rest with the switches idle, an operating point at each held vcp."""
-    lines = ["* Cindel bias stack headroom"] + include_lines(header, netlist) + [""]
-    lines += static_lines(code) + [""] + block_lines("driven") + [""] + wire_lines("static")
-
-    # Hold the switches idle, both currents steered to the dummy node
-    lines += ["", "* switches idle"]
-    for name, level in (("up", 0), ("upb", "{vdd}"), ("dn", 0), ("dnb", "{vdd}")):
-        lines += deck.static_input(name, level)
+    lines = idle_pump_lines("* Cindel bias stack headroom", header, netlist, code)
     lines += ["", "* vcp held by the filter's large capacitor", f"vhold vcp 0 {levels[0]:.6f}", ""]
 
     # Print each source's drain-source voltage at each level
