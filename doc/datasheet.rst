@@ -697,7 +697,7 @@ The transistor figures come from the schematic, with the ring, the prescaler and
      - 91.3
      - 54.1
      - under 100
-   * - shortest clk_out pulse across enable changes and power-up, clkgate bench (ring periods)
+   * - shortest clk_out pulse across enable changes and power-up, clkgate bench (share of the ring period)
      - 0.475
      - 0.4612
      - 0.4854

@@ -53,7 +53,7 @@ DATASHEET_TABLES = {
             ("clk_out duty cycle, vco bench (%)", "cindel:vco.clock_duty_pct", "50 ± 5"),
             ("clk_out rise, 20 to 80 %, vco bench (ps)", "cindel:vco.clock_rise_ps", "under 100"),
             ("clk_out fall, 20 to 80 %, vco bench (ps)", "cindel:vco.clock_fall_ps", "under 100"),
-            ("shortest clk_out pulse across enable changes and power-up, clkgate bench (ring periods)",
+            ("shortest clk_out pulse across enable changes and power-up, clkgate bench (share of the ring period)",
              "row clkgate_pulse", ""),
             ("static phase error, mean ± 3σ of 20 mismatch samples, pfdcp bench (ps)", "row static_phase_error", ""),
             ("dummy node's distance from vcp in 20 mismatch samples, pfdcp bench (mV)", "row dummy_follow", ""),
