@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 import numpy
 
 from cindel import measure, pool, spice
-from model import assist, behavioural, fits as block_fits, loop as linear_loop, parameters
+from model import assist, behavioural, fits as block_fits, hold, loop as linear_loop, parameters
 
 RATIOS = range(14, 29)
 WINDOW_S = 250e-12
@@ -180,6 +180,46 @@ def run_cold_start(fits, folder, header, netlist, ratio):
     return lock_rise - RESET_RELEASE_S, failed, accepted_steps(log)
 
 
+# Band and code held over temperature
+
+def held_loop(fits, folder, header, netlist, vdd, temp):
+    """Crossover and margin at this corner's temperature with every band and code that a calibration at the other end can hold.
+
+    The search runs on the centres counted at the calibration temperature over every rounding
+    of its counts, the walker admits each ratio of the held window with its own code, and the
+    loop is judged on this corner's curves, pump and filter. A held band whose curve this
+    corner did not measure is measured here.
+    """
+    from cindel import tuning
+
+    calibration = fits["calibration"]
+    held, failed = hold.held_windows(calibration["centres"])
+    bands = sorted({band for band, _ in held})
+    progress(f"held at {calibration['temp']:g} C: {len(held)} bands and counts, bands {bands}, "
+             f"searches that can fail at N = {failed or 'none'}")
+
+    # Measure the held bands that this corner's windows left to a scaled curve
+    missing = [band for band in bands if band not in fits["measured_bands"]]
+    held_fits = dict(fits, curves=dict(fits["curves"]))
+    if missing:
+        progress(f"held bands {missing} hold no ratio at {temp:g} C, so their curves are measured here")
+        held_fits["curves"].update(tuning.measure_curves(folder, header, netlist, vdd, missing, tag="hold_tuning",
+                                                         steps_per_period=block_fits.FIT_STEPS_PER_PERIOD,
+                                                         periods=block_fits.FIT_LEVEL_PERIODS))
+
+    # Judge every admitted ratio with the walker's code
+    rows, unreachable = hold.held_rows(held_fits, held)
+    for ratio, band, count_centre in unreachable:
+        progress(f"held: N = {ratio} in band {band} (M = {count_centre}) lies outside the control range at {temp:g} C")
+    low, high, margin = hold.extremes(rows)
+    for name, row in (("lowest crossover", low), ("highest crossover", high), ("least margin", margin)):
+        progress(f"held {name}: N = {row['ratio']}, band {row['band']}, M = {row['count_centre']}, code {row['code']}, "
+                 f"vtune {row['vlock']:.3f} V, Kvco {row['kvco'] / 1e6:.0f} MHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
+                 f"{row['unity_hz'] / 1e6:.3f} MHz, {row['margin_deg']:.1f} deg")
+    return {"low": low, "high": high, "margin": margin, "pairs": len(rows), "unreachable": len(unreachable),
+            "search_failures": len(failed)}
+
+
 # Bench
 
 def main():
@@ -192,8 +232,11 @@ def main():
     with spice.CpuMeter() as total:
 
         # Fit the blocks at this corner, with the ripple at the highest code the logic can pick
+        # At an end of the temperature range, count the band centres at the other end beside them
+        calibration_temp = hold.calibration_temperature(env["temp"])
         with spice.CpuMeter() as fits_meter:
-            fits = block_fits.measure_fits(folder, header, netlist, vdd, ripple_code=max(block_fits.PUMP_CODES))
+            fits = block_fits.measure_fits(folder, header, netlist, vdd, ripple_code=max(block_fits.PUMP_CODES),
+                                           calibration_temp=calibration_temp)
         fits_cpu = fits_meter.seconds
         progress(f"fits took {fits_cpu:.0f} CPU-s, {time.monotonic() - bench_start:.0f} s wall")
 
@@ -208,6 +251,13 @@ def main():
                      f"{row['unity_hz'] / 1e6:.3f} MHz, {row['margin_deg']:.1f} deg")
         if unreachable:
             progress(f"pairs in the window that the curves cannot lock: {unreachable}")
+
+        # Hold the band and code found at the other end of the range
+        held = None
+        if calibration_temp is not None:
+            with spice.CpuMeter() as held_meter:
+                held = held_loop(fits, folder, header, netlist, vdd, env["temp"])
+            progress(f"held band and code took {held_meter.seconds:.0f} CPU-s")
 
         # Reference spur from the pump ripple
         spur = None
@@ -302,6 +352,13 @@ def main():
             progress(f"{assist_failed} assisted relock runs never settled, so relock_assist_us shows the run length "
                      "as a lower bound")
             print(f"relock_assist_us = {RELOCK_RUN_S * 1e6:.3f}")
+    if held is not None:
+        print(f"hold_bw_min_mhz = {held['low']['unity_hz'] / 1e6:.3f}")
+        print(f"hold_bw_max_mhz = {held['high']['unity_hz'] / 1e6:.3f}")
+        print(f"hold_pm_min_deg = {held['margin']['margin_deg']:.2f}")
+        print(f"hold_pairs = {held['pairs']}")
+        print(f"hold_unreachable = {held['unreachable']}")
+        print(f"hold_search_failures = {held['search_failures']}")
     if spur is not None:
         print(f"spur_dbc = {spur:.2f}")
     if cold is not None:

@@ -434,8 +434,9 @@ def write_curves(path, curves):
 def measure_tuning(folder, header, netlist, vdd):
     """Nine-point curves of the bands whose window can hold a ratio, and centres of the rest.
 
-    Returns {band: (voltages, frequencies)} for all 16 bands. A band outside every window
-    takes the curve of the nearest measured band, scaled to its own measured centre.
+    Returns {band: (voltages, frequencies)} for all 16 bands and the bands whose curve was
+    measured. A band outside every window takes the curve of the nearest measured band,
+    scaled to its own measured centre.
     """
     from cindel import tuning
 
@@ -473,7 +474,7 @@ def measure_tuning(folder, header, netlist, vdd):
         progress(f"band {band:2d}: centre {centres[band] / 1e6:.0f} MHz holds no ratio, so it takes "
                  f"the curve of band {nearest} scaled to that centre, as the logic sees it only at the preset")
     curves.update(scaled)
-    return curves
+    return curves, measured
 
 
 # Pump currents above this come from a garbled log line, not from the 5-bit pump
@@ -494,13 +495,25 @@ def check_currents(currents):
 
 # Whole set
 
-def measure_fits(folder, header, netlist, vdd, ripple_code=22, size=pool.SIZE):
+def measure_calibration_centres(folder, header, netlist, vdd, temp):
+    """Band centres at vmid with the corner's header moved to temp, {band: frequency}."""
+    from cindel import tuning
+    from model import hold
+
+    moved = hold.header_at(header, os.path.join(folder, f"header_{temp:g}C.spice"), temp)
+    return tuning.measure_centres(folder, moved, netlist, vdd, range(behavioural.BANDS),
+                                  tag=f"fits_centres_{temp:g}C")
+
+
+def measure_fits(folder, header, netlist, vdd, ripple_code=22, size=pool.SIZE, calibration_temp=None):
     """Every fit of the behavioural model at the corner of header, measured now.
 
     Returns the dict that model.behavioural.write_deck takes, with the filter values and,
     where cindel.pump has it, the pump's ripple for the spur. The tuning chain runs in one
     part of a pool of size workers, and the blocks that do not depend on the curves run
-    beside it. Every deck is the one that the parts would write one after another.
+    beside it. Every deck is the one that the parts would write one after another. With
+    calibration_temp given, the band centres at that temperature run beside them too, under
+    the key calibration.
     """
     from cindel import pump, tuning
 
@@ -517,19 +530,26 @@ def measure_fits(folder, header, netlist, vdd, ripple_code=22, size=pool.SIZE):
         detector_part = workers.submit("fits detector timing", measure_detector, folder, header, netlist, vdd)
         delay_part = workers.submit("fits divider delay", run_divider_delay, folder, header, netlist, vdd)
         filter_part = workers.submit("fits filter values", measure_filter, folder, header, netlist, vdd)
+        calibration_part = None
+        if calibration_temp is not None:
+            calibration_part = workers.submit(f"fits band centres at {calibration_temp:g} C",
+                                              measure_calibration_centres, folder, header, netlist, vdd,
+                                              calibration_temp)
         ripple_part = None
         if hasattr(pump, "pump_ripple"):
             ripple_part = workers.submit(f"fits pump ripple at code {ripple_code} and vmid", pump.pump_ripple,
                                          folder, header, netlist, vdd, ripple_code, 0.5 * vdd)
 
         # Wait for the curves and the pump, the detector and the divider's delay
-        curves, currents, detector, delay = workers.results([tuning_part, currents_part, detector_part, delay_part])
+        (curves, measured), currents, detector, delay = workers.results([tuning_part, currents_part, detector_part,
+                                                                         delay_part])
         check_currents(currents)
         fits = {
             "source": "measured",
             "vdd": vdd,
             "curves": {band: (numpy.asarray(v, dtype=float), numpy.asarray(f, dtype=float))
                        for band, (v, f) in curves.items()},
+            "measured_bands": list(measured),
             "currents": {(int(code), float(vtune)): (float(up), float(down))
                          for (code, vtune), (up, down) in currents.items()},
             "detector": {key: float(detector[key]) for key in
@@ -551,6 +571,12 @@ def measure_fits(folder, header, netlist, vdd, ripple_code=22, size=pool.SIZE):
                               "fundamental_amps": float(ripple["fundamental_amps"])}
         else:
             progress("fits: cindel.pump has no pump_ripple, so no spur figure")
+
+        # Keep the centres at the calibration temperature
+        if calibration_part is not None:
+            fits["calibration"] = {"temp": float(calibration_temp),
+                                   "centres": {int(band): float(centre)
+                                               for band, centre in workers.result(calibration_part).items()}}
 
     detector = fits["detector"]
     progress(f"fits: reset {detector['reset_s'] * 1e12:.0f} ps, ref to up {detector['ref_to_up_s'] * 1e12:.0f} ps, "

@@ -354,8 +354,9 @@ def test_measure_tuning_runs_curves_only_in_the_windows(monkeypatch, capsys, tmp
 
     monkeypatch.setattr(tuning, "measure_centres", fake_centres)
     monkeypatch.setattr(tuning, "measure_curves", fake_curves)
-    curves = fits.measure_tuning(str(tmp_path), "header.spice", "cells.spice", 1.8)
+    curves, measured = fits.measure_tuning(str(tmp_path), "header.spice", "cells.spice", 1.8)
     assert asked == fits.curve_bands(centres) and 0 < len(asked) < 16
+    assert measured == asked
     with open(tmp_path / "fits_tuning.csv") as handle:
         rows = handle.read().splitlines()
     assert rows[0] == "band,vtune_v,frequency_mhz" and len(rows) == 1 + 9 * len(asked)
