@@ -20,7 +20,7 @@ Two buffers load the ring alike. divbuf squares the ring output into the divider
 
 The divider is a pulse-swallow design with N = 4·NA + NB. The prescaler is a 4/5 Johnson counter of three true single-phase clocked flip-flops, with its two AND gates merged into the first stage of the flip-flops, as in the dual-modulus prescaler of Polzin et al. (IEEE Transactions on Microwave Theory and Techniques, 2024, sections II-A and II-B). It divides by 5 while mc is high and by 4 otherwise, and falls into its cycle within 5 ring periods from any power-up state. The NA (3 bit) and NB (2 bit) down-counters are clocked by the prescaler output pout. Both load the ratio word only at NA's terminal count. The retimer takes the terminal count tc only on the ring edge that the prescaler phase ph selects, so the feedback edge sits a fixed number of ring periods after the edge that started it. This follows the output flip-flop that resynchronises to the input in Hasenäcker et al., "A Programmable 7 GHz Frequency Divider in a SiGe Bipolar Technology for Highly Linear Fractional-N Ramp Generation", section II.
 
-The bias block is a β-multiplier with start-up for amplifier tails, a res_high_po divider for vmid and a V/R reference iref_cp = vmid/R for the pump. Because the pump current is vmid/R and the filter's R1 is the same resistor type, Icp·R1 is set by a resistor ratio.
+The bias block is a β-multiplier with start-up for amplifier tails, a res_high_po divider for vmid and the pump's reference iref_cp of 20 µA at tt and 27 °C. Of that, 7.5 µA is vmid/R with R of the filter's resistor type, so this share of Icp·R1 is set by a resistor ratio. The other 12.5 µA is a copy of the β-multiplier's core current, which rises with temperature. At tt, iref_cp is 17.7 µA at −40 °C and 22.5 µA at 125 °C, so Icp·R1 is 0.86 of its value at 27 °C when cold and 1.19 when hot (operating points of the bias block alone). The ring's gain at a given frequency rises as the die cools, so the loop gain moves less when the die's temperature leaves the one at which the band and pump code were found.
 
 Ports
 -----
@@ -275,7 +275,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - EN cleared, clk_out gated
      - 4 cycles later, to RESET with the bias off
 
-Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(704·N/M) = round(22·N·fref/fc), which holds Icp·Kvco/N across bands and corners. A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 19 to 23, and 22 at a band's centre.
+Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(704·N/M) = round(22·N·fref/fc), which holds Icp·Kvco/N across bands and corners at the temperature of the count. The band and M stay in use while the die warms or cools, and the pump's reference, which rises with temperature, keeps the crossover of a held code inside 1 to 3 MHz over −40 to 125 °C (model rows hold_bandwidth_low, hold_bandwidth_high and hold_phase_margin). A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 19 to 23, and 22 at a band's centre.
 
 A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
 

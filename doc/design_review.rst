@@ -292,3 +292,8 @@ The release candidate of commit 1d6bcae was read as a whole by a review that had
      - Costs margin on CI time.
      - Faults priced as the bench they rerun at their corners, tighter bench targets, and a reserve of 1000 CPU-s within 12,000.
      - CI CPU from /usr/bin/time on a clean clone, by bench in the README, section CI (pending key ci-cost).
+   * - 40
+     - A band and code found at 125 °C gave 3.139 MHz at −40 °C (ff), as Icp·R1 stayed flat while centres rose 12 to 20 %.
+     - Costs bandwidth.
+     - A β-multiplier share in iref_cp.
+     - Model rows hold_bandwidth_low, hold_bandwidth_high, hold_phase_margin.

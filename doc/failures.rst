@@ -2252,3 +2252,62 @@ Cause. The drawn ring's gain is 1.62 to 1.88 times the schematic's, and the filt
 Fix. The pump code by band and by the ratio's place in its window (the plan, section Bandwidth held by band) is the planned repair of the loop's misses. No attempt is recorded yet. The rows stand on signoff/pending as crossings-loop and crossings-reach.
 
 The pfdcp bench also ran at slow_cold, where every row was met, and at fast_hot_low, where its start run left the dummy node 8.7 mV from vcp at the end of the run in every sample, beyond the 5 mV band that the settle figure needs. That case stands as crossings-dummy-start, with its cause not yet found.
+
+Band and code held over temperature
+-----------------------------------
+
+The logic keeps the band and the count M of its calibration while the loop runs, so a tile that warms or cools after its cold start runs with a band and pump code found at another temperature. The model bench had fitted, calibrated and swept the loop at one temperature, so it never held a band and code across the range. Its rows hold_bandwidth_low, hold_bandwidth_high, hold_phase_margin and hold_reach now do, at ss (found at −40 °C, run at 125 °C) and at ff (found at 125 °C, run at −40 °C), each at the corner's own process, supply, resistors and capacitors. The search is walked over every rounding of its counts, and every ratio that the held window admits is judged with the walker's code.
+
+On the circuits of commit b9b764a, hold_bandwidth_high missed at ff with 3.139 MHz against at most 3 MHz. The case is N = 24 in band 3, held with M = 896 and code 19, where the ring's gain at −40 °C is 1586 MHz/V at 0.681 V. hold_bandwidth_low was 1.000 MHz at ss, on its limit, for N = 28 in band 1 held with M = 850. The margin held, at 52.87° at the least (`signoff sim signoff/cindel.toml model --corner ss,ff` on commit b9b764a).
+
+Cause. The pump code holds Icp·Kvco/N only at the temperature where M was counted. The pump's reference was vmid/R, so Icp·R1 was flat over temperature, while the drawn ring's band centres at ff and 1.89 V rise by 12.2 % (band 14) to 19.8 % (band 1) from 125 to −40 °C, and at ss and 1.71 V by 3.8 % to 6.9 % (the centres that the same runs counted at both ends). A ratio near the bottom of a window held from 125 °C then lies far below the band's new centre, on the steep lower part of its curve, and the code does not follow.
+
+Fix. The pump's reference iref_cp now takes 12.5 µA of its 20 µA at tt and 27 °C from a copy of the β-multiplier's core, whose current rises with temperature, and 7.5 µA from vmid/R as before. Icp·R1 then rises with temperature and falls as the ring's gain rises, so a held code keeps the loop gain nearer its calibration. No row of the logic or the ring changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, before
+     - ss, after
+     - ff, before
+     - ff, after
+   * - hold_bandwidth_low, hold_bandwidth_high (MHz)
+     - at least 1, at most 3
+     - 1.000, 1.905
+     - 1.160, 2.219
+     - 2.509, 3.139
+     - 2.206, 2.758
+   * - hold_phase_margin (°)
+     - at least 50
+     - 58.73
+     - 56.45
+     - 52.87
+     - 54.77
+   * - bandwidth_low, bandwidth_high (MHz)
+     - at least 1, at most 3
+     - 1.421, 1.905
+     - 1.656, 2.219
+     - 2.086, 2.629
+     - 1.838, 2.311
+   * - phase_margin (°)
+     - at least 50
+     - 58.73
+     - 56.45
+     - 55.33
+     - 56.46
+   * - relock (µs)
+     - at most 2
+     - 1.501
+     - 1.451
+     - 0.751
+     - 0.751
+   * - cold_start (µs)
+     - at most 12
+     - 10.021
+     - 9.921
+     - 9.621
+     - 9.671
+
+The figures after the fix come from `signoff sim signoff/cindel.toml model --corner ff,ss -j 1` on the tree of commit 45c0cb1. The corners' own spread of crossover narrowed with the fix, from 1.421 to 2.629 MHz over ss and ff to 1.656 to 2.311 MHz, since ss runs hot and ff cold.
