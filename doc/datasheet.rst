@@ -16,7 +16,7 @@ The filter (lpf) is R1 = 7.66 kΩ in series with C1 = 49 pF, in parallel with C2
 
 The V-to-I converter (vtoi) forces vmid across a res_high_po and steers (vtune − vmid)/Rt through a native-device pair, so the ring current is Iosc = vmid/Rb + (vtune − vmid)/Rt. At a fixed band the frequency therefore follows 1/(R·C) rather than mobility or supply. A current clamp at +37 % of the centre current limits the top of band 0. The output diode that sets the gate of all 96 starving sinks is the V-to-I's main noise source, so the V-to-I is twelve units in parallel with low-threshold nfet mirrors, and a 1.3 pF capacitor inside it holds vmid against the kicks of its twelve input pairs. The ring is three pseudo-differential current-starved stages with weak cross-coupled pairs and low-threshold starving sinks. Four band bits switch binary-weighted capacitors on all six nodes, MIM for bits 1 to 3 and an NMOS gate capacitor for bit 0, whose unit lies below the MIM's minimum size. While a bit is off, a minimum pfet gated by the bit shorts each of its capacitors, so no capacitor node floats and the ring holds its frequency from its first periods. Band 0 is the fastest.
 
-Two buffers load the ring alike. divbuf squares the ring output into the divider clock ck, and clkbuf drives clk_out into 250 fF of clock tree through a tapered inverter chain. clkbuf holds a glitch-free gate. clk_enable passes two flip-flops clocked by the ring and a latch that is open while the clock is low, so clk_out stops and restarts low with whole pulses. The flip-flops and the latch are cleared while en is low, because a stopped ring cannot clock them, and after en rises the gate waits about ten ring cycles, counted by a small charge pump, while the ring's swing grows.
+Two buffers load the ring alike. divbuf squares the ring output into the divider clock ck, and clkbuf drives clk_out into 250 fF of clock tree through a tapered inverter chain. clkbuf holds a glitch-free gate. clk_enable passes two flip-flops clocked by the ring and a latch that is open while the clock is low, so clk_out stops and restarts low with whole pulses. The flip-flops and the latch are cleared while en is low, so the gate is closed at every enable whether or not the ring runs, and after en rises the gate waits about ten ring cycles, counted by a small charge pump, while the ring's swing grows.
 
 The divider is a pulse-swallow design with N = 4·NA + NB. The prescaler is a 4/5 Johnson counter of three true single-phase clocked flip-flops, with its two AND gates merged into the first stage of the flip-flops, as in the dual-modulus prescaler of Polzin et al. (IEEE Transactions on Microwave Theory and Techniques, 2024, sections II-A and II-B). It divides by 5 while mc is high and by 4 otherwise, and falls into its cycle within 5 ring periods from any power-up state. The NA (3 bit) and NB (2 bit) down-counters are clocked by the prescaler output pout. Both load the ratio word only at NA's terminal count. The retimer takes the terminal count tc only on the ring edge that the prescaler phase ph selects, so the feedback edge sits a fixed number of ring periods after the edge that started it. This follows the output flip-flop that resynchronises to the input in Hasenäcker et al., "A Programmable 7 GHz Frequency Divider in a SiGe Bipolar Technology for Highly Linear Fractional-N Ramp Generation", section II.
 
@@ -41,7 +41,7 @@ The whole PLL is the subcircuit cindel in circuits/top/cindel.spice.
      - 40 MHz CMOS reference
    * - en
      - input
-     - enables the bias, active high, and clears the clock gate while low
+     - enables the bias, active high, and clears the clock gate while low; low gates clk_out but does not stop the ring, so en is not a power-down
    * - clk_enable
      - input
      - opens the clock gate, active high
@@ -170,7 +170,7 @@ The mode is measured on the model only, where the packet closes the pump's up or
 
 .. end table assist
 
-The model bench runs each in-band relock case twice, without the packet and with the packet that the walker's rule places, and prints the worst as relock_us and relock_assist_us. The rows relock and relock_fast read relock_us. The logic bench's case relock_assist walks N = 25 to 23 and back in band 3 with RELOCK_ASSIST set and finds one packet of 50 ns a step, of the step's sign, relock after each walk, and no packet for the search after an out-of-band write. The design runs of the assist are on the Design failures page, section Figures of earlier runs.
+Each relock figure is timed from the counters' first load of the new ratio. The load follows the RATIO write by about 9 reference cycles, for the register, the walker's sequential divide of the new pump code and the presentation on a falling reference edge (the logic testbench's case walk_holdoff_limit presents the ratio 8.5 cycles after the edge that takes the write, and the counters load it half a cycle later). The model bench runs each in-band relock case twice, without the packet and with the packet that the walker's rule places, and prints the worst as relock_us and relock_assist_us. The rows relock and relock_fast read relock_us. The logic bench's case relock_assist walks N = 25 to 23 and back in band 3 with RELOCK_ASSIST set and finds one packet of 50 ns a step, of the step's sign, relock after each walk, and no packet for the search after an out-of-band write. The design runs of the assist are on the Design failures page, section Figures of earlier runs.
 
 The packet's current passes through R1, so while it flows the ring runs faster than the new ratio needs by Kvco·Icp·R1, and the ring gains R1·C·fref ≈ 15 of its periods, half to a whole reference period at the divider. In design runs the loop answered that advance with a phase error of 5 to 12 ns where an unassisted step peaked near 3 ns, and the filter's zero then took longer to bring it inside the 250 ps window. The Design failures page (section Relock assist) lists what was tried. Leave RELOCK_ASSIST clear.
 
@@ -275,7 +275,7 @@ The logic is SystemVerilog in the reference clock domain, synthesised to sky130_
      - EN cleared, clk_out gated
      - 4 cycles later, to RESET with the bias off
 
-Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(704·N/M) = round(22·N·fref/fc), which holds Icp·Kvco/N across bands and corners at the temperature of the count. The band and M stay in use while the die warms or cools, and the pump's reference, which rises with temperature, keeps the crossover of a held code inside 1 to 3 MHz over −40 to 125 °C (model rows hold_bandwidth_low, hold_bandwidth_high and hold_phase_margin). A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09, because the vco bench measured a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, where the plan allowed 6 %. Inside the window the pump code runs from 19 to 23, and 22 at a band's centre.
+Each count lasts 32 reference cycles after a wait of 4 that lets the ring settle in its new band, plus 2 for the synchroniser, and gives count = 32·fc/(N·fref). A count can read one low or one high depending on the phase of fb against the reference, which at N = 28 is 3.6 % of M, so a band counts into its window from every phase only where the ratio passes the window with the count rounded either way. The logic keeps M = count·N = 32·fc/fref for the band, so the pump code for any ratio is ICP = round(704·N/M) = round(22·N·fref/fc), which holds Icp·Kvco/N across bands and corners at the temperature of the count. The band and M stay in use while the die warms or cools, and the pump's reference, which rises with temperature, keeps the crossover of a held code inside 1 to 3 MHz over −40 to 125 °C (model rows hold_bandwidth_low, hold_bandwidth_high and hold_phase_margin). A ratio is in band while 0.85·M ≤ 32·N ≤ 1.06·M. The window is the measured reach of a band less the drift of a centre between calibration and use and the count error of 3 %. The top of the window is 1.06 and not the plan's 1.09. It was set from a band-centre drift of up to 9.1 % from −40 to 125 °C at the ff process, measured on the ring's schematic before the ring was drawn, where the plan allowed 6 %. The drawn ring drifts more (section Drift of the band centres), and the reach rows and the held band's rows judge the window with it. Inside the window the pump code runs from 19 to 23, and 22 at a band's centre.
 
 A new ratio is applied only in lock, as a walk of ±1 steps. Each step waits until the window flag has held for 8 reference cycles, and a write that arrives during a walk retargets it. The register block presents each step's ratio, and with it the new pump code, on the falling edge of the reference, so the word never changes within 3 ns of a load at the counters. After each step the lock detector ignores the window until it has held for 8 cycles again, so a flag that returns and drops while the loop settles is not a loss of lock. It gives up after 160 cycles and then counts misses again.
 
@@ -283,7 +283,7 @@ A legal ratio write during SEARCH, CODE, ACQUIRE or HALT starts the search again
 
 With CTRL.BAND_OVERRIDE set, the band you write to BAND replaces the search. The search then makes one count of that band, and the pump code comes from that count. A BAND write while locked clears LOCK and ends any walk, gates clk_out, and after 4 cycles counts the new band and enters ACQUIRE with the code from that count. LOL is not set. The band reaches the ring only after clk_out is gated and the preset has closed. A BAND write during SEARCH, CODE, ACQUIRE or HALT starts the search again, as a ratio write does. If the written band's window does not hold the ratio, the logic raises CAL_FAIL. Setting BAND_OVERRIDE alone changes nothing, since BAND holds the band in use until you write it.
 
-Clearing CTRL.EN gates clk_out first and turns the bias off 4 reference cycles later, so the gate closes while the ring still runs. A hard reset (rst_n low) turns the bias off at once and may cut the last clk_out pulse, and the tile is reset with it. Writes in the first two reference cycles after rst_n rises are lost, because reset is released through two flip-flops.
+Clearing CTRL.EN gates clk_out first and turns the bias off 4 reference cycles later, so the gate closes while the ring still runs. Clearing EN or holding rst_n low gates clk_out but does not stop the ring. The V-to-I holds its bias on its compensation capacitors, so the ring runs on and draws most of its running power. EN is not a power-down. A hard reset (rst_n low) turns the bias off at once and may cut the last clk_out pulse, and the tile is reset with it. Writes in the first two reference cycles after rst_n rises are lost, because reset is released through two flip-flops.
 
 Layout of the control logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,7 +312,7 @@ The flow repairs and times two corners, slow on the kit's sky130_fd_sc_hd__ss_10
      - one fb period keeps the sampled bits within one count
    * - reset release at the fb counter
      - at most 25 ns, no hold check
-     - the ring is stopped while the bias is off, from reset until well after the release
+     - a count is the difference of two samples of the fb counter taken long after the release, so a bit that leaves reset one fb edge late only moves a start value that cancels
    * - near and rst_n into their synchronisers
      - at most 10 ns, no hold check
      - asynchronous inputs, each through two flip-flops
@@ -572,6 +572,27 @@ The table gives each frequency of the extracted ring as a share of the bare sche
      - 608.9 of 680.3, 0.895
      - 447.0 of 494.9, 0.903
      - 867.9 of 980.5, 0.885
+
+Drift of the band centres
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A band's centre rises as the die cools, most at ff and at the high supply. The table gives the rise of each band's frequency at vmid from 125 to −40 °C on the extracted ring, the least and the greatest over the 16 bands. Band 14 or band 6 rises least and band 1 most. The ff and ss rows at the corners' own resistors and capacitors come from the centre decks of the model bench (``signoff sim signoff/cindel.toml model --corner ss,ff`` on commit b9b764a), which counts the centres at both ends of the range, and ff at 1.71 V from the same bench at the crossing fast_hot_low (``python3 crossings/run.py --set pll --bench model`` on commit 7062cc4). The tt rows and ss at 1.89 V come from the same centre decks run outside signoff with the corner's header moved to that supply and temperature, on the netlists of commit 45c0cb1. The bias change after commit b9b764a touches only the pump's reference, so the centres are the same on the present circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, resistors and capacitors
+     - Rise at 1.71 V (%)
+     - Rise at 1.89 V (%)
+   * - ff, low
+     - 8.8 to 15.9
+     - 12.2 to 19.8
+   * - tt, typical
+     - 4.8 to 8.7
+     - 8.4 to 12.8
+   * - ss, high
+     - 3.8 to 6.9
+     - 7.7 to 10.9
 
 Oscillator gain by band
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -863,7 +884,7 @@ Limitations
 
 * The ring's gain falls towards the top of each band, so no single share of fc gives Kvco across a band. The model and model/loop.py use the measured nine-point curve of each band.
 * The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at tt and ss and 4.58 % at ff in the clean-clone CI run of commit 1152358, on the drawn ring. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
-* A band centre drifts by up to 9.1 % from −40 to 125 °C at the ff process (3.1 to 3.6 % at tt, 1.1 to 1.8 % at ss), from single-point runs of the vco bench's deck while designing.
+* A band centre rises as the die cools, by up to 19.8 % from 125 to −40 °C at ff and 1.89 V, 12.8 % at tt and 10.9 % at ss (section Drift of the band centres). The band and its count stay in use over such a drift. The pump's reference rises with temperature to hold the loop's crossover, which the model rows hold_bandwidth_low, hold_bandwidth_high and hold_phase_margin check at ss and ff.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.

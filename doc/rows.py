@@ -77,7 +77,7 @@ DATASHEET_TABLES = {
              "row hold_bandwidth_high", ""),
             ("least phase margin with the band and code found at the other end of the temperature range (°)",
              "row hold_phase_margin", ""),
-            ("worst relock after an in-band ±1 step (µs)", "row relock", ""),
+            ("worst relock after an in-band ±1 step, from the counters' first load of the new ratio (µs)", "row relock", ""),
             ("worst cold start of N = 14, 21, 28 (µs)", "row cold_start", ""),
             ("reference spur from the pump's ripple (dBc)", "row reference_spur", ""),
             ("model bench CPU, fits included (s)", "cindel:model.cpu_s", "600 by the plan"),
@@ -87,7 +87,8 @@ DATASHEET_TABLES = {
         "corners": ("tt", "ss", "ff"),
         "header": ("Model figure", "tt", "ss", "ff", "Limit"),
         "lines": (
-            ("worst relock after an in-band ±1 step, RELOCK_ASSIST clear (µs)", "row relock", ""),
+            ("worst relock after an in-band ±1 step from the counters' first load, RELOCK_ASSIST clear (µs)", "row relock",
+             ""),
             ("the same with RELOCK_ASSIST set (µs)", "cindel:model.relock_assist_us", "at most 1, stretch"),
         ),
     },

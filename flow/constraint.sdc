@@ -43,8 +43,9 @@ set gray_first_stage [get_cells frequency_counter.gray_crossing.first_stage*]
 set_max_delay 6.25 -ignore_clock_latency -from [get_clocks fb] -to $gray_first_stage
 set_false_path -hold -from [get_clocks fb] -to $gray_first_stage
 
-# Bound the reset release at the fb counter by one reference period. The ring
-# is stopped while the bias is off, from reset until well after the release.
+# Bound the reset release at the fb counter by one reference period. fb may run
+# at the release, but a count is the difference of two samples taken long after
+# it, so a bit released one fb edge late only moves a start value that cancels.
 set reset_release [get_cells reset_release.data_out*]
 set_max_delay 25.0 -ignore_clock_latency -from $reset_release -to [get_clocks fb]
 set_false_path -hold -from $reset_release -to [get_clocks fb]

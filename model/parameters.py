@@ -18,7 +18,8 @@ PHASE_STEP_S = 2e-9
 
 # In-band window of the logic, 0.85 M <= 32 N <= 1.06 M
 # Narrow the top from 1.09 to 1.06, because a band centre at the ff process
-# drifts by 9.1 % from -40 to 125 C where the plan allowed 6 %.
+# drifted by 9.1 % from -40 to 125 C on the ring's schematic, where the plan
+# allowed 6 %. The drawn ring drifts more, which the held band's rows judge.
 WINDOW_LOW = 0.85
 WINDOW_HIGH = 1.06
 

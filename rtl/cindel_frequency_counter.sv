@@ -29,7 +29,9 @@ module cindel_frequency_counter (
     logic       counting;
 
     // Count fb edges in Gray code. The reset is released on the reference,
-    // not on fb, which is safe because the ring is stopped while the bias is off.
+    // not on fb, and fb may run then. A count is the difference of two samples
+    // taken long after the release, so a bit released one fb edge late only
+    // moves the start value, which cancels.
     assign fb_next = fb_binary + 8'd1;
 
     always_ff @(posedge fb or negedge rst_n) begin

@@ -577,14 +577,21 @@ module cindel_control_tb;
     // The window never returns after a step: LOL once the hold-off gives up
     task automatic walk_holdoff_limit_case();
         int  cycles;
+        real taken_ns;
         real step_ns;
         real lol_ns;
         begin_case("walk_holdoff_limit");
         cold_start(1.0, 21);
         wait_for_lock(COLD_START_LIMIT, cycles);
         write_register(3'd0, 8'd20);
+
+        // Time the step from the rising edge that took the write, half a period before the task returns
+        taken_ns = $realtime - 12.5;
         @(ratio);
         step_ns    = $realtime;
+        check(step_ns - taken_ns >= 6 * 25.0 && step_ns - taken_ns <= 12 * 25.0,
+              $sformatf("ratio presented %0.1f cycles after the write", (step_ns - taken_ns) / 25.0));
+        $display("  ratio presented %0.1f cycles after the write was taken", (step_ns - taken_ns) / 25.0);
         never_near = 1'b1;
         cycles = 0;
         while (lol !== 1'b1 && cycles < 2 * HOLDOFF_LIMIT) begin
