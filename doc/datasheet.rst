@@ -20,7 +20,7 @@ Two buffers load the ring alike. divbuf squares the ring output into the divider
 
 The divider is a pulse-swallow design with N = 4·NA + NB. The prescaler is a 4/5 Johnson counter of three true single-phase clocked flip-flops, with its two AND gates merged into the first stage of the flip-flops, as in the dual-modulus prescaler of Polzin et al. (IEEE Transactions on Microwave Theory and Techniques, 2024, sections II-A and II-B). It divides by 5 while mc is high and by 4 otherwise, and falls into its cycle within 5 ring periods from any power-up state. The NA (3 bit) and NB (2 bit) down-counters are clocked by the prescaler output pout. Both load the ratio word only at NA's terminal count. The retimer takes the terminal count tc only on the ring edge that the prescaler phase ph selects, so the feedback edge sits a fixed number of ring periods after the edge that started it. This follows the output flip-flop that resynchronises to the input in Hasenäcker et al., "A Programmable 7 GHz Frequency Divider in a SiGe Bipolar Technology for Highly Linear Fractional-N Ramp Generation", section II.
 
-The bias block is a β-multiplier with start-up for amplifier tails, a res_high_po divider for vmid and the pump's reference iref_cp of 20 µA at tt and 27 °C. Of that, 7.5 µA is vmid/R with R of the filter's resistor type, so this share of Icp·R1 is set by a resistor ratio. The other 12.5 µA is a copy of the β-multiplier's core current, which rises with temperature. At tt, iref_cp is 17.7 µA at −40 °C and 22.5 µA at 125 °C, so Icp·R1 is 0.86 of its value at 27 °C when cold and 1.19 when hot (operating points of the bias block alone). The ring's gain at a given frequency rises as the die cools, so the loop gain moves less when the die's temperature leaves the one at which the band and pump code were found.
+The bias block is a β-multiplier with start-up for amplifier tails, a res_high_po divider for vmid and the pump's reference iref_cp of 20 µA at tt and 27 °C. Of that, 2.5 µA is vmid/R with R of the filter's resistor type, so this share of Icp·R1 is set by a resistor ratio. The other 17.5 µA is a copy of the β-multiplier's core current, which rises with temperature. At tt, iref_cp is 16.3 µA at −40 °C and 24.2 µA at 125 °C, so Icp·R1 is 0.79 of its value at 27 °C when cold and 1.28 when hot (operating points of the bias block with the pump's reference diode). The ring's gain at a given frequency rises as the die cools, so the loop gain moves less when the die's temperature leaves the one at which the band and pump code were found.
 
 Ports
 -----
@@ -889,5 +889,5 @@ Limitations
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the drawn ring the model and vco benches ran at all four and the clkgate bench at slow_cold, on commits 586ace8 and ad5cc00. The loop misses the specification there. The least bandwidth is 0.929 MHz at slow_low_rc (ss transistors, low R and C, 1.71 V, 125 °C), and at fast_high_rc (ff transistors, high R and C, 1.89 V, −40 °C) the greatest is 3.077 MHz with a phase margin of 49.96°. The reach rows miss at slow_low_rc (14.18 % and 21.87 %). At fast_hot_low the pfdcp bench's start run left the dummy node 8.7 mV from vcp in every sample. These misses are open on signoff/pending, and the pump code by band is the planned fix for the loop's. The other crossing runs predate the drawn ring.
+* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the present circuits the model bench met every row at all four, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28° (commit 7062cc4). The vco runs at all four crossings and the clkgate run at slow_cold are from commits 586ace8 and ad5cc00 on the same ring, and the reach rows miss at slow_low_rc there (14.18 % and 21.87 %). At fast_hot_low the pfdcp bench's start run left the dummy node 8.7 mV from vcp in every sample on commit ad5cc00. These misses are open on signoff/pending. The other crossing runs predate the drawn ring.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

@@ -2249,7 +2249,7 @@ The model and vco benches ran at the four crossings on the drawn ring, and the c
 
 Cause. The drawn ring's gain is 1.62 to 1.88 times the schematic's, and the filter was scaled to put the three corners back inside 1 to 3 MHz, but one pump constant for every band leaves the crossover's spread over bands, corners and crossings wider than the window allows. The reach at slow_low_rc was not analysed.
 
-Fix. The pump code by band and by the ratio's place in its window (the plan, section Bandwidth held by band) is the planned repair of the loop's misses. No attempt is recorded yet. The rows stand on signoff/pending as crossings-loop and crossings-reach.
+Fix. The loop's misses were mended by the pump reference's temperature coefficient (section Band and code held over temperature), since the two crossings pair cold with high R and hot with low R, and the model bench met every row at all four crossings on commit 7062cc4. The reach at slow_low_rc was not rerun, since the ring did not change, and stands on signoff/pending as crossings-reach.
 
 The pfdcp bench also ran at slow_cold, where every row was met, and at fast_hot_low, where its start run left the dummy node 8.7 mV from vcp at the end of the run in every sample, beyond the 5 mV band that the settle figure needs. That case stands as crossings-dummy-start, with its cause not yet found.
 
@@ -2262,7 +2262,9 @@ On the circuits of commit b9b764a, hold_bandwidth_high missed at ff with 3.139 M
 
 Cause. The pump code holds Icp·Kvco/N only at the temperature where M was counted. The pump's reference was vmid/R, so Icp·R1 was flat over temperature, while the drawn ring's band centres at ff and 1.89 V rise by 12.2 % (band 14) to 19.8 % (band 1) from 125 to −40 °C, and at ss and 1.71 V by 3.8 % to 6.9 % (the centres that the same runs counted at both ends). A ratio near the bottom of a window held from 125 °C then lies far below the band's new centre, on the steep lower part of its curve, and the code does not follow.
 
-Fix. The pump's reference iref_cp now takes 12.5 µA of its 20 µA at tt and 27 °C from a copy of the β-multiplier's core, whose current rises with temperature, and 7.5 µA from vmid/R as before. Icp·R1 then rises with temperature and falls as the ring's gain rises, so a held code keeps the loop gain nearer its calibration. No row of the logic or the ring changed.
+Fix. The pump's reference iref_cp now takes 17.5 µA of its 20 µA at tt and 27 °C from a copy of the β-multiplier's core, whose current rises with temperature, and 2.5 µA from vmid/R as before. Icp·R1 then rises with temperature and falls as the ring's gain rises, so a held code keeps the loop gain nearer its calibration. At tt, iref_cp is 16.3, 20.1 and 24.2 µA at −40, 27 and 125 °C, and Icp·R1 is 0.79 and 1.28 of its 27 °C value at the two ends (operating points of the bias block with the pump's reference diode). The core's current also falls with the resistors' sheet resistance, so the crossings of fast transistors with high R and C and of slow transistors with low R and C gain as well. No row of the logic or the ring changed.
+
+Attempt 1 took 12.5 µA from the core (Xref_out of three units, Xref_core of W = 5.5 µm). It met every row at ss and ff, with hold_bandwidth_high at 2.758 MHz at ff and hold_bandwidth_low at 1.160 MHz at ss (`signoff sim signoff/cindel.toml model --corner ff,ss -j 1` on the tree of commit 45c0cb1). The pfdcp, noise, power and loop benches also held there (`signoff sim signoff/cindel.toml BENCH --corner C` on commit 620cf8d of a side branch with the same bias block): static_phase_error −52.1 to 56.3 ps at tt, −45.4 to 50.3 ps at ss and −49.7 to 20.7 ps at ff, jitter 9.827 ps at ss, power 13.845 mW at tt, and model_agreement 11.3 % at ss and 9.9 % at ff. At the crossings, though, the held band missed: hold_bandwidth_high 3.119 MHz with hold_phase_margin 49.59° at fast_high_rc, and hold_bandwidth_low 0.994 MHz at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp --jobs 2` on commit 45c0cb1, of which the model runs ended). A larger share of the core lowers the cold, high-R case and raises the hot, low-R one, so attempt 2 took 17.5 µA (Xref_out of one unit, Xref_core of W = 8.2 µm).
 
 .. list-table::
    :header-rows: 1
@@ -2276,38 +2278,74 @@ Fix. The pump's reference iref_cp now takes 12.5 µA of its 20 µA at tt and 27 
    * - hold_bandwidth_low, hold_bandwidth_high (MHz)
      - at least 1, at most 3
      - 1.000, 1.905
-     - 1.160, 2.219
+     - 1.237, 2.367
      - 2.509, 3.139
-     - 2.206, 2.758
+     - 2.074, 2.591
    * - hold_phase_margin (°)
      - at least 50
      - 58.73
-     - 56.45
+     - 55.27
      - 52.87
-     - 54.77
+     - 55.48
    * - bandwidth_low, bandwidth_high (MHz)
      - at least 1, at most 3
      - 1.421, 1.905
-     - 1.656, 2.219
+     - 1.767, 2.367
      - 2.086, 2.629
-     - 1.838, 2.311
+     - 1.730, 2.172
    * - phase_margin (°)
      - at least 50
      - 58.73
-     - 56.45
+     - 55.27
      - 55.33
-     - 56.46
+     - 56.82
    * - relock (µs)
      - at most 2
      - 1.501
-     - 1.451
+     - 1.426
      - 0.751
-     - 0.751
+     - 0.776
    * - cold_start (µs)
      - at most 12
      - 10.021
-     - 9.921
+     - 9.896
      - 9.621
-     - 9.671
+     - 9.696
 
-The figures after the fix come from `signoff sim signoff/cindel.toml model --corner ff,ss -j 1` on the tree of commit 45c0cb1. The corners' own spread of crossover narrowed with the fix, from 1.421 to 2.629 MHz over ss and ff to 1.656 to 2.311 MHz, since ss runs hot and ff cold.
+The figures after the fix come from `signoff sim signoff/cindel.toml model --corner ff,ss -j 1` on commit 7062cc4. On the same bias block (commit fb48170 of a side branch) the other benches held: static_phase_error −44.1 to 49.9 ps at ss and −43.8 to 8.8 ps at ff, dummy_follow at most 39.32 mV at ss and 29.69 mV at ff, dummy_follow_cold 26.05 mV and dummy_settle_cold 1.181 µs (pfdcp at ss and ff), jitter 9.551 ps at ss with 1.449 ps from the pump (noise), power 13.846 mW at tt, and lock with model_agreement 10.6 % at ss and 10.2 % at ff (loop), each from `signoff sim signoff/cindel.toml BENCH --corner C`. The corners' own spread of crossover narrowed, from 1.421 to 2.629 MHz over ss and ff to 1.730 to 2.367 MHz, since ss runs hot and ff cold.
+
+The model bench at the four crossings on commit 7062cc4 (`python3 crossings/run.py --set pll --bench model --jobs 2`) met every row, the held band's rows included. This also mends the loop's misses at the crossings on the drawn ring, bandwidth_low at slow_low_rc and bandwidth_high and phase_margin at fast_high_rc (section Crossings on the drawn ring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bandwidth_low to bandwidth_high (MHz)
+     - phase_margin (°)
+     - held, least to greatest (MHz)
+     - hold_phase_margin (°)
+     - relock (µs)
+   * - slow_cold
+     - 1.194 to 1.602
+     - 60.53
+     - 1.256 to 1.676
+     - 60.23
+     - 1.400
+   * - fast_hot_low
+     - 2.138 to 2.820
+     - 54.22
+     - 1.524 to 2.615
+     - 55.26
+     - 0.826
+   * - slow_low_rc
+     - 1.306 to 2.035
+     - 56.45
+     - 1.093 to 2.019
+     - 54.60
+     - 0.826
+   * - fast_high_rc
+     - 1.853 to 2.268
+     - 56.56
+     - 2.383 to 2.807
+     - 52.28
+     - 1.351
