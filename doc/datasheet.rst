@@ -889,5 +889,5 @@ Limitations
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the present circuits the model bench met every row at all four, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28° (commit 7062cc4). The vco runs at all four crossings and the clkgate run at slow_cold are from commits 586ace8 and ad5cc00 on the same ring, and the reach rows miss at slow_low_rc there (14.18 % and 21.87 %). At fast_hot_low the pfdcp bench's start run left the dummy node 8.7 mV from vcp in every sample on commit ad5cc00. These misses are open on signoff/pending. The other crossing runs predate the drawn ring.
+* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the present circuits the model bench met every row at all four, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28° (commit 7062cc4). The vco runs at all four crossings and the clkgate run at slow_cold are from commits 586ace8 and ad5cc00 on the same ring, and the reach rows miss at slow_low_rc there (14.18 % and 21.87 %). The pfdcp bench at the four crossings (commit 3222dcc) met its rows at slow_cold and fast_high_rc. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against 50 mV, since the pump's reference runs high there, and at fast_hot_low the start run left the dummy node 9.0 mV from vcp. These misses are open on signoff/pending. The other crossing runs predate the drawn ring.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).
