@@ -890,7 +890,7 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
 
 .. end table jitter
 
-The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, brought the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps on the schematic ring. On the drawn ring, sized for its extraction with its wider current law and the filter that follows its gain, the estimate is 10.545 ps at ss in the clean-clone CI run of commit 1152358, of which the V-to-I and bias give 9.69 ps. The jitter at tt and ff was not run on these circuits, since the row is set at ss. Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.5 dBc/Hz at 1 MHz and −108.8 dBc/Hz at 10 MHz in the same run.
+The V-to-I's flicker still sets the jitter. Its output diode sets the gate voltage of all 96 starving sinks of the ring, so its relative flicker becomes the whole ring's current noise, while the sinks' own noise averages over 96 devices. Twelve units in parallel, with low-threshold nfet mirrors and sinks, brought the estimate from 78.4 ps in the first design to 11.19 ps at ss (Design failures, section Jitter attempts), and the pump code's constant of 704, which widens the loop, to 10.71 ps on the schematic ring. On the drawn ring, sized for its extraction with its wider current law and the filter that follows its gain, the estimate is 9.551 ps at ss in the clean-clone CI run of commit 566d6be, of which the V-to-I and bias give 8.76 ps. It was 10.545 ps before the pump's reference took its temperature coefficient, which widens the loop at ss, since ss runs at 125 °C. The jitter at tt and ff was not run on these circuits, since the row is set at ss. Below the flicker, a white floor of the V-to-I referred to vtune remains, which only more current or a lower Kvco would lower. The free-running phase noise of the ring with its V-to-I is −87.5 dBc/Hz at 1 MHz and −108.8 dBc/Hz at 10 MHz in the same run.
 
 .. image:: img/phase_noise_ss.png
 
@@ -898,7 +898,7 @@ Limitations
 -----------
 
 * The ring's gain falls towards the top of each band, so no single share of fc gives Kvco across a band. The model and model/loop.py use the measured nine-point curve of each band.
-* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at tt and ss and 4.58 % at ff in the clean-clone CI run of commit 1152358, on the drawn ring. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
+* The least window margin, on the logic's integer test with the count rounded either way, is 2.69 % at tt and ss and 4.58 % at ff in the clean-clone CI run of commit 566d6be, on the drawn ring. The count can read one low or one high by the start phase, so a smaller margin would let some start phases end a cold start in CAL_FAIL.
 * A band centre rises as the die cools, by up to 19.8 % from 125 to −40 °C at ff and 1.89 V, 12.8 % at tt and 10.9 % at ss (section Drift of the band centres). The band and its count stay in use over such a drift. The pump's reference rises with temperature to hold the loop's crossover, which the model rows hold_bandwidth_low, hold_bandwidth_high and hold_phase_margin check at ss and ff.
 * A hard reset may cut the last clk_out pulse. Clear CTRL.EN first when the tile can see the clock.
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
