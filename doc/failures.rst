@@ -2352,10 +2352,10 @@ The model bench at the four crossings on commit 7062cc4 (`python3 crossings/run.
 
 The pfdcp bench at the four crossings on the same circuits (`python3 crossings/run.py --set pll --bench pfdcp --jobs 2` on commit 3222dcc) met its rows at slow_cold and fast_high_rc, with static_phase_error from −64.0 to 80.3 ps. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against at most 50 mV, where it was 32.51 mV before (commit 0418e30). At ss with low R and 125 °C the core's share makes iref_cp 1.43 times its old value, and the dummy driver must carry the whole code-23 current while a 100 ns pulse steers one source to vcp. At fast_hot_low the start run still left the dummy node 9.0 mV from vcp, against 8.7 mV before. Both stand on signoff/pending as crossings-dummy-follow and crossings-dummy-start. A stronger dummy driver, or a larger capacitor on its node, is the next step. No attempt is recorded yet.
 
-Statements that the drawn ring outgrew
---------------------------------------
+Statements that later runs contradicted
+---------------------------------------
 
-Three statements of the datasheet and the comments held for the ring's schematic but not for the drawn ring and its logic.
+Three statements of the datasheet and the comments did not match later runs, or left out what a figure means.
 
 The band-centre drift of up to 9.1 % from −40 to 125 °C at ff came from single-point runs of the ring's schematic. The centre decks on the drawn ring give up to 19.8 % at ff and 1.89 V (datasheet, section Drift of the band centres). The window's top of 1.06 was set from the old figure and is unchanged, and the held band's rows now judge the loop and the reach with the measured drift.
 
