@@ -43,10 +43,10 @@ Xref_p sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=
 Xref_r sense vss vss sky130_fd_pr__res_high_po w=0.69 l=190 $ 90 kOhm, ratioed to the filter's R1, so this share of iref_cp holds Icp R1 flat
 
 * sum the pump reference
-* Take 0.63 of iref_cp at tt and 27 C from the core, whose current rises with temperature, so that Icp R1
+* Take 0.875 of iref_cp at tt and 27 C from the core, whose current rises with temperature, so that Icp R1
 * rises as the ring's gain falls and the loop gain holds when the die leaves its calibration temperature.
-Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three of the reference's units give 7.5 uA, flat in Icp R1
-Xref_core iref_cp ibias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ the core's length, 5.5 um wide for the other 12.5 uA at tt and 27 C, so iref_cp stays 20 uA
+Xref_out iref_cp gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of the reference's units gives 2.5 uA, flat in Icp R1
+Xref_core iref_cp ibias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ the core's length, as wide as gives the other 17.5 uA at tt and 27 C, so iref_cp stays 20 uA
 
 * wire
 Cw_en en vss 2f
