@@ -109,17 +109,17 @@ Xdummy_load1 dummy_load dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 m
 Xdummy_load2 dummy_gate_n dummy_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other load
 Xdummy_float_p dummy_gate_n dummy_float_p_bias dummy_gate_p dummy_gate_p sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ floating pair, low threshold in its own well at its source, so its bias stack fits under 1.71 V at -40 C, and four times the first area for the rest current's spread
 Xdummy_float_n dummy_gate_p dummy_float_n_bias dummy_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pair, low threshold for its bias stack's source, and four times the first area for the rest current's spread
-Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, so the two output gates fit under 1.71 V at -40 C. Long and narrow keep its gate 0.6 V below vdd for the folding cascode. Twenty units, about 60 uA at rest at tt, since sixteen left 48.5 mV of dummy_follow in one sample at ss and -40 C
-Xdummy_out_n dummy dummy_gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twenty units, matched to the pfet's quiescent current
+Xdummy_out_p dummy dummy_gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, so the two output gates fit under 1.71 V at -40 C. Long and narrow keep its gate 0.6 V below vdd for the folding cascode. Twenty-six units, about 75 uA at rest at tt, since twenty left 51.21 mV of dummy_follow in one sample at slow_low_rc, where iref_cp runs 1.43 times its old value, and sixteen left 48.5 mV at ss and -40 C. The output's drive sets how long the node cap takes the steered current, and a larger cap gained less
+Xdummy_out_n dummy dummy_gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 m=26 mult=26 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twenty-six units, matched to the pfet's quiescent current
 Xdummy_cc_p dummy_gate_p dummy_zero_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller cap; it also ties the gate to the node, so a load step turns the output on at once
 Xdummy_rz_p dummy_zero_p dummy vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about 7.6 kOhm moves the Miller zero into the left half plane
 Xdummy_cc_n dummy_gate_n dummy_zero_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched to the pfet's Miller cap
 Xdummy_rz_n dummy_zero_n dummy vss sky130_fd_pr__res_high_po w=0.69 l=16 $ matched to the pfet's zero resistor
 
 * bias the floating pair
-* Each stack copies one output unit and one floating device, so the output devices carry twenty
-* times the stack's current at rest. Both stacks keep at least 150 mV across their current source
-* at ss, -40 C and 1.71 V (the design review, finding 27).
+* Each stack copies one output unit and one floating device, so the output devices carry
+* twenty-six times the stack's current at rest. Both stacks keep at least 150 mV across their
+* current source at ss, -40 C and 1.71 V (the design review, finding 27).
 Xdummy_nbias_source dummy_float_n_bias amp_fold_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the amplifiers' folding diode, about 2.5 uA off its 10 uA line
 Xdummy_nbias_float dummy_float_n_bias dummy_float_n_bias dummy_nbias_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the floating nfet, twice its width since the pair shares one branch current
 Xdummy_nbias_out dummy_nbias_mid dummy_nbias_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of one output nfet unit

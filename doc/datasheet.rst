@@ -8,7 +8,7 @@ The prescaler, the retimer and the ring are drawn, and every bench that uses the
 Design
 ------
 
-The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 60 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
+The reference and the divided clock meet in a tristate phase-frequency detector (pfd) of two static resettable flip-flops with about 300 ps of reset delay, so there is no dead zone. Its flip-flops, reset driver and output buffers are four times the logic size, because the threshold spread of minimum devices set most of the static phase error. The detector drives a current-steering charge pump (cp). Its up and down sources are steered between the filter and a dummy node that a unity-gain class-AB amplifier holds at the filter voltage. The amplifier's folded-cascode first stage has a 10 µA tail and drives a pfet and an nfet output whose gates a floating pair holds apart, so the outputs rest at about 75 µA at tt and either can carry many times that while a long pulse steers a whole source to the node. With an 8.5 pF capacitor on the node, long pulses in a search or a relock leave it within 50 mV of vcp. A replica loop sets the down current equal to the up current at that voltage. A 5-bit DAC of 2 µA units sets the pump current, ICP code k giving k × iref_cp / 10.
 
 The driver's bias fits cold with low supply. Its output pfet is a low-threshold device and its floating pfet sits in its own well at its source, so the two output gates and both bias stacks of the floating pair fit under 1.71 V at −40 °C, and every bias stack in the bias block and the pump keeps at least 150 mV across its current source at ss with −40 °C and 1.71 V (189.8 mV at the least, pfdcp bench without mismatch on commit bd43191). While the bias is off, a flag on the bias's unit line holds both output devices off and ties the dummy node to vcp, so after en the node comes within 5 mV of vcp in at most 1.18 µs over 20 mismatch samples at that crossing, inside the sequencer's 2 µs bias wait. The rows dummy_follow_cold and dummy_settle_cold hold both there (Design failures, section Cold and low supply).
 
@@ -889,5 +889,5 @@ Limitations
 * CTRL.RELOCK_ASSIST is measured on the model only, where it makes relock slower. The transistor pump has no force input for its packets, since inputs into the pump's switches would also change the matching that sets the static phase error, and the transistor PLL's pins assist_up and assist_down end at their wire loads.
 * Only the prescaler, the retimer and the ring are drawn. The V-to-I, bias, detector, pump, filter, buffers and counters are simulated from their schematics with estimated wire loads, and they too will slow or shift once drawn. The detector and pump are the next blocks to draw.
 * The jitter is an estimate from the ring's impulse sensitivity and device noise, not a simulated random jitter. The detector's timing noise, the divider, the retimer and the reference are not in it.
-* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the present circuits the model bench met every row at all four, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28° (commit 7062cc4). The vco runs at all four crossings and the clkgate run at slow_cold are from commits 586ace8 and ad5cc00 on the same ring, and the reach rows miss at slow_low_rc there (14.18 % and 21.87 %). The pfdcp bench at the four crossings (commit 3222dcc) met its rows at slow_cold and fast_high_rc. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against 50 mV, since the pump's reference runs high there, and at fast_hot_low the start run left the dummy node 9.0 mV from vcp. These misses are open on signoff/pending. The other crossing runs predate the drawn ring.
+* Beyond tt, ss and ff, each block's shortest bench runs outside CI at four crossings of the supply, temperature, transistor and passive ranges (Crossing runs page). On the present circuits the model bench met every row at all four, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28° (commit 7062cc4). The vco runs at all four crossings and the clkgate run at slow_cold are from commits 586ace8 and ad5cc00 on the same ring, and the reach rows miss at slow_low_rc there (14.18 % and 21.87 %). The pfdcp bench at the four crossings (commit 3222dcc) met its rows at slow_cold and fast_high_rc. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against 50 mV, since the pump's reference runs high there. With 26 output units in the dummy driver it came to 43.56 mV (`signoff sim crossings/cindel.toml pfdcp --corner slow_low_rc -j 2`). At fast_hot_low the start run left the dummy node 9.0 mV from vcp, and that miss is open on signoff/pending. The other crossing runs predate the drawn ring.
 * The loop bench starts the pump's class-AB dummy driver away from rest, and the dummy node then kicks vcp by about 5 mV in the first 20 ns, which raised model_agreement at ss from 5.3 to 10.1 % (Design failures, section Pump power attempts). In the chip the driver settles within the sequencer's 2 µs bias wait, before the pump runs, which the pfdcp bench's start run checks (row dummy_settle_cold).

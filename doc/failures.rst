@@ -2350,4 +2350,109 @@ The model bench at the four crossings on commit 7062cc4 (`python3 crossings/run.
      - 52.28
      - 1.351
 
-The pfdcp bench at the four crossings on the same circuits (`python3 crossings/run.py --set pll --bench pfdcp --jobs 2` on commit 3222dcc) met its rows at slow_cold and fast_high_rc, with static_phase_error from −64.0 to 80.3 ps. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against at most 50 mV, where it was 32.51 mV before (commit 0418e30). At ss with low R and 125 °C the core's share makes iref_cp 1.43 times its old value, and the dummy driver must carry the whole code-23 current while a 100 ns pulse steers one source to vcp. At fast_hot_low the start run still left the dummy node 9.0 mV from vcp, against 8.7 mV before. Both stand on signoff/pending as crossings-dummy-follow and crossings-dummy-start. A stronger dummy driver, or a larger capacitor on its node, is the next step. No attempt is recorded yet.
+The pfdcp bench at the four crossings on the same circuits (`python3 crossings/run.py --set pll --bench pfdcp --jobs 2` on commit 3222dcc) met its rows at slow_cold and fast_high_rc, with static_phase_error from −64.0 to 80.3 ps. At slow_low_rc, dummy_follow reached 51.21 mV in one of 20 samples against at most 50 mV, where it was 32.51 mV before (commit 0418e30). At ss with low R and 125 °C the core's share makes iref_cp 1.43 times its old value, and the dummy driver must carry the whole code-23 current while a 100 ns pulse steers one source to vcp. At fast_hot_low the start run still left the dummy node 9.0 mV from vcp, against 8.7 mV before. The start case stands on signoff/pending as crossings-dummy-start. The follow case is mended below.
+
+Dummy driver at slow_low_rc
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst sample at slow_low_rc was sample 6. Its follow deck, run alone with the output gates and output currents probed, put the node's peak about 10 ns after each switch edge, 48.6 mV as the up pulse began and 51.2 mV as it ended. Through the rest of each 100 ns pulse the node sat within 6 mV of vcp. Code 23 steers about 79 µA there. At each edge the node capacitor took nearly all of it, while the output devices' net current took about 10 ns to rise to it. The driver does not lack capacity, since the steady distance is small. The output's drive sets how long the capacitor takes the current.
+
+The same deck on scratch copies of the circuits compared the two remedies on sample 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - dummy_follow, sample 6 (mV)
+   * - none (8.5 pF, 20 output units)
+     - 51.21
+   * - Xdummy_cap w=72 l=72, about 10.8 pF
+     - 47.3
+   * - Xdummy_cap w=80 l=80, about 13.3 pF
+     - 44.3
+   * - Xdummy_cap w=90 l=90, about 16.8 pF
+     - 41.7
+   * - 24 output units
+     - 45.8
+   * - 28 output units
+     - 41.7
+   * - 32 output units
+     - 38.6
+
+A capacitor of 1.56 times the area gained less than eight more output units, since the larger load also slows the loop that turns the output on. The output's units grow instead. The follow deck, built by cindel.pump.follow_deck with each corner's models and the bench's 20 seeds, then screened 26 and 28 units. It gave back the bench's figures for the present circuit, 51.21 mV at slow_low_rc, 39.32 mV at ss and 26.05 mV at ss with −40 °C and 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output units
+     - slow_low_rc (mV)
+     - ss (mV)
+     - tt (mV)
+     - ff (mV)
+     - ss, −40 °C, 1.71 V (mV)
+   * - 20, before
+     - 43.03 to 51.21
+     - 32.15 to 39.32
+     - 26.82 to 33.90
+     - 22.35 to 29.69
+     - 18.88 to 26.05
+   * - 26
+     - 35.80 to 43.56
+     - 26.48 to 32.23
+     - 22.64 to 29.15
+     - 18.60 to 25.38
+     - 15.86 to 21.71
+   * - 28
+     - 34.03 to 41.66
+     - 25.20 to 31.22
+     - 21.55 to 27.86
+     - 17.78 to 24.34
+     - 15.20 to 20.98
+
+Attempt 1 gave both output devices 26 units, the fewest that screened under 45 mV at slow_low_rc. They rest at 75.3 µA at tt against 57.9 µA (operating point without mismatch). The start run at ss with −40 °C and 1.71 V settled in 1.181 µs as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - Attempt 1
+   * - dummy_follow at slow_low_rc (mV)
+     - at most 50
+     - 43.03 to 51.21
+     - 35.80 to 43.56
+   * - static_phase_error at slow_low_rc (ps)
+     - −150 to 150
+     - −33.072 to 44.336
+     - −33.026 to 44.260
+   * - dummy_follow at ss (mV)
+     - at most 50
+     - at most 39.32
+     - 26.48 to 32.23
+   * - static_phase_error at ss (ps)
+     - −150 to 150
+     - −44.1 to 49.9
+     - −44.065 to 49.829
+   * - dummy_follow_cold (mV)
+     - at most 50
+     - 26.05
+     - 21.71
+   * - dummy_settle_cold (µs)
+     - at most 2
+     - 1.181
+     - 1.181
+   * - dummy_follow at tt (mV)
+     - at most 50
+     -
+     - 22.64 to 29.15
+   * - static_phase_error at tt (ps)
+     - −150 to 150
+     -
+     - −52.916 to 55.479
+   * - power at tt (mW)
+     - at most 15
+     - 13.846
+     - 13.882
+
+The slow_low_rc figures come from `signoff sim crossings/cindel.toml pfdcp --corner slow_low_rc -j 2`, the ss and tt figures from `signoff sim signoff/cindel.toml pfdcp --corner C -j 2`, and power from `signoff sim signoff/cindel.toml power --corner tt -j 1`, each on the circuits of attempt 1. The before column at slow_low_rc is the same command on the circuits without it, and the others are the runs on commit fb48170 (section Band and code held over temperature). The pfdcp bench at ff, the other three crossings and the noise, loop and model benches were not run on the 26 units.
