@@ -110,11 +110,11 @@ The plots below come from the same CI run: a cold start of the model with the lo
 
 The crossing runs (the Crossing runs page in doc/) ran each block's shortest bench once, outside CI, at four crossings of the specification's ranges: slow and cold (slow_cold), fast and hot at 1.71 V (fast_hot_low), slow transistors against fast passives at 1.71 V and 125 °C (slow_low_rc), and the reverse at 1.89 V and −40 °C (fast_high_rc). They ran the rows of the vco bench (range_low, range_high, band_overlap, window_margin, ring_drift), the clkgate bench (clkgate_pulse, clkgate_gated), the pfdcp bench with its 20 mismatch samples (static_phase_error, dummy_follow), the model bench (bandwidth_low, bandwidth_high, phase_margin, relock, cold_start, and the stretch rows) and the divider bench on the extracted prescaler and retimer (divider_extracted and divider_periods, which now hold the divider in the drawn cells' configuration). The power, jitter, loop, logic and prescaler_modulus rows are not among the kept runs. The drawn prescaler and retimer are simulated from their extraction in every crossing run, and the ring from its schematic with estimated wire loads, since the ring was drawn after them. In those runs every row was met at all four crossings, and the stretch row relock_fast was missed at three of them. The least bandwidth seen in them is 1.042 MHz, at N = 25 in band 4, on the model at slow_low_rc (`python3 crossings/run.py --set pll --bench model --bench pfdcp` on commit 0418e30). An earlier run of the same crossing gave 0.968 MHz with the pump code's constant at 640, which is why it is now 704 (the Design failures page, section Pump code). The vco and clkgate runs are from commit 539c3e4 and the divider runs from commit 074d600.
 
-On the drawn ring, the vco bench was run again at all four crossings and the clkgate bench at slow_cold (`python3 crossings/run.py --set pll --jobs 3` on commits 586ace8 and ad5cc00, outside CI). The project's reach rows miss at slow_low_rc, with 14.18 % above and 21.87 % below the centre. After the pump's reference took its temperature coefficient, the model and pfdcp benches ran again at all four (`python3 crossings/run.py --set pll --bench model --jobs 2` on commit 7062cc4, and `--bench pfdcp` on commit 3222dcc with the same circuits). The model met every row at every crossing, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28°, which mends the loop's earlier misses at slow_low_rc and fast_high_rc. The pfdcp bench met its rows at slow_cold and fast_high_rc. At slow_low_rc its dummy_follow reached 51.21 mV in one of 20 samples against at most 50 mV, because the pump's reference runs 1.43 times its old value there, and at fast_hot_low its start run left the dummy node 9.0 mV from vcp. The pfdcp runs are not on the Crossing runs page, because crossings/table.py cannot yet read the cold rows' extra samples, and the page marks the vco and clkgate runs stale, since the bias block changed after them. Each miss stands on signoff/pending (crossings-reach, crossings-dummy-follow, crossings-dummy-start and crossings-rerun).
+On the drawn ring, the vco bench was run again at all four crossings and the clkgate bench at slow_cold (`python3 crossings/run.py --set pll --jobs 3` on commits 586ace8 and ad5cc00, outside CI). The project's reach rows miss at slow_low_rc, with 14.18 % above and 21.87 % below the centre. After the pump's reference took its temperature coefficient, the model and pfdcp benches ran again at all four (`python3 crossings/run.py --set pll --bench model --jobs 2` on commit 7062cc4, and `--bench pfdcp` on commit 3222dcc with the same circuits). The model met every row at every crossing, the held band's rows included, with crossovers from 1.093 to 2.820 MHz and a least margin of 52.28°, which mends the loop's earlier misses at slow_low_rc and fast_high_rc. The pfdcp bench met its rows at slow_cold and fast_high_rc. At slow_low_rc its dummy_follow reached 51.21 mV in one of 20 samples against at most 50 mV, because the pump's reference runs 1.43 times its old value there. The dummy driver now has 26 output units in place of 20, and the same bench at that crossing gives 43.56 mV (`signoff sim crossings/cindel.toml pfdcp --corner slow_low_rc -j 2`). At fast_hot_low its start run left the dummy node 9.0 mV from vcp. The pfdcp runs are not on the Crossing runs page, because crossings/table.py cannot yet read the cold rows' extra samples, and the page marks the vco and clkgate runs stale, since the bias block changed after them. Each miss stands on signoff/pending (crossings-reach, crossings-dummy-start and crossings-rerun).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 566d6be, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of the vco and model benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1). The misses at the crossings stand there too (crossings-reach, crossings-dummy-follow, crossings-dummy-start).
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 566d6be, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of the vco and model benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1). The misses at the crossings stand there too (crossings-reach, crossings-dummy-start).
 
 There are three configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, their LEF abstracts, a planted missing contact, and the divider bench on the extracted cells with the schematic divbuf and counters, which holds both divider rows. signoff/ring.toml judges the drawn ring against signoff/ring.limits.toml in the same way, with a planted missing via, and holds ring_range_high on the range bench, band 0 at vtune = vdd − 0.45 V with the extracted ring between the schematic V-to-I and buffers. `make test` runs the two smaller configurations in the background with two cores each while the first runs, and the unit tests beside them, and prints their logs at the end.
 
