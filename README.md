@@ -29,19 +29,19 @@ Each figure names the run that made it and whether it comes from the model, the 
 | range_low, lowest band at the low end of the control range (MHz) | at most 560 | 231.78 | 206.04 | 258.76 | schematic with the ring extracted, vco |
 | range_high, highest band at the high end of the control range (MHz) | at least 1120 | 1769.6 | 1372.5 | 2408.2 | schematic with the ring extracted, vco |
 | band_overlap, least overlap of adjacent bands over the control range, as a share of frequency (%) | at least 1 | 84.79 | 57.31 | 128.84 | schematic with the ring extracted, vco |
-| static_phase_error, static phase error with mismatch, before trim, worst over the control range and pump codes (ps), mean ± 3σ of 20 mismatch samples | −150 to 150 | −52.999 to 55.595 | −44.124 to 49.926 | −43.831 to 8.7873 | schematic, pfdcp |
+| static_phase_error, static phase error with mismatch, before trim, worst over the control range and pump codes (ps), mean ± 3σ of 20 mismatch samples | −150 to 150 | −52.916 to 55.479 | −44.065 to 49.829 | −43.788 to 8.764 | schematic, pfdcp |
 | bandwidth_low, least unity-gain frequency of the open loop over every ratio and band (MHz) | at least 1 | 1.766 | 1.767 | 1.73 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | bandwidth_high, greatest unity-gain frequency of the open loop over every ratio and band (MHz) | at most 3 | 2.221 | 2.367 | 2.172 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
-| phase_margin, least phase margin over every ratio and band, with the sampling delay (°) | at least 50 | 57.43 | 55.27 | 56.82 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
+| phase_margin, least phase margin over every ratio and band, with the sampling delay (°) | at least 50 | 57.43 | 55.26 | 56.82 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | relock, relock after a ratio step of +1 or -1 within the band, worst over every ratio (µs) | at most 2 | 1.076 | 1.426 | 0.776 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | relock_fast, stretch, relock after an in-band ratio step, stretch (µs) | at most 1 | 1.076, missed | 1.426, missed | 0.776 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | cold_start, reset release to lock, band search included (µs) | at most 12 | 9.771 | 9.896 | 9.696 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
-| reference_spur, stretch, reference spur from the pump's measured ripple charge and the oscillator gain (dBc) | at most −40 | −80.49 | −82.22 | −76.47 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
+| reference_spur, stretch, reference spur from the pump's measured ripple charge and the oscillator gain (dBc) | at most −40 | −80.49 | −82.05 | −76.41 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | lock_typical, transistor PLL reaches and holds lock from preset codes | at least 1 | 1 |  |  | model settling run and ten transistor cycles on the schematic with the prescaler, retimer and ring extracted, loop |
 | lock_corners, transistor PLL reaches and holds lock from preset codes | at least 1 | 1 | 1 | 1 | model settling run and ten transistor cycles on the schematic with the prescaler, retimer and ring extracted, loop |
-| model_agreement, model against transistors on the response to a reference phase step (%) | at most 20 | 12 | 10.6 | 10.2 | model against ten transistor cycles on the schematic with the prescaler, retimer and ring extracted, loop |
+| model_agreement, model against transistors on the response to a reference phase step (%) | at most 20 | 11.5 | 11.3 | 9.5 | model against ten transistor cycles on the schematic with the prescaler, retimer and ring extracted, loop |
 | jitter, integrated jitter 10 kHz to 20 MHz at 1.12 GHz, estimated from simulated sensitivities and device noise (ps) | at most 15 |  | 9.551 |  | estimate from sensitivities and device noise on the schematic with the ring extracted, noise |
-| power, supply power of every transistor block at 1.12 GHz (mW) | at most 15 | 13.846 |  |  | schematic with the prescaler, retimer and ring extracted, power |
+| power, supply power of every transistor block at 1.12 GHz (mW) | at most 15 | 13.882 |  |  | schematic with the prescaler, retimer and ring extracted, power |
 | logic_bench, failed checks of the self-checking bench around the loop model | at most 0 | 0 |  |  | model with the logic in d_cosim, logic |
 | logic_cases, cases run by the logic bench, among them a calibration that cannot succeed | at least 6 | 12 |  |  | model with the logic in d_cosim, logic |
 | logic_reset, outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus, logic |
@@ -59,13 +59,13 @@ Each figure names the run that made it and whether it comes from the model, the 
 | reach_above, least reach of a window band above its centre, f at vtune = vdd - 0.45 V over f at vmid, less 1, over the bands whose window of 0.85 M to 1.06 M the logic takes for some N = 14 to 28 on either rounding of the count, where the window's top edge needs 1.06 x 1.033 x 1.091 = 1.195 of the centre (%) | at least 19.5 | 26.73 | 21.1 | 33.93 | schematic with the ring extracted, vco |
 | reach_below, least reach of a window band below its centre, 1 less f at vtune = 0.45 V over f at vmid, over the same bands, where the window's bottom edge needs 0.85 x 0.973 / 1.091 = 0.758 of the centre (%) | at least 24.2 | 43.08 | 32.63 | 56.32 | schematic with the ring extracted, vco |
 | ring_drift, magnitude of the ring's frequency change at vtune = vmid from 20-40 ns to 250-300 ns after the operating point, as a share of the first, the worse of band 0 and the band nearest 1.12 GHz (%) | at most 0.05 | 0.001 | 0 | 0 | schematic with the ring extracted, vco |
-| hold_bandwidth_low, least unity-gain frequency of the open loop with the band and code found at the other end of the temperature range, over every ratio the held window admits (MHz) | at least 1 |  | 1.237 | 2.074 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
+| hold_bandwidth_low, least unity-gain frequency of the open loop with the band and code found at the other end of the temperature range, over every ratio the held window admits (MHz) | at least 1 |  | 1.237 | 2.073 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | hold_bandwidth_high, greatest unity-gain frequency of the open loop with the band and code found at the other end of the temperature range, over every ratio the held window admits (MHz) | at most 3 |  | 2.367 | 2.591 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
-| hold_phase_margin, least phase margin, with the sampling delay, with the band and code found at the other end of the temperature range, over every ratio the held window admits (°) | at least 50 |  | 55.27 | 55.48 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
+| hold_phase_margin, least phase margin, with the sampling delay, with the band and code found at the other end of the temperature range, over every ratio the held window admits (°) | at least 50 |  | 55.26 | 55.48 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | hold_reach, ratios that a held window admits but whose frequency lies outside the held band's control range at the corner's temperature | at most 0 |  | 0 | 0 | model on block fits to the schematic with the prescaler, retimer and ring extracted, model |
 | prescaler_modulus, prescaler output periods that are not the modulus that mc selects, over the 4/5 sequences that the counters ask for at N = 14 to 28 and a run of eight fives, clocked at 1.45 GHz at ss and 2 GHz at tt and ff | at most 0 | 0 | 0 | 0 | schematic with the prescaler and retimer extracted, modulus |
-| dummy_follow, largest distance of the pump's dummy node from vcp through a 100 ns up pulse and a 100 ns down pulse at code 23, the largest that the logic picks, vcp held at 0.45 V and at vdd - 0.45 V, in every mismatch sample (mV), the least and the greatest of 20 mismatch samples, each judged | at most 50 | 26.82 to 33.9 | 32.15 to 39.32 | 22.35 to 29.69 | schematic, pfdcp |
-| dummy_follow_cold, dummy_follow at the slow, cold crossing, ss with -40 C and 1.71 V, in every mismatch sample (mV), the least and the greatest of 20 mismatch samples, each judged | at most 50 |  | 18.88 to 26.05 |  | schematic, pfdcp |
+| dummy_follow, largest distance of the pump's dummy node from vcp through a 100 ns up pulse and a 100 ns down pulse at code 23, the largest that the logic picks, vcp held at 0.45 V and at vdd - 0.45 V, in every mismatch sample (mV), the least and the greatest of 20 mismatch samples, each judged | at most 50 | 22.64 to 29.15 | 26.48 to 32.23 | 18.6 to 25.38 | schematic, pfdcp |
+| dummy_follow_cold, dummy_follow at the slow, cold crossing, ss with -40 C and 1.71 V, in every mismatch sample (mV), the least and the greatest of 20 mismatch samples, each judged | at most 50 |  | 15.86 to 21.71 |  | schematic, pfdcp |
 | dummy_settle_cold, time from en's rise until the pump's dummy node stays within 5 mV of vcp, bias and pump started from off with the switches idle at code 23, vcp held at 0.45 V and at vdd - 0.45 V, against the sequencer's 2 us bias wait, at the slow, cold crossing in every mismatch sample (µs), the least and the greatest of 20 mismatch samples, each judged | at most 2 |  | 0.687 to 1.181 |  | schematic, pfdcp |
 
 | Further figure | tt | ss | ff | Source, bench |
@@ -80,11 +80,11 @@ Each figure names the run that made it and whether it comes from the model, the 
 | free-running phase noise at 1 and 10 MHz, ring with V-to-I (dBc/Hz) | | −87.5, −108.8 | | estimate on the schematic with the ring extracted, noise |
 | relock with CTRL.RELOCK_ASSIST set, worst in-band ±1 step (µs) | 1.176 | 1.501 | 0.926 | model, model |
 | model settle time to ±250 ps from the 2 ns start (µs) | 0.526 | 0.451 | 0.551 | model, loop |
-| transistor phase error, first and tenth cycle (ps) | 1997, −264 | 1997, −159 | 1996, −370 | transistors with the drawn cells extracted, loop |
+| transistor phase error, first and tenth cycle (ps) | 1997, −265 | 1998, −159 | 1996, −372 | transistors with the drawn cells extracted, loop |
 | band, pump code and lock voltage of the loop bench | 2, 22, 0.889 V | 0, 22, 0.837 V | 5, 22, 0.956 V | tuning of the extracted ring, loop |
 | routed control logic: worst setup slack at the slow corner, worst hold slack at the fast corner | 0.529 ns, 0.150 ns | | | stock flow on the routed layout, flow |
 
-The figures come from the clean-clone CI run of commit 566d6be on an 8-core machine, `bash .ci/run`, which runs `make test`: `signoff run signoff/cindel.toml` with `signoff run -j 2 signoff/prescaler.toml` and `signoff run -j 2 signoff/ring.toml` beside it. It was a CI run, not a release run under --release. The page Rows at every corner (doc/rows.rst, written by doc/rows.py from the same run) gives every row with its least, typical and greatest figure, and the datasheet's tables of figures come from the same run. For the whole PLL, the lock check passed, the spec check passed all 33 items, with logic_slack at 0.150 ns and logic_routing at 0 from the stock flow, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse on the model's rows, and the band search's direction on the logic bench). The run ended SIGNOFF PASS. For the drawn prescaler and retimer, DRC, LVS, extraction, their LEF abstracts, the two divider rows at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. For the drawn ring, DRC, LVS, extraction, its LEF abstract, ring_range_high at tt, ss and ff and the planted missing via all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the present relock assist, CTRL.RELOCK_ASSIST (bit 4), off after reset and measured on the model only, makes relock slower (the datasheet, section Relock assist). The jitter row is set at ss, and the jitter at tt and ff was not run on these circuits. The commits after 566d6be change only the documents, the pending list and the Crossing runs page.
+The figures come from the clean-clone CI run of commit 215ddde on an 8-core machine, `bash .ci/run`, which runs `make test`: `signoff run signoff/cindel.toml` with `signoff run -j 2 signoff/prescaler.toml` and `signoff run -j 2 signoff/ring.toml` beside it. It was a CI run, not a release run under --release. The page Rows at every corner (doc/rows.rst, written by doc/rows.py from the same run) gives every row with its least, typical and greatest figure, and the datasheet's tables of figures come from the same run. For the whole PLL, the lock check passed, the spec check passed all 33 items, with logic_slack at 0.150 ns and logic_routing at 0 from the stock flow, and the faults check caught all three planted faults (the swallow gate in the prescaler's schematic and layout on the modulus bench's row prescaler_modulus, the pump's DAC bits in reverse on the model's rows, and the band search's direction on the logic bench). The run ended SIGNOFF PASS. For the drawn prescaler and retimer, DRC, LVS, extraction, their LEF abstracts, the two divider rows at tt, ss and ff and the planted missing contact all passed, and the run ended SIGNOFF PASS. For the drawn ring, DRC, LVS, extraction, its LEF abstract, ring_range_high at tt, ss and ff and the planted missing via all passed, and the run ended SIGNOFF PASS. The stretch row relock_fast is missed at tt and ss, and the present relock assist, CTRL.RELOCK_ASSIST (bit 4), off after reset and measured on the model only, makes relock slower (the datasheet, section Relock assist). The jitter row is set at ss, and the jitter at tt and ff was not run on these circuits. The commits after 215ddde change only the documents and the pending list.
 
 Drawing the ring changed the loop. The first drawing ran at about 0.62 of its bare schematic, because each ring node carried 16 to 19 fF of wiring and, in band 0, the MIM bottom plates that the ties hang on it. The ring was then sized for its extraction (inverters three times wider, starving arrays 2.7 times, the band bank 2.85 times) and the V-to-I's current law widened, so every window row and the reach rows hold on the extraction, at the cost of power. The ring with its V-to-I now draws 11.2 mW at tt against 6.3 mW before, and the whole PLL 13.85 mW against its limit of 15 mW. The higher gain raised the loop bandwidth by 1.62 to 1.88 times, so the filter's R1 fell and its C1 and C2 grew by 1.75 times, with the pump constant kept at 704 (the Design failures page, sections Drawn ring, Ring sized for its extraction and Loop gain of the ring sized for its extraction).
 
@@ -114,7 +114,7 @@ On the drawn ring, the vco bench was run again at all four crossings and the clk
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 566d6be, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of the vco and model benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1). The misses at the crossings stand there too (crossings-reach, crossings-dummy-start).
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at every corner and holds each figure to the specification's locked limits and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run --release` runs every check and allows nothing open. The last release run, of commit 1d6bcae, ended SIGNOFF PASS under --release on the two configurations of that time. In the clean-clone CI run of commit 215ddde, which does not use --release, all three configurations ended SIGNOFF PASS. The items on signoff/pending are the project's own: the stretch row relock_fast, the cost of CI and of the vco and model benches, and the plan's power budgets for the ring with its V-to-I and for the pump, each with its recorded attempts. Beside them stand the parts of the second stage that come later, each with its finding of the design review: the crossing runs on the circuits of a release (crossings-rerun), the deck that runs the logic around the transistor PLL (integration-deck), the logic's fix of finding 33 (logic-finding-33), the pump code by band (code-by-band) and the assist into C1 (assist-c1). The misses at the crossings stand there too (crossings-reach, crossings-dummy-start).
 
 There are three configurations. signoff/cindel.toml judges the whole PLL, with the drawn cells from their extraction and the rest as schematics, against signoff/cindel.limits.toml. signoff/prescaler.toml judges the drawn prescaler and retimer against signoff/prescaler.limits.toml: DRC in Magic and KLayout, LVS, extraction, their LEF abstracts, a planted missing contact, and the divider bench on the extracted cells with the schematic divbuf and counters, which holds both divider rows. signoff/ring.toml judges the drawn ring against signoff/ring.limits.toml in the same way, with a planted missing via, and holds ring_range_high on the range bench, band 0 at vtune = vdd − 0.45 V with the extracted ring between the schematic V-to-I and buffers. `make test` runs the two smaller configurations in the background with two cores each while the first runs, and the unit tests beside them, and prints their logs at the end.
 
@@ -125,18 +125,18 @@ You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, K
 | Command | What it does | Run time and cores |
 |---|---|---|
 | `make` | installs the Python packages, builds the models and the layout, runs the loop bench at tt with its progress on the terminal, and writes its model settling and transistor cycles to doc/img/lock_tt.png | 349 s of wall time in a clean clone of commit 738108d on an idle 8-core machine, of which the loop bench took 328 s and 435 CPU-s, locked at tt with 12.0 % model agreement |
-| `make test` | builds the oscillator model, the logic's shared object and the layout, runs the unit tests and `signoff run` on every configuration in signoff/ | 2540 s on 8 cores and 12,015 CPU-s, in the clean-clone CI run of commit 566d6be, which runs it |
-| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png | 446 and 657 CPU-s at tt in that CI run, the model bench up to three simulations at once |
+| `make test` | builds the oscillator model, the logic's shared object and the layout, runs the unit tests and `signoff run` on every configuration in signoff/ | 2389 s on 8 cores and 11,917 CPU-s, in the clean-clone CI run of commit 215ddde, which runs it |
+| `make plots` | runs the vco and model benches at tt and writes doc/img/tuning_tt.png (from both) and doc/img/coldstart_tt.png | 409 and 660 CPU-s at tt in that CI run, the model bench up to three simulations at once |
 | `make model` | compiles the Verilog-A oscillator to build/model/oscillator.osdi | under a second |
 | `make logic-model` | builds the control logic for d_cosim, build/logic/cindel_cosim.so | 8 s on one core |
 | `make lint` | lints the control logic with Verilator (-Wall) | under a second |
 | `make synth` | synthesises the control logic to sky130_fd_sc_hd with Yosys and prints its cell count | 2 s on one core |
 | `make reset-test` | runs the Icarus reset test of the control logic | under a second |
-| `make unit` | runs the unit tests alone | 42 s on one core beside the sign-off in that CI run, 750 tests |
+| `make unit` | runs the unit tests alone | 39 s on one core beside the sign-off in that CI run, 750 tests |
 | `make layout` | builds the GDS of the drawn prescaler, retimer and ring in build/layout/ from their Magic scripts | seconds on one core |
 | `make lef` | writes the LEF abstract of each drawn cell to build/lef/ with Magic's own writer | seconds on one core |
 | `make layout-plots` | writes doc/img/prescaler_layout.png, doc/img/retimer_layout.png and doc/img/ring_layout.png from the built GDS (set PYTHON_EXE to a Python with the klayout module) | seconds on one core |
-| `make noise-plot` | runs the noise bench at ss with its progress on the terminal and writes doc/img/phase_noise_ss.png | 524 CPU-s at ss in that CI run, one simulation at a time |
+| `make noise-plot` | runs the noise bench at ss with its progress on the terminal and writes doc/img/phase_noise_ss.png | 549 CPU-s at ss in that CI run, one simulation at a time |
 | `make flow` | takes the control logic through the stock OpenROAD flow in build/flow and times the routed block | 745 s on 2 cores and 1279 CPU-s in the flow bench's run on commit 0e881da |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.rst | about 200 CPU-minutes in the kept runs, three benches at a time |
 | `make rows ROWS_LABEL="CI run of commit …"` | writes doc/rows.rst, every row at every corner, the datasheet's tables of figures between their markers, and the results tables in Markdown to build/results.md, from the sign-off run in build/signoff/ | seconds |
@@ -163,27 +163,27 @@ To work on one block, run its bench at one corner, for example `signoff sim sign
 
 ## CI
 
-.ci/run installs what the image lacks, checks the tools, the kit and the stock flow, runs `make test` and prints signoff/pending. The clean-clone run of commit 566d6be on an 8-core machine, with an empty HOME, took 2540 s (42 minutes) of wall time and 12,015 CPU-s (200 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run`), and exited 0. All three configurations ended SIGNOFF PASS, and the 750 unit tests passed. For its first 14 minutes two pfdcp runs at the crossings shared the machine, and from its 23rd minute to its end one pfdcp run of a design attempt, so its wall time is an upper bound. The wall time is under CI's limit of 120 minutes but misses the specification's aim of 30 minutes, and 12,015 CPU-s is just over the plan's 12,000, so the item ci-cost stands on signoff/pending. The held band's rows added the band centres at the other end of the temperature range to the model bench at ss and ff, and so to the pump fault's reruns. The run of 1152358 before it took 2493 s and 12,534 CPU-s. The commits after 566d6be change only the documents, the pending list and the Crossing runs page.
+.ci/run installs what the image lacks, checks the tools, the kit and the stock flow, runs `make test` and prints signoff/pending. The clean-clone run of commit 215ddde on an 8-core machine, with an empty HOME and nothing else running, took 2389 s (40 minutes) of wall time and 11,917 CPU-s (199 CPU-minutes of user and system time, from `/usr/bin/time -v bash .ci/run`), and exited 0. All three configurations ended SIGNOFF PASS, and the 750 unit tests passed. The CPU is under the plan's 12,000 CPU-s, but the wall time misses the specification's aim of 30 minutes, so the item ci-cost stays on signoff/pending. The held band's rows added the band centres at the other end of the temperature range to the model bench at ss and ff, and so to the pump fault's reruns. The run of 566d6be before it, which other runs shared the machine with and which came before the dummy driver's 26 units, took 2540 s and 12,015 CPU-s, and that of 1152358 2493 s and 12,534 CPU-s. The commits after 215ddde change only the documents and the pending list.
 
-The whole PLL's spec check took 1372 s and its faults check 1153 s. The drawn prescaler and retimer's configuration and the drawn ring's ran beside it on two cores each, and took 450 s and 30 s for their spec checks, and the unit tests ran beside them. The faults check lasts about as long as two model runs one after the other, because the pump fault reruns the model bench at three corners.
+The whole PLL's spec check took 1276 s and its faults check 1099 s. The drawn prescaler and retimer's configuration and the drawn ring's ran beside it on two cores each, and took 394 s and 34 s for their spec checks, and the unit tests ran beside them. The faults check lasts about as long as two model runs one after the other, because the pump fault reruns the model bench at three corners.
 
 The table gives the CPU of each bench's simulations in that run, as the benches print it (the loop's total_cpu_s, the model's, vco's and noise bench's cpu_s, the flow's and the logic's totals, and the others' "simulations took" lines), summed over the corners and samples. The range bench of the drawn ring prints no CPU figure.
 
 | Bench | tt | ss | ff | All corners (CPU-s) | Run of 1152358 |
 |---|---|---|---|---|---|
-| model, with the assisted relock runs and the held band | 657 | 674 | 1057 | 2388 | 2276 |
-| loop | 497 | 492 | 564 | 1553 | 1776 |
-| pfdcp, 20 samples a corner, and 20 at ss with −40 °C and 1.71 V | 380 | 391 and 463 | 472 | 1706 | 1824 |
-| vco | 446 | 304 | 555 | 1305 | 1382 |
-| flow, the stock OpenROAD flow on two cores | 502 | | | 502 | 560 |
-| clkgate | 146 | 135 | 156 | 437 | 525 |
-| logic | 294 | | | 294 | 312 |
-| noise | | 524 | | 524 | 586 |
-| power | 178 | | | 178 | 180 |
-| modulus | 7 | 6 | 11 | 24 | 28 |
-| faults: pump fault on the model | 630 | 630 | 1023 | 2283 | 2219 |
-| faults: swallow fault on the modulus bench | 7 | 7 | 11 | 25 | 30 |
+| model, with the assisted relock runs and the held band | 660 | 666 | 1085 | 2411 | 2276 |
+| loop | 510 | 521 | 597 | 1628 | 1776 |
+| pfdcp, 20 samples a corner, and 20 at ss with −40 °C and 1.71 V | 388 | 366 and 487 | 467 | 1708 | 1824 |
+| vco | 409 | 285 | 554 | 1248 | 1382 |
+| flow, the stock OpenROAD flow on two cores | 476 | | | 476 | 560 |
+| clkgate | 131 | 127 | 152 | 410 | 525 |
+| logic | 276 | | | 276 | 312 |
+| noise | | 549 | | 549 | 586 |
+| power | 185 | | | 185 | 180 |
+| modulus | 6 | 6 | 11 | 23 | 28 |
+| faults: pump fault on the model | 622 | 623 | 950 | 2195 | 2219 |
+| faults: swallow fault on the modulus bench | 6 | 7 | 12 | 25 | 30 |
 | faults: band search fault on the logic | 180 | | | 180 | 174 |
-| drawn prescaler and retimer's configuration: divider | 138 | 117 | 166 | 421 | 445 |
+| drawn prescaler and retimer's configuration: divider | 131 | 114 | 168 | 413 | 445 |
 
 The Design failures page, section Cost budgets, gives the attempts on the cost of CI and of the vco, model and divider benches.
